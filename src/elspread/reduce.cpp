@@ -1,0 +1,167 @@
+#include "elspread/reduce.hpp"
+
+#include <stdexcept>
+
+namespace elspread {
+
+namespace {
+
+void check_count(const ReducedModel& model, const Parameters& parameters)
+{
+    if (parameters.segments() != model.segments() || static_cast<int>(parameters.c.size()) != model.segments() ||
+        static_cast<int>(parameters.l.size()) != model.segments())
+        throw std::invalid_argument("parameter count differs from the model's segment count");
+}
+
+SparseMatrix congruence(const SparseMatrix& basis, const SparseMatrix& matrix)
+{
+    SparseMatrix right = matrix * basis;
+    SparseMatrix product = basis.transpose() * right;
+    product.prune(0.0);
+    return product;
+}
+
+}
+
+Eigen::MatrixXd ReducedModel::c_matrix(const Parameters& parameters) const
+{
+    check_count(*this, parameters);
+    Eigen::MatrixXd matrix = Eigen::MatrixXd::Zero(size, size);
+    for (int i = 0; i < segments(); ++i) {
+        matrix += parameters.c[i] * node_c[i];
+        matrix += parameters.l[i] * branch_l[i];
+    }
+    return matrix;
+}
+
+Eigen::MatrixXd ReducedModel::g_matrix(const Parameters& parameters) const
+{
+    check_count(*this, parameters);
+    Eigen::MatrixXd matrix = Eigen::MatrixXd(incidence);
+    for (int i = 0; i < segments(); ++i) matrix += parameters.r[i] * branch_r[i];
+    return matrix;
+}
+
+Eigen::MatrixXd rank_revealing_basis(const Eigen::MatrixXd& m, double tolerance)
+{
+    int rows = static_cast<int>(m.rows());
+    int columns = static_cast<int>(m.cols());
+    Eigen::MatrixXd work = m;
+    Eigen::VectorXd original = m.colwise().norm();
+    std::vector<bool> open(columns, true);
+    Eigen::MatrixXd q(rows, std::min(rows, columns));
+    int kept = 0;
+
+    while (kept < q.cols()) {
+        int pick = -1;
+        double largest = 0.0;
+        for (int j = 0; j < columns; ++j) {
+            if (!open[j]) continue;
+            double norm = work.col(j).norm();
+            if (!(norm >= tolerance * original(j)) || !(norm > 0.0)) {
+                open[j] = false;
+                continue;
+            }
+            if (norm > largest) {
+                largest = norm;
+                pick = j;
+            }
+        }
+        if (pick < 0) break;
+        open[pick] = false;
+
+        Eigen::VectorXd vector = work.col(pick);
+        vector -= q.leftCols(kept) * (q.leftCols(kept).transpose() * vector);
+        double norm = vector.norm();
+        if (!(norm >= tolerance * original(pick)) || !(norm > 0.0)) continue;
+        vector /= norm;
+        q.col(kept) = vector;
+        ++kept;
+
+        for (int j = 0; j < columns; ++j)
+            if (open[j]) work.col(j) -= vector * vector.dot(work.col(j));
+    }
+    return q.leftCols(kept);
+}
+
+SparseMatrix split_basis(const AffineSystem& system, const Eigen::MatrixXd& basis, std::vector<Block>& blocks,
+                         int& node_states)
+{
+    struct Rows {
+        BlockKind kind;
+        int segment;
+        std::vector<int> rows;
+    };
+    std::vector<Rows> groups;
+    groups.push_back({BlockKind::near_port, -1, {system.near_node()}});
+    for (int i = 0; i < system.segments(); ++i) {
+        std::vector<int> rows;
+        for (int node : system.segment_nodes[i])
+            if (node != system.far_node()) rows.push_back(node);
+        groups.push_back({BlockKind::segment_nodes, i, rows});
+    }
+    groups.push_back({BlockKind::far_port, -1, {system.far_node()}});
+    for (int i = 0; i < system.segments(); ++i) groups.push_back({BlockKind::segment_branches, i, system.segment_branches[i]});
+
+    std::vector<Eigen::Triplet<double>> triplets;
+    blocks.clear();
+    node_states = 0;
+    int column = 0;
+    for (const auto& group : groups) {
+        Block block{group.kind, group.segment, column, 0};
+        if (group.kind == BlockKind::near_port || group.kind == BlockKind::far_port) {
+            triplets.emplace_back(group.rows.front(), column, 1.0);
+            block.count = 1;
+        } else if (!group.rows.empty()) {
+            Eigen::MatrixXd rows(group.rows.size(), basis.cols());
+            for (size_t k = 0; k < group.rows.size(); ++k) rows.row(k) = basis.row(group.rows[k]);
+            Eigen::MatrixXd q = rank_revealing_basis(rows, deflation_tolerance);
+            for (int j = 0; j < q.cols(); ++j)
+                for (size_t k = 0; k < group.rows.size(); ++k)
+                    if (q(k, j) != 0.0) triplets.emplace_back(group.rows[k], column + j, q(k, j));
+            block.count = static_cast<int>(q.cols());
+        }
+        column += block.count;
+        if (group.kind != BlockKind::segment_branches) node_states += block.count;
+        blocks.push_back(block);
+    }
+
+    SparseMatrix split(system.size(), column);
+    split.setFromTriplets(triplets.begin(), triplets.end());
+    return split;
+}
+
+ReducedModel project(const AffineSystem& system, const SparseMatrix& basis)
+{
+    ReducedModel model;
+    model.size = static_cast<int>(basis.cols());
+    model.incidence = congruence(basis, system.incidence);
+    for (int i = 0; i < system.segments(); ++i) {
+        model.node_c.push_back(congruence(basis, system.node_c[i]));
+        model.branch_l.push_back(congruence(basis, system.branch_l[i]));
+        model.branch_r.push_back(congruence(basis, system.branch_r[i]));
+    }
+    model.ports = basis.transpose() * system.ports;
+    return model;
+}
+
+ReducedModel reduce_unsplit(const AffineSystem& system, const KrylovBasis& basis)
+{
+    SparseMatrix dense_as_sparse = basis.vectors.sparseView();
+    ReducedModel model = project(system, dense_as_sparse);
+    model.node_states = model.size;
+    return model;
+}
+
+ReducedModel reduce_split(const AffineSystem& system, const KrylovBasis& basis)
+{
+    std::vector<Block> blocks;
+    int node_states = 0;
+    SparseMatrix split = split_basis(system, basis.vectors, blocks, node_states);
+    ReducedModel model = project(system, split);
+    model.blocks = blocks;
+    model.node_states = node_states;
+    return model;
+}
+
+}
