@@ -223,6 +223,7 @@ int run_passivity(const Options& options)
             print(prefix + "observable_zero_poles", poles.observable_zero);
             print(prefix + "unstable_poles", poles.unstable);
             print(prefix + "largest_real_ratio", poles.largest_real_ratio);
+            print(prefix + "slowest_pole_real", poles.slowest.real());
             unstable += poles.unstable;
             zero_pole_error += std::abs(poles.observable_zero - 1);
             real_part_worst.offer(poles.largest_real_ratio, prefix + "poles");

@@ -255,6 +255,9 @@ Line parse_line_text(const std::string& text, const std::string& file)
 
     if (!seen_line) fail(file, last_line_number, "no .line card");
     if (line.segments.empty()) fail(file, last_line_number, "line has no segments");
+    double total_sections = 0.0;
+    for (const auto& segment : line.segments) total_sections += segment.sections;
+    if (total_sections > 1e7) fail(file, last_line_number, "more than 1e7 sections in all are refused");
     if (!seen_end) fail(file, last_line_number, "no .end card");
     return line;
 }

@@ -52,6 +52,8 @@ PoleReport judge_poles(std::vector<std::complex<double>> poles, int infinite, in
     std::sort(poles.begin(), poles.end(), [](const auto& a, const auto& b) { return std::abs(a) < std::abs(b); });
     std::vector<std::complex<double>> remaining(poles.begin() + zero, poles.end() - infinite);
 
+    if (remaining.empty()) return report;
+
     double scale = norm_ratio;
     for (const auto& pole : remaining) {
         if (!std::isfinite(pole.real()) || !std::isfinite(pole.imag()))
@@ -64,10 +66,10 @@ PoleReport judge_poles(std::vector<std::complex<double>> poles, int infinite, in
     report.largest_real_ratio = -std::numeric_limits<double>::infinity();
     for (const auto& pole : remaining) {
         double ratio = pole.real() / scale;
+        if (ratio > report.largest_real_ratio) report.slowest = pole;
         report.largest_real_ratio = std::max(report.largest_real_ratio, ratio);
         if (ratio > pole_tolerance) ++report.unstable;
     }
-    if (remaining.empty()) report.largest_real_ratio = 0.0;
     return report;
 }
 

@@ -27,6 +27,7 @@ struct PoleReport {
     int unstable = 0;
     double largest_real_ratio = 0.0;
     double spectral_scale = 0.0;
+    std::complex<double> slowest;
 };
 
 // Poles of (-G_r, C_r). States with no capacitance or inductance are removed first: as an index-one block
