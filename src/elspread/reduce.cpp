@@ -1,5 +1,7 @@
 #include "elspread/reduce.hpp"
 
+#include <Eigen/SVD>
+
 #include <stdexcept>
 
 namespace elspread {
@@ -153,14 +155,64 @@ ReducedModel reduce_unsplit(const AffineSystem& system, const KrylovBasis& basis
     return model;
 }
 
+Eigen::MatrixXd coupled_directions(const Eigen::MatrixXd& block_rows, double largest)
+{
+    if (!block_rows.allFinite() || !(largest > 0.0)) throw std::runtime_error("no coupling to judge dead directions by");
+    Eigen::JacobiSVD<Eigen::MatrixXd> svd(block_rows, Eigen::ComputeFullU);
+    int rank = 0;
+    for (int k = 0; k < svd.singularValues().size(); ++k)
+        if (svd.singularValues()(k) > dead_coupling_tolerance * largest) ++rank;
+    return svd.matrixU().leftCols(rank);
+}
+
+int remove_dead_directions(const AffineSystem& system, SparseMatrix& split, std::vector<Block>& blocks, int& node_states)
+{
+    Eigen::MatrixXd coupling = Eigen::MatrixXd(SparseMatrix(split.transpose() * system.incidence * split));
+    int branch_states = static_cast<int>(split.cols()) - node_states;
+    Eigen::MatrixXd q = coupling.block(0, node_states, node_states, branch_states);
+    if (q.size() == 0) return 0;
+    double largest = Eigen::JacobiSVD<Eigen::MatrixXd>(q).singularValues()(0);
+    if (!(largest > 0.0)) throw std::runtime_error("the reduced incidence is zero");
+
+    Eigen::MatrixXd dense = Eigen::MatrixXd(split);
+    std::vector<Eigen::Triplet<double>> triplets;
+    std::vector<Block> kept_blocks;
+    int removed = 0;
+    int column = 0;
+    for (const Block& block : blocks) {
+        Eigen::MatrixXd columns = dense.middleCols(block.first, block.count);
+        if (block.kind == BlockKind::segment_nodes && block.count > 0) {
+            Eigen::MatrixXd coupled = coupled_directions(q.middleRows(block.first, block.count), largest);
+            removed += block.count - static_cast<int>(coupled.cols());
+            columns = columns * coupled;
+        }
+        Block kept = block;
+        kept.first = column;
+        kept.count = static_cast<int>(columns.cols());
+        for (int j = 0; j < kept.count; ++j)
+            for (int row = 0; row < columns.rows(); ++row)
+                if (columns(row, j) != 0.0) triplets.emplace_back(row, column + j, columns(row, j));
+        column += kept.count;
+        kept_blocks.push_back(kept);
+    }
+
+    node_states -= removed;
+    blocks = kept_blocks;
+    split.resize(system.size(), column);
+    split.setFromTriplets(triplets.begin(), triplets.end());
+    return removed;
+}
+
 ReducedModel reduce_split(const AffineSystem& system, const KrylovBasis& basis)
 {
     std::vector<Block> blocks;
     int node_states = 0;
     SparseMatrix split = split_basis(system, basis.vectors, blocks, node_states);
+    int removed = remove_dead_directions(system, split, blocks, node_states);
     ReducedModel model = project(system, split);
     model.blocks = blocks;
     model.node_states = node_states;
+    model.dead_removed = removed;
     return model;
 }
 

@@ -29,6 +29,7 @@ struct ReducedModel {
     Eigen::MatrixXd ports;
     std::vector<Block> blocks;
     int node_states = 0;
+    int dead_removed = 0;
 
     int segments() const { return static_cast<int>(node_c.size()); }
     Eigen::MatrixXd c_matrix(const Parameters& parameters) const;
@@ -44,12 +45,28 @@ Eigen::MatrixXd rank_revealing_basis(const Eigen::MatrixXd& m, double tolerance)
 SparseMatrix split_basis(const AffineSystem& system, const Eigen::MatrixXd& basis, std::vector<Block>& blocks,
                          int& node_states);
 
+// A node direction is dead when its coupling to the reduced branches is below this share of the largest.
+// Dropping a direction changes Z by about the square of its coupling, so 1e-6 moves Z by about 1e-12,
+// while the rounding that the block QR keeps as directions couples at 1e-10 to 1e-9 and gives ngspice
+// a numerically singular DC matrix.
+constexpr double dead_coupling_tolerance = 1e-6;
+
+// Orthonormal directions of a node block whose coupling, the singular values of the block's rows of Q,
+// lies above dead_coupling_tolerance times the largest coupling of the whole model.
+Eigen::MatrixXd coupled_directions(const Eigen::MatrixXd& block_rows, double largest);
+
+// Drops, inside each segment's node block, the directions that no reduced branch sees (the left singular
+// directions of that block's rows of Q = V1^T E V2 below dead_coupling_tolerance). Each is a pole at or
+// next to s = 0 that the ports neither drive nor see. The block keeps c_i times an identity, so a dropped
+// direction is decoupled at every parameter set. Returns the count dropped.
+int remove_dead_directions(const AffineSystem& system, SparseMatrix& split, std::vector<Block>& blocks, int& node_states);
+
 ReducedModel project(const AffineSystem& system, const SparseMatrix& basis);
 
 // The unsplit model V^T (G + sC) V of the Arnoldi basis itself.
 ReducedModel reduce_unsplit(const AffineSystem& system, const KrylovBasis& basis);
 
-// The structure-preserving model.
+// The structure-preserving model, with its dead directions removed.
 ReducedModel reduce_split(const AffineSystem& system, const KrylovBasis& basis);
 
 }

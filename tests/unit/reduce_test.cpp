@@ -3,6 +3,7 @@
 
 #include <gtest/gtest.h>
 
+#include <Eigen/SVD>
 #include <Eigen/SparseLU>
 
 #include <complex>
@@ -28,6 +29,15 @@ Eigen::Matrix2cd full_impedance(const AffineSystem& system, const Parameters& pa
     Eigen::SparseLU<Eigen::SparseMatrix<std::complex<double>>> lu(pencil);
     Eigen::MatrixXcd ports = system.ports.cast<std::complex<double>>();
     return ports.transpose() * lu.solve(ports);
+}
+
+int numerical_rank_of(const Eigen::MatrixXd& matrix)
+{
+    Eigen::JacobiSVD<Eigen::MatrixXd> svd(matrix);
+    int rank = 0;
+    for (int k = 0; k < svd.singularValues().size(); ++k)
+        if (svd.singularValues()(k) > 1e-10 * svd.singularValues()(0)) ++rank;
+    return rank;
 }
 
 Eigen::Matrix2cd reduced_impedance(const ReducedModel& model, const Parameters& parameters, std::complex<double> s)
@@ -159,4 +169,45 @@ TEST(Split, InBandImpedanceOfTheMeanLineAtOrderEight)
     Eigen::Matrix2cd full = full_impedance(system, mean, s);
     Eigen::Matrix2cd reduced = reduced_impedance(model, mean, s);
     EXPECT_LT(std::abs(full(1, 0) - reduced(1, 0)), 1e-8 * std::abs(full(1, 0)));
+}
+
+TEST(DeadDirections, CouplingJustPastTheTolerance)
+{
+    Eigen::MatrixXd kept = Eigen::MatrixXd::Zero(2, 3);
+    kept(0, 0) = 1.0;
+    kept(1, 1) = 1.01e-6;
+    Eigen::MatrixXd dropped = kept;
+    dropped(1, 1) = 0.99e-6;
+    EXPECT_EQ(coupled_directions(kept, 1.0).cols(), 2);
+    EXPECT_EQ(coupled_directions(dropped, 1.0).cols(), 1);
+    EXPECT_THROW(coupled_directions(kept, 0.0), std::runtime_error);
+}
+
+TEST(DeadDirections, RemovalLeavesImpedanceAndOneZeroPole)
+{
+    Line line = read_line_file(std::string(ELSPREAD_SOURCE_DIR) + "/tests/cases/paper_bus.line");
+    AffineSystem system = build_system(line);
+    Parameters mean = Parameters::mean_of(line);
+    double s0 = default_expansion_point(line, 0.0, 0.0).s0;
+    KrylovBasis basis = block_arnoldi(system, mean, {s0}, 10);
+
+    std::vector<Block> blocks;
+    int node_states = 0;
+    SparseMatrix split = split_basis(system, basis.vectors, blocks, node_states);
+    ReducedModel before = project(system, split);
+    ReducedModel after = reduce_split(system, basis);
+    EXPECT_GT(after.dead_removed, 0);
+    EXPECT_EQ(after.size, before.size - after.dead_removed);
+
+    Parameters low = mean;
+    for (auto& c : low.c) c *= 0.85;
+    for (std::complex<double> s : {std::complex<double>(0.0, 0.3 * s0), std::complex<double>(2.0 * s0, 0.0)}) {
+        Eigen::Matrix2cd z_before = reduced_impedance(before, low, s);
+        Eigen::Matrix2cd z_after = reduced_impedance(after, low, s);
+        EXPECT_LT((z_before - z_after).cwiseAbs().maxCoeff(), 1e-10 * z_before.cwiseAbs().maxCoeff());
+    }
+
+    int nodes = after.node_states;
+    Eigen::MatrixXd q = Eigen::MatrixXd(after.incidence).block(0, nodes, nodes, after.size - nodes);
+    EXPECT_EQ(nodes - numerical_rank_of(q), 1);
 }
