@@ -1,5 +1,5 @@
 LINE ?= tests/cases/paper_bus.line
-ORDER ?= 10,20
+ORDER ?= 10
 JOBS ?= $(shell nproc)
 
 .PHONY: all setup build run test signoff clean
@@ -14,8 +14,9 @@ build: setup
 	cmake --build build -j $(JOBS)
 
 run: build
-	build/elspread moments $(LINE) --order $(ORDER)
-	build/elspread passivity $(LINE) --order $(ORDER)
+	mkdir -p build/run
+	build/elspread reduce $(LINE) --order $(ORDER) -o build/run/reduced.sp
+	OMP_NUM_THREADS=1 sh scripts/playback $(LINE) $(ORDER) build/run/playback
 
 test: build
 	cd build && ctest -j $(JOBS) --output-on-failure

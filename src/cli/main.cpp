@@ -3,10 +3,15 @@
 #include "elspread/moments.hpp"
 #include "elspread/numbers.hpp"
 #include "elspread/passivity.hpp"
+#include "elspread/playback.hpp"
 #include "elspread/reduce.hpp"
+#include "elspread/response.hpp"
+#include "elspread/writer.hpp"
 
+#include <algorithm>
 #include <chrono>
 #include <cmath>
+#include <fstream>
 #include <iostream>
 #include <sstream>
 #include <string>
@@ -21,13 +26,24 @@ struct Options {
     std::vector<std::string> lines;
     std::vector<int> orders;
     std::vector<double> points;
+    std::vector<double> frequencies;
     double driver_ohm = 0.0;
     double load_farad = 0.0;
+    std::string output;
+    double from_hz = 1e3;
+    std::string deck_template = "decks/playback.sp";
+    std::string tran_template = "decks/playback_tran.sp";
 };
 
 const char* usage =
     "usage: elspread moments LINE... --order R[,R...] [--s0 S[,S...]] [--rs OHM] [--cl FARAD]\n"
-    "       elspread passivity LINE... --order R[,R...] [--s0 S[,S...]] [--rs OHM] [--cl FARAD]\n";
+    "       elspread passivity LINE... --order R[,R...] [--s0 S[,S...]] [--rs OHM] [--cl FARAD]\n"
+    "       elspread reduce LINE --order R [--s0 S[,S...]] [--rs OHM] [--cl FARAD] -o MODEL.sp\n"
+    "       elspread netlist LINE -o FULL.sp\n"
+    "       elspread response LINE --order R --freq F[,F...] [--s0 S[,S...]] [--rs OHM] [--cl FARAD]\n"
+    "       elspread band LINE --order R[,R...] [--from HZ] [--s0 S[,S...]] [--rs OHM] [--cl FARAD]\n"
+    "       elspread playback LINE --order R --dir DIR [--template DECK] [--tran-template DECK] [--s0 S[,S...]]\n"
+    "       elspread playback-check LINE --order R --dir DIR [--s0 S[,S...]]\n";
 
 std::vector<std::string> split_list(const std::string& text)
 {
@@ -65,6 +81,21 @@ Options parse_arguments(int argc, char** argv)
             }
         } else if (word == "--s0") {
             for (const auto& item : split_list(value())) options.points.push_back(number_argument("--s0", item));
+        } else if (word == "--freq") {
+            for (const auto& item : split_list(value())) {
+                double frequency = number_argument("--freq", item);
+                if (!(frequency > 0.0)) throw InputError("--freq takes positive frequencies, not '" + item + "'");
+                options.frequencies.push_back(frequency);
+            }
+        } else if (word == "--from") {
+            options.from_hz = number_argument("--from", value());
+            if (!(options.from_hz > 0.0)) throw InputError("--from must be positive");
+        } else if (word == "--template") {
+            options.deck_template = value();
+        } else if (word == "--tran-template") {
+            options.tran_template = value();
+        } else if (word == "--dir" || word == "-o") {
+            options.output = value();
         } else if (word == "--rs") {
             options.driver_ohm = number_argument("--rs", value());
             if (options.driver_ohm < 0.0) throw InputError("--rs must not be negative");
@@ -78,7 +109,16 @@ Options parse_arguments(int argc, char** argv)
         }
     }
     if (options.lines.empty()) throw InputError("no line file given\n" + std::string(usage));
-    if (options.orders.empty()) throw InputError("--order is required\n" + std::string(usage));
+    bool single = options.command == "reduce" || options.command == "netlist" || options.command == "response" ||
+                  options.command == "band" || options.command == "playback" || options.command == "playback-check";
+    if (single && options.lines.size() != 1) throw InputError(options.command + " takes one line file");
+    if (options.command != "netlist" && options.orders.empty()) throw InputError("--order is required\n" + std::string(usage));
+    bool writes = options.command == "reduce" || options.command == "netlist" || options.command == "playback" ||
+                  options.command == "playback-check";
+    if (writes && options.command != "netlist" && options.orders.size() != 1)
+        throw InputError(options.command + " takes one order");
+    if (writes && options.output.empty()) throw InputError(options.command + " needs -o FILE or --dir DIR");
+    if (options.command == "response" && options.frequencies.empty()) throw InputError("response needs --freq");
     return options;
 }
 
@@ -91,6 +131,8 @@ void print(const std::string& name, const std::string& value)
 {
     std::cout << name << " = " << value << "\n";
 }
+
+constexpr double in_band_limit = 1e-6;
 
 std::vector<double> expansion_points(const Line& line, const Options& options, const std::string& prefix)
 {
@@ -183,6 +225,7 @@ int run_passivity(const Options& options)
     int indefinite = 0;
     int unstable = 0;
     int zero_pole_error = 0;
+    int unobservable_zero = 0;
     Worst asymmetry_worst;
     Worst real_part_worst;
     for (const auto& path : options.lines) {
@@ -226,6 +269,7 @@ int run_passivity(const Options& options)
             print(prefix + "slowest_pole_real", poles.slowest.real());
             unstable += poles.unstable;
             zero_pole_error += std::abs(poles.observable_zero - 1);
+            unobservable_zero += poles.zero - poles.observable_zero;
             real_part_worst.offer(poles.largest_real_ratio, prefix + "poles");
 
             std::vector<std::complex<double>> frequencies;
@@ -242,12 +286,309 @@ int run_passivity(const Options& options)
     print("indefinite_count", indefinite);
     print("unstable_poles", unstable);
     print("observable_zero_poles_error", zero_pole_error);
+    print("unobservable_zero_poles", unobservable_zero);
     print("largest_real_ratio_max", real_part_worst.value());
     print("asymmetry_max", asymmetry_worst.value());
     print("asymmetry_worst_at", asymmetry_worst.where());
     return 0;
 }
 
+
+// in-band points of the check made before a model is written, as multiples of the lowest point
+const double in_band_factors[] = {0.01, 0.1, 0.3, 1.0};
+
+struct CheckedModel {
+    std::vector<double> points;
+    KrylovBasis basis;
+    ReducedModel model;
+    std::string provenance;
+};
+
+// Reduces the line at its mean and compares the reduced Z with the full Z in band before anything is written.
+CheckedModel reduce_and_check(const Line& line, const AffineSystem& system, const Options& options, int order)
+{
+    Parameters mean = Parameters::mean_of(line);
+    auto start = std::chrono::steady_clock::now();
+    CheckedModel checked;
+    checked.points = expansion_points(line, options, "");
+    checked.basis = block_arnoldi(system, mean, checked.points, order);
+    checked.model = reduce_split(system, checked.basis);
+    double reduce_seconds = seconds_since(start);
+    print("full_order", system.size());
+    print("order", checked.basis.columns());
+    print("split_order", checked.model.size);
+    print("dead_removed", checked.model.dead_removed);
+    print("reduce_s", reduce_seconds);
+
+    Worst in_band;
+    double lowest = *std::min_element(checked.points.begin(), checked.points.end());
+    for (double factor : in_band_factors) {
+        Complex s(0.0, factor * lowest);
+        double error = impedance_error(full_impedance(system, mean, s), reduced_impedance(checked.model, mean, s));
+        print("in_band_rel_err_at_" + format_number(factor) + "_s0", error);
+        in_band.offer(error, format_number(factor));
+    }
+    print("in_band_rel_err_max", in_band.value());
+    if (!(in_band.value() <= in_band_limit))
+        throw std::runtime_error("the reduced Z misses the full Z by " + format_number(in_band.value()) +
+                                 " in band, above " + format_number(in_band_limit) + "; no model written");
+
+    std::ostringstream provenance;
+    provenance << "order " << order << ", " << checked.basis.columns() << " basis columns, " << checked.model.size
+               << " states, s0 =";
+    for (double point : checked.points) provenance << " " << exact_number(point);
+    provenance << " rad/s";
+    checked.provenance = provenance.str();
+    return checked;
+}
+
+int run_reduce(const Options& options)
+{
+    Line line = read_line_file(options.lines.front());
+    AffineSystem system = build_system(line);
+    CheckedModel checked = reduce_and_check(line, system, options, options.orders.front());
+    write_file(options.output, write_reduced_model(line, checked.model, checked.provenance));
+    print("written", options.output);
+    return 0;
+}
+
+std::string read_text(const std::string& path)
+{
+    std::ifstream input(path);
+    if (!input) throw InputError(path + ":0: cannot open the file");
+    std::stringstream buffer;
+    buffer << input.rdbuf();
+    return buffer.str();
+}
+
+int run_playback(const Options& options)
+{
+    Line line = read_line_file(options.lines.front());
+    AffineSystem system = build_system(line);
+    CheckedModel checked = reduce_and_check(line, system, options, options.orders.front());
+    std::vector<Setting> settings = playback_settings(line);
+    DeckValues values = playback_values(line, *std::min_element(checked.points.begin(), checked.points.end()));
+    std::string deck = fill_playback_deck(read_text(options.deck_template), line, settings, values);
+    std::string tran_deck = fill_playback_deck(read_text(options.tran_template), line, settings, values);
+
+    write_file(options.output + "/reduced.sp", write_reduced_model(line, checked.model, checked.provenance));
+    write_file(options.output + "/full.sp", write_full_ladder(line));
+    write_file(options.output + "/playback.sp", deck);
+    write_file(options.output + "/playback_tran.sp", tran_deck);
+    print("written", options.output + "/playback.sp");
+    print("written", options.output + "/playback_tran.sp");
+    return 0;
+}
+
+// the wrdata columns of each AC run: the full net driven at the near end, then at the far end, then the reduced
+const char* playback_vectors[] = {"v(fn_near)", "v(fn_far)", "v(ff_near)", "v(ff_far)",
+                                  "v(rn_near)", "v(rn_far)", "v(rf_near)", "v(rf_far)"};
+
+double four_entry_error(const Eigen::Matrix2cd& reference, const Eigen::Matrix2cd& value)
+{
+    double worst = 0.0;
+    for (int row = 0; row < 2; ++row)
+        for (int column = 0; column < 2; ++column) {
+            double size = std::abs(reference(row, column));
+            if (!(size > 0.0)) throw std::runtime_error("an impedance entry of the engine is zero");
+            worst = std::max(worst, std::abs(value(row, column) - reference(row, column)) / size);
+        }
+    return worst;
+}
+
+int run_playback_check(const Options& options)
+{
+    Line line = read_line_file(options.lines.front());
+    AffineSystem system = build_system(line);
+    Options quiet = options;
+    std::cout.setstate(std::ios::failbit);
+    CheckedModel checked = reduce_and_check(line, system, quiet, options.orders.front());
+    std::cout.clear();
+    std::vector<Setting> settings = playback_settings(line);
+    DeckValues values = playback_values(line, *std::min_element(checked.points.begin(), checked.points.end()));
+
+    Worst reduced_error;
+    Worst full_error;
+    int rows = 0;
+    for (const Setting& setting : settings) {
+        std::string path = options.output + "/ac_" + setting.name + ".txt";
+        Table table = read_table(path);
+        std::vector<std::string> expected = {"frequency"};
+        for (const char* vector : playback_vectors) {
+            expected.push_back(vector);
+            expected.push_back(vector);
+        }
+        if (table.names != expected) throw InputError(path + ":1: the columns are not the playback vectors");
+        for (const auto& row : table.rows) {
+            double frequency = row[0];
+            if (!(frequency > 0.0)) throw InputError(path + ": a frequency is not positive");
+            auto entry = [&](int vector) { return Complex(row[1 + 2 * vector], row[2 + 2 * vector]); };
+            Eigen::Matrix2cd full_ngspice, reduced_ngspice;
+            full_ngspice << entry(0), entry(2), entry(1), entry(3);
+            reduced_ngspice << entry(4), entry(6), entry(5), entry(7);
+            Complex s(0.0, 2.0 * M_PI * frequency);
+            Eigen::Matrix2cd full_engine = shunted(full_impedance(system, setting.parameters, s), values.shunt_ohm);
+            Eigen::Matrix2cd reduced_engine = shunted(reduced_impedance(checked.model, setting.parameters, s), values.shunt_ohm);
+            std::string at = line.name + "." + setting.name + "." + format_number(frequency);
+            full_error.offer(four_entry_error(full_engine, full_ngspice), at);
+            reduced_error.offer(four_entry_error(reduced_engine, reduced_ngspice), at);
+            ++rows;
+        }
+    }
+
+    LogSummary log = read_log(options.output + "/ngspice.log");
+    LogSummary tran_log = read_log(options.output + "/ngspice_tran.log");
+    auto fall = tran_log.measures.find("fall50");
+    if (fall == tran_log.measures.end()) throw std::runtime_error(options.output + "/ngspice_tran.log: no fall50 measure");
+    auto start_level = tran_log.measures.find("v(far)");
+    if (start_level == tran_log.measures.end()) throw std::runtime_error(options.output + "/ngspice_tran.log: no op level");
+
+    std::string prefix = line.name + ".";
+    print(prefix + "ac_points", rows);
+    print(prefix + "reduced_worst_at", reduced_error.where());
+    print(prefix + "full_worst_at", full_error.where());
+    print(prefix + "op_far_v", start_level->second);
+    print(prefix + "fall50_s", fall->second);
+    print("reduced_rel_err_max", reduced_error.value());
+    print("full_rel_err_max", full_error.value());
+    print("dc_messages", log.dc_messages + tran_log.dc_messages);
+    return 0;
+}
+
+int run_netlist(const Options& options)
+{
+    Line line = read_line_file(options.lines.front());
+    write_file(options.output, write_full_ladder(line));
+    print("sections", line.total_sections());
+    print("written", options.output);
+    return 0;
+}
+
+int run_response(const Options& options)
+{
+    Line line = read_line_file(options.lines.front());
+    AffineSystem system = build_system(line);
+    Parameters mean = Parameters::mean_of(line);
+    Worst transfer_error;
+    for (int order : options.orders) {
+        std::string prefix = "order" + std::to_string(order) + ".";
+        std::vector<double> points = expansion_points(line, options, prefix);
+        KrylovBasis basis = block_arnoldi(system, mean, points, order);
+        ReducedModel model = reduce_split(system, basis);
+        print(prefix + "split_order", model.size);
+        for (size_t k = 0; k < options.frequencies.size(); ++k) {
+            double frequency = options.frequencies[k];
+            Complex s(0.0, 2.0 * M_PI * frequency);
+            Eigen::Matrix2cd full = full_impedance(system, mean, s);
+            Eigen::Matrix2cd reduced = reduced_impedance(model, mean, s);
+            std::string at = prefix + "f" + std::to_string(k + 1) + ".";
+            print(at + "freq_hz", frequency);
+            const char* names[3] = {"z11", "z21", "z22"};
+            const int entries[3][2] = {{0, 0}, {1, 0}, {1, 1}};
+            for (int e = 0; e < 3; ++e) {
+                Complex f = full(entries[e][0], entries[e][1]);
+                Complex r = reduced(entries[e][0], entries[e][1]);
+                print(at + "full." + names[e] + "_re", f.real());
+                print(at + "full." + names[e] + "_im", f.imag());
+                print(at + "reduced." + names[e] + "_re", r.real());
+                print(at + "reduced." + names[e] + "_im", r.imag());
+            }
+            double h_full = std::abs(transfer(full, options.driver_ohm));
+            double h_reduced = std::abs(transfer(reduced, options.driver_ohm));
+            print(at + "full.h_mag", h_full);
+            print(at + "reduced.h_mag", h_reduced);
+            print(at + "h_rel_err", std::abs(h_reduced - h_full) / h_full);
+            transfer_error.offer(std::abs(h_reduced - h_full) / h_full, at);
+        }
+    }
+    print("h_rel_err_max", transfer_error.value());
+    print("h_worst_at", transfer_error.where());
+    return 0;
+}
+
+std::vector<std::pair<std::string, Parameters>> bound_corners(const Line& line)
+{
+    int segments = static_cast<int>(line.segments.size());
+    auto corner = [&](auto sense_of) {
+        Parameters parameters = Parameters::mean_of(line);
+        for (int i = 0; i < segments; ++i) {
+            const Segment& segment = line.segments[i];
+            if (!segment.r_bound || !segment.c_bound || (line.is_rlc() && !segment.l_bound))
+                throw InputError(line.file + ":" + std::to_string(segment.line_number) + ": segment '" + segment.name +
+                                 "' has no bound for its corners");
+            double sense = sense_of(i);
+            parameters.r[i] *= 1.0 + sense * *segment.r_bound;
+            parameters.c[i] *= 1.0 + sense * *segment.c_bound;
+            if (line.is_rlc()) parameters.l[i] *= 1.0 + sense * *segment.l_bound;
+        }
+        return parameters;
+    };
+    return {{"mean", Parameters::mean_of(line)},
+            {"low", corner([](int) { return -1.0; })},
+            {"high", corner([](int) { return 1.0; })},
+            {"odd_low", corner([](int i) { return i % 2 == 0 ? -1.0 : 1.0; })},
+            {"odd_high", corner([](int i) { return i % 2 == 0 ? 1.0 : -1.0; })}};
+}
+
+// the scan runs from --from in 50 steps a decade, 4.7% apart, and stops at the first miss or at 1e4 times
+// the lowest point
+constexpr int scan_steps_per_decade = 50;
+constexpr double band_tolerance = 0.01;
+
+int run_band(const Options& options, double from_hz)
+{
+    Line line = read_line_file(options.lines.front());
+    AffineSystem system = build_system(line);
+    Parameters mean = Parameters::mean_of(line);
+    auto corners = bound_corners(line);
+    for (int order : options.orders) {
+        std::string suffix = "_order" + std::to_string(order);
+        auto start = std::chrono::steady_clock::now();
+        std::vector<double> points = expansion_points(line, options, "order" + std::to_string(order) + ".");
+        KrylovBasis basis = block_arnoldi(system, mean, points, order);
+        ReducedModel model = reduce_split(system, basis);
+        print("reduce_s" + suffix, seconds_since(start));
+        print("order" + suffix, basis.columns());
+        print("split_order" + suffix, model.size);
+
+        std::vector<std::pair<Eigen::MatrixXd, Eigen::MatrixXd>> reduced_matrices;
+        for (const auto& corner : corners)
+            reduced_matrices.emplace_back(model.g_matrix(corner.second), model.c_matrix(corner.second));
+
+        double stop_hz = 1e4 * *std::min_element(points.begin(), points.end()) / (2.0 * M_PI);
+        std::vector<double> frequencies;
+        std::vector<bool> passes;
+        double full_seconds = 0.0;
+        int full_solves = 0;
+        double worst_in_band = 0.0;
+        for (int step = 0;; ++step) {
+            double frequency = from_hz * std::pow(10.0, static_cast<double>(step) / scan_steps_per_decade);
+            if (frequency > stop_hz) break;
+            Complex s(0.0, 2.0 * M_PI * frequency);
+            double worst = 0.0;
+            for (const auto& corner : corners) {
+                auto solve_start = std::chrono::steady_clock::now();
+                Complex full = transfer(full_impedance(system, corner.second, s), options.driver_ohm);
+                full_seconds += seconds_since(solve_start);
+                ++full_solves;
+                const auto& matrices = reduced_matrices[&corner - corners.data()];
+                Complex reduced = transfer(reduced_impedance(matrices.first, matrices.second, model.ports, s), options.driver_ohm);
+                worst = std::max(worst, std::abs(std::abs(reduced) - std::abs(full)) / std::abs(full));
+            }
+            frequencies.push_back(frequency);
+            passes.push_back(worst <= band_tolerance);
+            if (!passes.back()) break;
+            worst_in_band = std::max(worst_in_band, worst);
+        }
+        double edge = band_edge(frequencies, passes);
+        if (passes.back()) print("band_stopped_at_scan_end" + suffix, 1);
+        print("band_1pct_mhz" + suffix, edge / 1e6);
+        print("h_rel_err_max_in_band" + suffix, worst_in_band);
+        print("full_solve_s" + suffix, full_seconds / full_solves);
+        print("full_solves" + suffix, full_solves);
+    }
+    return 0;
+}
 }
 
 int main(int argc, char** argv)
@@ -256,6 +597,12 @@ int main(int argc, char** argv)
         Options options = parse_arguments(argc, argv);
         if (options.command == "moments") return run_moments(options);
         if (options.command == "passivity") return run_passivity(options);
+        if (options.command == "reduce") return run_reduce(options);
+        if (options.command == "netlist") return run_netlist(options);
+        if (options.command == "response") return run_response(options);
+        if (options.command == "band") return run_band(options, options.from_hz);
+        if (options.command == "playback") return run_playback(options);
+        if (options.command == "playback-check") return run_playback_check(options);
         throw InputError("unknown command '" + options.command + "'\n" + usage);
     } catch (const std::exception& error) {
         std::cout.flush();

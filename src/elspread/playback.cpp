@@ -1,0 +1,233 @@
+#include "elspread/playback.hpp"
+
+#include "elspread/mna.hpp"
+#include "elspread/numbers.hpp"
+#include "elspread/writer.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <regex>
+#include <sstream>
+#include <stdexcept>
+
+namespace elspread {
+
+std::vector<Setting> playback_settings(const Line& line)
+{
+    int segments = static_cast<int>(line.segments.size());
+    auto corner = [&](const std::string& name, auto sense_of) {
+        Parameters parameters = Parameters::mean_of(line);
+        for (int i = 0; i < segments; ++i) {
+            const Segment& segment = line.segments[i];
+            if (!segment.r_bound || !segment.c_bound || (line.is_rlc() && !segment.l_bound))
+                throw InputError(line.file + ":" + std::to_string(segment.line_number) + ": segment '" + segment.name +
+                                 "' has no bound for the spread corners");
+            double sense = sense_of(i);
+            parameters.r[i] *= 1.0 + sense * *segment.r_bound;
+            parameters.c[i] *= 1.0 + sense * *segment.c_bound;
+            if (line.is_rlc()) parameters.l[i] *= 1.0 + sense * *segment.l_bound;
+        }
+        return Setting{name, parameters};
+    };
+    return {Setting{"mean", Parameters::mean_of(line)},
+            corner("low", [](int) { return -1.0; }),
+            corner("high", [](int) { return 1.0; }),
+            corner("odd_low", [](int i) { return i % 2 == 0 ? -1.0 : 1.0; })};
+}
+
+DeckValues playback_values(const Line& line, double lowest_point)
+{
+    DeckValues values;
+    values.low_hz = 0.01 * lowest_point / (2.0 * M_PI);
+    values.high_hz = lowest_point / (2.0 * M_PI);
+    double longest = std::max(elmore_constant(line, values.source_ohm, 0.0), flight_time(line));
+    values.edge_start = 0.1 * longest;
+    values.edge_end = 0.2 * longest;
+    values.tran_step = longest / 50.0;
+    values.tran_stop = 3.0 * longest;
+    return values;
+}
+
+Eigen::Matrix2cd shunted(const Eigen::Matrix2cd& z, double shunt_ohm)
+{
+    if (!(shunt_ohm > 0.0)) throw std::invalid_argument("a shunt must be positive");
+    Eigen::Matrix2cd admittance = z.inverse();
+    admittance += Eigen::Matrix2cd::Identity() / shunt_ohm;
+    return admittance.inverse();
+}
+
+namespace {
+
+void replace_marker(std::string& text, const std::string& marker, const std::string& value)
+{
+    std::string key = "@" + marker + "@";
+    size_t at = text.find(key);
+    while (at != std::string::npos) {
+        text.replace(at, key.size(), value);
+        at = text.find(key, at + value.size());
+    }
+}
+
+std::vector<std::pair<std::string, std::vector<double>*>> named(Parameters& parameters, bool rlc)
+{
+    std::vector<std::pair<std::string, std::vector<double>*>> lists = {{"r", &parameters.r}, {"c", &parameters.c}};
+    if (rlc) lists.push_back({"l", &parameters.l});
+    return lists;
+}
+
+}
+
+std::string fill_playback_deck(const std::string& deck_template, const Line& line, const std::vector<Setting>& settings,
+                               const DeckValues& values)
+{
+    if (settings.empty() || settings.front().name != "mean") throw std::invalid_argument("the first setting must be the mean");
+    std::string text = deck_template;
+
+    Parameters mean = settings.front().parameters;
+    std::ostringstream parameters;
+    std::ostringstream instance;
+    for (const auto& list : named(mean, line.is_rlc())) {
+        for (size_t i = 0; i < list.second->size(); ++i) {
+            std::string name = list.first + std::to_string(i + 1);
+            parameters << ".param p_" << name << "=" << exact_number((*list.second)[i]) << "\n";
+            instance << (instance.tellp() > 0 ? " " : "") << name << "={p_" << name << "}";
+        }
+    }
+
+    std::ostringstream control;
+    auto alter = [&](Parameters parameters_of_setting) {
+        for (const auto& list : named(parameters_of_setting, line.is_rlc()))
+            for (size_t i = 0; i < list.second->size(); ++i)
+                control << "alterparam p_" << list.first << i + 1 << " = " << exact_number((*list.second)[i]) << "\n";
+        control << "reset\n";
+    };
+    for (const Setting& setting : settings) {
+        alter(setting.parameters);
+        control << "ac dec " << values.points_per_decade << " " << exact_number(values.low_hz) << " "
+                << exact_number(values.high_hz) << "\n";
+        control << "wrdata ac_" << setting.name
+                << ".txt v(fn_near) v(fn_far) v(ff_near) v(ff_far) v(rn_near) v(rn_far) v(rf_near) v(rf_far)\n";
+    }
+    alter(mean);
+
+    replace_marker(text, "LINE", line.name);
+    replace_marker(text, "PARAMETERS", parameters.str());
+    replace_marker(text, "FULL", full_subcircuit_name(line));
+    replace_marker(text, "REDUCED", reduced_subcircuit_name(line));
+    replace_marker(text, "INSTANCE", instance.str());
+    replace_marker(text, "EDGE_START", exact_number(values.edge_start));
+    replace_marker(text, "EDGE_END", exact_number(values.edge_end));
+    replace_marker(text, "SOURCE_OHM", exact_number(values.source_ohm));
+    replace_marker(text, "SHUNT_OHM", exact_number(values.shunt_ohm));
+    replace_marker(text, "SETTINGS", control.str());
+    replace_marker(text, "TRAN_STEP", exact_number(values.tran_step));
+    replace_marker(text, "TRAN_STOP", exact_number(values.tran_stop));
+    for (const char* required : {"PARAMETERS", "INSTANCE", "REDUCED"})
+        if (deck_template.find(std::string("@") + required + "@") == std::string::npos)
+            throw std::runtime_error(std::string("deck template lacks the marker @") + required + "@");
+    if (text.find('@') != std::string::npos) throw std::runtime_error("deck template has an unknown marker");
+    return text;
+}
+
+Table read_table(const std::string& path)
+{
+    std::ifstream input(path);
+    if (!input) throw InputError(path + ":0: cannot open the table");
+    Table table;
+    std::string raw;
+    int line_number = 0;
+    size_t width = 0;
+    while (std::getline(input, raw)) {
+        ++line_number;
+        std::istringstream words(raw);
+        std::vector<std::string> items;
+        std::string word;
+        while (words >> word) items.push_back(word);
+        if (items.empty()) continue;
+        if (table.names.empty()) {
+            table.names = items;
+            width = items.size();
+            continue;
+        }
+        if (items.size() != width)
+            throw InputError(path + ":" + std::to_string(line_number) + ": " + std::to_string(items.size()) +
+                             " columns where the header has " + std::to_string(width));
+        std::vector<double> row;
+        for (const auto& item : items) {
+            char* end = nullptr;
+            double value = std::strtod(item.c_str(), &end);
+            if (end == item.c_str() || *end != '\0' || !std::isfinite(value))
+                throw InputError(path + ":" + std::to_string(line_number) + ": not a number: '" + item + "'");
+            row.push_back(value);
+        }
+        table.rows.push_back(row);
+    }
+    if (table.names.empty()) throw InputError(path + ":" + std::to_string(line_number) + ": empty table");
+    if (table.rows.empty()) throw InputError(path + ":" + std::to_string(line_number) + ": table has no rows");
+    return table;
+}
+
+LogSummary parse_log(const std::string& text, const std::string& name)
+{
+    static const std::vector<std::regex> passed = {
+        std::regex(R"(^Note: No compatibility mode selected!$)"),
+        std::regex(R"(^Note: Compatibility modes selected: [a-z ]+$)"),
+        std::regex(R"(^Circuit: .*$)"),
+        std::regex(R"(^Doing analysis at TEMP = [-+0-9.eE]+ and TNOM = [-+0-9.eE]+$)"),
+        std::regex(R"(^Using SPARSE 1\.3 as Direct Linear Solver$)"),
+        std::regex(R"(^No\. of Data Rows : [0-9]+$)"),
+        std::regex(R"(^Reset re-loads circuit .*$)"),
+        std::regex(R"(^Note: Simulation executed from \.control section $)"),
+        std::regex(R"(^Note: Simulation executed from \.control section$)"),
+        std::regex(R"(^Initial Transient Solution$)"),
+        std::regex(R"(^-+$)"),
+        std::regex(R"(^Node\s+Voltage$)")};
+    static const std::regex dc_message(R"((singular matrix|gmin step|source step|transient op))", std::regex::icase);
+    static const std::regex measure(R"(^\s*([A-Za-z_][A-Za-z0-9_()]*)\s*=\s*([-+0-9.eE]+)(\s.*)?$)");
+    static const std::regex progress(R"(\s*Reference value :\s*[-+0-9.eE]+|\r)");
+    static const std::regex failure(R"((error|fail|no such vector|not found|out of interval))", std::regex::icase);
+
+    LogSummary summary;
+    std::istringstream stream(text);
+    std::string raw;
+    int line_number = 0;
+    while (std::getline(stream, raw)) {
+        ++line_number;
+        raw = std::regex_replace(raw, progress, "");
+        std::string where = name + ":" + std::to_string(line_number) + ": ";
+        if (raw.find_first_not_of(" \t") == std::string::npos) continue;
+        if (std::regex_search(raw, dc_message)) {
+            ++summary.dc_messages;
+            continue;
+        }
+        if (std::regex_search(raw, failure)) throw std::runtime_error(where + "ngspice reports: " + raw);
+        std::smatch match;
+        if (std::regex_match(raw, match, measure)) {
+            double value = 0.0;
+            char* end = nullptr;
+            std::string number = match[2];
+            value = std::strtod(number.c_str(), &end);
+            if (end == number.c_str() || *end != '\0' || !std::isfinite(value))
+                throw std::runtime_error(where + "measure is not a number: " + raw);
+            summary.measures[match[1]] = value;
+            continue;
+        }
+        bool known = false;
+        for (const auto& pattern : passed)
+            if (std::regex_match(raw, pattern)) known = true;
+        if (!known) throw std::runtime_error(where + "unparsed ngspice line: " + raw);
+    }
+    return summary;
+}
+
+LogSummary read_log(const std::string& path)
+{
+    std::ifstream input(path);
+    if (!input) throw InputError(path + ":0: cannot open the log");
+    std::stringstream buffer;
+    buffer << input.rdbuf();
+    return parse_log(buffer.str(), path);
+}
+
+}
