@@ -2,7 +2,7 @@
 
 Elspread re-times sky130 I/O paths at wire-spread and temperature corners that the kit's sky130_fd_io Liberty does not cover. Its engine is the structure-preserving parameterized model-order reduction (SPMOR) of the reference paper, which turns a long RC or RLC net into a small model that keeps each segment's r, c and l as parameters. A corner or a Monte Carlo sample then changes parameters on the small model instead of simulating the full net.
 
-Release 1 is the engine, Release 2 drives the lines with sky130 pads and core cells and times them in OpenSTA, and Release 3 writes pad Liberty. The engine's core is built: the line reader, the affine MNA pair, the block Arnoldi basis, the SPMOR split, and the moment and passivity checks. What is not built yet stands in signoff/pending.
+Release 1 is the engine, Release 2 drives the lines with sky130 pads and core cells and times them in OpenSTA, and Release 3 writes pad Liberty. Of Release 1, the line reader, the affine MNA pair, the block Arnoldi basis, the SPMOR split, the moment and passivity checks, the subcircuit writers, the ngspice playback and the paper's single-bus example are built. What is not built yet stands in signoff/pending.
 
 ## Commands
 
@@ -10,12 +10,12 @@ Both commands install the Debian packages they need where any is missing (as roo
 
 | command | does |
 |---|---|
-| `make run` | runs `elspread moments` and `elspread passivity` on the paper's single bus (tests/cases/paper_bus.line) at orders 10 and 20; `LINE=` and `ORDER=` choose another line and orders |
+| `make run` | reduces the paper's single bus (tests/cases/paper_bus.line) at order 10 into build/run/reduced.sp, then plays the reduced subcircuit and the full ladder back in ngspice against the engine in build/run/playback; `LINE=` and `ORDER=` choose another line and order |
 | `make test` | runs the unit tests and the command tests through ctest |
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the project's machines and is not part of this repository. `make signoff` runs `signoff run signoff/elspread.toml`, which runs the benches in benches/, judges their figures against the rows of signoff/elspread.limits.toml, and plants each fault of tests/faults in a copy of the project. Only a last line of SIGNOFF PASS is signed off.
+The project needs two tools that are installed on the project's machines and are not part of this repository: ngspice 45 and the `signoff` command. `make signoff` runs `signoff run signoff/elspread.toml`, which runs the benches in benches/, judges their figures against the rows of signoff/elspread.limits.toml, and plants each fault of tests/faults in a copy of the project. Only a last line of SIGNOFF PASS is signed off.
 
 signoff/pending lists every figure, part, cell, corner and fault of the specification that is not met or not built yet. An accuracy row never stands there: scripts/check-pending fails when a pending key names one of the rows in signoff/accuracy. CI (.ci/run) installs the packages, runs `make test`, runs signoff whole, prints the pending list and runs that check.
 
@@ -23,15 +23,18 @@ signoff/pending lists every figure, part, cell, corner and fault of the specific
 
 | folder | holds |
 |---|---|
-| src/elspread | the library: line reader, MNA pair, Arnoldi, split, moments, passivity |
+| src/elspread | the library: line reader, MNA pair, Arnoldi, split, moments, passivity, response, writers, playback parsing |
 | src/cli | the `elspread` command |
+| decks | the ngspice deck templates of the playback |
 | benches | the commands signoff runs, printing `name = value` |
+| scripts | the playback job for one line, the pending check and the set-up |
 | signoff | the signoff configuration, its limits, the pending list and the accuracy rows |
 | tests/unit | GoogleTest unit tests |
 | tests/cases | line files and other inputs written for the project |
 | tests/faults | planted faults as patches, and the rebuild they need |
 | docs | the reference manual and the project's review table |
 | doc | the cases of the second review of the plan |
+| reports | short reports, each naming the run that made its figures |
 
 ## Documents
 
@@ -40,3 +43,4 @@ signoff/pending lists every figure, part, cell, corner and fault of the specific
 | docs/manual.md | the line format, the commands, the checks and their tolerances |
 | docs/review.md | each finding of the design review and the test or run that covers it |
 | doc/design_review.rst | the cases of the second review of the plan and what became of each |
+| reports/paper-example.md | the single-bus example of the SPMOR paper reproduced, with its figures |

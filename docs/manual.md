@@ -15,6 +15,8 @@ The Krylov basis is built once at the mean parameters by block Arnoldi on A = (G
 
 The split takes the basis apart into the node rows of each segment, the branch rows of each segment, and the two port nodes, which stay 1x1 unit blocks. Each block is re-orthonormalised by Gram-Schmidt with column pivoting, a second pass and the same deflation rule, under the plain inner product. The reduced model is the congruence C_r(p) = V^T C(p) V and G_r(p) = V^T G(p) V, kept as one reduced unit matrix for each segment parameter, so it can be evaluated at any parameters without reducing again. Segment i's reduced capacitance, inductance and resistance are c_i, l_i and r_i times an identity on its own blocks.
 
+The node blocks usually keep more columns than the branch blocks, so Q = V1^T E V2 leaves node directions that no reduced branch sees. Each is a pole at s = 0 that the ports neither drive nor see, and it would leave ngspice a singular DC matrix. The split removes them inside each segment's node block: it keeps only the left singular directions of that block's rows of Q whose coupling exceeds 1e-6 of the largest coupling in the model. Because the block carries c_i times an identity, a removed direction is decoupled at every parameter set, and Z is unchanged to about the square of its coupling. The removal is chosen over a 1 Tohm shunt on every reduced node because it keeps the segment structure exactly and adds no conductance that would have to be shown harmless at the bottom of the band. The rounding that the block QR keeps as directions couples near the deflation tolerance, not at exact zero, which is why the removal uses a threshold.
+
 ## Expansion points
 
 The default point is s0 = 1/max(tau, T). tau is the Elmore constant of the mean line with the driver resistance and far-end load given by `--rs` and `--cl` (both zero by default), and T is the flight time, the sum over segments of sections times sqrt(l c). A point given with `--s0` is refused when s0 T exceeds 10, because a point far above 1/T sees only the sections near each port and the model carries no transmission. A point at or below zero is refused, because an open line has no DC path to ground.
@@ -48,18 +50,32 @@ The reader refuses, with the file name and line number, an unknown card or key, 
 
 At a temperature T, r and r_sigma of each segment scale by 1 + tc1 (T - tnom) + tc2 (T - tnom)^2. A segment without tnom and tc1 is refused at every temperature, so a corner never takes the reference r by default. The engine reads these keys now. Their use in SPEF and decks, and coefficients from the kit's metal data, come with Release 2's corners.
 
+## Written models
+
+`elspread reduce` writes the split model as one `.subckt LINE_reduced near far params: ...`, and `elspread netlist` writes the full ladder as `.subckt LINE_full near far params: ...`. Both take the same parameters, r1 to rk, c1 to ck and, on an RLC line, l1 to lk, numbered from the near end and defaulting to the line's means. Only element values carry parameters, so `alterparam` and `reset` move a corner without a new netlist.
+
+In the reduced model each reduced node is a node with a capacitor {c_i} to ground, and the port nodes are the pins themselves. Each reduced branch is a voltage source forming Q^T v, in series with {r_j}, {l_j} and a zero-volt sense source. The nodes draw Q i through current-controlled sources on those sense sources. Q^T v is summed by voltage-controlled currents into a 1 ohm resistor and buffered by a unit voltage-controlled source, so every element is linear. Before it writes, `reduce` checks that each segment's reduced unit matrices are an identity on its blocks within 1e-12, and that the reduced Z matches the full Z within 1e-6 at 0.01, 0.1, 0.3 and 1 times the lowest point on the imaginary axis, Z11, Z21 and Z22 each against its own size. A file is written to a temporary name and renamed, so a failed step leaves no file.
+
 ## Commands
 
-| command | prints |
+| command | does |
 |---|---|
-| `elspread moments LINE... --order R[,R...]` | the moment errors of the unsplit basis and of the split model, for each line and order |
-| `elspread passivity LINE... --order R[,R...]` | semidefiniteness, poles and asymmetry of the split model, for each line and order |
+| `elspread moments LINE... --order R[,R...]` | prints the moment errors of the unsplit basis and of the split model, for each line and order |
+| `elspread passivity LINE... --order R[,R...]` | prints semidefiniteness, poles and asymmetry of the split model, for each line and order |
+| `elspread reduce LINE --order R -o MODEL.sp` | writes the reduced subcircuit and prints its order, size, time and in-band errors |
+| `elspread netlist LINE -o FULL.sp` | writes the full ladder |
+| `elspread response LINE --order R[,R...] --freq F[,F...]` | prints Z of the full and the reduced model and \|H\| = \|Z21 / (Z11 + Rs)\| of both at each frequency in Hz |
+| `elspread band LINE --order R[,R...] [--from HZ]` | scans \|H\| from HZ (1 kHz by default) in 50 steps a decade at the mean and at the four bound corners, and prints the highest frequency before the first step where any corner misses 1% |
+| `elspread playback LINE --order R --dir DIR` | writes reduced.sp, full.sp, playback.sp and playback_tran.sp into DIR from the deck templates |
+| `elspread playback-check LINE --order R --dir DIR` | reads the ngspice tables and logs in DIR and prints the playback figures |
 
 | option | meaning |
 |---|---|
-| `--order R[,R...]` | block iterations at each point; required |
+| `--order R[,R...]` | block iterations at each point; required but for `netlist` |
 | `--s0 S[,S...]` | expansion points in rad/s instead of the default point |
-| `--rs OHM`, `--cl FARAD` | driver resistance and far-end load for the Elmore constant of the default point |
+| `--rs OHM`, `--cl FARAD` | driver resistance and far-end load, for the Elmore constant of the default point and for H |
+| `-o FILE`, `--dir DIR` | the file or folder written |
+| `--template DECK`, `--tran-template DECK` | the deck templates of `playback`, decks/playback.sp and decks/playback_tran.sp by default |
 
 Every printed line is `name = value`. Lines for one run start with `LINE.orderR.`, and the last lines give the worst over all runs, with the run it came from. A missing file, a garbled input or a failed solve prints the file and line on standard error and exits with 1, with no figure printed as the worst.
 
@@ -70,7 +86,12 @@ Every printed line is `name = value`. Lines for one run start with `LINE.orderR.
 | `indefinite_count` | reduced C and G + G^T matrices that are not positive semidefinite, at the mean and, where the line has bounds, at all parameters low and all high |
 | `unstable_poles` | finite, non-zero poles with a real part above 1e-9 of the spectral scale |
 | `observable_zero_poles_error` | the sum over runs of the absolute difference between the zero poles seen from the ports and one |
+| `unobservable_zero_poles` | zero poles that the ports neither drive nor see, summed over runs |
 | `asymmetry_max` | largest \|Z12 - Z21\| over the largest entry of Z |
+| `reduced_rel_err_max` | worst relative error of ngspice's Z of the written reduced model against the engine's, each of the four entries against its own size |
+| `full_rel_err_max` | the same for the written full ladder against the engine's full Z |
+| `dc_messages` | singular-matrix, gmin stepping, source stepping and transient-op messages in both ngspice logs |
+| `band_1pct_mhz_orderR` | the band edge of `band` in MHz |
 
 ## Checks
 
@@ -87,6 +108,12 @@ The passivity check judges the split model at the mean parameters.
 | remaining poles | real part over the spectral scale, the larger of the largest pole and the norm of G_r over the norm of C_r | at most 1e-9 |
 | symmetry | Z_r at 0.01, 0.1, 1 and 10 times s0, real and imaginary | relative asymmetry, judged by the row |
 
+## Playback
+
+The playback runs one ngspice session a line. decks/playback.sp instantiates the full ladder and the reduced model twice each, fed by a 1 A AC current at the near port of one copy and at the far port of the other, so one AC run gives all four entries of Z for both nets. Every port carries a 1e9 ohm resistor to ground, which gives the open line a DC reference that ngspice can pivot on; the engine adds the same resistors to its Z before comparing. The session sets the mean, then every parameter at its low bound, at its high bound, and odd segments low with even ones high, each by `alterparam` and `reset`, and writes each AC run from 0.01 to 1 times the lowest point in 5 points a decade with `wrdata`. A second session, decks/playback_tran.sp, drives the reduced net alone from 1 V through 50 ohm into an open far end, prints its operating point and measures the far end's first 50% fall. The full ladders are kept out of that session, because their unknowns would be solved again at every time step while they stand still.
+
+`playback-check` reads the tables and the logs strictly. A table row of the wrong width, a word that is not a number, a missing file, an ngspice error, a failed measure or any log line it does not know fails the bench. ngspice under signoff reads signoff's own .spiceinit, which adds a compatibility note to the log; the check knows that line.
+
 ## Benches and rows
 
 | row | figure | bound |
@@ -97,8 +124,16 @@ The passivity check judges the split model at the mean parameters.
 | passivity_poles | passivity.unstable_poles | at most 0 |
 | passivity_zero_poles | passivity.observable_zero_poles_error | at most 0 |
 | passivity_symmetry | passivity.asymmetry_max | at most 1e-12 |
+| dc_matrix | passivity.unobservable_zero_poles | at most 0 |
+| playback_reduced | playback.reduced_rel_err_max | at most 1e-6 |
+| playback_full | playback.full_rel_err_max | at most 1e-6 |
+| playback_dc | playback.dc_messages | at most 0 |
+| paper_bus_order10 | paper_bus.band_1pct_mhz_order10 | at least 10 MHz |
+| paper_bus_order20 | paper_bus.band_1pct_mhz_order20 | at least 20 MHz |
 
-benches/moments and benches/passivity run every case of tests/cases at orders 4 and 8, then the paper's bus at orders 10 and 20. Each call prints its own worst, and signoff judges every value printed under a row's name.
+benches/moments and benches/passivity run every case of tests/cases at orders 4 and 8, then the paper's bus at orders 10 and 20. benches/playback plays back rc_route, rlc_far_spread and board_rlc at order 8 and the paper's bus at order 10. benches/paper_bus runs `band` on the paper's bus at orders 10 and 20 with an ideal source (Rs = 0), as the paper drives it. Each call prints its own worst, and signoff judges every value printed under a row's name.
+
+The dc_matrix row is the project's own, in signoff/elspread.toml. With the dead directions planted back into the model, ngspice gave no message on the linear-element subcircuit, so playback_dc alone would not see the fault; the row holds the engine's count of unseen zero poles at zero instead.
 
 | case | line |
 |---|---|
@@ -115,5 +150,6 @@ benches/moments and benches/passivity run every case of tests/cases at orders 4 
 |---|---|---|
 | basis_truncated | the Krylov basis stops after two block iterations while labelled with the order asked for | moments_unsplit |
 | parameter_map_shifted | the reduced assembly gives segment i the parameters of segment i + 1 | moments_split, through the unequal means of rlc_far_spread and the other unequal lines |
+| dead_directions_kept | the split keeps the node directions that no reduced branch sees | dc_matrix |
 
 A copied build tree's CMake cache names the original source folder, so tests/faults/rebuild configures the patched copy in build/fault and copies its command over build/elspread.

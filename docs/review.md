@@ -4,10 +4,10 @@ Each finding of the design review of the architecture is listed with the test or
 
 | finding | subject | covered by |
 |---|---|---|
-| DR1 | a default s0 of 1/Elmore gives a dead model on low-loss RLC lines | default point 1/max(tau, T) in ExpansionPoint.DefaultIsOneOverTheLongerOfElmoreAndFlight; refusal past s0 T = 10 in ExpansionPoint.RefusedJustPastTenOverFlightTime and cli_s0_refused; moments compared entry by entry in Moments.EachEntryIsJudgedAgainstItsOwnSize; the board_rlc case in benches/moments. The in-band comparison of Z before a model is written is pending as release1:in_band_check |
+| DR1 | a default s0 of 1/Elmore gives a dead model on low-loss RLC lines | default point 1/max(tau, T) in ExpansionPoint.DefaultIsOneOverTheLongerOfElmoreAndFlight; refusal past s0 T = 10 in ExpansionPoint.RefusedJustPastTenOverFlightTime and cli_s0_refused; moments compared entry by entry in Moments.EachEntryIsJudgedAgainstItsOwnSize; the board_rlc case in benches/moments; `reduce` compares Z in band before it writes, tested by cli_reduce_refused_writes_nothing |
 | DR2 | one low expansion point misses the 1 ps sigma rule | the engine joins blocks from several points (`--s0` takes a list). Choosing points and order from a measured error test is pending as release1:expansion_points, and the transient bench as release1:transient_bench |
 | DR3 | the passivity rule rejects passive models | semidefiniteness as the main proof, zero poles by SVD rank, infinite poles by structure, one zero pole seen from the ports: the ClassifyPoles, JudgePoles and Semidefinite tests, and benches/passivity |
-| DR4 | the written reduced net gives ngspice a singular DC matrix | pending as release1:dc_matrix, with the writer of Release 1 part 2 |
+| DR4 | the written reduced net gives ngspice a singular DC matrix | the split removes the dead node directions inside each segment block (DeadDirections tests); the dc_matrix row on benches/passivity and its planted fault dead_directions_kept; the op and falling edge of the reduced net in benches/playback under the playback_dc row |
 | DR5 | the bounded sampler narrows the paper's Gaussians | pending as release1:sampler |
 | DR6 | the 10% path gate cannot hold with the kit's pad tables | pending as release2:cell, release2:path and release2:spef_readback rows |
 | DR7 | three-state enable and disable paths have no reference measurement | pending as release2:path:core_to_pad_enable |
