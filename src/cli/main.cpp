@@ -5,6 +5,7 @@
 #include "elspread/passivity.hpp"
 #include "elspread/playback.hpp"
 #include "elspread/reduce.hpp"
+#include "elspread/sampling.hpp"
 #include "elspread/response.hpp"
 #include "elspread/writer.hpp"
 
@@ -33,6 +34,9 @@ struct Options {
     double from_hz = 1e3;
     std::string deck_template = "decks/playback.sp";
     std::string tran_template = "decks/playback_tran.sp";
+    std::string sample_template = "decks/monte_carlo_check.sp";
+    int count = 0;
+    long long seed = -1;
 };
 
 const char* usage =
@@ -43,7 +47,10 @@ const char* usage =
     "       elspread response LINE --order R --freq F[,F...] [--s0 S[,S...]] [--rs OHM] [--cl FARAD]\n"
     "       elspread band LINE --order R[,R...] [--from HZ] [--s0 S[,S...]] [--rs OHM] [--cl FARAD]\n"
     "       elspread playback LINE --order R --dir DIR [--template DECK] [--tran-template DECK] [--s0 S[,S...]]\n"
-    "       elspread playback-check LINE --order R --dir DIR [--s0 S[,S...]]\n";
+    "       elspread playback-check LINE --order R --dir DIR [--s0 S[,S...]]\n"
+    "       elspread sample LINE --count N --seed S --dir DIR\n"
+    "       elspread montecarlo LINE --order R[,R...] --count N --seed S --freq F --dir DIR [--rs OHM]\n"
+    "       elspread montecarlo-check LINE --count N --seed S --freq F --dir DIR [--rs OHM]\n";
 
 std::vector<std::string> split_list(const std::string& text)
 {
@@ -92,6 +99,18 @@ Options parse_arguments(int argc, char** argv)
             if (!(options.from_hz > 0.0)) throw InputError("--from must be positive");
         } else if (word == "--template") {
             options.deck_template = value();
+        } else if (word == "--count") {
+            double count = number_argument("--count", value());
+            if (count < 1 || count != std::floor(count) || count > 1e7)
+                throw InputError(std::string("--count takes a whole number from 1, not '") + argv[k] + "'");
+            options.count = static_cast<int>(count);
+        } else if (word == "--seed") {
+            double seed = number_argument("--seed", value());
+            if (seed < 0 || seed != std::floor(seed) || seed > 9e15)
+                throw InputError(std::string("--seed takes a whole number from 0, not '") + argv[k] + "'");
+            options.seed = static_cast<long long>(seed);
+        } else if (word == "--sample-template") {
+            options.sample_template = value();
         } else if (word == "--tran-template") {
             options.tran_template = value();
         } else if (word == "--dir" || word == "-o") {
@@ -109,10 +128,14 @@ Options parse_arguments(int argc, char** argv)
         }
     }
     if (options.lines.empty()) throw InputError("no line file given\n" + std::string(usage));
+    bool sampled = options.command == "sample" || options.command == "montecarlo" || options.command == "montecarlo-check";
     bool single = options.command == "reduce" || options.command == "netlist" || options.command == "response" ||
-                  options.command == "band" || options.command == "playback" || options.command == "playback-check";
+                  options.command == "band" || options.command == "playback" || options.command == "playback-check" || sampled;
+    if (sampled && (options.count < 1 || options.seed < 0)) throw InputError(options.command + " needs --count and --seed");
+    if (sampled && options.output.empty()) throw InputError(options.command + " needs --dir DIR");
     if (single && options.lines.size() != 1) throw InputError(options.command + " takes one line file");
-    if (options.command != "netlist" && options.orders.empty()) throw InputError("--order is required\n" + std::string(usage));
+    bool orderless = options.command == "netlist" || options.command == "sample" || options.command == "montecarlo-check";
+    if (!orderless && options.orders.empty()) throw InputError("--order is required\n" + std::string(usage));
     bool writes = options.command == "reduce" || options.command == "netlist" || options.command == "playback" ||
                   options.command == "playback-check";
     if (writes && options.command != "netlist" && options.orders.size() != 1)
@@ -589,6 +612,156 @@ int run_band(const Options& options, double from_hz)
     }
     return 0;
 }
+
+// Draws the samples, prints the redraw count and every parameter's realised mean and sigma, and fails
+// when one lies more than realised_limit standard errors from the line's value.
+Samples checked_samples(const Line& line, const Options& options)
+{
+    Samples samples = draw_samples(line, options.count, static_cast<std::uint64_t>(options.seed));
+    print("seed", static_cast<double>(options.seed));
+    print("samples", static_cast<double>(samples.draws.size()));
+    print("redraws", static_cast<double>(samples.redraws));
+    Worst worst;
+    for (const Realised& realised : realised_statistics(line, samples)) {
+        print(realised.name + ".mean", realised.mean);
+        print(realised.name + ".sigma", realised.sigma);
+        print(realised.name + ".mean_standard_errors", realised.mean_errors);
+        print(realised.name + ".sigma_standard_errors", realised.sigma_errors);
+        worst.offer(std::max(realised.mean_errors, realised.sigma_errors), realised.name);
+    }
+    print("realised_standard_errors_max", worst.value());
+    if (!(worst.value() <= realised_limit))
+        throw std::runtime_error(line.file + ": realised " + worst.where() + " lies " + format_number(worst.value()) +
+                                 " standard errors from the line's value");
+    return samples;
+}
+
+std::vector<std::pair<std::string, std::vector<double> Parameters::*>> parameter_lists(const Line& line)
+{
+    std::vector<std::pair<std::string, std::vector<double> Parameters::*>> lists = {{"r", &Parameters::r}, {"c", &Parameters::c}};
+    if (line.is_rlc()) lists.push_back({"l", &Parameters::l});
+    return lists;
+}
+
+int run_sample(const Options& options)
+{
+    Line line = read_line_file(options.lines.front());
+    Samples samples = checked_samples(line, options);
+    std::ostringstream table;
+    std::ostringstream alter;
+    table << "sample";
+    for (const auto& list : parameter_lists(line))
+        for (size_t i = 0; i < line.segments.size(); ++i) table << " " << list.first << i + 1;
+    table << "\n";
+    for (size_t k = 0; k < samples.draws.size(); ++k) {
+        table << k + 1;
+        alter << "* sample " << k + 1 << "\n";
+        for (const auto& list : parameter_lists(line))
+            for (size_t i = 0; i < line.segments.size(); ++i) {
+                double value = (samples.draws[k].*list.second)[i];
+                table << " " << exact_number(value);
+                alter << "alterparam p_" << list.first << i + 1 << " = " << exact_number(value) << "\n";
+            }
+        table << "\n";
+        alter << "reset\n";
+    }
+    write_file(options.output + "/samples.txt", table.str());
+    write_file(options.output + "/samples.alter", alter.str());
+    print("written", options.output + "/samples.txt");
+    return 0;
+}
+
+double transfer_magnitude(const Eigen::Matrix2cd& z, double source_ohm)
+{
+    return std::abs(transfer(z, source_ohm));
+}
+
+int run_montecarlo(const Options& options)
+{
+    if (options.frequencies.size() != 1) throw InputError("montecarlo takes one --freq");
+    Line line = read_line_file(options.lines.front());
+    AffineSystem system = build_system(line);
+    Parameters mean = Parameters::mean_of(line);
+    Samples samples = checked_samples(line, options);
+    Complex s(0.0, 2.0 * M_PI * options.frequencies.front());
+
+    std::vector<double> full;
+    auto start = std::chrono::steady_clock::now();
+    for (const auto& draw : samples.draws) full.push_back(transfer_magnitude(full_impedance(system, draw, s), options.driver_ohm));
+    print("full_sweep_s", seconds_since(start));
+
+    for (int order : options.orders) {
+        std::string prefix = "order" + std::to_string(order) + ".";
+        std::vector<double> points = expansion_points(line, options, prefix);
+        start = std::chrono::steady_clock::now();
+        KrylovBasis basis = block_arnoldi(system, mean, points, order);
+        ReducedModel model = reduce_split(system, basis);
+        print(prefix + "reduce_s", seconds_since(start));
+        print(prefix + "split_order", model.size);
+
+        std::vector<double> reduced;
+        start = std::chrono::steady_clock::now();
+        for (const auto& draw : samples.draws)
+            reduced.push_back(transfer_magnitude(reduced_impedance(model, draw, s), options.driver_ohm));
+        print(prefix + "reduced_sweep_s", seconds_since(start));
+
+        Worst paired;
+        std::ostringstream table;
+        table << "full reduced\n";
+        for (size_t k = 0; k < full.size(); ++k) {
+            paired.offer(std::abs(reduced[k] - full[k]) / full[k], "sample " + std::to_string(k + 1));
+            table << exact_number(full[k]) << " " << exact_number(reduced[k]) << "\n";
+        }
+        write_file(options.output + "/h_" + line.name + "_order" + std::to_string(order) + ".txt", table.str());
+
+        double full_mean = mean_of(full);
+        double full_sigma = sigma_of(full);
+        print(prefix + "full_h_mean", full_mean);
+        print(prefix + "full_h_sigma", full_sigma);
+        print(prefix + "reduced_h_mean", mean_of(reduced));
+        print(prefix + "reduced_h_sigma", sigma_of(reduced));
+        print(prefix + "paired_worst_at", paired.where());
+        print("samples", static_cast<double>(full.size()));
+        print("paired_rel_diff_max", paired.value());
+        print("ks_distance_max", ks_distance(full, reduced));
+        print("mean_rel_diff_max", std::abs(mean_of(reduced) - full_mean) / full_mean);
+        print("sigma_rel_diff_max", std::abs(sigma_of(reduced) - full_sigma) / full_sigma);
+    }
+
+    // the first sample again, as a deck for ngspice's AC of the written full ladder
+    write_file(options.output + "/full.sp", write_full_ladder(line));
+    write_file(options.output + "/check.sp", fill_sample_deck(read_text(options.sample_template), line, samples.draws.front(),
+                                                              options.frequencies.front()));
+    print("full_h_sample_1", full.front());
+    return 0;
+}
+
+int run_montecarlo_check(const Options& options)
+{
+    if (options.frequencies.size() != 1) throw InputError("montecarlo-check takes one --freq");
+    if (options.driver_ohm != 0.0) throw InputError("the ngspice check drives the line from an ideal source, so --rs must be 0");
+    Line line = read_line_file(options.lines.front());
+    AffineSystem system = build_system(line);
+    Samples samples = draw_samples(line, options.count, static_cast<std::uint64_t>(options.seed));
+    double frequency = options.frequencies.front();
+    double engine = transfer_magnitude(full_impedance(system, samples.draws.front(), Complex(0.0, 2.0 * M_PI * frequency)), 0.0);
+
+    std::string path = options.output + "/check.txt";
+    Table table = read_table(path);
+    if (table.names != std::vector<std::string>{"frequency", "v(far)", "v(far)"} || table.rows.size() != 1)
+        throw InputError(path + ":1: expected one row of frequency and v(far)");
+    const auto& row = table.rows.front();
+    if (!(std::abs(row[0] - frequency) <= 1e-9 * frequency)) throw InputError(path + ":2: the frequency is not the one asked");
+    LogSummary log = read_log(options.output + "/ngspice.log");
+
+    double ngspice = std::abs(Complex(row[1], row[2]));
+    print(line.name + ".engine_full_h", engine);
+    print(line.name + ".ngspice_full_h", ngspice);
+    print("ngspice_h_rel_err", std::abs(ngspice - engine) / engine);
+    if (log.dc_messages > 0)
+        throw std::runtime_error(options.output + "/ngspice.log: " + std::to_string(log.dc_messages) + " DC messages");
+    return 0;
+}
 }
 
 int main(int argc, char** argv)
@@ -603,6 +776,9 @@ int main(int argc, char** argv)
         if (options.command == "band") return run_band(options, options.from_hz);
         if (options.command == "playback") return run_playback(options);
         if (options.command == "playback-check") return run_playback_check(options);
+        if (options.command == "sample") return run_sample(options);
+        if (options.command == "montecarlo") return run_montecarlo(options);
+        if (options.command == "montecarlo-check") return run_montecarlo_check(options);
         throw InputError("unknown command '" + options.command + "'\n" + usage);
     } catch (const std::exception& error) {
         std::cout.flush();

@@ -76,15 +76,9 @@ std::vector<std::pair<std::string, std::vector<double>*>> named(Parameters& para
     return lists;
 }
 
-}
-
-std::string fill_playback_deck(const std::string& deck_template, const Line& line, const std::vector<Setting>& settings,
-                               const DeckValues& values)
+void fill_parameters(std::string& text, const Line& line)
 {
-    if (settings.empty() || settings.front().name != "mean") throw std::invalid_argument("the first setting must be the mean");
-    std::string text = deck_template;
-
-    Parameters mean = settings.front().parameters;
+    Parameters mean = Parameters::mean_of(line);
     std::ostringstream parameters;
     std::ostringstream instance;
     for (const auto& list : named(mean, line.is_rlc())) {
@@ -94,28 +88,47 @@ std::string fill_playback_deck(const std::string& deck_template, const Line& lin
             instance << (instance.tellp() > 0 ? " " : "") << name << "={p_" << name << "}";
         }
     }
+    replace_marker(text, "LINE", line.name);
+    replace_marker(text, "PARAMETERS", parameters.str());
+    replace_marker(text, "INSTANCE", instance.str());
+    replace_marker(text, "FULL", full_subcircuit_name(line));
+    replace_marker(text, "REDUCED", reduced_subcircuit_name(line));
+}
 
+void alter(std::ostringstream& control, const Line& line, Parameters parameters)
+{
+    for (const auto& list : named(parameters, line.is_rlc()))
+        for (size_t i = 0; i < list.second->size(); ++i)
+            control << "alterparam p_" << list.first << i + 1 << " = " << exact_number((*list.second)[i]) << "\n";
+    control << "reset\n";
+}
+
+void require_markers(const std::string& deck_template, std::initializer_list<const char*> markers)
+{
+    for (const char* marker : markers)
+        if (deck_template.find(std::string("@") + marker + "@") == std::string::npos)
+            throw std::runtime_error(std::string("deck template lacks the marker @") + marker + "@");
+}
+
+}
+
+std::string fill_playback_deck(const std::string& deck_template, const Line& line, const std::vector<Setting>& settings,
+                               const DeckValues& values)
+{
+    if (settings.empty() || settings.front().name != "mean") throw std::invalid_argument("the first setting must be the mean");
+    require_markers(deck_template, {"PARAMETERS", "INSTANCE", "REDUCED"});
+    std::string text = deck_template;
+    fill_parameters(text, line);
     std::ostringstream control;
-    auto alter = [&](Parameters parameters_of_setting) {
-        for (const auto& list : named(parameters_of_setting, line.is_rlc()))
-            for (size_t i = 0; i < list.second->size(); ++i)
-                control << "alterparam p_" << list.first << i + 1 << " = " << exact_number((*list.second)[i]) << "\n";
-        control << "reset\n";
-    };
     for (const Setting& setting : settings) {
-        alter(setting.parameters);
+        alter(control, line, setting.parameters);
         control << "ac dec " << values.points_per_decade << " " << exact_number(values.low_hz) << " "
                 << exact_number(values.high_hz) << "\n";
         control << "wrdata ac_" << setting.name
                 << ".txt v(fn_near) v(fn_far) v(ff_near) v(ff_far) v(rn_near) v(rn_far) v(rf_near) v(rf_far)\n";
     }
-    alter(mean);
+    alter(control, line, settings.front().parameters);
 
-    replace_marker(text, "LINE", line.name);
-    replace_marker(text, "PARAMETERS", parameters.str());
-    replace_marker(text, "FULL", full_subcircuit_name(line));
-    replace_marker(text, "REDUCED", reduced_subcircuit_name(line));
-    replace_marker(text, "INSTANCE", instance.str());
     replace_marker(text, "EDGE_START", exact_number(values.edge_start));
     replace_marker(text, "EDGE_END", exact_number(values.edge_end));
     replace_marker(text, "SOURCE_OHM", exact_number(values.source_ohm));
@@ -123,9 +136,20 @@ std::string fill_playback_deck(const std::string& deck_template, const Line& lin
     replace_marker(text, "SETTINGS", control.str());
     replace_marker(text, "TRAN_STEP", exact_number(values.tran_step));
     replace_marker(text, "TRAN_STOP", exact_number(values.tran_stop));
-    for (const char* required : {"PARAMETERS", "INSTANCE", "REDUCED"})
-        if (deck_template.find(std::string("@") + required + "@") == std::string::npos)
-            throw std::runtime_error(std::string("deck template lacks the marker @") + required + "@");
+    if (text.find('@') != std::string::npos) throw std::runtime_error("deck template has an unknown marker");
+    return text;
+}
+
+std::string fill_sample_deck(const std::string& deck_template, const Line& line, const Parameters& sample, double frequency_hz)
+{
+    require_markers(deck_template, {"PARAMETERS", "INSTANCE", "FULL", "SETTINGS"});
+    std::string text = deck_template;
+    fill_parameters(text, line);
+    std::ostringstream control;
+    alter(control, line, sample);
+    control << "ac lin 1 " << exact_number(frequency_hz) << " " << exact_number(frequency_hz) << "\n";
+    control << "wrdata check.txt v(far)\n";
+    replace_marker(text, "SETTINGS", control.str());
     if (text.find('@') != std::string::npos) throw std::runtime_error("deck template has an unknown marker");
     return text;
 }

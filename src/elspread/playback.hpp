@@ -41,6 +41,10 @@ Eigen::Matrix2cd shunted(const Eigen::Matrix2cd& z, double shunt_ohm);
 std::string fill_playback_deck(const std::string& deck_template, const Line& line, const std::vector<Setting>& settings,
                                const DeckValues& values);
 
+// Fills a one-sample deck: @PARAMETERS@ and @INSTANCE@ as for the playback, and @SETTINGS@ with the
+// sample's alterparam lines, one AC point at frequency_hz and a wrdata of v(far) into check.txt.
+std::string fill_sample_deck(const std::string& deck_template, const Line& line, const Parameters& sample, double frequency_hz);
+
 // A table written by ngspice's wrdata with wr_singlescale and wr_vecnames: a header of names, then rows
 // of numbers. Complex vectors take two columns under one name.
 struct Table {

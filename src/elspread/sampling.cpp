@@ -100,7 +100,7 @@ std::vector<Realised> realised_statistics(const Line& line, const Samples& sampl
             realised.target_mean = kind.mean;
             realised.target_sigma = kind.sigma;
             if (kind.sigma == 0.0) {
-                bool exact = realised.sigma == 0.0 && realised.mean == kind.mean;
+                bool exact = std::all_of(values.begin(), values.end(), [&](double value) { return value == kind.mean; });
                 realised.mean_errors = exact ? 0.0 : INFINITY;
                 realised.sigma_errors = exact ? 0.0 : INFINITY;
             } else {

@@ -45,7 +45,8 @@ struct Realised {
 };
 
 // The realised mean and sigma of every parameter, and their distance from the line's values in standard
-// errors (sigma / sqrt(n) for the mean, sigma / sqrt(2 (n - 1)) for the sigma). A zero sigma must be met exactly.
+// errors (sigma / sqrt(n) for the mean, sigma / sqrt(2 (n - 1)) for the sigma). Under a zero sigma every draw
+// must equal the mean, or both distances are infinite.
 std::vector<Realised> realised_statistics(const Line& line, const Samples& samples);
 constexpr double realised_limit = 4.0;
 
