@@ -68,6 +68,9 @@ In the reduced model each reduced node is a node with a capacitor {c_i} to groun
 | `elspread band LINE --order R[,R...] [--from HZ]` | scans \|H\| from HZ (1 kHz by default) in 50 steps a decade at the mean and at the four bound corners, and prints the highest frequency before the first step where any corner misses 1% |
 | `elspread playback LINE --order R --dir DIR` | writes reduced.sp, full.sp, playback.sp and playback_tran.sp into DIR from the deck templates |
 | `elspread playback-check LINE --order R --dir DIR` | reads the ngspice tables and logs in DIR and prints the playback figures |
+| `elspread sample LINE --count N --seed S --dir DIR` | draws the samples, prints the redraws and each parameter's realised mean and sigma, and writes DIR/samples.txt and the `alterparam` list DIR/samples.alter |
+| `elspread montecarlo LINE --order R[,R...] --count N --seed S --freq F --dir DIR` | prints the Monte Carlo figures of \|H\| at F, writes one table of full and reduced \|H\| a order, and writes the full ladder and a one-sample deck for ngspice |
+| `elspread montecarlo-check LINE --count N --seed S --freq F --dir DIR` | reads ngspice's \|H\| of the first sample from DIR and prints its error against the engine |
 
 | option | meaning |
 |---|---|
@@ -76,6 +79,8 @@ In the reduced model each reduced node is a node with a capacitor {c_i} to groun
 | `--rs OHM`, `--cl FARAD` | driver resistance and far-end load, for the Elmore constant of the default point and for H |
 | `-o FILE`, `--dir DIR` | the file or folder written |
 | `--template DECK`, `--tran-template DECK` | the deck templates of `playback`, decks/playback.sp and decks/playback_tran.sp by default |
+| `--sample-template DECK` | the one-sample deck of `montecarlo`, decks/monte_carlo_check.sp by default |
+| `--count N`, `--seed S` | the sample count and the seed of the sampler |
 
 Every printed line is `name = value`. Lines for one run start with `LINE.orderR.`, and the last lines give the worst over all runs, with the run it came from. A missing file, a garbled input or a failed solve prints the file and line on standard error and exits with 1, with no figure printed as the worst.
 
@@ -108,6 +113,12 @@ The passivity check judges the split model at the mean parameters.
 | remaining poles | real part over the spectral scale, the larger of the largest pole and the norm of G_r over the norm of C_r | at most 1e-9 |
 | symmetry | Z_r at 0.01, 0.1, 1 and 10 times s0, real and imaginary | relative asymmetry, judged by the row |
 
+## Sampling
+
+The sampler draws standard normal numbers from std::mt19937_64 by its own Box-Muller transform, taking 53 bits of each draw as a uniform number in (0, 1]. std::normal_distribution is not used because standard libraries differ in it. For each sample it draws r, c and, on RLC lines, l of every segment in turn from the near end, as the mean plus the sigma times a normal number. The draws are never cut at the line's bounds, which serve the corners only; a value at or below zero (below zero for l) is drawn again and counted. A segment without a sigma for one of its parameters is refused. The sampler prints the realised mean and sigma of every parameter and fails when either lies more than four standard errors from the line's value, sigma over the square root of n for the mean and sigma over the square root of 2(n - 1) for the sigma. Under a zero sigma every draw must equal the mean.
+
+The Monte Carlo compares |H| of the full and the reduced net sample by sample. Its figures are the worst paired relative difference, the two-sample Kolmogorov-Smirnov distance, in which equal values step both distribution functions together, and the relative differences of the mean and the sigma. scripts/histograms.py draws the two sets on 30 common bins, one PNG a table, with matplotlib.
+
 ## Playback
 
 The playback runs one ngspice session a line. decks/playback.sp instantiates the full ladder and the reduced model twice each, fed by a 1 A AC current at the near port of one copy and at the far port of the other, so one AC run gives all four entries of Z for both nets. Every port carries a 1e9 ohm resistor to ground, which gives the open line a DC reference that ngspice can pivot on; the engine adds the same resistors to its Z before comparing. The session sets the mean, then every parameter at its low bound, at its high bound, and odd segments low with even ones high, each by `alterparam` and `reset`, and writes each AC run from 0.01 to 1 times the lowest point in 5 points a decade with `wrdata`. A second session, decks/playback_tran.sp, drives the reduced net alone from 1 V through 50 ohm into an open far end, prints its operating point and measures the far end's first 50% fall. The full ladders are kept out of that session, because their unknowns would be solved again at every time step while they stand still.
@@ -130,8 +141,15 @@ The playback runs one ngspice session a line. decks/playback.sp instantiates the
 | playback_dc | playback.dc_messages | at most 0 |
 | paper_bus_order10 | paper_bus.band_1pct_mhz_order10 | at least 10 MHz |
 | paper_bus_order20 | paper_bus.band_1pct_mhz_order20 | at least 20 MHz |
+| monte_carlo_samples | monte_carlo.samples | at least 200 |
+| monte_carlo_paired | monte_carlo.paired_rel_diff_max | at most 1e-3 |
+| monte_carlo_ks | monte_carlo.ks_distance_max | at most 0.05 |
+| monte_carlo_sigma | monte_carlo.sigma_rel_diff_max | at most 1e-3 |
+| monte_carlo_ngspice | monte_carlo.ngspice_h_rel_err | at most 1e-6 |
 
-benches/moments and benches/passivity run every case of tests/cases at orders 4 and 8, then the paper's bus at orders 10 and 20. benches/playback plays back rc_route, rlc_far_spread and board_rlc at order 8 and the paper's bus at order 10. benches/paper_bus runs `band` on the paper's bus at orders 10 and 20 with an ideal source (Rs = 0), as the paper drives it. Each call prints its own worst, and signoff judges every value printed under a row's name.
+benches/moments and benches/passivity run every case of tests/cases at orders 4 and 8, then the paper's bus at orders 10 and 20. benches/playback plays back rc_route, rlc_far_spread and board_rlc at order 8 and the paper's bus at order 10. benches/paper_bus runs `band` on the paper's bus at orders 10 and 20 with an ideal source (Rs = 0), as the paper drives it. benches/monte_carlo draws 200 samples on paper_wire at order 20, the paper's bus at orders 10 and 20, and rlc_far_spread at order 8, with the seeds 1101, 1102 and 1103 that no other bench uses, runs ngspice's AC of the written full ladder at the first sample of each line, and draws the histograms. Each call prints its own worst, and signoff judges every value printed under a row's name.
+
+The monte_carlo_ngspice row is the project's own, in signoff/elspread.toml. It is the second simulation of the Monte Carlo's full-net figure, held to the playback's same-model tolerance of 1e-6.
 
 The dc_matrix row is the project's own, in signoff/elspread.toml. With the dead directions planted back into the model, ngspice gave no message on the linear-element subcircuit, so playback_dc alone would not see the fault; the row holds the engine's count of unseen zero poles at zero instead.
 
@@ -143,6 +161,7 @@ The dc_matrix row is the project's own, in signoff/elspread.toml. With the dead 
 | board_rlc | a low-loss board trace of 5 segments of 20 sections, about 0.5 ohm, 10 pF and 30 nH in all |
 | one_segment | one segment of 100 sections at the paper's means |
 | one_section | 4 segments of one section each |
+| paper_wire | the whole wire of the paper's Fig. 7 as one segment of 1000 sections at the paper's means and sigmas |
 
 ## Faults
 
@@ -151,5 +170,6 @@ The dc_matrix row is the project's own, in signoff/elspread.toml. With the dead 
 | basis_truncated | the Krylov basis stops after two block iterations while labelled with the order asked for | moments_unsplit |
 | parameter_map_shifted | the reduced assembly gives segment i the parameters of segment i + 1 | moments_split, through the unequal means of rlc_far_spread and the other unequal lines |
 | dead_directions_kept | the split keeps the node directions that no reduced branch sees | dc_matrix |
+| parameter_map_shifted_monte_carlo | the same shifted map as parameter_map_shifted | monte_carlo_sigma, because on rlc_far_spread at 1 MHz the shift hides inside the paired row |
 
 A copied build tree's CMake cache names the original source folder, so tests/faults/rebuild configures the patched copy in build/fault and copies its command over build/elspread.

@@ -8,7 +8,7 @@ Each finding of the design review of the architecture is listed with the test or
 | DR2 | one low expansion point misses the 1 ps sigma rule | the engine joins blocks from several points (`--s0` takes a list). Choosing points and order from a measured error test is pending as release1:expansion_points, and the transient bench as release1:transient_bench |
 | DR3 | the passivity rule rejects passive models | semidefiniteness as the main proof, zero poles by SVD rank, infinite poles by structure, one zero pole seen from the ports: the ClassifyPoles, JudgePoles and Semidefinite tests, and benches/passivity |
 | DR4 | the written reduced net gives ngspice a singular DC matrix | the split removes the dead node directions inside each segment block (DeadDirections tests); the dc_matrix row on benches/passivity and its planted fault dead_directions_kept; the op and falling edge of the reduced net in benches/playback under the playback_dc row |
-| DR5 | the bounded sampler narrows the paper's Gaussians | pending as release1:sampler |
+| DR5 | the bounded sampler narrows the paper's Gaussians | the sampler never cuts at the bounds and checks the realised mean and sigma: Sampler.BoundLeavesTheDrawsUntouched, Gaussian.ThirtyPercentSigmaOverTenThousandDraws, Realised.StandardErrorsJustPastFour; benches/monte_carlo prints the realised statistics of every parameter |
 | DR6 | the 10% path gate cannot hold with the kit's pad tables | pending as release2:cell, release2:path and release2:spef_readback rows |
 | DR7 | three-state enable and disable paths have no reference measurement | pending as release2:path:core_to_pad_enable |
 | DR8 | Release 2's pad runs and faults do not fit CI | pending as release2:count |
