@@ -6,6 +6,7 @@
 #include "elspread/playback.hpp"
 #include "elspread/reduce.hpp"
 #include "elspread/sampling.hpp"
+#include "elspread/transient.hpp"
 #include "elspread/response.hpp"
 #include "elspread/writer.hpp"
 
@@ -13,6 +14,7 @@
 #include <chrono>
 #include <cmath>
 #include <fstream>
+#include <map>
 #include <iostream>
 #include <sstream>
 #include <string>
@@ -35,6 +37,8 @@ struct Options {
     std::string deck_template = "decks/playback.sp";
     std::string tran_template = "decks/playback_tran.sp";
     std::string sample_template = "decks/monte_carlo_check.sp";
+    std::string transient_template = "decks/transient_pair.sp";
+    double edge = 0.0;
     int count = 0;
     long long seed = -1;
 };
@@ -50,7 +54,9 @@ const char* usage =
     "       elspread playback-check LINE --order R --dir DIR [--s0 S[,S...]]\n"
     "       elspread sample LINE --count N --seed S --dir DIR\n"
     "       elspread montecarlo LINE --order R[,R...] --count N --seed S --freq F --dir DIR [--rs OHM]\n"
-    "       elspread montecarlo-check LINE --count N --seed S --freq F --dir DIR [--rs OHM]\n";
+    "       elspread montecarlo-check LINE --count N --seed S --freq F --dir DIR [--rs OHM]\n"
+    "       elspread transient LINE --order R --count N --seed S --rs OHM --cl FARAD --edge SECONDS --dir DIR [--s0 S[,S...]]\n"
+    "       elspread transient-check DIR...\n";
 
 std::vector<std::string> split_list(const std::string& text)
 {
@@ -109,6 +115,11 @@ Options parse_arguments(int argc, char** argv)
             if (seed < 0 || seed != std::floor(seed) || seed > 9e15)
                 throw InputError(std::string("--seed takes a whole number from 0, not '") + argv[k] + "'");
             options.seed = static_cast<long long>(seed);
+        } else if (word == "--edge") {
+            options.edge = number_argument("--edge", value());
+            if (!(options.edge > 0.0)) throw InputError("--edge must be positive");
+        } else if (word == "--transient-template") {
+            options.transient_template = value();
         } else if (word == "--sample-template") {
             options.sample_template = value();
         } else if (word == "--tran-template") {
@@ -128,7 +139,9 @@ Options parse_arguments(int argc, char** argv)
         }
     }
     if (options.lines.empty()) throw InputError("no line file given\n" + std::string(usage));
-    bool sampled = options.command == "sample" || options.command == "montecarlo" || options.command == "montecarlo-check";
+    if (options.command == "transient-check") return options;
+    bool sampled = options.command == "sample" || options.command == "montecarlo" || options.command == "montecarlo-check" ||
+                   options.command == "transient";
     bool single = options.command == "reduce" || options.command == "netlist" || options.command == "response" ||
                   options.command == "band" || options.command == "playback" || options.command == "playback-check" || sampled;
     if (sampled && (options.count < 1 || options.seed < 0)) throw InputError(options.command + " needs --count and --seed");
@@ -166,8 +179,9 @@ std::vector<double> expansion_points(const Line& line, const Options& options, c
         print(prefix + "flight_s", choice.flight);
         points.push_back(choice.s0);
     }
+    check_expansion_point(line, *std::min_element(points.begin(), points.end()));
     for (size_t k = 0; k < points.size(); ++k) {
-        check_expansion_point(line, points[k]);
+        if (!(points[k] > 0.0)) throw InputError("an expansion point must be positive");
         print(prefix + "s0_" + std::to_string(k + 1), points[k]);
     }
     return points;
@@ -762,6 +776,141 @@ int run_montecarlo_check(const Options& options)
         throw std::runtime_error(options.output + "/ngspice.log: " + std::to_string(log.dc_messages) + " DC messages");
     return 0;
 }
+
+// the cuts of the maximum step in the noise-floor runs, tried in turn until the accepted points double
+const double floor_cuts[] = {4.0, 16.0};
+
+int run_transient(const Options& options)
+{
+    if (options.edge <= 0.0 || options.driver_ohm <= 0.0) throw InputError("transient needs --edge and --rs");
+    Line line = read_line_file(options.lines.front());
+    AffineSystem system = build_system(line);
+    CheckedModel checked = reduce_and_check(line, system, options, options.orders.front());
+    Samples samples = checked_samples(line, options);
+    TransientValues values = transient_values(line, options.driver_ohm, options.load_farad, options.edge);
+
+    std::string runs;
+    for (size_t k = 0; k < samples.draws.size(); ++k) {
+        std::string tag = "s" + std::to_string(k + 1);
+        runs += transient_run(line, samples.draws[k], tag + "_rise", Edge::rise, values, values.step);
+        runs += transient_run(line, samples.draws[k], tag + "_fall", Edge::fall, values, values.step);
+    }
+    std::string floor_runs;
+    for (int cut = 0; cut <= 2; ++cut) {
+        double step = cut == 0 ? values.step : values.step / floor_cuts[cut - 1];
+        std::string tag = "floor" + std::to_string(cut);
+        floor_runs += transient_run(line, samples.draws.front(), tag + "_rise", Edge::rise, values, step);
+        floor_runs += transient_run(line, samples.draws.front(), tag + "_fall", Edge::fall, values, step);
+    }
+    std::string deck_template = read_text(options.transient_template);
+
+    std::ostringstream settings;
+    settings << "line = " << options.lines.front() << "\n";
+    settings << "samples = " << samples.draws.size() << "\n";
+    write_file(options.output + "/reduced.sp", write_reduced_model(line, checked.model, checked.provenance));
+    write_file(options.output + "/full.sp", write_full_ladder(line));
+    write_file(options.output + "/transient.sp", fill_transient_deck(deck_template, line, values, runs));
+    write_file(options.output + "/floor.sp", fill_transient_deck(deck_template, line, values, floor_runs));
+    write_file(options.output + "/settings.txt", settings.str());
+    print("source_ohm", values.source_ohm);
+    print("load_farad", values.load_farad);
+    print("edge_s", values.edge);
+    print("max_step_s", values.step);
+    print("stop_limit_s", values.stop_limit);
+    print("written", options.output + "/transient.sp");
+    return 0;
+}
+
+std::map<std::string, std::string> read_settings(const std::string& path)
+{
+    std::ifstream input(path);
+    if (!input) throw InputError(path + ":0: cannot open the settings");
+    std::map<std::string, std::string> settings;
+    std::string raw;
+    int line_number = 0;
+    while (std::getline(input, raw)) {
+        ++line_number;
+        auto equals = raw.find(" = ");
+        if (equals == std::string::npos) throw InputError(path + ":" + std::to_string(line_number) + ": expected name = value");
+        settings[raw.substr(0, equals)] = raw.substr(equals + 3);
+    }
+    for (const char* required : {"line", "samples"})
+        if (!settings.count(required)) throw InputError(path + ": no " + required);
+    return settings;
+}
+
+int run_transient_check(const Options& options)
+{
+    Worst delay_ratio;
+    Worst slew_ratio;
+    Worst sigma_gap;
+    Worst floor;
+    int total = 0;
+    for (const std::string& dir : options.lines) {
+        auto settings = read_settings(dir + "/settings.txt");
+        Line line = read_line_file(settings["line"]);
+        int count = std::stoi(settings["samples"]);
+        LogSummary log = read_log(dir + "/transient.log");
+        LogSummary floor_log = read_log(dir + "/floor.log");
+        if (log.dc_messages + floor_log.dc_messages > 0)
+            throw std::runtime_error(dir + ": ngspice gave DC messages in the transient runs");
+        std::string prefix = line.name + ".";
+
+        for (Edge edge : {Edge::rise, Edge::fall}) {
+            std::string name = edge == Edge::rise ? "rise" : "fall";
+            std::vector<double> full_delays, reduced_delays;
+            double slope_share = INFINITY;
+            double points = 0.0;
+            for (int k = 1; k <= count; ++k) {
+                std::string tag = "s" + std::to_string(k) + "_" + name;
+                RunResult run = read_run(log, tag);
+                delay_ratio.offer(error_ratio(run.full.delay, run.reduced.delay), prefix + tag);
+                slew_ratio.offer(error_ratio(run.full.slew, run.reduced.slew), prefix + tag);
+                full_delays.push_back(run.full.delay);
+                reduced_delays.push_back(run.reduced.delay);
+                slope_share = std::min({slope_share, run.full.slope_share, run.reduced.slope_share});
+                points += run.points;
+            }
+            double gap = sigma_difference(full_delays, reduced_delays) * 1e12;
+            sigma_gap.offer(gap, prefix + name);
+            print(prefix + name + ".full_delay_mean_s", mean_of(full_delays));
+            print(prefix + name + ".full_delay_sigma_s", sigma_of(full_delays));
+            print(prefix + name + ".reduced_delay_sigma_s", sigma_of(reduced_delays));
+            print(prefix + name + ".delay_sigma_diff_ps", gap);
+            print(prefix + name + ".slope_share_min", slope_share);
+            print(prefix + name + ".points_mean", points / count);
+
+            // the noise floor: the full-minus-reduced delay against a run whose accepted points at least double
+            RunResult normal = read_run(floor_log, "floor0_" + name);
+            double normal_gap = normal.reduced.delay - normal.full.delay;
+            bool converged = false;
+            for (int cut = 1; cut <= 2 && !converged; ++cut) {
+                RunResult fine = read_run(floor_log, "floor" + std::to_string(cut) + "_" + name);
+                if (fine.points < 2.0 * normal.points) continue;
+                double change = std::abs((fine.reduced.delay - fine.full.delay) - normal_gap) * 1e12;
+                print(prefix + name + ".floor_step_cut", floor_cuts[cut - 1]);
+                print(prefix + name + ".floor_points", fine.points);
+                print(prefix + name + ".normal_points", normal.points);
+                print(prefix + name + ".noise_floor_ps", change);
+                floor.offer(change, prefix + name);
+                converged = true;
+            }
+            if (!converged)
+                throw std::runtime_error(dir + ": no cut of the maximum step doubled the accepted points of the " + name);
+        }
+        total += count;
+    }
+    print("samples", total);
+    print("delay_err_ratio_max", delay_ratio.value());
+    print("delay_worst_at", delay_ratio.where());
+    print("slew_err_ratio_max", slew_ratio.value());
+    print("slew_worst_at", slew_ratio.where());
+    print("delay_sigma_diff_ps", sigma_gap.value());
+    print("sigma_worst_at", sigma_gap.where());
+    print("noise_floor_ps", floor.value());
+    print("floor_worst_at", floor.where());
+    return 0;
+}
 }
 
 int main(int argc, char** argv)
@@ -779,6 +928,8 @@ int main(int argc, char** argv)
         if (options.command == "sample") return run_sample(options);
         if (options.command == "montecarlo") return run_montecarlo(options);
         if (options.command == "montecarlo-check") return run_montecarlo_check(options);
+        if (options.command == "transient") return run_transient(options);
+        if (options.command == "transient-check") return run_transient_check(options);
         throw InputError("unknown command '" + options.command + "'\n" + usage);
     } catch (const std::exception& error) {
         std::cout.flush();

@@ -78,19 +78,10 @@ std::vector<std::pair<std::string, std::vector<double>*>> named(Parameters& para
 
 void fill_parameters(std::string& text, const Line& line)
 {
-    Parameters mean = Parameters::mean_of(line);
-    std::ostringstream parameters;
-    std::ostringstream instance;
-    for (const auto& list : named(mean, line.is_rlc())) {
-        for (size_t i = 0; i < list.second->size(); ++i) {
-            std::string name = list.first + std::to_string(i + 1);
-            parameters << ".param p_" << name << "=" << exact_number((*list.second)[i]) << "\n";
-            instance << (instance.tellp() > 0 ? " " : "") << name << "={p_" << name << "}";
-        }
-    }
+    ParameterText names = parameter_text(line);
     replace_marker(text, "LINE", line.name);
-    replace_marker(text, "PARAMETERS", parameters.str());
-    replace_marker(text, "INSTANCE", instance.str());
+    replace_marker(text, "PARAMETERS", names.parameters);
+    replace_marker(text, "INSTANCE", names.instance);
     replace_marker(text, "FULL", full_subcircuit_name(line));
     replace_marker(text, "REDUCED", reduced_subcircuit_name(line));
 }
@@ -110,6 +101,21 @@ void require_markers(const std::string& deck_template, std::initializer_list<con
             throw std::runtime_error(std::string("deck template lacks the marker @") + marker + "@");
 }
 
+}
+
+ParameterText parameter_text(const Line& line)
+{
+    Parameters mean = Parameters::mean_of(line);
+    std::ostringstream parameters;
+    std::ostringstream instance;
+    for (const auto& list : named(mean, line.is_rlc())) {
+        for (size_t i = 0; i < list.second->size(); ++i) {
+            std::string name = list.first + std::to_string(i + 1);
+            parameters << ".param p_" << name << "=" << exact_number((*list.second)[i]) << "\n";
+            instance << (instance.tellp() > 0 ? " " : "") << name << "={p_" << name << "}";
+        }
+    }
+    return {parameters.str(), instance.str()};
 }
 
 std::string fill_playback_deck(const std::string& deck_template, const Line& line, const std::vector<Setting>& settings,
@@ -206,7 +212,10 @@ LogSummary parse_log(const std::string& text, const std::string& name)
         std::regex(R"(^Note: Simulation executed from \.control section$)"),
         std::regex(R"(^Initial Transient Solution$)"),
         std::regex(R"(^-+$)"),
-        std::regex(R"(^Node\s+Voltage$)")};
+        std::regex(R"(^Node\s+Voltage$)"),
+        std::regex(R"(^[0-9]+ ?: condition met: stop +when .*$)"),
+        std::regex(R"(^doAnalyses: pause requested$)"),
+        std::regex(R"(^tran simulation interrupted$)")};
     static const std::regex dc_message(R"((singular matrix|gmin step|source step|transient op))", std::regex::icase);
     static const std::regex measure(R"(^\s*([A-Za-z_][A-Za-z0-9_()]*)\s*=\s*([-+0-9.eE]+)(\s.*)?$)");
     static const std::regex progress(R"(\s*Reference value :\s*[-+0-9.eE]+|\r)");

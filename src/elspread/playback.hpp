@@ -36,6 +36,13 @@ DeckValues playback_values(const Line& line, double lowest_point);
 // Z of the line with a resistor of shunt_ohm from each port to ground, as the playback deck measures it.
 Eigen::Matrix2cd shunted(const Eigen::Matrix2cd& z, double shunt_ohm);
 
+// The `.param p_NAME=mean` lines of a line's parameters, and the instance's `NAME={p_NAME}` list.
+struct ParameterText {
+    std::string parameters;
+    std::string instance;
+};
+ParameterText parameter_text(const Line& line);
+
 // Fills the deck template's @NAME@ markers. A template without @PARAMETERS@, @INSTANCE@ and @REDUCED@, or
 // with a marker left over, fails.
 std::string fill_playback_deck(const std::string& deck_template, const Line& line, const std::vector<Setting>& settings,
