@@ -203,12 +203,31 @@ int remove_dead_directions(const AffineSystem& system, SparseMatrix& split, std:
     return removed;
 }
 
+void diagonalise_couplings(const AffineSystem& system, SparseMatrix& split, const std::vector<Block>& blocks, int node_states)
+{
+    Eigen::MatrixXd coupling = Eigen::MatrixXd(SparseMatrix(split.transpose() * system.incidence * split));
+    Eigen::MatrixXd dense = Eigen::MatrixXd(split);
+    for (const Block& nodes : blocks) {
+        if (nodes.kind != BlockKind::segment_nodes || nodes.count == 0) continue;
+        for (const Block& branches : blocks) {
+            if (branches.kind != BlockKind::segment_branches || branches.segment != nodes.segment || branches.count == 0) continue;
+            Eigen::JacobiSVD<Eigen::MatrixXd> svd(coupling.block(nodes.first, branches.first, nodes.count, branches.count),
+                                                  Eigen::ComputeFullU | Eigen::ComputeFullV);
+            dense.middleCols(nodes.first, nodes.count) = dense.middleCols(nodes.first, nodes.count) * svd.matrixU();
+            dense.middleCols(branches.first, branches.count) = dense.middleCols(branches.first, branches.count) * svd.matrixV();
+        }
+    }
+    if (node_states < 0) throw std::logic_error("negative node state count");
+    split = dense.sparseView();
+}
+
 ReducedModel reduce_split(const AffineSystem& system, const KrylovBasis& basis)
 {
     std::vector<Block> blocks;
     int node_states = 0;
     SparseMatrix split = split_basis(system, basis.vectors, blocks, node_states);
     int removed = remove_dead_directions(system, split, blocks, node_states);
+    diagonalise_couplings(system, split, blocks, node_states);
     ReducedModel model = project(system, split);
     model.blocks = blocks;
     model.node_states = node_states;

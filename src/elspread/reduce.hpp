@@ -61,6 +61,12 @@ Eigen::MatrixXd coupled_directions(const Eigen::MatrixXd& block_rows, double lar
 // direction is decoupled at every parameter set. Returns the count dropped.
 int remove_dead_directions(const AffineSystem& system, SparseMatrix& split, std::vector<Block>& blocks, int& node_states);
 
+// Turns each segment's node and branch blocks within themselves so that their coupling, the segment's
+// block of Q, is diagonal; the rotations are orthogonal inside a block, so c_i, l_i and r_i times an
+// identity and Z are kept. What is left of Q is one rank-one term at each segment boundary, which is what
+// lets the writer give ngspice a sparse model.
+void diagonalise_couplings(const AffineSystem& system, SparseMatrix& split, const std::vector<Block>& blocks, int node_states);
+
 ReducedModel project(const AffineSystem& system, const SparseMatrix& basis);
 
 // The unsplit model V^T (G + sC) V of the Arnoldi basis itself.

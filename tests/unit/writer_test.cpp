@@ -65,8 +65,10 @@ TEST(Writer, RcLadderHasNoInductorsOrInductanceParameters)
 
 TEST(Writer, ReducedModelOfTwoSections)
 {
-    // order 4 spans the whole state, so the split basis is the state itself up to signs: node n1 and branch 1
-    // enter negated, which gives every coupling of Q = D E D' the gain -1
+    // order 4 spans the whole state, so the split basis is the state itself up to signs. Branch state 3 is
+    // section 1's current taken from far to near, so its source is v(x1) - v(near) through w0 = -v(near),
+    // and the near port draws -i3 through j0; branch state 4 is section 2's current, fed by
+    // w1 + w2 = v(x1) - v(far), and node x1 draws i3 + i4
     Line line = two_sections();
     AffineSystem system = build_system(line);
     KrylovBasis basis = block_arnoldi(system, Parameters::mean_of(line), {2e9}, 4);
@@ -76,26 +78,38 @@ TEST(Writer, ReducedModelOfTwoSections)
                                        ".subckt two_reduced near far ") +
                            parameters +
                            "\n"
+                           "Rw0 w0 0 1\n"
+                           "Gw0_0 0 w0 near 0 -1\n"
+                           "Rj0 j0 0 1\n"
+                           "Fj0_0 0 j0 V3 1\n"
+                           "Rw1 w1 0 1\n"
+                           "Gw1_0 0 w1 x1 0 1\n"
+                           "Rj1 j1 0 1\n"
+                           "Fj1_0 0 j1 V4 1\n"
+                           "Rw2 w2 0 1\n"
+                           "Gw2_0 0 w2 far 0 -1\n"
+                           "Rj2 j2 0 1\n"
+                           "Fj2_0 0 j2 V4 1\n"
                            "C1 x1 0 {c1}\n"
                            "C2 far 0 {c2}\n"
                            "Ru3 u3 0 1\n"
-                           "G3_0 0 u3 near 0 -1\n"
-                           "G3_1 0 u3 x1 0 -1\n"
+                           "G3_1 0 u3 x1 0 1\n"
+                           "G3_w0 0 u3 w0 0 1\n"
                            "E3 e3 0 u3 0 1\n"
                            "R3 e3 m3 {r1}\n"
                            "L3 m3 s3 {l1}\n"
                            "V3 s3 0 0\n"
                            "Ru4 u4 0 1\n"
-                           "G4_1 0 u4 x1 0 -1\n"
-                           "G4_2 0 u4 far 0 -1\n"
+                           "G4_w1 0 u4 w1 0 1\n"
+                           "G4_w2 0 u4 w2 0 1\n"
                            "E4 e4 0 u4 0 1\n"
                            "R4 e4 m4 {r2}\n"
                            "L4 m4 s4 {l2}\n"
                            "V4 s4 0 0\n"
-                           "F0_3 near 0 V3 -1\n"
-                           "F1_3 x1 0 V3 -1\n"
-                           "F1_4 x1 0 V4 -1\n"
-                           "F2_4 far 0 V4 -1\n"
+                           "G0_j0 near 0 j0 0 -1\n"
+                           "F1_3 x1 0 V3 1\n"
+                           "G1_j1 x1 0 j1 0 1\n"
+                           "G2_j2 far 0 j2 0 -1\n"
                            ".ends two_reduced\n";
     EXPECT_EQ(write_reduced_model(line, model, "test"), expected);
 }
