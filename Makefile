@@ -2,7 +2,7 @@ LINE ?= tests/cases/paper_bus.line
 ORDER ?= 10
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup build run test signoff clean
+.PHONY: all setup build run test signoff transient-tune clean
 
 all: build
 
@@ -23,6 +23,9 @@ test: build
 
 signoff: build
 	signoff run signoff/elspread.toml
+
+transient-tune: build
+	sh scripts/transient-tune
 
 clean:
 	rm -rf build

@@ -778,14 +778,17 @@ int run_montecarlo_check(const Options& options)
 }
 
 // the cuts of the maximum step in the noise-floor runs, tried in turn until the accepted points double
-const double floor_cuts[] = {4.0, 16.0};
+const double floor_cuts[] = {4.0};
 
 int run_transient(const Options& options)
 {
     if (options.edge <= 0.0 || options.driver_ohm <= 0.0) throw InputError("transient needs --edge and --rs");
     Line line = read_line_file(options.lines.front());
     AffineSystem system = build_system(line);
-    CheckedModel checked = reduce_and_check(line, system, options, options.orders.front());
+    Options with_points = options;
+    if (with_points.points.empty())
+        with_points.points = decade_points(default_expansion_point(line, options.driver_ohm, options.load_farad).s0, options.edge);
+    CheckedModel checked = reduce_and_check(line, system, with_points, options.orders.front());
     Samples samples = checked_samples(line, options);
     TransientValues values = transient_values(line, options.driver_ohm, options.load_farad, options.edge);
 
@@ -796,7 +799,7 @@ int run_transient(const Options& options)
         runs += transient_run(line, samples.draws[k], tag + "_fall", Edge::fall, values, values.step);
     }
     std::string floor_runs;
-    for (int cut = 0; cut <= 2; ++cut) {
+    for (int cut = 0; cut <= 1; ++cut) {
         double step = cut == 0 ? values.step : values.step / floor_cuts[cut - 1];
         std::string tag = "floor" + std::to_string(cut);
         floor_runs += transient_run(line, samples.draws.front(), tag + "_rise", Edge::rise, values, step);
@@ -884,7 +887,7 @@ int run_transient_check(const Options& options)
             RunResult normal = read_run(floor_log, "floor0_" + name);
             double normal_gap = normal.reduced.delay - normal.full.delay;
             bool converged = false;
-            for (int cut = 1; cut <= 2 && !converged; ++cut) {
+            for (int cut = 1; cut <= 1 && !converged; ++cut) {
                 RunResult fine = read_run(floor_log, "floor" + std::to_string(cut) + "_" + name);
                 if (fine.points < 2.0 * normal.points) continue;
                 double change = std::abs((fine.reduced.delay - fine.full.delay) - normal_gap) * 1e12;

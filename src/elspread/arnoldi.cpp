@@ -87,6 +87,15 @@ ExpansionChoice default_expansion_point(const Line& line, double driver_ohm, dou
     return choice;
 }
 
+std::vector<double> decade_points(double lowest, double edge_seconds)
+{
+    if (!(lowest > 0.0) || !(edge_seconds > 0.0)) throw std::invalid_argument("decade points need a positive point and edge");
+    double highest = 2.0 * M_PI / edge_seconds;
+    std::vector<double> points = {lowest};
+    while (points.size() < 12 && points.back() * 10.0 <= highest) points.push_back(points.back() * 10.0);
+    return points;
+}
+
 void check_expansion_point(const Line& line, double s0)
 {
     if (!(s0 > 0.0)) throw std::runtime_error("an expansion point must be positive: s0 = " + format_number(s0));

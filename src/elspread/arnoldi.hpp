@@ -35,6 +35,10 @@ struct ExpansionChoice {
 // The default lowest point 1/max(tau, T).
 ExpansionChoice default_expansion_point(const Line& line, double driver_ohm, double load_farad);
 
+// Real points a decade apart from the lowest up to 2 pi over the edge, the band an edge of that length
+// needs; the lowest alone when the edge's band lies below it.
+std::vector<double> decade_points(double lowest, double edge_seconds);
+
 // Refuses a point that is not positive, or one whose product with the flight time exceeds 10.
 void check_expansion_point(const Line& line, double s0);
 

@@ -99,3 +99,15 @@ TEST(ExpansionPoint, RefusedJustPastTenOverFlightTime)
     EXPECT_THROW(check_expansion_point(board, 0.0), std::runtime_error);
     EXPECT_THROW(check_expansion_point(board, -1.0), std::runtime_error);
 }
+
+TEST(ExpansionPoint, DecadesUpToTheEdgesBand)
+{
+    // 2 pi over 1 ns is 6.28e9 rad/s, so 3e9 is the last decade from 3e7 and 6.3e9 would be just past it
+    std::vector<double> points = decade_points(3e7, 1e-9);
+    ASSERT_EQ(points.size(), 3u);
+    EXPECT_DOUBLE_EQ(points[2], 3e9);
+    EXPECT_EQ(decade_points(6.3e7, 1e-9).size(), 2u);
+    EXPECT_EQ(decade_points(6.28e7, 1e-9).size(), 3u);
+    EXPECT_EQ(decade_points(1e10, 1e-9).size(), 1u);
+    EXPECT_THROW(decade_points(0.0, 1e-9), std::invalid_argument);
+}
