@@ -2,7 +2,7 @@
 
 Elspread re-times sky130 I/O paths at wire-spread and temperature corners that the kit's sky130_fd_io Liberty does not cover. Its engine is the structure-preserving parameterized model-order reduction (SPMOR) of the reference paper, which turns a long RC or RLC net into a small model that keeps each segment's r, c and l as parameters. A corner or a Monte Carlo sample then changes parameters on the small model instead of simulating the full net.
 
-Release 1 is the engine, Release 2 drives the lines with sky130 pads and core cells and times them in OpenSTA, and Release 3 writes pad Liberty. Of Release 1, the line reader, the affine MNA pair, the block Arnoldi basis, the SPMOR split, the moment and passivity checks, the subcircuit writers, the ngspice playback, the paper's single-bus example, the sampler and the Monte Carlo are built. What is not built yet stands in signoff/pending.
+Release 1 is the engine, Release 2 drives the lines with sky130 pads and core cells and times them in OpenSTA, and Release 3 writes pad Liberty. Of Release 1, the line reader, the affine MNA pair, the block Arnoldi basis, the SPMOR split, the moment and passivity checks, the subcircuit writers, the ngspice playback, the paper's single-bus example, the sampler and the Monte Carlo are built. The transient pair is built and measured, but its gate is not met on the paper's bus yet (reports/transient.md). What is not built yet stands in signoff/pending.
 
 ## Commands
 
@@ -45,3 +45,4 @@ signoff/pending lists every figure, part, cell, corner and fault of the specific
 | doc/design_review.rst | the cases of the second review of the plan and what became of each |
 | reports/paper-example.md | the single-bus example of the SPMOR paper reproduced, with its figures |
 | reports/monte-carlo.md | the Monte Carlo of \|H\| at 1 MHz, full against reduced, with its figures |
+| reports/transient.md | the transient pair's figures on tuning samples, and why its gate is not met yet |

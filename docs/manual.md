@@ -54,7 +54,9 @@ At a temperature T, r and r_sigma of each segment scale by 1 + tc1 (T - tnom) + 
 
 `elspread reduce` writes the split model as one `.subckt LINE_reduced near far params: ...`, and `elspread netlist` writes the full ladder as `.subckt LINE_full near far params: ...`. Both take the same parameters, r1 to rk, c1 to ck and, on an RLC line, l1 to lk, numbered from the near end and defaulting to the line's means. Only element values carry parameters, so `alterparam` and `reset` move a corner without a new netlist.
 
-In the reduced model each reduced node is a node with a capacitor {c_i} to ground, and the port nodes are the pins themselves. Each reduced branch is a voltage source forming Q^T v, in series with {r_j}, {l_j} and a zero-volt sense source. The nodes draw Q i through current-controlled sources on those sense sources. Q^T v is summed by voltage-controlled currents into a 1 ohm resistor and buffered by a unit voltage-controlled source, so every element is linear. Before it writes, `reduce` checks that each segment's reduced unit matrices are an identity on its blocks within 1e-12, and that the reduced Z matches the full Z within 1e-6 at 0.01, 0.1, 0.3 and 1 times the lowest point on the imaginary axis, Z11, Z21 and Z22 each against its own size. A file is written to a temporary name and renamed, so a failed step leaves no file.
+In the reduced model each reduced node is a node with a capacitor {c_i} to ground, and the port nodes are the pins themselves. Each reduced branch is a voltage source forming Q^T v, in series with {r_j}, {l_j} and a zero-volt sense source. The nodes draw Q i through current-controlled sources on those sense sources. Q^T v is summed by voltage-controlled currents into a 1 ohm resistor and buffered by a unit voltage-controlled source, so every element is linear.
+
+Before it projects, the split turns each segment's node and branch blocks within themselves by the singular vectors of their coupling, so Q is diagonal inside every segment. The turns are orthogonal inside a block, so c_i, l_i and r_i times an identity and Z are kept. What remains of Q is one rank-one term at each boundary: the boundary node's voltage seen by the next segment's branches, and their current drawn from it, and the same at the two ports. The writer sums each boundary's voltage and current once into a 1 ohm node and feeds every branch and node from there, so the model has a few elements a state instead of one a pair of coupled states. It refuses to write when the diagonal and the boundary terms differ from Q by more than 1e-12 of its largest entry. Before it writes, `reduce` checks that each segment's reduced unit matrices are an identity on its blocks within 1e-12, and that the reduced Z matches the full Z within 1e-6 at 0.01, 0.1, 0.3 and 1 times the lowest point on the imaginary axis, Z11, Z21 and Z22 each against its own size. A file is written to a temporary name and renamed, so a failed step leaves no file.
 
 ## Commands
 
@@ -71,6 +73,8 @@ In the reduced model each reduced node is a node with a capacitor {c_i} to groun
 | `elspread sample LINE --count N --seed S --dir DIR` | draws the samples, prints the redraws and each parameter's realised mean and sigma, and writes DIR/samples.txt and the `alterparam` list DIR/samples.alter |
 | `elspread montecarlo LINE --order R[,R...] --count N --seed S --freq F --dir DIR` | prints the Monte Carlo figures of \|H\| at F, writes one table of full and reduced \|H\| a order, and writes the full ladder and a one-sample deck for ngspice |
 | `elspread montecarlo-check LINE --count N --seed S --freq F --dir DIR` | reads ngspice's \|H\| of the first sample from DIR and prints its error against the engine |
+| `elspread transient LINE --order R --count N --seed S --rs OHM --cl FARAD --edge SECONDS --dir DIR` | writes the transient pair and its noise-floor deck for N samples |
+| `elspread transient-check DIR...` | reads the transient logs of each folder and prints the transient figures |
 
 | option | meaning |
 |---|---|
@@ -124,6 +128,20 @@ The Monte Carlo compares |H| of the full and the reduced net sample by sample. I
 The playback runs one ngspice session a line. decks/playback.sp instantiates the full ladder and the reduced model twice each, fed by a 1 A AC current at the near port of one copy and at the far port of the other, so one AC run gives all four entries of Z for both nets. Every port carries a 1e9 ohm resistor to ground, which gives the open line a DC reference that ngspice can pivot on; the engine adds the same resistors to its Z before comparing. The session sets the mean, then every parameter at its low bound, at its high bound, and odd segments low with even ones high, each by `alterparam` and `reset`, and writes each AC run from 0.01 to 1 times the lowest point in 5 points a decade with `wrdata`. A second session, decks/playback_tran.sp, drives the reduced net alone from 1 V through 50 ohm into an open far end, prints its operating point and measures the far end's first 50% fall. The full ladders are kept out of that session, because their unknowns would be solved again at every time step while they stand still.
 
 `playback-check` reads the tables and the logs strictly. A table row of the wrong width, a word that is not a number, a missing file, an ngspice error, a failed measure or any log line it does not know fails the bench. ngspice under signoff reads signoff's own .spiceinit, which adds a compatibility note to the log; the check knows that line.
+
+## Transient pair
+
+The transient pair is built and measured but not yet gated; the gate's rows wait on signoff/pending. `elspread transient` writes one deck, from decks/transient_pair.sp, in which the full ladder and the reduced model of a line are driven by twin ramps through the same source resistance into the same far-end load, so both nets share one time grid. The control script sets each sample by `alterparam` and `reset`, runs a rising and a falling edge, and stops each run with `stop when` once both far ends are past 85% of the swing (15% on a fall). It saves only the sources, the far ends and the two nodes the stop watches. Each run measures, for each net, the 50% delay from the source's 50% point, the 20% to 80% slew, and the crossings at 19, 21, 49, 51, 79 and 81%. The slope at each of the 20%, 50% and 80% crossings, over the mean 20% to 80% slope, must be at least 0.2, or the sample fails as a crossing on a flat part.
+
+| setting | value |
+|---|---|
+| reltol | 1e-6 |
+| maximum step | 1/400 of the input edge |
+| ramp start | one edge after zero |
+| expansion points | one a decade from the default lowest point up to 2 pi over the edge, unless `--s0` is given |
+| run limit | two edges plus 20 times the longer of the Elmore constant and the flight time, if the stop does not come first |
+
+A second deck, floor.sp, runs the first sample again at the normal step and at a quarter of it. The noise floor is the change of the full-minus-reduced delay between the two, and it is taken only when the quarter step at least doubles the accepted time points; otherwise the check fails. `elspread transient-check DIR...` reads both logs strictly and prints, per line and edge, the worst error ratio |reduced - full| / max(5% of full, 2 ps) of the delay and the slew, the difference of the delay sigmas in ps, the noise floor and the smallest slope share. `make transient-tune` runs the measured error test on three tuning samples of the paper's bus that no gate uses.
 
 ## Benches and rows
 
