@@ -238,18 +238,6 @@ int run_moments(const Options& options)
     return 0;
 }
 
-Parameters scaled(const Line& line, int sense)
-{
-    Parameters parameters = Parameters::mean_of(line);
-    for (int i = 0; i < parameters.segments(); ++i) {
-        const Segment& segment = line.segments[i];
-        parameters.r[i] *= 1.0 + sense * segment.r_bound.value_or(0.0);
-        parameters.c[i] *= 1.0 + sense * segment.c_bound.value_or(0.0);
-        parameters.l[i] *= 1.0 + sense * segment.l_bound.value_or(0.0);
-    }
-    return parameters;
-}
-
 bool has_bounds(const Line& line)
 {
     for (const auto& segment : line.segments)
@@ -278,8 +266,8 @@ int run_passivity(const Options& options)
 
             std::vector<std::pair<std::string, Parameters>> settings = {{"mean", mean}};
             if (has_bounds(line)) {
-                settings.push_back({"low", scaled(line, -1)});
-                settings.push_back({"high", scaled(line, +1)});
+                settings.push_back({"low", bound_corner(line, [](int) { return -1.0; })});
+                settings.push_back({"high", bound_corner(line, [](int) { return 1.0; })});
             }
             int case_indefinite = 0;
             for (const auto& setting : settings) {
@@ -545,26 +533,10 @@ int run_response(const Options& options)
 
 std::vector<std::pair<std::string, Parameters>> bound_corners(const Line& line)
 {
-    int segments = static_cast<int>(line.segments.size());
-    auto corner = [&](auto sense_of) {
-        Parameters parameters = Parameters::mean_of(line);
-        for (int i = 0; i < segments; ++i) {
-            const Segment& segment = line.segments[i];
-            if (!segment.r_bound || !segment.c_bound || (line.is_rlc() && !segment.l_bound))
-                throw InputError(line.file + ":" + std::to_string(segment.line_number) + ": segment '" + segment.name +
-                                 "' has no bound for its corners");
-            double sense = sense_of(i);
-            parameters.r[i] *= 1.0 + sense * *segment.r_bound;
-            parameters.c[i] *= 1.0 + sense * *segment.c_bound;
-            if (line.is_rlc()) parameters.l[i] *= 1.0 + sense * *segment.l_bound;
-        }
-        return parameters;
-    };
-    return {{"mean", Parameters::mean_of(line)},
-            {"low", corner([](int) { return -1.0; })},
-            {"high", corner([](int) { return 1.0; })},
-            {"odd_low", corner([](int i) { return i % 2 == 0 ? -1.0 : 1.0; })},
-            {"odd_high", corner([](int i) { return i % 2 == 0 ? 1.0 : -1.0; })}};
+    std::vector<std::pair<std::string, Parameters>> corners;
+    for (const Setting& setting : playback_settings(line)) corners.push_back({setting.name, setting.parameters});
+    corners.push_back({"odd_high", bound_corner(line, [](int i) { return i % 2 == 0 ? 1.0 : -1.0; })});
+    return corners;
 }
 
 // the scan runs from --from in 50 steps a decade, 4.7% apart, and stops at the first miss or at 1e4 times

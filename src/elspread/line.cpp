@@ -55,6 +55,22 @@ Parameters Parameters::mean_of(const Line& line)
     return parameters;
 }
 
+Parameters bound_corner(const Line& line, double (*sense)(int segment))
+{
+    Parameters parameters = Parameters::mean_of(line);
+    for (int i = 0; i < static_cast<int>(line.segments.size()); ++i) {
+        const Segment& segment = line.segments[i];
+        if (!segment.r_bound || !segment.c_bound || (line.is_rlc() && !segment.l_bound))
+            throw InputError(line.file + ":" + std::to_string(segment.line_number) + ": segment '" + segment.name +
+                             "' has no bound for the corners");
+        double moved = sense(i);
+        parameters.r[i] *= 1.0 + moved * *segment.r_bound;
+        parameters.c[i] *= 1.0 + moved * *segment.c_bound;
+        if (line.is_rlc()) parameters.l[i] *= 1.0 + moved * *segment.l_bound;
+    }
+    return parameters;
+}
+
 namespace {
 
 struct Card {

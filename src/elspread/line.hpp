@@ -49,6 +49,10 @@ struct Parameters {
     int segments() const { return static_cast<int>(r.size()); }
 };
 
+// The line's means with every parameter of segment i moved by sense(i) times its bound, so -1 is the low
+// corner and +1 the high one. A segment without a bound for one of its parameters is refused.
+Parameters bound_corner(const Line& line, double (*sense)(int segment));
+
 class InputError : public std::runtime_error {
 public:
     using std::runtime_error::runtime_error;

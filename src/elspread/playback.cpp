@@ -15,25 +15,10 @@ namespace elspread {
 
 std::vector<Setting> playback_settings(const Line& line)
 {
-    int segments = static_cast<int>(line.segments.size());
-    auto corner = [&](const std::string& name, auto sense_of) {
-        Parameters parameters = Parameters::mean_of(line);
-        for (int i = 0; i < segments; ++i) {
-            const Segment& segment = line.segments[i];
-            if (!segment.r_bound || !segment.c_bound || (line.is_rlc() && !segment.l_bound))
-                throw InputError(line.file + ":" + std::to_string(segment.line_number) + ": segment '" + segment.name +
-                                 "' has no bound for the spread corners");
-            double sense = sense_of(i);
-            parameters.r[i] *= 1.0 + sense * *segment.r_bound;
-            parameters.c[i] *= 1.0 + sense * *segment.c_bound;
-            if (line.is_rlc()) parameters.l[i] *= 1.0 + sense * *segment.l_bound;
-        }
-        return Setting{name, parameters};
-    };
     return {Setting{"mean", Parameters::mean_of(line)},
-            corner("low", [](int) { return -1.0; }),
-            corner("high", [](int) { return 1.0; }),
-            corner("odd_low", [](int i) { return i % 2 == 0 ? -1.0 : 1.0; })};
+            Setting{"low", bound_corner(line, [](int) { return -1.0; })},
+            Setting{"high", bound_corner(line, [](int) { return 1.0; })},
+            Setting{"odd_low", bound_corner(line, [](int i) { return i % 2 == 0 ? -1.0 : 1.0; })}};
 }
 
 DeckValues playback_values(const Line& line, double lowest_point)
