@@ -19,7 +19,7 @@ The node blocks usually keep more columns than the branch blocks, so Q = V1^T E 
 
 ## Expansion points
 
-The default point is s0 = 1/max(tau, T). tau is the Elmore constant of the mean line with the driver resistance and far-end load given by `--rs` and `--cl` (both zero by default), and T is the flight time, the sum over segments of sections times sqrt(l c). A point given with `--s0` is refused when s0 T exceeds 10, because a point far above 1/T sees only the sections near each port and the model carries no transmission. A point at or below zero is refused, because an open line has no DC path to ground.
+The default point is s0 = 1/max(tau, T). tau is the Elmore constant of the mean line with the driver resistance and far-end load given by `--rs` and `--cl` (both zero by default), and T is the flight time, the sum over segments of sections times sqrt(l c). `--s0` takes a list of points, each of which adds its own Krylov blocks to one basis. The lowest of them is refused when s0 T exceeds 10, because a point far above 1/T sees only the sections near each port and a model without a lower point carries no transmission. A point at or below zero is refused, because an open line has no DC path to ground.
 
 ## Line files
 
@@ -169,7 +169,7 @@ benches/moments and benches/passivity run every case of tests/cases at orders 4 
 
 The monte_carlo_ngspice row is the project's own, in signoff/elspread.toml. It is the second simulation of the Monte Carlo's full-net figure, held to the playback's same-model tolerance of 1e-6.
 
-The dc_matrix row is the project's own, in signoff/elspread.toml. With the dead directions planted back into the model, ngspice gave no message on the linear-element subcircuit, so playback_dc alone would not see the fault; the row holds the engine's count of unseen zero poles at zero instead.
+The dc_matrix row is the project's own, in signoff/elspread.toml. When the dead directions were planted back into the model at commit f448081, benches/playback gave no ngspice message, so playback_dc alone would not see the fault; the row holds the engine's count of unseen zero poles at zero instead.
 
 | case | line |
 |---|---|
