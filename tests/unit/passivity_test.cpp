@@ -6,6 +6,22 @@
 
 using namespace elspread;
 
+namespace {
+
+// states v0 v1 v2 i0 i1 of a two-section line, as the MNA builder lays them out
+Eigen::MatrixXd two_section_g(double r1, double r2)
+{
+    Eigen::MatrixXd g(5, 5);
+    g << 0, 0, 0, 1, 0,
+         0, 0, 0, -1, 1,
+         0, 0, 0, 0, -1,
+         -1, 1, 0, r1, 0,
+         0, -1, 1, 0, r2;
+    return g;
+}
+
+}
+
 TEST(Semidefinite, JustPastTheTolerance)
 {
     Eigen::MatrixXd inside = Eigen::MatrixXd::Zero(2, 2);
@@ -107,12 +123,7 @@ TEST(ClassifyPoles, TwoSectionRcPoleMatchesHandCalculation)
 {
     // states v0 v1 v2 i0 i1; with no port current i0 = 0 and v0 = v1, leaving 0 and -(c1 + c2)/(r2 c1 c2)
     double r1 = 50.0, r2 = 80.0, c1 = 2e-15, c2 = 5e-15;
-    Eigen::MatrixXd g(5, 5), c = Eigen::MatrixXd::Zero(5, 5), ports = Eigen::MatrixXd::Zero(5, 2);
-    g << 0, 0, 0, 1, 0,
-         0, 0, 0, -1, 1,
-         0, 0, 0, 0, -1,
-         -1, 1, 0, r1, 0,
-         0, -1, 1, 0, r2;
+    Eigen::MatrixXd g = two_section_g(r1, r2), c = Eigen::MatrixXd::Zero(5, 5), ports = Eigen::MatrixXd::Zero(5, 2);
     c(1, 1) = c1;
     c(2, 2) = c2;
     ports(0, 0) = 1.0;
@@ -129,12 +140,7 @@ TEST(ClassifyPoles, TwoSectionRlcPolesMatchHandCalculation)
 {
     // with i0 = 0 and v0 dropped, l2 s^2 + r2 s + 1/c1 + 1/c2 = 0 gives a pair at -r2/(2 l2)
     double r1 = 1.0, r2 = 2.0, c1 = 1e-12, c2 = 3e-12, l1 = 1e-9, l2 = 2e-9;
-    Eigen::MatrixXd g(5, 5), c = Eigen::MatrixXd::Zero(5, 5), ports = Eigen::MatrixXd::Zero(5, 2);
-    g << 0, 0, 0, 1, 0,
-         0, 0, 0, -1, 1,
-         0, 0, 0, 0, -1,
-         -1, 1, 0, r1, 0,
-         0, -1, 1, 0, r2;
+    Eigen::MatrixXd g = two_section_g(r1, r2), c = Eigen::MatrixXd::Zero(5, 5), ports = Eigen::MatrixXd::Zero(5, 2);
     c.diagonal() << 0.0, c1, c2, l1, l2;
     ports(0, 0) = 1.0;
     ports(2, 1) = 1.0;

@@ -14,6 +14,6 @@ Each finding of the design review of the architecture is listed with the test or
 | DR8 | Release 2's pad runs and faults do not fit CI | pending as release2:count |
 | DR9 | the transient budget and its noise-floor method fail | only probed nodes are saved and each run stops once both far ends are past 85%; the floor run cuts the maximum step by four and is taken only when the accepted points at least double; the sparse reduced model runs far faster than the full ladder (reports/transient.md). The bench itself waits with release1:transient_bench |
 | DR10 | a weighted inner product gives the near port a weight of zero | the split uses the plain inner product and keeps each port as a unit column: Split.SegmentBlocksKeepTheirParameterTimesIdentity |
-| DR11 | the split model's moment row is nearly blind to a truncated basis | the basis_truncated fault names the moments_unsplit row. With the fault planted, the split model's worst error on rlc_far_spread was 1.19e-9, inside the 1e-8 bound, while the unsplit basis gave 1.28 (benches/moments on the patched copy) |
+| DR11 | the split model's moment row is nearly blind to a truncated basis | the basis_truncated fault names the moments_unsplit row. With the fault planted, the split model's worst error on rlc_far_spread was 1.19e-9, inside the 1e-8 bound, while the unsplit basis gave 1.28 (benches/moments on a copy of commit 1e6d6f1 with the patch applied) |
 
 The cases of the second review of the plan are in doc/design_review.rst.
