@@ -2,7 +2,7 @@ LINE ?= tests/cases/paper_bus.line
 ORDER ?= 10
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup build run test signoff transient-tune clean
+.PHONY: all setup build run test signoff transient-tune transient-time clean
 
 all: build
 
@@ -16,7 +16,7 @@ build: setup
 run: build
 	mkdir -p build/run
 	build/elspread reduce $(LINE) --order $(ORDER) -o build/run/reduced.sp
-	OMP_NUM_THREADS=1 sh scripts/playback $(LINE) $(ORDER) build/run/playback
+	OMP_NUM_THREADS=1 sh scripts/playback build/run/playback $(LINE) --order $(ORDER)
 
 test: build
 	cd build && ctest -j $(JOBS) --output-on-failure
@@ -27,5 +27,8 @@ signoff: build
 transient-tune: build
 	sh scripts/transient-tune
 
+transient-time: build
+	sh scripts/transient-time
+
 clean:
-	rm -rf build
+	rm -rf build build-fault

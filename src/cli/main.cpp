@@ -6,15 +6,18 @@
 #include "elspread/playback.hpp"
 #include "elspread/reduce.hpp"
 #include "elspread/sampling.hpp"
+#include "elspread/segments.hpp"
 #include "elspread/transient.hpp"
 #include "elspread/response.hpp"
 #include "elspread/writer.hpp"
 
 #include <algorithm>
 #include <chrono>
+#include <filesystem>
 #include <cmath>
 #include <fstream>
 #include <map>
+#include <set>
 #include <iostream>
 #include <sstream>
 #include <string>
@@ -37,8 +40,14 @@ struct Options {
     std::string deck_template = "decks/playback.sp";
     std::string tran_template = "decks/playback_tran.sp";
     std::string sample_template = "decks/monte_carlo_check.sp";
-    std::string transient_template = "decks/transient_pair.sp";
+    std::string transient_template = "decks/transient.sp";
+    int parts = 1;
+    int alone = 0;
+    double max_step = 0.0;
+    std::string ungated;
+    std::string pending;
     double edge = 0.0;
+    std::string basis = "spmor";
     int count = 0;
     long long seed = -1;
 };
@@ -55,8 +64,12 @@ const char* usage =
     "       elspread sample LINE --count N --seed S --dir DIR\n"
     "       elspread montecarlo LINE --order R[,R...] --count N --seed S --freq F --dir DIR [--rs OHM]\n"
     "       elspread montecarlo-check LINE --count N --seed S --freq F --dir DIR [--rs OHM]\n"
-    "       elspread transient LINE --order R --count N --seed S --rs OHM --cl FARAD --edge SECONDS --dir DIR [--s0 S[,S...]]\n"
-    "       elspread transient-check DIR...\n";
+    "       elspread transient LINE [--basis spmor,segments] [--order R] --count N --seed S --rs OHM --cl FARAD --edge SECONDS\n"
+    "                 --dir DIR [--parts P] [--alone N] [--s0 S[,S...]]\n"
+    "       elspread transient-flattest DIR...\n"
+    "       elspread transient-check DIR... [--ungated LINE.BASIS[,...] --pending FILE]\n"
+    "   the segment basis: --basis segments --edge SECONDS in place of --order, with reduce, passivity,\n"
+    "   playback, playback-check, montecarlo and transient\n";
 
 std::vector<std::string> split_list(const std::string& text)
 {
@@ -118,6 +131,20 @@ Options parse_arguments(int argc, char** argv)
         } else if (word == "--edge") {
             options.edge = number_argument("--edge", value());
             if (!(options.edge > 0.0)) throw InputError("--edge must be positive");
+        } else if (word == "--basis") {
+            options.basis = value();
+        } else if (word == "--parts" || word == "--alone") {
+            double count = number_argument(word, value());
+            if (count < (word == "--parts" ? 1 : 0) || count != std::floor(count) || count > 1000)
+                throw InputError(word + " takes a whole number, not '" + argv[k] + "'");
+            (word == "--parts" ? options.parts : options.alone) = static_cast<int>(count);
+        } else if (word == "--max-step") {
+            options.max_step = number_argument("--max-step", value());
+            if (!(options.max_step > 0.0)) throw InputError("--max-step must be positive");
+        } else if (word == "--ungated") {
+            options.ungated = value();
+        } else if (word == "--pending") {
+            options.pending = value();
         } else if (word == "--transient-template") {
             options.transient_template = value();
         } else if (word == "--sample-template") {
@@ -139,7 +166,7 @@ Options parse_arguments(int argc, char** argv)
         }
     }
     if (options.lines.empty()) throw InputError("no line file given\n" + std::string(usage));
-    if (options.command == "transient-check") return options;
+    if (options.command == "transient-check" || options.command == "transient-flattest") return options;
     bool sampled = options.command == "sample" || options.command == "montecarlo" || options.command == "montecarlo-check" ||
                    options.command == "transient";
     bool single = options.command == "reduce" || options.command == "netlist" || options.command == "response" ||
@@ -147,11 +174,26 @@ Options parse_arguments(int argc, char** argv)
     if (sampled && (options.count < 1 || options.seed < 0)) throw InputError(options.command + " needs --count and --seed");
     if (sampled && options.output.empty()) throw InputError(options.command + " needs --dir DIR");
     if (single && options.lines.size() != 1) throw InputError(options.command + " takes one line file");
-    bool orderless = options.command == "netlist" || options.command == "sample" || options.command == "montecarlo-check";
+    std::vector<std::string> bases = split_list(options.basis);
+    for (const std::string& basis : bases)
+        if (basis != "spmor" && basis != "segments") throw InputError("--basis takes spmor or segments, not '" + basis + "'");
+    if (bases.empty() || (bases.size() > 1 && options.command != "transient") || bases.size() > 2 ||
+        (bases.size() == 2 && bases[0] == bases[1]))
+        throw InputError("--basis takes one basis, or spmor,segments for transient, not '" + options.basis + "'");
+    bool segments = std::find(bases.begin(), bases.end(), "segments") != bases.end();
+    bool spmor = std::find(bases.begin(), bases.end(), "spmor") != bases.end();
+    if (segments && (options.command == "moments" || options.command == "response" || options.command == "band"))
+        throw InputError(options.command + " takes the SPMOR basis only");
+    if (segments && options.edge <= 0.0 && options.command != "netlist" && options.command != "sample" &&
+        options.command != "montecarlo-check")
+        throw InputError("the segment basis needs --edge, whose band its snapshots span");
+    if (!spmor && !options.orders.empty()) throw InputError("the segment basis takes no --order");
+    if (spmor && options.command == "transient" && options.orders.size() != 1) throw InputError("transient takes one order");
+    bool orderless = options.command == "netlist" || options.command == "sample" || options.command == "montecarlo-check" || !spmor;
     if (!orderless && options.orders.empty()) throw InputError("--order is required\n" + std::string(usage));
     bool writes = options.command == "reduce" || options.command == "netlist" || options.command == "playback" ||
                   options.command == "playback-check";
-    if (writes && options.command != "netlist" && options.orders.size() != 1)
+    if (writes && options.command != "netlist" && !segments && options.orders.size() != 1)
         throw InputError(options.command + " takes one order");
     if (writes && options.output.empty()) throw InputError(options.command + " needs -o FILE or --dir DIR");
     if (options.command == "response" && options.frequencies.empty()) throw InputError("response needs --freq");
@@ -192,6 +234,132 @@ double seconds_since(std::chrono::steady_clock::time_point start)
     return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 }
 
+bool has_bounds(const Line& line)
+{
+    for (const auto& segment : line.segments)
+        if (segment.r_bound || segment.c_bound || segment.l_bound) return true;
+    return false;
+}
+
+// in-band points of the check made before an SPMOR model is written, as multiples of the lowest point
+const double in_band_factors[] = {0.01, 0.1, 0.3, 1.0};
+
+// the segment basis is held at 0.01 s0, where its static columns fix Z at any parameters
+constexpr double static_factor = 0.01;
+constexpr double static_limit = 1e-8;
+
+struct BuiltModel {
+    std::string basis;
+    std::vector<double> points;
+    double highest = 0.0;
+    int basis_columns = 0;
+    ReducedModel model;
+    std::string provenance;
+};
+
+std::vector<std::pair<std::string, Parameters>> bound_corners(const Line& line);
+
+// Reduces the line at its mean with the named basis: the SPMOR split of the Krylov basis at the expansion
+// points, or the segment basis over twice the edge's band, built until one more band step changes nothing.
+BuiltModel build_model(const Line& line, const AffineSystem& system, const Options& options, const std::string& basis,
+                       int order, const std::string& prefix)
+{
+    Parameters mean = Parameters::mean_of(line);
+    auto start = std::chrono::steady_clock::now();
+    BuiltModel built;
+    built.basis = basis;
+    built.points = expansion_points(line, options, prefix);
+    std::ostringstream provenance;
+    print(prefix + "full_order", system.size());
+    if (basis == "segments") {
+        double band = edge_band(options.edge);
+        ConvergedSegments converged = converged_segments(line, system, band, options.driver_ohm);
+        built.model = converged.model.model;
+        built.highest = 2.0 * band;
+        built.basis_columns = built.model.size + built.model.dead_removed;
+        print(prefix + "band_rad_s", band);
+        print(prefix + "band_steps", converged.band_steps);
+        print(prefix + "band_step_change", converged.change);
+        print(prefix + "local_bases", converged.model.local_bases);
+        provenance << "segment basis, " << converged.band_steps << " band steps up to " << exact_number(built.highest)
+                   << " rad/s, " << built.model.size << " states, s0 = " << exact_number(built.points.front()) << " rad/s";
+    } else {
+        KrylovBasis krylov = block_arnoldi(system, mean, built.points, order);
+        built.model = reduce_split(system, krylov);
+        built.highest = *std::max_element(built.points.begin(), built.points.end());
+        built.basis_columns = krylov.columns();
+        provenance << "order " << order << ", " << krylov.columns() << " basis columns, " << built.model.size
+                   << " states, s0 =";
+        for (double point : built.points) provenance << " " << exact_number(point);
+        provenance << " rad/s";
+    }
+    print(prefix + "basis_columns", built.basis_columns);
+    print(prefix + "split_order", built.model.size);
+    print(prefix + "dead_removed", built.model.dead_removed);
+    print(prefix + "reduce_s", seconds_since(start));
+    built.provenance = provenance.str();
+    return built;
+}
+
+// Compares the reduced Z with the full Z before anything is written: an SPMOR model in band at the mean,
+// a segment model at 0.01 s0 at the mean and every bound corner.
+void check_model(const Line& line, const AffineSystem& system, const BuiltModel& built, const std::string& prefix)
+{
+    Parameters mean = Parameters::mean_of(line);
+    double lowest = *std::min_element(built.points.begin(), built.points.end());
+    Worst worst;
+    if (built.basis == "segments") {
+        std::vector<std::pair<std::string, Parameters>> settings = {{"mean", mean}};
+        if (has_bounds(line))
+            for (const auto& corner : bound_corners(line))
+                if (corner.first != "mean") settings.push_back(corner);
+        Complex s(0.0, static_factor * lowest);
+        for (const auto& setting : settings) {
+            double error = impedance_error(full_impedance(system, setting.second, s),
+                                           reduced_impedance(built.model, setting.second, s));
+            print(prefix + "static_rel_err_at_" + setting.first, error);
+            worst.offer(error, setting.first);
+        }
+        print(prefix + "static_rel_err_max", worst.value());
+        if (!(worst.value() <= static_limit))
+            throw std::runtime_error("the segment model misses the full Z at 0.01 s0 by " + format_number(worst.value()) +
+                                     " at " + worst.where() + ", above " + format_number(static_limit) + "; no model written");
+        return;
+    }
+    for (double factor : in_band_factors) {
+        Complex s(0.0, factor * lowest);
+        double error = impedance_error(full_impedance(system, mean, s), reduced_impedance(built.model, mean, s));
+        print(prefix + "in_band_rel_err_at_" + format_number(factor) + "_s0", error);
+        worst.offer(error, format_number(factor));
+    }
+    print(prefix + "in_band_rel_err_max", worst.value());
+    if (!(worst.value() <= in_band_limit))
+        throw std::runtime_error("the reduced Z misses the full Z by " + format_number(worst.value()) + " in band, above " +
+                                 format_number(in_band_limit) + "; no model written");
+}
+
+BuiltModel reduce_and_check(const Line& line, const AffineSystem& system, const Options& options, int order)
+{
+    BuiltModel built = build_model(line, system, options, options.basis, order, "");
+    check_model(line, system, built, "");
+    return built;
+}
+
+int model_order(const Options& options)
+{
+    return options.basis == "segments" ? 0 : options.orders.front();
+}
+
+std::vector<int> model_orders(const Options& options)
+{
+    return options.basis == "segments" ? std::vector<int>{0} : options.orders;
+}
+
+std::string model_label(const Options& options, int order)
+{
+    return options.basis == "segments" ? std::string("segments") : "order" + std::to_string(order);
+}
+
 int run_moments(const Options& options)
 {
     Worst unsplit_worst;
@@ -208,7 +376,7 @@ int run_moments(const Options& options)
             ReducedModel unsplit = reduce_unsplit(system, basis);
             ReducedModel split = reduce_split(system, basis);
             print(prefix + "full_order", system.size());
-            print(prefix + "order", basis.columns());
+            print(prefix + "basis_columns", basis.columns());
             print(prefix + "deflated", basis.deflated);
             print(prefix + "split_order", split.size);
             print(prefix + "reduce_s", seconds_since(start));
@@ -238,13 +406,6 @@ int run_moments(const Options& options)
     return 0;
 }
 
-bool has_bounds(const Line& line)
-{
-    for (const auto& segment : line.segments)
-        if (segment.r_bound || segment.c_bound || segment.l_bound) return true;
-    return false;
-}
-
 int run_passivity(const Options& options)
 {
     int indefinite = 0;
@@ -257,12 +418,11 @@ int run_passivity(const Options& options)
         Line line = read_line_file(path);
         AffineSystem system = build_system(line);
         Parameters mean = Parameters::mean_of(line);
-        for (int order : options.orders) {
-            std::string prefix = line.name + ".order" + std::to_string(order) + ".";
-            std::vector<double> points = expansion_points(line, options, prefix);
-            KrylovBasis basis = block_arnoldi(system, mean, points, order);
-            ReducedModel model = reduce_split(system, basis);
-            print(prefix + "split_order", model.size);
+        for (int order : model_orders(options)) {
+            std::string prefix = line.name + "." + model_label(options, order) + ".";
+            BuiltModel built = build_model(line, system, options, options.basis, order, prefix);
+            const ReducedModel& model = built.model;
+            const std::vector<double>& points = built.points;
 
             std::vector<std::pair<std::string, Parameters>> settings = {{"mean", mean}};
             if (has_bounds(line)) {
@@ -319,59 +479,11 @@ int run_passivity(const Options& options)
 }
 
 
-// in-band points of the check made before a model is written, as multiples of the lowest point
-const double in_band_factors[] = {0.01, 0.1, 0.3, 1.0};
-
-struct CheckedModel {
-    std::vector<double> points;
-    KrylovBasis basis;
-    ReducedModel model;
-    std::string provenance;
-};
-
-// Reduces the line at its mean and compares the reduced Z with the full Z in band before anything is written.
-CheckedModel reduce_and_check(const Line& line, const AffineSystem& system, const Options& options, int order)
-{
-    Parameters mean = Parameters::mean_of(line);
-    auto start = std::chrono::steady_clock::now();
-    CheckedModel checked;
-    checked.points = expansion_points(line, options, "");
-    checked.basis = block_arnoldi(system, mean, checked.points, order);
-    checked.model = reduce_split(system, checked.basis);
-    double reduce_seconds = seconds_since(start);
-    print("full_order", system.size());
-    print("order", checked.basis.columns());
-    print("split_order", checked.model.size);
-    print("dead_removed", checked.model.dead_removed);
-    print("reduce_s", reduce_seconds);
-
-    Worst in_band;
-    double lowest = *std::min_element(checked.points.begin(), checked.points.end());
-    for (double factor : in_band_factors) {
-        Complex s(0.0, factor * lowest);
-        double error = impedance_error(full_impedance(system, mean, s), reduced_impedance(checked.model, mean, s));
-        print("in_band_rel_err_at_" + format_number(factor) + "_s0", error);
-        in_band.offer(error, format_number(factor));
-    }
-    print("in_band_rel_err_max", in_band.value());
-    if (!(in_band.value() <= in_band_limit))
-        throw std::runtime_error("the reduced Z misses the full Z by " + format_number(in_band.value()) +
-                                 " in band, above " + format_number(in_band_limit) + "; no model written");
-
-    std::ostringstream provenance;
-    provenance << "order " << order << ", " << checked.basis.columns() << " basis columns, " << checked.model.size
-               << " states, s0 =";
-    for (double point : checked.points) provenance << " " << exact_number(point);
-    provenance << " rad/s";
-    checked.provenance = provenance.str();
-    return checked;
-}
-
 int run_reduce(const Options& options)
 {
     Line line = read_line_file(options.lines.front());
     AffineSystem system = build_system(line);
-    CheckedModel checked = reduce_and_check(line, system, options, options.orders.front());
+    BuiltModel checked = reduce_and_check(line, system, options, model_order(options));
     write_file(options.output, write_reduced_model(line, checked.model, checked.provenance));
     print("written", options.output);
     return 0;
@@ -390,9 +502,9 @@ int run_playback(const Options& options)
 {
     Line line = read_line_file(options.lines.front());
     AffineSystem system = build_system(line);
-    CheckedModel checked = reduce_and_check(line, system, options, options.orders.front());
+    BuiltModel checked = reduce_and_check(line, system, options, model_order(options));
     std::vector<Setting> settings = playback_settings(line);
-    DeckValues values = playback_values(line, *std::min_element(checked.points.begin(), checked.points.end()));
+    DeckValues values = playback_values(line, *std::min_element(checked.points.begin(), checked.points.end()), checked.highest);
     std::string deck = fill_playback_deck(read_text(options.deck_template), line, settings, values);
     std::string tran_deck = fill_playback_deck(read_text(options.tran_template), line, settings, values);
 
@@ -427,10 +539,10 @@ int run_playback_check(const Options& options)
     AffineSystem system = build_system(line);
     Options quiet = options;
     std::cout.setstate(std::ios::failbit);
-    CheckedModel checked = reduce_and_check(line, system, quiet, options.orders.front());
+    BuiltModel checked = reduce_and_check(line, system, quiet, model_order(options));
     std::cout.clear();
     std::vector<Setting> settings = playback_settings(line);
-    DeckValues values = playback_values(line, *std::min_element(checked.points.begin(), checked.points.end()));
+    DeckValues values = playback_values(line, *std::min_element(checked.points.begin(), checked.points.end()), checked.highest);
 
     Worst reduced_error;
     Worst full_error;
@@ -504,8 +616,17 @@ int run_response(const Options& options)
         for (size_t k = 0; k < options.frequencies.size(); ++k) {
             double frequency = options.frequencies[k];
             Complex s(0.0, 2.0 * M_PI * frequency);
-            Eigen::Matrix2cd full = full_impedance(system, mean, s);
-            Eigen::Matrix2cd reduced = reduced_impedance(model, mean, s);
+            Eigen::Matrix2cd full;
+            Eigen::Matrix2cd reduced;
+            const char* solving = "full";
+            try {
+                full = full_impedance(system, mean, s);
+                solving = "reduced";
+                reduced = reduced_impedance(model, mean, s);
+            } catch (const std::exception& error) {
+                throw std::runtime_error(std::string("response: the ") + solving + " solve failed at " + format_number(frequency)
+                                         + " Hz, parameter set mean, order " + std::to_string(order) + ": " + error.what());
+            }
             std::string at = prefix + "f" + std::to_string(k + 1) + ".";
             print(at + "freq_hz", frequency);
             const char* names[3] = {"z11", "z21", "z22"};
@@ -557,7 +678,7 @@ int run_band(const Options& options, double from_hz)
         KrylovBasis basis = block_arnoldi(system, mean, points, order);
         ReducedModel model = reduce_split(system, basis);
         print("reduce_s" + suffix, seconds_since(start));
-        print("order" + suffix, basis.columns());
+        print("basis_columns" + suffix, basis.columns());
         print("split_order" + suffix, model.size);
 
         std::vector<std::pair<Eigen::MatrixXd, Eigen::MatrixXd>> reduced_matrices;
@@ -576,12 +697,24 @@ int run_band(const Options& options, double from_hz)
             Complex s(0.0, 2.0 * M_PI * frequency);
             double worst = 0.0;
             for (const auto& corner : corners) {
-                auto solve_start = std::chrono::steady_clock::now();
-                Complex full = transfer(full_impedance(system, corner.second, s), options.driver_ohm);
-                full_seconds += seconds_since(solve_start);
-                ++full_solves;
                 const auto& matrices = reduced_matrices[&corner - corners.data()];
-                Complex reduced = transfer(reduced_impedance(matrices.first, matrices.second, model.ports, s), options.driver_ohm);
+                Eigen::Matrix2cd full_z;
+                Eigen::Matrix2cd reduced_z;
+                const char* solving = "full";
+                try {
+                    auto solve_start = std::chrono::steady_clock::now();
+                    full_z = full_impedance(system, corner.second, s);
+                    full_seconds += seconds_since(solve_start);
+                    solving = "reduced";
+                    reduced_z = reduced_impedance(matrices.first, matrices.second, model.ports, s);
+                } catch (const std::exception& error) {
+                    throw std::runtime_error(std::string("band: the ") + solving + " solve failed at " + format_number(frequency)
+                                             + " Hz, parameter set " + corner.first + ", order " + std::to_string(order) + ": "
+                                             + error.what());
+                }
+                ++full_solves;
+                Complex full = transfer(full_z, options.driver_ohm);
+                Complex reduced = transfer(reduced_z, options.driver_ohm);
                 worst = std::max(worst, std::abs(std::abs(reduced) - std::abs(full)) / std::abs(full));
             }
             frequencies.push_back(frequency);
@@ -676,14 +809,11 @@ int run_montecarlo(const Options& options)
     for (const auto& draw : samples.draws) full.push_back(transfer_magnitude(full_impedance(system, draw, s), options.driver_ohm));
     print("full_sweep_s", seconds_since(start));
 
-    for (int order : options.orders) {
-        std::string prefix = "order" + std::to_string(order) + ".";
-        std::vector<double> points = expansion_points(line, options, prefix);
-        start = std::chrono::steady_clock::now();
-        KrylovBasis basis = block_arnoldi(system, mean, points, order);
-        ReducedModel model = reduce_split(system, basis);
-        print(prefix + "reduce_s", seconds_since(start));
-        print(prefix + "split_order", model.size);
+    for (int order : model_orders(options)) {
+        std::string label = model_label(options, order);
+        std::string prefix = line.name + "." + label + ".";
+        BuiltModel built = build_model(line, system, options, options.basis, order, prefix);
+        const ReducedModel& model = built.model;
 
         std::vector<double> reduced;
         start = std::chrono::steady_clock::now();
@@ -698,7 +828,7 @@ int run_montecarlo(const Options& options)
             paired.offer(std::abs(reduced[k] - full[k]) / full[k], "sample " + std::to_string(k + 1));
             table << exact_number(full[k]) << " " << exact_number(reduced[k]) << "\n";
         }
-        write_file(options.output + "/h_" + line.name + "_order" + std::to_string(order) + ".txt", table.str());
+        write_file(options.output + "/h_" + line.name + "_" + label + ".txt", table.str());
 
         double full_mean = mean_of(full);
         double full_sigma = sigma_of(full);
@@ -749,8 +879,23 @@ int run_montecarlo_check(const Options& options)
     return 0;
 }
 
-// the cuts of the maximum step in the noise-floor runs, tried in turn until the accepted points double
-const double floor_cuts[] = {4.0};
+// The noise floor is judged against a run at a quarter of the maximum step, which must at least double
+// the accepted time points, or the check fails.
+constexpr double floor_cut = 4.0;
+
+std::vector<std::string> transient_bases(const Options& options)
+{
+    std::vector<std::string> bases = split_list(options.basis);
+    if (bases.empty()) throw InputError("--basis names no basis");
+    return bases;
+}
+
+void make_folder(const std::string& path)
+{
+    std::error_code error;
+    std::filesystem::create_directories(path, error);
+    if (error) throw std::runtime_error(path + ": cannot make the folder: " + error.message());
+}
 
 int run_transient(const Options& options)
 {
@@ -760,120 +905,270 @@ int run_transient(const Options& options)
     Options with_points = options;
     if (with_points.points.empty())
         with_points.points = decade_points(default_expansion_point(line, options.driver_ohm, options.load_farad).s0, options.edge);
-    CheckedModel checked = reduce_and_check(line, system, with_points, options.orders.front());
+
+    make_folder(options.output);
+    std::vector<TransientNet> nets = {{"full", "../full.sp", full_subcircuit_name(line)}};
+    for (const std::string& basis : transient_bases(options)) {
+        int order = basis == "segments" ? 0 : options.orders.front();
+        BuiltModel built = build_model(line, system, with_points, basis, order, basis + ".");
+        check_model(line, system, built, basis + ".");
+        std::string name = basis == "spmor" ? reduced_subcircuit_name(line) : line.name + "_" + basis;
+        write_file(options.output + "/" + basis + ".sp", write_reduced_model(line, built.model, built.provenance, name));
+        nets.push_back({basis, "../" + basis + ".sp", name});
+    }
+    write_file(options.output + "/full.sp", write_full_ladder(line));
+
     Samples samples = checked_samples(line, options);
     TransientValues values = transient_values(line, options.driver_ohm, options.load_farad, options.edge);
-
-    std::string runs;
-    for (size_t k = 0; k < samples.draws.size(); ++k) {
-        std::string tag = "s" + std::to_string(k + 1);
-        runs += transient_run(line, samples.draws[k], tag + "_rise", Edge::rise, values, values.step);
-        runs += transient_run(line, samples.draws[k], tag + "_fall", Edge::fall, values, values.step);
-    }
-    std::string floor_runs;
-    for (int cut = 0; cut <= 1; ++cut) {
-        double step = cut == 0 ? values.step : values.step / floor_cuts[cut - 1];
-        std::string tag = "floor" + std::to_string(cut);
-        floor_runs += transient_run(line, samples.draws.front(), tag + "_rise", Edge::rise, values, step);
-        floor_runs += transient_run(line, samples.draws.front(), tag + "_fall", Edge::fall, values, step);
+    if (options.max_step > 0.0) {
+        if (!(options.max_step <= options.edge / 10.0)) throw InputError("--max-step must be at most a tenth of the edge");
+        values.step = options.max_step;
     }
     std::string deck_template = read_text(options.transient_template);
+    int count = static_cast<int>(samples.draws.size());
+    int parts = std::min(options.parts, count);
+
+    // samples dealt round the parts, one ngspice session and folder each
+    std::vector<std::string> runs(parts);
+    for (int k = 0; k < count; ++k)
+        runs[k % parts] += transient_run(line, samples.draws[k], "s" + std::to_string(k + 1), nets, values, values.step);
+    for (int part = 0; part < parts; ++part) {
+        std::string folder = options.output + "/part" + std::to_string(part + 1);
+        make_folder(folder);
+        write_file(folder + "/transient.sp", fill_transient_deck(deck_template, line, values, nets, runs[part]));
+    }
+
+    // a floor deck for every sample; transient-flattest names the one to run beside the first
+    for (int k = 0; k < count; ++k) {
+        std::string tag = "floor_s" + std::to_string(k + 1);
+        std::string folder = options.output + "/" + tag;
+        make_folder(folder);
+        write_file(folder + "/transient.sp",
+                   fill_transient_deck(deck_template, line, values, nets,
+                                       transient_run(line, samples.draws[k], tag, nets, values, values.step / floor_cut)));
+    }
+
+    // each net alone on the first samples, for the sweep times
+    for (const TransientNet& net : nets) {
+        if (options.alone < 1) break;
+        std::string folder = options.output + "/alone_" + net.name;
+        make_folder(folder);
+        std::string alone_runs;
+        for (int k = 0; k < std::min(options.alone, count); ++k)
+            alone_runs += transient_run(line, samples.draws[k], "s" + std::to_string(k + 1), {net}, values, values.step);
+        write_file(folder + "/transient.sp", fill_transient_deck(deck_template, line, values, {net}, alone_runs));
+    }
 
     std::ostringstream settings;
     settings << "line = " << options.lines.front() << "\n";
-    settings << "samples = " << samples.draws.size() << "\n";
-    write_file(options.output + "/reduced.sp", write_reduced_model(line, checked.model, checked.provenance));
-    write_file(options.output + "/full.sp", write_full_ladder(line));
-    write_file(options.output + "/transient.sp", fill_transient_deck(deck_template, line, values, runs));
-    write_file(options.output + "/floor.sp", fill_transient_deck(deck_template, line, values, floor_runs));
+    settings << "samples = " << count << "\n";
+    settings << "parts = " << parts << "\n";
+    settings << "nets =";
+    for (const TransientNet& net : nets) settings << " " << net.name;
+    settings << "\n";
     write_file(options.output + "/settings.txt", settings.str());
     print("source_ohm", values.source_ohm);
     print("load_farad", values.load_farad);
     print("edge_s", values.edge);
     print("max_step_s", values.step);
     print("stop_limit_s", values.stop_limit);
-    print("written", options.output + "/transient.sp");
+    print("parts", parts);
+    print("written", options.output);
     return 0;
 }
 
-std::map<std::string, std::string> read_settings(const std::string& path)
+struct TransientSettings {
+    std::string line;
+    int samples = 0;
+    int parts = 0;
+    std::vector<std::string> nets;
+};
+
+int whole_number(const std::string& path, const std::string& name, const std::string& text)
+{
+    double value = 0.0;
+    if (!parse_spice_number(text, value) || value < 1 || value != std::floor(value) || value > 1e7)
+        throw InputError(path + ": " + name + " is not a whole number from 1: '" + text + "'");
+    return static_cast<int>(value);
+}
+
+TransientSettings read_settings(const std::string& path)
 {
     std::ifstream input(path);
     if (!input) throw InputError(path + ":0: cannot open the settings");
-    std::map<std::string, std::string> settings;
+    std::map<std::string, std::string> fields;
     std::string raw;
     int line_number = 0;
     while (std::getline(input, raw)) {
         ++line_number;
         auto equals = raw.find(" = ");
         if (equals == std::string::npos) throw InputError(path + ":" + std::to_string(line_number) + ": expected name = value");
-        settings[raw.substr(0, equals)] = raw.substr(equals + 3);
+        fields[raw.substr(0, equals)] = raw.substr(equals + 3);
     }
-    for (const char* required : {"line", "samples"})
-        if (!settings.count(required)) throw InputError(path + ": no " + required);
+    for (const char* required : {"line", "samples", "parts", "nets"})
+        if (!fields.count(required)) throw InputError(path + ": no " + required);
+    TransientSettings settings;
+    settings.line = fields["line"];
+    settings.samples = whole_number(path, "samples", fields["samples"]);
+    settings.parts = whole_number(path, "parts", fields["parts"]);
+    std::istringstream nets(fields["nets"]);
+    for (std::string net; nets >> net;) settings.nets.push_back(net);
+    if (settings.nets.size() < 2 || settings.nets.front() != "full")
+        throw InputError(path + ": nets must name the full net first and at least one reduced net");
     return settings;
+}
+
+// the runs of every sample of one transient folder, from all its parts
+std::vector<std::pair<std::string, RunResult>> read_sample_runs(const std::string& dir, const TransientSettings& settings)
+{
+    LogSummary merged;
+    for (int part = 1; part <= settings.parts; ++part) {
+        std::string path = dir + "/part" + std::to_string(part) + "/transient.log";
+        LogSummary log = read_log(path);
+        if (log.dc_messages > 0) throw std::runtime_error(path + ": ngspice gave DC messages in the transient runs");
+        for (const auto& measure : log.measures)
+            if (!merged.measures.insert(measure).second) throw std::runtime_error(path + ": measure " + measure.first + " given twice");
+    }
+    std::vector<std::pair<std::string, RunResult>> runs;
+    for (int k = 1; k <= settings.samples; ++k) {
+        std::string tag = "s" + std::to_string(k);
+        runs.push_back({tag, read_run(merged, tag, settings.nets)});
+    }
+    return runs;
+}
+
+int sample_index(const std::string& tag)
+{
+    return std::stoi(tag.substr(1));
+}
+
+int run_transient_flattest(const Options& options)
+{
+    for (const std::string& dir : options.lines) {
+        TransientSettings settings = read_settings(dir + "/settings.txt");
+        CrossingReport report = report_crossings(read_sample_runs(dir, settings));
+        print(dir + ".flattest_sample", sample_index(report.flattest.run));
+    }
+    return 0;
+}
+
+// Ungated models are named LINE.BASIS and must each stand on the pending list as release1:transient:LINE.BASIS.
+std::vector<std::string> checked_ungated(const Options& options)
+{
+    std::vector<std::string> ungated = split_list(options.ungated);
+    if (ungated.empty()) return ungated;
+    if (options.pending.empty()) throw InputError("--ungated needs --pending, the list that must name each ungated model");
+    std::ifstream input(options.pending);
+    if (!input) throw InputError(options.pending + ":0: cannot open the pending list");
+    std::set<std::string> keys;
+    for (std::string raw; std::getline(input, raw);) {
+        std::istringstream words(raw);
+        std::string key;
+        if (words >> key) keys.insert(key);
+    }
+    for (const std::string& model : ungated)
+        if (!keys.count("release1:transient:" + model))
+            throw InputError(options.pending + ": the ungated model " + model + " has no row release1:transient:" + model);
+    return ungated;
 }
 
 int run_transient_check(const Options& options)
 {
-    Worst delay_ratio;
-    Worst slew_ratio;
-    Worst sigma_gap;
-    Worst floor;
+    std::vector<std::string> ungated = checked_ungated(options);
+    Worst delay_ratio, slew_ratio, sigma_gap, floor, slew_floor;
     int total = 0;
     for (const std::string& dir : options.lines) {
-        auto settings = read_settings(dir + "/settings.txt");
-        Line line = read_line_file(settings["line"]);
-        int count = std::stoi(settings["samples"]);
-        LogSummary log = read_log(dir + "/transient.log");
-        LogSummary floor_log = read_log(dir + "/floor.log");
-        if (log.dc_messages + floor_log.dc_messages > 0)
-            throw std::runtime_error(dir + ": ngspice gave DC messages in the transient runs");
+        TransientSettings settings = read_settings(dir + "/settings.txt");
+        Line line = read_line_file(settings.line);
         std::string prefix = line.name + ".";
+        auto runs = read_sample_runs(dir, settings);
 
-        for (Edge edge : {Edge::rise, Edge::fall}) {
-            std::string name = edge == Edge::rise ? "rise" : "fall";
+        // every crossing with its slope share
+        CrossingReport report = report_crossings(runs);
+        for (const Crossing& crossing : report.crossings) {
+            std::string at = prefix + crossing.run + "." + crossing.net + ".share_" + std::to_string(crossing.percent);
+            print(at, crossing.share);
+            if (crossing.flat) print(prefix + "flat_crossing", crossing.run + " " + crossing.net + " " + std::to_string(crossing.percent) + "%");
+        }
+        print(prefix + "flat_crossings", report.flat_count);
+        print(prefix + "flattest_crossing", report.flattest.run + " " + report.flattest.net + " " +
+                                                std::to_string(report.flattest.percent) + "%");
+        print(prefix + "flattest_share", report.flattest.share);
+
+        // floor runs on the first sample and on the flattest crossing's
+        std::vector<int> floor_samples = {1};
+        if (sample_index(report.flattest.run) != 1) floor_samples.push_back(sample_index(report.flattest.run));
+        std::vector<std::pair<int, RunResult>> fine_runs;
+        for (int k : floor_samples) {
+            std::string tag = "floor_s" + std::to_string(k);
+            std::string path = dir + "/" + tag + "/transient.log";
+            LogSummary log = read_log(path);
+            if (log.dc_messages > 0) throw std::runtime_error(path + ": ngspice gave DC messages");
+            RunResult fine = read_run(log, tag, settings.nets);
+            const RunResult& normal = runs[k - 1].second;
+            print(prefix + tag + ".normal_points", normal.points);
+            print(prefix + tag + ".fine_points", fine.points);
+            if (fine.points < 2.0 * normal.points)
+                throw std::runtime_error(path + ": a quarter of the maximum step did not double the accepted time points");
+            fine_runs.push_back({k, fine});
+        }
+
+        bool gated_line = false;
+        for (size_t n = 1; n < settings.nets.size(); ++n) {
+            const std::string& net = settings.nets[n];
+            std::string model = line.name + "." + net;
+            bool gated = std::find(ungated.begin(), ungated.end(), model) == ungated.end();
+            Worst model_delay, model_slew;
             std::vector<double> full_delays, reduced_delays;
-            double slope_share = INFINITY;
-            double points = 0.0;
-            for (int k = 1; k <= count; ++k) {
-                std::string tag = "s" + std::to_string(k) + "_" + name;
-                RunResult run = read_run(log, tag);
-                delay_ratio.offer(error_ratio(run.full.delay, run.reduced.delay), prefix + tag);
-                slew_ratio.offer(error_ratio(run.full.slew, run.reduced.slew), prefix + tag);
-                full_delays.push_back(run.full.delay);
-                reduced_delays.push_back(run.reduced.delay);
-                slope_share = std::min({slope_share, run.full.slope_share, run.reduced.slope_share});
-                points += run.points;
+            double square_sum = 0.0;
+            for (const auto& run : runs) {
+                const NetResult& full = run.second.nets.at("full");
+                const NetResult& reduced = run.second.nets.at(net);
+                model_delay.offer(error_ratio(full.delay, reduced.delay), model + "." + run.first);
+                model_slew.offer(error_ratio(full.slew, reduced.slew), model + "." + run.first);
+                full_delays.push_back(full.delay);
+                reduced_delays.push_back(reduced.delay);
+                square_sum += (reduced.delay - full.delay) * (reduced.delay - full.delay);
             }
             double gap = sigma_difference(full_delays, reduced_delays) * 1e12;
-            sigma_gap.offer(gap, prefix + name);
-            print(prefix + name + ".full_delay_mean_s", mean_of(full_delays));
-            print(prefix + name + ".full_delay_sigma_s", sigma_of(full_delays));
-            print(prefix + name + ".reduced_delay_sigma_s", sigma_of(reduced_delays));
-            print(prefix + name + ".delay_sigma_diff_ps", gap);
-            print(prefix + name + ".slope_share_min", slope_share);
-            print(prefix + name + ".points_mean", points / count);
+            print(model + ".full_delay_mean_s", mean_of(full_delays));
+            print(model + ".full_delay_sigma_ps", sigma_of(full_delays) * 1e12);
+            print(model + ".reduced_delay_sigma_ps", sigma_of(reduced_delays) * 1e12);
+            print(model + ".delay_sigma_diff_ps", gap);
+            print(model + ".delay_err_rms_ps", std::sqrt(square_sum / static_cast<double>(runs.size())) * 1e12);
+            print(model + ".delay_err_ratio_max", model_delay.value());
+            print(model + ".delay_worst_at", model_delay.where());
+            print(model + ".slew_err_ratio_max", model_slew.value());
+            print(model + ".slew_worst_at", model_slew.where());
 
-            // the noise floor: the full-minus-reduced delay against a run whose accepted points at least double
-            RunResult normal = read_run(floor_log, "floor0_" + name);
-            double normal_gap = normal.reduced.delay - normal.full.delay;
-            bool converged = false;
-            for (int cut = 1; cut <= 1 && !converged; ++cut) {
-                RunResult fine = read_run(floor_log, "floor" + std::to_string(cut) + "_" + name);
-                if (fine.points < 2.0 * normal.points) continue;
-                double change = std::abs((fine.reduced.delay - fine.full.delay) - normal_gap) * 1e12;
-                print(prefix + name + ".floor_step_cut", floor_cuts[cut - 1]);
-                print(prefix + name + ".floor_points", fine.points);
-                print(prefix + name + ".normal_points", normal.points);
-                print(prefix + name + ".noise_floor_ps", change);
-                floor.offer(change, prefix + name);
-                converged = true;
+            Worst model_floor, model_slew_floor;
+            for (const auto& fine : fine_runs) {
+                const RunResult& normal = runs[fine.first - 1].second;
+                const NetResult& fine_full = fine.second.nets.at("full");
+                const NetResult& fine_reduced = fine.second.nets.at(net);
+                const NetResult& normal_full = normal.nets.at("full");
+                const NetResult& normal_reduced = normal.nets.at(net);
+                std::string at = model + ".floor_s" + std::to_string(fine.first);
+                double change = std::abs((fine_reduced.delay - fine_full.delay) - (normal_reduced.delay - normal_full.delay));
+                double slew_change = std::abs((fine_reduced.slew - fine_full.slew) - (normal_reduced.slew - normal_full.slew));
+                double slew_bound = std::max(ratio_share * normal_full.slew, ratio_floor_s);
+                print(at + ".noise_floor_ps", change * 1e12);
+                print(at + ".slew_floor_share", slew_change / slew_bound);
+                model_floor.offer(change * 1e12, at);
+                model_slew_floor.offer(slew_change / slew_bound, at);
             }
-            if (!converged)
-                throw std::runtime_error(dir + ": no cut of the maximum step doubled the accepted points of the " + name);
+            if (!gated) {
+                print("ungated", model);
+                continue;
+            }
+            gated_line = true;
+            delay_ratio.offer(model_delay.value(), model_delay.where());
+            slew_ratio.offer(model_slew.value(), model_slew.where());
+            sigma_gap.offer(gap, model);
+            floor.offer(model_floor.value(), model_floor.where());
+            slew_floor.offer(model_slew_floor.value(), model_slew_floor.where());
         }
-        total += count;
+        if (gated_line) total += settings.samples;
     }
     print("samples", total);
     print("delay_err_ratio_max", delay_ratio.value());
@@ -884,8 +1179,11 @@ int run_transient_check(const Options& options)
     print("sigma_worst_at", sigma_gap.where());
     print("noise_floor_ps", floor.value());
     print("floor_worst_at", floor.where());
+    print("slew_floor_share_max", slew_floor.value());
+    print("slew_floor_worst_at", slew_floor.where());
     return 0;
 }
+
 }
 
 int main(int argc, char** argv)
@@ -905,6 +1203,7 @@ int main(int argc, char** argv)
         if (options.command == "montecarlo-check") return run_montecarlo_check(options);
         if (options.command == "transient") return run_transient(options);
         if (options.command == "transient-check") return run_transient_check(options);
+        if (options.command == "transient-flattest") return run_transient_flattest(options);
         throw InputError("unknown command '" + options.command + "'\n" + usage);
     } catch (const std::exception& error) {
         std::cout.flush();

@@ -87,12 +87,18 @@ ExpansionChoice default_expansion_point(const Line& line, double driver_ohm, dou
     return choice;
 }
 
+double edge_band(double edge_seconds)
+{
+    if (!(edge_seconds > 0.0)) throw std::invalid_argument("an edge must be positive");
+    return 2.0 * M_PI / (0.6 * edge_seconds);
+}
+
 std::vector<double> decade_points(double lowest, double edge_seconds)
 {
     if (!(lowest > 0.0) || !(edge_seconds > 0.0)) throw std::invalid_argument("decade points need a positive point and edge");
-    double highest = 2.0 * M_PI / edge_seconds;
+    double highest = edge_band(edge_seconds);
     std::vector<double> points = {lowest};
-    while (points.size() < 12 && points.back() * 10.0 <= highest) points.push_back(points.back() * 10.0);
+    while (points.size() < 12 && points.back() < highest) points.push_back(points.back() * 10.0);
     return points;
 }
 

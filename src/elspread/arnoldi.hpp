@@ -35,8 +35,11 @@ struct ExpansionChoice {
 // The default lowest point 1/max(tau, T).
 ExpansionChoice default_expansion_point(const Line& line, double driver_ohm, double load_farad);
 
-// Real points a decade apart from the lowest up to 2 pi over the edge, the band an edge of that length
-// needs; the lowest alone when the edge's band lies below it.
+// The band of a linear ramp of the given 0 to 100% time: 2 pi over its 20% to 80% time, in rad/s.
+double edge_band(double edge_seconds);
+
+// Real points a decade apart from the lowest until one lies at or above the edge's band; the lowest alone
+// when it already lies there.
 std::vector<double> decade_points(double lowest, double edge_seconds);
 
 // Refuses a point that is not positive, or one whose product with the flight time exceeds 10.

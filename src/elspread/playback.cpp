@@ -21,11 +21,13 @@ std::vector<Setting> playback_settings(const Line& line)
             Setting{"odd_low", bound_corner(line, [](int i) { return i % 2 == 0 ? -1.0 : 1.0; })}};
 }
 
-DeckValues playback_values(const Line& line, double lowest_point)
+DeckValues playback_values(const Line& line, double lowest_point, double highest_point)
 {
+    if (!(lowest_point > 0.0) || !(highest_point >= lowest_point))
+        throw std::invalid_argument("the playback needs a positive lowest point at or below its highest");
     DeckValues values;
     values.low_hz = 0.01 * lowest_point / (2.0 * M_PI);
-    values.high_hz = lowest_point / (2.0 * M_PI);
+    values.high_hz = highest_point / (2.0 * M_PI);
     double longest = std::max(elmore_constant(line, values.source_ohm, 0.0), flight_time(line));
     values.edge_start = 0.1 * longest;
     values.edge_end = 0.2 * longest;

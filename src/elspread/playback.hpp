@@ -31,7 +31,8 @@ struct DeckValues {
     double tran_stop = 0.0;
 };
 
-DeckValues playback_values(const Line& line, double lowest_point);
+// AC from 0.01 times the lowest point up to the highest expansion or band point, both in rad/s.
+DeckValues playback_values(const Line& line, double lowest_point, double highest_point);
 
 // Z of the line with a resistor of shunt_ohm from each port to ground, as the playback deck measures it.
 Eigen::Matrix2cd shunted(const Eigen::Matrix2cd& z, double shunt_ohm);

@@ -171,7 +171,7 @@ int remove_dead_directions(const AffineSystem& system, SparseMatrix& split, std:
     int branch_states = static_cast<int>(split.cols()) - node_states;
     Eigen::MatrixXd q = coupling.block(0, node_states, node_states, branch_states);
     if (q.size() == 0) return 0;
-    double largest = Eigen::JacobiSVD<Eigen::MatrixXd>(q).singularValues()(0);
+    double largest = Eigen::BDCSVD<Eigen::MatrixXd>(q).singularValues()(0);
     if (!(largest > 0.0)) throw std::runtime_error("the reduced incidence is zero");
 
     Eigen::MatrixXd dense = Eigen::MatrixXd(split);

@@ -36,9 +36,24 @@ Eigen::Matrix2cd reduced_impedance(const Eigen::MatrixXd& g, const Eigen::Matrix
     Eigen::Matrix2cd z = ports.transpose() * x;
 
     // partial pivoting gives no singularity flag, so the residual is checked instead
-    double residual = (pencil * x - ports).cwiseAbs().maxCoeff();
-    if (!(residual < 1e-6)) throw std::runtime_error("the reduced G + sC is singular or badly conditioned");
+    if (!residual_accepted(pencil, x, ports)) throw std::runtime_error("the reduced G + sC is singular or badly conditioned");
     return z;
+}
+
+bool residual_accepted(const Eigen::MatrixXcd& pencil, const Eigen::MatrixXcd& solution, const Eigen::MatrixXcd& right_side)
+{
+    if (pencil.size() == 0 || solution.cols() == 0 || solution.rows() != pencil.cols() || right_side.rows() != pencil.rows()
+        || right_side.cols() != solution.cols())
+        return false;
+    if (!pencil.allFinite() || !solution.allFinite() || !right_side.allFinite()) return false;
+    double pencil_norm = pencil.cwiseAbs().rowwise().sum().maxCoeff();
+    Eigen::MatrixXcd residual = pencil * solution - right_side;
+    for (Eigen::Index j = 0; j < solution.cols(); ++j) {
+        double scale = pencil_norm * solution.col(j).cwiseAbs().maxCoeff();
+        if (!(scale > 0.0)) return false;
+        if (!(residual.col(j).cwiseAbs().maxCoeff() / scale <= residual_tolerance)) return false;
+    }
+    return true;
 }
 
 Complex transfer(const Eigen::Matrix2cd& z, double source_ohm)

@@ -41,7 +41,8 @@ Samples draw_samples(const Line& line, int count, std::uint64_t seed)
             double value = mean + sigma * gaussian.next();
             if (zero_allowed ? value >= 0.0 : value > 0.0) return value;
             ++samples.redraws;
-            if (samples.redraws > 1000L * count) throw std::runtime_error("more than 1000 redraws a sample; the sigmas are not physical");
+            if (!redraws_allowed(samples.redraws, count))
+                throw std::runtime_error("more than " + std::to_string(redraw_limit) + " redraws a sample; the sigmas are not physical");
         }
     };
     for (int k = 0; k < count; ++k) {
@@ -55,6 +56,11 @@ Samples draw_samples(const Line& line, int count, std::uint64_t seed)
         samples.draws.push_back(parameters);
     }
     return samples;
+}
+
+bool redraws_allowed(long redraws, int count)
+{
+    return redraws <= redraw_limit * count;
 }
 
 double mean_of(const std::vector<double>& values)

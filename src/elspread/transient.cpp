@@ -29,16 +29,14 @@ TransientValues transient_values(const Line& line, double source_ohm, double loa
 
 namespace {
 
-const char* net_names[2] = {"full", "reduced"};
-
-// the crossings either side of 20%, 50% and 80%, for the slope there
+// the levels either side of each judged crossing, for the slope there
 const char* levels[6] = {"0.19", "0.21", "0.49", "0.51", "0.79", "0.81"};
 const char* level_names[6] = {"t19", "t21", "t49", "t51", "t79", "t81"};
 
 }
 
-std::string transient_run(const Line& line, const Parameters& sample, const std::string& tag, Edge edge,
-                          const TransientValues& values, double step)
+std::string transient_run(const Line& line, const Parameters& sample, const std::string& tag,
+                          const std::vector<TransientNet>& nets, const TransientValues& values, double step)
 {
     std::ostringstream text;
     const char* kinds[3] = {"r", "c", "l"};
@@ -46,21 +44,17 @@ std::string transient_run(const Line& line, const Parameters& sample, const std:
     for (int kind = 0; kind < (line.is_rlc() ? 3 : 2); ++kind)
         for (size_t i = 0; i < lists[kind]->size(); ++i)
             text << "alterparam p_" << kinds[kind] << i + 1 << " = " << exact_number((*lists[kind])[i]) << "\n";
-    bool rise = edge == Edge::rise;
-    text << "alterparam v_start = " << (rise ? 0 : 1) << "\n";
-    text << "alterparam v_end = " << (rise ? 1 : 0) << "\n";
     text << "reset\n";
-    text << (rise ? "stop when v(low) > 0.85\n" : "stop when v(high) < 0.15\n");
+    text << "stop when v(latest) > 0.85\n";
     text << "tran " << exact_number(step) << " " << exact_number(values.stop_limit) << "\n";
-    const char* sense = rise ? "rise=1" : "fall=1";
-    for (const char* net : net_names) {
-        std::string name = tag + "_" + net + "_";
-        text << "meas tran " << name << "delay trig v(" << net << "_source) val=0.5 " << sense << " targ v(" << net
-             << "_far) val=0.5 " << sense << "\n";
-        text << "meas tran " << name << "slew trig v(" << net << "_far) val=" << (rise ? "0.2" : "0.8") << " " << sense
-             << " targ v(" << net << "_far) val=" << (rise ? "0.8" : "0.2") << " " << sense << "\n";
+    for (const TransientNet& net : nets) {
+        std::string name = tag + "_" + net.name + "_";
+        std::string far = "v(" + net.name + "_far)";
+        text << "meas tran " << name << "delay trig v(" << net.name << "_source) val=0.5 rise=1 targ " << far
+             << " val=0.5 rise=1\n";
+        text << "meas tran " << name << "slew trig " << far << " val=0.2 rise=1 targ " << far << " val=0.8 rise=1\n";
         for (int k = 0; k < 6; ++k)
-            text << "meas tran " << name << level_names[k] << " when v(" << net << "_far)=" << levels[k] << " " << sense << "\n";
+            text << "meas tran " << name << level_names[k] << " when " << far << "=" << levels[k] << " rise=1\n";
     }
     text << "let " << tag << "_points = length(time)\n";
     text << "print " << tag << "_points\n";
@@ -69,8 +63,26 @@ std::string transient_run(const Line& line, const Parameters& sample, const std:
 }
 
 std::string fill_transient_deck(const std::string& deck_template, const Line& line, const TransientValues& values,
-                                const std::string& runs)
+                                const std::vector<TransientNet>& nets, const std::string& runs)
 {
+    if (nets.empty()) throw std::invalid_argument("the deck needs a net");
+    std::ostringstream includes, instances, saved;
+    std::string latest;
+    ParameterText names = parameter_text(line);
+    for (const TransientNet& net : nets) {
+        includes << ".include " << net.file << "\n";
+        std::string source = net.name + "_source";
+        instances << "V" << source << " " << source << " 0 pwl(0 0 " << exact_number(values.edge_start) << " 0 "
+                  << exact_number(values.edge_start + values.edge) << " 1)\n";
+        instances << "R" << source << " " << source << " " << net.name << "_near " << exact_number(values.source_ohm) << "\n";
+        instances << "X" << net.name << " " << net.name << "_near " << net.name << "_far " << net.subcircuit << " "
+                  << names.instance << "\n";
+        instances << "C" << net.name << "_load " << net.name << "_far 0 " << exact_number(values.load_farad) << "\n";
+        saved << "v(" << source << ") v(" << net.name << "_far) ";
+        std::string far = "v(" + net.name + "_far)";
+        latest = latest.empty() ? far : "min(" + latest + ", " + far + ")";
+    }
+
     std::string text = deck_template;
     auto replace = [&](const std::string& marker, const std::string& value) {
         std::string key = "@" + marker + "@";
@@ -81,16 +93,12 @@ std::string fill_transient_deck(const std::string& deck_template, const Line& li
             at = text.find(key, at + value.size());
         }
     };
-    ParameterText names = parameter_text(line);
     replace("LINE", line.name);
+    replace("INCLUDES", includes.str());
     replace("PARAMETERS", names.parameters);
-    replace("INSTANCE", names.instance);
-    replace("REDUCED", reduced_subcircuit_name(line));
-    replace("FULL", full_subcircuit_name(line));
-    replace("EDGE_START", exact_number(values.edge_start));
-    replace("EDGE_END", exact_number(values.edge_start + values.edge));
-    replace("SOURCE_OHM", exact_number(values.source_ohm));
-    replace("LOAD_FARAD", exact_number(values.load_farad));
+    replace("NETS", instances.str());
+    replace("LATEST", latest);
+    replace("SAVED", saved.str());
     replace("RUNS", runs);
     if (text.find('@') != std::string::npos) throw std::runtime_error("transient deck template has an unknown marker");
     return text;
@@ -113,27 +121,44 @@ NetResult read_net(const LogSummary& log, const std::string& tag, const std::str
     result.slew = measure(log, name + "slew");
     if (!(result.slew > 0.0)) throw std::runtime_error(name + "slew is not positive");
     double mean_slope = 0.6 / result.slew;
-    result.slope_share = INFINITY;
-    for (int k = 0; k < 6; k += 2) {
-        double span = std::abs(measure(log, name + level_names[k + 1]) - measure(log, name + level_names[k]));
-        double share = span > 0.0 ? (0.02 / span) / mean_slope : INFINITY;
-        result.slope_share = std::min(result.slope_share, share);
+    for (int k = 0; k < 3; ++k) {
+        double span = measure(log, name + level_names[2 * k + 1]) - measure(log, name + level_names[2 * k]);
+        if (!(span > 0.0)) throw std::runtime_error(name + level_names[2 * k] + ": the crossings are not in rising order");
+        result.shares[k] = (0.02 / span) / mean_slope;
     }
-    if (!(result.slope_share >= flat_slope_share))
-        throw std::runtime_error(tag + " " + net + ": a crossing lies on a flat part, its slope " +
-                                 std::to_string(result.slope_share) + " of the mean 20% to 80% slope");
     return result;
 }
 
 }
 
-RunResult read_run(const LogSummary& log, const std::string& tag)
+RunResult read_run(const LogSummary& log, const std::string& tag, const std::vector<std::string>& nets)
 {
+    if (nets.empty()) throw std::invalid_argument("no net to read");
     RunResult result;
-    result.full = read_net(log, tag, "full");
-    result.reduced = read_net(log, tag, "reduced");
+    for (const std::string& net : nets) result.nets[net] = read_net(log, tag, net);
     result.points = measure(log, tag + "_points");
     return result;
+}
+
+CrossingReport report_crossings(const std::vector<std::pair<std::string, RunResult>>& runs)
+{
+    CrossingReport report;
+    bool first = true;
+    for (const auto& run : runs) {
+        for (const auto& net : run.second.nets) {
+            for (int k = 0; k < 3; ++k) {
+                Crossing crossing{run.first, net.first, crossing_percents[k], net.second.shares[k], false};
+                if (!std::isfinite(crossing.share)) throw std::runtime_error(run.first + " " + net.first + ": a slope share is not finite");
+                crossing.flat = crossing.share < flat_slope_share;
+                report.flat_count += crossing.flat;
+                if (first || crossing.share < report.flattest.share) report.flattest = crossing;
+                first = false;
+                report.crossings.push_back(crossing);
+            }
+        }
+    }
+    if (first) throw std::invalid_argument("no crossing to report");
+    return report;
 }
 
 double error_ratio(double full, double reduced)

@@ -8,8 +8,6 @@
 
 namespace elspread {
 
-enum class Edge { rise, fall };
-
 struct TransientValues {
     double source_ohm = 0.0;
     double load_farad = 0.0;
@@ -24,32 +22,59 @@ struct TransientValues {
 // the flight time of the mean line.
 TransientValues transient_values(const Line& line, double source_ohm, double load_farad, double edge);
 
-// One run of the pair at one sample and edge: alterparam lines, a stop once both far ends are past 85%
-// of the swing (15% on a fall), the transient, and the measures named TAG_NET_NAME.
-std::string transient_run(const Line& line, const Parameters& sample, const std::string& tag, Edge edge,
-                          const TransientValues& values, double step);
+// A net of the transient deck: the full ladder ("full") or a reduced model named by its basis, with the
+// file and subcircuit that hold it.
+struct TransientNet {
+    std::string name;
+    std::string file;
+    std::string subcircuit;
+};
+
+// One rising run at one sample: alterparam lines, a stop once every far end is past 85% of the swing,
+// the transient, and the measures named TAG_NET_NAME.
+std::string transient_run(const Line& line, const Parameters& sample, const std::string& tag,
+                          const std::vector<TransientNet>& nets, const TransientValues& values, double step);
 
 std::string fill_transient_deck(const std::string& deck_template, const Line& line, const TransientValues& values,
-                                const std::string& runs);
+                                const std::vector<TransientNet>& nets, const std::string& runs);
+
+// The crossings whose slope is judged, in percent of the swing.
+constexpr int crossing_percents[3] = {20, 50, 80};
 
 struct NetResult {
     double delay = 0.0;
     double slew = 0.0;
-    double slope_share = 0.0;
+    double shares[3] = {0.0, 0.0, 0.0};
 };
 
 struct RunResult {
-    NetResult full;
-    NetResult reduced;
+    std::map<std::string, NetResult> nets;
     double points = 0.0;
 };
+
+// Reads one run's measures for the named nets from a log summary. A missing measure fails.
+RunResult read_run(const LogSummary& log, const std::string& tag, const std::vector<std::string>& nets);
 
 // A crossing whose slope is below this share of the mean 20% to 80% slope lies on a flat part.
 constexpr double flat_slope_share = 0.2;
 
-// Reads one run's measures from a log summary. A missing measure fails, and so does a crossing on a
-// flat part, naming the run and the net.
-RunResult read_run(const LogSummary& log, const std::string& tag);
+struct Crossing {
+    std::string run;
+    std::string net;
+    int percent = 0;
+    double share = 0.0;
+    bool flat = false;
+};
+
+struct CrossingReport {
+    std::vector<Crossing> crossings;
+    int flat_count = 0;
+    Crossing flattest;
+};
+
+// Every crossing of every run and net, in order, with shares below flat_slope_share flagged; the
+// flattest is the one of least share, the first of equal ones. No run fails the report.
+CrossingReport report_crossings(const std::vector<std::pair<std::string, RunResult>>& runs);
 
 // |reduced - full| over max(5% of the full value, 2 ps).
 double error_ratio(double full, double reduced);

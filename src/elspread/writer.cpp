@@ -149,8 +149,10 @@ bool inside(const Block& block, int state)
 
 }
 
-std::string write_reduced_model(const Line& line, const ReducedModel& model, const std::string& provenance)
+std::string write_reduced_model(const Line& line, const ReducedModel& model, const std::string& provenance,
+                                const std::string& name)
 {
+    std::string subcircuit = name.empty() ? reduced_subcircuit_name(line) : name;
     check_structure(model);
     int nodes = model.node_states;
     Eigen::MatrixXd q = Eigen::MatrixXd(model.incidence).block(0, nodes, nodes, model.size - nodes);
@@ -182,7 +184,7 @@ std::string write_reduced_model(const Line& line, const ReducedModel& model, con
     std::ostringstream text;
     text << "* reduced model of line " << line.name << ", written by elspread reduce from " << line.file << "\n";
     text << "* " << provenance << "\n";
-    text << ".subckt " << reduced_subcircuit_name(line) << " near far " << parameter_list(line) << "\n";
+    text << ".subckt " << subcircuit << " near far " << parameter_list(line) << "\n";
 
     // each boundary's node voltage and branch current, summed into 1 ohm
     for (size_t m = 0; m < boundaries.size(); ++m) {
@@ -237,7 +239,7 @@ std::string write_reduced_model(const Line& line, const ReducedModel& model, con
                 text << "G" << node << "_j" << m << " " << node_name(model, node) << " 0 j" << m << " 0 "
                      << exact_number(boundaries[m].node_weights(node - boundaries[m].nodes.first)) << "\n";
     }
-    text << ".ends " << reduced_subcircuit_name(line) << "\n";
+    text << ".ends " << subcircuit << "\n";
     return text.str();
 }
 

@@ -26,7 +26,9 @@ void check_structure(const ReducedModel& model);
 // forming Q^T v in series with {r_j} (and {l_j}) and a zero-volt sense source whose current the nodes draw
 // through current-controlled sources. Q^T v is summed by voltage-controlled currents into 1 ohm and
 // buffered, so every element is linear and a transient needs no Newton iteration for it.
-std::string write_reduced_model(const Line& line, const ReducedModel& model, const std::string& provenance);
+// The subcircuit is named reduced_subcircuit_name(line) unless a name is given.
+std::string write_reduced_model(const Line& line, const ReducedModel& model, const std::string& provenance,
+                                const std::string& name = "");
 
 // Writes through a temporary file and a rename, so a failed write leaves no file behind.
 void write_file(const std::string& path, const std::string& text);

@@ -102,12 +102,18 @@ TEST(ExpansionPoint, RefusedJustPastTenOverFlightTime)
 
 TEST(ExpansionPoint, DecadesUpToTheEdgesBand)
 {
-    // 2 pi over 1 ns is 6.28e9 rad/s, so 3e9 is the last decade from 3e7 and 6.3e9 would be just past it
+    // a 1 ns ramp rises from 20% to 80% in 0.6 ns, whose band is 1.0472e10 rad/s, so from 3e7 the decades
+    // stop at 3e10, the first at or above it
+    EXPECT_NEAR(edge_band(1e-9), 1.0471975511965976e10, 1.0);
     std::vector<double> points = decade_points(3e7, 1e-9);
-    ASSERT_EQ(points.size(), 3u);
-    EXPECT_DOUBLE_EQ(points[2], 3e9);
-    EXPECT_EQ(decade_points(6.3e7, 1e-9).size(), 2u);
-    EXPECT_EQ(decade_points(6.28e7, 1e-9).size(), 3u);
-    EXPECT_EQ(decade_points(1e10, 1e-9).size(), 1u);
+    ASSERT_EQ(points.size(), 4u);
+    EXPECT_DOUBLE_EQ(points[3], 3e10);
+    EXPECT_GE(points.back(), edge_band(1e-9));
+
+    // just either side of a decade below the band: 1.0473e9 needs one more point, 1.0471e9 two
+    EXPECT_EQ(decade_points(1.0473e9, 1e-9).size(), 2u);
+    EXPECT_EQ(decade_points(1.0471e9, 1e-9).size(), 3u);
+    EXPECT_EQ(decade_points(1.0473e10, 1e-9).size(), 1u);
+    EXPECT_EQ(decade_points(1.0471e10, 1e-9).size(), 2u);
     EXPECT_THROW(decade_points(0.0, 1e-9), std::invalid_argument);
 }

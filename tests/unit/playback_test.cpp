@@ -125,7 +125,7 @@ TEST(Deck, FillsEveryMarker)
 {
     Line line = bounded();
     auto settings = playback_settings(line);
-    DeckValues values = playback_values(line, 1e9);
+    DeckValues values = playback_values(line, 1e9, 1e9);
     std::string deck = fill_playback_deck("@LINE@\n@PARAMETERS@X1 a b @REDUCED@ @INSTANCE@\n.control\n@SETTINGS@.endc\n", line,
                                           settings, values);
     EXPECT_NE(deck.find(".param p_r2=2\n"), std::string::npos);
@@ -139,7 +139,7 @@ TEST(Deck, MissingOrUnknownMarkerFails)
 {
     Line line = bounded();
     auto settings = playback_settings(line);
-    DeckValues values = playback_values(line, 1e9);
+    DeckValues values = playback_values(line, 1e9, 1e9);
     EXPECT_THROW(fill_playback_deck("@PARAMETERS@ @REDUCED@\n", line, settings, values), std::runtime_error);
     EXPECT_THROW(fill_playback_deck("@PARAMETERS@ @REDUCED@ @INSTANCE@ @UNKNOWN@\n", line, settings, values), std::runtime_error);
 }

@@ -96,6 +96,14 @@ TEST(Sampler, BadCountOrMissingSigmaFails)
                  InputError);
 }
 
+TEST(Sampler, RedrawLimitIsAThousandASample)
+{
+    EXPECT_TRUE(redraws_allowed(1000, 1));
+    EXPECT_FALSE(redraws_allowed(1001, 1));
+    EXPECT_TRUE(redraws_allowed(250000, 250));
+    EXPECT_FALSE(redraws_allowed(250001, 250));
+}
+
 TEST(Realised, StandardErrorsJustPastFour)
 {
     // 100 draws at 1 +- 0.1 have mean 1 and sigma 0.1 exactly; moving them all moves only the mean

@@ -12,20 +12,23 @@ using namespace elspread;
 
 namespace {
 
-std::string run_log(const std::string& tag, double full_delay, double reduced_delay, double t49, double t51)
+// one run's measures for the named nets, every crossing steep unless the 50% one is given a span
+std::string run_log(const std::string& tag, const std::vector<std::pair<std::string, double>>& delays, double span50 = 2e-12)
 {
     std::ostringstream text;
-    for (const char* net : {"full", "reduced"}) {
-        std::string name = tag + "_" + net + "_";
-        text << name << "delay = " << (std::string(net) == "full" ? full_delay : reduced_delay) << " targ= 1e-9 trig= 1e-10\n";
+    for (const auto& net : delays) {
+        std::string name = tag + "_" + net.first + "_";
+        text << name << "delay = " << net.second << " targ= 1e-9 trig= 1e-10\n";
         text << name << "slew = 6e-11 targ= 1e-9 trig= 1e-10\n";
         text << name << "t19 = 1.00e-10\n" << name << "t21 = 1.02e-10\n";
-        text << name << "t49 = " << t49 << "\n" << name << "t51 = " << t51 << "\n";
+        text << name << "t49 = 1.1e-10\n" << name << "t51 = " << 1.1e-10 + span50 << "\n";
         text << name << "t79 = 1.20e-10\n" << name << "t81 = 1.22e-10\n";
     }
     text << tag << "_points = 1.2e+03\n";
     return text.str();
 }
+
+const std::vector<std::string> three_nets = {"full", "spmor", "segments"};
 
 // 50% delay of an RC with time constant tau behind an ideal ramp of length ramp, from the ramp's midpoint
 double ramp_rc_delay(double tau, double ramp)
@@ -81,38 +84,82 @@ TEST(SigmaDifference, HandComputedPair)
     EXPECT_THROW(sigma_difference({1.0, 2.0}, {1.0, 2.0, 3.0}), std::invalid_argument);
 }
 
-TEST(TransientLog, ReadsBothNets)
+TEST(TransientLog, ReadsEveryNet)
 {
-    LogSummary log = parse_log(run_log("s1_rise", 4.5e-11, 4.6e-11, 1.1e-10, 1.12e-10), "run.log");
-    RunResult run = read_run(log, "s1_rise");
-    EXPECT_DOUBLE_EQ(run.full.delay, 4.5e-11);
-    EXPECT_DOUBLE_EQ(run.reduced.delay, 4.6e-11);
+    LogSummary log = parse_log(run_log("s1", {{"full", 4.5e-11}, {"spmor", 4.6e-11}, {"segments", 4.55e-11}}), "run.log");
+    RunResult run = read_run(log, "s1", three_nets);
+    EXPECT_DOUBLE_EQ(run.nets.at("full").delay, 4.5e-11);
+    EXPECT_DOUBLE_EQ(run.nets.at("spmor").delay, 4.6e-11);
+    EXPECT_DOUBLE_EQ(run.nets.at("segments").delay, 4.55e-11);
     EXPECT_DOUBLE_EQ(run.points, 1200.0);
-    EXPECT_NEAR(run.full.slope_share, 1.0, 1e-9);
+    EXPECT_NEAR(run.nets.at("full").shares[1], 1.0, 1e-9);
 }
 
 TEST(TransientLog, MissingMeasureFails)
 {
-    std::string text = run_log("s1_rise", 4.5e-11, 4.6e-11, 1.1e-10, 1.12e-10);
-    text.erase(text.find("s1_rise_reduced_slew"), text.find('\n', text.find("s1_rise_reduced_slew")) - text.find("s1_rise_reduced_slew") + 1);
+    std::string text = run_log("s1", {{"full", 4.5e-11}, {"spmor", 4.6e-11}, {"segments", 4.55e-11}});
+    size_t at = text.find("s1_segments_slew");
+    text.erase(at, text.find('\n', at) - at + 1);
     LogSummary log = parse_log(text, "missing.log");
-    EXPECT_THROW(read_run(log, "s1_rise"), std::runtime_error);
-    EXPECT_THROW(read_run(log, "s2_rise"), std::runtime_error);
+    EXPECT_THROW(read_run(log, "s1", three_nets), std::runtime_error);
+    EXPECT_NO_THROW(read_run(log, "s1", {"full", "spmor"}));
+    EXPECT_THROW(read_run(log, "s2", {"full", "spmor"}), std::runtime_error);
 }
 
-TEST(TransientLog, CrossingOnAFlatPartFailsJustPastTheShare)
+TEST(TransientLog, CrossingsOutOfOrderFail)
 {
-    // the mean 20% to 80% slope is 0.6 over 60 ps; 0.02 over 10.1 ps is just under a fifth of it, over 9.9 ps just above
-    LogSummary flat = parse_log(run_log("s1_fall", 4.5e-11, 4.5e-11, 1.1e-10, 1.1e-10 + 10.1e-12), "flat.log");
-    EXPECT_THROW(read_run(flat, "s1_fall"), std::runtime_error);
-    LogSummary steep = parse_log(run_log("s1_fall", 4.5e-11, 4.5e-11, 1.1e-10, 1.1e-10 + 9.9e-12), "steep.log");
-    EXPECT_NO_THROW(read_run(steep, "s1_fall"));
+    LogSummary log = parse_log(run_log("s1", {{"full", 4.5e-11}, {"spmor", 4.6e-11}}, -1e-12), "reversed.log");
+    EXPECT_THROW(read_run(log, "s1", {"full", "spmor"}), std::runtime_error);
 }
 
 TEST(TransientLog, GarbledLogFails)
 {
-    std::string text = run_log("s1_rise", 4.5e-11, 4.6e-11, 1.1e-10, 1.12e-10) + "Warning: timestep too small\n";
+    std::string text = run_log("s1", {{"full", 4.5e-11}, {"spmor", 4.6e-11}}) + "Warning: timestep too small\n";
     EXPECT_THROW(parse_log(text, "garbled.log"), std::runtime_error);
+    EXPECT_THROW(read_log(testing::TempDir() + "/no_such_transient.log"), std::runtime_error);
+}
+
+TEST(CrossingReport, OneFlatCrossingAmongSteepOnesIsReportedWhole)
+{
+    // the mean 20% to 80% slope is 0.6 over 60 ps; 0.02 over 10.1 ps is just under a fifth of it, over 9.9 ps just above
+    std::vector<std::pair<std::string, RunResult>> runs;
+    std::vector<double> spans = {2e-12, 9.9e-12, 10.1e-12, 2e-12};
+    for (size_t k = 0; k < spans.size(); ++k) {
+        std::string tag = "s" + std::to_string(k + 1);
+        std::vector<std::pair<std::string, double>> nets = {{"full", 4.5e-11}, {"segments", 4.5e-11}};
+        LogSummary log = parse_log(run_log(tag, nets, spans[k]), tag + ".log");
+        runs.push_back({tag, read_run(log, tag, {"full", "segments"})});
+    }
+    CrossingReport report = report_crossings(runs);
+    EXPECT_EQ(report.crossings.size(), 4u * 2u * 3u);
+    EXPECT_EQ(report.flat_count, 2);
+    EXPECT_EQ(report.flattest.run, "s3");
+    EXPECT_EQ(report.flattest.percent, 50);
+    EXPECT_NEAR(report.flattest.share, 2e-12 / 10.1e-12, 1e-9);
+    int flagged = 0;
+    for (const Crossing& crossing : report.crossings) {
+        if (crossing.flat) {
+            EXPECT_EQ(crossing.run, "s3");
+            ++flagged;
+        }
+        if (crossing.run == "s2") {
+            EXPECT_FALSE(crossing.flat);
+        }
+    }
+    EXPECT_EQ(flagged, 2);
+}
+
+TEST(CrossingReport, FlattestInEitherOrder)
+{
+    auto run_with = [](const std::string& tag, double span) {
+        return std::make_pair(tag, read_run(parse_log(run_log(tag, {{"full", 1e-10}}, span), tag + ".log"), tag, {"full"}));
+    };
+    CrossingReport forward = report_crossings({run_with("s1", 4e-12), run_with("s2", 6e-12)});
+    CrossingReport backward = report_crossings({run_with("s1", 6e-12), run_with("s2", 4e-12)});
+    EXPECT_EQ(forward.flattest.run, "s2");
+    EXPECT_EQ(backward.flattest.run, "s1");
+    EXPECT_EQ(forward.flat_count, 0);
+    EXPECT_THROW(report_crossings({}), std::invalid_argument);
 }
 
 TEST(TransientDeck, LumpedRcMatchesClosedForm)
@@ -130,18 +177,30 @@ TEST(TransientDeck, LumpedRcMatchesClosedForm)
     ASSERT_EQ(std::system(("mkdir -p " + folder).c_str()), 0);
     write_file(folder + "/full.sp", write_full_ladder(line));
     write_file(folder + "/reduced.sp", write_reduced_model(line, model, "test"));
-    std::string runs = transient_run(line, Parameters::mean_of(line), "s1_rise", Edge::rise, values, values.step) +
-                       transient_run(line, Parameters::mean_of(line), "s1_fall", Edge::fall, values, values.step);
-    std::string deck_template = read_file(std::string(ELSPREAD_SOURCE_DIR) + "/decks/transient_pair.sp");
-    write_file(folder + "/transient.sp", fill_transient_deck(deck_template, line, values, runs));
+    std::vector<TransientNet> nets = {{"full", "full.sp", full_subcircuit_name(line)},
+                                      {"spmor", "reduced.sp", reduced_subcircuit_name(line)}};
+    std::string runs = transient_run(line, Parameters::mean_of(line), "s1", nets, values, values.step);
+    std::string deck_template = read_file(std::string(ELSPREAD_SOURCE_DIR) + "/decks/transient.sp");
+    write_file(folder + "/transient.sp", fill_transient_deck(deck_template, line, values, nets, runs));
     ASSERT_EQ(std::system(("cd " + folder + " && ngspice -b transient.sp > transient.log 2>&1").c_str()), 0);
 
     LogSummary log = read_log(folder + "/transient.log");
     EXPECT_EQ(log.dc_messages, 0);
     double expected = ramp_rc_delay(1e-9 * (1.0 + 1e-6), 1e-9);
-    for (const char* tag : {"s1_rise", "s1_fall"}) {
-        RunResult run = read_run(log, tag);
-        EXPECT_NEAR(run.full.delay, expected, 0.01 * expected) << tag;
-        EXPECT_NEAR(run.reduced.delay, expected, 0.01 * expected) << tag;
-    }
+    RunResult run = read_run(log, "s1", {"full", "spmor"});
+    EXPECT_NEAR(run.nets.at("full").delay, expected, 0.01 * expected);
+    EXPECT_NEAR(run.nets.at("spmor").delay, expected, 0.01 * expected);
+}
+
+TEST(TransientDeck, MissingOrUnknownMarkerFails)
+{
+    Line line = parse_line_text(".line lumped near=a far=b\n.segment s1 sections=1 r=1k c=1p\n.end\n", "lumped.line");
+    TransientValues values = transient_values(line, 50.0, 0.0, 1e-9);
+    std::vector<TransientNet> nets = {{"full", "full.sp", "lumped_full"}};
+    std::string complete = "@LINE@ @INCLUDES@ @PARAMETERS@ @NETS@ @LATEST@ @SAVED@ @RUNS@\n";
+    EXPECT_NO_THROW(fill_transient_deck(complete, line, values, nets, "tran 1p 1n\n"));
+    EXPECT_THROW(fill_transient_deck("@LINE@ @INCLUDES@ @PARAMETERS@ @NETS@ @SAVED@ @RUNS@\n", line, values, nets, ""),
+                 std::runtime_error);
+    EXPECT_THROW(fill_transient_deck(complete + "@OTHER@\n", line, values, nets, ""), std::runtime_error);
+    EXPECT_THROW(fill_transient_deck(complete, line, values, {}, ""), std::invalid_argument);
 }
