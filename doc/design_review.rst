@@ -1,25 +1,139 @@
-Second review of the plan
-=========================
+Review table
+============
 
-Three cases were raised by reading the plan and the specification. Each held for the plan as written. None could be simulated here, because the parts they concern are not built yet. The rule each one sets is written below and stands on signoff/pending until its part is built.
+This table is the project's one record of design review findings. It holds every finding of the Design review of the architecture in both of its turns, the three cases of the project's own second review of the plan, and the findings of this part's review. Each row gives the failing case, its severity, the fix or the reason for none, and the tests, bench rows or runs that cover it, or the pending row that holds it until a later release part builds it.
 
-Core cells at added temperatures
---------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 9 30 8 28 25
 
-The plan characterises only the pads at the temperatures the kit's Liberty headers lack, and times the core cells there with the kit's core Liberty, which has no table at that temperature. OpenSTA would then take a core table from another temperature while ngspice runs at the right one, and the 10% path gate is loose enough to hide a badly wrong core arc beside a 2.8 ns pad.
-
-Rule: the four driving core cells and the receiving core cell are characterised from the project's own ngspice runs at every corner the kit's core Liberty lacks, and held to signoff's arcs check there. Pending row: ``release2:core_cells_added_temperatures``.
-
-Wire resistance at temperature
-------------------------------
-
-The line description held one mean r for each segment with no temperature coefficient, so a corner at 125 C or -40 C moved only the transistors. Metal resistance moves by roughly 0.4% per kelvin, far outside a 15% spread bound, and the SPEF, the reduced net and the full net would all agree on the wrong value.
-
-The line reader now takes ``tnom``, ``tc1`` and ``tc2`` on each segment and gives r and its sigma at any temperature. A segment without them is refused at every temperature instead of keeping its reference r. The Temperature unit tests cover the scaling and the refusals. Taking the coefficients from the kit's metal data and using r at the corner's temperature in the SPEF, the engine's runs and the decks come with Release 2's corners. Pending row: ``release2:wire_temperature``.
-
-Wire resistance in a SPEF
--------------------------
-
-The planned read-back row checks only each net's total capacitance. A SPEF whose resistances are a thousand times too small, or written at the mean where a corner is asked for, would pass it and the path gate alike, because wire delay is a small part of a pad path and is not gated.
-
-Rule: each net's resistance and capacitance, read back from OpenSTA, are gated against the line's values at that corner, and one wire delay per corner is gated against ngspice tightly enough to catch a factor of 2. Pending rows: ``release2:spef_resistance_readback`` and ``release2:wire_delay_against_ngspice``.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR1
+     - On a 10 cm low-loss board trace a default point of 1/Elmore gives s0 T = 217, and the reduced \|H\| is about 1e-14 where the full one is 1.0. A normwise moment check still passes.
+     - serious
+     - The lowest point is 1/max(tau, T) and is refused past s0 T = 10. Moments are compared entry by entry, and ``reduce`` compares Z in band before it writes.
+     - ``ExpansionPoint.DefaultIsOneOverTheLongerOfElmoreAndFlight``, ``ExpansionPoint.RefusedJustPastTenOverFlightTime``, ``cli_s0_refused``, ``Moments.EachEntryIsJudgedAgainstItsOwnSize``, ``cli_reduce_refused_writes_nothing`` and the board_rlc case on benches/moments.
+   * - DR2
+     - On the paper's bus under a 1 ns edge, one point near 12 MHz gives a reduced delay sigma 4.7 ps off the full net. At the -15% corner the reduced slew is 3.91 ns against 0.86 ns.
+     - serious
+     - The engine joins Krylov blocks from several real points, one a decade from the default lowest point until one lies at or above 2 pi over the edge's 20% to 80% time. A segment basis is offered by ``--basis segments``, and the slope at every crossing is reported, with shares below 0.2 flagged and counted while the sample stays in the figures.
+     - ``ExpansionPoint.DecadesUpToTheEdgesBand``, the ``SegmentBasis`` tests, the ``segment_static`` row on benches/segments, ``CrossingReport.OneFlatCrossingAmongSteepOnesIsReportedWhole`` and ``CrossingReport.FlattestInEitherOrder``. The gate on benches/transient has rows ``transient_delay``, ``transient_slew``, ``transient_sigma``, ``transient_floor``, ``transient_slew_floor`` and ``transient_samples`` over the paper's bus, rc_route_met2 and board_rlc, with 20 unseen samples each. The SPMOR model of the paper's bus stays out of the gate and stands pending as ``release1:transient:paper_bus.spmor`` with its measured figures.
+   * - DR3
+     - On the paper's bus with unequal segment means, the null space of Q^T gives 6 to 11 poles at s = 0. Rounding moves some of them to Re p / \|p\| near 1, against the planned limit of 1e-9.
+     - serious
+     - Semidefinite C_r and G_r + G_r^T is the main proof. Zero poles are counted by SVD rank and infinite ones by structure, and one zero pole may be seen from the ports.
+     - The ``ClassifyPoles``, ``JudgePoles`` and ``Semidefinite`` tests, and benches/passivity.
+   * - DR4
+     - A deck whose reduced line starts away from 0 V makes every gmin and source stepping of ngspice fail, so the run goes on only through its transient-op fallback.
+     - serious
+     - The split removes the dead node directions inside each segment block. The playback runs an ``op`` and a falling edge of the reduced net.
+     - The ``DeadDirections`` tests, the ``dc_matrix`` row on benches/passivity with its planted fault ``dead_directions_kept``, and the ``playback_dc`` row on benches/playback.
+   * - DR5
+     - With a 30% sigma and a 15% bound, redrawing rejects 62% of draws and leaves a realised sigma of 0.284 sigma. The histograms and the delay sigma come out 3.5 times too narrow while the paired rows pass.
+     - serious
+     - Samples are untruncated and redrawn only when not physical. The sampler checks the realised mean and sigma of every parameter against four standard errors.
+     - ``Sampler.BoundLeavesTheDrawsUntouched``, ``Gaussian.ThirtyPercentSigmaOverTenThousandDraws``, ``Realised.StandardErrorsJustPastFour``, and benches/monte_carlo, which prints the realised statistics of every parameter.
+   * - DR6
+     - The pad is about 95% of a path, so a plain-netlist pad 12% off the kit's table passes the kit median yet fails the whole-path gate. That gate also misses a SPEF unit fault and a doubled ovtv2 output stage.
+     - serious
+     - Paths are timed with the project's own pad Liberty from the same plain netlist, with case analysis per mode. The SPEF is read back net by net, and the length fault aims at the reference check.
+     - Pending as the ``release2:cell``, ``release2:path`` and ``release2:spef_readback`` rows. Release 2 part 1 builds gpiov2 at the typical corner and part 2 builds ovtv2 and the other kit corners, and the SPEF read-back comes after part 2.
+   * - DR7
+     - On buf_8 with OE_N rising, the kit's three_state_disable arc is 2.30 ns, but in ngspice the far end holds 3.3 V and a far-end measure finds no crossing.
+     - serious
+     - Each timing type gets its own bench. An enable starts from the opposite rail through a weak pull, and a disable is measured at PAD to a stated excursion.
+     - Pending as ``release2:path:core_to_pad_enable``, built in Release 2 part 2 with the three-state and input arcs.
+   * - DR8
+     - The 40 pad transients of a corner take about 56 minutes before any check, and the kit's SLOW table reaches 551 pF, where a run needs some 300 ns. Each planted fault repeats many pad runs in its copy.
+     - serious
+     - Release 2 starts by counting its runs and measuring them, and sizes the CI sample to the count. Each corner is one session that loops with ``alterparam``, and each fault aims at the cheapest item that sees it.
+     - Pending as ``release2:count``, built in Release 2 part 1.
+   * - DR9
+     - A full-net run of the paper's bus took 43 s to 70 s and held up to 2.8 GB with every vector saved. Halving the maximum step proved nothing, because the error control set the step in both runs.
+     - serious
+     - Only probed nodes are saved, and each run stops once every far end has passed 85% of the swing. The floor is the change of the full-minus-reduced difference against a run at a quarter of the maximum step, taken only when the accepted time points at least double.
+     - Rows ``transient_floor`` and ``transient_slew_floor`` on benches/transient, on the first sample and on the flattest crossing of each line. The sample counts are sized from measured run times on 2 cores, as the Budget section of the Elspread reference manual sets out.
+   * - DR10
+     - A weighted inner product in the block re-orthonormalisation gives the near-end port node a weight of zero, which divides by zero or deflates the port away.
+     - lesser
+     - The split uses the plain inner product and keeps each port as a unit column.
+     - ``Split.SegmentBlocksKeepTheirParameterTimesIdentity``.
+   * - DR11
+     - With the basis truncated to order 2, the split model's moment row gives 2.9e-9 on a three-segment route, inside its 1e-8 bound.
+     - lesser
+     - The ``basis_truncated`` fault names the ``moments_unsplit`` row, which the review gives at 1.2e-4 or worse.
+     - The ``basis_truncated`` fault on benches/moments. With it planted on a copy of commit 1e6d6f1, rlc_far_spread gave 1.19e-9 split against 1.28 unsplit.
+   * - DR12
+     - The kit's gpiov2 OUT to PAD table gives 3.90 ns at a 0.1 ns edge and 5 pF, so the plain netlist's 2.76 ns is 29% fast. A probe at the kit's thresholds gave a median of 25.2%.
+     - serious
+     - The median is taken at the header's thresholds over a grid that spans the kit's slew index and the paths' loads, at equal external load. An arc that misses is characterised from the extracted layout and held to a 10% median, and one that misses both is listed by name.
+     - Pending as ``release2:cell:sky130_fd_io__top_gpiov2``, built in Release 2 part 1.
+   * - DR13
+     - With the project's tables at 0.77 of the kit's, swapping rise and fall on the pad output arc leaves the kit median at 23.0%, because rise and fall differ by only 1% to 7%.
+     - serious
+     - The swap is planted in the Liberty writer and caught by a Liberty read-back row, which holds OpenSTA's delay and slew at one grid point to 0.5% of the measured values.
+     - Pending as ``release2:cell:sky130_fd_io__top_gpiov2`` and ``release2:fault:pad_rise_fall_swap``, built in Release 2 part 1.
+   * - DR14
+     - ovtv2's output-stage devices have no model bin at 1.1 um, so a doubled length stops ngspice on a missing model instead of a wrong value. The deviation row had no bound and could not fail.
+     - serious
+     - The deviation row takes a bound set once from the measured clean difference (2.7% in the probe), and the length fault aims at it on gpiov2. ovtv2's doubled length stands pending as a named miss.
+     - Pending as ``release2:fault:pad_output_length_doubled``, built in Release 2 part 1.
+   * - DR15
+     - A recount of the plan's own figures gives 65 to 67 minutes without Release 2's faults and 96 to 106 with them, against the CI limit of 60.
+     - serious
+     - Path transients run inside the characterisation sessions, CI keeps one path per arc class at the typical corner, and the swap is caught without simulating. Each issue writes its CI total into its note.
+     - Pending as ``release2:count``, built in Release 2 part 1.
+   * - DR16
+     - OpenSTA 3.1.0's ``report_net`` prints capacitance only, so the resistance half of the SPEF read-back cannot be built as planned.
+     - serious
+     - The far-end pin's Elmore delay from ``sta::find_elmore`` is held to 1% of the engine's at that corner. It gave 29.68 ps on rc_route_met2 driving buf_2, which a hand calculation matches.
+     - Pending as ``release2:spef_resistance_readback``, built with the SPEF after Release 2 part 2.
+   * - DR17
+     - The planned wire-delay row fails a correct SPEF on a rise on rc_route_met2, with 27.3 ps in OpenSTA against 30.5 ps in ngspice, partly because buf_8 itself differs.
+     - lesser
+     - The ngspice route is driven by a ramp at OpenSTA's driver-pin slew, so the wire alone is compared.
+     - Pending as ``release2:wire_delay_against_ngspice``, built with the SPEF and STA after Release 2 part 2.
+   * - DR18
+     - signoff judges every listed cell at every corner of a configuration, so core cells characterised at added temperatures would also be judged at the kit's corners.
+     - lesser
+     - These cells get a configuration of their own that CI runs beside the main one.
+     - Pending as ``release2:core_cells_added_temperatures``, built after Release 2 part 2.
+   * - DR19
+     - A 'tool:' row keyed with the name of an accuracy row fails the project's pending check.
+     - lesser
+     - The row for signoff's reference check on the pads takes a key of the project's own that names no accuracy row.
+     - The rule is built and checked by scripts/check-pending in the tests ``pending_accuracy_row`` and ``pending_signoff_key``. The row itself is pending as ``release2:signoff_pad_model``, built in Release 2 part 1.
+   * - Core cells at added temperatures
+     - The plan characterised only the pads at temperatures the kit's Liberty headers lack, so OpenSTA would time the core cells there with a table from another temperature. The path gate is loose enough to hide a badly wrong core arc beside a 2.8 ns pad.
+     - serious
+     - The four driving core cells and the receiving core cell are characterised from the project's own ngspice runs at every corner the kit's core Liberty lacks, and held to signoff's arcs check there.
+     - Pending as ``release2:core_cells_added_temperatures``, built after Release 2 part 2.
+   * - Wire resistance at temperature
+     - The line description held one mean r a segment with no temperature coefficient, so a corner at 125 C or -40 C moved only the transistors. Metal resistance moves by roughly 0.4% per kelvin.
+     - serious
+     - The line reader takes ``tnom``, ``tc1`` and ``tc2`` on each segment and refuses a segment without them at every temperature. Using r at the corner's temperature in the SPEF, the engine's runs and the decks comes with Release 2's wire corners.
+     - The ``Temperature`` unit tests. The rest is pending as ``release2:wire_temperature``, built with the wire corners after Release 2 part 2.
+   * - Wire resistance in a SPEF
+     - The planned read-back row checks only each net's total capacitance, so a SPEF whose resistances are a thousand times too small passes it and the path gate alike.
+     - serious
+     - Each net's resistance and capacitance read back from OpenSTA are gated against the line at that corner, and one wire delay per corner is gated against ngspice tightly enough to catch a factor of 2.
+     - Pending as ``release2:spef_resistance_readback`` and ``release2:wire_delay_against_ngspice``, built with the SPEF after Release 2 part 2.
+   * - R1
+     - In a random mutation draw of 24 built mutants of src/elspread (seed 20261220), the sampler's redraw limit of 1000 a sample changed to 999 passed everything. No test sat just past the limit.
+     - lesser
+     - The limit is a named constant, and a function of it is tested at the limit and one past it for two sample counts.
+     - ``Sampler.RedrawLimitIsAThousandASample``.
+   * - R2
+     - ``band`` and ``response`` judged the reduced solve by an absolute residual of 1e-6, so an RC route of about 50 fF, whose \|Z\| is near 1e9 ohm at 1 kHz, failed ``band`` from that frequency.
+     - lesser
+     - The residual is judged relative to the pencil and the solution, as a normwise backward error of at most 1e-10. A failed solve names its frequency, parameter set and order.
+     - ``Residual.JustPastTheToleranceInEitherColumn``, ``Residual.FiftyFemtofaradRouteAtLowFrequencies``, ``cli_band_large_impedance``, ``cli_band_failed_solve`` and ``cli_response_failed_solve``.
+   * - R3
+     - The paper bus's three-sample figure in an earlier version of the transient report overstated the SPMOR miss, and the plan had no answer for the sigma rule under the paper's spreads.
+     - lesser
+     - The fix is the segment basis together with the per-line sample gate of the DR2 row.
+     - The benches/transient run, recorded in the report Transient delay and slew, full against reduced.

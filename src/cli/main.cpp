@@ -43,7 +43,6 @@ struct Options {
     std::string transient_template = "decks/transient.sp";
     int parts = 1;
     int alone = 0;
-    double max_step = 0.0;
     std::string ungated;
     std::string pending;
     double edge = 0.0;
@@ -138,9 +137,6 @@ Options parse_arguments(int argc, char** argv)
             if (count < (word == "--parts" ? 1 : 0) || count != std::floor(count) || count > 1000)
                 throw InputError(word + " takes a whole number, not '" + argv[k] + "'");
             (word == "--parts" ? options.parts : options.alone) = static_cast<int>(count);
-        } else if (word == "--max-step") {
-            options.max_step = number_argument("--max-step", value());
-            if (!(options.max_step > 0.0)) throw InputError("--max-step must be positive");
         } else if (word == "--ungated") {
             options.ungated = value();
         } else if (word == "--pending") {
@@ -920,10 +916,6 @@ int run_transient(const Options& options)
 
     Samples samples = checked_samples(line, options);
     TransientValues values = transient_values(line, options.driver_ohm, options.load_farad, options.edge);
-    if (options.max_step > 0.0) {
-        if (!(options.max_step <= options.edge / 10.0)) throw InputError("--max-step must be at most a tenth of the edge");
-        values.step = options.max_step;
-    }
     std::string deck_template = read_text(options.transient_template);
     int count = static_cast<int>(samples.draws.size());
     int parts = std::min(options.parts, count);

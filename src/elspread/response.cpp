@@ -36,7 +36,7 @@ Eigen::Matrix2cd reduced_impedance(const Eigen::MatrixXd& g, const Eigen::Matrix
     Eigen::Matrix2cd z = ports.transpose() * x;
 
     // partial pivoting gives no singularity flag, so the residual is checked instead
-    if (!residual_accepted(pencil, x, ports)) throw std::runtime_error("the reduced G + sC is singular or badly conditioned");
+    if (!residual_accepted(pencil, x, ports)) throw std::runtime_error("the solve of the reduced G + sC misses its residual check");
     return z;
 }
 

@@ -29,9 +29,9 @@ TransientValues transient_values(const Line& line, double source_ohm, double loa
 
 namespace {
 
-// the levels either side of each judged crossing, for the slope there
-const char* levels[6] = {"0.19", "0.21", "0.49", "0.51", "0.79", "0.81"};
-const char* level_names[6] = {"t19", "t21", "t49", "t51", "t79", "t81"};
+// the judged crossings, where the slope is measured
+const char* levels[3] = {"0.2", "0.5", "0.8"};
+const char* slope_names[3] = {"slope20", "slope50", "slope80"};
 
 }
 
@@ -53,8 +53,11 @@ std::string transient_run(const Line& line, const Parameters& sample, const std:
         text << "meas tran " << name << "delay trig v(" << net.name << "_source) val=0.5 rise=1 targ " << far
              << " val=0.5 rise=1\n";
         text << "meas tran " << name << "slew trig " << far << " val=0.2 rise=1 targ " << far << " val=0.8 rise=1\n";
-        for (int k = 0; k < 6; ++k)
-            text << "meas tran " << name << level_names[k] << " when " << far << "=" << levels[k] << " rise=1\n";
+        // meas takes no deriv inside a control script, so the derivative is a vector of its own
+        text << "let " << name << "derivative = deriv(" << far << ")\n";
+        for (int k = 0; k < 3; ++k)
+            text << "meas tran " << name << slope_names[k] << " find " << name << "derivative when " << far << "=" << levels[k]
+                 << " rise=1\n";
     }
     text << "let " << tag << "_points = length(time)\n";
     text << "print " << tag << "_points\n";
@@ -122,9 +125,7 @@ NetResult read_net(const LogSummary& log, const std::string& tag, const std::str
     if (!(result.slew > 0.0)) throw std::runtime_error(name + "slew is not positive");
     double mean_slope = 0.6 / result.slew;
     for (int k = 0; k < 3; ++k) {
-        double span = measure(log, name + level_names[2 * k + 1]) - measure(log, name + level_names[2 * k]);
-        if (!(span > 0.0)) throw std::runtime_error(name + level_names[2 * k] + ": the crossings are not in rising order");
-        result.shares[k] = (0.02 / span) / mean_slope;
+        result.shares[k] = measure(log, name + slope_names[k]) / mean_slope;
     }
     return result;
 }

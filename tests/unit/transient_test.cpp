@@ -12,17 +12,18 @@ using namespace elspread;
 
 namespace {
 
-// one run's measures for the named nets, every crossing steep unless the 50% one is given a span
-std::string run_log(const std::string& tag, const std::vector<std::pair<std::string, double>>& delays, double span50 = 2e-12)
+// one run's measures for the named nets, with a 60 ps slew whose mean 20% to 80% slope is 1e10 V/s, and
+// every crossing at that slope unless the 50% one is given another share of it
+std::string run_log(const std::string& tag, const std::vector<std::pair<std::string, double>>& delays, double share50 = 1.0)
 {
     std::ostringstream text;
     for (const auto& net : delays) {
         std::string name = tag + "_" + net.first + "_";
         text << name << "delay = " << net.second << " targ= 1e-9 trig= 1e-10\n";
         text << name << "slew = 6e-11 targ= 1e-9 trig= 1e-10\n";
-        text << name << "t19 = 1.00e-10\n" << name << "t21 = 1.02e-10\n";
-        text << name << "t49 = 1.1e-10\n" << name << "t51 = " << 1.1e-10 + span50 << "\n";
-        text << name << "t79 = 1.20e-10\n" << name << "t81 = 1.22e-10\n";
+        text << name << "slope20 = 1e+10 at= 1.01e-10\n";
+        text << name << "slope50 = " << share50 * 1e10 << " at= 1.1e-10\n";
+        text << name << "slope80 = 1.2e+10 at= 1.21e-10\n";
     }
     text << tag << "_points = 1.2e+03\n";
     return text.str();
@@ -106,12 +107,6 @@ TEST(TransientLog, MissingMeasureFails)
     EXPECT_THROW(read_run(log, "s2", {"full", "spmor"}), std::runtime_error);
 }
 
-TEST(TransientLog, CrossingsOutOfOrderFail)
-{
-    LogSummary log = parse_log(run_log("s1", {{"full", 4.5e-11}, {"spmor", 4.6e-11}}, -1e-12), "reversed.log");
-    EXPECT_THROW(read_run(log, "s1", {"full", "spmor"}), std::runtime_error);
-}
-
 TEST(TransientLog, GarbledLogFails)
 {
     std::string text = run_log("s1", {{"full", 4.5e-11}, {"spmor", 4.6e-11}}) + "Warning: timestep too small\n";
@@ -121,13 +116,13 @@ TEST(TransientLog, GarbledLogFails)
 
 TEST(CrossingReport, OneFlatCrossingAmongSteepOnesIsReportedWhole)
 {
-    // the mean 20% to 80% slope is 0.6 over 60 ps; 0.02 over 10.1 ps is just under a fifth of it, over 9.9 ps just above
+    // sample 3's 50% crossing lies just under a fifth of the mean slope, sample 2's just above
     std::vector<std::pair<std::string, RunResult>> runs;
-    std::vector<double> spans = {2e-12, 9.9e-12, 10.1e-12, 2e-12};
-    for (size_t k = 0; k < spans.size(); ++k) {
+    std::vector<double> shares = {1.0, 0.201, 0.199, 1.0};
+    for (size_t k = 0; k < shares.size(); ++k) {
         std::string tag = "s" + std::to_string(k + 1);
         std::vector<std::pair<std::string, double>> nets = {{"full", 4.5e-11}, {"segments", 4.5e-11}};
-        LogSummary log = parse_log(run_log(tag, nets, spans[k]), tag + ".log");
+        LogSummary log = parse_log(run_log(tag, nets, shares[k]), tag + ".log");
         runs.push_back({tag, read_run(log, tag, {"full", "segments"})});
     }
     CrossingReport report = report_crossings(runs);
@@ -135,7 +130,7 @@ TEST(CrossingReport, OneFlatCrossingAmongSteepOnesIsReportedWhole)
     EXPECT_EQ(report.flat_count, 2);
     EXPECT_EQ(report.flattest.run, "s3");
     EXPECT_EQ(report.flattest.percent, 50);
-    EXPECT_NEAR(report.flattest.share, 2e-12 / 10.1e-12, 1e-9);
+    EXPECT_NEAR(report.flattest.share, 0.199, 1e-9);
     int flagged = 0;
     for (const Crossing& crossing : report.crossings) {
         if (crossing.flat) {
@@ -151,11 +146,11 @@ TEST(CrossingReport, OneFlatCrossingAmongSteepOnesIsReportedWhole)
 
 TEST(CrossingReport, FlattestInEitherOrder)
 {
-    auto run_with = [](const std::string& tag, double span) {
-        return std::make_pair(tag, read_run(parse_log(run_log(tag, {{"full", 1e-10}}, span), tag + ".log"), tag, {"full"}));
+    auto run_with = [](const std::string& tag, double share) {
+        return std::make_pair(tag, read_run(parse_log(run_log(tag, {{"full", 1e-10}}, share), tag + ".log"), tag, {"full"}));
     };
-    CrossingReport forward = report_crossings({run_with("s1", 4e-12), run_with("s2", 6e-12)});
-    CrossingReport backward = report_crossings({run_with("s1", 6e-12), run_with("s2", 4e-12)});
+    CrossingReport forward = report_crossings({run_with("s1", 0.6), run_with("s2", 0.4)});
+    CrossingReport backward = report_crossings({run_with("s1", 0.4), run_with("s2", 0.6)});
     EXPECT_EQ(forward.flattest.run, "s2");
     EXPECT_EQ(backward.flattest.run, "s1");
     EXPECT_EQ(forward.flat_count, 0);
@@ -190,6 +185,11 @@ TEST(TransientDeck, LumpedRcMatchesClosedForm)
     RunResult run = read_run(log, "s1", {"full", "spmor"});
     EXPECT_NEAR(run.nets.at("full").delay, expected, 0.01 * expected);
     EXPECT_NEAR(run.nets.at("spmor").delay, expected, 0.01 * expected);
+
+    // both crossings come after the ramp has ended, where the far end rises at (1 - v) / tau
+    double mean_slope = 0.6 / run.nets.at("full").slew;
+    EXPECT_NEAR(run.nets.at("full").shares[1] * mean_slope, 0.5e9, 0.005e9);
+    EXPECT_NEAR(run.nets.at("full").shares[2] * mean_slope, 0.2e9, 0.002e9);
 }
 
 TEST(TransientDeck, MissingOrUnknownMarkerFails)

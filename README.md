@@ -2,7 +2,7 @@
 
 Elspread re-times sky130 I/O paths at wire-spread and temperature corners that the kit's sky130_fd_io Liberty does not cover. Its engine is the structure-preserving parameterized model-order reduction (SPMOR) of the reference paper, which turns a long RC or RLC net into a small model that keeps each segment's r, c and l as parameters. A corner or a Monte Carlo sample then changes parameters on the small model instead of simulating the full net.
 
-Release 1 is the engine, Release 2 drives the lines with sky130 pads and core cells and times them in OpenSTA, and Release 3 writes pad Liberty. Of Release 1, the line reader, the affine MNA pair, the block Arnoldi basis, the SPMOR split, the moment and passivity checks, the subcircuit writers, the ngspice playback, the paper's single-bus example, the sampler and the Monte Carlo are built. The transient pair is built and measured, but its gate is not met on the paper's bus yet (reports/transient.md). What is not built yet stands in signoff/pending.
+Release 1 is the engine, Release 2 drives the lines with sky130 pads and core cells and times them in OpenSTA, and Release 3 writes pad Liberty. Release 1 is built: the line reader, the affine MNA pair, the block Arnoldi basis, the SPMOR split, the segment basis, the moment and passivity checks, the subcircuit writers, the ngspice playback, the paper's single-bus example, the sampler, the Monte Carlo and the transient gate. The SPMOR model of the paper's bus misses the transient gate and stands on the pending list with its figures, while the segment model of the same bus passes it (reports/transient.md). What is not built yet stands in signoff/pending.
 
 ## Commands
 
@@ -13,9 +13,11 @@ Both commands install the Debian packages they need where any is missing (as roo
 | `make run` | reduces the paper's single bus (tests/cases/paper_bus.line) at order 10 into build/run/reduced.sp, then plays the reduced subcircuit and the full ladder back in ngspice against the engine in build/run/playback; `LINE=` and `ORDER=` choose another line and order |
 | `make test` | runs the unit tests and the command tests through ctest |
 
+`make signoff` runs the sign-off, `make transient-tune` the measured error test of the transient models, and `make transient-time` the sweep times of the paper's bus.
+
 ## Sign-off
 
-The project needs two tools that are installed on the project's machines and are not part of this repository: ngspice 45 and the `signoff` command. `make signoff` runs `signoff run signoff/elspread.toml`, which runs the benches in benches/, judges their figures against the rows of signoff/elspread.limits.toml, and plants each fault of tests/faults in a copy of the project. Only a last line of SIGNOFF PASS is signed off.
+The project needs two tools that are installed on the project's machines and are not part of this repository: ngspice 45 and the `signoff` command. Both commands above also install ccache, through which signoff's rebuilds of planted faults reuse compiled objects. `make signoff` runs `signoff run signoff/elspread.toml`, which runs the benches in benches/, judges their figures against the rows of signoff/elspread.limits.toml, and plants each fault of tests/faults in a copy of the project. Only a last line of SIGNOFF PASS is signed off.
 
 signoff/pending lists every figure, part, cell, corner and fault of the specification that is not met or not built yet. An accuracy row never stands there: scripts/check-pending fails when a pending key names one of the rows in signoff/accuracy. CI (.ci/run) installs the packages, runs `make test`, runs signoff whole, prints the pending list and runs that check.
 
@@ -23,26 +25,24 @@ signoff/pending lists every figure, part, cell, corner and fault of the specific
 
 | folder | holds |
 |---|---|
-| src/elspread | the library: line reader, MNA pair, Arnoldi, split, moments, passivity, response, writers, playback parsing |
+| src/elspread | the library: line reader, MNA pair, Arnoldi, split, segment basis, moments, passivity, response, writers, playback and transient log parsing |
 | src/cli | the `elspread` command |
-| decks | the ngspice deck templates of the playback |
+| decks | the ngspice deck templates of the playback, the Monte Carlo check and the transient |
 | benches | the commands signoff runs, printing `name = value` |
-| scripts | the playback job for one line, the histograms, the pending check and the set-up |
+| scripts | the playback and transient jobs, the tuning and timing runs, the histograms, the pending check and the set-up |
 | signoff | the signoff configuration, its limits, the pending list and the accuracy rows |
 | tests/unit | GoogleTest unit tests |
 | tests/cases | line files and other inputs written for the project |
 | tests/faults | planted faults as patches, and the rebuild they need |
-| docs | the reference manual and the project's review table |
-| doc | the cases of the second review of the plan |
+| doc | the reference manual and the project's review table |
 | reports | short reports, each naming the run that made its figures |
 
 ## Documents
 
 | document | content |
 |---|---|
-| docs/manual.md | the line format, the commands, the checks and their tolerances |
-| docs/review.md | each finding of the design review and the test or run that covers it |
-| doc/design_review.rst | the cases of the second review of the plan and what became of each |
+| doc/manual.md | the line format, the bases, the commands, the checks and their tolerances, the benches and their budget |
+| doc/design_review.rst | each finding of the design reviews, its severity and fix, and the test or run that covers it |
 | reports/paper-example.md | the single-bus example of the SPMOR paper reproduced, with its figures |
 | reports/monte-carlo.md | the Monte Carlo of \|H\| at 1 MHz, full against reduced, with its figures |
-| reports/transient.md | the transient pair's figures on tuning samples, and why its gate is not met yet |
+| reports/transient.md | the transient gate's figures for each line and model, the tuning run, and the sweep times |

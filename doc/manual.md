@@ -21,6 +21,25 @@ The node blocks usually keep more columns than the branch blocks, so Q = V1^T E 
 
 The default point is s0 = 1/max(tau, T). tau is the Elmore constant of the mean line with the driver resistance and far-end load given by `--rs` and `--cl` (both zero by default), and T is the flight time, the sum over segments of sections times sqrt(l c). `--s0` takes a list of points, each of which adds its own Krylov blocks to one basis. The lowest of them is refused when s0 T exceeds 10, because a point far above 1/T sees only the sections near each port and a model without a lower point carries no transmission. A point at or below zero is refused, because an open line has no DC path to ground.
 
+`transient` joins one point a decade from the default lowest point until one lies at or above the edge's band, unless `--s0` is given. The edge's band is 2 pi over the ramp's 20% to 80% time, and `--edge` gives the ramp's 0 to 100% time, so the band is 2 pi over 0.6 times `--edge`. A set that stops a decade short of the band left a package trace's slew error near its bound, which is why the highest point is at or above it.
+
+## Segment basis
+
+`--basis segments` builds the second basis of the engine, for lines whose spreads move the SPMOR basis too far from its mean. Every boundary node, the near port, each junction between segments and the far port, is kept as a unit column. Each segment's interior, its nodes other than the junction at its far end and all its branches, is reduced on its own with the two boundary voltages as inputs, so its model does not depend on its neighbours.
+
+The interior columns are snapshots of the interior's response to each boundary voltage. They are taken at the segment's mean r and at r times 0.3 and 2, with c and l at their means.
+
+| snapshot | columns a boundary voltage and r value |
+|---|---|
+| the static response and its next two moments at s = 0 | 3 |
+| the response at band_steps points evenly spaced up to twice the edge's band, real and imaginary parts apart | 2 band_steps |
+
+The node rows and the branch rows are reduced apart. The columns at s = 0 are kept exactly, by Gram-Schmidt with column pivoting and the deflation rule of the Krylov basis. The rest are normalised column by column, stripped of the exact columns, and cut by an SVD at 1e-3 of the first singular value of the whole normalised set. Segments of equal section count and means share one local basis. The basis is assembled in the block order of the SPMOR split, and the same removal of dead directions, turns and writer follow, so segment i's reduced c, l and r are exactly c_i, l_i and r_i times an identity and the model is passive by construction.
+
+The build starts at 6 band steps and is repeated with one step more until the largest change of H = Z21 / (Z11 + Rs) between the last two builds, over the largest |H|, is at most 1e-3 on 40 even points up to twice the band at the mean. More than 40 steps fails. The cut at 1e-3 of the first singular value moves H by about that much from one build to the next, so a tighter rule would not end. The paper's bus needs about 15 steps, because each of its segments has a resonance about every 1e9 rad/s.
+
+Before a segment model is written, its Z is compared with the full net's at 0.01 times the default lowest point, at the mean and at each bound corner, and a miss above 1e-8 writes nothing. The exact columns at s = 0 fix Z near DC at any parameters, which is what the comparison holds.
+
 ## Line files
 
 A line file holds SPICE-style cards. Lines starting with `*` are comments, and a line starting with `+` continues the card before it.
@@ -52,46 +71,61 @@ At a temperature T, r and r_sigma of each segment scale by 1 + tc1 (T - tnom) + 
 
 ## Written models
 
-`elspread reduce` writes the split model as one `.subckt LINE_reduced near far params: ...`, and `elspread netlist` writes the full ladder as `.subckt LINE_full near far params: ...`. Both take the same parameters, r1 to rk, c1 to ck and, on an RLC line, l1 to lk, numbered from the near end and defaulting to the line's means. Only element values carry parameters, so `alterparam` and `reset` move a corner without a new netlist.
+`elspread reduce` writes the split model of either basis as one `.subckt LINE_reduced near far params: ...`, and `elspread netlist` writes the full ladder as `.subckt LINE_full near far params: ...`. Both take the same parameters, r1 to rk, c1 to ck and, on an RLC line, l1 to lk, numbered from the near end and defaulting to the line's means. Only element values carry parameters, so `alterparam` and `reset` move a corner without a new netlist.
 
 In the reduced model each reduced node is a node with a capacitor {c_i} to ground, and the port nodes are the pins themselves. Each reduced branch is a voltage source forming Q^T v, in series with {r_j}, {l_j} and a zero-volt sense source. The nodes draw Q i through current-controlled sources on those sense sources. Q^T v is summed by voltage-controlled currents into a 1 ohm resistor and buffered by a unit voltage-controlled source, so every element is linear.
 
-Before it projects, the split turns each segment's node and branch blocks within themselves by the singular vectors of their coupling, so Q is diagonal inside every segment. The turns are orthogonal inside a block, so c_i, l_i and r_i times an identity and Z are kept. What remains of Q is one rank-one term at each boundary: the boundary node's voltage seen by the next segment's branches, and their current drawn from it, and the same at the two ports. The writer sums each boundary's voltage and current once into a 1 ohm node and feeds every branch and node from there, so the model has a few elements a state instead of one a pair of coupled states. It refuses to write when the diagonal and the boundary terms differ from Q by more than 1e-12 of its largest entry. Before it writes, `reduce` checks that each segment's reduced unit matrices are an identity on its blocks within 1e-12, and that the reduced Z matches the full Z within 1e-6 at 0.01, 0.1, 0.3 and 1 times the lowest point on the imaginary axis, Z11, Z21 and Z22 each against its own size. A file is written to a temporary name and renamed, so a failed step leaves no file.
+Before it projects, the split turns each segment's node and branch blocks within themselves by the singular vectors of their coupling, so Q is diagonal inside every segment. The turns are orthogonal inside a block, so c_i, l_i and r_i times an identity and Z are kept. What remains of Q is one rank-one term at each boundary: the boundary node's voltage seen by the next segment's branches, and their current drawn from it, and the same at the two ports. The writer sums each boundary's voltage and current once into a 1 ohm node and feeds every branch and node from there, so the model has a few elements a state instead of one a pair of coupled states. It refuses to write when the diagonal and the boundary terms differ from Q by more than 1e-12 of its largest entry. Before it writes, `reduce` checks that each segment's reduced unit matrices are an identity on its blocks within 1e-12. An SPMOR model must match the full Z within 1e-6 at 0.01, 0.1, 0.3 and 1 times the lowest point on the imaginary axis, Z11, Z21 and Z22 each against its own size, and a segment model must pass the comparison of the Segment basis section. A file is written to a temporary name and renamed, so a failed step leaves no file. In a transient deck, which holds both reduced models, the segment model is named LINE_segments.
 
 ## Commands
 
 | command | does |
 |---|---|
 | `elspread moments LINE... --order R[,R...]` | prints the moment errors of the unsplit basis and of the split model, for each line and order |
-| `elspread passivity LINE... --order R[,R...]` | prints semidefiniteness, poles and asymmetry of the split model, for each line and order |
-| `elspread reduce LINE --order R -o MODEL.sp` | writes the reduced subcircuit and prints its order, size, time and in-band errors |
+| `elspread passivity LINE... MODEL` | prints semidefiniteness, poles and asymmetry of the split model, for each line and order |
+| `elspread reduce LINE MODEL -o FILE.sp` | writes the reduced subcircuit and prints its size, time and the check made before writing |
 | `elspread netlist LINE -o FULL.sp` | writes the full ladder |
 | `elspread response LINE --order R[,R...] --freq F[,F...]` | prints Z of the full and the reduced model and \|H\| = \|Z21 / (Z11 + Rs)\| of both at each frequency in Hz |
 | `elspread band LINE --order R[,R...] [--from HZ]` | scans \|H\| from HZ (1 kHz by default) in 50 steps a decade at the mean and at the four bound corners, and prints the highest frequency before the first step where any corner misses 1% |
-| `elspread playback LINE --order R --dir DIR` | writes reduced.sp, full.sp, playback.sp and playback_tran.sp into DIR from the deck templates |
-| `elspread playback-check LINE --order R --dir DIR` | reads the ngspice tables and logs in DIR and prints the playback figures |
+| `elspread playback LINE MODEL --dir DIR` | writes reduced.sp, full.sp, playback.sp and playback_tran.sp into DIR from the deck templates |
+| `elspread playback-check LINE MODEL --dir DIR` | reads the ngspice tables and logs in DIR and prints the playback figures |
 | `elspread sample LINE --count N --seed S --dir DIR` | draws the samples, prints the redraws and each parameter's realised mean and sigma, and writes DIR/samples.txt and the `alterparam` list DIR/samples.alter |
-| `elspread montecarlo LINE --order R[,R...] --count N --seed S --freq F --dir DIR` | prints the Monte Carlo figures of \|H\| at F, writes one table of full and reduced \|H\| a order, and writes the full ladder and a one-sample deck for ngspice |
+| `elspread montecarlo LINE MODEL --count N --seed S --freq F --dir DIR` | prints the Monte Carlo figures of \|H\| at F, writes the table DIR/h_LINE_orderR.txt (h_LINE_segments.txt) of full and reduced \|H\|, and writes the full ladder and a one-sample deck for ngspice |
 | `elspread montecarlo-check LINE --count N --seed S --freq F --dir DIR` | reads ngspice's \|H\| of the first sample from DIR and prints its error against the engine |
-| `elspread transient LINE --order R --count N --seed S --rs OHM --cl FARAD --edge SECONDS --dir DIR` | writes the transient pair and its noise-floor deck for N samples |
+| `elspread transient LINE MODELS --count N --seed S --rs OHM --cl FARAD --edge SECONDS --dir DIR` | writes the models and the transient decks for N samples (see Transient) |
+| `elspread transient-flattest DIR...` | prints the sample of each folder's flattest crossing, whose floor deck is run beside the first sample's |
 | `elspread transient-check DIR...` | reads the transient logs of each folder and prints the transient figures |
+
+MODEL is `--order R` for the SPMOR basis, or `--basis segments --edge SECONDS` for the segment basis. `passivity` and `montecarlo` take several orders. `transient` takes `--basis spmor,segments --order R --edge SECONDS` to put both reduced models in one deck. `moments`, `response` and `band` judge the SPMOR basis only.
 
 | option | meaning |
 |---|---|
-| `--order R[,R...]` | block iterations at each point; required but for `netlist` |
+| `--order R[,R...]` | block iterations at each point of the SPMOR basis |
+| `--basis B[,B...]` | spmor (the default) or segments |
+| `--edge SECONDS` | the input ramp's 0 to 100% time, whose band the segment basis and the transient's points span |
 | `--s0 S[,S...]` | expansion points in rad/s instead of the default point |
-| `--rs OHM`, `--cl FARAD` | driver resistance and far-end load, for the Elmore constant of the default point and for H |
+| `--rs OHM`, `--cl FARAD` | driver resistance and far-end load, for the Elmore constant of the default point, for H and for the transient |
 | `-o FILE`, `--dir DIR` | the file or folder written |
 | `--template DECK`, `--tran-template DECK` | the deck templates of `playback`, decks/playback.sp and decks/playback_tran.sp by default |
 | `--sample-template DECK` | the one-sample deck of `montecarlo`, decks/monte_carlo_check.sp by default |
+| `--transient-template DECK` | the deck template of `transient`, decks/transient.sp by default |
 | `--count N`, `--seed S` | the sample count and the seed of the sampler |
+| `--parts P` | ngspice sessions the transient's samples are dealt over (1 by default) |
+| `--alone N` | also writes a deck for each net alone over the first N samples, for the sweep times |
+| `--ungated LINE.BASIS[,...]`, `--pending FILE` | reduced models that `transient-check` prints but keeps out of the gate, each of which must have a row release1:transient:LINE.BASIS in FILE |
 
-Every printed line is `name = value`. Lines for one run start with `LINE.orderR.`, and the last lines give the worst over all runs, with the run it came from. A missing file, a garbled input or a failed solve prints the file and line on standard error and exits with 1, with no figure printed as the worst.
+Every printed line is `name = value`. Lines for one run start with `LINE.orderR.` or `LINE.segments.`, and the last lines give the worst over all runs, with the run it came from. A missing file, a garbled input or a failed solve prints the file and line on standard error and exits with 1, with no figure printed as the worst. A failed solve in `band` or `response` names its frequency, parameter set and order.
 
 | name | meaning |
 |---|---|
+| `basis_columns` | columns of the basis before the split, the Krylov vectors kept or the segment basis's columns |
+| `split_order` | states of the written model |
+| `dead_removed` | node directions removed because no reduced branch sees them |
+| `band_steps`, `band_step_change` | band steps of the segment basis and the change of H the last step made |
+| `local_bases` | local bases built for the segment basis, one for each set of equal segments |
 | `unsplit_rel_err_max` | worst relative moment error of the unsplit basis over its first r block moments |
 | `split_rel_err_max` | worst relative moment error of the split model over its first 2r block moments |
+| `static_rel_err_max` | worst relative error of the segment model's Z against the full net at 0.01 s0, over the mean and the bound corners |
 | `indefinite_count` | reduced C and G + G^T matrices that are not positive semidefinite, at the mean and, where the line has bounds, at all parameters low and all high |
 | `unstable_poles` | finite, non-zero poles with a real part above 1e-9 of the spectral scale |
 | `observable_zero_poles_error` | the sum over runs of the absolute difference between the zero poles seen from the ports and one |
@@ -102,9 +136,13 @@ Every printed line is `name = value`. Lines for one run start with `LINE.orderR.
 | `dc_messages` | singular-matrix, gmin stepping, source stepping and transient-op messages in both ngspice logs |
 | `band_1pct_mhz_orderR` | the band edge of `band` in MHz |
 
+The figures of `transient-check` are in the Transient section.
+
 ## Checks
 
 The moment check computes the block moments of Z at each point directly, by sparse LU on the full system and dense LU on the reduced one, in the normalised variable s/s0. Moment j is s0^j B^T ((G + s0 C)^-1 C)^j (G + s0 C)^-1 B. Z11, Z21 and Z22 are compared entry by entry, each moment against the full model's own value of that entry, so that a far-end entry far smaller than the near-end one is still judged on its own scale. A zero or non-finite moment fails the check.
+
+The dense solves of the reduced model in `band`, `response` and the in-band checks are judged by their normwise backward error, the largest entry of the residual over the infinity norm of the pencil times the largest entry of the solution, column by column. A solve above 1e-10 fails. An absolute residual would refuse good solves where |Z| is large, as on an RC route of about 50 fF whose |Z| is near 1e9 ohm at 1 kHz (tests/cases/rc_route_50f.line).
 
 The passivity check judges the split model at the mean parameters.
 
@@ -125,23 +163,43 @@ The Monte Carlo compares |H| of the full and the reduced net sample by sample. I
 
 ## Playback
 
-The playback runs one ngspice session a line. decks/playback.sp instantiates the full ladder and the reduced model twice each, fed by a 1 A AC current at the near port of one copy and at the far port of the other, so one AC run gives all four entries of Z for both nets. Every port carries a 1e9 ohm resistor to ground, which gives the open line a DC reference that ngspice can pivot on; the engine adds the same resistors to its Z before comparing. The session sets the mean, then every parameter at its low bound, at its high bound, and odd segments low with even ones high, each by `alterparam` and `reset`, and writes each AC run from 0.01 to 1 times the lowest point in 5 points a decade with `wrdata`. A second session, decks/playback_tran.sp, drives the reduced net alone from 1 V through 50 ohm into an open far end, prints its operating point and measures the far end's first 50% fall. The full ladders are kept out of that session, because their unknowns would be solved again at every time step while they stand still.
+The playback runs one ngspice session a line. decks/playback.sp instantiates the full ladder and the reduced model twice each, fed by a 1 A AC current at the near port of one copy and at the far port of the other, so one AC run gives all four entries of Z for both nets. Every port carries a 1e9 ohm resistor to ground, which gives the open line a DC reference that ngspice can pivot on; the engine adds the same resistors to its Z before comparing. The session sets the mean, then every parameter at its low bound, at its high bound, and odd segments low with even ones high, each by `alterparam` and `reset`, and writes each AC run with `wrdata`, in 5 points a decade from 0.01 times the lowest point up to the highest expansion point of an SPMOR model, or up to twice the edge's band for a segment model. A second session, decks/playback_tran.sp, drives the reduced net alone from 1 V through 50 ohm into an open far end, prints its operating point and measures the far end's first 50% fall. The full ladders are kept out of that session, because their unknowns would be solved again at every time step while they stand still.
 
 `playback-check` reads the tables and the logs strictly. A table row of the wrong width, a word that is not a number, a missing file, an ngspice error, a failed measure or any log line it does not know fails the bench. ngspice under signoff reads signoff's own .spiceinit, which adds a compatibility note to the log; the check knows that line.
 
-## Transient pair
+## Transient
 
-The transient pair is built and measured but not yet gated; the gate's rows wait on signoff/pending. `elspread transient` writes one deck, from decks/transient_pair.sp, in which the full ladder and the reduced model of a line are driven by twin ramps through the same source resistance into the same far-end load, so both nets share one time grid. The control script sets each sample by `alterparam` and `reset`, runs a rising and a falling edge, and stops each run with `stop when` once both far ends are past 85% of the swing (15% on a fall). It saves only the sources, the far ends and the two nodes the stop watches. Each run measures, for each net, the 50% delay from the source's 50% point, the 20% to 80% slew, and the crossings at 19, 21, 49, 51, 79 and 81%. The slope at each of the 20%, 50% and 80% crossings, over the mean 20% to 80% slope, must be at least 0.2, or the sample fails as a crossing on a flat part.
+`elspread transient` writes the full ladder and each reduced model of a line into one folder, and decks from decks/transient.sp in which every net is driven by its own ramp through the same source resistance into the same far-end load, so all nets share one time grid. The paper's bus runs its full ladder and both reduced models in one deck. Each control script sets a sample by `alterparam` and `reset`, runs one rising edge, and stops once every far end has passed 85% of the swing. It saves only the sources, the far ends and the node the stop watches. Each run measures, for each net, the 50% delay from the source's 50% point, the 20% to 80% slew, and the slope at the 20%, 50% and 80% crossings, found on the far end's `deriv` vector. The slope is taken at the crossing itself, because a secant over 49% to 51% missed a ledge narrower than that band on the paper's bus (sample 8 of seed 1201, whose 50% crossing the secant put at 0.27 of the mean slope).
+
+Only the rising edge is run. The nets are linear and the ramps start from rest at one rail, so a falling edge is the rising one mirrored about half the swing, with the same delay and slew.
 
 | setting | value |
 |---|---|
 | reltol | 1e-6 |
 | maximum step | 1/400 of the input edge |
 | ramp start | one edge after zero |
-| expansion points | one a decade from the default lowest point up to 2 pi over the edge, unless `--s0` is given |
 | run limit | two edges plus 20 times the longer of the Elmore constant and the flight time, if the stop does not come first |
 
-A second deck, floor.sp, runs the first sample again at the normal step and at a quarter of it. The noise floor is the change of the full-minus-reduced delay between the two, and it is taken only when the quarter step at least doubles the accepted time points; otherwise the check fails. `elspread transient-check DIR...` reads both logs strictly and prints, per line and edge, the worst error ratio |reduced - full| / max(5% of full, 2 ps) of the delay and the slew, the difference of the delay sigmas in ps, the noise floor and the smallest slope share. `make transient-tune` runs the measured error test on three tuning samples of the paper's bus that no gate uses.
+The samples are dealt round `--parts` decks, each in a folder of its own (part1, part2 and so on) for one ngspice session. A floor deck is written for every sample (floor_s1, floor_s2 and so on), the same run at a quarter of the maximum step. scripts/transient runs the parts and the first sample's floor deck, as many sessions at once as there are cores, then asks `transient-flattest` for the sample of the flattest crossing and runs its floor deck too.
+
+`transient-check` reads every log strictly, and a missing or garbled log, an ngspice error, a failed measure or a DC message fails it.
+
+| figure | meaning |
+|---|---|
+| `LINE.sK.NET.share_P` | the slope at sample K's P% crossing on NET, over its mean 20% to 80% slope, for every crossing |
+| `LINE.flat_crossing` | a crossing whose share is below 0.2, named by sample, net and level; the sample stays in the figures |
+| `LINE.flat_crossings`, `LINE.flattest_crossing` | the count of flat crossings and the one of least share |
+| `LINE.BASIS.delay_err_ratio_max`, `.slew_err_ratio_max` | worst \|reduced - full\| / max(5% of full, 2 ps) over the samples |
+| `LINE.BASIS.delay_sigma_diff_ps` | \|sigma of the reduced delays - sigma of the full delays\| |
+| `LINE.BASIS.delay_err_rms_ps` | root mean square of the paired delay error |
+| `LINE.BASIS.floor_sK.noise_floor_ps` | the change of the reduced-minus-full delay from the normal run of sample K to its floor run |
+| `LINE.BASIS.floor_sK.slew_floor_share` | the same change of the slew, over the slew's bound max(5% of full, 2 ps) |
+| `delay_err_ratio_max`, `slew_err_ratio_max`, `delay_sigma_diff_ps`, `noise_floor_ps`, `slew_floor_share_max` | the worst of each over the models in the gate |
+| `samples` | the samples of the lines with a model in the gate |
+
+A floor is taken only where the quarter step at least doubles the accepted time points, and the check fails otherwise, because a cut that leaves the step to the error control proves nothing. It is taken on the first sample and on the sample of the flattest crossing, where model and integration errors both grow. A model named by `--ungated` is printed with its figures and kept out of the gate's figures, and it must stand on the pending list under release1:transient:LINE.BASIS.
+
+`make transient-tune` runs the measured error test, 20 samples of the paper's bus at seed 3201, which no gate uses, through the same decks and check. `make transient-time` times each net of the paper's bus alone over three of those samples on one core.
 
 ## Benches and rows
 
@@ -164,8 +222,25 @@ A second deck, floor.sp, runs the first sample again at the normal step and at a
 | monte_carlo_ks | monte_carlo.ks_distance_max | at most 0.05 |
 | monte_carlo_sigma | monte_carlo.sigma_rel_diff_max | at most 1e-3 |
 | monte_carlo_ngspice | monte_carlo.ngspice_h_rel_err | at most 1e-6 |
+| segment_static | segments.static_rel_err_max | at most 1e-8 |
+| transient_delay | transient.delay_err_ratio_max | at most 1.0 |
+| transient_slew | transient.slew_err_ratio_max | at most 1.0 |
+| transient_sigma | transient.delay_sigma_diff_ps | at most 1.0 ps |
+| transient_floor | transient.noise_floor_ps | at most 0.1 ps |
+| transient_slew_floor | transient.slew_floor_share_max | at most 0.1 |
+| transient_samples | transient.samples | at least 60 |
 
-benches/moments and benches/passivity run every case of tests/cases at orders 4 and 8, then the paper's bus at orders 10 and 20. benches/playback plays back rc_route, rlc_far_spread and board_rlc at order 8 and the paper's bus at order 10. benches/paper_bus runs `band` on the paper's bus at orders 10 and 20 with an ideal source (Rs = 0), as the paper drives it. benches/monte_carlo draws 200 samples on paper_wire at order 20, the paper's bus at orders 10 and 20, and rlc_far_spread at order 8, with the seeds 1101, 1102 and 1103 that no other bench uses, runs ngspice's AC of the written full ladder at the first sample of each line, and draws the histograms. Each call prints its own worst, and signoff judges every value printed under a row's name.
+benches/moments and benches/passivity run every case of tests/cases at orders 4 and 8, then the paper's bus at orders 10 and 20. benches/passivity then runs the segment basis of the paper's bus and of board_rlc. benches/playback plays back rc_route, rlc_far_spread and board_rlc at order 8, the paper's bus at order 10, and the segment models of the paper's bus and board_rlc. benches/paper_bus runs `band` on the paper's bus at orders 10 and 20 with an ideal source (Rs = 0), as the paper drives it. benches/monte_carlo draws 200 samples on paper_wire at order 20, the paper's bus at orders 10 and 20, and rlc_far_spread at order 8, with the seeds 1101, 1102 and 1103 that no other bench uses, runs ngspice's AC of the written full ladder at the first sample of each line, runs the segment models of the paper's bus and rlc_far_spread on the same samples, and draws the histograms. benches/segments writes the segment model of each transient line and of rlc_far_spread. Each call prints its own worst, and signoff judges every value printed under a row's name.
+
+benches/transient runs 20 unseen samples of each transient line through both reduced models, with seeds that no other step uses. The SPMOR model of the paper's bus is run and printed but kept out of the gate, because it misses the sigma and slew rules (reports/transient.md), and it stands on the pending list with its figures.
+
+| line | seed | source | far-end load | edge | SPMOR order |
+|---|---|---|---|---|---|
+| paper_bus | 1201 | 14 ohm | 10 pF | 1 ns | 8 |
+| rc_route_met2 | 1202 | 500 ohm | 5 fF | 50 ps | 8 |
+| board_rlc | 1203 | 55 ohm | 5 pF | 100 ps | 8 |
+
+The paper's bus is lossy, with 27 ohm of series resistance against a 31.6 ohm impedance, so a source of its own impedance leaves the first incident wave short of 80% of the swing. At 14 ohm the first wave passes 80% on most samples. The board trace is nearly lossless and its source matches its 55 ohm. The transient_slew_floor and segment_static rows are the project's own, in signoff/elspread.toml.
 
 The monte_carlo_ngspice row is the project's own, in signoff/elspread.toml. It is the second simulation of the Monte Carlo's full-net figure, held to the playback's same-model tolerance of 1e-6.
 
@@ -175,6 +250,8 @@ The dc_matrix row is the project's own, in signoff/elspread.toml. When the dead 
 |---|---|
 | paper_bus | the single bus of the SPMOR paper, Sect. 5 Example 1, with the means and sigmas of Sect. 3.2: 10 segments of 100 sections, r = 0.027 ohm, c = 1 pF, l = 1 nH, bound 15% |
 | rc_route | an on-chip RC route of 4 segments with unequal means |
+| rc_route_met2 | an on-chip met2 route of 4 segments of 20 sections with unequal lengths, from the kit's nominal openrcx rules |
+| rc_route_50f | an on-chip met1 route of about 50 fF with unequal lengths, from the same rules |
 | rlc_far_spread | an RLC line of 5 segments with unequal means whose far segment has the largest sigma |
 | board_rlc | a low-loss board trace of 5 segments of 20 sections, about 0.5 ohm, 10 pF and 30 nH in all |
 | one_segment | one segment of 100 sections at the paper's means |
@@ -190,4 +267,6 @@ The dc_matrix row is the project's own, in signoff/elspread.toml. When the dead 
 | dead_directions_kept | the split keeps the node directions that no reduced branch sees | dc_matrix |
 | parameter_map_shifted_monte_carlo | the same shifted map as parameter_map_shifted | monte_carlo_sigma, because on rlc_far_spread at 1 MHz the shift hides inside the paired row |
 
-A copied build tree's CMake cache names the original source folder, so tests/faults/rebuild configures the patched copy in build/fault and copies its command over build/elspread.
+The architecture planned a third entry of the shifted map on the transient rows. It is not kept, because it would run the transient bench a second time in CI, and the moment and Monte Carlo rows already catch the shift.
+
+signoff plants each fault in a copy of the project and its build folder. tests/faults/rebuild configures the copy afresh in build-fault, beside build and at the same depth, because the copied CMake cache names the original source folder. The compiler runs through ccache with its cache in build/ccache and its base folder at the project's root, so a copy finds every unchanged object under the same relative path and compiles only the file its patch changes. The rebuilt command is copied over build/elspread.
