@@ -21,7 +21,7 @@ This table is the project's one record of design review findings. It holds every
      - On the paper's bus under a 1 ns edge, one point near 12 MHz gives a reduced delay sigma 4.7 ps off the full net. At the -15% corner the reduced slew is 3.91 ns against 0.86 ns.
      - serious
      - The engine joins Krylov blocks from several real points, one a decade from the default lowest point until one lies at or above 2 pi over the edge's 20% to 80% time. A segment basis is offered by ``--basis segments``, and the slope at every crossing is reported, with shares below 0.2 flagged and counted while the sample stays in the figures.
-     - ``ExpansionPoint.DecadesUpToTheEdgesBand``, the ``SegmentBasis`` tests, the ``segment_static`` row on benches/segments, ``CrossingReport.OneFlatCrossingAmongSteepOnesIsReportedWhole`` and ``CrossingReport.FlattestInEitherOrder``. The gate on benches/transient has rows ``transient_delay``, ``transient_slew``, ``transient_sigma``, ``transient_floor``, ``transient_slew_floor`` and ``transient_samples`` over the paper's bus, rc_route_met2 and board_rlc, with 20 unseen samples each. The SPMOR model of the paper's bus stays out of the gate and stands pending as ``release1:transient:paper_bus.spmor`` with its measured figures.
+     - ``ExpansionPoint.DecadesUpToTheEdgesBand``, the ``SegmentBasis`` tests, the ``segment_static`` row on benches/segments, ``CrossingReport.OneFlatCrossingAmongSteepOnesIsReportedWhole`` and ``CrossingReport.FlattestInEitherOrder``. The gate on benches/transient has rows ``transient_delay``, ``transient_slew``, ``transient_sigma``, ``transient_floor``, ``transient_slew_floor`` and ``transient_samples`` over the paper's bus, rc_route_met2 and board_rlc. Both models of the paper's bus miss the gate on its 20 unseen samples, so they stay out of it and stand pending as ``release1:transient:paper_bus.spmor`` and ``release1:transient:paper_bus.segments`` with their measured figures, and the other two lines carry the gate's 60 samples, 30 each.
    * - DR3
      - On the paper's bus with unequal segment means, the null space of Q^T gives 6 to 11 poles at s = 0. Rounding moves some of them to Re p / \|p\| near 1, against the planned limit of 1e-9.
      - serious
@@ -137,3 +137,8 @@ This table is the project's one record of design review findings. It holds every
      - lesser
      - The fix is the segment basis together with the per-line sample gate of the DR2 row.
      - The benches/transient run, recorded in the report Transient delay and slew, full against reduced.
+   * - R4
+     - The slope share at a crossing was a secant between the levels 1% either side of it. On the paper's bus (seed 1201, sample 8) the far end lingered at 50% for about 0.8 ns inside that band, the secant gave 0.27 of the mean slope, and the crossing was not flagged while both models' delays moved by up to 275 ps there.
+     - lesser
+     - The slope is taken at the crossing itself, from the far end's derivative vector, so a ledge narrower than any level band is flagged and its floor run is made.
+     - ``TransientDeck.LumpedRcMatchesClosedForm``, which holds the slope at the 50% and 80% crossings of a lumped RC to its closed form, and the ``CrossingReport`` tests.
