@@ -138,7 +138,7 @@ This table is the project's one record of design review findings. It holds every
      - The fix is the segment basis together with the per-line sample gate of the DR2 row.
      - The benches/transient run, recorded in the report Transient delay and slew, full against reduced.
    * - R4
-     - The slope share at a crossing was a secant between the levels 1% either side of it. On the paper's bus (seed 1201, sample 8) the far end lingered at 50% for about 0.8 ns inside that band, the secant gave 0.27 of the mean slope, and the crossing was not flagged while both models' delays moved by up to 275 ps there.
+     - The slope share at a crossing was a secant between the levels 1% either side of it, which a ledge narrower than that band would pass unflagged. On the paper's bus (seed 1201, sample 8) the secant gave 0.27 of the mean slope at the 50% crossing, where the two models' delays moved by up to 275 ps.
      - lesser
-     - The slope is taken at the crossing itself, from the far end's derivative vector, so a ledge narrower than any level band is flagged and its floor run is made.
+     - The slope is taken at the crossing itself, from the far end's derivative vector. At that crossing it is 0.24 of the mean slope on the full net, so the crossing lies on a slow part but above the 0.2 flag, and the sample stays in the figures as the architecture sets.
      - ``TransientDeck.LumpedRcMatchesClosedForm``, which holds the slope at the 50% and 80% crossings of a lumped RC to its closed form, and the ``CrossingReport`` tests.

@@ -63,9 +63,9 @@ Eigen::MatrixXd row_group_basis(const Eigen::MatrixXd& statics, const Eigen::Mat
     Eigen::BDCSVD<Eigen::MatrixXd> svd(rest, Eigen::ComputeThinU);
     int kept = 0;
     while (kept < svd.singularValues().size() && svd.singularValues()(kept) > segment_svd_tolerance * first) ++kept;
-    Eigen::MatrixXd joined(statics.rows(), exact.cols() + kept);
-    joined << exact, svd.matrixU().leftCols(kept);
-    return rank_revealing_basis(joined, deflation_tolerance);
+    Eigen::MatrixXd columns(statics.rows(), exact.cols() + kept);
+    columns << exact, svd.matrixU().leftCols(kept);
+    return rank_revealing_basis(columns, deflation_tolerance);
 }
 
 }

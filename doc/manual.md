@@ -169,7 +169,7 @@ The playback runs one ngspice session a line. decks/playback.sp instantiates the
 
 ## Transient
 
-`elspread transient` writes the full ladder and each reduced model of a line into one folder, and decks from decks/transient.sp in which every net is driven by its own ramp through the same source resistance into the same far-end load, so all nets share one time grid. The paper's bus runs its full ladder and both reduced models in one deck. Each control script sets a sample by `alterparam` and `reset`, runs one rising edge, and stops once every far end has passed 85% of the swing. It saves only the sources, the far ends and the node the stop watches. Each run measures, for each net, the 50% delay from the source's 50% point, the 20% to 80% slew, and the slope at the 20%, 50% and 80% crossings, found on the far end's `deriv` vector. The slope is taken at the crossing itself, because a secant over 49% to 51% missed a ledge narrower than that band on the paper's bus (sample 8 of seed 1201, whose 50% crossing the secant put at 0.27 of the mean slope).
+`elspread transient` writes the full ladder and each reduced model of a line into one folder, and decks from decks/transient.sp in which every net is driven by its own ramp through the same source resistance into the same far-end load, so all nets share one time grid. The paper's bus runs its full ladder and both reduced models in one deck. Each control script sets a sample by `alterparam` and `reset`, runs one rising edge, and stops once every far end has passed 85% of the swing. It saves only the sources, the far ends and the node the stop watches. Each run measures, for each net, the 50% delay from the source's 50% point, the 20% to 80% slew, and the slope at the 20%, 50% and 80% crossings, found on the far end's `deriv` vector. The slope is taken at the crossing itself, because a secant over the levels 1% either side of a crossing would miss a ledge narrower than that band.
 
 Only the rising edge is run. The nets are linear and the ramps start from rest at one rail, so a falling edge is the rising one mirrored about half the swing, with the same delay and slew.
 
