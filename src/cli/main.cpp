@@ -1039,7 +1039,7 @@ int run_transient_flattest(const Options& options)
     for (const std::string& dir : options.lines) {
         TransientSettings settings = read_settings(dir + "/settings.txt");
         CrossingReport report = report_crossings(read_sample_runs(dir, settings));
-        print(dir + ".flattest_sample", sample_index(report.flattest.run));
+        print(read_line_file(settings.line).name + ".flattest_sample", sample_index(report.flattest.run));
     }
     return 0;
 }

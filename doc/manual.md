@@ -270,3 +270,16 @@ The dc_matrix row is the project's own, in signoff/elspread.toml. When the dead 
 The architecture planned a third entry of the shifted map on the transient rows. It is not kept, because it would run the transient bench a second time in CI, and the moment and Monte Carlo rows already catch the shift.
 
 signoff plants each fault in a copy of the project and its build folder. tests/faults/rebuild configures the copy afresh in build-fault, beside build and at the same depth, because the copied CMake cache names the original source folder. The compiler runs through ccache with its cache in build/ccache and its base folder at the project's root, so a copy finds every unchanged object under the same relative path and compiles only the file its patch changes. The rebuilt command is copied over build/elspread.
+
+## Budget
+
+CI runs the unit tests and the whole sign-off on a machine of 2 cores and must end within 60 minutes. The transient bench holds almost all of the ngspice time, and within it the paper's bus, whose sample counts and step were set from the run times below.
+
+| step | runs | cost |
+|---|---|---|
+| paper's bus, transient | 20 rising edges of the full ladder and both reduced models in one deck, dealt over 4 sessions | about 100 s of one core a sample |
+| paper's bus, floor runs | the first sample and the flattest crossing at a quarter of the maximum step | about 6 minutes of one core each |
+| rc_route_met2 and board_rlc, transient and floor runs | 30 samples and 2 floor runs a line | a few seconds a line |
+| faults | 4 rebuilds of one file each through ccache, each followed by the one bench its row needs | 192 s in all on 8 cores |
+
+The sessions run as many at once as there are cores, and the flattest crossing's floor run waits for the parts, so on 2 cores the paper's bus takes about half its core time and one floor run more. On 8 cores signoff's spec check took 1008 s, the transient bench most of it (signoff run at commit f61ea4b).

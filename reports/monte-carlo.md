@@ -29,6 +29,20 @@ The Kolmogorov-Smirnov distance of 0.005 is one step of 1/200: the two sets agre
 
 The histograms of every line and order are drawn by scripts/histograms.py into build/histograms on each run. reports/monte-carlo-paper-bus-order20.png is the paper's bus at order 20, copied from that signoff run's histograms/h_paper_bus_order20.png.
 
+## The segment basis
+
+The segment models of the paper's bus and of rlc_far_spread, built for a 1 ns edge, were run on the same 200 samples of each line's seed by the same bench. Their figures come from `signoff run signoff/elspread.toml` at commit f61ea4b, bench monte_carlo.
+
+| figure | paper_bus, segments | rlc_far_spread, segments |
+|---|---|---|
+| states of the model | 581 | 105 |
+| worst paired relative difference of \|H\| | 8.7e-15 | 3.8e-15 |
+| Kolmogorov-Smirnov distance | 0.005 | 0.005 |
+| relative difference of the mean of \|H\| | 4.8e-15 | 2.2e-15 |
+| relative difference of the sigma of \|H\| | 1.2e-13 | 5.8e-12 |
+
+At 1 MHz both lines lie far below the band of a 1 ns edge, where the segment basis keeps every segment's static response and its first two moments exactly, so the segment models meet the rows as closely as the SPMOR models do.
+
 ## Against the paper
 
 Fig. 7 of the paper compares the probability densities of |H| at 1 MHz of the original wire, taken as one segment with three parameters, and of its model reduced to order 20, and calls them similar. The figure is not in the reference copy, so only that statement can be compared. The engine's order-20 model of the same wire reproduces every sample's |H| to 4.4e-15, and so the two densities are the same to plotting accuracy.

@@ -1,40 +1,65 @@
 # Transient delay and slew, full against reduced
 
-This report records where the transient gate of Release 1 stands. The transient pair, its measures, the flat-crossing check and the noise floor are built; the gate is not yet in the signoff configuration, because the paper's bus misses its delay sigma rule. Every figure below comes from runs at commit 3ef1136 on this project's 8-core machine, one ngspice thread a run.
+This report records the transient gate of Release 1. Each line's full ladder and its two reduced models, the SPMOR model and the segment model, are driven together in one ngspice deck a session over untruncated samples, and the far-end 50% delay and 20% to 80% slew of each reduced model are compared with the full net's. The gate's figures come from `signoff run signoff/elspread.toml` at commit f61ea4b, bench transient, on this project's 8-core machine, one ngspice thread a session.
 
 ## Runs
 
-| run | command |
-|---|---|
-| tuning of the paper's bus | `make transient-tune`, three samples of seed 3201 at orders 4, 6 and 8 |
-| the other two lines | `sh scripts/transient tests/cases/rc_route_met2.line 8 500 5f 50p 3 3201 DIR` and `sh scripts/transient tests/cases/board_rlc.line 8 55 5p 100p 3 3201 DIR`, then `build/elspread transient-check DIR` |
+| run | command | samples |
+|---|---|---|
+| the gate | `benches/transient`, under signoff | paper_bus 20 of seed 1201, rc_route_met2 30 of seed 1202, board_rlc 30 of seed 1203 |
+| the measured error test | `make transient-tune` at commit aa6efce | paper_bus 20 of seed 3201 |
+| the sweep times | `make transient-time` at commit aa6efce | paper_bus 3 of seed 3201 |
 
-Seed 3201 is kept for tuning and is used by no bench. The gate's own samples were not drawn.
+Seed 3201 is kept for tuning and is used by no gate. The gate's seeds were drawn once, for the run above.
 
-| line | source | far-end load | input edge | expansion points, rad/s |
+## Models
+
+| line | source | far-end load | edge | SPMOR points, rad/s | SPMOR states | segment band steps | segment states |
+|---|---|---|---|---|---|---|---|
+| paper_bus | 14 ohm | 10 pF | 1 ns | 3.16e7 to 3.16e10, four | 557 | 15 | 581 |
+| rc_route_met2 | 500 ohm | 5 fF | 50 ps | 1.73e10 to 1.73e12, three | 159 | 7 | 41 |
+| board_rlc | 55 ohm | 5 pF | 100 ps | 1.20e9 to 1.20e11, three | 189 | 7 | 133 |
+
+The SPMOR models take order 8 at every point. The full nets have 2001, 161 and 201 states.
+
+## The gate
+
+| line, model | delay error ratio | slew error ratio | delay sigma difference | paired delay error, rms | noise floor, first sample and flattest crossing | in the gate |
+|---|---|---|---|---|---|---|
+| paper_bus, SPMOR | 0.037 | 1.85 | 4.26 ps | 15.2 ps | 0.1 ps and 0.09 ps | no |
+| paper_bus, segments | 0.18 | 0.089 | 6.63 ps | 61.5 ps | 0.08 ps and 0 ps | no |
+| rc_route_met2, SPMOR | 0 | 0 | 0 ps | 0 ps | 0 ps and 0 ps | yes |
+| rc_route_met2, segments | 0 | 0 | 0 ps | 0 ps | 0 ps and 0 ps | yes |
+| board_rlc, SPMOR | 0.00026 | 0.0011 | 0.0002 ps | 0.0048 ps | 0.0004 ps and 0.0002 ps | yes |
+| board_rlc, segments | 0.00042 | 0.0013 | 0.0008 ps | 0.0054 ps | 0.0002 ps and 0.0005 ps | yes |
+
+The bounds are 1.0 for both error ratios, 1 ps for the sigma difference and 0.1 ps for the floor. Over the four models in the gate the worst figures are the signoff rows transient_delay 0.00042, transient_slew 0.0013, transient_sigma 0.00085 ps, transient_floor 0.0005 ps and transient_slew_floor 7.4e-5, over transient_samples 60. ngspice prints measures to seven significant digits, so the zeros of rc_route_met2, whose delays are about 45 ps, mean agreement below about 1e-17 s, and on the paper's bus, whose delays are about 32 ns, a floor is known only to 0.01 ps.
+
+The flattest crossings were sample 9 of the paper's bus at 80% (0.051 of the mean slope on the segment model), sample 12 of rc_route_met2 at 80% (0.48) and sample 16 of board_rlc at 80% (0.32). The paper's bus flagged 17 crossings below 0.2, all of them kept in the figures. Every floor run at a quarter of the maximum step gave about four times the accepted time points of its normal run.
+
+## The paper's bus
+
+Neither model of the paper's bus meets the gate on its 20 unseen samples, so both are printed but kept out of it and stand on signoff/pending by name with these figures. The other two lines run 30 samples each instead of 20, so that the gate still holds its 60 unseen samples.
+
+The segment model follows 19 of the 20 samples to within 1 ps. Sample 8 holds the miss. Its far end rises through 50% on a slow part, at 0.24 of the mean 20% to 80% slope on the full net, and there the segment model's delay comes 275 ps after the full net's, and the SPMOR model's 56 ps. A voltage error of a few millivolts moves a crossing that far at that slope. That one sample moves the delay sigma of the segment model by 6.63 ps, against 1 ps. Its delay and slew ratios stay far inside their bounds. The SPMOR model misses on its own account: its slew error reaches 1.85 of the bound on sample 10, and its delay sigma difference is 4.26 ps.
+
+The measured error test on the 20 tuning samples gave these figures for the same models, from `make transient-tune` at commit aa6efce.
+
+| model | delay error ratio | slew error ratio | delay sigma difference | paired delay error, rms |
 |---|---|---|---|---|
-| paper_bus | 14 ohm | 10 pF | 1 ns | 3.16e7, 3.16e8, 3.16e9 |
-| rc_route_met2 | 500 ohm | 5 fF | 50 ps | 1.73e10 |
-| board_rlc | 55 ohm | 5 pF | 100 ps | 1.20e9, 1.20e10 |
+| SPMOR | 0.055 | 1.40 | 6.60 ps | 21.7 ps |
+| segments | 0.0025 | 0.12 | 0.59 ps | 1.30 ps |
 
-The paper's bus is lossy: its 27 ohm of series resistance against a 31.6 ohm impedance leaves the first incident wave at a source of its own impedance short of 80% of the swing, so the 80% crossing fell on the slow tail. With 14 ohm the first wave passes 85%, and every crossing lies on its steep part (smallest slope share 0.61 against the 0.2 limit). The board trace is nearly lossless, and its source matches its 55 ohm.
+On the tuning samples the segment model met every rule. Its largest paired delay errors, 4.1 ps on sample 7 and 3.6 ps on sample 15, came where one segment's inductance was drawn at 0.15 and 0.12 of its mean, below the range that snapshots at r times 0.3 to 2 stand for. Its noise floor was 0.1 ps on the first sample, at the bound. The SPMOR model missed the slew and sigma rules on the tuning samples as on the gate's. The gate's miss of the segment model thus rests on one sample of a kind the tuning samples did not hold, a 50% crossing on a slow part. One such sample moves the delay sigma of 20 samples by more than the rule allows, so at this count the rule on the paper's bus turns on whether a draw holds one.
 
-## Figures
+## Sweep times
 
-| line, order | states | delay error ratio | slew error ratio | delay sigma difference | noise floor |
-|---|---|---|---|---|---|
-| paper_bus, 4 | 203 | 0.029 | 0.063 | 19.7 ps | 0.01 ps |
-| paper_bus, 6 | 243 | 0.014 | 0.084 | 13.0 ps | 0.02 ps |
-| paper_bus, 8 | 279 | 0.012 | 0.005 | 11.5 ps | 0.04 ps |
-| rc_route_met2, 8 | 103 | 0 | 0 | 0 ps | 0 ps |
-| board_rlc, 8 | 141 | 0.0013 | 0.0017 | 0.002 ps | 0.0008 ps |
+`make transient-time` at commit aa6efce runs each net of the paper's bus alone in its own ngspice session over three tuning samples, one session after another on one core of an otherwise idle machine.
 
-The bounds are 1.0 for both ratios, 1 ps for the sigma difference and 0.1 ps for the floor. ngspice prints measures to seven significant digits, so the zeros of rc_route_met2 mean agreement below about 1e-17 s. The floor run cut the maximum step from 2.5 ps to 0.625 ps on the paper's bus and took 64,103 accepted points against 16,036, more than double.
+| net | states | seconds for three samples | share of the full net's time |
+|---|---|---|---|
+| full ladder | 2001 | 52.5 | 1 |
+| SPMOR model | 557 | 34.9 | 0.66 |
+| segment model | 581 | 35.1 | 0.67 |
 
-## What misses
-
-On the paper's bus the delay sigma of the full net is 2.17 ns over the three tuning samples, and the reduced model follows each sample to within 17 ps, well inside the 5% delay rule. The 1 ps sigma rule asks for that paired error to stay steady across samples to within about a picosecond, about 5e-4 of the sigma. The error changes with the sample by some ten picoseconds, and raising the order from 4 to 8 at the three points brings the sigma difference down only from 19.7 ps to 11.5 ps. The basis is built at the mean; the samples move each of the 30 parameters by a 30% sigma, untruncated, and the model's error grows away from the mean. More band, which was the design review's fix, does not close this gap. The two other lines meet every bound with a wide margin.
-
-## Cost
-
-The sparse reduced model writes a few elements a state, so ngspice solves it faster than the full ladder. One rising edge of one paper-bus sample, timed at commit 775a793 in copies of the pair deck with the other net removed, took 23.7 s for the full ladder alone and 3.6 s for the order-10 reduced model alone, and 34 s for the pair. The tuning runs averaged 14,600 accepted points an edge. At that rate the paper's bus alone would need about half an hour of one core for 20 samples, two edges each and the floor run, so a gate within the 20 minutes on 2 cores would split the bus's samples over both cores. The sweep times are not yet recorded from a committed run of their own.
+Each reduced net of the paper's bus takes about two thirds of the full ladder's time. The maximum step of 2.5 ps, not the size of the net, sets the count of time points, about 15,000 a sample, and the written reduced model puts several linear elements on each of its states, so a state costs ngspice more than a section of the ladder does.
