@@ -10,7 +10,7 @@ Both commands install the Debian packages they need where any is missing (as roo
 
 | command | does |
 |---|---|
-| `make run` | reduces the paper's single bus (tests/cases/paper_bus.line) at order 10 into build/run/reduced.sp, then plays the reduced subcircuit and the full ladder back in ngspice against the engine in build/run/playback; `LINE=` and `ORDER=` choose another line and order |
+| `make run` | reduces the paper's single bus (tests/cases/paper_bus.line) at order 10 into build/run/reduced.sp, then plays the reduced subcircuit and the full ladder back in ngspice against the engine in build/run/playback, and `LINE=` and `ORDER=` choose another line and order |
 | `make test` | runs the unit tests and the command tests through ctest |
 
 `make signoff` runs the sign-off, `make transient-tune` the measured error test of the transient models, and `make transient-time` the sweep times of the paper's bus.

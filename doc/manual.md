@@ -11,17 +11,17 @@ The full model is the MNA pair in affine form, with the state x = [v; i] of node
 
 Cn, Lb and Rb are sums over segments of the segment's parameter times a constant unit matrix, and E is the node-branch incidence. The ports are current injections at the two port nodes, and the model is the impedance Z(s) = B^T (G + sC)^-1 B. An RC line has Lb = 0.
 
-The Krylov basis is built once at the mean parameters by block Arnoldi on A = (G + s0 C)^-1 C with the start block (G + s0 C)^-1 B, one sparse LU for each real point s0. Each new vector is orthogonalised by modified Gram-Schmidt with a second pass and deflated when its norm falls below 1e-10 of its norm before. Order r means r block iterations at each point, so a point gives at most 2r columns. The order printed is the number of columns kept.
+The Krylov basis is built once at the mean parameters by block Arnoldi on A = (G + s0 C)^-1 C with the start block (G + s0 C)^-1 B, one sparse LU for each real point s0. Each new vector is orthogonalised by modified Gram-Schmidt with a second pass and deflated when its norm falls below 1e-10 of its norm before. Order r means r block iterations at each point, so a point gives at most 2r columns. `basis_columns` gives the number of columns kept.
 
 The split takes the basis apart into the node rows of each segment, the branch rows of each segment, and the two port nodes, which stay 1x1 unit blocks. Each block is re-orthonormalised by Gram-Schmidt with column pivoting, a second pass and the same deflation rule, under the plain inner product. The reduced model is the congruence C_r(p) = V^T C(p) V and G_r(p) = V^T G(p) V, kept as one reduced unit matrix for each segment parameter, so it can be evaluated at any parameters without reducing again. Segment i's reduced capacitance, inductance and resistance are c_i, l_i and r_i times an identity on its own blocks.
 
-The node blocks usually keep more columns than the branch blocks, so Q = V1^T E V2 leaves node directions that no reduced branch sees. Each is a pole at s = 0 that the ports neither drive nor see, and it would leave ngspice a singular DC matrix. The split removes them inside each segment's node block: it keeps only the left singular directions of that block's rows of Q whose coupling exceeds 1e-6 of the largest coupling in the model. Because the block carries c_i times an identity, a removed direction is decoupled at every parameter set, and Z is unchanged to about the square of its coupling. The removal is chosen over a 1 Tohm shunt on every reduced node because it keeps the segment structure exactly and adds no conductance that would have to be shown harmless at the bottom of the band. The rounding that the block QR keeps as directions couples near the deflation tolerance, not at exact zero, which is why the removal uses a threshold.
+The node blocks usually keep more columns than the branch blocks, so Q = V1^T E V2 leaves node directions that no reduced branch sees. Each is a pole at s = 0 that the ports neither drive nor see, and it would leave ngspice a singular DC matrix. The split removes them inside each segment's node block, keeping only the left singular directions of that block's rows of Q whose coupling exceeds 1e-6 of the largest coupling in the model. Because the block carries c_i times an identity, a removed direction is decoupled at every parameter set, and Z is unchanged to about the square of its coupling. The removal is chosen over a 1 Tohm shunt on every reduced node because it keeps the segment structure exactly and adds no conductance that would have to be shown harmless at the bottom of the band. The rounding that the block QR keeps as directions couples near the deflation tolerance, not at exact zero, which is why the removal uses a threshold.
 
 ## Expansion points
 
 The default point is s0 = 1/max(tau, T). tau is the Elmore constant of the mean line with the driver resistance and far-end load given by `--rs` and `--cl` (both zero by default), and T is the flight time, the sum over segments of sections times sqrt(l c). `--s0` takes a list of points, each of which adds its own Krylov blocks to one basis. The lowest of them is refused when s0 T exceeds 10, because a point far above 1/T sees only the sections near each port and a model without a lower point carries no transmission. A point at or below zero is refused, because an open line has no DC path to ground.
 
-`transient` joins one point a decade from the default lowest point until one lies at or above the edge's band, unless `--s0` is given. The edge's band is 2 pi over the ramp's 20% to 80% time, and `--edge` gives the ramp's 0 to 100% time, so the band is 2 pi over 0.6 times `--edge`. A set that stops a decade short of the band left a package trace's slew error near its bound, which is why the highest point is at or above it.
+`transient` joins one point a decade from the default lowest point until one lies at or above the edge's band, unless `--s0` is given. The edge's band is 2 pi over the ramp's 20% to 80% time, and `--edge` gives the ramp's 0 to 100% time, so the band is 2 pi over 0.6 times `--edge`. The architecture puts the highest point at or above the band because, in the study behind it, a set that stopped a decade short left a package trace's slew error near its bound.
 
 ## Segment basis
 
@@ -36,7 +36,7 @@ The interior columns are snapshots of the interior's response to each boundary v
 
 The node rows and the branch rows are reduced apart. The columns at s = 0 are kept exactly, by Gram-Schmidt with column pivoting and the deflation rule of the Krylov basis. The rest are normalised column by column, stripped of the exact columns, and cut by an SVD at 1e-3 of the first singular value of the whole normalised set. Segments of equal section count and means share one local basis. The basis is assembled in the block order of the SPMOR split, and the same removal of dead directions, turns and writer follow, so segment i's reduced c, l and r are exactly c_i, l_i and r_i times an identity and the model is passive by construction.
 
-The build starts at 6 band steps and is repeated with one step more until the largest change of H = Z21 / (Z11 + Rs) between the last two builds, over the largest |H|, is at most 1e-3 on 40 even points up to twice the band at the mean. More than 40 steps fails. The cut at 1e-3 of the first singular value moves H by about that much from one build to the next, so a tighter rule would not end. The paper's bus needs about 15 steps, because each of its segments has a resonance about every 1e9 rad/s.
+The build starts at 6 band steps and is repeated with one step more until the largest change of H = Z21 / (Z11 + Rs) between the last two builds, over the largest |H|, is at most 1e-3 on 40 even points up to twice the band at the mean. More than 40 steps fails. Each build's cut keeps a slightly different set of directions, and on an unequal RLC line of the unit tests the change stayed near 1e-4 up to 40 steps, so a rule much tighter than 1e-3 would not end. The paper's bus needs about 15 steps, because each of its segments has a resonance about every 1e9 rad/s.
 
 Before a segment model is written, its Z is compared with the full net's at 0.01 times the default lowest point, at the mean and at each bound corner, and a miss above 1e-8 writes nothing. The exact columns at s = 0 fix Z near DC at any parameters, which is what the comparison holds.
 
@@ -56,7 +56,7 @@ A line file holds SPICE-style cards. Lines starting with `*` are comments, and a
 |---|---|---|
 | `.line NAME` | near, far | the names of the near and far port nodes (required) |
 | `.segment NAME` | sections | sections in the segment, a whole number from 1 (required) |
-| | r, c, l | per-section resistance, capacitance and inductance; r and c required and positive; l omitted or zero on an RC line |
+| | r, c, l | per-section resistance, capacitance and inductance, r and c required and positive, l omitted or zero on an RC line |
 | | r_sigma, c_sigma, l_sigma | per-section standard deviations, not negative |
 | | bound | a spread bound in percent for r, c and (on RLC lines) l |
 | | r_bound, c_bound, l_bound | a bound for one parameter, in percent, instead of `bound` |
@@ -149,7 +149,7 @@ The passivity check judges the split model at the mean parameters.
 | part | rule | tolerance |
 |---|---|---|
 | semidefiniteness | smallest eigenvalue of C_r and of G_r + G_r^T over their largest magnitude | not below -1e-12 |
-| infinite poles | states with no capacitance or inductance are removed; an index-one block (the branches of an RC line) by a Schur complement, a node fed only by inductive branches (the near port of an RLC line) by holding those currents to the null space of its row, counting two infinite poles | exact structure of C_r |
+| infinite poles | states with no capacitance or inductance are removed, an index-one block (the branches of an RC line) by a Schur complement, a node fed only by inductive branches (the near port of an RLC line) by holding those currents to the null space of its row, counting two infinite poles | exact structure of C_r |
 | zero poles | the null space of G_r by SVD rank | singular values up to 1e-10 of the largest |
 | zero poles seen from the ports | rank of the ports' rows of that null space | singular values above 1e-8 |
 | remaining poles | real part over the spectral scale, the larger of the largest pole and the norm of G_r over the norm of C_r | at most 1e-9 |
@@ -157,15 +157,15 @@ The passivity check judges the split model at the mean parameters.
 
 ## Sampling
 
-The sampler draws standard normal numbers from std::mt19937_64 by its own Box-Muller transform, taking 53 bits of each draw as a uniform number in (0, 1]. std::normal_distribution is not used because standard libraries differ in it. For each sample it draws r, c and, on RLC lines, l of every segment in turn from the near end, as the mean plus the sigma times a normal number. The draws are never cut at the line's bounds, which serve the corners only; a value at or below zero (below zero for l) is drawn again and counted. A segment without a sigma for one of its parameters is refused. The sampler prints the realised mean and sigma of every parameter and fails when either lies more than four standard errors from the line's value, sigma over the square root of n for the mean and sigma over the square root of 2(n - 1) for the sigma. Under a zero sigma every draw must equal the mean.
+The sampler draws standard normal numbers from std::mt19937_64 by its own Box-Muller transform, taking 53 bits of each draw as a uniform number in (0, 1]. std::normal_distribution is not used because standard libraries differ in it. For each sample it draws r, c and, on RLC lines, l of every segment in turn from the near end, as the mean plus the sigma times a normal number. The draws are never cut at the line's bounds, which serve the corners only. A value at or below zero (below zero for l) is drawn again and counted. A segment without a sigma for one of its parameters is refused. The sampler prints the realised mean and sigma of every parameter and fails when either lies more than four standard errors from the line's value, sigma over the square root of n for the mean and sigma over the square root of 2(n - 1) for the sigma. Under a zero sigma every draw must equal the mean.
 
 The Monte Carlo compares |H| of the full and the reduced net sample by sample. Its figures are the worst paired relative difference, the two-sample Kolmogorov-Smirnov distance, in which equal values step both distribution functions together, and the relative differences of the mean and the sigma. scripts/histograms.py draws the two sets on 30 common bins, one PNG a table, with matplotlib.
 
 ## Playback
 
-The playback runs one ngspice session a line. decks/playback.sp instantiates the full ladder and the reduced model twice each, fed by a 1 A AC current at the near port of one copy and at the far port of the other, so one AC run gives all four entries of Z for both nets. Every port carries a 1e9 ohm resistor to ground, which gives the open line a DC reference that ngspice can pivot on; the engine adds the same resistors to its Z before comparing. The session sets the mean, then every parameter at its low bound, at its high bound, and odd segments low with even ones high, each by `alterparam` and `reset`, and writes each AC run with `wrdata`, in 5 points a decade from 0.01 times the lowest point up to the highest expansion point of an SPMOR model, or up to twice the edge's band for a segment model. A second session, decks/playback_tran.sp, drives the reduced net alone from 1 V through 50 ohm into an open far end, prints its operating point and measures the far end's first 50% fall. The full ladders are kept out of that session, because their unknowns would be solved again at every time step while they stand still.
+The playback runs one ngspice session a line. decks/playback.sp instantiates the full ladder and the reduced model twice each, fed by a 1 A AC current at the near port of one copy and at the far port of the other, so one AC run gives all four entries of Z for both nets. Every port carries a 1e9 ohm resistor to ground, which gives the open line a DC reference that ngspice can pivot on, and the engine adds the same resistors to its Z before comparing. The session sets the mean, then every parameter at its low bound, at its high bound, and odd segments low with even ones high, each by `alterparam` and `reset`, and writes each AC run with `wrdata`, in 5 points a decade from 0.01 times the lowest point up to the highest expansion point of an SPMOR model, or up to twice the edge's band for a segment model. A second session, decks/playback_tran.sp, drives the reduced net alone from 1 V through 50 ohm into an open far end, prints its operating point and measures the far end's first 50% fall. The full ladders are kept out of that session, because their unknowns would be solved again at every time step while they stand still.
 
-`playback-check` reads the tables and the logs strictly. A table row of the wrong width, a word that is not a number, a missing file, an ngspice error, a failed measure or any log line it does not know fails the bench. ngspice under signoff reads signoff's own .spiceinit, which adds a compatibility note to the log; the check knows that line.
+`playback-check` reads the tables and the logs strictly. A table row of the wrong width, a word that is not a number, a missing file, an ngspice error, a failed measure or any log line it does not know fails the bench. ngspice under signoff reads signoff's own .spiceinit, which adds a compatibility note to the log, and the check knows that line.
 
 ## Transient
 
@@ -187,7 +187,7 @@ The samples are dealt round `--parts` decks, each in a folder of its own (part1,
 | figure | meaning |
 |---|---|
 | `LINE.sK.NET.share_P` | the slope at sample K's P% crossing on NET, over its mean 20% to 80% slope, for every crossing |
-| `LINE.flat_crossing` | a crossing whose share is below 0.2, named by sample, net and level; the sample stays in the figures |
+| `LINE.flat_crossing` | a crossing whose share is below 0.2, named by sample, net and level, whose sample stays in the figures |
 | `LINE.flat_crossings`, `LINE.flattest_crossing` | the count of flat crossings and the one of least share |
 | `LINE.BASIS.delay_err_ratio_max`, `.slew_err_ratio_max` | worst \|reduced - full\| / max(5% of full, 2 ps) over the samples |
 | `LINE.BASIS.delay_sigma_diff_ps` | \|sigma of the reduced delays - sigma of the full delays\| |
@@ -244,7 +244,7 @@ The paper's bus is lossy, with 27 ohm of series resistance against a 31.6 ohm im
 
 The monte_carlo_ngspice row is the project's own, in signoff/elspread.toml. It is the second simulation of the Monte Carlo's full-net figure, held to the playback's same-model tolerance of 1e-6.
 
-The dc_matrix row is the project's own, in signoff/elspread.toml. When the dead directions were planted back into the model at commit f448081, benches/playback gave no ngspice message, so playback_dc alone would not see the fault; the row holds the engine's count of unseen zero poles at zero instead.
+The dc_matrix row is the project's own, in signoff/elspread.toml. When the dead directions were planted back into the model at commit f448081, benches/playback gave no ngspice message, so playback_dc alone would not see the fault. The row holds the engine's count of unseen zero poles at zero instead.
 
 | case | line |
 |---|---|

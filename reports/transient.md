@@ -41,7 +41,7 @@ The flattest crossings were sample 9 of the paper's bus at 80% (0.051 of the mea
 
 Neither model of the paper's bus meets the gate on its 20 unseen samples, so both are printed but kept out of it and stand on signoff/pending by name with these figures. The other two lines run 30 samples each instead of 20, so that the gate still holds its 60 unseen samples.
 
-The segment model follows 19 of the 20 samples to within 1 ps. Sample 8 holds the miss. Its far end rises through 50% on a slow part, at 0.24 of the mean 20% to 80% slope on the full net, and there the segment model's delay comes 275 ps after the full net's, and the SPMOR model's 56 ps. A voltage error of a few millivolts moves a crossing that far at that slope. That one sample moves the delay sigma of the segment model by 6.63 ps, against 1 ps. Its delay and slew ratios stay far inside their bounds. The SPMOR model misses on its own account: its slew error reaches 1.85 of the bound on sample 10, and its delay sigma difference is 4.26 ps.
+The segment model follows 19 of the 20 samples to within 1 ps. Sample 8 holds the miss. Its far end rises through 50% on a slow part, at 0.24 of the mean 20% to 80% slope on the full net, and there the segment model's delay comes 275 ps after the full net's, and the SPMOR model's 56 ps. A voltage error of a few millivolts moves a crossing that far at that slope. That one sample makes the delay sigma difference of the segment model 6.63 ps, against 1 ps, where the other 19 samples alone give 0.04 ps. Its delay and slew ratios stay far inside their bounds. The SPMOR model misses on its own account: its slew error reaches 1.85 of the bound on sample 10, and its delay sigma difference is 4.26 ps.
 
 The measured error test on the 20 tuning samples gave these figures for the same models, from `make transient-tune` at commit aa6efce.
 
