@@ -280,6 +280,6 @@ CI runs the unit tests and the whole sign-off on a machine of 2 cores and must e
 | paper's bus, transient | 20 rising edges of the full ladder and both reduced models in one deck, dealt over 4 sessions | about 100 s of one core a sample |
 | paper's bus, floor runs | the first sample and the flattest crossing at a quarter of the maximum step | about 6 minutes of one core each |
 | rc_route_met2 and board_rlc, transient and floor runs | 30 samples and 2 floor runs a line | a few seconds a line |
-| faults | 4 rebuilds of one file each through ccache, each followed by the one bench its row needs | 192 s in all on 8 cores |
+| faults | 4 rebuilds of one file each through ccache, each followed by the one bench its row needs | a few minutes in all |
 
-The sessions run as many at once as there are cores, and the flattest crossing's floor run waits for the parts, so on 2 cores the paper's bus takes about half its core time and one floor run more. On 8 cores signoff's spec check took 1008 s, the transient bench most of it (signoff run at commit f61ea4b).
+The sessions run as many at once as there are cores, and the flattest crossing's floor run waits for the parts, so on 2 cores the paper's bus takes about half its core time and one floor run more. On 8 cores signoff's spec check took 1008 s, the transient bench most of it (signoff run at commit f61ea4b). A clean clone of commit 48dbf36 ran .ci/run on 2 cores, pinned by taskset with an empty HOME, in 32.6 minutes, of which signoff's spec check took 1527 s and its faults 169 s.
