@@ -273,7 +273,7 @@ signoff plants each fault in a copy of the project and its build folder. tests/f
 
 ## Budget
 
-CI runs the unit tests and the whole sign-off on a machine of 2 cores and must end within 60 minutes. The transient bench holds almost all of the ngspice time, and within it the paper's bus, whose sample counts and step were set from the run times below.
+CI runs the unit tests and the whole sign-off on a machine of 2 cores and must end within 60 minutes. The transient bench holds almost all of the ngspice time, and within it the paper's bus holds almost all of the bench's.
 
 | step | runs | cost |
 |---|---|---|
