@@ -36,7 +36,7 @@ The interior columns are snapshots of the interior's response to each boundary v
 
 The node rows and the branch rows are reduced apart. The columns at s = 0 are kept exactly, by Gram-Schmidt with column pivoting and the deflation rule of the Krylov basis. The rest are normalised column by column, stripped of the exact columns, and cut by an SVD at 1e-3 of the first singular value of the whole normalised set. Segments of equal section count and means share one local basis. The basis is assembled in the block order of the SPMOR split, and the same removal of dead directions, turns and writer follow, so segment i's reduced c, l and r are exactly c_i, l_i and r_i times an identity and the model is passive by construction.
 
-The build starts at 6 band steps and is repeated with one step more until the largest change of H = Z21 / (Z11 + Rs) between the last two builds, over the largest |H|, is at most 1e-3 on 40 even points up to twice the band at the mean. More than 40 steps fails. Each build's cut keeps a slightly different set of directions, and on an unequal RLC line of the unit tests the change stayed near 1e-4 up to 40 steps, so a rule much tighter than 1e-3 would not end. The paper's bus needs about 15 steps, because each of its segments has a resonance about every 1e9 rad/s.
+The build starts at 6 band steps and is repeated with one step more until the largest change of H = Z21 / (Z11 + Rs) between the last two builds, over the largest |H|, is at most 1e-3 on 40 even points up to twice the band at the mean. More than 40 steps fails. Each build's cut keeps a slightly different set of directions, so H keeps moving by a small share of the cut itself, and a rule much tighter than 1e-3 need not end. The paper's bus needs 15 steps (benches/segments in the signoff run at commit f61ea4b), because each of its segments has a resonance about every 1e9 rad/s.
 
 Before a segment model is written, its Z is compared with the full net's at 0.01 times the default lowest point, at the mean and at each bound corner, and a miss above 1e-8 writes nothing. The exact columns at s = 0 fix Z near DC at any parameters, which is what the comparison holds.
 
@@ -277,8 +277,8 @@ CI runs the unit tests and the whole sign-off on a machine of 2 cores and must e
 
 | step | runs | cost |
 |---|---|---|
-| paper's bus, transient | 20 rising edges of the full ladder and both reduced models in one deck, dealt over 4 sessions | about 100 s of one core a sample |
-| paper's bus, floor runs | the first sample and the flattest crossing at a quarter of the maximum step | about 6 minutes of one core each |
+| paper's bus, transient | 20 rising edges of the full ladder and both reduced models in one deck, dealt over 4 sessions | about 100 s of one core a sample, in the signoff run at commit f61ea4b |
+| paper's bus, floor runs | the first sample and the flattest crossing at a quarter of the maximum step | about 6 minutes of one core each, in the same run |
 | rc_route_met2 and board_rlc, transient and floor runs | 30 samples and 2 floor runs a line | a few seconds a line |
 | faults | 4 rebuilds of one file each through ccache, each followed by the one bench its row needs | a few minutes in all |
 
