@@ -1,4 +1,4 @@
-#include "elspread/figures.hpp"
+#include "elspread/reduction/figures.hpp"
 
 #include <gtest/gtest.h>
 

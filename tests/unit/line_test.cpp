@@ -1,4 +1,4 @@
-#include "elspread/line.hpp"
+#include "elspread/reduction/line.hpp"
 
 #include <gtest/gtest.h>
 

@@ -1,5 +1,5 @@
-#include "elspread/arnoldi.hpp"
-#include "elspread/mna.hpp"
+#include "elspread/reduction/arnoldi.hpp"
+#include "elspread/reduction/mna.hpp"
 
 #include <gtest/gtest.h>
 

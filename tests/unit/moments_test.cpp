@@ -1,4 +1,4 @@
-#include "elspread/moments.hpp"
+#include "elspread/reduction/moments.hpp"
 
 #include <gtest/gtest.h>
 

@@ -1,4 +1,4 @@
-#include "elspread/passivity.hpp"
+#include "elspread/reduction/passivity.hpp"
 
 #include <gtest/gtest.h>
 

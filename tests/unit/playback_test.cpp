@@ -1,4 +1,4 @@
-#include "elspread/playback.hpp"
+#include "elspread/spice/playback.hpp"
 
 #include <gtest/gtest.h>
 

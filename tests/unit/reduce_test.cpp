@@ -1,5 +1,5 @@
-#include "elspread/moments.hpp"
-#include "elspread/reduce.hpp"
+#include "elspread/reduction/moments.hpp"
+#include "elspread/reduction/reduce.hpp"
 
 #include <gtest/gtest.h>
 

@@ -1,5 +1,5 @@
-#include "elspread/playback.hpp"
-#include "elspread/response.hpp"
+#include "elspread/reduction/response.hpp"
+#include "elspread/spice/playback.hpp"
 
 #include <gtest/gtest.h>
 

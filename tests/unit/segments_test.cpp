@@ -1,7 +1,7 @@
-#include "elspread/passivity.hpp"
-#include "elspread/response.hpp"
-#include "elspread/segments.hpp"
-#include "elspread/writer.hpp"
+#include "elspread/reduction/passivity.hpp"
+#include "elspread/reduction/response.hpp"
+#include "elspread/reduction/segments.hpp"
+#include "elspread/spice/writer.hpp"
 
 #include <gtest/gtest.h>
 

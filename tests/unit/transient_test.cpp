@@ -1,5 +1,5 @@
-#include "elspread/transient.hpp"
-#include "elspread/writer.hpp"
+#include "elspread/spice/transient.hpp"
+#include "elspread/spice/writer.hpp"
 
 #include <gtest/gtest.h>
 

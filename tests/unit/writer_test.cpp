@@ -1,4 +1,4 @@
-#include "elspread/writer.hpp"
+#include "elspread/spice/writer.hpp"
 
 #include <gtest/gtest.h>
 

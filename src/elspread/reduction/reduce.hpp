@@ -1,6 +1,6 @@
 #pragma once
 
-#include "elspread/arnoldi.hpp"
+#include "elspread/reduction/arnoldi.hpp"
 
 #include <string>
 #include <vector>

@@ -1,4 +1,4 @@
-#include "elspread/reduce.hpp"
+#include "elspread/reduction/reduce.hpp"
 
 #include <Eigen/SVD>
 

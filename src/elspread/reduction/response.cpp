@@ -1,4 +1,4 @@
-#include "elspread/response.hpp"
+#include "elspread/reduction/response.hpp"
 
 #include <Eigen/SparseLU>
 

@@ -1,8 +1,8 @@
-#include "elspread/playback.hpp"
+#include "elspread/spice/playback.hpp"
 
-#include "elspread/mna.hpp"
-#include "elspread/numbers.hpp"
-#include "elspread/writer.hpp"
+#include "elspread/reduction/mna.hpp"
+#include "elspread/reduction/numbers.hpp"
+#include "elspread/spice/writer.hpp"
 
 #include <algorithm>
 #include <cmath>

@@ -1,4 +1,4 @@
-#include "elspread/mna.hpp"
+#include "elspread/reduction/mna.hpp"
 
 #include <cmath>
 #include <stdexcept>

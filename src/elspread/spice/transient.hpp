@@ -1,6 +1,6 @@
 #pragma once
 
-#include "elspread/playback.hpp"
+#include "elspread/spice/playback.hpp"
 
 #include <map>
 #include <string>

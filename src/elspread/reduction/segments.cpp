@@ -1,7 +1,7 @@
-#include "elspread/segments.hpp"
+#include "elspread/reduction/segments.hpp"
 
-#include "elspread/numbers.hpp"
-#include "elspread/response.hpp"
+#include "elspread/reduction/numbers.hpp"
+#include "elspread/reduction/response.hpp"
 
 #include <Eigen/SVD>
 #include <Eigen/SparseLU>

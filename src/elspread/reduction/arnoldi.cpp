@@ -1,6 +1,6 @@
-#include "elspread/arnoldi.hpp"
+#include "elspread/reduction/arnoldi.hpp"
 
-#include "elspread/numbers.hpp"
+#include "elspread/reduction/numbers.hpp"
 
 #include <Eigen/SparseLU>
 

@@ -1,6 +1,6 @@
-#include "elspread/moments.hpp"
+#include "elspread/reduction/moments.hpp"
 
-#include "elspread/numbers.hpp"
+#include "elspread/reduction/numbers.hpp"
 
 #include <Eigen/SparseLU>
 

@@ -1,8 +1,8 @@
-#include "elspread/transient.hpp"
+#include "elspread/spice/transient.hpp"
 
-#include "elspread/mna.hpp"
-#include "elspread/sampling.hpp"
-#include "elspread/writer.hpp"
+#include "elspread/reduction/mna.hpp"
+#include "elspread/reduction/sampling.hpp"
+#include "elspread/spice/writer.hpp"
 
 #include <algorithm>
 #include <cmath>

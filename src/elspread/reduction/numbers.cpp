@@ -1,4 +1,4 @@
-#include "elspread/numbers.hpp"
+#include "elspread/reduction/numbers.hpp"
 
 #include <cctype>
 #include <cmath>

@@ -1,6 +1,6 @@
-#include "elspread/line.hpp"
+#include "elspread/reduction/line.hpp"
 
-#include "elspread/numbers.hpp"
+#include "elspread/reduction/numbers.hpp"
 
 #include <cctype>
 #include <cmath>

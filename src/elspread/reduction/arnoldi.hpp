@@ -1,6 +1,6 @@
 #pragma once
 
-#include "elspread/mna.hpp"
+#include "elspread/reduction/mna.hpp"
 
 #include <vector>
 

@@ -1,6 +1,6 @@
 #pragma once
 
-#include "elspread/line.hpp"
+#include "elspread/reduction/line.hpp"
 
 #include <Eigen/Dense>
 #include <Eigen/Sparse>

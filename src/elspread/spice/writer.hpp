@@ -1,6 +1,6 @@
 #pragma once
 
-#include "elspread/reduce.hpp"
+#include "elspread/reduction/reduce.hpp"
 
 #include <string>
 

@@ -1,4 +1,4 @@
-#include "elspread/sampling.hpp"
+#include "elspread/reduction/sampling.hpp"
 
 #include <algorithm>
 #include <cmath>

@@ -25,7 +25,8 @@ signoff/pending lists every figure, part, cell, corner and fault of the specific
 
 | folder | holds |
 |---|---|
-| src/elspread | the library: line reader, MNA pair, Arnoldi, split, segment basis, moments, passivity, response, writers, playback and transient log parsing |
+| src/elspread/reduction | the library's reduction: line reader, MNA pair, Arnoldi, split, segment basis, moments, passivity, response and sampling |
+| src/elspread/spice | the library's SPICE side: writers, playback, transient deck filling and ngspice log parsing |
 | src/cli | the `elspread` command |
 | decks | the ngspice deck templates of the playback, the Monte Carlo check and the transient |
 | benches | the commands signoff runs, printing `name = value` |
