@@ -1,0 +1,25 @@
+#pragma once
+
+#include "cli/options.hpp"
+
+namespace elspread::cli {
+
+int run_moments(const Options& options);
+int run_passivity(const Options& options);
+int run_reduce(const Options& options);
+int run_netlist(const Options& options);
+int run_response(const Options& options);
+int run_band(const Options& options, double from_hz);
+
+int run_playback(const Options& options);
+int run_playback_check(const Options& options);
+
+int run_sample(const Options& options);
+int run_montecarlo(const Options& options);
+int run_montecarlo_check(const Options& options);
+
+int run_transient(const Options& options);
+int run_transient_flattest(const Options& options);
+int run_transient_check(const Options& options);
+
+}

@@ -1,0 +1,213 @@
+#include "cli/shared.hpp"
+
+#include "elspread/reduction/arnoldi.hpp"
+#include "elspread/reduction/figures.hpp"
+#include "elspread/reduction/numbers.hpp"
+#include "elspread/reduction/response.hpp"
+#include "elspread/reduction/segments.hpp"
+#include "elspread/spice/playback.hpp"
+#include "elspread/spice/writer.hpp"
+
+#include <algorithm>
+#include <cstdint>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+#include <stdexcept>
+
+namespace elspread::cli {
+
+namespace {
+
+constexpr double in_band_limit = 1e-6;
+
+// in-band points of the check made before an SPMOR model is written, as multiples of the lowest point
+const double in_band_factors[] = {0.01, 0.1, 0.3, 1.0};
+
+// the segment basis is held at 0.01 s0, where its static columns fix Z at any parameters
+constexpr double static_factor = 0.01;
+constexpr double static_limit = 1e-8;
+
+}
+
+void print(const std::string& name, double value)
+{
+    std::cout << name << " = " << format_number(value) << "\n";
+}
+
+void print(const std::string& name, const std::string& value)
+{
+    std::cout << name << " = " << value << "\n";
+}
+
+std::vector<double> expansion_points(const Line& line, const Options& options, const std::string& prefix)
+{
+    std::vector<double> points = options.points;
+    if (points.empty()) {
+        ExpansionChoice choice = default_expansion_point(line, options.driver_ohm, options.load_farad);
+        print(prefix + "elmore_s", choice.elmore);
+        print(prefix + "flight_s", choice.flight);
+        points.push_back(choice.s0);
+    }
+    check_expansion_point(line, *std::min_element(points.begin(), points.end()));
+    for (size_t k = 0; k < points.size(); ++k) {
+        if (!(points[k] > 0.0)) throw InputError("an expansion point must be positive");
+        print(prefix + "s0_" + std::to_string(k + 1), points[k]);
+    }
+    return points;
+}
+
+double seconds_since(std::chrono::steady_clock::time_point start)
+{
+    return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+}
+
+bool has_bounds(const Line& line)
+{
+    for (const auto& segment : line.segments)
+        if (segment.r_bound || segment.c_bound || segment.l_bound) return true;
+    return false;
+}
+
+// Reduces the line at its mean with the named basis: the SPMOR split of the Krylov basis at the expansion
+// points, or the segment basis over twice the edge's band, built until one more band step changes nothing.
+BuiltModel build_model(const Line& line, const AffineSystem& system, const Options& options, const std::string& basis,
+                       int order, const std::string& prefix)
+{
+    Parameters mean = Parameters::mean_of(line);
+    auto start = std::chrono::steady_clock::now();
+    BuiltModel built;
+    built.basis = basis;
+    built.points = expansion_points(line, options, prefix);
+    std::ostringstream provenance;
+    print(prefix + "full_order", system.size());
+    if (basis == "segments") {
+        double band = edge_band(options.edge);
+        ConvergedSegments converged = converged_segments(line, system, band, options.driver_ohm);
+        built.model = converged.model.model;
+        built.highest = 2.0 * band;
+        built.basis_columns = built.model.size + built.model.dead_removed;
+        print(prefix + "band_rad_s", band);
+        print(prefix + "band_steps", converged.band_steps);
+        print(prefix + "band_step_change", converged.change);
+        print(prefix + "local_bases", converged.model.local_bases);
+        provenance << "segment basis, " << converged.band_steps << " band steps up to " << exact_number(built.highest)
+                   << " rad/s, " << built.model.size << " states, s0 = " << exact_number(built.points.front()) << " rad/s";
+    } else {
+        KrylovBasis krylov = block_arnoldi(system, mean, built.points, order);
+        built.model = reduce_split(system, krylov);
+        built.highest = *std::max_element(built.points.begin(), built.points.end());
+        built.basis_columns = krylov.columns();
+        provenance << "order " << order << ", " << krylov.columns() << " basis columns, " << built.model.size
+                   << " states, s0 =";
+        for (double point : built.points) provenance << " " << exact_number(point);
+        provenance << " rad/s";
+    }
+    print(prefix + "basis_columns", built.basis_columns);
+    print(prefix + "split_order", built.model.size);
+    print(prefix + "dead_removed", built.model.dead_removed);
+    print(prefix + "reduce_s", seconds_since(start));
+    built.provenance = provenance.str();
+    return built;
+}
+
+// Compares the reduced Z with the full Z before anything is written: an SPMOR model in band at the mean,
+// a segment model at 0.01 s0 at the mean and every bound corner.
+void check_model(const Line& line, const AffineSystem& system, const BuiltModel& built, const std::string& prefix)
+{
+    Parameters mean = Parameters::mean_of(line);
+    double lowest = *std::min_element(built.points.begin(), built.points.end());
+    Worst worst;
+    if (built.basis == "segments") {
+        std::vector<std::pair<std::string, Parameters>> settings = {{"mean", mean}};
+        if (has_bounds(line))
+            for (const auto& corner : bound_corners(line))
+                if (corner.first != "mean") settings.push_back(corner);
+        Complex s(0.0, static_factor * lowest);
+        for (const auto& setting : settings) {
+            double error = impedance_error(full_impedance(system, setting.second, s),
+                                           reduced_impedance(built.model, setting.second, s));
+            print(prefix + "static_rel_err_at_" + setting.first, error);
+            worst.offer(error, setting.first);
+        }
+        print(prefix + "static_rel_err_max", worst.value());
+        if (!(worst.value() <= static_limit))
+            throw std::runtime_error("the segment model misses the full Z at 0.01 s0 by " + format_number(worst.value()) +
+                                     " at " + worst.where() + ", above " + format_number(static_limit) + "; no model written");
+        return;
+    }
+    for (double factor : in_band_factors) {
+        Complex s(0.0, factor * lowest);
+        double error = impedance_error(full_impedance(system, mean, s), reduced_impedance(built.model, mean, s));
+        print(prefix + "in_band_rel_err_at_" + format_number(factor) + "_s0", error);
+        worst.offer(error, format_number(factor));
+    }
+    print(prefix + "in_band_rel_err_max", worst.value());
+    if (!(worst.value() <= in_band_limit))
+        throw std::runtime_error("the reduced Z misses the full Z by " + format_number(worst.value()) + " in band, above " +
+                                 format_number(in_band_limit) + "; no model written");
+}
+
+BuiltModel reduce_and_check(const Line& line, const AffineSystem& system, const Options& options, int order)
+{
+    BuiltModel built = build_model(line, system, options, options.basis, order, "");
+    check_model(line, system, built, "");
+    return built;
+}
+
+int model_order(const Options& options)
+{
+    return options.basis == "segments" ? 0 : options.orders.front();
+}
+
+std::vector<int> model_orders(const Options& options)
+{
+    return options.basis == "segments" ? std::vector<int>{0} : options.orders;
+}
+
+std::string model_label(const Options& options, int order)
+{
+    return options.basis == "segments" ? std::string("segments") : "order" + std::to_string(order);
+}
+
+std::string read_text(const std::string& path)
+{
+    std::ifstream input(path);
+    if (!input) throw InputError(path + ":0: cannot open the file");
+    std::stringstream buffer;
+    buffer << input.rdbuf();
+    return buffer.str();
+}
+
+std::vector<std::pair<std::string, Parameters>> bound_corners(const Line& line)
+{
+    std::vector<std::pair<std::string, Parameters>> corners;
+    for (const Setting& setting : playback_settings(line)) corners.push_back({setting.name, setting.parameters});
+    corners.push_back({"odd_high", bound_corner(line, [](int i) { return i % 2 == 0 ? 1.0 : -1.0; })});
+    return corners;
+}
+
+// Draws the samples, prints the redraw count and every parameter's realised mean and sigma, and fails
+// when one lies more than realised_limit standard errors from the line's value.
+Samples checked_samples(const Line& line, const Options& options)
+{
+    Samples samples = draw_samples(line, options.count, static_cast<std::uint64_t>(options.seed));
+    print("seed", static_cast<double>(options.seed));
+    print("samples", static_cast<double>(samples.draws.size()));
+    print("redraws", static_cast<double>(samples.redraws));
+    Worst worst;
+    for (const Realised& realised : realised_statistics(line, samples)) {
+        print(realised.name + ".mean", realised.mean);
+        print(realised.name + ".sigma", realised.sigma);
+        print(realised.name + ".mean_standard_errors", realised.mean_errors);
+        print(realised.name + ".sigma_standard_errors", realised.sigma_errors);
+        worst.offer(std::max(realised.mean_errors, realised.sigma_errors), realised.name);
+    }
+    print("realised_standard_errors_max", worst.value());
+    if (!(worst.value() <= realised_limit))
+        throw std::runtime_error(line.file + ": realised " + worst.where() + " lies " + format_number(worst.value()) +
+                                 " standard errors from the line's value");
+    return samples;
+}
+
+}

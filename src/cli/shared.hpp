@@ -1,0 +1,45 @@
+#pragma once
+
+#include "cli/options.hpp"
+
+#include "elspread/reduction/line.hpp"
+#include "elspread/reduction/mna.hpp"
+#include "elspread/reduction/reduce.hpp"
+#include "elspread/reduction/sampling.hpp"
+
+#include <chrono>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace elspread::cli {
+
+struct BuiltModel {
+    std::string basis;
+    std::vector<double> points;
+    double highest = 0.0;
+    int basis_columns = 0;
+    ReducedModel model;
+    std::string provenance;
+};
+
+void print(const std::string& name, double value);
+void print(const std::string& name, const std::string& value);
+double seconds_since(std::chrono::steady_clock::time_point start);
+std::string read_text(const std::string& path);
+
+std::vector<double> expansion_points(const Line& line, const Options& options, const std::string& prefix);
+bool has_bounds(const Line& line);
+std::vector<std::pair<std::string, Parameters>> bound_corners(const Line& line);
+
+BuiltModel build_model(const Line& line, const AffineSystem& system, const Options& options, const std::string& basis,
+                       int order, const std::string& prefix);
+void check_model(const Line& line, const AffineSystem& system, const BuiltModel& built, const std::string& prefix);
+BuiltModel reduce_and_check(const Line& line, const AffineSystem& system, const Options& options, int order);
+int model_order(const Options& options);
+std::vector<int> model_orders(const Options& options);
+std::string model_label(const Options& options, int order);
+
+Samples checked_samples(const Line& line, const Options& options);
+
+}

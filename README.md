@@ -27,7 +27,7 @@ signoff/pending lists every figure, part, cell, corner and fault of the specific
 |---|---|
 | src/elspread/reduction | the library's reduction: line reader, MNA pair, Arnoldi, split, segment basis, moments, passivity, response and sampling |
 | src/elspread/spice | the library's SPICE side: writers, playback, transient deck filling and ngspice log parsing |
-| src/cli | the `elspread` command |
+| src/cli | the `elspread` command, one file per group of subcommands |
 | decks | the ngspice deck templates of the playback, the Monte Carlo check and the transient |
 | benches | the commands signoff runs, printing `name = value` |
 | scripts | the playback and transient jobs, the tuning and timing runs, the histograms, the pending check and the set-up |
