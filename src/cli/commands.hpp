@@ -22,4 +22,7 @@ int run_transient(const Options& options);
 int run_transient_flattest(const Options& options);
 int run_transient_check(const Options& options);
 
+int run_pad_decks(int argc, char** argv);
+int run_pad_measures(int argc, char** argv);
+
 }

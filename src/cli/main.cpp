@@ -12,6 +12,9 @@ using namespace elspread::cli;
 int main(int argc, char** argv)
 {
     try {
+        std::string command = argc > 1 ? argv[1] : "";
+        if (command == "pad-decks") return run_pad_decks(argc, argv);
+        if (command == "pad-measures") return run_pad_measures(argc, argv);
         Options options = parse_arguments(argc, argv);
         if (options.command == "moments") return run_moments(options);
         if (options.command == "passivity") return run_passivity(options);

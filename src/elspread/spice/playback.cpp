@@ -200,23 +200,35 @@ LogSummary parse_log(const std::string& text, const std::string& name)
         std::regex(R"(^Initial Transient Solution$)"),
         std::regex(R"(^-+$)"),
         std::regex(R"(^Node\s+Voltage$)"),
-        std::regex(R"(^[0-9]+ ?: condition met: stop +when .*$)"),
         std::regex(R"(^doAnalyses: pause requested$)"),
-        std::regex(R"(^tran simulation interrupted$)")};
+        std::regex(R"(^tran simulation interrupted$)"),
+        // the kit's combined models give the metal resistor models a tref that ngspice does not know
+        std::regex(R"(^Warning: Model issue on line [0-9]+ :$)"),
+        std::regex(R"(^  \.model sky130_fd_pr__res_generic_m[0-9] r tc1= .*$)"),
+        std::regex(R"(^unrecognized parameter \(tref\) - ignored$)")};
     static const std::regex dc_message(R"((singular matrix|gmin step|source step|transient op))", std::regex::icase);
     static const std::regex measure(R"(^\s*([A-Za-z_][A-Za-z0-9_()]*)\s*=\s*([-+0-9.eE]+)(\s.*)?$)");
     static const std::regex progress(R"(\s*Reference value :\s*[-+0-9.eE]+|\r)");
     static const std::regex failure(R"((error|fail|no such vector|not found|out of interval))", std::regex::icase);
 
+    static const std::regex stop_met(R"(^ *[0-9]+ ?: condition met: stop +when .*$)");
+    static const std::string stop_reported = "doAnalyses: Too many iterations without convergence";
+
     LogSummary summary;
     std::istringstream stream(text);
     std::string raw;
     int line_number = 0;
+    bool after_stop = false;
     while (std::getline(stream, raw)) {
         ++line_number;
         raw = std::regex_replace(raw, progress, "");
         std::string where = name + ":" + std::to_string(line_number) + ": ";
         if (raw.find_first_not_of(" \t") == std::string::npos) continue;
+        // ngspice may report a run halted by its stop condition as a convergence failure; the line is
+        // passed over only right after the condition was met, and the bench checks the level reached
+        bool stopped = after_stop;
+        after_stop = std::regex_match(raw, stop_met);
+        if (stopped && raw == stop_reported) continue;
         if (std::regex_search(raw, dc_message)) {
             ++summary.dc_messages;
             continue;
@@ -233,7 +245,7 @@ LogSummary parse_log(const std::string& text, const std::string& name)
             summary.measures[match[1]] = value;
             continue;
         }
-        bool known = false;
+        bool known = after_stop;
         for (const auto& pattern : passed)
             if (std::regex_match(raw, pattern)) known = true;
         if (!known) throw std::runtime_error(where + "unparsed ngspice line: " + raw);

@@ -1,0 +1,313 @@
+#include "elspread/spice/pad_deck.hpp"
+
+#include "elspread/reduction/line.hpp"
+#include "elspread/spice/writer.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <fstream>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+namespace elspread {
+
+namespace {
+
+std::string replace_marker(std::string text, const std::string& marker, const std::string& value)
+{
+    std::string key = "@" + marker + "@";
+    auto at = text.find(key);
+    if (at == std::string::npos) throw std::runtime_error("deck template has no marker " + key);
+    while (at != std::string::npos) {
+        text.replace(at, key.size(), value);
+        at = text.find(key, at + value.size());
+    }
+    return text;
+}
+
+double supply_level(const PadCorner& corner, const std::string& supply)
+{
+    auto found = corner.supplies.find(supply);
+    if (found == corner.supplies.end())
+        throw std::runtime_error("corner " + corner.name + " has no voltage for supply " + supply);
+    return found->second;
+}
+
+std::string upper(std::string text)
+{
+    for (auto& c : text) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
+    return text;
+}
+
+double measure(const LogSummary& log, const std::string& name)
+{
+    auto found = log.measures.find(name);
+    if (found == log.measures.end()) throw std::runtime_error("no measure " + name + " in the ngspice log");
+    return found->second;
+}
+
+double positive_measure(const LogSummary& log, const std::string& name)
+{
+    double value = measure(log, name);
+    if (!(value > 0.0)) throw std::runtime_error("measure " + name + " is not positive: " + exact_number(value));
+    return value;
+}
+
+std::string common_markers(std::string text, const PadPorts& ports, const PadCorner& corner,
+                           const std::string& netlist, const std::vector<std::string>& order)
+{
+    text = replace_marker(text, "CELL", ports.cell);
+    text = replace_marker(text, "CORNER", corner.name);
+    text = replace_marker(text, "MODELS", corner.models);
+    text = replace_marker(text, "SECTION", corner.section);
+    text = replace_marker(text, "NETLIST", netlist);
+    text = replace_marker(text, "TEMPERATURE", exact_number(corner.temperature));
+    text = replace_marker(text, "SUPPLIES", pad_supplies(ports, corner));
+    text = replace_marker(text, "INSTANCE", pad_instance(ports, order));
+    return text;
+}
+
+}
+
+const PadPort& PadPorts::find(const std::string& name) const
+{
+    for (const auto& port : ports)
+        if (port.name == name) return port;
+    throw std::runtime_error("the port list of " + cell + " has no port " + name);
+}
+
+PadPorts read_pad_ports(const std::string& path, const std::string& cell)
+{
+    std::ifstream input(path);
+    if (!input) throw InputError(path + ":0: cannot open the port list");
+    PadPorts result;
+    result.cell = cell;
+    std::set<std::string> names;
+    std::vector<std::pair<int, PadPort>> referring;
+    std::string raw;
+    int line_number = 0;
+    while (std::getline(input, raw)) {
+        ++line_number;
+        std::string where = path + ":" + std::to_string(line_number) + ": ";
+        if (raw.find_first_not_of(" \t\r") == std::string::npos || raw[0] == '*') continue;
+        std::istringstream words(raw);
+        PadPort port;
+        std::string extra;
+        words >> port.name >> port.role;
+        words >> port.level >> extra;
+        bool levelled = port.role == "tie" || port.role == "pin";
+        bool bare = port.role == "supply" || port.role == "open";
+        if (!extra.empty() || (!levelled && !bare) || (levelled && port.level.empty()) || (bare && !port.level.empty()))
+            throw InputError(where + "expected NAME supply, NAME tie SUPPLY, NAME pin SUPPLY or NAME open");
+        if (!names.insert(port.name).second) throw InputError(where + "port " + port.name + " is listed twice");
+        if (levelled) referring.push_back({line_number, port});
+        result.ports.push_back(port);
+    }
+    for (const auto& [line, port] : referring) {
+        bool found = false;
+        for (const auto& other : result.ports)
+            if (other.name == port.level && other.role == "supply") found = true;
+        if (!found)
+            throw InputError(path + ":" + std::to_string(line) + ": " + port.name + " names " + port.level +
+                             ", which is no supply of the list");
+    }
+    if (result.ports.empty()) throw InputError(path + ":0: the port list is empty");
+    return result;
+}
+
+std::vector<std::string> subcircuit_ports(const std::string& netlist_path, const std::string& cell)
+{
+    std::ifstream input(netlist_path);
+    if (!input) throw InputError(netlist_path + ":0: cannot open the netlist");
+    std::vector<std::string> ports;
+    bool inside = false;
+    std::string raw;
+    while (std::getline(input, raw)) {
+        std::istringstream words(raw);
+        std::string first;
+        words >> first;
+        if (inside) {
+            if (first != "+") {
+                if (!first.empty() && first[0] == '+') {
+                    ports.push_back(first.substr(1));
+                } else {
+                    break;
+                }
+            }
+        } else {
+            std::string name;
+            if (upper(first) != ".SUBCKT") continue;
+            words >> name;
+            if (name != cell) continue;
+            inside = true;
+        }
+        std::string word;
+        while (words >> word) {
+            if (word.find('=') != std::string::npos) continue;
+            ports.push_back(word);
+        }
+    }
+    if (!inside) throw InputError(netlist_path + ":0: no subcircuit " + cell);
+    return ports;
+}
+
+std::string pad_node(const std::string& port)
+{
+    std::string node;
+    for (char c : port) {
+        if (c == '[' || c == ']') {
+            if (c == '[') node += '_';
+            continue;
+        }
+        node += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    }
+    return node;
+}
+
+std::string pad_supplies(const PadPorts& ports, const PadCorner& corner)
+{
+    std::ostringstream text;
+    for (const auto& port : ports.ports) {
+        if (port.role == "supply")
+            text << "V" << pad_node(port.name) << " " << pad_node(port.name) << " 0 "
+                 << exact_number(supply_level(corner, port.name)) << "\n";
+        else if (port.role == "tie")
+            text << "V" << pad_node(port.name) << " " << pad_node(port.name) << " 0 "
+                 << exact_number(supply_level(corner, port.level)) << "\n";
+    }
+    return text.str();
+}
+
+std::string pad_instance(const PadPorts& ports, const std::vector<std::string>& order)
+{
+    if (order.size() != ports.ports.size())
+        throw std::runtime_error("the subcircuit " + ports.cell + " has " + std::to_string(order.size()) +
+                                 " ports and the port list " + std::to_string(ports.ports.size()));
+    std::ostringstream text;
+    text << "Xpad";
+    int column = 4;
+    for (const auto& name : order) {
+        ports.find(name);
+        std::string node = pad_node(name);
+        if (column + node.size() > 100) {
+            text << "\n+";
+            column = 1;
+        }
+        text << " " << node;
+        column += static_cast<int>(node.size()) + 1;
+    }
+    text << "\n+ " << ports.cell << "\n";
+    return text.str();
+}
+
+double pin_high(const PadPorts& ports, const PadCorner& corner, const std::string& pin)
+{
+    const PadPort& port = ports.find(pin);
+    if (port.role != "pin") throw std::runtime_error(pin + " is not a pin of the port list");
+    return supply_level(corner, port.level);
+}
+
+std::string pad_out_runs(const std::vector<std::pair<int, PadPoint>>& points, const PadPorts& ports,
+                         const PadCorner& corner, const PadTiming& timing)
+{
+    double out_high = pin_high(ports, corner, "OUT");
+    double pad_high = pin_high(ports, corner, "PAD");
+    std::string input_level = exact_number(corner.input_threshold * out_high);
+    std::string output_level = exact_number(corner.output_threshold * pad_high);
+    std::string lower = exact_number(corner.slew_lower * pad_high);
+    std::string upper_level = exact_number(corner.slew_upper * pad_high);
+    std::ostringstream text;
+    for (const auto& [index, point] : points) {
+        std::string tag = "p" + std::to_string(index) + "_";
+        text << "\n* point " << index << ": slew " << exact_number(point.slew) << " s, load "
+             << exact_number(point.load) << " F\n";
+        text << "alter cload = " << exact_number(point.load) << "\n";
+        // the ramp is slew over the share of the swing between the slew thresholds
+        double ramp_end = timing.start + point.slew / (corner.slew_upper - corner.slew_lower);
+        for (int rising = 1; rising >= 0; --rising) {
+            const char* edge = rising ? "rise" : "fall";
+            std::string from = exact_number(rising ? 0.0 : out_high);
+            std::string to = exact_number(rising ? out_high : 0.0);
+            text << "alter @vout[pwl] = [ 0 " << from << " " << exact_number(timing.start) << " " << from << " "
+                 << exact_number(ramp_end) << " " << to << " ]\n";
+            text << "delete all\n";
+            if (rising)
+                text << "stop when v(pad) > " << exact_number(0.95 * pad_high) << "\n";
+            else
+                text << "stop when v(pad) < " << exact_number(0.05 * pad_high) << "\n";
+            text << "tran " << exact_number(timing.step) << " " << exact_number(timing.limit) << "\n";
+            text << "meas tran " << tag << "cell_" << edge << " trig v(out) val=" << input_level << " " << edge
+                 << "=1 targ v(pad) val=" << output_level << " " << edge << "=1\n";
+            const std::string& first = rising ? lower : upper_level;
+            const std::string& second = rising ? upper_level : lower;
+            text << "meas tran " << tag << edge << "_transition trig v(pad) val=" << first << " " << edge
+                 << "=1 targ v(pad) val=" << second << " " << edge << "=1\n";
+            text << "meas tran " << tag << edge << "_reached " << (rising ? "max" : "min") << " v(pad)\n";
+        }
+    }
+    return text.str();
+}
+
+std::string fill_pad_out_deck(const std::string& deck_template, const PadPorts& ports, const PadCorner& corner,
+                              const std::string& netlist, const std::vector<std::string>& order,
+                              const std::string& runs)
+{
+    std::string text = common_markers(deck_template, ports, corner, netlist, order);
+    text = replace_marker(text, "OUT_HIGH", exact_number(pin_high(ports, corner, "OUT")));
+    auto at = text.find("@RUNS@");
+    if (at == std::string::npos) throw std::runtime_error("deck template has no marker @RUNS@");
+    text.replace(at, 6, "");
+    // the runs name sources as @vout[pwl], so the leftover check comes before they go in
+    if (text.find('@') != std::string::npos) throw std::runtime_error("deck template has an unknown marker");
+    text.insert(at, runs);
+    return text;
+}
+
+std::string fill_pad_pins_deck(const std::string& deck_template, const PadPorts& ports, const PadCorner& corner,
+                               const std::string& netlist, const std::vector<std::string>& order)
+{
+    std::string text = common_markers(deck_template, ports, corner, netlist, order);
+    text = replace_marker(text, "OUT_HIGH", exact_number(pin_high(ports, corner, "OUT")));
+    text = replace_marker(text, "PAD_HIGH", exact_number(pin_high(ports, corner, "PAD")));
+    if (text.find('@') != std::string::npos) throw std::runtime_error("deck template has an unknown marker");
+    return text;
+}
+
+PadArcPoint read_pad_point(const LogSummary& log, int index, const PadPoint& point, double pad_high)
+{
+    std::string tag = "p" + std::to_string(index) + "_";
+    // a run that ended on its time limit has not settled, and its transition may be cut short
+    double rise_reached = measure(log, tag + "rise_reached");
+    double fall_reached = measure(log, tag + "fall_reached");
+    if (rise_reached < 0.95 * pad_high || fall_reached > 0.05 * pad_high)
+        throw std::runtime_error("point " + std::to_string(index) + " did not settle: PAD reached " +
+                                 exact_number(rise_reached) + " V rising and " + exact_number(fall_reached) +
+                                 " V falling");
+    PadArcPoint result;
+    result.point = point;
+    result.cell_rise = positive_measure(log, tag + "cell_rise");
+    result.rise_transition = positive_measure(log, tag + "rise_transition");
+    result.cell_fall = positive_measure(log, tag + "cell_fall");
+    result.fall_transition = positive_measure(log, tag + "fall_transition");
+    return result;
+}
+
+std::vector<PadPinCapacitance> read_pad_pins(const LogSummary& log, const PadPorts& ports, const PadCorner& corner)
+{
+    std::vector<PadPinCapacitance> result;
+    for (std::string pin : {"OUT", "OE_N", "PAD"}) {
+        double swing = pin_high(ports, corner, pin);
+        std::string node = pad_node(pin);
+        // the source's current flows into its positive node, so the pin's charge on a rise is negative
+        double rise = -measure(log, "q_" + node + "_rise") / swing;
+        double fall = measure(log, "q_" + node + "_fall") / swing;
+        if (!(rise > 0.0) || !(fall > 0.0))
+            throw std::runtime_error("pin " + pin + " has a capacitance that is not positive: rise " +
+                                     exact_number(rise) + " F, fall " + exact_number(fall) + " F");
+        result.push_back({pin, rise, fall});
+    }
+    return result;
+}
+
+}

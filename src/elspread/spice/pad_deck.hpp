@@ -1,0 +1,102 @@
+#pragma once
+
+#include "elspread/spice/playback.hpp"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace elspread {
+
+// A port of the pad in the mode the benches use, from the port list (decks/CELL.ports).
+struct PadPort {
+    std::string name;
+    std::string role;
+    std::string level;
+};
+
+struct PadPorts {
+    std::string cell;
+    std::vector<PadPort> ports;
+    const PadPort& find(const std::string& name) const;
+};
+
+// Reads a port list: `NAME supply`, `NAME tie SUPPLY`, `NAME pin SUPPLY` or `NAME open`, with `*`
+// comment lines. A line of another form, a repeated port, or a tie or pin naming no supply of the list
+// fails with the file and line.
+PadPorts read_pad_ports(const std::string& path, const std::string& cell);
+
+// The port order of a subcircuit as its .subckt card gives it. A netlist without the subcircuit fails.
+std::vector<std::string> subcircuit_ports(const std::string& netlist_path, const std::string& cell);
+
+// One corner as the benches simulate it: the models, the temperature, each supply's voltage, and the
+// thresholds as shares of the swing.
+struct PadCorner {
+    std::string name;
+    std::string models;
+    std::string section;
+    double temperature = 25.0;
+    std::map<std::string, double> supplies;
+    double input_threshold = 0.5;
+    double output_threshold = 0.5;
+    double slew_lower = 0.2;
+    double slew_upper = 0.8;
+};
+
+struct PadPoint {
+    double slew = 0.0;
+    double load = 0.0;
+};
+
+// The bench's timing, in seconds: the settled start before each edge, the maximum step, and the limit
+// of a run that never reaches its stop condition.
+struct PadTiming {
+    double start = 0.5e-9;
+    double step = 50e-12;
+    double limit = 200e-9;
+};
+
+std::string pad_node(const std::string& port);
+
+// The supply and tie sources, and the instance line with every port on its node.
+std::string pad_supplies(const PadPorts& ports, const PadCorner& corner);
+std::string pad_instance(const PadPorts& ports, const std::vector<std::string>& order);
+
+// Two runs a point, a rise and a fall of OUT, each stopping once PAD is within 5% of its final rail. The
+// runs set the load and the ramp with alter, because alterparam needs a reset, which re-loads the pad's
+// circuit (about 18 s a time in a probe, against 0.5 s for alter and a new operating point).
+std::string pad_out_runs(const std::vector<std::pair<int, PadPoint>>& points, const PadPorts& ports,
+                         const PadCorner& corner, const PadTiming& timing);
+
+std::string fill_pad_out_deck(const std::string& deck_template, const PadPorts& ports, const PadCorner& corner,
+                              const std::string& netlist, const std::vector<std::string>& order,
+                              const std::string& runs);
+
+std::string fill_pad_pins_deck(const std::string& deck_template, const PadPorts& ports, const PadCorner& corner,
+                               const std::string& netlist, const std::vector<std::string>& order);
+
+// The level of a pin's own supply at the corner.
+double pin_high(const PadPorts& ports, const PadCorner& corner, const std::string& pin);
+
+struct PadArcPoint {
+    PadPoint point;
+    double cell_rise = 0.0;
+    double rise_transition = 0.0;
+    double cell_fall = 0.0;
+    double fall_transition = 0.0;
+};
+
+struct PadPinCapacitance {
+    std::string pin;
+    double rise = 0.0;
+    double fall = 0.0;
+};
+
+// The measures of point `index` from a worker's log. A missing or non-positive measure, or an edge whose
+// PAD did not come within 5% of its rail before the run's limit, fails.
+PadArcPoint read_pad_point(const LogSummary& log, int index, const PadPoint& point, double pad_high);
+
+// The pin capacitances of the pins deck (OUT, OE_N and PAD), charge over swing.
+std::vector<PadPinCapacitance> read_pad_pins(const LogSummary& log, const PadPorts& ports, const PadCorner& corner);
+
+}
