@@ -22,4 +22,6 @@ int run_transient(const Options& options);
 int run_transient_flattest(const Options& options);
 int run_transient_check(const Options& options);
 
+int run_pad_netlist(const Options& options);
+
 }

@@ -27,6 +27,7 @@ int main(int argc, char** argv)
         if (options.command == "transient") return run_transient(options);
         if (options.command == "transient-check") return run_transient_check(options);
         if (options.command == "transient-flattest") return run_transient_flattest(options);
+        if (options.command == "pad-netlist") return run_pad_netlist(options);
         throw InputError("unknown command '" + options.command + "'\n" + usage);
     } catch (const std::exception& error) {
         std::cout.flush();

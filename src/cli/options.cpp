@@ -36,6 +36,7 @@ const char* usage =
     "                 --dir DIR [--parts P] [--alone N] [--s0 S[,S...]]\n"
     "       elspread transient-flattest DIR...\n"
     "       elspread transient-check DIR... [--ungated LINE.BASIS[,...] --pending FILE]\n"
+    "       elspread pad-netlist --kit SPICE --cell NAME -o OUT.spice\n"
     "   the segment basis: --basis segments --edge SECONDS in place of --order, with reduce, passivity,\n"
     "   playback, playback-check, montecarlo and transient\n";
 
@@ -103,6 +104,10 @@ Options parse_arguments(int argc, char** argv)
             options.ungated = value();
         } else if (word == "--pending") {
             options.pending = value();
+        } else if (word == "--kit") {
+            options.kit = value();
+        } else if (word == "--cell") {
+            options.cell = value();
         } else if (word == "--transient-template") {
             options.transient_template = value();
         } else if (word == "--sample-template") {
@@ -122,6 +127,12 @@ Options parse_arguments(int argc, char** argv)
         } else {
             options.lines.push_back(word);
         }
+    }
+    if (options.command == "pad-netlist") {
+        if (!options.lines.empty()) throw InputError("pad-netlist takes no line file");
+        if (options.kit.empty() || options.cell.empty() || options.output.empty())
+            throw InputError("pad-netlist needs --kit SPICE, --cell NAME and -o FILE");
+        return options;
     }
     if (options.lines.empty()) throw InputError("no line file given\n" + std::string(usage));
     if (options.command == "transient-check" || options.command == "transient-flattest") return options;

@@ -27,6 +27,8 @@ struct Options {
     std::string basis = "spmor";
     int count = 0;
     long long seed = -1;
+    std::string kit;
+    std::string cell;
 };
 
 extern const char* usage;

@@ -2,7 +2,7 @@
 
 Elspread re-times sky130 I/O paths at wire-spread and temperature corners that the kit's sky130_fd_io Liberty does not cover. Its engine is the structure-preserving parameterized model-order reduction (SPMOR) of the reference paper, which turns a long RC or RLC net into a small model that keeps each segment's r, c and l as parameters. A corner or a Monte Carlo sample then changes parameters on the small model instead of simulating the full net.
 
-Release 1 is the engine, Release 2 drives the lines with sky130 pads and core cells and times them in OpenSTA, and Release 3 writes pad Liberty. Release 1 is built: the line reader, the affine MNA pair, the block Arnoldi basis, the SPMOR split, the segment basis, the moment and passivity checks, the subcircuit writers, the ngspice playback, the paper's single-bus example, the sampler, the Monte Carlo and the transient gate. The SPMOR model of the paper's bus misses the transient gate and stands on the pending list with its figures, while the segment model of the same bus passes it (reports/transient.md). What is not built yet stands in signoff/pending.
+Release 1 is the engine, Release 2 drives the lines with sky130 pads and core cells and times them in OpenSTA, and Release 3 writes pad Liberty. Release 1 is built: the line reader, the affine MNA pair, the block Arnoldi basis, the SPMOR split, the segment basis, the moment and passivity checks, the subcircuit writers, the ngspice playback, the paper's single-bus example, the sampler, the Monte Carlo and the transient gate. The SPMOR model of the paper's bus misses the transient gate and stands on the pending list with its figures, while the segment model of the same bus passes it (reports/transient.md). Of Release 2, the pad netlist preparation is built (doc/manual.md, Pad netlists). What is not built yet stands in signoff/pending.
 
 ## Commands
 

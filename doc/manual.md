@@ -95,6 +95,7 @@ Before it projects, the split turns each segment's node and branch blocks within
 | `elspread transient LINE MODELS --count N --seed S --rs OHM --cl FARAD --edge SECONDS --dir DIR` | writes the models and the transient decks for N samples (see Transient) |
 | `elspread transient-flattest DIR...` | prints the sample of each folder's flattest crossing, whose floor deck is run beside the first sample's |
 | `elspread transient-check DIR...` | reads the transient logs of each folder and prints the transient figures |
+| `elspread pad-netlist --kit SPICE --cell NAME -o OUT.spice` | writes the pad cell's subcircuits from the kit's sky130_fd_io.spice with the edits of Pad netlists, and prints their counts |
 
 MODEL is `--order R` for the SPMOR basis, or `--basis segments --edge SECONDS` for the segment basis. `passivity` and `montecarlo` take several orders. `transient` takes `--basis spmor,segments --order R --edge SECONDS` to put both reduced models in one deck. `moments`, `response` and `band` judge the SPMOR basis only.
 
@@ -112,6 +113,7 @@ MODEL is `--order R` for the SPMOR basis, or `--basis segments --edge SECONDS` f
 | `--count N`, `--seed S` | the sample count and the seed of the sampler |
 | `--parts P` | ngspice sessions the transient's samples are dealt over (1 by default) |
 | `--alone N` | also writes a deck for each net alone over the first N samples, for the sweep times |
+| `--kit SPICE`, `--cell NAME` | the kit's sky130_fd_io.spice and the pad cell that `pad-netlist` prepares |
 | `--ungated LINE.BASIS[,...]`, `--pending FILE` | reduced models that `transient-check` prints but keeps out of the gate, each of which must have a row release1:transient:LINE.BASIS in FILE |
 
 Every printed line is `name = value`. Lines for one run start with `LINE.orderR.` or `LINE.segments.`, and the last lines give the worst over all runs, with the run it came from. A missing file, a garbled input or a failed solve prints the file and line on standard error and exits with 1, with no figure printed as the worst. A failed solve in `band` or `response` names its frequency, parameter set and order.
@@ -135,6 +137,7 @@ Every printed line is `name = value`. Lines for one run start with `LINE.orderR.
 | `full_rel_err_max` | the same for the written full ladder against the engine's full Z |
 | `dc_messages` | singular-matrix, gmin stepping, source stepping and transient-op messages in both ngspice logs |
 | `band_1pct_mhz_orderR` | the band edge of `band` in MHz |
+| `clamps_swapped`, `resistors_wrapped`, `subcircuits` | the edits `pad-netlist` made and the subcircuits it wrote |
 
 The figures of `transient-check` are in the Transient section.
 
@@ -201,6 +204,22 @@ A floor is taken only where the quarter step at least doubles the accepted time 
 
 `make transient-tune` runs the measured error test, 20 samples of the paper's bus at seed 3201, which no gate uses, through the same decks and check. `make transient-time` times each net of the paper's bus alone over three of those samples on one core.
 
+## Pad netlists
+
+signoff simulates with the kit's combined models, libs.tech/combined/sky130.lib.spice, under which two parts of the kit's pad netlist, libs.ref/sky130_fd_io/spice/sky130_fd_io.spice, do not load. `elspread pad-netlist` therefore writes each pad's own netlist under build/, with two edits, and nothing from the kit is committed.
+
+- The input protection's gate-grounded clamp, XI1 of sky130_fd_io__signal_5_sym_hv_local_5term, is a sky130_fd_pr__esd_nfet_g5v0d10v5 at w = 5.4 um. The combined models bin that device only from w = 17.495 um, so ngspice stops with "could not find a valid modelname". The clamp becomes a sky130_fd_pr__nfet_g5v0d10v5 of the same size. An instance of the ESD device counts as the clamp when its w, read as a number, lies within 1e-9 of 5.4, so w=5.40 counts.
+- sky130_fd_io__top_gpio_ovtv2 places metal resistors as subcircuits, X... sky130_fd_pr__res_generic_m1 and _m2, which neither model set defines as a subcircuit. Each becomes an instance of the wrapper elspread_res_generic_m1 or _m2, one R of that model with w and l passed through, written at the head of the netlist for the layers used. A wrapped instance must give w and l and nothing else.
+
+The netlist holds only the subcircuits the cell reaches, in the kit's order, with a comment line naming the kit line of each edited instance. The edits are counted on the instance lines of those definitions, once for each definition. The command refuses a cell that its table does not hold and a count that differs from the table, and then writes nothing.
+
+| cell | clamps swapped | metal resistors wrapped | subcircuits |
+|---|---|---|---|
+| sky130_fd_io__top_gpiov2 | 1 | 0 | 95 |
+| sky130_fd_io__top_gpio_ovtv2 | 1 | 3 | 126 |
+
+The three resistors are XRI26 and XRI39 (met1) and XRI49 (met2) of sky130_fd_io__gpio_ovtv2_hotswap_i2c_fix_leak_fix. The tests pad_netlist_kit_gpiov2 and pad_netlist_kit_gpio_ovtv2 prepare both pads from the kit under $PDK_ROOT into build/pads, and fail when the kit is missing. Both netlists were loaded by hand in ngspice 45 under the tt corner, with the supplies on and every other port on a named node, and each finished an op with no model or subcircuit error.
+
 ## Benches and rows
 
 | row | figure | bound |
@@ -266,6 +285,7 @@ The dc_matrix row is the project's own, in signoff/elspread.toml. When the dead 
 | parameter_map_shifted | the reduced assembly gives segment i the parameters of segment i + 1 | moments_split, through the unequal means of rlc_far_spread and the other unequal lines |
 | dead_directions_kept | the split keeps the node directions that no reduced branch sees | dc_matrix |
 | parameter_map_shifted_monte_carlo | the same shifted map as parameter_map_shifted | monte_carlo_sigma, because on rlc_far_spread at 1 MHz the shift hides inside the paired row |
+| pad_output_length_doubled | the pad netlist preparation doubles l of gpiov2's strong output drivers, Xndrv_q0 of sky130_fd_io__com_pddrvr_unit_2_5 and Xpdrv_q0 of sky130_fd_io__gpio_pudrvr_unit_2_5 | no row yet, since no bench simulates the pad output stage; it stands on the pending list |
 
 The architecture planned a third entry of the shifted map on the transient rows. It is not kept, because it would run the transient bench a second time in CI, and the moment and Monte Carlo rows already catch the shift.
 
