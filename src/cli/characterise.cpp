@@ -114,7 +114,7 @@ int run_pad_decks(int argc, char** argv)
 {
     Named named = named_arguments(argc, argv,
                                   {"--cell", "--netlist", "--ports", "--kit", "--models", "--section", "--slews",
-                                   "--loads", "--workers", "--dir", "--template", "--pins-template"},
+                                   "--loads", "--workers", "--dir", "--template", "--pins-template", "--pins"},
                                   {"--cell", "--netlist", "--ports", "--kit", "--models", "--section", "--slews",
                                    "--loads", "--workers", "--dir"});
     std::string cell = named["--cell"];
@@ -128,6 +128,8 @@ int run_pad_decks(int argc, char** argv)
     std::string pins_template = read_text(named.count("--pins-template") ? named["--pins-template"] : "decks/pad_pins.sp");
     std::string netlist = std::filesystem::absolute(named["--netlist"]).string();
     std::string folder = named["--dir"];
+    std::string with_pins = named.count("--pins") ? named["--pins"] : "yes";
+    if (with_pins != "yes" && with_pins != "no") throw InputError("--pins takes yes or no, not '" + with_pins + "'");
 
     // grid points, dealt to the workers in turn
     std::vector<std::vector<std::pair<int, PadPoint>>> shares(workers);
@@ -136,6 +138,7 @@ int run_pad_decks(int argc, char** argv)
     settings << "corner = " << corner.name << "\n";
     settings << "pad_high = " << exact_number(pin_high(ports, corner, "PAD")) << "\n";
     settings << "workers = " << workers << "\n";
+    settings << "pins = " << with_pins << "\n";
     int index = 0;
     for (double slew : slews)
         for (double load : loads) {
@@ -146,6 +149,9 @@ int run_pad_decks(int argc, char** argv)
         }
     settings << "points = " << index << "\n";
 
+    // each run folder takes the kit's initialisation beside its models, as the kit asks, which is what
+    // signoff's own runs read too
+    std::string spinit = read_text((std::filesystem::path(named["--models"]).parent_path() / "spinit").string());
     std::filesystem::create_directories(folder);
     PadTiming timing;
     for (int worker = 0; worker < workers; ++worker) {
@@ -154,9 +160,13 @@ int run_pad_decks(int argc, char** argv)
         std::filesystem::create_directories(folder + "/worker" + std::to_string(worker));
         write_file(folder + "/worker" + std::to_string(worker) + "/deck.sp",
                    fill_pad_out_deck(out_template, ports, corner, netlist, order, runs));
+        write_file(folder + "/worker" + std::to_string(worker) + "/.spiceinit", spinit);
     }
-    std::filesystem::create_directories(folder + "/pins");
-    write_file(folder + "/pins/deck.sp", fill_pad_pins_deck(pins_template, ports, corner, netlist, order));
+    if (with_pins == "yes") {
+        std::filesystem::create_directories(folder + "/pins");
+        write_file(folder + "/pins/deck.sp", fill_pad_pins_deck(pins_template, ports, corner, netlist, order));
+        write_file(folder + "/pins/.spiceinit", spinit);
+    }
     write_file(folder + "/settings.txt", settings.str());
     print("points", index);
     return 0;
@@ -196,17 +206,51 @@ int run_pad_measures(int argc, char** argv)
             << exact_number(measured.rise_transition) << "," << exact_number(measured.cell_fall) << ","
             << exact_number(measured.fall_transition) << "\n";
     }
-    LogSummary pins_log = read_log(folder + "/pins/deck.log");
-    std::ostringstream pins;
-    pins << "pin,rise_capacitance_f,fall_capacitance_f\n";
-    for (const auto& pin : read_pad_pins(pins_log, ports, corner)) {
-        pins << pin.pin << "," << exact_number(pin.rise) << "," << exact_number(pin.fall) << "\n";
-        print("capacitance_" + pin.pin + "_f", 0.5 * (pin.rise + pin.fall));
+    if (setting(settings, path, "pins") == "yes") {
+        LogSummary pins_log = read_log(folder + "/pins/deck.log");
+        dc_messages += pins_log.dc_messages;
+        std::ostringstream pins;
+        pins << "pin,rise_capacitance_f,fall_capacitance_f\n";
+        for (const auto& pin : read_pad_pins(pins_log, ports, corner)) {
+            pins << pin.pin << "," << exact_number(pin.rise) << "," << exact_number(pin.fall) << "\n";
+            print("capacitance_" + pin.pin + "_f", 0.5 * (pin.rise + pin.fall));
+        }
+        write_file(folder + "/pins.csv", pins.str());
     }
     write_file(folder + "/arc.csv", arc.str());
-    write_file(folder + "/pins.csv", pins.str());
     print("points", points);
-    print("dc_messages", dc_messages + pins_log.dc_messages);
+    print("dc_messages", dc_messages);
+    return 0;
+}
+
+}
+
+namespace elspread::cli {
+
+int run_pad_deviation(int argc, char** argv)
+{
+    Named named = named_arguments(argc, argv, {"--prepared", "--kit"}, {"--prepared", "--kit"});
+    std::vector<PadArcPoint> prepared = read_arc_table(named["--prepared"] + "/arc.csv");
+    std::vector<PadArcPoint> kit = read_arc_table(named["--kit"] + "/arc.csv");
+    if (prepared.size() != 1 || kit.size() != 1 || prepared[0].point.slew != kit[0].point.slew ||
+        prepared[0].point.load != kit[0].point.load)
+        throw InputError("the deviation compares one point, the same in both runs");
+    const PadArcPoint& ours = prepared[0];
+    const PadArcPoint& theirs = kit[0];
+    std::vector<std::pair<std::string, std::pair<double, double>>> figures = {
+        {"cell_rise", {ours.cell_rise, theirs.cell_rise}},
+        {"rise_transition", {ours.rise_transition, theirs.rise_transition}},
+        {"cell_fall", {ours.cell_fall, theirs.cell_fall}},
+        {"fall_transition", {ours.fall_transition, theirs.fall_transition}}};
+    double worst = 0.0;
+    for (const auto& [name, pair] : figures) {
+        double difference = (pair.first - pair.second) / pair.second;
+        print(name + "_prepared_ns", pair.first * 1e9);
+        print(name + "_kit_ns", pair.second * 1e9);
+        print(name + "_rel_diff", difference);
+        worst = std::max(worst, std::abs(difference));
+    }
+    print("rel_diff_max", worst);
     return 0;
 }
 

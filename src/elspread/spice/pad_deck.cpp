@@ -293,6 +293,43 @@ PadArcPoint read_pad_point(const LogSummary& log, int index, const PadPoint& poi
     return result;
 }
 
+std::vector<PadArcPoint> read_arc_table(const std::string& path)
+{
+    std::ifstream input(path);
+    if (!input) throw InputError(path + ":0: cannot open the arc table");
+    std::string raw;
+    if (!std::getline(input, raw) || raw != "slew_s,load_f,cell_rise_s,rise_transition_s,cell_fall_s,fall_transition_s")
+        throw InputError(path + ":1: expected the header slew_s,load_f,cell_rise_s,rise_transition_s,cell_fall_s,fall_transition_s");
+    std::vector<PadArcPoint> points;
+    int line_number = 1;
+    while (std::getline(input, raw)) {
+        ++line_number;
+        std::istringstream cells(raw);
+        std::vector<double> values;
+        std::string cell;
+        while (std::getline(cells, cell, ',')) {
+            char* end = nullptr;
+            double value = std::strtod(cell.c_str(), &end);
+            if (cell.empty() || *end != '\0' || !(value > 0.0)) {
+                values.clear();
+                break;
+            }
+            values.push_back(value);
+        }
+        if (values.size() != 6)
+            throw InputError(path + ":" + std::to_string(line_number) + ": expected six positive numbers");
+        PadArcPoint point;
+        point.point = {values[0], values[1]};
+        point.cell_rise = values[2];
+        point.rise_transition = values[3];
+        point.cell_fall = values[4];
+        point.fall_transition = values[5];
+        points.push_back(point);
+    }
+    if (points.empty()) throw InputError(path + ":0: the arc table has no point");
+    return points;
+}
+
 std::vector<PadPinCapacitance> read_pad_pins(const LogSummary& log, const PadPorts& ports, const PadCorner& corner)
 {
     std::vector<PadPinCapacitance> result;

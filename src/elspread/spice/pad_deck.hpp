@@ -96,6 +96,10 @@ struct PadPinCapacitance {
 // PAD did not come within 5% of its rail before the run's limit, fails.
 PadArcPoint read_pad_point(const LogSummary& log, int index, const PadPoint& point, double pad_high);
 
+// The grid of a characterisation as pad-measures writes it into arc.csv. A missing file, a header of
+// other columns, or a row that is not six positive numbers fails with the file and line.
+std::vector<PadArcPoint> read_arc_table(const std::string& path);
+
 // The pin capacitances of the pins deck (OUT, OE_N and PAD), charge over swing.
 std::vector<PadPinCapacitance> read_pad_pins(const LogSummary& log, const PadPorts& ports, const PadCorner& corner);
 

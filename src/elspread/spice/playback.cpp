@@ -205,7 +205,10 @@ LogSummary parse_log(const std::string& text, const std::string& name)
         // the kit's combined models give the metal resistor models a tref that ngspice does not know
         std::regex(R"(^Warning: Model issue on line [0-9]+ :$)"),
         std::regex(R"(^  \.model sky130_fd_pr__res_generic_m[0-9] r tc1= .*$)"),
-        std::regex(R"(^unrecognized parameter \(tref\) - ignored$)")};
+        std::regex(R"(^unrecognized parameter \(tref\) - ignored$)"),
+        // the kit's initialisation file asks for HSPICE compatibility, which brings these two notes
+        std::regex(R"(^option SCALE: Scale is set to 1e-06 for instance and model parameters$)"),
+        std::regex(R"(^Warning: m=xx on \.subckt line will override multiplier m hierarchy!$)")};
     static const std::regex dc_message(R"((singular matrix|gmin step|source step|transient op))", std::regex::icase);
     static const std::regex measure(R"(^\s*([A-Za-z_][A-Za-z0-9_()]*)\s*=\s*([-+0-9.eE]+)(\s.*)?$)");
     static const std::regex progress(R"(\s*Reference value :\s*[-+0-9.eE]+|\r)");
