@@ -25,5 +25,8 @@ int run_transient_check(const Options& options);
 int run_pad_netlist(const Options& options);
 int run_pad_decks(int argc, char** argv);
 int run_pad_measures(int argc, char** argv);
+int run_corners(const Options& options);
+int run_pad_liberty(const Options& options);
+int run_pad_median(const Options& options);
 
 }

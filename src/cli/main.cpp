@@ -31,6 +31,9 @@ int main(int argc, char** argv)
         if (options.command == "transient-check") return run_transient_check(options);
         if (options.command == "transient-flattest") return run_transient_flattest(options);
         if (options.command == "pad-netlist") return run_pad_netlist(options);
+        if (options.command == "corners") return run_corners(options);
+        if (options.command == "pad-liberty") return run_pad_liberty(options);
+        if (options.command == "pad-median") return run_pad_median(options);
         throw InputError("unknown command '" + options.command + "'\n" + usage);
     } catch (const std::exception& error) {
         std::cout.flush();

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -29,6 +30,10 @@ struct Options {
     long long seed = -1;
     std::string kit;
     std::string cell;
+    std::string measures;
+    std::string ours;
+    std::optional<std::string> when;
+    std::optional<std::string> no_arc;
 };
 
 extern const char* usage;

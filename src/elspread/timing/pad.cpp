@@ -1,0 +1,224 @@
+#include "elspread/timing/pad.hpp"
+
+#include "elspread/reduction/line.hpp"
+#include "elspread/timing/header.hpp"
+#include "elspread/timing/table.hpp"
+
+#include <algorithm>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
+
+namespace elspread {
+
+const char* const pad_pin_name = "PAD";
+const char* const data_pin_name = "OUT";
+const char* const enable_pin_name = "OE_N";
+
+namespace {
+
+const char* const arc_header = "slew_s,load_f,cell_rise_s,rise_transition_s,cell_fall_s,fall_transition_s";
+const char* const pins_header = "pin,rise_capacitance_f,fall_capacitance_f";
+
+struct CsvRow {
+    int line_number = 0;
+    std::vector<std::string> fields;
+};
+
+struct Csv {
+    std::vector<CsvRow> rows;
+    int last_line_number = 0;
+};
+
+std::string trimmed(const std::string& text)
+{
+    size_t first = text.find_first_not_of(" \t\r");
+    if (first == std::string::npos) return "";
+    size_t last = text.find_last_not_of(" \t\r");
+    return text.substr(first, last - first + 1);
+}
+
+Csv read_csv(const std::string& path, const std::string& header)
+{
+    std::ifstream input(path);
+    if (!input) throw InputError(path + ":0: cannot open the file");
+    Csv csv;
+    std::string raw;
+    size_t columns = std::count(header.begin(), header.end(), ',') + 1;
+    while (std::getline(input, raw)) {
+        int line_number = ++csv.last_line_number;
+        std::string line = trimmed(raw);
+        if (line_number == 1) {
+            if (line != header) input_failure(path, 1, "the header is not '" + header + "'");
+            continue;
+        }
+        if (line.empty()) continue;
+        CsvRow row{line_number, {}};
+        std::stringstream stream(line);
+        std::string field;
+        while (std::getline(stream, field, ',')) row.fields.push_back(trimmed(field));
+        if (line.back() == ',') row.fields.push_back("");
+        if (row.fields.size() != columns)
+            input_failure(path, line_number,
+                          "expected " + std::to_string(columns) + " fields, found " + std::to_string(row.fields.size()));
+        csv.rows.push_back(row);
+    }
+    if (csv.last_line_number == 0) input_failure(path, 1, "the header is not '" + header + "'");
+    return csv;
+}
+
+double field_number(const std::string& path, const CsvRow& row, size_t column, const std::string& name)
+{
+    double value = 0.0;
+    if (!parse_liberty_number(row.fields[column], value))
+        input_failure(path, row.line_number, name + " '" + row.fields[column] + "' is not a number");
+    return value;
+}
+
+PadPin kit_pin(const Liberty& kit, const LibertyGroup& cell, const std::string& name)
+{
+    const LibertyGroup& pin = find_pin(kit, cell, name);
+    return PadPin{name, simple_value(kit.file, pin, "related_power_pin"), simple_value(kit.file, pin, "related_ground_pin"),
+                  0.0, 0.0};
+}
+
+}
+
+PadCell kit_pad_cell(const Liberty& kit, const std::string& cell_name)
+{
+    const LibertyGroup& cell = find_cell(kit, cell_name);
+    PadCell pad_cell;
+    pad_cell.name = cell_name;
+    pad_cell.area = number_value(kit.file, cell, "area");
+    for (const LibertyGroup* pg_pin : cell.children("pg_pin")) {
+        PgPin supply{pg_pin->name(), simple_value(kit.file, *pg_pin, "voltage_name"),
+                     simple_value(kit.file, *pg_pin, "pg_type")};
+        if (supply.type != "primary_power" && supply.type != "primary_ground")
+            input_failure(kit.file, pg_pin->attribute("pg_type")->line_number,
+                          "pg_pin '" + supply.name + "' has pg_type '" + supply.type +
+                              "', not primary_power or primary_ground");
+        pad_cell.pg_pins.push_back(supply);
+    }
+    if (pad_cell.pg_pins.empty()) input_failure(kit.file, cell.line_number, "cell '" + cell_name + "' has no pg_pin");
+    pad_cell.inputs = {kit_pin(kit, cell, data_pin_name), kit_pin(kit, cell, enable_pin_name)};
+    pad_cell.pad = kit_pin(kit, cell, pad_pin_name);
+    return pad_cell;
+}
+
+PadArc read_arc_measures(const std::string& path)
+{
+    static const char* const names[] = {"slew_s",      "load_f",           "cell_rise_s", "rise_transition_s",
+                                        "cell_fall_s", "fall_transition_s"};
+    Csv csv = read_csv(path, arc_header);
+    std::map<std::pair<double, double>, std::pair<int, std::vector<double>>> points;
+    std::set<double> slews;
+    std::set<double> loads;
+    for (const CsvRow& row : csv.rows) {
+        std::vector<double> numbers;
+        for (size_t column = 0; column < 6; ++column) numbers.push_back(field_number(path, row, column, names[column]));
+        if (!(numbers[0] > 0.0)) input_failure(path, row.line_number, "slew_s must be positive");
+        if (numbers[1] < 0.0) input_failure(path, row.line_number, "load_f must not be negative");
+        for (size_t column = 2; column < 6; ++column)
+            if (!(numbers[column] > 0.0))
+                input_failure(path, row.line_number, std::string(names[column]) + " must be positive");
+        auto inserted = points.insert({{numbers[0], numbers[1]}, {row.line_number, numbers}});
+        if (!inserted.second)
+            input_failure(path, row.line_number,
+                          "slew_s " + precise_number(numbers[0]) + " and load_f " + precise_number(numbers[1]) +
+                              " given twice (first on line " + std::to_string(inserted.first->second.first) + ")");
+        slews.insert(numbers[0]);
+        loads.insert(numbers[1]);
+    }
+    if (slews.size() < 2 || loads.size() < 2)
+        input_failure(path, csv.last_line_number, "the grid needs two slews and two loads at least");
+
+    PadArc arc;
+    arc.slews.assign(slews.begin(), slews.end());
+    arc.loads.assign(loads.begin(), loads.end());
+    for (Eigen::MatrixXd* table : {&arc.cell_rise, &arc.rise_transition, &arc.cell_fall, &arc.fall_transition})
+        table->resize(arc.slews.size(), arc.loads.size());
+    for (size_t row = 0; row < arc.slews.size(); ++row)
+        for (size_t column = 0; column < arc.loads.size(); ++column) {
+            auto found = points.find({arc.slews[row], arc.loads[column]});
+            if (found == points.end())
+                input_failure(path, csv.last_line_number,
+                              "the grid has no row for slew_s " + precise_number(arc.slews[row]) + " and load_f " +
+                                  precise_number(arc.loads[column]));
+            const std::vector<double>& numbers = found->second.second;
+            arc.cell_rise(row, column) = numbers[2];
+            arc.rise_transition(row, column) = numbers[3];
+            arc.cell_fall(row, column) = numbers[4];
+            arc.fall_transition(row, column) = numbers[5];
+        }
+    return arc;
+}
+
+void read_pin_capacitances(const std::string& path, PadCell& cell)
+{
+    Csv csv = read_csv(path, pins_header);
+    std::map<std::string, PadPin*> pins;
+    for (PadPin& pin : cell.inputs) pins[pin.name] = &pin;
+    pins[cell.pad.name] = &cell.pad;
+    std::map<std::string, int> seen;
+    for (const CsvRow& row : csv.rows) {
+        const std::string& name = row.fields[0];
+        auto pin = pins.find(name);
+        if (pin == pins.end()) input_failure(path, row.line_number, "unknown pin '" + name + "'");
+        auto first = seen.find(name);
+        if (first != seen.end())
+            input_failure(path, row.line_number,
+                          "pin '" + name + "' given twice (first on line " + std::to_string(first->second) + ")");
+        seen[name] = row.line_number;
+        pin->second->rise_capacitance = field_number(path, row, 1, "rise_capacitance_f");
+        pin->second->fall_capacitance = field_number(path, row, 2, "fall_capacitance_f");
+        if (!(pin->second->rise_capacitance > 0.0) || !(pin->second->fall_capacitance > 0.0))
+            input_failure(path, row.line_number, "the capacitances of pin '" + name + "' must be positive");
+    }
+    for (const auto& pin : pins)
+        if (!seen.count(pin.first)) input_failure(path, csv.last_line_number, "no row for pin '" + pin.first + "'");
+}
+
+double pin_capacitance(const Liberty& liberty, const LibertyHeader& header, const std::string& cell, const std::string& pin,
+                       const std::string& edge)
+{
+    const LibertyGroup& group = find_pin(liberty, find_cell(liberty, cell), pin);
+    std::string name = group.attribute(edge + "_capacitance") ? edge + "_capacitance" : "capacitance";
+    return number_value(liberty.file, group, name) * header.capacitance_scale;
+}
+
+std::vector<TableComparison> compare_with_kit(const Liberty& ours, const Liberty& kit, const std::string& cell,
+                                              const std::string& when)
+{
+    LibertyHeader our_header = read_header(ours);
+    LibertyHeader kit_header = read_header(kit);
+    TimingArc our_arc = read_timing_arc(ours, our_header, {cell, pad_pin_name, data_pin_name, "combinational", ""});
+    TimingArc kit_arc = read_timing_arc(kit, kit_header, {cell, pad_pin_name, data_pin_name, "combinational", when});
+    struct Pair {
+        const TimingTable* ours;
+        const TimingTable* kit;
+        const char* edge;
+    };
+    const Pair pairs[] = {{&our_arc.cell_rise, &kit_arc.cell_rise, "rise"},
+                          {&our_arc.rise_transition, &kit_arc.rise_transition, "rise"},
+                          {&our_arc.cell_fall, &kit_arc.cell_fall, "fall"},
+                          {&our_arc.fall_transition, &kit_arc.fall_transition, "fall"}};
+    std::vector<TableComparison> comparisons;
+    for (const Pair& pair : pairs) {
+        const TimingTable* our_table = pair.ours;
+        const TimingTable* kit_table = pair.kit;
+        double our_pad = pin_capacitance(ours, our_header, cell, pad_pin_name, pair.edge);
+        double kit_pad = pin_capacitance(kit, kit_header, cell, pad_pin_name, pair.edge);
+        TableComparison comparison{our_table->kind, {}, {}};
+        for (size_t row = 0; row < our_table->slews.size(); ++row)
+            for (size_t column = 0; column < our_table->loads.size(); ++column) {
+                double external = our_table->loads[column] - our_pad;
+                comparison.ours.push_back(our_table->values(row, column));
+                comparison.kit.push_back(interpolate(*kit_table, our_table->slews[row], external + kit_pad));
+            }
+        comparisons.push_back(comparison);
+    }
+    return comparisons;
+}
+
+}

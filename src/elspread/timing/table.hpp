@@ -1,0 +1,54 @@
+#pragma once
+
+#include "elspread/timing/header.hpp"
+#include "elspread/timing/liberty.hpp"
+
+#include <Eigen/Dense>
+
+#include <string>
+#include <vector>
+
+namespace elspread {
+
+// A delay or transition table in SI units: values(i, j) at slews[i] seconds and loads[j] farads.
+struct TimingTable {
+    std::string kind;
+    std::vector<double> slews;
+    std::vector<double> loads;
+    Eigen::MatrixXd values;
+    std::string file;
+    int line_number = 0;
+};
+
+struct TimingArc {
+    TimingTable cell_rise;
+    TimingTable rise_transition;
+    TimingTable cell_fall;
+    TimingTable fall_transition;
+    std::string file;
+    int line_number = 0;
+};
+
+// The timing group of a cell's pin picked by related_pin, timing_type (combinational when the group
+// names none) and `when`, compared after collapse_spaces; an empty `when` picks a group without one.
+struct ArcChoice {
+    std::string cell;
+    std::string pin;
+    std::string related_pin;
+    std::string timing_type;
+    std::string when;
+};
+
+std::string collapse_spaces(const std::string& text);
+
+// Reads the four tables of the chosen group. A table over a template whose variables are not
+// input_net_transition and total_output_net_capacitance, in either order, is refused, and so are a
+// group that matches twice or not at all and a table with fewer than two points on an axis.
+TimingArc read_timing_arc(const Liberty& liberty, const LibertyHeader& header, const ArcChoice& choice);
+
+// Bilinear interpolation inside the table. A point outside either index range fails, naming the point
+// and the range; a point within range_tolerance of the range's width past an edge is taken as on it.
+constexpr double range_tolerance = 1e-9;
+double interpolate(const TimingTable& table, double slew, double load);
+
+}

@@ -1,0 +1,376 @@
+#include "elspread/reduction/line.hpp"
+#include "elspread/timing/header.hpp"
+#include "elspread/timing/liberty.hpp"
+#include "elspread/timing/liberty_writer.hpp"
+#include "elspread/timing/pad.hpp"
+#include "elspread/timing/table.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <unistd.h>
+
+namespace elspread {
+namespace {
+
+const std::string fixture = std::string(ELSPREAD_SOURCE_DIR) + "/tests/fixtures/gpiov2_tt_header_and_arc.lib";
+const std::string picoseconds = std::string(ELSPREAD_SOURCE_DIR) + "/tests/cases/liberty/picoseconds.lib";
+const std::string measures = std::string(ELSPREAD_SOURCE_DIR) + "/tests/cases/pad_measures/";
+const std::string kit_cell = "sky130_fd_io__top_gpiov2";
+const std::string kit_when = "( !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW )";
+const std::string arc_header = "slew_s,load_f,cell_rise_s,rise_transition_s,cell_fall_s,fall_transition_s\n";
+const std::string pins_header = "pin,rise_capacitance_f,fall_capacitance_f\n";
+
+class ScratchFolder {
+public:
+    ScratchFolder() : path_(std::filesystem::temp_directory_path() / ("elspread_pad_test_" + std::to_string(getpid())))
+    {
+        std::filesystem::create_directories(path_);
+    }
+    ~ScratchFolder() { std::filesystem::remove_all(path_); }
+
+    std::string file(const std::string& name, const std::string& text) const
+    {
+        std::string path = (path_ / name).string();
+        std::ofstream(path) << text;
+        return path;
+    }
+
+private:
+    std::filesystem::path path_;
+};
+
+std::string text_of(const std::string& path)
+{
+    std::ifstream input(path);
+    std::stringstream buffer;
+    buffer << input.rdbuf();
+    return buffer.str();
+}
+
+template <typename Read>
+void expect_refused(Read read, const std::string& message_part)
+{
+    try {
+        read();
+        ADD_FAILURE() << "accepted, expected '" << message_part << "'";
+    } catch (const InputError& error) {
+        EXPECT_NE(std::string(error.what()).find(message_part), std::string::npos) << error.what();
+    }
+}
+
+void set_capacitances(PadCell& cell)
+{
+    cell.inputs[0].rise_capacitance = 3.7418e-14;
+    cell.inputs[0].fall_capacitance = 3.6167e-14;
+    cell.inputs[1].rise_capacitance = 2.5205e-14;
+    cell.inputs[1].fall_capacitance = 2.4019e-14;
+    cell.pad.rise_capacitance = 1.0e-12;
+    cell.pad.fall_capacitance = 1.2e-12;
+}
+
+// every entry differs, so a transposed or shifted table shows
+PadArc example_arc()
+{
+    PadArc arc;
+    arc.slews = {1e-11, 5e-10, 1.5e-9};
+    arc.loads = {0.0, 1e-12, 1e-11, 5e-11};
+    Eigen::MatrixXd* tables[] = {&arc.cell_rise, &arc.rise_transition, &arc.cell_fall, &arc.fall_transition};
+    for (int kind = 0; kind < 4; ++kind) {
+        tables[kind]->resize(3, 4);
+        for (int row = 0; row < 3; ++row)
+            for (int column = 0; column < 4; ++column)
+                (*tables[kind])(row, column) = 1e-9 * (3.0 + kind + 0.31 * row + 0.173 * column * column + 0.0123 * row * column);
+    }
+    return arc;
+}
+
+PadCell example_cell(const Liberty& kit)
+{
+    PadCell cell = kit_pad_cell(kit, kit_cell);
+    set_capacitances(cell);
+    cell.arc = example_arc();
+    return cell;
+}
+
+void expect_relative(double value, double expected, const std::string& where)
+{
+    EXPECT_NEAR(value, expected, 1e-6 * std::abs(expected)) << where;
+}
+
+TEST(KitPadCell, TakesAreaSuppliesAndRelatedPinsFromTheKit)
+{
+    PadCell cell = kit_pad_cell(read_liberty_file(fixture), kit_cell);
+    EXPECT_EQ(cell.name, kit_cell);
+    EXPECT_EQ(cell.area, 15000.0);
+    ASSERT_EQ(cell.pg_pins.size(), 10u);
+    EXPECT_EQ(cell.pg_pins.front().name, "VDDA");
+    EXPECT_EQ(cell.pg_pins.front().voltage_name, "VDDA");
+    EXPECT_EQ(cell.pg_pins.front().type, "primary_power");
+    EXPECT_EQ(cell.pg_pins.back().name, "VSSIO");
+    EXPECT_EQ(cell.pg_pins.back().type, "primary_ground");
+    ASSERT_EQ(cell.inputs.size(), 2u);
+    EXPECT_EQ(cell.inputs[0].name, "OUT");
+    EXPECT_EQ(cell.inputs[0].related_power_pin, "VCCHIB");
+    EXPECT_EQ(cell.inputs[1].name, "OE_N");
+    EXPECT_EQ(cell.inputs[1].related_ground_pin, "VSSD");
+    EXPECT_EQ(cell.pad.related_power_pin, "VDDIO");
+    EXPECT_EQ(cell.pad.related_ground_pin, "VSSIO");
+    EXPECT_FALSE(cell.arc);
+}
+
+TEST(KitPadCell, RefusesWrongCellsAndSupplies)
+{
+    Liberty kit = read_liberty_file(fixture);
+    expect_refused([&] { kit_pad_cell(kit, "nokit__top_gpiov2"); }, "gpiov2_tt_header_and_arc.lib:18: library "
+                                                                    "'sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30' has no cell 'nokit__top_gpiov2'");
+    std::string text = text_of(fixture);
+    text.replace(text.find("\"primary_power\""), 15, "\"backup_power\"");
+    expect_refused([&] { kit_pad_cell(parse_liberty_text(text, "kit.lib"), kit_cell); },
+                   "kit.lib:68: pg_pin 'VDDA' has pg_type 'backup_power', not primary_power or primary_ground");
+    expect_refused([&] { kit_pad_cell(read_liberty_file(picoseconds), kit_cell); }, "picoseconds.lib:36: cell "
+                                                                                     "'sky130_fd_io__top_gpiov2' has no pg_pin");
+}
+
+TEST(PadLiberty, RoundTripKeepsEveryEntry)
+{
+    Liberty kit = read_liberty_file(fixture);
+    LibertyHeader kit_header = read_header(kit);
+    PadCell cell = example_cell(kit);
+    Liberty back = parse_liberty_text(write_pad_liberty(kit_header, "round_trip", cell), "round_trip.lib");
+    LibertyHeader header = read_header(back);
+    TimingArc arc = read_timing_arc(back, header, {kit_cell, "PAD", "OUT", "combinational", ""});
+    const PadArc& written = *cell.arc;
+    const std::pair<const TimingTable*, std::pair<const Eigen::MatrixXd*, double>> tables[] = {
+        {&arc.cell_rise, {&written.cell_rise, cell.pad.rise_capacitance}},
+        {&arc.rise_transition, {&written.rise_transition, cell.pad.rise_capacitance}},
+        {&arc.cell_fall, {&written.cell_fall, cell.pad.fall_capacitance}},
+        {&arc.fall_transition, {&written.fall_transition, cell.pad.fall_capacitance}}};
+    for (const auto& [table, expected] : tables) {
+        ASSERT_EQ(table->slews.size(), 3u);
+        ASSERT_EQ(table->loads.size(), 4u);
+        for (size_t row = 0; row < 3; ++row) {
+            expect_relative(table->slews[row], written.slews[row], table->kind + " slew");
+            for (size_t column = 0; column < 4; ++column)
+                expect_relative(table->values(row, column), (*expected.first)(row, column), table->kind + " value");
+        }
+        for (size_t column = 0; column < 4; ++column)
+            expect_relative(table->loads[column], written.loads[column] + expected.second, table->kind + " load");
+    }
+}
+
+TEST(PadLiberty, ShiftsIndexTwoByThePadCapacitanceOfEachEdge)
+{
+    Liberty kit = read_liberty_file(fixture);
+    PadCell cell = example_cell(kit);
+    for (const auto& [rise, fall] : {std::make_pair(1.0e-12, 1.2e-12), std::make_pair(1.2e-12, 1.0e-12)}) {
+        cell.pad.rise_capacitance = rise;
+        cell.pad.fall_capacitance = fall;
+        Liberty back = parse_liberty_text(write_pad_liberty(read_header(kit), "shifted", cell), "shifted.lib");
+        LibertyHeader header = read_header(back);
+        TimingArc arc = read_timing_arc(back, header, {kit_cell, "PAD", "OUT", "combinational", ""});
+        expect_relative(arc.cell_rise.loads[0], rise, "cell_rise at no external load");
+        expect_relative(arc.rise_transition.loads[3], 5e-11 + rise, "rise_transition at 50 pF");
+        expect_relative(arc.cell_fall.loads[0], fall, "cell_fall at no external load");
+        expect_relative(arc.fall_transition.loads[2], 1e-11 + fall, "fall_transition at 10 pF");
+        expect_relative(number_value(back.file, find_pin(back, find_cell(back, kit_cell), "PAD"), "capacitance") * 1e-12, 1.1e-12,
+                        "PAD capacitance");
+        expect_relative(pin_capacitance(back, header, kit_cell, "PAD", "rise"), rise, "PAD rise capacitance");
+        expect_relative(pin_capacitance(back, header, kit_cell, "PAD", "fall"), fall, "PAD fall capacitance");
+    }
+}
+
+TEST(PadLiberty, WritesTheKitHeaderBackWithoutDefaultFanoutLoad)
+{
+    Liberty kit = read_liberty_file(fixture);
+    LibertyHeader kit_header = read_header(kit);
+    std::string text = write_pad_liberty(kit_header, "written", example_cell(kit));
+    EXPECT_NE(text_of(fixture).find("default_fanout_load"), std::string::npos);
+    EXPECT_EQ(text.find("default_fanout_load"), std::string::npos);
+    EXPECT_NE(text.find("delay_model : \"table_lookup\";"), std::string::npos);
+    Liberty back = parse_liberty_text(text, "written.lib");
+    LibertyHeader header = read_header(back);
+    EXPECT_EQ(header.name, "written");
+    EXPECT_EQ(header.time.text, kit_header.time.text);
+    EXPECT_EQ(header.voltage.text, kit_header.voltage.text);
+    EXPECT_EQ(header.current.text, kit_header.current.text);
+    EXPECT_EQ(header.pulling_resistance.text, kit_header.pulling_resistance.text);
+    EXPECT_EQ(header.leakage_power.text, kit_header.leakage_power.text);
+    EXPECT_EQ(header.capacitance_word, kit_header.capacitance_word);
+    EXPECT_EQ(header.capacitance_amount, kit_header.capacitance_amount);
+    EXPECT_EQ(header.thresholds, kit_header.thresholds);
+    EXPECT_EQ(header.nom_process, kit_header.nom_process);
+    EXPECT_EQ(header.nom_temperature, kit_header.nom_temperature);
+    EXPECT_EQ(header.nom_voltage, kit_header.nom_voltage);
+    EXPECT_EQ(header.voltage_map, kit_header.voltage_map);
+    ASSERT_EQ(header.operating_conditions.size(), 1u);
+    EXPECT_EQ(header.default_operating_conditions, "tt_tt_1p80v_x_3p30v_025C");
+    EXPECT_EQ(chosen_conditions(header).voltage, 1.8);
+    EXPECT_EQ(chosen_conditions(header).tree_type, "balanced_tree");
+    const LibertyGroup& cell = find_cell(back, kit_cell);
+    EXPECT_EQ(number_value(back.file, cell, "area"), 15000.0);
+    EXPECT_EQ(cell.children("pg_pin").size(), 10u);
+    const LibertyGroup& pad = find_pin(back, cell, "PAD");
+    EXPECT_EQ(simple_value(back.file, pad, "function"), "OUT");
+    EXPECT_EQ(simple_value(back.file, pad, "three_state"), "OE_N");
+    EXPECT_EQ(simple_value(back.file, pad, "direction"), "inout");
+    const LibertyGroup& timing = *pad.children("timing").front();
+    EXPECT_EQ(simple_value(back.file, timing, "timing_sense"), "positive_unate");
+    const LibertyGroup& out = find_pin(back, cell, "OUT");
+    EXPECT_EQ(simple_value(back.file, out, "related_power_pin"), "VCCHIB");
+    expect_relative(number_value(back.file, out, "rise_capacitance"), 0.037418, "OUT rise capacitance");
+    expect_relative(number_value(back.file, out, "capacitance"), 0.0367925, "OUT capacitance");
+}
+
+TEST(PadLiberty, WritesInTheKitsOwnUnits)
+{
+    LibertyHeader header = read_header(read_liberty_file(picoseconds));
+    PadCell cell = example_cell(read_liberty_file(fixture));
+    cell.pg_pins = {{"VCCHIB", "VCCHIB", "primary_power"}, {"VDDIO", "VDDIO", "primary_power"},
+                    {"VSSD", "VSSD", "primary_ground"}, {"VSSIO", "VSSIO", "primary_ground"}};
+    std::string text = write_pad_liberty(header, "picoseconds_pad", cell);
+    EXPECT_NE(text.find("time_unit : \"1ps\";"), std::string::npos);
+    EXPECT_NE(text.find("capacitive_load_unit (1, \"ff\");"), std::string::npos);
+    EXPECT_NE(text.find("voltage_map (\"VDDIO\", 3300);"), std::string::npos);
+    EXPECT_NE(text.find("rise_capacitance : 1000;"), std::string::npos);
+    Liberty back = parse_liberty_text(text, "picoseconds_pad.lib");
+    TimingArc arc = read_timing_arc(back, read_header(back), {kit_cell, "PAD", "OUT", "combinational", ""});
+    expect_relative(arc.cell_fall.slews[2], 1.5e-9, "slew");
+    expect_relative(arc.cell_fall.loads[3], 5e-11 + 1.2e-12, "load");
+    expect_relative(arc.cell_fall.values(2, 3), cell.arc->cell_fall(2, 3), "cell_fall");
+}
+
+TEST(PadLiberty, RefusesTablesOffTheArcGrid)
+{
+    Liberty kit = read_liberty_file(fixture);
+    PadCell cell = example_cell(kit);
+    cell.arc->fall_transition.resize(3, 3);
+    EXPECT_THROW(write_pad_liberty(read_header(kit), "refused", cell), std::invalid_argument);
+    cell = example_cell(kit);
+    cell.arc->cell_rise.resize(4, 4);
+    EXPECT_THROW(write_pad_liberty(read_header(kit), "refused", cell), std::invalid_argument);
+}
+
+TEST(PadLiberty, WithoutArcHoldsPinsAndCapacitancesOnly)
+{
+    Liberty kit = read_liberty_file(fixture);
+    PadCell cell = example_cell(kit);
+    cell.arc.reset();
+    std::string text = write_pad_liberty(read_header(kit), "pins_only", cell);
+    EXPECT_EQ(text.find("timing ()"), std::string::npos);
+    EXPECT_EQ(text.find("lu_table_template"), std::string::npos);
+    Liberty back = parse_liberty_text(text, "pins_only.lib");
+    const LibertyGroup& cell_group = find_cell(back, kit_cell);
+    expect_relative(number_value(back.file, find_pin(back, cell_group, "OE_N"), "fall_capacitance"), 0.024019, "OE_N");
+    expect_refused([&] { read_timing_arc(back, read_header(back), {kit_cell, "PAD", "OUT", "combinational", ""}); },
+                   "pin 'PAD' of cell 'sky130_fd_io__top_gpiov2' has no timing group");
+}
+
+TEST(PadMeasures, ReadsTheGrid)
+{
+    PadArc arc = read_arc_measures(measures + "kit_grid/arc.csv");
+    ASSERT_EQ(arc.slews.size(), 3u);
+    ASSERT_EQ(arc.loads.size(), 3u);
+    EXPECT_EQ(arc.slews[1], 7.6e-10);
+    EXPECT_EQ(arc.loads[0], 3.80295e-13);
+    EXPECT_EQ(arc.cell_rise(1, 1), 3.9173673e-09);
+    EXPECT_EQ(arc.rise_transition(2, 0), 1.2457397e-09);
+    EXPECT_EQ(arc.cell_fall(0, 2), 5.4105733e-09);
+    EXPECT_EQ(arc.fall_transition(2, 2), 2.5293487e-09);
+    PadCell cell = kit_pad_cell(read_liberty_file(fixture), kit_cell);
+    read_pin_capacitances(measures + "kit_grid/pins.csv", cell);
+    EXPECT_EQ(cell.pad.fall_capacitance, 1.2e-12);
+    EXPECT_EQ(cell.inputs[1].rise_capacitance, 2.5205e-14);
+}
+
+TEST(PadMeasures, MissingPointFails)
+{
+    expect_refused([] { read_arc_measures(measures + "missing_point/arc.csv"); },
+                   "missing_point/arc.csv:9: the grid has no row for slew_s 7.6e-10 and load_f 2.345205e-12");
+    expect_refused([] { read_arc_measures(measures + "no_such_folder/arc.csv"); }, "no_such_folder/arc.csv:0: cannot open");
+}
+
+TEST(PadMeasures, RefusesGarbledArcRows)
+{
+    ScratchFolder scratch;
+    const std::string good = "1e-10,0,1e-9,1e-9,1e-9,1e-9\n1e-10,1e-12,1e-9,1e-9,1e-9,1e-9\n2e-10,0,1e-9,1e-9,1e-9,1e-9\n";
+    auto arc_refused = [&](const std::string& text, const std::string& message_part) {
+        std::string path = scratch.file("arc.csv", text);
+        expect_refused([&] { read_arc_measures(path); }, "arc.csv:" + message_part);
+    };
+    arc_refused("slew,load\n" + good, "1: the header is not 'slew_s,load_f,");
+    arc_refused("", "1: the header is not");
+    arc_refused(arc_header + good + "2e-10,1e-12,1e-9,1e-9,1e-9\n", "5: expected 6 fields, found 5");
+    arc_refused(arc_header + good + "2e-10,1e-12,1e-9,1e-9,1e-9,1e-9,\n", "5: expected 6 fields, found 7");
+    arc_refused(arc_header + good + "2e-10,1e-12,1e-9,1e-9,fast,1e-9\n", "5: cell_fall_s 'fast' is not a number");
+    arc_refused(arc_header + good + "0,1e-12,1e-9,1e-9,1e-9,1e-9\n", "5: slew_s must be positive");
+    arc_refused(arc_header + good + "2e-10,-1e-15,1e-9,1e-9,1e-9,1e-9\n", "5: load_f must not be negative");
+    arc_refused(arc_header + good + "2e-10,1e-12,1e-9,1e-9,1e-9,0\n", "5: fall_transition_s must be positive");
+    arc_refused(arc_header + good + "1e-10,1e-12,1e-9,1e-9,1e-9,1e-9\n", "5: slew_s 1e-10 and load_f 1e-12 given twice (first on line 3)");
+    arc_refused(arc_header + "1e-10,0,1e-9,1e-9,1e-9,1e-9\n1e-10,1e-12,1e-9,1e-9,1e-9,1e-9\n", "3: the grid needs two slews and two loads");
+    arc_refused(arc_header + good, "4: the grid has no row for slew_s 2e-10 and load_f 1e-12");
+    PadArc complete = read_arc_measures(scratch.file("arc.csv", arc_header + good + "\n2e-10,1e-12,1e-9,1e-9,1e-9,1e-9\n"));
+    EXPECT_EQ(complete.loads.size(), 2u);
+}
+
+TEST(PadMeasures, RefusesGarbledPinRows)
+{
+    ScratchFolder scratch;
+    PadCell cell = kit_pad_cell(read_liberty_file(fixture), kit_cell);
+    auto pins_refused = [&](const std::string& text, const std::string& message_part) {
+        std::string path = scratch.file("pins.csv", text);
+        expect_refused([&] { read_pin_capacitances(path, cell); }, "pins.csv:" + message_part);
+    };
+    const std::string rows = "OUT,3e-14,3e-14\nOE_N,2e-14,2e-14\n";
+    pins_refused("pin,rise,fall\n" + rows, "1: the header is not 'pin,rise_capacitance_f,fall_capacitance_f'");
+    pins_refused(pins_header + rows + "IN,1e-12,1e-12\n", "4: unknown pin 'IN'");
+    pins_refused(pins_header + rows + "OUT,1e-12,1e-12\n", "4: pin 'OUT' given twice (first on line 2)");
+    pins_refused(pins_header + rows, "3: no row for pin 'PAD'");
+    pins_refused(pins_header + rows + "PAD,1e-12,0\n", "4: the capacitances of pin 'PAD' must be positive");
+    pins_refused(pins_header + rows + "PAD,1e-12\n", "4: expected 3 fields, found 2");
+    expect_refused([&] { read_pin_capacitances(measures + "no_such_folder/pins.csv", cell); }, "no_such_folder/pins.csv:0: cannot open");
+}
+
+TEST(KitComparison, OurTablesOnTheKitGridMatchTheKit)
+{
+    Liberty kit = read_liberty_file(fixture);
+    PadCell cell = kit_pad_cell(kit, kit_cell);
+    read_pin_capacitances(measures + "kit_grid/pins.csv", cell);
+    cell.arc = read_arc_measures(measures + "kit_grid/arc.csv");
+    Liberty ours = parse_liberty_text(write_pad_liberty(read_header(kit), "ours", cell), "ours.lib");
+    std::vector<TableComparison> comparisons = compare_with_kit(ours, kit, kit_cell, kit_when);
+    ASSERT_EQ(comparisons.size(), 4u);
+    const char* kinds[] = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
+    for (size_t k = 0; k < 4; ++k) {
+        EXPECT_EQ(comparisons[k].kind, kinds[k]);
+        ASSERT_EQ(comparisons[k].ours.size(), 9u);
+        for (size_t entry = 0; entry < 9; ++entry)
+            EXPECT_NEAR(comparisons[k].ours[entry], comparisons[k].kit[entry], 1e-6 * comparisons[k].kit[entry]) << kinds[k];
+    }
+    EXPECT_NEAR(comparisons[2].kit[4], 4.1343542e-9, 1e-15);
+}
+
+TEST(KitComparison, OurPointOutsideTheKitRangeFails)
+{
+    Liberty kit = read_liberty_file(fixture);
+    PadCell cell = example_cell(kit);
+    cell.arc->loads = {1e-11, 2e-11, 5.5e-10, 5.6e-10};
+    Liberty ours = parse_liberty_text(write_pad_liberty(read_header(kit), "ours", cell), "ours.lib");
+    expect_refused([&] { compare_with_kit(ours, kit, kit_cell, kit_when); },
+                   "gpiov2_tt_header_and_arc.lib:142: cell_rise: load 5.51117215e-10 F lies outside the table's range "
+                   "1.12721e-12 to 5.51117e-10 F");
+    cell = example_cell(kit);
+    cell.arc->slews = {1e-11, 5e-10, 1.6e-9};
+    cell.arc->loads = {1e-11, 2e-11, 5e-11, 1e-10};
+    ours = parse_liberty_text(write_pad_liberty(read_header(kit), "ours", cell), "ours.lib");
+    expect_refused([&] { compare_with_kit(ours, kit, kit_cell, kit_when); },
+                   "cell_rise: slew 1.6e-09 s lies outside the table's range 1e-11 to 1.5e-09 s");
+}
+
+}
+}

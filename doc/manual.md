@@ -96,6 +96,9 @@ Before it projects, the split turns each segment's node and branch blocks within
 | `elspread transient-flattest DIR...` | prints the sample of each folder's flattest crossing, whose floor deck is run beside the first sample's |
 | `elspread transient-check DIR...` | reads the transient logs of each folder and prints the transient figures |
 | `elspread pad-netlist --kit SPICE --cell NAME -o OUT.spice` | writes the pad cell's subcircuits from the kit's sky130_fd_io.spice with the edits of Pad netlists, and prints their counts |
+| `elspread corners LIBERTY...` | prints each library's corner on one line: its name, process, temperature, voltage and every voltage_map supply in volts, then the count |
+| `elspread pad-liberty --kit LIBERTY --cell NAME --measures DIR -o OUT.lib [--no-arc REASON]` | writes the pad cell's Liberty at the kit's corner from DIR/pins.csv and DIR/arc.csv, or without the OUT to PAD arc and its arc.csv when --no-arc gives the reason |
+| `elspread pad-median --kit LIBERTY --ours LIBERTY --cell NAME --when WHEN` | prints the median relative error of our OUT to PAD tables against the kit's arc of that `when`, over all four tables and for each |
 
 MODEL is `--order R` for the SPMOR basis, or `--basis segments --edge SECONDS` for the segment basis. `passivity` and `montecarlo` take several orders. `transient` takes `--basis spmor,segments --order R --edge SECONDS` to put both reduced models in one deck. `moments`, `response` and `band` judge the SPMOR basis only.
 
