@@ -26,5 +26,8 @@ int run_pad_netlist(const Options& options);
 int run_pad_decks(int argc, char** argv);
 int run_pad_measures(int argc, char** argv);
 int run_pad_deviation(int argc, char** argv);
+int run_corners(const Options& options);
+int run_pad_liberty(const Options& options);
+int run_pad_median(const Options& options);
 
 }
