@@ -2,7 +2,7 @@ LINE ?= tests/cases/paper_bus.line
 ORDER ?= 10
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup build run test signoff transient-tune transient-time clean
+.PHONY: all setup build run test pads signoff transient-tune transient-time clean
 
 all: build
 
@@ -21,7 +21,18 @@ run: build
 test: build
 	cd build && ctest -j $(JOBS) --output-on-failure
 
-signoff: build
+# the typical corner of the gpiov2 pad: characterised into build/pads/tt, released into build/lib/tt with
+# every arc that meets the kit median
+PAD = sky130_fd_io__top_gpiov2
+PAD_CORNER = tt_tt_025C_1v80_3v30
+pads: build
+	sh scripts/characterise $(PAD_CORNER) build/pads/tt
+	mkdir -p build/lib/tt
+	build/elspread pad-release --kit $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_io/lib/$(PAD)_$(PAD_CORNER).lib \
+	    --cell $(PAD) --measures build/pads/tt --median build/pads/tt/median.txt --pending signoff/pending \
+	    -o build/lib/tt/elspread_gpiov2_$(PAD_CORNER).lib
+
+signoff: pads
 	signoff run signoff/elspread.toml
 
 transient-tune: build

@@ -5,6 +5,11 @@
 #include "elspread/reduction/numbers.hpp"
 #include "elspread/spice/pad_deck.hpp"
 #include "elspread/spice/writer.hpp"
+#include "elspread/timing/header.hpp"
+#include "elspread/timing/liberty.hpp"
+#include "elspread/timing/liberty_writer.hpp"
+#include "elspread/timing/pad.hpp"
+#include "elspread/timing/sta_log.hpp"
 
 #include <cmath>
 #include <filesystem>
@@ -13,6 +18,7 @@
 #include <map>
 #include <regex>
 #include <sstream>
+#include <tuple>
 
 namespace elspread::cli {
 
@@ -63,7 +69,7 @@ Named read_settings(const std::string& path)
     std::ifstream input(path);
     if (!input) throw InputError(path + ":0: cannot open the settings");
     Named settings;
-    static const std::regex pair(R"(^(\w+) = (.+)$)");
+    static const std::regex pair(R"(^([\w.]+) = (.+)$)");
     std::string raw;
     int line_number = 0;
     while (std::getline(input, raw)) {
@@ -91,20 +97,29 @@ double setting_number(const Named& settings, const std::string& path, const std:
     return value;
 }
 
+// thresholds that differ between rise and fall are refused, since the benches measure both edges
+// at one level
+double threshold_share(const LibertyHeader& header, const std::string& rise, const std::string& fall)
+{
+    if (header.threshold(rise) != header.threshold(fall))
+        throw InputError(header.file + ":0: " + rise + " and " + fall + " differ, which the pad benches do not take");
+    return header.threshold(rise) / 100.0;
+}
+
 PadCorner pad_corner(const std::string& kit, const std::string& models, const std::string& section)
 {
-    std::string text = read_text(kit);
+    LibertyHeader header = read_header(read_liberty_file(kit));
+    Corner read = corner_of(header);
     PadCorner corner;
+    corner.name = read.name;
     corner.models = models;
     corner.section = section;
-    std::smatch match;
-    if (!std::regex_search(text, match, std::regex(R"x(library \("?(\w+)"?\))x"))) throw InputError(kit + ":0: no library");
-    corner.name = match[1];
-    if (!std::regex_search(text, match, std::regex(R"(nom_temperature : ([-0-9.]+))"))) throw InputError(kit + ":0: no nom_temperature");
-    corner.temperature = std::stod(match[1]);
-    std::regex entry(R"x(voltage_map\("(\w+)",([-0-9.]+)\))x");
-    for (auto it = std::sregex_iterator(text.begin(), text.end(), entry); it != std::sregex_iterator(); ++it)
-        corner.supplies[(*it)[1]] = std::stod((*it)[2]);
+    corner.temperature = read.temperature;
+    for (const auto& [supply, volts] : read.supplies) corner.supplies[supply] = volts;
+    corner.input_threshold = threshold_share(header, "input_threshold_pct_rise", "input_threshold_pct_fall");
+    corner.output_threshold = threshold_share(header, "output_threshold_pct_rise", "output_threshold_pct_fall");
+    corner.slew_lower = threshold_share(header, "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall");
+    corner.slew_upper = threshold_share(header, "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall");
     return corner;
 }
 
@@ -230,27 +245,124 @@ namespace elspread::cli {
 int run_pad_deviation(int argc, char** argv)
 {
     Named named = named_arguments(argc, argv, {"--prepared", "--kit"}, {"--prepared", "--kit"});
-    std::vector<PadArcPoint> prepared = read_arc_table(named["--prepared"] + "/arc.csv");
-    std::vector<PadArcPoint> kit = read_arc_table(named["--kit"] + "/arc.csv");
-    if (prepared.size() != 1 || kit.size() != 1 || prepared[0].point.slew != kit[0].point.slew ||
-        prepared[0].point.load != kit[0].point.load)
+    PadArc ours = read_arc_measures(named["--prepared"] + "/arc.csv");
+    PadArc theirs = read_arc_measures(named["--kit"] + "/arc.csv");
+    if (ours.slews.size() != 1 || ours.loads.size() != 1 || ours.slews != theirs.slews || ours.loads != theirs.loads)
         throw InputError("the deviation compares one point, the same in both runs");
-    const PadArcPoint& ours = prepared[0];
-    const PadArcPoint& theirs = kit[0];
-    std::vector<std::pair<std::string, std::pair<double, double>>> figures = {
-        {"cell_rise", {ours.cell_rise, theirs.cell_rise}},
-        {"rise_transition", {ours.rise_transition, theirs.rise_transition}},
-        {"cell_fall", {ours.cell_fall, theirs.cell_fall}},
-        {"fall_transition", {ours.fall_transition, theirs.fall_transition}}};
     double worst = 0.0;
-    for (const auto& [name, pair] : figures) {
-        double difference = (pair.first - pair.second) / pair.second;
-        print(name + "_prepared_ns", pair.first * 1e9);
-        print(name + "_kit_ns", pair.second * 1e9);
-        print(name + "_rel_diff", difference);
+    for (const auto& [name, mine, kit] : {std::tuple{"cell_rise", ours.cell_rise(0, 0), theirs.cell_rise(0, 0)},
+                                          std::tuple{"rise_transition", ours.rise_transition(0, 0), theirs.rise_transition(0, 0)},
+                                          std::tuple{"cell_fall", ours.cell_fall(0, 0), theirs.cell_fall(0, 0)},
+                                          std::tuple{"fall_transition", ours.fall_transition(0, 0), theirs.fall_transition(0, 0)}}) {
+        double difference = (mine - kit) / kit;
+        print(std::string(name) + "_prepared_ns", mine * 1e9);
+        print(std::string(name) + "_kit_ns", kit * 1e9);
+        print(std::string(name) + "_rel_diff", difference);
         worst = std::max(worst, std::abs(difference));
     }
     print("rel_diff_max", worst);
+    return 0;
+}
+
+int run_pad_readback(int argc, char** argv)
+{
+    Named named = named_arguments(argc, argv, {"--measures", "--log", "--slew", "--load"},
+                                  {"--measures", "--log", "--slew", "--load"});
+    PadArc arc = read_arc_measures(named["--measures"] + "/arc.csv");
+    double slew = positive_list("--slew", named["--slew"]).at(0);
+    double load = positive_list("--load", named["--load"]).at(0);
+    auto index_of = [](const std::vector<double>& axis, double value, const std::string& what) {
+        for (std::size_t k = 0; k < axis.size(); ++k)
+            if (std::abs(axis[k] - value) <= 1e-9 * value) return k;
+        throw InputError(what + " " + exact_number(value) + " is no grid point of the characterisation");
+    };
+    std::size_t row = index_of(arc.slews, slew, "slew");
+    std::size_t column = index_of(arc.loads, load, "load");
+    StaArc read = read_sta_dcalc(named["--log"]);
+    double worst = 0.0;
+    for (const auto& [name, sta, measured] : {std::tuple{"cell_rise", read.rise_delay, arc.cell_rise(row, column)},
+                                              std::tuple{"rise_transition", read.rise_slew, arc.rise_transition(row, column)},
+                                              std::tuple{"cell_fall", read.fall_delay, arc.cell_fall(row, column)},
+                                              std::tuple{"fall_transition", read.fall_slew, arc.fall_transition(row, column)}}) {
+        double error = std::abs(sta - measured) / measured;
+        print(std::string(name) + "_sta_ns", sta * 1e9);
+        print(std::string(name) + "_measured_ns", measured * 1e9);
+        print(std::string(name) + "_rel_err", error);
+        worst = std::max(worst, error);
+    }
+    print("rel_err_max", worst);
+    return 0;
+}
+
+int run_pad_high_impedance(int argc, char** argv)
+{
+    Named named = named_arguments(argc, argv, {"--cell", "--netlist", "--ports", "--kit", "--models", "--section", "--dir", "--template"},
+                                  {"--cell", "--netlist", "--ports", "--kit", "--models", "--section", "--dir"});
+    PadPorts ports = read_pad_ports(named["--ports"], named["--cell"]);
+    std::vector<std::string> order = subcircuit_ports(named["--netlist"], named["--cell"]);
+    PadCorner corner = pad_corner(named["--kit"], named["--models"], named["--section"]);
+    std::string deck_template = read_text(named.count("--template") ? named["--template"] : "decks/pad_high_impedance.sp");
+    std::string netlist = std::filesystem::absolute(named["--netlist"]).string();
+    std::string spinit = read_text((std::filesystem::path(named["--models"]).parent_path() / "spinit").string());
+    std::filesystem::create_directories(named["--dir"]);
+    write_file(named["--dir"] + "/deck.sp", fill_pad_high_impedance_deck(deck_template, ports, corner, netlist, order));
+    write_file(named["--dir"] + "/.spiceinit", spinit);
+    write_file(named["--dir"] + "/settings.txt", "cell = " + named["--cell"] + "\npad_high = " +
+                                                     exact_number(pin_high(ports, corner, "PAD")) + "\n");
+    return 0;
+}
+
+int run_pad_high_impedance_check(int argc, char** argv)
+{
+    Named named = named_arguments(argc, argv, {"--dir", "--pins", "--kit"}, {"--dir", "--pins", "--kit"});
+    std::string path = named["--dir"] + "/settings.txt";
+    Named settings = read_settings(path);
+    PadCell cell = kit_pad_cell(read_liberty_file(named["--kit"]), setting(settings, path, "cell"));
+    PadHighImpedance read = read_pad_high_impedance(read_log(named["--dir"] + "/deck.log"),
+                                                    setting_number(settings, path, "pad_high"));
+    // the share of the swing by which PAD misses the rail it is pulled to
+    double miss = std::max(read.low_share, 1.0 - read.high_share);
+    print("low_share", read.low_share);
+    print("high_share", read.high_share);
+    print("rail_miss_max", miss);
+    print("pad_capacitance_f", read.capacitance);
+
+    // the second measure of PAD's capacitance: charge over swing in the pins deck
+    read_pin_capacitances(named["--pins"] + "/pins.csv", cell);
+    double charged = cell.pad.capacitance();
+    print("pad_capacitance_charge_f", charged);
+    print("pad_capacitance_rel_diff", std::abs(read.capacitance - charged) / charged);
+    return 0;
+}
+
+// The plain netlist's bound on the kit median, from the architecture's table of gates under Timing.
+constexpr double kit_median_bound = 0.25;
+
+int run_pad_release(int argc, char** argv)
+{
+    Named named = named_arguments(argc, argv, {"--kit", "--cell", "--measures", "--median", "--pending", "-o"},
+                                  {"--kit", "--cell", "--measures", "--median", "--pending", "-o"});
+    Liberty kit = read_liberty_file(named["--kit"]);
+    LibertyHeader header = read_header(kit);
+    PadCell cell = kit_pad_cell(kit, named["--cell"]);
+    read_pin_capacitances(named["--measures"] + "/pins.csv", cell);
+    double median = setting_number(read_settings(named["--median"]), named["--median"], "pad_kit.median_rel_err");
+
+    // an arc that misses stays out, and the pending list must name it with its figure
+    std::string key = "release2:arc:" + named["--cell"] + "/" + header.name + "/OUT/PAD";
+    if (median <= kit_median_bound) {
+        cell.arc = read_arc_measures(named["--measures"] + "/arc.csv");
+        print("arc_OUT_PAD", "written");
+    } else {
+        std::string pending = read_text(named["--pending"]);
+        if (pending.find("\n" + key + " ") == std::string::npos && pending.rfind(key + " ", 0) != 0)
+            throw InputError("the OUT to PAD arc misses the kit median at " + exact_number(median) + ", and " +
+                             named["--pending"] + " has no row " + key);
+        print("arc_OUT_PAD", "left out, kit median " + std::to_string(median) + " over " + std::to_string(kit_median_bound));
+    }
+    std::string library_name = std::filesystem::path(named["-o"]).stem().string();
+    write_file(named["-o"], write_pad_liberty(header, library_name, cell));
+    print("written", named["-o"]);
     return 0;
 }
 

@@ -16,6 +16,10 @@ int main(int argc, char** argv)
         if (command == "pad-decks") return run_pad_decks(argc, argv);
         if (command == "pad-measures") return run_pad_measures(argc, argv);
         if (command == "pad-deviation") return run_pad_deviation(argc, argv);
+        if (command == "pad-readback") return run_pad_readback(argc, argv);
+        if (command == "pad-release") return run_pad_release(argc, argv);
+        if (command == "pad-high-impedance") return run_pad_high_impedance(argc, argv);
+        if (command == "pad-high-impedance-check") return run_pad_high_impedance_check(argc, argv);
         Options options = parse_arguments(argc, argv);
         if (options.command == "moments") return run_moments(options);
         if (options.command == "passivity") return run_passivity(options);

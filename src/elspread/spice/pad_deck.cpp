@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <fstream>
 #include <set>
 #include <sstream>
@@ -293,43 +294,6 @@ PadArcPoint read_pad_point(const LogSummary& log, int index, const PadPoint& poi
     return result;
 }
 
-std::vector<PadArcPoint> read_arc_table(const std::string& path)
-{
-    std::ifstream input(path);
-    if (!input) throw InputError(path + ":0: cannot open the arc table");
-    std::string raw;
-    if (!std::getline(input, raw) || raw != "slew_s,load_f,cell_rise_s,rise_transition_s,cell_fall_s,fall_transition_s")
-        throw InputError(path + ":1: expected the header slew_s,load_f,cell_rise_s,rise_transition_s,cell_fall_s,fall_transition_s");
-    std::vector<PadArcPoint> points;
-    int line_number = 1;
-    while (std::getline(input, raw)) {
-        ++line_number;
-        std::istringstream cells(raw);
-        std::vector<double> values;
-        std::string cell;
-        while (std::getline(cells, cell, ',')) {
-            char* end = nullptr;
-            double value = std::strtod(cell.c_str(), &end);
-            if (cell.empty() || *end != '\0' || !(value > 0.0)) {
-                values.clear();
-                break;
-            }
-            values.push_back(value);
-        }
-        if (values.size() != 6)
-            throw InputError(path + ":" + std::to_string(line_number) + ": expected six positive numbers");
-        PadArcPoint point;
-        point.point = {values[0], values[1]};
-        point.cell_rise = values[2];
-        point.rise_transition = values[3];
-        point.cell_fall = values[4];
-        point.fall_transition = values[5];
-        points.push_back(point);
-    }
-    if (points.empty()) throw InputError(path + ":0: the arc table has no point");
-    return points;
-}
-
 std::vector<PadPinCapacitance> read_pad_pins(const LogSummary& log, const PadPorts& ports, const PadCorner& corner)
 {
     std::vector<PadPinCapacitance> result;
@@ -344,6 +308,28 @@ std::vector<PadPinCapacitance> read_pad_pins(const LogSummary& log, const PadPor
                                      exact_number(rise) + " F, fall " + exact_number(fall) + " F");
         result.push_back({pin, rise, fall});
     }
+    return result;
+}
+
+std::string fill_pad_high_impedance_deck(const std::string& deck_template, const PadPorts& ports, const PadCorner& corner,
+                                         const std::string& netlist, const std::vector<std::string>& order)
+{
+    std::string text = common_markers(deck_template, ports, corner, netlist, order);
+    double pad_high = pin_high(ports, corner, "PAD");
+    text = replace_marker(text, "OUT_HIGH", exact_number(pin_high(ports, corner, "OUT")));
+    text = replace_marker(text, "PAD_HIGH", exact_number(pad_high));
+    text = replace_marker(text, "PAD_HALF", exact_number(0.5 * pad_high));
+    text = replace_marker(text, "PULL_OHM", exact_number(pad_pull_ohm));
+    if (text.find('@') != std::string::npos) throw std::runtime_error("deck template has an unknown marker");
+    return text;
+}
+
+PadHighImpedance read_pad_high_impedance(const LogSummary& log, double pad_high)
+{
+    PadHighImpedance result;
+    result.low_share = measure(log, "low_level") / pad_high;
+    result.high_share = measure(log, "high_level") / pad_high;
+    result.capacitance = positive_measure(log, "pull_half") / (pad_pull_ohm * std::log(2.0));
     return result;
 }
 

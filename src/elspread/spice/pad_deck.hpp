@@ -96,11 +96,24 @@ struct PadPinCapacitance {
 // PAD did not come within 5% of its rail before the run's limit, fails.
 PadArcPoint read_pad_point(const LogSummary& log, int index, const PadPoint& point, double pad_high);
 
-// The grid of a characterisation as pad-measures writes it into arc.csv. A missing file, a header of
-// other columns, or a row that is not six positive numbers fails with the file and line.
-std::vector<PadArcPoint> read_arc_table(const std::string& path);
-
 // The pin capacitances of the pins deck (OUT, OE_N and PAD), charge over swing.
 std::vector<PadPinCapacitance> read_pad_pins(const LogSummary& log, const PadPorts& ports, const PadCorner& corner);
+
+// The high-impedance bench: with the driver off, PAD settles through a pull of pad_pull_ohm to one rail and
+// then the other while OUT asks for the opposite level.
+constexpr double pad_pull_ohm = 10e3;
+
+std::string fill_pad_high_impedance_deck(const std::string& deck_template, const PadPorts& ports, const PadCorner& corner,
+                                         const std::string& netlist, const std::vector<std::string>& order);
+
+struct PadHighImpedance {
+    double low_share = 0.0;
+    double high_share = 0.0;
+    double capacitance = 0.0;
+};
+
+// PAD's settled levels as shares of its swing, and its capacitance from the pull's time constant (the
+// time from the pull's step to PAD's 50% over the pull resistance and ln 2). A missing measure fails.
+PadHighImpedance read_pad_high_impedance(const LogSummary& log, double pad_high);
 
 }

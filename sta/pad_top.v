@@ -1,0 +1,6 @@
+module pad_top (out, oe_n, pad);
+    input out;
+    input oe_n;
+    inout pad;
+    sky130_fd_io__top_gpiov2 pad (.OUT(out), .OE_N(oe_n), .PAD(pad));
+endmodule
