@@ -89,6 +89,13 @@ const std::string& setting(const Named& settings, const std::string& path, const
     return found->second;
 }
 
+std::size_t grid_index(const std::vector<double>& axis, double value, const std::string& what)
+{
+    for (std::size_t k = 0; k < axis.size(); ++k)
+        if (std::abs(axis[k] - value) <= 1e-9 * value) return k;
+    throw InputError(what + " " + exact_number(value) + " is no grid point of the characterisation");
+}
+
 double setting_number(const Named& settings, const std::string& path, const std::string& name)
 {
     double value = 0.0;
@@ -271,13 +278,8 @@ int run_pad_readback(int argc, char** argv)
     PadArc arc = read_arc_measures(named["--measures"] + "/arc.csv");
     double slew = positive_list("--slew", named["--slew"]).at(0);
     double load = positive_list("--load", named["--load"]).at(0);
-    auto index_of = [](const std::vector<double>& axis, double value, const std::string& what) {
-        for (std::size_t k = 0; k < axis.size(); ++k)
-            if (std::abs(axis[k] - value) <= 1e-9 * value) return k;
-        throw InputError(what + " " + exact_number(value) + " is no grid point of the characterisation");
-    };
-    std::size_t row = index_of(arc.slews, slew, "slew");
-    std::size_t column = index_of(arc.loads, load, "load");
+    std::size_t row = grid_index(arc.slews, slew, "slew");
+    std::size_t column = grid_index(arc.loads, load, "load");
     StaArc read = read_sta_dcalc(named["--log"]);
     double worst = 0.0;
     for (const auto& [name, sta, measured] : {std::tuple{"cell_rise", read.rise_delay, arc.cell_rise(row, column)},
@@ -363,6 +365,51 @@ int run_pad_release(int argc, char** argv)
     std::string library_name = std::filesystem::path(named["-o"]).stem().string();
     write_file(named["-o"], write_pad_liberty(header, library_name, cell));
     print("written", named["-o"]);
+    return 0;
+}
+
+int run_pad_second(int argc, char** argv)
+{
+    Named named = named_arguments(argc, argv,
+                                  {"--cell", "--netlist", "--ports", "--kit", "--models", "--section", "--slew", "--load", "--dir", "--template"},
+                                  {"--cell", "--netlist", "--ports", "--kit", "--models", "--section", "--slew", "--load", "--dir"});
+    PadPorts ports = read_pad_ports(named["--ports"], named["--cell"]);
+    std::vector<std::string> order = subcircuit_ports(named["--netlist"], named["--cell"]);
+    PadCorner corner = pad_corner(named["--kit"], named["--models"], named["--section"]);
+    PadPoint point{positive_list("--slew", named["--slew"]).at(0), positive_list("--load", named["--load"]).at(0)};
+    std::string deck_template = read_text(named.count("--template") ? named["--template"] : "decks/pad_second.sp");
+    std::string netlist = std::filesystem::absolute(named["--netlist"]).string();
+    std::string spinit = read_text((std::filesystem::path(named["--models"]).parent_path() / "spinit").string());
+    std::filesystem::create_directories(named["--dir"]);
+    write_file(named["--dir"] + "/deck.sp", fill_pad_second_deck(deck_template, ports, corner, netlist, order, point));
+    write_file(named["--dir"] + "/.spiceinit", spinit);
+    write_file(named["--dir"] + "/settings.txt",
+               "slew = " + exact_number(point.slew) + "\nload = " + exact_number(point.load) + "\n");
+    return 0;
+}
+
+int run_pad_second_check(int argc, char** argv)
+{
+    Named named = named_arguments(argc, argv, {"--dir", "--measures"}, {"--dir", "--measures"});
+    std::string path = named["--dir"] + "/settings.txt";
+    Named settings = read_settings(path);
+    PadPoint point{setting_number(settings, path, "slew"), setting_number(settings, path, "load")};
+    PadArcPoint second = read_pad_second(read_log(named["--dir"] + "/deck.log"), point);
+    PadArc arc = read_arc_measures(named["--measures"] + "/arc.csv");
+    std::size_t row = grid_index(arc.slews, point.slew, "slew");
+    std::size_t column = grid_index(arc.loads, point.load, "load");
+    double worst = 0.0;
+    for (const auto& [name, again, first] : {std::tuple{"cell_rise", second.cell_rise, arc.cell_rise(row, column)},
+                                             std::tuple{"rise_transition", second.rise_transition, arc.rise_transition(row, column)},
+                                             std::tuple{"cell_fall", second.cell_fall, arc.cell_fall(row, column)},
+                                             std::tuple{"fall_transition", second.fall_transition, arc.fall_transition(row, column)}}) {
+        double difference = std::abs(again - first) / first;
+        print(std::string(name) + "_second_ns", again * 1e9);
+        print(std::string(name) + "_characterised_ns", first * 1e9);
+        print(std::string(name) + "_rel_diff", difference);
+        worst = std::max(worst, difference);
+    }
+    print("rel_diff_max", worst);
     return 0;
 }
 

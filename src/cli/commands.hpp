@@ -28,6 +28,8 @@ int run_pad_measures(int argc, char** argv);
 int run_pad_deviation(int argc, char** argv);
 int run_pad_readback(int argc, char** argv);
 int run_pad_release(int argc, char** argv);
+int run_pad_second(int argc, char** argv);
+int run_pad_second_check(int argc, char** argv);
 int run_pad_high_impedance(int argc, char** argv);
 int run_pad_high_impedance_check(int argc, char** argv);
 int run_corners(const Options& options);

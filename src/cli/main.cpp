@@ -18,6 +18,8 @@ int main(int argc, char** argv)
         if (command == "pad-deviation") return run_pad_deviation(argc, argv);
         if (command == "pad-readback") return run_pad_readback(argc, argv);
         if (command == "pad-release") return run_pad_release(argc, argv);
+        if (command == "pad-second") return run_pad_second(argc, argv);
+        if (command == "pad-second-check") return run_pad_second_check(argc, argv);
         if (command == "pad-high-impedance") return run_pad_high_impedance(argc, argv);
         if (command == "pad-high-impedance-check") return run_pad_high_impedance_check(argc, argv);
         Options options = parse_arguments(argc, argv);

@@ -333,4 +333,34 @@ PadHighImpedance read_pad_high_impedance(const LogSummary& log, double pad_high)
     return result;
 }
 
+std::string fill_pad_second_deck(const std::string& deck_template, const PadPorts& ports, const PadCorner& corner,
+                                 const std::string& netlist, const std::vector<std::string>& order, const PadPoint& point)
+{
+    std::string text = common_markers(deck_template, ports, corner, netlist, order);
+    double out_high = pin_high(ports, corner, "OUT");
+    double pad_high = pin_high(ports, corner, "PAD");
+    double ramp = point.slew / (corner.slew_upper - corner.slew_lower);
+    text = replace_marker(text, "OUT_HIGH", exact_number(out_high));
+    text = replace_marker(text, "RISE_END", exact_number(1e-9 + ramp));
+    text = replace_marker(text, "FALL_END", exact_number(29e-9 + ramp));
+    text = replace_marker(text, "LOAD", exact_number(point.load));
+    text = replace_marker(text, "IN_LEVEL", exact_number(corner.input_threshold * out_high));
+    text = replace_marker(text, "OUT_LEVEL", exact_number(corner.output_threshold * pad_high));
+    text = replace_marker(text, "LOWER", exact_number(corner.slew_lower * pad_high));
+    text = replace_marker(text, "UPPER", exact_number(corner.slew_upper * pad_high));
+    if (text.find('@') != std::string::npos) throw std::runtime_error("deck template has an unknown marker");
+    return text;
+}
+
+PadArcPoint read_pad_second(const LogSummary& log, const PadPoint& point)
+{
+    PadArcPoint result;
+    result.point = point;
+    result.cell_rise = positive_measure(log, "cell_rise");
+    result.rise_transition = positive_measure(log, "rise_transition");
+    result.cell_fall = positive_measure(log, "cell_fall");
+    result.fall_transition = positive_measure(log, "fall_transition");
+    return result;
+}
+
 }

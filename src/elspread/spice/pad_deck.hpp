@@ -116,4 +116,10 @@ struct PadHighImpedance {
 // time from the pull's step to PAD's 50% over the pull resistance and ln 2). A missing measure fails.
 PadHighImpedance read_pad_high_impedance(const LogSummary& log, double pad_high);
 
+// The second simulation of one grid point, in a deck of its own (decks/pad_second.sp).
+std::string fill_pad_second_deck(const std::string& deck_template, const PadPorts& ports, const PadCorner& corner,
+                                 const std::string& netlist, const std::vector<std::string>& order, const PadPoint& point);
+
+PadArcPoint read_pad_second(const LogSummary& log, const PadPoint& point);
+
 }
