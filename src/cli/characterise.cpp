@@ -6,36 +6,13 @@
 #include "elspread/spice/pad_deck.hpp"
 #include "elspread/spice/writer.hpp"
 
-#include <cmath>
 #include <filesystem>
-#include <fstream>
-#include <iostream>
 #include <map>
-#include <regex>
 #include <sstream>
 
 namespace elspread::cli {
 
 namespace {
-
-using Named = std::map<std::string, std::string>;
-
-Named named_arguments(int argc, char** argv, const std::vector<std::string>& allowed, const std::vector<std::string>& required)
-{
-    Named named;
-    for (int k = 2; k < argc; ++k) {
-        std::string word = argv[k];
-        bool known = false;
-        for (const auto& option : allowed)
-            if (word == option) known = true;
-        if (!known) throw InputError("unknown option '" + word + "'\n" + usage);
-        if (k + 1 >= argc) throw InputError(word + " needs a value");
-        named[word] = argv[++k];
-    }
-    for (const auto& option : required)
-        if (!named.count(option)) throw InputError(std::string(argv[1]) + " needs " + option);
-    return named;
-}
 
 std::vector<double> positive_list(const std::string& option, const std::string& text)
 {
@@ -50,69 +27,11 @@ std::vector<double> positive_list(const std::string& option, const std::string& 
     return values;
 }
 
-int whole(const std::string& option, const std::string& text, int least)
-{
-    double value = 0.0;
-    if (!parse_spice_number(text, value) || value != std::floor(value) || value < least || value > 1000)
-        throw InputError(option + " takes a whole number from " + std::to_string(least) + ", not '" + text + "'");
-    return static_cast<int>(value);
-}
-
-Named read_settings(const std::string& path)
-{
-    std::ifstream input(path);
-    if (!input) throw InputError(path + ":0: cannot open the settings");
-    Named settings;
-    static const std::regex pair(R"(^(\w+) = (.+)$)");
-    std::string raw;
-    int line_number = 0;
-    while (std::getline(input, raw)) {
-        ++line_number;
-        std::smatch match;
-        if (!std::regex_match(raw, match, pair))
-            throw InputError(path + ":" + std::to_string(line_number) + ": expected name = value");
-        settings[match[1]] = match[2];
-    }
-    return settings;
-}
-
-const std::string& setting(const Named& settings, const std::string& path, const std::string& name)
-{
-    auto found = settings.find(name);
-    if (found == settings.end()) throw InputError(path + ":0: no setting " + name);
-    return found->second;
-}
-
-double setting_number(const Named& settings, const std::string& path, const std::string& name)
-{
-    double value = 0.0;
-    if (!parse_spice_number(setting(settings, path, name), value))
-        throw InputError(path + ":0: setting " + name + " is not a number");
-    return value;
-}
-
-PadCorner pad_corner(const std::string& kit, const std::string& models, const std::string& section)
-{
-    std::string text = read_text(kit);
-    PadCorner corner;
-    corner.models = models;
-    corner.section = section;
-    std::smatch match;
-    if (!std::regex_search(text, match, std::regex(R"x(library \("?(\w+)"?\))x"))) throw InputError(kit + ":0: no library");
-    corner.name = match[1];
-    if (!std::regex_search(text, match, std::regex(R"(nom_temperature : ([-0-9.]+))"))) throw InputError(kit + ":0: no nom_temperature");
-    corner.temperature = std::stod(match[1]);
-    std::regex entry(R"x(voltage_map\("(\w+)",([-0-9.]+)\))x");
-    for (auto it = std::sregex_iterator(text.begin(), text.end(), entry); it != std::sregex_iterator(); ++it)
-        corner.supplies[(*it)[1]] = std::stod((*it)[2]);
-    return corner;
-}
-
 }
 
 int run_pad_decks(int argc, char** argv)
 {
-    Named named = named_arguments(argc, argv,
+    Named named = named_arguments(argc, argv, 2,
                                   {"--cell", "--netlist", "--ports", "--kit", "--models", "--section", "--slews",
                                    "--loads", "--workers", "--dir", "--template", "--pins-template"},
                                   {"--cell", "--netlist", "--ports", "--kit", "--models", "--section", "--slews",
@@ -120,7 +39,7 @@ int run_pad_decks(int argc, char** argv)
     std::string cell = named["--cell"];
     PadPorts ports = read_pad_ports(named["--ports"], cell);
     std::vector<std::string> order = subcircuit_ports(named["--netlist"], cell);
-    PadCorner corner = pad_corner(named["--kit"], named["--models"], named["--section"]);
+    PadCorner corner = read_pad_corner(named["--kit"], named["--models"], named["--section"]);
     std::vector<double> slews = positive_list("--slews", named["--slews"]);
     std::vector<double> loads = positive_list("--loads", named["--loads"]);
     int workers = whole("--workers", named["--workers"], 1);
@@ -164,14 +83,14 @@ int run_pad_decks(int argc, char** argv)
 
 int run_pad_measures(int argc, char** argv)
 {
-    Named named = named_arguments(argc, argv, {"--dir", "--ports", "--kit", "--models", "--section"},
+    Named named = named_arguments(argc, argv, 2, {"--dir", "--ports", "--kit", "--models", "--section"},
                                   {"--dir", "--ports", "--kit", "--models", "--section"});
     std::string folder = named["--dir"];
     std::string path = folder + "/settings.txt";
-    Named settings = read_settings(path);
+    Named settings = read_named_settings(path);
     std::string cell = setting(settings, path, "cell");
     PadPorts ports = read_pad_ports(named["--ports"], cell);
-    PadCorner corner = pad_corner(named["--kit"], named["--models"], named["--section"]);
+    PadCorner corner = read_pad_corner(named["--kit"], named["--models"], named["--section"]);
     if (corner.name != setting(settings, path, "corner"))
         throw InputError(path + ":0: the run is of corner " + setting(settings, path, "corner") + ", not " + corner.name);
     double pad_high = pin_high(ports, corner, "PAD");

@@ -24,5 +24,7 @@ int run_transient_check(const Options& options);
 
 int run_pad_decks(int argc, char** argv);
 int run_pad_measures(int argc, char** argv);
+int run_pad_path(int argc, char** argv);
+int run_pad_path_check(int argc, char** argv);
 
 }

@@ -15,6 +15,8 @@ int main(int argc, char** argv)
         std::string command = argc > 1 ? argv[1] : "";
         if (command == "pad-decks") return run_pad_decks(argc, argv);
         if (command == "pad-measures") return run_pad_measures(argc, argv);
+        if (command == "pad-path") return run_pad_path(argc, argv);
+        if (command == "pad-path-check") return run_pad_path_check(argc, argv);
         Options options = parse_arguments(argc, argv);
         if (options.command == "moments") return run_moments(options);
         if (options.command == "passivity") return run_passivity(options);

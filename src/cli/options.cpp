@@ -36,6 +36,9 @@ const char* usage =
     "                 --dir DIR [--parts P] [--alone N] [--s0 S[,S...]]\n"
     "       elspread transient-flattest DIR...\n"
     "       elspread transient-check DIR... [--ungated LINE.BASIS[,...] --pending FILE]\n"
+    "       elspread pad-path LINE [--netlist FILE] --ports FILE --kit KITLIB --models LIB --section S --count N --seed S\n"
+    "                 --workers W --dir DIR [--template DECK]\n"
+    "       elspread pad-path-check DIR\n"
     "   the segment basis: --basis segments --edge SECONDS in place of --order, with reduce, passivity,\n"
     "   playback, playback-check, montecarlo and transient\n";
 

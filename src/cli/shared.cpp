@@ -9,9 +9,11 @@
 #include "elspread/spice/writer.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <cstdint>
 #include <fstream>
 #include <iostream>
+#include <regex>
 #include <sstream>
 #include <stdexcept>
 
@@ -208,6 +210,65 @@ Samples checked_samples(const Line& line, const Options& options)
         throw std::runtime_error(line.file + ": realised " + worst.where() + " lies " + format_number(worst.value()) +
                                  " standard errors from the line's value");
     return samples;
+}
+
+Named named_arguments(int argc, char** argv, int first, const std::vector<std::string>& allowed,
+                      const std::vector<std::string>& required)
+{
+    Named named;
+    for (int k = first; k < argc; ++k) {
+        std::string word = argv[k];
+        bool known = false;
+        for (const auto& option : allowed)
+            if (word == option) known = true;
+        if (!known) throw InputError("unknown option '" + word + "'\n" + usage);
+        if (k + 1 >= argc) throw InputError(word + " needs a value");
+        named[word] = argv[++k];
+    }
+    for (const auto& option : required)
+        if (!named.count(option)) throw InputError(std::string(argv[1]) + " needs " + option);
+    return named;
+}
+
+int whole(const std::string& option, const std::string& text, int least)
+{
+    double value = 0.0;
+    if (!parse_spice_number(text, value) || value != std::floor(value) || value < least || value > 1000)
+        throw InputError(option + " takes a whole number from " + std::to_string(least) + ", not '" + text + "'");
+    return static_cast<int>(value);
+}
+
+Named read_named_settings(const std::string& path)
+{
+    std::ifstream input(path);
+    if (!input) throw InputError(path + ":0: cannot open the settings");
+    Named settings;
+    static const std::regex pair(R"(^(\w+) = (.+)$)");
+    std::string raw;
+    int line_number = 0;
+    while (std::getline(input, raw)) {
+        ++line_number;
+        std::smatch match;
+        if (!std::regex_match(raw, match, pair))
+            throw InputError(path + ":" + std::to_string(line_number) + ": expected name = value");
+        settings[match[1]] = match[2];
+    }
+    return settings;
+}
+
+const std::string& setting(const Named& settings, const std::string& path, const std::string& name)
+{
+    auto found = settings.find(name);
+    if (found == settings.end()) throw InputError(path + ":0: no setting " + name);
+    return found->second;
+}
+
+double setting_number(const Named& settings, const std::string& path, const std::string& name)
+{
+    double value = 0.0;
+    if (!parse_spice_number(setting(settings, path, name), value))
+        throw InputError(path + ":0: setting " + name + " is not a number");
+    return value;
 }
 
 }

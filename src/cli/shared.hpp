@@ -8,6 +8,7 @@
 #include "elspread/reduction/sampling.hpp"
 
 #include <chrono>
+#include <map>
 #include <string>
 #include <utility>
 #include <vector>
@@ -41,5 +42,17 @@ std::vector<int> model_orders(const Options& options);
 std::string model_label(const Options& options, int order);
 
 Samples checked_samples(const Line& line, const Options& options);
+
+// The pad commands take `--name value` pairs from argument first on; an option not allowed, or one
+// required and not given, fails.
+using Named = std::map<std::string, std::string>;
+Named named_arguments(int argc, char** argv, int first, const std::vector<std::string>& allowed,
+                      const std::vector<std::string>& required);
+int whole(const std::string& option, const std::string& text, int least);
+
+// A settings file of `name = value` lines, as the pad commands write it.
+Named read_named_settings(const std::string& path);
+const std::string& setting(const Named& settings, const std::string& path, const std::string& name);
+double setting_number(const Named& settings, const std::string& path, const std::string& name);
 
 }

@@ -1,18 +1,18 @@
 #include "elspread/spice/pad_deck.hpp"
 
 #include "elspread/reduction/line.hpp"
+#include "elspread/reduction/numbers.hpp"
 #include "elspread/spice/writer.hpp"
 
 #include <algorithm>
 #include <cctype>
 #include <fstream>
+#include <regex>
 #include <set>
 #include <sstream>
 #include <stdexcept>
 
 namespace elspread {
-
-namespace {
 
 std::string replace_marker(std::string text, const std::string& marker, const std::string& value)
 {
@@ -25,6 +25,8 @@ std::string replace_marker(std::string text, const std::string& marker, const st
     }
     return text;
 }
+
+namespace {
 
 double supply_level(const PadCorner& corner, const std::string& supply)
 {
@@ -57,17 +59,21 @@ double positive_measure(const LogSummary& log, const std::string& name)
 std::string common_markers(std::string text, const PadPorts& ports, const PadCorner& corner,
                            const std::string& netlist, const std::vector<std::string>& order)
 {
+    text = pad_markers(text, ports, corner, netlist);
+    return replace_marker(text, "INSTANCE", pad_instance(ports, order));
+}
+
+}
+
+std::string pad_markers(std::string text, const PadPorts& ports, const PadCorner& corner, const std::string& netlist)
+{
     text = replace_marker(text, "CELL", ports.cell);
     text = replace_marker(text, "CORNER", corner.name);
     text = replace_marker(text, "MODELS", corner.models);
     text = replace_marker(text, "SECTION", corner.section);
     text = replace_marker(text, "NETLIST", netlist);
     text = replace_marker(text, "TEMPERATURE", exact_number(corner.temperature));
-    text = replace_marker(text, "SUPPLIES", pad_supplies(ports, corner));
-    text = replace_marker(text, "INSTANCE", pad_instance(ports, order));
-    return text;
-}
-
+    return replace_marker(text, "SUPPLIES", pad_supplies(ports, corner));
 }
 
 const PadPort& PadPorts::find(const std::string& name) const
@@ -114,6 +120,86 @@ PadPorts read_pad_ports(const std::string& path, const std::string& cell)
     }
     if (result.ports.empty()) throw InputError(path + ":0: the port list is empty");
     return result;
+}
+
+PadCorner read_pad_corner(const std::string& kit, const std::string& models, const std::string& section)
+{
+    std::ifstream input(kit);
+    if (!input) throw InputError(kit + ":0: cannot open the kit library");
+    std::stringstream buffer;
+    buffer << input.rdbuf();
+    return parse_pad_corner(buffer.str(), kit, models, section);
+}
+
+PadCorner parse_pad_corner(const std::string& text, const std::string& kit, const std::string& models,
+                           const std::string& section)
+{
+    static const std::regex library(R"x(^\s*library\s*\(\s*"?(\w+)"?\s*\)\s*\{?\s*$)x");
+    static const std::regex attribute(R"(^\s*(\w+)\s*:\s*(.*?)\s*;\s*$)");
+    static const std::regex voltage(R"x(^\s*voltage_map\s*\(\s*"(\w+)"\s*,\s*(.*?)\s*\)\s*;\s*$)x");
+    static const std::regex cell(R"(^\s*cell\s*\()");
+    static const std::vector<std::string> thresholds = {"input_threshold", "output_threshold", "slew_lower_threshold",
+                                                        "slew_upper_threshold"};
+    PadCorner corner;
+    corner.models = models;
+    corner.section = section;
+    std::map<std::string, std::pair<double, int>> found;
+    std::istringstream stream(text);
+    std::string raw;
+    int line_number = 0;
+    while (std::getline(stream, raw)) {
+        ++line_number;
+        if (!raw.empty() && raw.back() == '\r') raw.pop_back();
+        if (std::regex_search(raw, cell)) break;
+        std::string where = kit + ":" + std::to_string(line_number) + ": ";
+        std::smatch match;
+        if (corner.name.empty() && std::regex_match(raw, match, library)) {
+            corner.name = match[1];
+            continue;
+        }
+        std::string key, value;
+        if (std::regex_match(raw, match, voltage)) {
+            key = "voltage_map " + match[1].str();
+        } else if (std::regex_match(raw, match, attribute)) {
+            key = match[1];
+            bool wanted = key == "nom_temperature";
+            for (const auto& name : thresholds)
+                if (key == name + "_pct_rise" || key == name + "_pct_fall") wanted = true;
+            if (!wanted) continue;
+        } else {
+            continue;
+        }
+        value = match[2];
+        double number = 0.0;
+        if (!parse_spice_number(value, number)) throw InputError(where + key + " is not a number: '" + value + "'");
+        if (!found.insert({key, {number, line_number}}).second) throw InputError(where + key + " is given twice");
+        if (key.rfind("voltage_map ", 0) == 0) corner.supplies[key.substr(12)] = number;
+    }
+    if (corner.name.empty()) throw InputError(kit + ":0: no library");
+    if (!found.count("nom_temperature")) throw InputError(kit + ":0: no nom_temperature");
+    if (corner.supplies.empty()) throw InputError(kit + ":0: no voltage_map");
+    corner.temperature = found["nom_temperature"].first;
+    std::vector<double> shares;
+    for (const auto& name : thresholds) {
+        for (const char* edge : {"_pct_rise", "_pct_fall"})
+            if (!found.count(name + edge)) throw InputError(kit + ":0: no " + name + edge);
+        auto rise = found[name + "_pct_rise"];
+        auto fall = found[name + "_pct_fall"];
+        if (rise.first != fall.first)
+            throw InputError(kit + ":" + std::to_string(std::max(rise.second, fall.second)) + ": " + name +
+                             "_pct_fall and _pct_rise differ, and the benches take one threshold for both edges");
+        if (!(rise.first > 0.0 && rise.first < 100.0))
+            throw InputError(kit + ":" + std::to_string(rise.second) + ": " + name + "_pct_rise lies outside 0 to 100");
+        shares.push_back(rise.first / 100.0);
+    }
+    corner.input_threshold = shares[0];
+    corner.output_threshold = shares[1];
+    corner.slew_lower = shares[2];
+    corner.slew_upper = shares[3];
+    if (!(corner.slew_lower < corner.slew_upper))
+        throw InputError(kit + ":" + std::to_string(found["slew_upper_threshold_pct_rise"].second) +
+                         ": the upper slew threshold is not above the lower one");
+    return corner;
 }
 
 std::vector<std::string> subcircuit_ports(const std::string& netlist_path, const std::string& cell)
@@ -179,17 +265,19 @@ std::string pad_supplies(const PadPorts& ports, const PadCorner& corner)
     return text.str();
 }
 
-std::string pad_instance(const PadPorts& ports, const std::vector<std::string>& order)
+std::string pad_instance(const PadPorts& ports, const std::vector<std::string>& order, const std::string& tag)
 {
     if (order.size() != ports.ports.size())
         throw std::runtime_error("the subcircuit " + ports.cell + " has " + std::to_string(order.size()) +
                                  " ports and the port list " + std::to_string(ports.ports.size()));
     std::ostringstream text;
-    text << "Xpad";
-    int column = 4;
+    std::string instance = tag.empty() ? "Xpad" : "Xpad_" + tag;
+    text << instance;
+    int column = static_cast<int>(instance.size());
     for (const auto& name : order) {
-        ports.find(name);
+        const PadPort& port = ports.find(name);
         std::string node = pad_node(name);
+        if (!tag.empty() && (name == "PAD" || port.role == "open")) node = tag + "_" + node;
         if (column + node.size() > 100) {
             text << "\n+";
             column = 1;

@@ -43,6 +43,14 @@ struct PadCorner {
     double slew_upper = 0.8;
 };
 
+// Reads a corner from the header of a kit's Liberty file, up to its first cell: the library's name,
+// nom_temperature, every voltage_map entry, and the input, output and slew thresholds, whose rise and
+// fall values must agree. A missing entry fails with the file, and a garbled or disagreeing one with its
+// line.
+PadCorner read_pad_corner(const std::string& kit, const std::string& models, const std::string& section);
+PadCorner parse_pad_corner(const std::string& text, const std::string& kit, const std::string& models,
+                           const std::string& section);
+
 struct PadPoint {
     double slew = 0.0;
     double load = 0.0;
@@ -58,9 +66,17 @@ struct PadTiming {
 
 std::string pad_node(const std::string& port);
 
-// The supply and tie sources, and the instance line with every port on its node.
+// Replaces every @MARKER@ of a template; a template without the marker fails.
+std::string replace_marker(std::string text, const std::string& marker, const std::string& value);
+
+// The supply and tie sources, and the instance line with every port on its node. With a tag the instance
+// is Xpad_TAG, and its PAD and open ports lie on nodes of its own, TAG_pad and so on, so that two
+// instances share only their supplies, ties and inputs.
 std::string pad_supplies(const PadPorts& ports, const PadCorner& corner);
-std::string pad_instance(const PadPorts& ports, const std::vector<std::string>& order);
+std::string pad_instance(const PadPorts& ports, const std::vector<std::string>& order, const std::string& tag = "");
+
+// Fills the markers every pad deck has: CELL, CORNER, MODELS, SECTION, NETLIST, TEMPERATURE and SUPPLIES.
+std::string pad_markers(std::string text, const PadPorts& ports, const PadCorner& corner, const std::string& netlist);
 
 // Two runs a point, a rise and a fall of OUT, each stopping once PAD is within 5% of its final rail. The
 // runs set the load and the ramp with alter, because alterparam needs a reset, which re-loads the pad's

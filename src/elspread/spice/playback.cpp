@@ -211,6 +211,8 @@ LogSummary parse_log(const std::string& text, const std::string& name)
     static const std::regex progress(R"(\s*Reference value :\s*[-+0-9.eE]+|\r)");
     static const std::regex failure(R"((error|fail|no such vector|not found|out of interval))", std::regex::icase);
 
+    // rusage totalcputime prints the wall time since ngspice started, whatever its name says
+    static const std::regex elapsed(R"(^Total elapsed time \(seconds\) = ([0-9.]+) ?$)");
     static const std::regex stop_met(R"(^ *[0-9]+ ?: condition met: stop +when .*$)");
     static const std::string stop_reported = "doAnalyses: Too many iterations without convergence";
 
@@ -229,12 +231,16 @@ LogSummary parse_log(const std::string& text, const std::string& name)
         bool stopped = after_stop;
         after_stop = std::regex_match(raw, stop_met);
         if (stopped && raw == stop_reported) continue;
+        std::smatch match;
+        if (std::regex_match(raw, match, elapsed)) {
+            summary.elapsed.push_back(std::stod(match[1]));
+            continue;
+        }
         if (std::regex_search(raw, dc_message)) {
             ++summary.dc_messages;
             continue;
         }
         if (std::regex_search(raw, failure)) throw std::runtime_error(where + "ngspice reports: " + raw);
-        std::smatch match;
         if (std::regex_match(raw, match, measure)) {
             double value = 0.0;
             char* end = nullptr;

@@ -67,11 +67,13 @@ Table read_table(const std::string& path);
 struct LogSummary {
     int dc_messages = 0;
     std::map<std::string, double> measures;
+    std::vector<double> elapsed;
 };
 
 // Reads an ngspice log strictly. Known lines are passed over, singular-matrix, gmin and source stepping
-// and transient-op messages are counted, and `NAME = NUMBER` lines are taken as measures. Any other line,
-// an error or a failed measure fails with the file and line.
+// and transient-op messages are counted, `NAME = NUMBER` lines are taken as measures, and the wall times
+// since the start that `rusage totalcputime` prints are kept in order. Any other line, an error or a
+// failed measure fails with the file and line.
 LogSummary read_log(const std::string& path);
 LogSummary parse_log(const std::string& text, const std::string& name);
 
