@@ -11,37 +11,14 @@
 #include "elspread/timing/pad.hpp"
 #include "elspread/timing/sta_log.hpp"
 
-#include <cmath>
 #include <filesystem>
-#include <fstream>
-#include <iostream>
 #include <map>
-#include <regex>
 #include <sstream>
 #include <tuple>
 
 namespace elspread::cli {
 
 namespace {
-
-using Named = std::map<std::string, std::string>;
-
-Named named_arguments(int argc, char** argv, const std::vector<std::string>& allowed, const std::vector<std::string>& required)
-{
-    Named named;
-    for (int k = 2; k < argc; ++k) {
-        std::string word = argv[k];
-        bool known = false;
-        for (const auto& option : allowed)
-            if (word == option) known = true;
-        if (!known) throw InputError("unknown option '" + word + "'\n" + usage);
-        if (k + 1 >= argc) throw InputError(word + " needs a value");
-        named[word] = argv[++k];
-    }
-    for (const auto& option : required)
-        if (!named.count(option)) throw InputError(std::string(argv[1]) + " needs " + option);
-    return named;
-}
 
 std::vector<double> positive_list(const std::string& option, const std::string& text)
 {
@@ -56,39 +33,6 @@ std::vector<double> positive_list(const std::string& option, const std::string& 
     return values;
 }
 
-int whole(const std::string& option, const std::string& text, int least)
-{
-    double value = 0.0;
-    if (!parse_spice_number(text, value) || value != std::floor(value) || value < least || value > 1000)
-        throw InputError(option + " takes a whole number from " + std::to_string(least) + ", not '" + text + "'");
-    return static_cast<int>(value);
-}
-
-Named read_settings(const std::string& path)
-{
-    std::ifstream input(path);
-    if (!input) throw InputError(path + ":0: cannot open the settings");
-    Named settings;
-    static const std::regex pair(R"(^([\w.]+) = (.+)$)");
-    std::string raw;
-    int line_number = 0;
-    while (std::getline(input, raw)) {
-        ++line_number;
-        std::smatch match;
-        if (!std::regex_match(raw, match, pair))
-            throw InputError(path + ":" + std::to_string(line_number) + ": expected name = value");
-        settings[match[1]] = match[2];
-    }
-    return settings;
-}
-
-const std::string& setting(const Named& settings, const std::string& path, const std::string& name)
-{
-    auto found = settings.find(name);
-    if (found == settings.end()) throw InputError(path + ":0: no setting " + name);
-    return found->second;
-}
-
 std::size_t grid_index(const std::vector<double>& axis, double value, const std::string& what)
 {
     for (std::size_t k = 0; k < axis.size(); ++k)
@@ -96,45 +40,11 @@ std::size_t grid_index(const std::vector<double>& axis, double value, const std:
     throw InputError(what + " " + exact_number(value) + " is no grid point of the characterisation");
 }
 
-double setting_number(const Named& settings, const std::string& path, const std::string& name)
-{
-    double value = 0.0;
-    if (!parse_spice_number(setting(settings, path, name), value))
-        throw InputError(path + ":0: setting " + name + " is not a number");
-    return value;
-}
-
-// thresholds that differ between rise and fall are refused, since the benches measure both edges
-// at one level
-double threshold_share(const LibertyHeader& header, const std::string& rise, const std::string& fall)
-{
-    if (header.threshold(rise) != header.threshold(fall))
-        throw InputError(header.file + ":0: " + rise + " and " + fall + " differ, which the pad benches do not take");
-    return header.threshold(rise) / 100.0;
-}
-
-PadCorner pad_corner(const std::string& kit, const std::string& models, const std::string& section)
-{
-    LibertyHeader header = read_header(read_liberty_file(kit));
-    Corner read = corner_of(header);
-    PadCorner corner;
-    corner.name = read.name;
-    corner.models = models;
-    corner.section = section;
-    corner.temperature = read.temperature;
-    for (const auto& [supply, volts] : read.supplies) corner.supplies[supply] = volts;
-    corner.input_threshold = threshold_share(header, "input_threshold_pct_rise", "input_threshold_pct_fall");
-    corner.output_threshold = threshold_share(header, "output_threshold_pct_rise", "output_threshold_pct_fall");
-    corner.slew_lower = threshold_share(header, "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall");
-    corner.slew_upper = threshold_share(header, "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall");
-    return corner;
-}
-
 }
 
 int run_pad_decks(int argc, char** argv)
 {
-    Named named = named_arguments(argc, argv,
+    Named named = named_arguments(argc, argv, 2,
                                   {"--cell", "--netlist", "--ports", "--kit", "--models", "--section", "--slews",
                                    "--loads", "--workers", "--dir", "--template", "--pins-template", "--pins"},
                                   {"--cell", "--netlist", "--ports", "--kit", "--models", "--section", "--slews",
@@ -142,7 +52,7 @@ int run_pad_decks(int argc, char** argv)
     std::string cell = named["--cell"];
     PadPorts ports = read_pad_ports(named["--ports"], cell);
     std::vector<std::string> order = subcircuit_ports(named["--netlist"], cell);
-    PadCorner corner = pad_corner(named["--kit"], named["--models"], named["--section"]);
+    PadCorner corner = read_pad_corner(named["--kit"], named["--models"], named["--section"]);
     std::vector<double> slews = positive_list("--slews", named["--slews"]);
     std::vector<double> loads = positive_list("--loads", named["--loads"]);
     int workers = whole("--workers", named["--workers"], 1);
@@ -196,14 +106,14 @@ int run_pad_decks(int argc, char** argv)
 
 int run_pad_measures(int argc, char** argv)
 {
-    Named named = named_arguments(argc, argv, {"--dir", "--ports", "--kit", "--models", "--section"},
+    Named named = named_arguments(argc, argv, 2, {"--dir", "--ports", "--kit", "--models", "--section"},
                                   {"--dir", "--ports", "--kit", "--models", "--section"});
     std::string folder = named["--dir"];
     std::string path = folder + "/settings.txt";
-    Named settings = read_settings(path);
+    Named settings = read_named_settings(path);
     std::string cell = setting(settings, path, "cell");
     PadPorts ports = read_pad_ports(named["--ports"], cell);
-    PadCorner corner = pad_corner(named["--kit"], named["--models"], named["--section"]);
+    PadCorner corner = read_pad_corner(named["--kit"], named["--models"], named["--section"]);
     if (corner.name != setting(settings, path, "corner"))
         throw InputError(path + ":0: the run is of corner " + setting(settings, path, "corner") + ", not " + corner.name);
     double pad_high = pin_high(ports, corner, "PAD");
@@ -251,7 +161,7 @@ namespace elspread::cli {
 
 int run_pad_deviation(int argc, char** argv)
 {
-    Named named = named_arguments(argc, argv, {"--prepared", "--kit"}, {"--prepared", "--kit"});
+    Named named = named_arguments(argc, argv, 2, {"--prepared", "--kit"}, {"--prepared", "--kit"});
     PadArc ours = read_arc_measures(named["--prepared"] + "/arc.csv");
     PadArc theirs = read_arc_measures(named["--kit"] + "/arc.csv");
     if (ours.slews.size() != 1 || ours.loads.size() != 1 || ours.slews != theirs.slews || ours.loads != theirs.loads)
@@ -273,7 +183,7 @@ int run_pad_deviation(int argc, char** argv)
 
 int run_pad_readback(int argc, char** argv)
 {
-    Named named = named_arguments(argc, argv, {"--measures", "--log", "--slew", "--load"},
+    Named named = named_arguments(argc, argv, 2, {"--measures", "--log", "--slew", "--load"},
                                   {"--measures", "--log", "--slew", "--load"});
     PadArc arc = read_arc_measures(named["--measures"] + "/arc.csv");
     double slew = positive_list("--slew", named["--slew"]).at(0);
@@ -298,11 +208,11 @@ int run_pad_readback(int argc, char** argv)
 
 int run_pad_high_impedance(int argc, char** argv)
 {
-    Named named = named_arguments(argc, argv, {"--cell", "--netlist", "--ports", "--kit", "--models", "--section", "--dir", "--template"},
+    Named named = named_arguments(argc, argv, 2, {"--cell", "--netlist", "--ports", "--kit", "--models", "--section", "--dir", "--template"},
                                   {"--cell", "--netlist", "--ports", "--kit", "--models", "--section", "--dir"});
     PadPorts ports = read_pad_ports(named["--ports"], named["--cell"]);
     std::vector<std::string> order = subcircuit_ports(named["--netlist"], named["--cell"]);
-    PadCorner corner = pad_corner(named["--kit"], named["--models"], named["--section"]);
+    PadCorner corner = read_pad_corner(named["--kit"], named["--models"], named["--section"]);
     std::string deck_template = read_text(named.count("--template") ? named["--template"] : "decks/pad_high_impedance.sp");
     std::string netlist = std::filesystem::absolute(named["--netlist"]).string();
     std::string spinit = read_text((std::filesystem::path(named["--models"]).parent_path() / "spinit").string());
@@ -316,9 +226,9 @@ int run_pad_high_impedance(int argc, char** argv)
 
 int run_pad_high_impedance_check(int argc, char** argv)
 {
-    Named named = named_arguments(argc, argv, {"--dir", "--pins", "--kit"}, {"--dir", "--pins", "--kit"});
+    Named named = named_arguments(argc, argv, 2, {"--dir", "--pins", "--kit"}, {"--dir", "--pins", "--kit"});
     std::string path = named["--dir"] + "/settings.txt";
-    Named settings = read_settings(path);
+    Named settings = read_named_settings(path);
     PadCell cell = kit_pad_cell(read_liberty_file(named["--kit"]), setting(settings, path, "cell"));
     PadHighImpedance read = read_pad_high_impedance(read_log(named["--dir"] + "/deck.log"),
                                                     setting_number(settings, path, "pad_high"));
@@ -342,13 +252,13 @@ constexpr double kit_median_bound = 0.25;
 
 int run_pad_release(int argc, char** argv)
 {
-    Named named = named_arguments(argc, argv, {"--kit", "--cell", "--measures", "--median", "--pending", "-o"},
+    Named named = named_arguments(argc, argv, 2, {"--kit", "--cell", "--measures", "--median", "--pending", "-o"},
                                   {"--kit", "--cell", "--measures", "--median", "--pending", "-o"});
     Liberty kit = read_liberty_file(named["--kit"]);
     LibertyHeader header = read_header(kit);
     PadCell cell = kit_pad_cell(kit, named["--cell"]);
     read_pin_capacitances(named["--measures"] + "/pins.csv", cell);
-    double median = setting_number(read_settings(named["--median"]), named["--median"], "pad_kit.median_rel_err");
+    double median = setting_number(read_named_settings(named["--median"]), named["--median"], "pad_kit.median_rel_err");
 
     // an arc that misses stays out, and the pending list must name it with its figure
     std::string key = "release2:arc:" + named["--cell"] + "/" + header.name + "/OUT/PAD";
@@ -370,12 +280,12 @@ int run_pad_release(int argc, char** argv)
 
 int run_pad_second(int argc, char** argv)
 {
-    Named named = named_arguments(argc, argv,
+    Named named = named_arguments(argc, argv, 2,
                                   {"--cell", "--netlist", "--ports", "--kit", "--models", "--section", "--slew", "--load", "--dir", "--template"},
                                   {"--cell", "--netlist", "--ports", "--kit", "--models", "--section", "--slew", "--load", "--dir"});
     PadPorts ports = read_pad_ports(named["--ports"], named["--cell"]);
     std::vector<std::string> order = subcircuit_ports(named["--netlist"], named["--cell"]);
-    PadCorner corner = pad_corner(named["--kit"], named["--models"], named["--section"]);
+    PadCorner corner = read_pad_corner(named["--kit"], named["--models"], named["--section"]);
     PadPoint point{positive_list("--slew", named["--slew"]).at(0), positive_list("--load", named["--load"]).at(0)};
     std::string deck_template = read_text(named.count("--template") ? named["--template"] : "decks/pad_second.sp");
     std::string netlist = std::filesystem::absolute(named["--netlist"]).string();
@@ -390,9 +300,9 @@ int run_pad_second(int argc, char** argv)
 
 int run_pad_second_check(int argc, char** argv)
 {
-    Named named = named_arguments(argc, argv, {"--dir", "--measures"}, {"--dir", "--measures"});
+    Named named = named_arguments(argc, argv, 2, {"--dir", "--measures"}, {"--dir", "--measures"});
     std::string path = named["--dir"] + "/settings.txt";
-    Named settings = read_settings(path);
+    Named settings = read_named_settings(path);
     PadPoint point{setting_number(settings, path, "slew"), setting_number(settings, path, "load")};
     PadArcPoint second = read_pad_second(read_log(named["--dir"] + "/deck.log"), point);
     PadArc arc = read_arc_measures(named["--measures"] + "/arc.csv");

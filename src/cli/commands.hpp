@@ -35,5 +35,7 @@ int run_pad_high_impedance_check(int argc, char** argv);
 int run_corners(const Options& options);
 int run_pad_liberty(const Options& options);
 int run_pad_median(const Options& options);
+int run_pad_path(int argc, char** argv);
+int run_pad_path_check(int argc, char** argv);
 
 }

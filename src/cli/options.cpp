@@ -60,6 +60,9 @@ const char* usage =
     "       elspread corners LIBERTY...\n"
     "       elspread pad-liberty --kit LIBERTY --cell NAME --measures DIR -o OUT.lib [--no-arc REASON]\n"
     "       elspread pad-median --kit LIBERTY --ours LIBERTY --cell NAME --when WHEN\n"
+    "       elspread pad-path LINE [--netlist FILE] --ports FILE --kit KITLIB --models LIB --section S --count N --seed S\n"
+    "                 --workers W --dir DIR [--template DECK]\n"
+    "       elspread pad-path-check DIR\n"
     "   the segment basis: --basis segments --edge SECONDS in place of --order, with reduce, passivity,\n"
     "   playback, playback-check, montecarlo and transient\n";
 
