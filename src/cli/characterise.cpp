@@ -162,15 +162,25 @@ namespace elspread::cli {
 int run_pad_deviation(int argc, char** argv)
 {
     Named named = named_arguments(argc, argv, 2, {"--prepared", "--kit"}, {"--prepared", "--kit"});
-    PadArc ours = read_arc_measures(named["--prepared"] + "/arc.csv");
-    PadArc theirs = read_arc_measures(named["--kit"] + "/arc.csv");
-    if (ours.slews.size() != 1 || ours.loads.size() != 1 || ours.slews != theirs.slews || ours.loads != theirs.loads)
-        throw InputError("the deviation compares one point, the same in both runs");
+    auto only_point = [](const std::string& folder) {
+        std::string path = folder + "/settings.txt";
+        Named settings = read_named_settings(path);
+        if (setting(settings, path, "points") != "1") throw InputError(path + ":0: the deviation compares one point a run");
+        std::istringstream words(setting(settings, path, "point0"));
+        PadPoint point;
+        if (!(words >> point.slew >> point.load)) throw InputError(path + ":0: point0 is garbled");
+        LogSummary log = read_log(folder + "/worker0/deck.log");
+        return read_pad_point(log, 0, point, setting_number(settings, path, "pad_high"));
+    };
+    PadArcPoint ours = only_point(named["--prepared"]);
+    PadArcPoint theirs = only_point(named["--kit"]);
+    if (ours.point.slew != theirs.point.slew || ours.point.load != theirs.point.load)
+        throw InputError("the deviation compares the same point in both runs");
     double worst = 0.0;
-    for (const auto& [name, mine, kit] : {std::tuple{"cell_rise", ours.cell_rise(0, 0), theirs.cell_rise(0, 0)},
-                                          std::tuple{"rise_transition", ours.rise_transition(0, 0), theirs.rise_transition(0, 0)},
-                                          std::tuple{"cell_fall", ours.cell_fall(0, 0), theirs.cell_fall(0, 0)},
-                                          std::tuple{"fall_transition", ours.fall_transition(0, 0), theirs.fall_transition(0, 0)}}) {
+    for (const auto& [name, mine, kit] : {std::tuple{"cell_rise", ours.cell_rise, theirs.cell_rise},
+                                          std::tuple{"rise_transition", ours.rise_transition, theirs.rise_transition},
+                                          std::tuple{"cell_fall", ours.cell_fall, theirs.cell_fall},
+                                          std::tuple{"fall_transition", ours.fall_transition, theirs.fall_transition}}) {
         double difference = (mine - kit) / kit;
         print(std::string(name) + "_prepared_ns", mine * 1e9);
         print(std::string(name) + "_kit_ns", kit * 1e9);
@@ -258,7 +268,7 @@ int run_pad_release(int argc, char** argv)
     LibertyHeader header = read_header(kit);
     PadCell cell = kit_pad_cell(kit, named["--cell"]);
     read_pin_capacitances(named["--measures"] + "/pins.csv", cell);
-    double median = setting_number(read_named_settings(named["--median"]), named["--median"], "pad_kit.median_rel_err");
+    double median = setting_number(read_named_settings(named["--median"]), named["--median"], "median_rel_err");
 
     // an arc that misses stays out, and the pending list must name it with its figure
     std::string key = "release2:arc:" + named["--cell"] + "/" + header.name + "/OUT/PAD";

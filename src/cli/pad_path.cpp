@@ -93,6 +93,9 @@ int run_pad_path(int argc, char** argv)
     Samples samples = checked_samples(line, sampling);
     PadPathValues values;
     std::vector<std::string> runs(workers);
+    std::vector<Parameters> firsts(workers);
+    // each run folder takes the kit's initialisation beside its models, as the characterisation does
+    std::string spinit = read_text((std::filesystem::path(named["--models"]).parent_path() / "spinit").string());
     std::ostringstream settings;
     settings << "line = " << line_path << "\n";
     settings << "cell = " << cell << "\n";
@@ -104,14 +107,17 @@ int run_pad_path(int argc, char** argv)
     for (size_t k = 0; k < samples.draws.size(); ++k) {
         int index = static_cast<int>(k) + 1;
         int worker = static_cast<int>(k) % workers;
-        runs[worker] += pad_path_sample(line, samples.draws[k], index, nets, ports, corner, values);
+        bool first = runs[worker].empty();
+        if (first) firsts[worker] = samples.draws[k];
+        runs[worker] += pad_path_sample(line, samples.draws[k], index, nets, ports, corner, values, first);
         settings << "sample" << index << " = " << worker << "\n";
     }
     for (int worker = 0; worker < workers; ++worker) {
         std::string worker_folder = folder + "/worker" + std::to_string(worker);
         std::filesystem::create_directories(worker_folder);
-        write_file(worker_folder + "/deck.sp",
-                   fill_pad_path_deck(deck_template, line, nets, ports, corner, netlist, order, values, runs[worker]));
+        write_file(worker_folder + "/deck.sp", fill_pad_path_deck(deck_template, line, nets, ports, corner, netlist, order,
+                                                                  values, firsts[worker], runs[worker]));
+        write_file(worker_folder + "/.spiceinit", spinit);
     }
     write_file(folder + "/settings.txt", settings.str());
     print("workers", workers);
@@ -155,25 +161,26 @@ int run_pad_path_check(int argc, char** argv)
         longest = std::max(longest, log.elapsed.back());
     }
 
-    print("path.samples", count);
-    print("path.delay_err_ratio_max", figures.delay_ratio.value());
-    print("path.delay_worst_at", figures.delay_ratio.where());
-    print("path.slew_err_ratio_max", figures.slew_ratio.value());
-    print("path.slew_worst_at", figures.slew_ratio.where());
-    print("path.rise_delay_err_max_ps", figures.rise_delay_ps.value());
-    print("path.fall_delay_err_max_ps", figures.fall_delay_ps.value());
-    print("path.rise_transition_err_max_ps", figures.rise_transition_ps.value());
-    print("path.fall_transition_err_max_ps", figures.fall_transition_ps.value());
-    print("path.full_rise_delay_mean_s", figures.full_rise_delay_mean);
-    print("path.full_fall_delay_mean_s", figures.full_fall_delay_mean);
-    print("path.full_rise_transition_mean_s", figures.full_rise_transition_mean);
-    print("path.full_fall_transition_mean_s", figures.full_fall_transition_mean);
-    print("path.dc_messages", dc_messages);
-    print("path.sessions", static_cast<double>(logs.size()));
-    print("path.session_longest_s", longest);
-    print("path.load_s", load);
-    print("path.simulate_s", simulate);
-    print("path.load_share", load / (load + simulate));
+    print("samples", count);
+    print("err_ratio_max", std::max(figures.delay_ratio.value(), figures.slew_ratio.value()));
+    print("delay_err_ratio_max", figures.delay_ratio.value());
+    print("delay_worst_at", figures.delay_ratio.where());
+    print("slew_err_ratio_max", figures.slew_ratio.value());
+    print("slew_worst_at", figures.slew_ratio.where());
+    print("rise_delay_err_max_ps", figures.rise_delay_ps.value());
+    print("fall_delay_err_max_ps", figures.fall_delay_ps.value());
+    print("rise_transition_err_max_ps", figures.rise_transition_ps.value());
+    print("fall_transition_err_max_ps", figures.fall_transition_ps.value());
+    print("full_rise_delay_mean_s", figures.full_rise_delay_mean);
+    print("full_fall_delay_mean_s", figures.full_fall_delay_mean);
+    print("full_rise_transition_mean_s", figures.full_rise_transition_mean);
+    print("full_fall_transition_mean_s", figures.full_fall_transition_mean);
+    print("dc_messages", dc_messages);
+    print("sessions", static_cast<double>(logs.size()));
+    print("session_longest_s", longest);
+    print("load_s", load);
+    print("simulate_s", simulate);
+    print("load_share", load / (load + simulate));
     return 0;
 }
 

@@ -61,11 +61,11 @@ int run_pad_median(const Options& options)
         all_ours.insert(all_ours.end(), comparison.ours.begin(), comparison.ours.end());
         all_kit.insert(all_kit.end(), comparison.kit.begin(), comparison.kit.end());
     }
-    print("pad_kit.median_rel_err", median_relative_error(all_ours, all_kit));
+    print("median_rel_err", median_relative_error(all_ours, all_kit));
     for (const TableComparison& comparison : comparisons)
-        print("pad_kit." + comparison.kind + "_median_rel_err", median_relative_error(comparison.ours, comparison.kit));
-    print("pad_kit.entries", static_cast<double>(all_ours.size()));
-    print("pad_kit.mean_signed_rel_err", mean_signed_relative_error(all_ours, all_kit));
+        print(comparison.kind + "_median_rel_err", median_relative_error(comparison.ours, comparison.kit));
+    print("entries", static_cast<double>(all_ours.size()));
+    print("mean_signed_rel_err", mean_signed_relative_error(all_ours, all_kit));
     return 0;
 }
 

@@ -51,7 +51,7 @@ const std::string small_template = "* @CELL@ into @LINE@ at @CORNER@\n.lib \"@MO
 std::string fill(const std::string& deck_template, const std::string& runs = "")
 {
     return fill_pad_path_deck(deck_template, two_segment_line(), two_nets, small_ports(), small_corner(), "/kit/pad.spice",
-                              small_order, PadPathValues(), runs);
+                              small_order, PadPathValues(), Parameters::mean_of(two_segment_line()), runs);
 }
 
 bool contains(const std::string& text, const std::string& part)
@@ -210,7 +210,7 @@ TEST(PadPathDeck, SampleRunsBothEdgesAtTheKitThresholds)
     Line line = two_segment_line();
     Parameters sample = Parameters::mean_of(line);
     sample.r[1] = 0.016;
-    std::string text = pad_path_sample(line, sample, 3, two_nets, small_ports(), small_corner(), PadPathValues());
+    std::string text = pad_path_sample(line, sample, 3, two_nets, small_ports(), small_corner(), PadPathValues(), false);
     EXPECT_TRUE(contains(text, "alterparam p_r2 = 0.016\n"));
     EXPECT_TRUE(contains(text, "alterparam p_l1 = 4.0000000000000007e-10\nalterparam p_l2 = 8.5000000000000006e-10\nreset\n"
                                "rusage totalcputime\n"));
@@ -227,7 +227,21 @@ TEST(PadPathDeck, SampleRunsBothEdgesAtTheKitThresholds)
     EXPECT_TRUE(contains(text, "meas tran s3_full_fall_reached min v(full_far)\n"));
     EXPECT_TRUE(contains(text, "meas tran s3_spmor_rise_reached max v(spmor_far)\n"));
     sample.c.pop_back();
-    EXPECT_THROW(pad_path_sample(line, sample, 3, two_nets, small_ports(), small_corner(), PadPathValues()), std::invalid_argument);
+    EXPECT_THROW(pad_path_sample(line, sample, 3, two_nets, small_ports(), small_corner(), PadPathValues(), false),
+                 std::invalid_argument);
+}
+
+TEST(PadPathDeck, FirstSampleOfAWorkerIsTheDecksOwnParameters)
+{
+    Line line = two_segment_line();
+    Parameters sample = Parameters::mean_of(line);
+    sample.r[1] = 0.016;
+    std::string runs = pad_path_sample(line, sample, 1, two_nets, small_ports(), small_corner(), PadPathValues(), true);
+    EXPECT_FALSE(contains(runs, "alterparam"));
+    EXPECT_FALSE(contains(runs, "reset"));
+    std::string deck = fill_pad_path_deck(small_template, line, two_nets, small_ports(), small_corner(), "/kit/pad.spice",
+                                          small_order, PadPathValues(), sample, runs);
+    EXPECT_TRUE(contains(deck, ".param p_r2=0.016\n")) << deck;
 }
 
 TEST(PadPathMeasures, ReadsBothNets)

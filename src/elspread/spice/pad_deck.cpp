@@ -320,7 +320,9 @@ std::string pad_out_runs(const std::vector<std::pair<int, PadPoint>>& points, co
             std::string to = exact_number(rising ? out_high : 0.0);
             text << "alter @vout[pwl] = [ 0 " << from << " " << exact_number(timing.start) << " " << from << " "
                  << exact_number(ramp_end) << " " << to << " ]\n";
+            // delete all also drops the saved vectors, so they are saved again after it
             text << "delete all\n";
+            text << "save v(out) v(pad)\n";
             if (rising)
                 text << "stop when v(pad) > " << exact_number(0.95 * pad_high) << "\n";
             else

@@ -60,7 +60,7 @@ std::string pad_path_latest(const std::vector<TransientNet>& nets, const PadPort
 }
 
 std::string pad_path_sample(const Line& line, const Parameters& sample, int index, const std::vector<TransientNet>& nets,
-                            const PadPorts& ports, const PadCorner& corner, const PadPathValues& values)
+                            const PadPorts& ports, const PadCorner& corner, const PadPathValues& values, bool first)
 {
     double out_high = pin_high(ports, corner, "OUT");
     double pad_high = pin_high(ports, corner, "PAD");
@@ -73,15 +73,17 @@ std::string pad_path_sample(const Line& line, const Parameters& sample, int inde
 
     std::ostringstream text;
     text << "\n* sample " << index << "\n";
-    const char* kinds[3] = {"r", "c", "l"};
-    const std::vector<double>* lists[3] = {&sample.r, &sample.c, &sample.l};
-    for (int kind = 0; kind < (line.is_rlc() ? 3 : 2); ++kind) {
-        if (lists[kind]->size() != line.segments.size())
-            throw std::invalid_argument("sample " + std::to_string(index) + " does not match the line's segments");
-        for (size_t i = 0; i < lists[kind]->size(); ++i)
-            text << "alterparam p_" << kinds[kind] << i + 1 << " = " << exact_number((*lists[kind])[i]) << "\n";
+    if (!first) {
+        const char* kinds[3] = {"r", "c", "l"};
+        const std::vector<double>* lists[3] = {&sample.r, &sample.c, &sample.l};
+        for (int kind = 0; kind < (line.is_rlc() ? 3 : 2); ++kind) {
+            if (lists[kind]->size() != line.segments.size())
+                throw std::invalid_argument("sample " + std::to_string(index) + " does not match the line's segments");
+            for (size_t i = 0; i < lists[kind]->size(); ++i)
+                text << "alterparam p_" << kinds[kind] << i + 1 << " = " << exact_number((*lists[kind])[i]) << "\n";
+        }
+        text << "reset\n";
     }
-    text << "reset\n";
     text << "rusage totalcputime\n";
     double ramp_end = timing.start + values.slew / (corner.slew_upper - corner.slew_lower);
     for (int rising = 1; rising >= 0; --rising) {
@@ -119,14 +121,14 @@ std::string pad_path_sample(const Line& line, const Parameters& sample, int inde
 std::string fill_pad_path_deck(const std::string& deck_template, const Line& line, const std::vector<TransientNet>& nets,
                                const PadPorts& ports, const PadCorner& corner, const std::string& netlist,
                                const std::vector<std::string>& order, const PadPathValues& values,
-                               const std::string& runs)
+                               const Parameters& first_sample, const std::string& runs)
 {
     std::ostringstream includes;
     for (const TransientNet& net : nets) includes << ".include " << net.file << "\n";
     std::string text = pad_markers(deck_template, ports, corner, netlist);
     text = replace_marker(text, "LINE", line.name);
     text = replace_marker(text, "INCLUDES", includes.str());
-    text = replace_marker(text, "PARAMETERS", parameter_text(line).parameters);
+    text = replace_marker(text, "PARAMETERS", parameter_text(line, first_sample).parameters);
     text = replace_marker(text, "OUT_HIGH", exact_number(pin_high(ports, corner, "OUT")));
     text = replace_marker(text, "NETS", pad_path_nets(line, nets, ports, order, values.load));
     text = replace_marker(text, "LATEST", pad_path_latest(nets, ports, corner));

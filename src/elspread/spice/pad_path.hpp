@@ -32,13 +32,15 @@ std::string pad_path_latest(const std::vector<TransientNet>& nets, const PadPort
 // One sample, numbered from 1: its alterparam lines and a reset, then a rising and a falling run of OUT,
 // each stopping once the later far end is within 5% of its final rail. The measures are named
 // sINDEX_NET_EDGE_delay, _transition and _reached, and `rusage totalcputime` follows the reset and each run.
+// A worker's first sample is the deck's own .param lines, so it runs without the reset that re-loads
+// both pads; every later one is alterparam lines and a reset.
 std::string pad_path_sample(const Line& line, const Parameters& sample, int index, const std::vector<TransientNet>& nets,
-                            const PadPorts& ports, const PadCorner& corner, const PadPathValues& values);
+                            const PadPorts& ports, const PadCorner& corner, const PadPathValues& values, bool first);
 
 std::string fill_pad_path_deck(const std::string& deck_template, const Line& line, const std::vector<TransientNet>& nets,
                                const PadPorts& ports, const PadCorner& corner, const std::string& netlist,
                                const std::vector<std::string>& order, const PadPathValues& values,
-                               const std::string& runs);
+                               const Parameters& first_sample, const std::string& runs);
 
 struct PathEdge {
     double delay = 0.0;

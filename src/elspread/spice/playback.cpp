@@ -90,12 +90,14 @@ void require_markers(const std::string& deck_template, std::initializer_list<con
 
 }
 
-ParameterText parameter_text(const Line& line)
+ParameterText parameter_text(const Line& line) { return parameter_text(line, Parameters::mean_of(line)); }
+
+ParameterText parameter_text(const Line& line, const Parameters& values)
 {
-    Parameters mean = Parameters::mean_of(line);
+    Parameters copy = values;
     std::ostringstream parameters;
     std::ostringstream instance;
-    for (const auto& list : named(mean, line.is_rlc())) {
+    for (const auto& list : named(copy, line.is_rlc())) {
         for (size_t i = 0; i < list.second->size(); ++i) {
             std::string name = list.first + std::to_string(i + 1);
             parameters << ".param p_" << name << "=" << exact_number((*list.second)[i]) << "\n";

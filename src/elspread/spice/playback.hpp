@@ -43,6 +43,7 @@ struct ParameterText {
     std::string instance;
 };
 ParameterText parameter_text(const Line& line);
+ParameterText parameter_text(const Line& line, const Parameters& values);
 
 // Fills the deck template's @NAME@ markers. A template without @PARAMETERS@, @INSTANCE@ and @REDUCED@, or
 // with a marker left over, fails.

@@ -223,6 +223,42 @@ The netlist holds only the subcircuits the cell reaches, in the kit's order, wit
 
 The three resistors are XRI26 and XRI39 (met1) and XRI49 (met2) of sky130_fd_io__gpio_ovtv2_hotswap_i2c_fix_leak_fix. The tests pad_netlist_kit_gpiov2 and pad_netlist_kit_gpio_ovtv2 prepare both pads from the kit under $PDK_ROOT into build/pads, and fail when the kit is missing. Both netlists were loaded by hand in ngspice 45 under the tt corner, with the supplies on and every other port on a named node, and each finished an op with no model or subcircuit error.
 
+## Pad characterisation
+
+The gpiov2 pad is characterised from its prepared netlist on the combined models, the netlist and models that signoff simulates, at the kit's typical corner, sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30. The mode is the one the paths use, the strong push-pull mode (DM = 110) with SLOW low. decks/sky130_fd_io__top_gpiov2.ports gives each port its role: a supply, a tie to the level of a named supply, a pin the bench drives or loads, or an open port. The `bias` map of signoff/elspread.toml gives signoff the same ties, so both simulate one circuit.
+
+The corner comes from the kit Liberty's header, never typed in. `elspread corners` reads the header of every library it is given (units, thresholds, nominal values, voltage_map, operating conditions) and prints the corner. It reads all 21 gpiov2 libraries and all 18 sky130_fd_sc_hd libraries of the kit. The benches take the temperature, each supply's voltage and the thresholds from the header of the corner's gpiov2 Liberty. A threshold that differs between rise and fall is refused.
+
+| deck | runs | measures |
+|---|---|---|
+| decks/pad_out.sp | for each grid point, a rise and then a fall of OUT, a straight ramp whose 20% to 80% time is the point's slew, into one capacitor on PAD | OUT to PAD delay at 50% of each pin's swing, PAD's 20% to 80% transition, and the level PAD reached |
+| decks/pad_pins.sp | OUT, then PAD (held by a source), swing with the driver off, then OE_N turns the driver on and off | each pin's rise and fall capacitance, charge over swing |
+
+`scripts/characterise` prepares the netlist, writes one OUT to PAD deck for each worker with the grid points dealt in turn, runs each deck in its own folder as one ngspice session with one thread, and reads the logs. Each session loads the models once. A run sets the load and the ramp with `alter`, since `alterparam` needs a reset that re-loads the pad, about 18 s against 0.5 s for `alter` and a new operating point in a probe. Each run stops once PAD is within 5% of its final rail, with a 50 ps maximum step and a 200 ns limit, so the stop time follows the delay and transition. A run whose PAD did not come within 5% of its rail fails its point. Each run folder holds the kit's spinit, beside the models, as .spiceinit, as the kit asks and as signoff's runs read it.
+
+The grid is three input slews by four external loads. The slews 0.01, 0.5 and 1.5 ns are the ends and the middle of the kit's index. The loads run from 0.01 pF, the kit's smallest external load, to 14 pF, the largest that board_pad presents (its 7.8 pF at the upper spread bound with the 5 pF far-end load), with 2 and 6 pF between.
+
+OpenSTA adds a bidirectional driver pin's own capacitance of each edge to the load it looks the tables up at. The test sta_bidirectional_load shows it on tests/cases/sta_load: with 5 pF on the port and PAD's rise and fall capacitances at 1.0 and 1.2 pF, OpenSTA's delay tables are looked up at 6.0 pF rising and 6.2 pF falling. So the written rise tables are indexed by the external load plus PAD's rise capacitance as written, and the fall tables by the external load plus its fall capacitance, and OpenSTA's delay at an external load is then ngspice's at that load. The kit's tables are compared at equal external load under the same rule, at the external load plus the kit's PAD capacitance of 1.117215 pF. The kit's own index starts at 1.12721 pF, the kit's PAD capacitance with 0.01 pF outside.
+
+The written Liberty takes the kit header's units, thresholds, nominal values, voltage_map and operating conditions, and the kit cell's area and pg_pins. It holds OUT and OE_N as inputs and PAD as an inout pin with function OUT and three_state OE_N, each with its measured capacitances, and the OUT to PAD arc. It carries no default_fanout_load, on which OpenSTA warns.
+
+`make pads` characterises the typical corner into build/pads/tt, with the Liberty of every measured arc in build/pads/tt/characterised.lib, and then releases build/lib/tt/elspread_gpiov2_tt_tt_025C_1v80_3v30.lib for signoff. `elspread pad-release` writes an arc into the released Liberty only when its kit median is at most 25%, the bound the architecture sets for plain netlists. An arc over it is left out, and the command fails unless signoff/pending has a row release2:arc:CELL/CORNER/OUT/PAD for it.
+
+The OUT to PAD arc of the plain netlist misses the kit median, so the released Liberty holds the pins and their capacitances only. Its figures are in reports/pads.md. The architecture's way out, the pad's layout extracted with capacitances, is not open: `signoff extract` refuses the kit's gpiov2 layout against its schematic (signoff/pending gives the message). Paths through the arc are therefore timed in ngspice only.
+
+| pad check | does |
+|---|---|
+| signoff's liberty | OpenSTA and Yosys read the released Liberty, whose conditions, pins and senses agree with the netlist |
+| signoff's arcs | each input pin's capacitance against ngspice, within a factor of 1.35 |
+| signoff's logic | judges PAD with a pull sized for a small cell, and fails a correct three-state PAD; it stands on signoff/pending as a 'tool:' row, and pad_high_impedance stands in |
+| pad_high_impedance | with OE_N high, PAD follows a 10 kohm pull to each rail while OUT asks for the other, and PAD's capacitance is measured a second time from the pull's time constant |
+| pad_deviation | the prepared netlist on the combined models against the kit's unmodified netlist on the libs.tech/ngspice models, at 0.1 ns and 5 pF |
+| pad_readback | the characterisation's measures written by the Liberty writer and read by OpenSTA (`report_dcalc` at 0.5 ns and 2 pF), against the measured values |
+| pad_second | the grid point 0.5 ns and 6 pF simulated again in a deck of its own, both edges in one run at a fixed 10 ps step |
+| pad_kit | the kit median of the characterised arc, printed and not gated while the arc is left out |
+
+signoff's reference check compares only the kit's hd and hdll tables and reports the pad's corner as not applicable. A 'tool:' row under the project's key release2:pad_tables_unserved records it.
+
 ## Benches and rows
 
 | row | figure | bound |
