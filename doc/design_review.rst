@@ -71,17 +71,17 @@ This table is the project's one record of design review findings. It holds every
      - The kit's gpiov2 OUT to PAD table gives 3.90 ns at a 0.1 ns edge and 5 pF, so the plain netlist's 2.76 ns is 29% fast. A probe at the kit's thresholds gave a median of 25.2%.
      - serious
      - The median is taken at the header's thresholds over a grid that spans the kit's slew index and the paths' loads, at equal external load. An arc that misses is characterised from the extracted layout and held to a 10% median, and one that misses both is listed by name.
-     - Pending as ``release2:cell:sky130_fd_io__top_gpiov2``, built in Release 2 part 1.
+     - benches/pad_kit and ``make pads`` measure the plain netlist's OUT to PAD arc at the header's thresholds over 3 slews and 4 external loads, at equal external load under the rule that the test ``sta_bidirectional_load`` shows for OpenSTA. The arc misses at 29.4%, so ``pad-release`` leaves it out of the released Liberty and it stands pending by name, ``release2:arc:sky130_fd_io__top_gpiov2/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30/OUT/PAD``. The extracted layout could not be made, since ``signoff extract`` refuses the kit's layout against its schematic, pending as ``release2:pad_extracted:sky130_fd_io__top_gpiov2``. The ``cli_pad_release`` tests cover the release rule.
    * - DR13
      - With the project's tables at 0.77 of the kit's, swapping rise and fall on the pad output arc leaves the kit median at 23.0%, because rise and fall differ by only 1% to 7%.
      - serious
      - The swap is planted in the Liberty writer and caught by a Liberty read-back row, which holds OpenSTA's delay and slew at one grid point to 0.5% of the measured values.
-     - Pending as ``release2:cell:sky130_fd_io__top_gpiov2`` and ``release2:fault:pad_rise_fall_swap``, built in Release 2 part 1.
+     - Row ``pad_readback`` on benches/pad_readback and the ``pad_rise_fall_swap`` fault, which the bench catches by writing the Liberty again with the patched writer.
    * - DR14
      - ovtv2's output-stage devices have no model bin at 1.1 um, so a doubled length stops ngspice on a missing model instead of a wrong value. The deviation row had no bound and could not fail.
      - serious
      - The deviation row takes a bound set once from the measured clean difference (2.7% in the probe), and the length fault aims at it on gpiov2. ovtv2's doubled length stands pending as a named miss.
-     - Pending as ``release2:fault:pad_output_length_doubled``, built in Release 2 part 1.
+     - Row ``pad_deviation`` on benches/pad_deviation, with a bound of 0.06 set at twice the clean difference of 3.04%, and the ``pad_output_length_doubled`` fault on it. ovtv2's doubled length waits for ovtv2, pending as ``release2:cell:sky130_fd_io__top_gpio_ovtv2``.
    * - DR15
      - A recount of the plan's own figures gives 65 to 67 minutes without Release 2's faults and 96 to 106 with them, against the CI limit of 60.
      - serious
@@ -106,7 +106,7 @@ This table is the project's one record of design review findings. It holds every
      - A 'tool:' row keyed with the name of an accuracy row fails the project's pending check.
      - lesser
      - The row for signoff's reference check on the pads takes a key of the project's own that names no accuracy row.
-     - The rule is built and checked by scripts/check-pending in the tests ``pending_accuracy_row`` and ``pending_signoff_key``. The row itself is pending as ``release2:signoff_pad_model``, built in Release 2 part 1.
+     - The rule is built and checked by scripts/check-pending in the tests ``pending_accuracy_row`` and ``pending_signoff_key``. The row itself stands on signoff/pending as ``release2:pad_tables_unserved``.
    * - Core cells at added temperatures
      - The plan characterised only the pads at temperatures the kit's Liberty headers lack, so OpenSTA would time the core cells there with a table from another temperature. The path gate is loose enough to hide a badly wrong core arc beside a 2.8 ns pad.
      - serious

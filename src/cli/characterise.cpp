@@ -33,6 +33,26 @@ std::vector<double> positive_list(const std::string& option, const std::string& 
     return values;
 }
 
+// the pad, its netlist and the corner as the PAD options give them, for the commands that write one deck
+struct PadBench {
+    PadPorts ports;
+    std::vector<std::string> order;
+    PadCorner corner;
+    std::string netlist;
+    std::string spinit;
+};
+
+PadBench pad_bench(Named& named)
+{
+    PadBench bench;
+    bench.ports = read_pad_ports(named["--ports"], named["--cell"]);
+    bench.order = subcircuit_ports(named["--netlist"], named["--cell"]);
+    bench.corner = read_pad_corner(named["--kit"], named["--models"], named["--section"]);
+    bench.netlist = std::filesystem::absolute(named["--netlist"]).string();
+    bench.spinit = model_spinit(named["--models"]);
+    return bench;
+}
+
 std::size_t grid_index(const std::vector<double>& axis, double value, const std::string& what)
 {
     for (std::size_t k = 0; k < axis.size(); ++k)
@@ -81,9 +101,7 @@ int run_pad_decks(int argc, char** argv)
         }
     settings << "points = " << index << "\n";
 
-    // each run folder takes the kit's initialisation beside its models, as the kit asks, which is what
-    // signoff's own runs read too
-    std::string spinit = read_text((std::filesystem::path(named["--models"]).parent_path() / "spinit").string());
+    std::string spinit = model_spinit(named["--models"]);
     std::filesystem::create_directories(folder);
     PadTiming timing;
     for (int worker = 0; worker < workers; ++worker) {
@@ -220,17 +238,14 @@ int run_pad_high_impedance(int argc, char** argv)
 {
     Named named = named_arguments(argc, argv, 2, {"--cell", "--netlist", "--ports", "--kit", "--models", "--section", "--dir", "--template"},
                                   {"--cell", "--netlist", "--ports", "--kit", "--models", "--section", "--dir"});
-    PadPorts ports = read_pad_ports(named["--ports"], named["--cell"]);
-    std::vector<std::string> order = subcircuit_ports(named["--netlist"], named["--cell"]);
-    PadCorner corner = read_pad_corner(named["--kit"], named["--models"], named["--section"]);
+    PadBench bench = pad_bench(named);
     std::string deck_template = read_text(named.count("--template") ? named["--template"] : "decks/pad_high_impedance.sp");
-    std::string netlist = std::filesystem::absolute(named["--netlist"]).string();
-    std::string spinit = read_text((std::filesystem::path(named["--models"]).parent_path() / "spinit").string());
     std::filesystem::create_directories(named["--dir"]);
-    write_file(named["--dir"] + "/deck.sp", fill_pad_high_impedance_deck(deck_template, ports, corner, netlist, order));
-    write_file(named["--dir"] + "/.spiceinit", spinit);
+    write_file(named["--dir"] + "/deck.sp",
+               fill_pad_high_impedance_deck(deck_template, bench.ports, bench.corner, bench.netlist, bench.order));
+    write_file(named["--dir"] + "/.spiceinit", bench.spinit);
     write_file(named["--dir"] + "/settings.txt", "cell = " + named["--cell"] + "\npad_high = " +
-                                                     exact_number(pin_high(ports, corner, "PAD")) + "\n");
+                                                     exact_number(pin_high(bench.ports, bench.corner, "PAD")) + "\n");
     return 0;
 }
 
@@ -293,16 +308,13 @@ int run_pad_second(int argc, char** argv)
     Named named = named_arguments(argc, argv, 2,
                                   {"--cell", "--netlist", "--ports", "--kit", "--models", "--section", "--slew", "--load", "--dir", "--template"},
                                   {"--cell", "--netlist", "--ports", "--kit", "--models", "--section", "--slew", "--load", "--dir"});
-    PadPorts ports = read_pad_ports(named["--ports"], named["--cell"]);
-    std::vector<std::string> order = subcircuit_ports(named["--netlist"], named["--cell"]);
-    PadCorner corner = read_pad_corner(named["--kit"], named["--models"], named["--section"]);
+    PadBench bench = pad_bench(named);
     PadPoint point{positive_list("--slew", named["--slew"]).at(0), positive_list("--load", named["--load"]).at(0)};
     std::string deck_template = read_text(named.count("--template") ? named["--template"] : "decks/pad_second.sp");
-    std::string netlist = std::filesystem::absolute(named["--netlist"]).string();
-    std::string spinit = read_text((std::filesystem::path(named["--models"]).parent_path() / "spinit").string());
     std::filesystem::create_directories(named["--dir"]);
-    write_file(named["--dir"] + "/deck.sp", fill_pad_second_deck(deck_template, ports, corner, netlist, order, point));
-    write_file(named["--dir"] + "/.spiceinit", spinit);
+    write_file(named["--dir"] + "/deck.sp",
+               fill_pad_second_deck(deck_template, bench.ports, bench.corner, bench.netlist, bench.order, point));
+    write_file(named["--dir"] + "/.spiceinit", bench.spinit);
     write_file(named["--dir"] + "/settings.txt",
                "slew = " + exact_number(point.slew) + "\nload = " + exact_number(point.load) + "\n");
     return 0;

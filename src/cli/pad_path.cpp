@@ -94,8 +94,7 @@ int run_pad_path(int argc, char** argv)
     PadPathValues values;
     std::vector<std::string> runs(workers);
     std::vector<Parameters> firsts(workers);
-    // each run folder takes the kit's initialisation beside its models, as the characterisation does
-    std::string spinit = read_text((std::filesystem::path(named["--models"]).parent_path() / "spinit").string());
+    std::string spinit = model_spinit(named["--models"]);
     std::ostringstream settings;
     settings << "line = " << line_path << "\n";
     settings << "cell = " << cell << "\n";

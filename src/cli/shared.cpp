@@ -11,6 +11,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdint>
+#include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <regex>
@@ -269,6 +270,11 @@ double setting_number(const Named& settings, const std::string& path, const std:
     if (!parse_spice_number(setting(settings, path, name), value))
         throw InputError(path + ":0: setting " + name + " is not a number");
     return value;
+}
+
+std::string model_spinit(const std::string& models)
+{
+    return read_text((std::filesystem::path(models).parent_path() / "spinit").string());
 }
 
 }

@@ -55,4 +55,8 @@ Named read_named_settings(const std::string& path);
 const std::string& setting(const Named& settings, const std::string& path, const std::string& name);
 double setting_number(const Named& settings, const std::string& path, const std::string& name);
 
+// The kit's initialisation file beside a model library, which each pad run folder takes as its
+// .spiceinit, as the kit asks and as signoff's runs read it.
+std::string model_spinit(const std::string& models);
+
 }

@@ -3,6 +3,7 @@
 #include "elspread/reduction/line.hpp"
 #include "elspread/reduction/numbers.hpp"
 #include "elspread/spice/writer.hpp"
+#include "elspread/timing/liberty.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -41,20 +42,6 @@ std::string upper(std::string text)
 {
     for (auto& c : text) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
     return text;
-}
-
-double measure(const LogSummary& log, const std::string& name)
-{
-    auto found = log.measures.find(name);
-    if (found == log.measures.end()) throw std::runtime_error("no measure " + name + " in the ngspice log");
-    return found->second;
-}
-
-double positive_measure(const LogSummary& log, const std::string& name)
-{
-    double value = measure(log, name);
-    if (!(value > 0.0)) throw std::runtime_error("measure " + name + " is not positive: " + exact_number(value));
-    return value;
 }
 
 std::string common_markers(std::string text, const PadPorts& ports, const PadCorner& corner,
@@ -125,81 +112,32 @@ PadPorts read_pad_ports(const std::string& path, const std::string& cell)
 
 PadCorner read_pad_corner(const std::string& kit, const std::string& models, const std::string& section)
 {
-    std::ifstream input(kit);
-    if (!input) throw InputError(kit + ":0: cannot open the kit library");
-    std::stringstream buffer;
-    buffer << input.rdbuf();
-    return parse_pad_corner(buffer.str(), kit, models, section);
+    return pad_corner_of(read_header(read_liberty_file(kit)), models, section);
 }
 
-PadCorner parse_pad_corner(const std::string& text, const std::string& kit, const std::string& models,
-                           const std::string& section)
+PadCorner pad_corner_of(const LibertyHeader& header, const std::string& models, const std::string& section)
 {
-    static const std::regex library(R"x(^\s*library\s*\(\s*"?(\w+)"?\s*\)\s*\{?\s*$)x");
-    static const std::regex attribute(R"(^\s*(\w+)\s*:\s*(.*?)\s*;\s*$)");
-    static const std::regex voltage(R"x(^\s*voltage_map\s*\(\s*"(\w+)"\s*,\s*(.*?)\s*\)\s*;\s*$)x");
-    static const std::regex cell(R"(^\s*cell\s*\()");
-    static const std::vector<std::string> thresholds = {"input_threshold", "output_threshold", "slew_lower_threshold",
-                                                        "slew_upper_threshold"};
+    // the benches measure both edges at one level, so rise and fall thresholds must agree
+    auto share = [&](const std::string& name) {
+        double rise = header.threshold(name + "_pct_rise");
+        double fall = header.threshold(name + "_pct_fall");
+        if (rise != fall) throw InputError(header.file + ":0: " + name + "_pct_fall and _pct_rise differ");
+        if (!(rise > 0.0 && rise < 100.0)) throw InputError(header.file + ":0: " + name + "_pct_rise lies outside 0 to 100");
+        return rise / 100.0;
+    };
+    Corner read = corner_of(header);
     PadCorner corner;
+    corner.name = read.name;
     corner.models = models;
     corner.section = section;
-    std::map<std::string, std::pair<double, int>> found;
-    std::istringstream stream(text);
-    std::string raw;
-    int line_number = 0;
-    while (std::getline(stream, raw)) {
-        ++line_number;
-        if (!raw.empty() && raw.back() == '\r') raw.pop_back();
-        if (std::regex_search(raw, cell)) break;
-        std::string where = kit + ":" + std::to_string(line_number) + ": ";
-        std::smatch match;
-        if (corner.name.empty() && std::regex_match(raw, match, library)) {
-            corner.name = match[1];
-            continue;
-        }
-        std::string key, value;
-        if (std::regex_match(raw, match, voltage)) {
-            key = "voltage_map " + match[1].str();
-        } else if (std::regex_match(raw, match, attribute)) {
-            key = match[1];
-            bool wanted = key == "nom_temperature";
-            for (const auto& name : thresholds)
-                if (key == name + "_pct_rise" || key == name + "_pct_fall") wanted = true;
-            if (!wanted) continue;
-        } else {
-            continue;
-        }
-        value = match[2];
-        double number = 0.0;
-        if (!parse_spice_number(value, number)) throw InputError(where + key + " is not a number: '" + value + "'");
-        if (!found.insert({key, {number, line_number}}).second) throw InputError(where + key + " is given twice");
-        if (key.rfind("voltage_map ", 0) == 0) corner.supplies[key.substr(12)] = number;
-    }
-    if (corner.name.empty()) throw InputError(kit + ":0: no library");
-    if (!found.count("nom_temperature")) throw InputError(kit + ":0: no nom_temperature");
-    if (corner.supplies.empty()) throw InputError(kit + ":0: no voltage_map");
-    corner.temperature = found["nom_temperature"].first;
-    std::vector<double> shares;
-    for (const auto& name : thresholds) {
-        for (const char* edge : {"_pct_rise", "_pct_fall"})
-            if (!found.count(name + edge)) throw InputError(kit + ":0: no " + name + edge);
-        auto rise = found[name + "_pct_rise"];
-        auto fall = found[name + "_pct_fall"];
-        if (rise.first != fall.first)
-            throw InputError(kit + ":" + std::to_string(std::max(rise.second, fall.second)) + ": " + name +
-                             "_pct_fall and _pct_rise differ, and the benches take one threshold for both edges");
-        if (!(rise.first > 0.0 && rise.first < 100.0))
-            throw InputError(kit + ":" + std::to_string(rise.second) + ": " + name + "_pct_rise lies outside 0 to 100");
-        shares.push_back(rise.first / 100.0);
-    }
-    corner.input_threshold = shares[0];
-    corner.output_threshold = shares[1];
-    corner.slew_lower = shares[2];
-    corner.slew_upper = shares[3];
-    if (!(corner.slew_lower < corner.slew_upper))
-        throw InputError(kit + ":" + std::to_string(found["slew_upper_threshold_pct_rise"].second) +
-                         ": the upper slew threshold is not above the lower one");
+    corner.temperature = read.temperature;
+    for (const auto& [supply, volts] : read.supplies) corner.supplies[supply] = volts;
+    corner.input_threshold = share("input_threshold");
+    corner.output_threshold = share("output_threshold");
+    corner.slew_lower = share("slew_lower_threshold");
+    corner.slew_upper = share("slew_upper_threshold");
+    if (!(corner.slew_upper > corner.slew_lower))
+        throw InputError(header.file + ":0: the upper slew threshold is not above the lower one");
     return corner;
 }
 
@@ -297,15 +235,48 @@ double pin_high(const PadPorts& ports, const PadCorner& corner, const std::strin
     return supply_level(corner, port.level);
 }
 
-std::string pad_out_runs(const std::vector<std::pair<int, PadPoint>>& points, const PadPorts& ports,
-                         const PadCorner& corner, const PadTiming& timing)
+std::string pad_edge_run(bool rising, double ramp_end, const std::string& saved, const std::string& watched,
+                         const PadPorts& ports, const PadCorner& corner, const PadTiming& timing)
 {
     double out_high = pin_high(ports, corner, "OUT");
     double pad_high = pin_high(ports, corner, "PAD");
-    std::string input_level = exact_number(corner.input_threshold * out_high);
-    std::string output_level = exact_number(corner.output_threshold * pad_high);
+    std::string from = exact_number(rising ? 0.0 : out_high);
+    std::string to = exact_number(rising ? out_high : 0.0);
+    std::ostringstream text;
+    text << "alter @vout[pwl] = [ 0 " << from << " " << exact_number(timing.start) << " " << from << " "
+         << exact_number(ramp_end) << " " << to << " ]\n";
+    // delete all also drops the saved vectors, so they are saved again after it
+    text << "delete all\n";
+    text << "save " << saved << "\n";
+    if (rising)
+        text << "stop when " << watched << " > " << exact_number(0.95 * pad_high) << "\n";
+    else
+        text << "stop when " << watched << " < " << exact_number(0.05 * pad_high) << "\n";
+    text << "tran " << exact_number(timing.step) << " " << exact_number(timing.limit) << "\n";
+    return text.str();
+}
+
+std::string pad_edge_measures(bool rising, const std::string& delay, const std::string& transition,
+                              const std::string& reached, const std::string& node, const PadPorts& ports,
+                              const PadCorner& corner)
+{
+    double out_high = pin_high(ports, corner, "OUT");
+    double pad_high = pin_high(ports, corner, "PAD");
     std::string lower = exact_number(corner.slew_lower * pad_high);
     std::string upper_level = exact_number(corner.slew_upper * pad_high);
+    const char* edge = rising ? "rise" : "fall";
+    std::ostringstream text;
+    text << "meas tran " << delay << " trig v(out) val=" << exact_number(corner.input_threshold * out_high) << " " << edge
+         << "=1 targ " << node << " val=" << exact_number(corner.output_threshold * pad_high) << " " << edge << "=1\n";
+    text << "meas tran " << transition << " trig " << node << " val=" << (rising ? lower : upper_level) << " " << edge
+         << "=1 targ " << node << " val=" << (rising ? upper_level : lower) << " " << edge << "=1\n";
+    text << "meas tran " << reached << " " << (rising ? "max " : "min ") << node << "\n";
+    return text.str();
+}
+
+std::string pad_out_runs(const std::vector<std::pair<int, PadPoint>>& points, const PadPorts& ports,
+                         const PadCorner& corner, const PadTiming& timing)
+{
     std::ostringstream text;
     for (const auto& [index, point] : points) {
         std::string tag = "p" + std::to_string(index) + "_";
@@ -314,27 +285,11 @@ std::string pad_out_runs(const std::vector<std::pair<int, PadPoint>>& points, co
         text << "alter cload = " << exact_number(point.load) << "\n";
         // the ramp is slew over the share of the swing between the slew thresholds
         double ramp_end = timing.start + point.slew / (corner.slew_upper - corner.slew_lower);
-        for (int rising = 1; rising >= 0; --rising) {
+        for (bool rising : {true, false}) {
             const char* edge = rising ? "rise" : "fall";
-            std::string from = exact_number(rising ? 0.0 : out_high);
-            std::string to = exact_number(rising ? out_high : 0.0);
-            text << "alter @vout[pwl] = [ 0 " << from << " " << exact_number(timing.start) << " " << from << " "
-                 << exact_number(ramp_end) << " " << to << " ]\n";
-            // delete all also drops the saved vectors, so they are saved again after it
-            text << "delete all\n";
-            text << "save v(out) v(pad)\n";
-            if (rising)
-                text << "stop when v(pad) > " << exact_number(0.95 * pad_high) << "\n";
-            else
-                text << "stop when v(pad) < " << exact_number(0.05 * pad_high) << "\n";
-            text << "tran " << exact_number(timing.step) << " " << exact_number(timing.limit) << "\n";
-            text << "meas tran " << tag << "cell_" << edge << " trig v(out) val=" << input_level << " " << edge
-                 << "=1 targ v(pad) val=" << output_level << " " << edge << "=1\n";
-            const std::string& first = rising ? lower : upper_level;
-            const std::string& second = rising ? upper_level : lower;
-            text << "meas tran " << tag << edge << "_transition trig v(pad) val=" << first << " " << edge
-                 << "=1 targ v(pad) val=" << second << " " << edge << "=1\n";
-            text << "meas tran " << tag << edge << "_reached " << (rising ? "max" : "min") << " v(pad)\n";
+            text << pad_edge_run(rising, ramp_end, "v(out) v(pad)", "v(pad)", ports, corner, timing);
+            text << pad_edge_measures(rising, tag + "cell_" + edge, tag + edge + "_transition", tag + edge + "_reached",
+                                      "v(pad)", ports, corner);
         }
     }
     return text.str();
@@ -369,18 +324,18 @@ PadArcPoint read_pad_point(const LogSummary& log, int index, const PadPoint& poi
 {
     std::string tag = "p" + std::to_string(index) + "_";
     // a run that ended on its time limit has not settled, and its transition may be cut short
-    double rise_reached = measure(log, tag + "rise_reached");
-    double fall_reached = measure(log, tag + "fall_reached");
+    double rise_reached = log_measure(log, tag + "rise_reached");
+    double fall_reached = log_measure(log, tag + "fall_reached");
     if (rise_reached < 0.95 * pad_high || fall_reached > 0.05 * pad_high)
         throw std::runtime_error("point " + std::to_string(index) + " did not settle: PAD reached " +
                                  exact_number(rise_reached) + " V rising and " + exact_number(fall_reached) +
                                  " V falling");
     PadArcPoint result;
     result.point = point;
-    result.cell_rise = positive_measure(log, tag + "cell_rise");
-    result.rise_transition = positive_measure(log, tag + "rise_transition");
-    result.cell_fall = positive_measure(log, tag + "cell_fall");
-    result.fall_transition = positive_measure(log, tag + "fall_transition");
+    result.cell_rise = positive_log_measure(log, tag + "cell_rise");
+    result.rise_transition = positive_log_measure(log, tag + "rise_transition");
+    result.cell_fall = positive_log_measure(log, tag + "cell_fall");
+    result.fall_transition = positive_log_measure(log, tag + "fall_transition");
     return result;
 }
 
@@ -391,8 +346,8 @@ std::vector<PadPinCapacitance> read_pad_pins(const LogSummary& log, const PadPor
         double swing = pin_high(ports, corner, pin);
         std::string node = pad_node(pin);
         // the source's current flows into its positive node, so the pin's charge on a rise is negative
-        double rise = -measure(log, "q_" + node + "_rise") / swing;
-        double fall = measure(log, "q_" + node + "_fall") / swing;
+        double rise = -log_measure(log, "q_" + node + "_rise") / swing;
+        double fall = log_measure(log, "q_" + node + "_fall") / swing;
         if (!(rise > 0.0) || !(fall > 0.0))
             throw std::runtime_error("pin " + pin + " has a capacitance that is not positive: rise " +
                                      exact_number(rise) + " F, fall " + exact_number(fall) + " F");
@@ -417,9 +372,9 @@ std::string fill_pad_high_impedance_deck(const std::string& deck_template, const
 PadHighImpedance read_pad_high_impedance(const LogSummary& log, double pad_high)
 {
     PadHighImpedance result;
-    result.low_share = measure(log, "low_level") / pad_high;
-    result.high_share = measure(log, "high_level") / pad_high;
-    result.capacitance = positive_measure(log, "pull_half") / (pad_pull_ohm * std::log(2.0));
+    result.low_share = log_measure(log, "low_level") / pad_high;
+    result.high_share = log_measure(log, "high_level") / pad_high;
+    result.capacitance = positive_log_measure(log, "pull_half") / (pad_pull_ohm * std::log(2.0));
     return result;
 }
 
@@ -446,10 +401,10 @@ PadArcPoint read_pad_second(const LogSummary& log, const PadPoint& point)
 {
     PadArcPoint result;
     result.point = point;
-    result.cell_rise = positive_measure(log, "cell_rise");
-    result.rise_transition = positive_measure(log, "rise_transition");
-    result.cell_fall = positive_measure(log, "cell_fall");
-    result.fall_transition = positive_measure(log, "fall_transition");
+    result.cell_rise = positive_log_measure(log, "cell_rise");
+    result.rise_transition = positive_log_measure(log, "rise_transition");
+    result.cell_fall = positive_log_measure(log, "cell_fall");
+    result.fall_transition = positive_log_measure(log, "fall_transition");
     return result;
 }
 

@@ -1,6 +1,7 @@
 #pragma once
 
 #include "elspread/spice/playback.hpp"
+#include "elspread/timing/header.hpp"
 
 #include <map>
 #include <string>
@@ -43,13 +44,11 @@ struct PadCorner {
     double slew_upper = 0.8;
 };
 
-// Reads a corner from the header of a kit's Liberty file, up to its first cell: the library's name,
-// nom_temperature, every voltage_map entry, and the input, output and slew thresholds, whose rise and
-// fall values must agree. A missing entry fails with the file, and a garbled or disagreeing one with its
-// line.
+// A corner from the header of a kit's Liberty file: the library's name, the temperature of its
+// operating conditions, every voltage_map supply in volts, and the input, output and slew thresholds as
+// shares of the swing. Rise and fall thresholds that differ, or one outside 0 to 100%, fail.
 PadCorner read_pad_corner(const std::string& kit, const std::string& models, const std::string& section);
-PadCorner parse_pad_corner(const std::string& text, const std::string& kit, const std::string& models,
-                           const std::string& section);
+PadCorner pad_corner_of(const LibertyHeader& header, const std::string& models, const std::string& section);
 
 struct PadPoint {
     double slew = 0.0;
@@ -77,6 +76,16 @@ std::string pad_instance(const PadPorts& ports, const std::vector<std::string>& 
 
 // Fills the markers every pad deck has: CELL, CORNER, MODELS, SECTION, NETLIST, TEMPERATURE and SUPPLIES.
 std::string pad_markers(std::string text, const PadPorts& ports, const PadCorner& corner, const std::string& netlist);
+
+// One edge of OUT: the ramp, the vectors saved, a stop once the watched node is within 5% of the rail
+// the edge drives it to, and the transient; then the measures of one node: the delay from OUT at the
+// input threshold to the node at the output threshold, the transition between the slew thresholds, and
+// the level reached.
+std::string pad_edge_run(bool rising, double ramp_end, const std::string& saved, const std::string& watched,
+                         const PadPorts& ports, const PadCorner& corner, const PadTiming& timing);
+std::string pad_edge_measures(bool rising, const std::string& delay, const std::string& transition,
+                              const std::string& reached, const std::string& node, const PadPorts& ports,
+                              const PadCorner& corner);
 
 // Two runs a point, a rise and a fall of OUT, each stopping once PAD is within 5% of its final rail. The
 // runs set the load and the ramp with alter, because alterparam needs a reset, which re-loads the pad's

@@ -11,20 +11,6 @@ namespace elspread {
 
 namespace {
 
-double measure(const LogSummary& log, const std::string& name)
-{
-    auto found = log.measures.find(name);
-    if (found == log.measures.end()) throw std::runtime_error("no measure " + name + " in the ngspice log");
-    return found->second;
-}
-
-double positive_measure(const LogSummary& log, const std::string& name)
-{
-    double value = measure(log, name);
-    if (!(value > 0.0)) throw std::runtime_error("measure " + name + " is not positive: " + exact_number(value));
-    return value;
-}
-
 std::string far_end(const TransientNet& net)
 {
     return "v(" + net.name + "_far)";
@@ -62,12 +48,6 @@ std::string pad_path_latest(const std::vector<TransientNet>& nets, const PadPort
 std::string pad_path_sample(const Line& line, const Parameters& sample, int index, const std::vector<TransientNet>& nets,
                             const PadPorts& ports, const PadCorner& corner, const PadPathValues& values, bool first)
 {
-    double out_high = pin_high(ports, corner, "OUT");
-    double pad_high = pin_high(ports, corner, "PAD");
-    std::string input_level = exact_number(corner.input_threshold * out_high);
-    std::string output_level = exact_number(corner.output_threshold * pad_high);
-    std::string lower = exact_number(corner.slew_lower * pad_high);
-    std::string upper = exact_number(corner.slew_upper * pad_high);
     std::string tag = "s" + std::to_string(index) + "_";
     const PadTiming& timing = values.timing;
 
@@ -86,33 +66,16 @@ std::string pad_path_sample(const Line& line, const Parameters& sample, int inde
     }
     text << "rusage totalcputime\n";
     double ramp_end = timing.start + values.slew / (corner.slew_upper - corner.slew_lower);
-    for (int rising = 1; rising >= 0; --rising) {
+    std::string saved = "v(out)";
+    for (const TransientNet& net : nets) saved += " " + far_end(net);
+    saved += " v(latest)";
+    for (bool rising : {true, false}) {
         const char* edge = rising ? "rise" : "fall";
-        std::string from = exact_number(rising ? 0.0 : out_high);
-        std::string to = exact_number(rising ? out_high : 0.0);
-        text << "alter @vout[pwl] = [ 0 " << from << " " << exact_number(timing.start) << " " << from << " "
-             << exact_number(ramp_end) << " " << to << " ]\n";
-        // delete all also drops the saved vectors, so they are saved again after it
-        text << "delete all\n";
-        text << "save v(out)";
-        for (const TransientNet& net : nets) text << " " << far_end(net);
-        text << " v(latest)\n";
-        if (rising)
-            text << "stop when v(latest) > " << exact_number(0.95 * pad_high) << "\n";
-        else
-            text << "stop when v(latest) < " << exact_number(0.05 * pad_high) << "\n";
-        text << "tran " << exact_number(timing.step) << " " << exact_number(timing.limit) << "\n";
+        text << pad_edge_run(rising, ramp_end, saved, "v(latest)", ports, corner, timing);
         text << "rusage totalcputime\n";
-        const std::string& first = rising ? lower : upper;
-        const std::string& second = rising ? upper : lower;
         for (const TransientNet& net : nets) {
             std::string name = tag + net.name + "_" + edge + "_";
-            std::string far = far_end(net);
-            text << "meas tran " << name << "delay trig v(out) val=" << input_level << " " << edge << "=1 targ " << far
-                 << " val=" << output_level << " " << edge << "=1\n";
-            text << "meas tran " << name << "transition trig " << far << " val=" << first << " " << edge << "=1 targ "
-                 << far << " val=" << second << " " << edge << "=1\n";
-            text << "meas tran " << name << "reached " << (rising ? "max " : "min ") << far << "\n";
+            text << pad_edge_measures(rising, name + "delay", name + "transition", name + "reached", far_end(net), ports, corner);
         }
     }
     return text.str();
@@ -149,17 +112,17 @@ PathSample read_pad_path_sample(const LogSummary& log, int index, const std::vec
     for (const std::string& net : nets) {
         std::string name = tag + net + "_";
         // a run that ended on its time limit has not settled, and its transition may be cut short
-        double rise_reached = measure(log, name + "rise_reached");
-        double fall_reached = measure(log, name + "fall_reached");
+        double rise_reached = log_measure(log, name + "rise_reached");
+        double fall_reached = log_measure(log, name + "fall_reached");
         if (rise_reached < 0.95 * pad_high || fall_reached > 0.05 * pad_high)
             throw std::runtime_error("sample " + std::to_string(index) + " did not settle: the far end of " + net +
                                      " reached " + exact_number(rise_reached) + " V rising and " +
                                      exact_number(fall_reached) + " V falling");
         PathNet measured;
-        measured.rise.delay = positive_measure(log, name + "rise_delay");
-        measured.rise.transition = positive_measure(log, name + "rise_transition");
-        measured.fall.delay = positive_measure(log, name + "fall_delay");
-        measured.fall.transition = positive_measure(log, name + "fall_transition");
+        measured.rise.delay = positive_log_measure(log, name + "rise_delay");
+        measured.rise.transition = positive_log_measure(log, name + "rise_transition");
+        measured.fall.delay = positive_log_measure(log, name + "fall_delay");
+        measured.fall.transition = positive_log_measure(log, name + "fall_transition");
         result[net] = measured;
     }
     return result;

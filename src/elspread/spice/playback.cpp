@@ -273,4 +273,18 @@ LogSummary read_log(const std::string& path)
     return parse_log(buffer.str(), path);
 }
 
+double log_measure(const LogSummary& log, const std::string& name)
+{
+    auto found = log.measures.find(name);
+    if (found == log.measures.end()) throw std::runtime_error("no measure " + name + " in the ngspice log");
+    return found->second;
+}
+
+double positive_log_measure(const LogSummary& log, const std::string& name)
+{
+    double value = log_measure(log, name);
+    if (!(value > 0.0)) throw std::runtime_error("measure " + name + " is not positive: " + exact_number(value));
+    return value;
+}
+
 }

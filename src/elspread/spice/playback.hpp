@@ -76,6 +76,10 @@ struct LogSummary {
 // since the start that `rusage totalcputime` prints are kept in order. Any other line, an error or a
 // failed measure fails with the file and line.
 LogSummary read_log(const std::string& path);
+
+// A measure of the log by name; a missing one, or for the second one that is not positive, fails.
+double log_measure(const LogSummary& log, const std::string& name);
+double positive_log_measure(const LogSummary& log, const std::string& name);
 LogSummary parse_log(const std::string& text, const std::string& name);
 
 }

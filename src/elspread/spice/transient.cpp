@@ -109,23 +109,16 @@ std::string fill_transient_deck(const std::string& deck_template, const Line& li
 
 namespace {
 
-double measure(const LogSummary& log, const std::string& name)
-{
-    auto found = log.measures.find(name);
-    if (found == log.measures.end()) throw std::runtime_error("no measure " + name + " in the ngspice log");
-    return found->second;
-}
-
 NetResult read_net(const LogSummary& log, const std::string& tag, const std::string& net)
 {
     std::string name = tag + "_" + net + "_";
     NetResult result;
-    result.delay = measure(log, name + "delay");
-    result.slew = measure(log, name + "slew");
+    result.delay = log_measure(log, name + "delay");
+    result.slew = log_measure(log, name + "slew");
     if (!(result.slew > 0.0)) throw std::runtime_error(name + "slew is not positive");
     double mean_slope = 0.6 / result.slew;
     for (int k = 0; k < 3; ++k) {
-        result.shares[k] = measure(log, name + slope_names[k]) / mean_slope;
+        result.shares[k] = log_measure(log, name + slope_names[k]) / mean_slope;
     }
     return result;
 }
@@ -137,7 +130,7 @@ RunResult read_run(const LogSummary& log, const std::string& tag, const std::vec
     if (nets.empty()) throw std::invalid_argument("no net to read");
     RunResult result;
     for (const std::string& net : nets) result.nets[net] = read_net(log, tag, net);
-    result.points = measure(log, tag + "_points");
+    result.points = log_measure(log, tag + "_points");
     return result;
 }
 

@@ -99,6 +99,14 @@ Before it projects, the split turns each segment's node and branch blocks within
 | `elspread corners LIBERTY...` | prints each library's corner on one line: its name, process, temperature, voltage and every voltage_map supply in volts, then the count |
 | `elspread pad-liberty --kit LIBERTY --cell NAME --measures DIR -o OUT.lib [--no-arc REASON]` | writes the pad cell's Liberty at the kit's corner from DIR/pins.csv and DIR/arc.csv, or without the OUT to PAD arc and its arc.csv when --no-arc gives the reason |
 | `elspread pad-median --kit LIBERTY --ours LIBERTY --cell NAME --when WHEN` | prints the median relative error of our OUT to PAD tables against the kit's arc of that `when`, over all four tables and for each |
+| `elspread pad-decks PAD --slews S,... --loads F,... --workers W --dir DIR [--pins no]` | writes one OUT to PAD deck for each worker, the pins deck and DIR/settings.txt |
+| `elspread pad-measures PAD --dir DIR` | reads the decks' logs and writes DIR/arc.csv and DIR/pins.csv |
+| `elspread pad-release --kit LIBERTY --cell NAME --measures DIR --median FILE --pending FILE -o OUT.lib` | writes the released Liberty, with the arc only when the median in FILE meets the plain netlist's bound (see Pad characterisation) |
+| `elspread pad-deviation --prepared DIR --kit DIR` | prints the relative differences of the one point of two `pad-decks` runs |
+| `elspread pad-readback --measures DIR --log STA.LOG --slew S --load F` | prints OpenSTA's delays and slews of the OUT to PAD arc at one grid point against the measures |
+| `elspread pad-high-impedance PAD --dir DIR`, `pad-high-impedance-check --dir DIR --pins DIR --kit LIBERTY` | write the high-impedance deck, and print PAD's levels and its capacitance from the pull |
+| `elspread pad-second PAD --slew S --load F --dir DIR`, `pad-second-check --dir DIR --measures DIR` | write the second simulation of one grid point, and print its differences from the characterisation |
+| `elspread pad-path LINE PAD --count N --seed S --workers W --dir DIR`, `pad-path-check DIR` | write the pad-to-board decks of N samples, and print the path figures |
 
 MODEL is `--order R` for the SPMOR basis, or `--basis segments --edge SECONDS` for the segment basis. `passivity` and `montecarlo` take several orders. `transient` takes `--basis spmor,segments --order R --edge SECONDS` to put both reduced models in one deck. `moments`, `response` and `band` judge the SPMOR basis only.
 
@@ -117,6 +125,7 @@ MODEL is `--order R` for the SPMOR basis, or `--basis segments --edge SECONDS` f
 | `--parts P` | ngspice sessions the transient's samples are dealt over (1 by default) |
 | `--alone N` | also writes a deck for each net alone over the first N samples, for the sweep times |
 | `--kit SPICE`, `--cell NAME` | the kit's sky130_fd_io.spice and the pad cell that `pad-netlist` prepares |
+| PAD | `--cell NAME --netlist FILE --ports FILE --kit LIBERTY --models LIB --section S`: the pad cell, its prepared netlist, its port list, the corner's kit Liberty, the model library and its section |
 | `--ungated LINE.BASIS[,...]`, `--pending FILE` | reduced models that `transient-check` prints but keeps out of the gate, each of which must have a row release1:transient:LINE.BASIS in FILE |
 
 Every printed line is `name = value`. Lines for one run start with `LINE.orderR.` or `LINE.segments.`, and the last lines give the worst over all runs, with the run it came from. A missing file, a garbled input or a failed solve prints the file and line on standard error and exits with 1, with no figure printed as the worst. A failed solve in `band` or `response` names its frequency, parameter set and order.
@@ -287,6 +296,12 @@ signoff's reference check compares only the kit's hd and hdll tables and reports
 | transient_floor | transient.noise_floor_ps | at most 0.1 ps |
 | transient_slew_floor | transient.slew_floor_share_max | at most 0.1 |
 | transient_samples | transient.samples | at least 60 |
+| path_reduced_full | pad_path.err_ratio_max | at most 1.0 |
+| pad_deviation | pad_deviation.rel_diff_max | at most 0.06 |
+| pad_readback | pad_readback.rel_err_max | at most 0.005 |
+| pad_high_impedance | pad_checks.rail_miss_max | at most 0.1 |
+| pad_capacitance_second | pad_checks.pad_capacitance_rel_diff | at most 0.2 |
+| pad_second | pad_checks.rel_diff_max | at most 0.01 |
 
 benches/moments and benches/passivity run every case of tests/cases at orders 4 and 8, then the paper's bus at orders 10 and 20. benches/passivity then runs the segment basis of the paper's bus and of board_rlc. benches/playback plays back rc_route, rlc_far_spread and board_rlc at order 8, the paper's bus at order 10, and the segment models of the paper's bus and board_rlc. benches/paper_bus runs `band` on the paper's bus at orders 10 and 20 with an ideal source (Rs = 0), as the paper drives it. benches/monte_carlo draws 200 samples on paper_wire at order 20, the paper's bus at orders 10 and 20, and rlc_far_spread at order 8, with the seeds 1101, 1102 and 1103 that no other bench uses, runs ngspice's AC of the written full ladder at the first sample of each line, runs the segment models of the paper's bus and rlc_far_spread on the same samples, and draws the histograms. benches/segments writes the segment model of each transient line and of rlc_far_spread. Each call prints its own worst, and signoff judges every value printed under a row's name.
 
@@ -299,6 +314,10 @@ benches/transient runs 20 unseen samples of each transient line through both red
 | board_rlc | 1203 | 55 ohm | 5 pF | 100 ps | 8 |
 
 The paper's bus is lossy, with 27 ohm of series resistance against a 31.6 ohm impedance, so a source of its own impedance leaves the first incident wave short of 80% of the swing. At 14 ohm the first wave passes 80% on most samples. The board trace is nearly lossless and its source matches its 55 ohm. The transient_slew_floor and segment_static rows are the project's own, in signoff/elspread.toml.
+
+benches/pad_path drives board_pad from the gpiov2 pad at transistor level, 5 unseen samples of seed 1301, untruncated at the line's sigmas. Each deck holds two pads on one OUT ramp of 0.1 ns, one into the full ladder and one into the SPMOR model of order 8 at three decade points up to a 100 ps edge's band, each far end loaded by 5 pF. Each sample runs a rise and a fall of OUT, stopped once both far ends are within 5% of the rail, and path_reduced_full holds the worst far-end delay or transition error over max(5% of the full net's, 2 ps). A worker's first sample is written into its deck's own parameters, and each later one is `alterparam` lines and a reset, which re-loads both pads.
+
+The pad_deviation bound of 0.06 was set once, at twice the difference that benches/pad_deviation measured on the clean netlist, 3.04% on the rise transition (run of commit 83686f5). The difference holds that of the two model sets as well as the clamp's swap.
 
 The monte_carlo_ngspice row is the project's own, in signoff/elspread.toml. It is the second simulation of the Monte Carlo's full-net figure, held to the playback's same-model tolerance of 1e-6.
 
@@ -315,6 +334,7 @@ The dc_matrix row is the project's own, in signoff/elspread.toml. When the dead 
 | one_segment | one segment of 100 sections at the paper's means |
 | one_section | 4 segments of one section each |
 | paper_wire | the whole wire of the paper's Fig. 7 as one segment of 1000 sections at the paper's means and sigmas |
+| board_pad | a pad's package (10 sections) and two board traces near 50 ohm (40 and 60 sections) into a load, about 0.43 ohm, 7.8 pF and 21 nH in all, with copper's temperature coefficients |
 
 ## Faults
 
@@ -324,7 +344,8 @@ The dc_matrix row is the project's own, in signoff/elspread.toml. When the dead 
 | parameter_map_shifted | the reduced assembly gives segment i the parameters of segment i + 1 | moments_split, through the unequal means of rlc_far_spread and the other unequal lines |
 | dead_directions_kept | the split keeps the node directions that no reduced branch sees | dc_matrix |
 | parameter_map_shifted_monte_carlo | the same shifted map as parameter_map_shifted | monte_carlo_sigma, because on rlc_far_spread at 1 MHz the shift hides inside the paired row |
-| pad_output_length_doubled | the pad netlist preparation doubles l of gpiov2's strong output drivers, Xndrv_q0 of sky130_fd_io__com_pddrvr_unit_2_5 and Xpdrv_q0 of sky130_fd_io__gpio_pudrvr_unit_2_5 | no row yet, since no bench simulates the pad output stage; it stands on the pending list |
+| pad_output_length_doubled | the pad netlist preparation doubles l of gpiov2's strong output drivers, Xndrv_q0 of sky130_fd_io__com_pddrvr_unit_2_5 and Xpdrv_q0 of sky130_fd_io__gpio_pudrvr_unit_2_5 | pad_deviation, the only row that compares the prepared netlist with one it did not prepare |
+| pad_rise_fall_swap | the Liberty writer puts the falling tables of the pad arc under the rising names and the rising ones under the falling | pad_readback, with no simulation, because rise and fall differ at its grid point by 5% in delay and 8% in slew |
 
 The architecture planned a third entry of the shifted map on the transient rows. It is not kept, because it would run the transient bench a second time in CI, and the moment and Monte Carlo rows already catch the shift.
 
