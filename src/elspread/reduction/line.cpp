@@ -1,8 +1,8 @@
 #include "elspread/reduction/line.hpp"
 
+#include "elspread/reduction/cards.hpp"
 #include "elspread/reduction/numbers.hpp"
 
-#include <cctype>
 #include <cmath>
 #include <fstream>
 #include <map>
@@ -72,50 +72,6 @@ Parameters bound_corner(const Line& line, double (*sense)(int segment))
 }
 
 namespace {
-
-struct Card {
-    int line_number = 0;
-    std::vector<std::string> words;
-};
-
-std::string lower(std::string text)
-{
-    for (auto& ch : text) ch = static_cast<char>(std::tolower(static_cast<unsigned char>(ch)));
-    return text;
-}
-
-[[noreturn]] void fail(const std::string& file, int line_number, const std::string& message)
-{
-    throw InputError(file + ":" + std::to_string(line_number) + ": " + message);
-}
-
-std::vector<Card> split_cards(const std::string& text, const std::string& file)
-{
-    std::vector<Card> cards;
-    std::istringstream stream(text);
-    std::string raw;
-    int line_number = 0;
-    while (std::getline(stream, raw)) {
-        ++line_number;
-        if (!raw.empty() && raw.back() == '\r') raw.pop_back();
-        std::istringstream words_stream(raw);
-        std::vector<std::string> words;
-        std::string word;
-        while (words_stream >> word) words.push_back(word);
-        if (words.empty() || words.front()[0] == '*') continue;
-
-        // a leading '+' continues the previous card, as in SPICE
-        if (words.front()[0] == '+') {
-            if (cards.empty()) fail(file, line_number, "continuation line with no card before it");
-            words.front().erase(0, 1);
-            if (words.front().empty()) words.erase(words.begin());
-            for (auto& continued : words) cards.back().words.push_back(continued);
-            continue;
-        }
-        cards.push_back(Card{line_number, words});
-    }
-    return cards;
-}
 
 std::map<std::string, std::string> key_values(const Card& card, size_t first, const std::string& file)
 {

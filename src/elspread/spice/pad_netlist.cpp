@@ -1,5 +1,6 @@
 #include "elspread/spice/pad_netlist.hpp"
 
+#include "elspread/reduction/cards.hpp"
 #include "elspread/reduction/line.hpp"
 #include "elspread/reduction/numbers.hpp"
 
@@ -21,16 +22,15 @@ const std::string metal_resistor = "sky130_fd_pr__res_generic_m";
 const std::string resistor_wrapper = "elspread_res_generic_m";
 constexpr size_t wrap_column = 100;
 
-struct Card {
-    int line_number = 0;
-    std::vector<std::string> words;
+struct BodyCard {
+    Card card;
     std::string kit_target;
 };
 
 struct Definition {
     std::string name;
     Card header;
-    std::vector<Card> body;
+    std::vector<BodyCard> body;
     Card end;
 };
 
@@ -38,43 +38,6 @@ struct Instance {
     size_t target = 0;
     std::map<std::string, size_t> parameters;
 };
-
-std::string lower(std::string text)
-{
-    for (auto& ch : text) ch = static_cast<char>(std::tolower(static_cast<unsigned char>(ch)));
-    return text;
-}
-
-[[noreturn]] void fail(const std::string& file, int line_number, const std::string& message)
-{
-    throw InputError(file + ":" + std::to_string(line_number) + ": " + message);
-}
-
-std::vector<Card> split_cards(const std::string& text, const std::string& file)
-{
-    std::vector<Card> cards;
-    std::istringstream stream(text);
-    std::string raw;
-    int line_number = 0;
-    while (std::getline(stream, raw)) {
-        ++line_number;
-        if (!raw.empty() && raw.back() == '\r') raw.pop_back();
-        std::istringstream words_stream(raw);
-        std::vector<std::string> words;
-        std::string word;
-        while (words_stream >> word) words.push_back(word);
-        if (words.empty() || words.front()[0] == '*') continue;
-        if (words.front()[0] == '+') {
-            if (cards.empty()) fail(file, line_number, "continuation line with no card before it");
-            words.front().erase(0, 1);
-            if (words.front().empty()) words.erase(words.begin());
-            for (auto& continued : words) cards.back().words.push_back(continued);
-            continue;
-        }
-        cards.push_back(Card{line_number, words, ""});
-    }
-    return cards;
-}
 
 std::vector<Definition> read_definitions(const std::vector<Card>& cards, const std::string& file)
 {
@@ -102,7 +65,7 @@ std::vector<Definition> read_definitions(const std::vector<Card>& cards, const s
             definitions.back().end = card;
             open = false;
         } else if (open) {
-            definitions.back().body.push_back(card);
+            definitions.back().body.push_back(BodyCard{card, ""});
         } else {
             fail(file, card.line_number, "'" + card.words.front() + "' outside a subcircuit");
         }
@@ -147,9 +110,10 @@ bool is_metal_resistor(const std::string& target)
                        [](char ch) { return std::isdigit(static_cast<unsigned char>(ch)) != 0; });
 }
 
-void edit_instance(Card& card, const Instance& instance, const std::string& file, PadNetlist& netlist,
+void edit_instance(BodyCard& body_card, const Instance& instance, const std::string& file, PadNetlist& netlist,
                    std::set<std::string>& layers)
 {
+    Card& card = body_card.card;
     std::string target = lower(card.words[instance.target]);
     if (target == clamp_model) {
         auto width = instance.parameters.find("w");
@@ -160,7 +124,7 @@ void edit_instance(Card& card, const Instance& instance, const std::string& file
         double value = 0.0;
         if (!parse_spice_number(text, value)) fail(file, card.line_number, "w '" + text + "' is not a number");
         if (std::abs(value - clamp_width) > clamp_width_tolerance * clamp_width) return;
-        card.kit_target = card.words[instance.target];
+        body_card.kit_target = card.words[instance.target];
         card.words[instance.target] = clamp_replacement;
         netlist.clamp_lines.push_back(card.line_number);
     } else if (is_metal_resistor(target)) {
@@ -169,7 +133,7 @@ void edit_instance(Card& card, const Instance& instance, const std::string& file
         if (keys != std::set<std::string>{"l", "w"})
             fail(file, card.line_number, card.words.front() + " of " + card.words[instance.target] + " must give w and l and nothing else");
         std::string layer = target.substr(metal_resistor.size());
-        card.kit_target = card.words[instance.target];
+        body_card.kit_target = card.words[instance.target];
         card.words[instance.target] = resistor_wrapper + layer;
         layers.insert(layer);
         netlist.resistor_lines.push_back(card.line_number);
@@ -178,8 +142,6 @@ void edit_instance(Card& card, const Instance& instance, const std::string& file
 
 void write_card(std::ostringstream& text, const Card& card)
 {
-    if (!card.kit_target.empty())
-        text << "* " << card.kit_target << " in the kit, line " << card.line_number << "\n";
     size_t column = 0;
     for (size_t i = 0; i < card.words.size(); ++i) {
         if (i > 0 && column + 1 + card.words[i].size() > wrap_column) {
@@ -194,6 +156,13 @@ void write_card(std::ostringstream& text, const Card& card)
         column += card.words[i].size();
     }
     text << "\n";
+}
+
+void write_card(std::ostringstream& text, const BodyCard& body_card)
+{
+    if (!body_card.kit_target.empty())
+        text << "* " << body_card.kit_target << " in the kit, line " << body_card.card.line_number << "\n";
+    write_card(text, body_card.card);
 }
 
 void check_count(const std::string& file, const std::string& cell, const std::string& noun, const std::string& edit, int found,
@@ -235,12 +204,13 @@ PadNetlist edit_pad_netlist(const std::string& text, const std::string& file, co
     while (!pending.empty()) {
         Definition& definition = definitions[pending.back()];
         pending.pop_back();
-        for (Card& card : definition.body) {
+        for (BodyCard& body_card : definition.body) {
+            Card& card = body_card.card;
             if (!is_instance(card)) continue;
             Instance instance = read_instance(card, file);
             auto inner = index.find(lower(card.words[instance.target]));
             if (inner == index.end()) {
-                edit_instance(card, instance, file, netlist, layers);
+                edit_instance(body_card, instance, file, netlist, layers);
             } else if (!reached[inner->second]) {
                 reached[inner->second] = true;
                 pending.push_back(inner->second);
@@ -267,7 +237,7 @@ PadNetlist edit_pad_netlist(const std::string& text, const std::string& file, co
         if (!reached[k]) continue;
         out << "\n";
         write_card(out, definitions[k].header);
-        for (const Card& card : definitions[k].body) write_card(out, card);
+        for (const BodyCard& body_card : definitions[k].body) write_card(out, body_card);
         write_card(out, definitions[k].end);
     }
     netlist.text = out.str();
