@@ -1,5 +1,6 @@
 #include "elspread/spice/pad_deck.hpp"
 
+#include "elspread/reduction/cards.hpp"
 #include "elspread/reduction/line.hpp"
 #include "elspread/reduction/numbers.hpp"
 #include "elspread/spice/writer.hpp"
@@ -36,12 +37,6 @@ double supply_level(const PadCorner& corner, const std::string& supply)
     if (found == corner.supplies.end())
         throw std::runtime_error("corner " + corner.name + " has no voltage for supply " + supply);
     return found->second;
-}
-
-std::string upper(std::string text)
-{
-    for (auto& c : text) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
-    return text;
 }
 
 std::string common_markers(std::string text, const PadPorts& ports, const PadCorner& corner,
@@ -145,36 +140,16 @@ std::vector<std::string> subcircuit_ports(const std::string& netlist_path, const
 {
     std::ifstream input(netlist_path);
     if (!input) throw InputError(netlist_path + ":0: cannot open the netlist");
-    std::vector<std::string> ports;
-    bool inside = false;
-    std::string raw;
-    while (std::getline(input, raw)) {
-        std::istringstream words(raw);
-        std::string first;
-        words >> first;
-        if (inside) {
-            if (first != "+") {
-                if (!first.empty() && first[0] == '+') {
-                    ports.push_back(first.substr(1));
-                } else {
-                    break;
-                }
-            }
-        } else {
-            std::string name;
-            if (upper(first) != ".SUBCKT") continue;
-            words >> name;
-            if (name != cell) continue;
-            inside = true;
-        }
-        std::string word;
-        while (words >> word) {
-            if (word.find('=') != std::string::npos) continue;
-            ports.push_back(word);
-        }
+    std::stringstream buffer;
+    buffer << input.rdbuf();
+    for (const Card& card : split_cards(buffer.str(), netlist_path)) {
+        if (card.words.size() < 2 || lower(card.words[0]) != ".subckt" || card.words[1] != cell) continue;
+        std::vector<std::string> ports;
+        for (std::size_t k = 2; k < card.words.size(); ++k)
+            if (card.words[k].find('=') == std::string::npos) ports.push_back(card.words[k]);
+        return ports;
     }
-    if (!inside) throw InputError(netlist_path + ":0: no subcircuit " + cell);
-    return ports;
+    throw InputError(netlist_path + ":0: no subcircuit " + cell);
 }
 
 std::string pad_node(const std::string& port)
