@@ -270,12 +270,8 @@ std::string pad_out_runs(const std::vector<std::pair<int, PadPoint>>& points, co
     return text.str();
 }
 
-std::string fill_pad_out_deck(const std::string& deck_template, const PadPorts& ports, const PadCorner& corner,
-                              const std::string& netlist, const std::vector<std::string>& order,
-                              const std::string& runs)
+std::string insert_runs(std::string text, const std::string& runs)
 {
-    std::string text = common_markers(deck_template, ports, corner, netlist, order);
-    text = replace_marker(text, "OUT_HIGH", exact_number(pin_high(ports, corner, "OUT")));
     auto at = text.find("@RUNS@");
     if (at == std::string::npos) throw std::runtime_error("deck template has no marker @RUNS@");
     text.replace(at, 6, "");
@@ -283,6 +279,15 @@ std::string fill_pad_out_deck(const std::string& deck_template, const PadPorts& 
     if (text.find('@') != std::string::npos) throw std::runtime_error("deck template has an unknown marker");
     text.insert(at, runs);
     return text;
+}
+
+std::string fill_pad_out_deck(const std::string& deck_template, const PadPorts& ports, const PadCorner& corner,
+                              const std::string& netlist, const std::vector<std::string>& order,
+                              const std::string& runs)
+{
+    std::string text = common_markers(deck_template, ports, corner, netlist, order);
+    text = replace_marker(text, "OUT_HIGH", exact_number(pin_high(ports, corner, "OUT")));
+    return insert_runs(text, runs);
 }
 
 std::string fill_pad_pins_deck(const std::string& deck_template, const PadPorts& ports, const PadCorner& corner,

@@ -93,6 +93,9 @@ std::string pad_edge_measures(bool rising, const std::string& delay, const std::
 std::string pad_out_runs(const std::vector<std::pair<int, PadPoint>>& points, const PadPorts& ports,
                          const PadCorner& corner, const PadTiming& timing);
 
+// Puts the runs in place of @RUNS@, once no other marker is left in the template.
+std::string insert_runs(std::string text, const std::string& runs);
+
 std::string fill_pad_out_deck(const std::string& deck_template, const PadPorts& ports, const PadCorner& corner,
                               const std::string& netlist, const std::vector<std::string>& order,
                               const std::string& runs);

@@ -95,13 +95,7 @@ std::string fill_pad_path_deck(const std::string& deck_template, const Line& lin
     text = replace_marker(text, "OUT_HIGH", exact_number(pin_high(ports, corner, "OUT")));
     text = replace_marker(text, "NETS", pad_path_nets(line, nets, ports, order, values.load));
     text = replace_marker(text, "LATEST", pad_path_latest(nets, ports, corner));
-    auto at = text.find("@RUNS@");
-    if (at == std::string::npos) throw std::runtime_error("deck template has no marker @RUNS@");
-    text.replace(at, 6, "");
-    // the runs name sources as @vout[pwl], so the leftover check comes before they go in
-    if (text.find('@') != std::string::npos) throw std::runtime_error("deck template has an unknown marker");
-    text.insert(at, runs);
-    return text;
+    return insert_runs(text, runs);
 }
 
 PathSample read_pad_path_sample(const LogSummary& log, int index, const std::vector<std::string>& nets, double pad_high)
