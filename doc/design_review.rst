@@ -71,7 +71,7 @@ This table is the project's one record of design review findings. It holds every
      - The kit's gpiov2 OUT to PAD table gives 3.90 ns at a 0.1 ns edge and 5 pF, so the plain netlist's 2.76 ns is 29% fast. A probe at the kit's thresholds gave a median of 25.2%.
      - serious
      - The median is taken at the header's thresholds over a grid that spans the kit's slew index and the paths' loads, at equal external load. An arc that misses is characterised from the extracted layout and held to a 10% median, and one that misses both is listed by name.
-     - benches/pad_kit and ``make pads`` measure the plain netlist's OUT to PAD arc at the header's thresholds over 3 slews and 4 external loads, at equal external load under the rule that the test ``sta_bidirectional_load`` shows for OpenSTA. The arc misses at 29.4%, so ``pad-release`` leaves it out of the released Liberty and it stands pending by name, ``release2:arc:sky130_fd_io__top_gpiov2/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30/OUT/PAD``. The extracted layout could not be made, since ``signoff extract`` refuses the kit's layout against its schematic, pending as ``release2:pad_extracted:sky130_fd_io__top_gpiov2``. The ``cli_pad_release`` tests cover the release rule.
+     - ``make pads`` measures the plain netlist's OUT to PAD arc at the header's thresholds over 3 slews and 4 external loads, at equal external load under the rule that the test ``sta_bidirectional_load`` shows for OpenSTA. The arc misses at 29.4%, so ``pad-release`` leaves it out of the released Liberty and it stands pending by name, ``release2:arc:sky130_fd_io__top_gpiov2/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30/OUT/PAD``. The extracted layout could not be made, since ``signoff extract`` refuses the kit's layout against its schematic, pending as ``release2:pad_extracted:sky130_fd_io__top_gpiov2``. The ``cli_pad_release`` tests cover the release rule.
    * - DR13
      - With the project's tables at 0.77 of the kit's, swapping rise and fall on the pad output arc leaves the kit median at 23.0%, because rise and fall differ by only 1% to 7%.
      - serious

@@ -16,12 +16,10 @@ namespace elspread::cli {
 
 namespace {
 
-// The reduced model is the one the transient bench gates on board_rlc: SPMOR at order 8, its points a
-// decade apart from 1/max(tau, T) at 55 ohm and 5 pF up to the band of a 100 ps edge.
-constexpr int path_order = 8;
+// The reduced model is SPMOR at the order asked, its points a decade apart from 1/max(tau, T) at 55 ohm
+// and 5 pF up to the band of the edge asked, as the transient bench builds it for board_rlc.
 constexpr double model_driver_ohm = 55.0;
 constexpr double model_load_farad = 5e-12;
-constexpr double model_edge = 100e-12;
 
 long long seed_number(const std::string& text)
 {
@@ -56,8 +54,9 @@ int run_pad_path(int argc, char** argv)
     if (argc < 3 || std::string(argv[2]).rfind("--", 0) == 0) throw InputError("pad-path needs a line file\n" + std::string(usage));
     Named named = named_arguments(argc, argv, 3,
                                   {"--netlist", "--ports", "--kit", "--models", "--section", "--count", "--seed",
-                                   "--workers", "--dir", "--template"},
-                                  {"--ports", "--kit", "--models", "--section", "--count", "--seed", "--workers", "--dir"});
+                                   "--workers", "--dir", "--template", "--order", "--edge"},
+                                  {"--ports", "--kit", "--models", "--section", "--count", "--seed", "--workers", "--dir",
+                                   "--order", "--edge"});
     std::string line_path = argv[2];
     Line line = read_line_file(line_path);
     std::string ports_path = named["--ports"];
@@ -79,6 +78,10 @@ int run_pad_path(int argc, char** argv)
     Options model;
     model.driver_ohm = model_driver_ohm;
     model.load_farad = model_load_farad;
+    int path_order = whole("--order", named["--order"], 1);
+    double model_edge = 0.0;
+    if (!parse_spice_number(named["--edge"], model_edge) || !(model_edge > 0.0))
+        throw InputError("--edge takes a positive number, not '" + named["--edge"] + "'");
     model.edge = model_edge;
     model.points = decade_points(default_expansion_point(line, model_driver_ohm, model_load_farad).s0, model_edge);
     BuiltModel built = build_model(line, system, model, "spmor", path_order, "spmor.");

@@ -251,7 +251,7 @@ OpenSTA adds a bidirectional driver pin's own capacitance of each edge to the lo
 
 The written Liberty takes the kit header's units, thresholds, nominal values, voltage_map and operating conditions, and the kit cell's area and pg_pins. It holds OUT and OE_N as inputs and PAD as an inout pin with function OUT and three_state OE_N, each with its measured capacitances, and the OUT to PAD arc. It carries no default_fanout_load, on which OpenSTA warns.
 
-`make pads` characterises the typical corner into build/pads/tt, with the Liberty of every measured arc in build/pads/tt/characterised.lib, and then releases build/lib/tt/elspread_gpiov2_tt_tt_025C_1v80_3v30.lib for signoff. `elspread pad-release` writes an arc into the released Liberty only when its kit median is at most 25%, the bound the architecture sets for plain netlists. An arc over it is left out, and the command fails unless signoff/pending has a row release2:arc:CELL/CORNER/OUT/PAD for it.
+`make pads` characterises the typical corner into build/pads/tt, with the Liberty of every measured arc in build/pads/tt/characterised.lib, prints the kit median of each arc and keeps it in build/pads/tt/median.txt, and then releases build/lib/tt/elspread_gpiov2_tt_tt_025C_1v80_3v30.lib for signoff. `elspread pad-release` writes an arc into the released Liberty only when its kit median is at most 25%, the bound the architecture sets for plain netlists. An arc over it is left out, and the command fails unless signoff/pending has a row release2:arc:CELL/CORNER/OUT/PAD for it.
 
 The OUT to PAD arc of the plain netlist misses the kit median, so the released Liberty holds the pins and their capacitances only. Its figures are in reports/pads.md. The architecture's way out, the pad's layout extracted with capacitances, is not open: `signoff extract` refuses the kit's gpiov2 layout against its schematic (signoff/pending gives the message). Paths through the arc are therefore timed in ngspice only.
 
@@ -264,7 +264,6 @@ The OUT to PAD arc of the plain netlist misses the kit median, so the released L
 | pad_deviation | the prepared netlist on the combined models against the kit's unmodified netlist on the libs.tech/ngspice models, at 0.1 ns and 5 pF |
 | pad_readback | the characterisation's measures written by the Liberty writer and read by OpenSTA (`report_dcalc` at 0.5 ns and 2 pF), against the measured values |
 | pad_second | the grid point 0.5 ns and 6 pF simulated again in a deck of its own, both edges in one run at a fixed 10 ps step |
-| pad_kit | the kit median of the characterised arc, printed and not gated while the arc is left out |
 
 signoff's reference check compares only the kit's hd and hdll tables and reports the pad's corner as not applicable. A 'tool:' row under the project's key release2:pad_tables_unserved records it.
 
@@ -315,7 +314,7 @@ benches/transient runs 20 unseen samples of each transient line through both red
 
 The paper's bus is lossy, with 27 ohm of series resistance against a 31.6 ohm impedance, so a source of its own impedance leaves the first incident wave short of 80% of the swing. At 14 ohm the first wave passes 80% on most samples. The board trace is nearly lossless and its source matches its 55 ohm. The transient_slew_floor and segment_static rows are the project's own, in signoff/elspread.toml.
 
-benches/pad_path drives board_pad from the gpiov2 pad at transistor level, 5 unseen samples of seed 1301, untruncated at the line's sigmas. Each deck holds two pads on one OUT ramp of 0.1 ns, one into the full ladder and one into the SPMOR model of order 8 at three decade points up to a 100 ps edge's band, each far end loaded by 5 pF. Each sample runs a rise and a fall of OUT, stopped once both far ends are within 5% of the rail, and path_reduced_full holds the worst far-end delay or transition error over max(5% of the full net's, 2 ps). A worker's first sample is written into its deck's own parameters, and each later one is `alterparam` lines and a reset, which re-loads both pads.
+benches/pad_path drives board_pad from the gpiov2 pad at transistor level, 5 unseen samples of seed 1301, untruncated at the line's sigmas. Each deck holds two pads on one OUT ramp of 0.1 ns, one into the full ladder (141 states) and one into the SPMOR model of order 4 at decade points up to the band of a 0.5 ns edge (73 states), each far end loaded by 5 pF. Each sample runs a rise and a fall of OUT, stopped once both far ends are within 5% of the rail, and path_reduced_full holds the worst far-end delay or transition error over max(5% of the full net's, 2 ps). A worker's first sample is written into its deck's own parameters, and each later one is `alterparam` lines and a reset, which re-loads both pads.
 
 The pad_deviation bound of 0.06 was set once, at twice the difference that benches/pad_deviation measured on the clean netlist, 3.04% on the rise transition (run of commit 83686f5). The difference holds that of the two model sets as well as the clamp's swap.
 
@@ -334,7 +333,7 @@ The dc_matrix row is the project's own, in signoff/elspread.toml. When the dead 
 | one_segment | one segment of 100 sections at the paper's means |
 | one_section | 4 segments of one section each |
 | paper_wire | the whole wire of the paper's Fig. 7 as one segment of 1000 sections at the paper's means and sigmas |
-| board_pad | a pad's package (10 sections) and two board traces near 50 ohm (40 and 60 sections) into a load, about 0.43 ohm, 7.8 pF and 21 nH in all, with copper's temperature coefficients |
+| board_pad | a pad's package (5 sections) and two board traces near 50 ohm (25 and 40 sections) into a load, about 0.43 ohm, 7.8 pF and 21 nH in all, with copper's temperature coefficients |
 
 ## Faults
 
