@@ -51,7 +51,7 @@ This table is the project's one record of design review findings. It holds every
      - The 40 pad transients of a corner take about 56 minutes before any check, and the kit's SLOW table reaches 551 pF, where a run needs some 300 ns. Each planted fault repeats many pad runs in its copy.
      - serious
      - Release 2 starts by counting its runs and measuring them, and sizes the CI sample to the count. Each corner is one session that loops with ``alterparam``, and each fault aims at the cheapest item that sees it.
-     - Pending as ``release2:count``, built in Release 2 part 1.
+     - The count and 2-core times of Release 2 part 1's sample are in the Budget section of the Elspread reference manual. The characterisation runs one session a worker that loads the models once and changes the load and ramp with ``alter``, its runs stop once PAD settles, and both pad faults aim at cheap rows, pad_deviation and pad_readback.
    * - DR9
      - A full-net run of the paper's bus took 43 s to 70 s and held up to 2.8 GB with every vector saved. Halving the maximum step proved nothing, because the error control set the step in both runs.
      - serious
@@ -86,7 +86,7 @@ This table is the project's one record of design review findings. It holds every
      - A recount of the plan's own figures gives 65 to 67 minutes without Release 2's faults and 96 to 106 with them, against the CI limit of 60.
      - serious
      - Path transients run inside the characterisation sessions, CI keeps one path per arc class at the typical corner, and the swap is caught without simulating. Each issue writes its CI total into its note.
-     - Pending as ``release2:count``, built in Release 2 part 1.
+     - The pad steps of Release 2 part 1 are counted and timed on 2 cores in the Budget section of the Elspread reference manual, and the swap fault is caught by the read-back without a simulation. The path transients run as a bench of their own, 5 samples in 2 sessions, and the CI total is in the part's closing note.
    * - DR16
      - OpenSTA 3.1.0's ``report_net`` prints capacitance only, so the resistance half of the SPEF read-back cannot be built as planned.
      - serious

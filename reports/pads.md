@@ -1,6 +1,6 @@
 # The gpiov2 pad at the typical corner
 
-This report gives the figures of sky130_fd_io__top_gpiov2 at the kit's corner tt_tt_025C_1v80_3v30, in the strong push-pull mode (DM = 110) with SLOW low. The characterisation figures come from `make pads` in the CI run of commit c596921 on a clean clone pinned to 2 cores. The bench figures come from the signoff run of commit fab4e3d on 6 cores of this machine. The doc/manual.md sections Pad netlists and Pad characterisation describe the method.
+This report gives the figures of sky130_fd_io__top_gpiov2 at the kit's corner tt_tt_025C_1v80_3v30, in the strong push-pull mode (DM = 110) with SLOW low. The characterisation and bench figures come from the CI run of commit c596921 on a clean clone pinned to 2 cores, `make pads` and signoff's spec check. The path figures come from benches/pad_path run alone on 2 cores at commit 9d18796, after the path line was refined to 70 sections. The faults were run in signoff's faults check of commit fab4e3d on 6 cores. The doc/manual.md sections Pad netlists and Pad characterisation describe the method.
 
 ## Characterisation
 
@@ -46,8 +46,13 @@ The plain netlist is 30.8% faster than the kit on average. The arc misses the 25
 | pad_checks | share of the swing by which PAD misses a pulled rail with the driver off | 5.2e-6 | 0.1 |
 | pad_checks | PAD's capacitance from the pull's time constant against its charge over swing | 565 fF against 611 fF, 7.5% | 20% |
 | pad_checks | largest difference of the second simulation at 0.5 ns and 6 pF | 0.88% (fall delay, 3.216 ns against 3.245 ns) | 1% |
-| pad_path | worst far-end error ratio of the reduced net, 5 unseen samples, both edges | 1.6e-5 | 1.0 |
+| pad_path | worst far-end error ratio of the reduced net, 5 unseen samples, both edges | 4.9e-5 | 1.0 |
 
-The deviation at 0.1 ns and 5 pF was 2.861 ns against 2.786 ns on the rise and 2.935 ns against 2.868 ns on the fall. In pad_path the full net's mean far-end delay was 3.40 ns rising and 3.71 ns falling, and both nets agreed within 0.001 ps. The reduced net there is the SPMOR model of order 8 at three decade points, 133 states against the full ladder's 221.
+The deviation at 0.1 ns and 5 pF was 2.861 ns against 2.786 ns on the rise and 2.935 ns against 2.868 ns on the fall. In pad_path the full net's mean far-end delay was 3.40 ns rising and 3.71 ns falling, and the two nets agreed within 0.004 ps. The reduced net there is the SPMOR model of order 4 at decade points up to the band of a 0.5 ns edge, 73 states against the full ladder's 141.
+
+| fault | caught by | figure |
+|---|---|---|
+| pad_rise_fall_swap | pad_readback | 7.8% against 0.5% |
+| pad_output_length_doubled | pad_deviation | 80% against 6% |
 
 The second simulation rests the pad 28 ns high before its fall, since the characterisation starts each edge from a settled operating point.
