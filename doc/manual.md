@@ -243,7 +243,7 @@ The corner comes from the kit Liberty's header, never typed in. `elspread corner
 | decks/pad_out.sp | for each grid point, a rise and then a fall of OUT, a straight ramp whose 20% to 80% time is the point's slew, into one capacitor on PAD | OUT to PAD delay at 50% of each pin's swing, PAD's 20% to 80% transition, and the level PAD reached |
 | decks/pad_pins.sp | OUT, then PAD (held by a source), swing with the driver off, then OE_N turns the driver on and off | each pin's rise and fall capacitance, charge over swing |
 
-`scripts/characterise` prepares the netlist, writes one OUT to PAD deck for each worker with the grid points dealt in turn, runs each deck in its own folder as one ngspice session with one thread, and reads the logs. Each session loads the models once. A run sets the load and the ramp with `alter`, since `alterparam` needs a reset that re-loads the pad, about 18 s against 0.5 s for `alter` and a new operating point in a probe. Each run stops once PAD is within 5% of its final rail, with a 50 ps maximum step and a 200 ns limit, so the stop time follows the delay and transition. A run whose PAD did not come within 5% of its rail fails its point. Each run folder holds the kit's spinit, beside the models, as .spiceinit, as the kit asks and as signoff's runs read it.
+`scripts/characterise` prepares the netlist, writes one OUT to PAD deck for each worker with the grid points dealt in turn, runs each deck in its own folder as one ngspice session with one thread, and reads the logs. Each session loads the models once. A run sets the load and the ramp with `alter`, since `alterparam` needs a reset that re-loads the pad, about 18 s against 0.5 s for `alter` and a new operating point in a probe. Each run stops once PAD is within 5% of its final rail, with a 50 ps maximum step and a 200 ns limit, so the stop time follows the delay and transition. A run whose PAD did not come within 5% of its rail fails its point. ngspice may report a run that its stop condition halted as "Too many iterations without convergence". The log reader passes that line over only right after the line saying the condition was met. Each run folder holds the kit's spinit, beside the models, as .spiceinit, as the kit asks and as signoff's runs read it.
 
 The grid is three input slews by four external loads. The slews 0.01, 0.5 and 1.5 ns are the ends and the middle of the kit's index. The loads run from 0.01 pF, the kit's smallest external load, to 14 pF, the largest that board_pad presents (its 7.8 pF at the upper spread bound with the 5 pF far-end load), with 2 and 6 pF between.
 
@@ -260,10 +260,10 @@ The OUT to PAD arc of the plain netlist misses the kit median, so the released L
 | signoff's liberty | OpenSTA and Yosys read the released Liberty, whose conditions, pins and senses agree with the netlist |
 | signoff's arcs | each input pin's capacitance against ngspice, within a factor of 1.35 |
 | signoff's logic | judges PAD with a pull sized for a small cell, and fails a correct three-state PAD; it stands on signoff/pending as a 'tool:' row, and pad_high_impedance stands in |
-| pad_high_impedance | with OE_N high, PAD follows a 10 kohm pull to each rail while OUT asks for the other, and PAD's capacitance is measured a second time from the pull's time constant |
+| pad_high_impedance, pad_capacitance_second (benches/pad_checks) | with OE_N high, PAD follows a 10 kohm pull to each rail while OUT asks for the other, and PAD's capacitance is measured a second time from the pull's time constant |
 | pad_deviation | the prepared netlist on the combined models against the kit's unmodified netlist on the libs.tech/ngspice models, at 0.1 ns and 5 pF |
 | pad_readback | the characterisation's measures written by the Liberty writer and read by OpenSTA (`report_dcalc` at 0.5 ns and 2 pF), against the measured values |
-| pad_second | the grid point 0.5 ns and 6 pF simulated again in a deck of its own, both edges in one run at a fixed 10 ps step |
+| pad_second (benches/pad_checks) | the grid point 0.5 ns and 6 pF simulated again in a deck of its own, both edges in one run at a fixed 10 ps step |
 
 signoff's reference check compares only the kit's hd and hdll tables and reports the pad's corner as not applicable. A 'tool:' row under the project's key release2:pad_tables_unserved records it.
 
@@ -316,7 +316,7 @@ The paper's bus is lossy, with 27 ohm of series resistance against a 31.6 ohm im
 
 benches/pad_path drives board_pad from the gpiov2 pad at transistor level, 5 unseen samples of seed 1301, untruncated at the line's sigmas. Each deck holds two pads on one OUT ramp of 0.1 ns, one into the full ladder (141 states) and one into the SPMOR model of order 4 at decade points up to the band of a 0.5 ns edge (73 states), each far end loaded by 5 pF. Each sample runs a rise and a fall of OUT, stopped once both far ends are within 5% of the rail, and path_reduced_full holds the worst far-end delay or transition error over max(5% of the full net's, 2 ps). A worker's first sample is written into its deck's own parameters, and each later one is `alterparam` lines and a reset, which re-loads both pads.
 
-The pad_deviation bound of 0.06 was set once, at twice the difference that benches/pad_deviation measured on the clean netlist, 3.04% on the rise transition (run of commit 83686f5). The difference holds that of the two model sets as well as the clamp's swap.
+The pad_deviation bound of 0.06 was set once, at twice the difference that benches/pad_deviation measured on the clean netlist, 3.04% on the rise transition (a run of the bench at commit 83686f5, and again in the CI run of commit c596921). The difference holds that of the two model sets as well as the clamp's swap.
 
 The monte_carlo_ngspice row is the project's own, in signoff/elspread.toml. It is the second simulation of the Monte Carlo's full-net figure, held to the playback's same-model tolerance of 1e-6.
 
