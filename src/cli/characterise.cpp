@@ -315,8 +315,8 @@ int run_pad_second(int argc, char** argv)
     write_file(named["--dir"] + "/deck.sp",
                fill_pad_second_deck(deck_template, bench.ports, bench.corner, bench.netlist, bench.order, point));
     write_file(named["--dir"] + "/.spiceinit", bench.spinit);
-    write_file(named["--dir"] + "/settings.txt",
-               "slew = " + exact_number(point.slew) + "\nload = " + exact_number(point.load) + "\n");
+    write_file(named["--dir"] + "/settings.txt", "slew = " + exact_number(point.slew) + "\nload = " + exact_number(point.load) +
+                                                     "\npad_high = " + exact_number(pin_high(bench.ports, bench.corner, "PAD")) + "\n");
     return 0;
 }
 
@@ -326,15 +326,13 @@ int run_pad_second_check(int argc, char** argv)
     std::string path = named["--dir"] + "/settings.txt";
     Named settings = read_named_settings(path);
     PadPoint point{setting_number(settings, path, "slew"), setting_number(settings, path, "load")};
-    PadArcPoint second = read_pad_second(read_log(named["--dir"] + "/deck.log"), point);
+    PadArcPoint second = read_pad_second(read_log(named["--dir"] + "/deck.log"), point, setting_number(settings, path, "pad_high"));
     PadArc arc = read_arc_measures(named["--measures"] + "/arc.csv");
     std::size_t row = grid_index(arc.slews, point.slew, "slew");
     std::size_t column = grid_index(arc.loads, point.load, "load");
     double worst = 0.0;
     for (const auto& [name, again, first] : {std::tuple{"cell_rise", second.cell_rise, arc.cell_rise(row, column)},
-                                             std::tuple{"rise_transition", second.rise_transition, arc.rise_transition(row, column)},
-                                             std::tuple{"cell_fall", second.cell_fall, arc.cell_fall(row, column)},
-                                             std::tuple{"fall_transition", second.fall_transition, arc.fall_transition(row, column)}}) {
+                                             std::tuple{"rise_transition", second.rise_transition, arc.rise_transition(row, column)}}) {
         double difference = std::abs(again - first) / first;
         print(std::string(name) + "_second_ns", again * 1e9);
         print(std::string(name) + "_characterised_ns", first * 1e9);

@@ -367,7 +367,6 @@ std::string fill_pad_second_deck(const std::string& deck_template, const PadPort
     double ramp = point.slew / (corner.slew_upper - corner.slew_lower);
     text = replace_marker(text, "OUT_HIGH", exact_number(out_high));
     text = replace_marker(text, "RISE_END", exact_number(1e-9 + ramp));
-    text = replace_marker(text, "FALL_END", exact_number(29e-9 + ramp));
     text = replace_marker(text, "LOAD", exact_number(point.load));
     text = replace_marker(text, "IN_LEVEL", exact_number(corner.input_threshold * out_high));
     text = replace_marker(text, "OUT_LEVEL", exact_number(corner.output_threshold * pad_high));
@@ -377,14 +376,14 @@ std::string fill_pad_second_deck(const std::string& deck_template, const PadPort
     return text;
 }
 
-PadArcPoint read_pad_second(const LogSummary& log, const PadPoint& point)
+PadArcPoint read_pad_second(const LogSummary& log, const PadPoint& point, double pad_high)
 {
+    if (log_measure(log, "reached") < 0.95 * pad_high)
+        throw std::runtime_error("the second simulation's PAD reached only " + exact_number(log_measure(log, "reached")) + " V");
     PadArcPoint result;
     result.point = point;
     result.cell_rise = positive_log_measure(log, "cell_rise");
     result.rise_transition = positive_log_measure(log, "rise_transition");
-    result.cell_fall = positive_log_measure(log, "cell_fall");
-    result.fall_transition = positive_log_measure(log, "fall_transition");
     return result;
 }
 

@@ -148,6 +148,8 @@ PadHighImpedance read_pad_high_impedance(const LogSummary& log, double pad_high)
 std::string fill_pad_second_deck(const std::string& deck_template, const PadPorts& ports, const PadCorner& corner,
                                  const std::string& netlist, const std::vector<std::string>& order, const PadPoint& point);
 
-PadArcPoint read_pad_second(const LogSummary& log, const PadPoint& point);
+// The rising delay and transition of the second simulation; a PAD that stayed short of 95% of its
+// swing fails.
+PadArcPoint read_pad_second(const LogSummary& log, const PadPoint& point, double pad_high);
 
 }

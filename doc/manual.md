@@ -263,7 +263,7 @@ The OUT to PAD arc of the plain netlist misses the kit median, so the released L
 | pad_high_impedance, pad_capacitance_second (benches/pad_checks) | with OE_N high, PAD follows a 10 kohm pull to each rail while OUT asks for the other, and PAD's capacitance is measured a second time from the pull's time constant |
 | pad_deviation | the prepared netlist on the combined models against the kit's unmodified netlist on the libs.tech/ngspice models, at 0.1 ns and 5 pF |
 | pad_readback | the characterisation's measures written by the Liberty writer and read by OpenSTA (`report_dcalc` at 0.5 ns and 2 pF), against the measured values |
-| pad_second (benches/pad_checks) | the grid point 0.5 ns and 6 pF simulated again in a deck of its own, both edges in one run at a fixed 10 ps step |
+| pad_second (benches/pad_checks) | the grid point 0.5 ns and 6 pF simulated again in a deck of its own, a rising edge at a fixed 10 ps step with no stop condition |
 
 signoff's reference check compares only the kit's hd and hdll tables and reports the pad's corner as not applicable. A 'tool:' row under the project's key release2:pad_tables_unserved records it.
 
@@ -363,10 +363,10 @@ CI runs the unit tests and the whole sign-off on a machine of 2 cores and must e
 | pad characterisation, `make pads` | 12 grid points dealt over 2 sessions, 2 edge runs a point, and the pins deck in a third session | 3.2 minutes on 2 cores |
 | signoff's liberty, logic and arcs checks on the pad | OpenSTA and Yosys, the logic vectors, and the two input pins' capacitances | 229 s for logic and 202 s for arcs, alongside the benches |
 | pad_deviation | 2 sessions, one OUT to PAD point each, on the two model sets | 2.0 minutes |
-| pad_checks | 2 sessions, the high-impedance run and the second simulation | 6.6 minutes beside the transient bench |
+| pad_checks | 2 sessions, the high-impedance run and the second simulation of a rising edge | 50 s alone on 2 cores at commit 5f0e9a1 |
 | pad_path | 5 samples dealt over 2 sessions, 2 edge runs each through 2 pads | 10.6 minutes beside the transient bench on the earlier line of 110 sections; 5.1 minutes alone on 2 cores on the line of 70 sections |
 | pad faults | 2 rebuilds of one file each, then pad_deviation and pad_readback | within the faults' few minutes |
 
-The pad steps' times come from the CI run of commit c596921 on a clean clone pinned to 2 cores, but for pad_path on the line of 70 sections, which ran alone on 2 cores at commit 9d18796. signoff runs its benches and its checks on the pad side by side, so a time beside the transient bench is longer than the same bench alone.
+The pad steps' times come from the CI run of commit c596921 on a clean clone pinned to 2 cores, but for pad_path on the line of 70 sections and pad_checks with its second simulation cut to one edge, which ran alone on 2 cores at the commits named. signoff runs its benches and its checks on the pad side by side, so a time beside the transient bench is longer than the same bench alone.
 
 The sessions run as many at once as there are cores, and the flattest crossing's floor run waits for the parts, so on 2 cores the paper's bus takes about half its core time and one floor run more. On 8 cores signoff's spec check took 1008 s, the transient bench most of it (signoff run at commit f61ea4b). A clean clone of commit 48dbf36 ran .ci/run on 2 cores, pinned by taskset with an empty HOME, in 32.6 minutes, of which signoff's spec check took 1527 s and its faults 169 s.
