@@ -363,7 +363,7 @@ CI runs the unit tests and the whole sign-off on a machine of 2 cores and must e
 | pad characterisation, `make pads` | 12 grid points dealt over 2 sessions, 2 edge runs a point, and the pins deck in a third session | 3.2 minutes on 2 cores |
 | signoff's liberty, logic and arcs checks on the pad | OpenSTA and Yosys, the logic vectors, and the two input pins' capacitances | 229 s for logic and 202 s for arcs, alongside the benches |
 | pad_deviation | 2 sessions, one OUT to PAD point each, on the two model sets | 2.0 minutes |
-| pad_checks | 2 sessions, the high-impedance run and the second simulation of a rising edge | 50 s alone on 2 cores at commit 5f0e9a1 |
+| pad_checks | 2 sessions, the high-impedance run and the second simulation of a rising edge | 50 s alone on 2 cores at commit 50d44cd |
 | pad_path | 5 samples dealt over 2 sessions, 2 edge runs each through 2 pads | 10.6 minutes beside the transient bench on the earlier line of 110 sections; 5.1 minutes alone on 2 cores on the line of 70 sections |
 | pad faults | 2 rebuilds of one file each, then pad_deviation and pad_readback | within the faults' few minutes |
 

@@ -1,6 +1,6 @@
 # The gpiov2 pad at the typical corner
 
-This report gives the figures of sky130_fd_io__top_gpiov2 at the kit's corner tt_tt_025C_1v80_3v30, in the strong push-pull mode (DM = 110) with SLOW low. The characterisation and bench figures come from the CI run of commit c596921 on a clean clone pinned to 2 cores, `make pads` and signoff's spec check. The path figures come from benches/pad_path run alone on 2 cores at commit 9d18796, after the path line was refined to 70 sections, and the second simulation's from benches/pad_checks run alone at commit 5f0e9a1, after it was cut to the rising edge. The faults were run in signoff's faults check of commit fab4e3d on 6 cores. The doc/manual.md sections Pad netlists and Pad characterisation describe the method.
+This report gives the figures of sky130_fd_io__top_gpiov2 at the kit's corner tt_tt_025C_1v80_3v30, in the strong push-pull mode (DM = 110) with SLOW low. The characterisation and bench figures come from the CI run of commit c596921 on a clean clone pinned to 2 cores, `make pads` and signoff's spec check. The path figures come from benches/pad_path run alone on 2 cores at commit 9d18796, after the path line was refined to 70 sections, and the second simulation's from benches/pad_checks run alone at commit 50d44cd, after it was cut to the rising edge. The faults were run in signoff's faults check of commit fab4e3d on 6 cores. The doc/manual.md sections Pad netlists and Pad characterisation describe the method.
 
 ## Characterisation
 
