@@ -316,7 +316,7 @@ The paper's bus is lossy, with 27 ohm of series resistance against a 31.6 ohm im
 
 benches/pad_path drives board_pad from the gpiov2 pad at transistor level, 5 unseen samples of seed 1301, untruncated at the line's sigmas. Each deck holds two pads on one OUT ramp of 0.1 ns, one into the full ladder (141 states) and one into the SPMOR model of order 4 at decade points up to the band of a 0.5 ns edge (73 states), each far end loaded by 5 pF. Each sample runs a rise and a fall of OUT, stopped once both far ends are within 5% of the rail, and path_reduced_full holds the worst far-end delay or transition error over max(5% of the full net's, 2 ps). A worker's first sample is written into its deck's own parameters, and each later one is `alterparam` lines and a reset, which re-loads both pads.
 
-The pad_deviation bound of 0.06 was set once, at twice the difference that benches/pad_deviation measured on the clean netlist, 3.04% on the rise transition (a run of the bench at commit 83686f5, and again in the CI run of commit c596921). The difference holds that of the two model sets as well as the clamp's swap.
+The pad_deviation bound of 0.06 was set once, at twice the difference that benches/pad_deviation measured on the clean netlist, 3.04% on the rise transition (a run of the bench at commit 83686f5, and again in the CI run of commit a841a9c). The difference holds that of the two model sets as well as the clamp's swap.
 
 The monte_carlo_ngspice row is the project's own, in signoff/elspread.toml. It is the second simulation of the Monte Carlo's full-net figure, held to the playback's same-model tolerance of 1e-6.
 
@@ -360,13 +360,13 @@ CI runs the unit tests and the whole sign-off on a machine of 2 cores and must e
 | paper's bus, floor runs | the first sample and the flattest crossing at a quarter of the maximum step | about 6 minutes of one core each, in the same run |
 | rc_route_met2 and board_rlc, transient and floor runs | 30 samples and 2 floor runs a line | a few seconds a line |
 | faults | 4 rebuilds of one file each through ccache, each followed by the one bench its row needs | a few minutes in all |
-| pad characterisation, `make pads` | 12 grid points dealt over 2 sessions, 2 edge runs a point, and the pins deck in a third session | 3.2 minutes on 2 cores |
-| signoff's liberty, logic and arcs checks on the pad | OpenSTA and Yosys, the logic vectors, and the two input pins' capacitances | 229 s for logic and 202 s for arcs, alongside the benches |
-| pad_deviation | 2 sessions, one OUT to PAD point each, on the two model sets | 2.0 minutes |
-| pad_checks | 2 sessions, the high-impedance run and the second simulation of a rising edge | 50 s alone on 2 cores at commit 50d44cd |
-| pad_path | 5 samples dealt over 2 sessions, 2 edge runs each through 2 pads | 10.6 minutes beside the transient bench on the earlier line of 110 sections; 5.1 minutes alone on 2 cores on the line of 70 sections |
-| pad faults | 2 rebuilds of one file each, then pad_deviation and pad_readback | within the faults' few minutes |
+| pad characterisation, `make pads` | 12 grid points dealt over 2 sessions, 2 edge runs a point, and the pins deck in a third session | 3.0 minutes |
+| signoff's liberty, logic and arcs checks on the pad | OpenSTA and Yosys, the logic vectors, and the two input pins' capacitances | 196 s for logic and 208 s for arcs, beside the first benches |
+| pad_deviation | 2 sessions, one OUT to PAD point each, on the two model sets | 2.4 minutes |
+| pad_checks | 2 sessions, the high-impedance run and the second simulation of a rising edge | 1.6 minutes |
+| pad_path | 5 samples dealt over 2 sessions, 2 edge runs each through 2 pads | 14.0 minutes beside the transient bench, and 5.1 minutes alone on 2 cores at commit 9d18796 |
+| pad faults | 2 rebuilds of one file each, then pad_deviation and pad_readback | within the faults check's 250 s |
 
-The pad steps' times come from the CI run of commit c596921 on a clean clone pinned to 2 cores, but for pad_path on the line of 70 sections and pad_checks with its second simulation cut to one edge, which ran alone on 2 cores at the commits named. signoff runs its benches and its checks on the pad side by side, so a time beside the transient bench is longer than the same bench alone.
+The pad steps' times come from the CI run of commit a841a9c on a clean clone pinned to 2 cores, which took 52.1 minutes in all, with 2376 s in signoff's spec check and 250 s in its faults. signoff runs two benches at once and its checks on the pad beside them, so a time beside the transient bench is longer than the same bench alone.
 
 The sessions run as many at once as there are cores, and the flattest crossing's floor run waits for the parts, so on 2 cores the paper's bus takes about half its core time and one floor run more. On 8 cores signoff's spec check took 1008 s, the transient bench most of it (signoff run at commit f61ea4b). A clean clone of commit 48dbf36 ran .ci/run on 2 cores, pinned by taskset with an empty HOME, in 32.6 minutes, of which signoff's spec check took 1527 s and its faults 169 s.

@@ -1,6 +1,6 @@
 # The gpiov2 pad at the typical corner
 
-This report gives the figures of sky130_fd_io__top_gpiov2 at the kit's corner tt_tt_025C_1v80_3v30, in the strong push-pull mode (DM = 110) with SLOW low. The characterisation and bench figures come from the CI run of commit c596921 on a clean clone pinned to 2 cores, `make pads` and signoff's spec check. The path figures come from benches/pad_path run alone on 2 cores at commit 9d18796, after the path line was refined to 70 sections, and the second simulation's from benches/pad_checks run alone at commit 50d44cd, after it was cut to the rising edge. The faults were run in signoff's faults check of commit fab4e3d on 6 cores. The doc/manual.md sections Pad netlists and Pad characterisation describe the method.
+This report gives the figures of sky130_fd_io__top_gpiov2 at the kit's corner tt_tt_025C_1v80_3v30, in the strong push-pull mode (DM = 110) with SLOW low. Every figure comes from the CI run of commit a841a9c on a clean clone pinned to 2 cores: `make pads`, and signoff's spec, arcs and faults checks. The doc/manual.md sections Pad netlists and Pad characterisation describe the method.
 
 ## Characterisation
 
@@ -43,7 +43,7 @@ The plain netlist is 30.8% faster than the kit on average. The arc misses the 25
 |---|---|---|---|
 | pad_deviation | largest relative difference, prepared netlist on combined models against the kit's on the ngspice models | 3.04% (rise transition; rise delay 2.69%, fall delay 2.34%, fall transition 0.89%) | 6% |
 | pad_readback | largest relative error of OpenSTA's delay and slew at 0.5 ns and 2 pF | 1.2e-7 | 0.5% |
-| pad_checks | share of the swing by which PAD misses a pulled rail with the driver off | 5.2e-6 | 0.1 |
+| pad_checks | share of the swing by which PAD misses a pulled rail with the driver off | 4.3e-4 | 0.1 |
 | pad_checks | PAD's capacitance from the pull's time constant against its charge over swing | 565 fF against 611 fF, 7.5% | 20% |
 | pad_checks | largest difference of the second simulation of the rising edge at 0.5 ns and 6 pF | 0.33% (delay, 3.045 ns against 3.055 ns) | 1% |
 | pad_path | worst far-end error ratio of the reduced net, 5 unseen samples, both edges | 4.9e-5 | 1.0 |
