@@ -81,7 +81,7 @@ This table is the project's one record of design review findings. It holds every
      - ovtv2's output-stage devices have no model bin at 1.1 um, so a doubled length stops ngspice on a missing model instead of a wrong value. The deviation row had no bound and could not fail.
      - serious
      - The deviation row takes a bound set once from the measured clean difference (2.7% in the probe), and the length fault aims at it on gpiov2. ovtv2's doubled length stands pending as a named miss.
-     - Row ``pad_deviation`` on benches/pad_deviation, with a bound of 0.06 set at twice the clean difference of 3.04%, and the ``pad_output_length_doubled`` fault on it. ovtv2's doubled length waits for ovtv2, pending as ``release2:cell:sky130_fd_io__top_gpio_ovtv2``.
+     - Row ``pad_deviation`` on benches/pad_deviation, with a bound of 0.06 set at twice the clean difference of 3.04%, and the ``pad_output_length_doubled`` fault on it. ovtv2's doubled length waits for ovtv2, pending as ``release2:fault:pad_output_length_doubled_ovtv2``.
    * - DR15
      - A recount of the plan's own figures gives 65 to 67 minutes without Release 2's faults and 96 to 106 with them, against the CI limit of 60.
      - serious

@@ -14,7 +14,6 @@
 #include <filesystem>
 #include <map>
 #include <sstream>
-#include <tuple>
 
 namespace elspread::cli {
 
@@ -51,6 +50,28 @@ PadBench pad_bench(Named& named)
     bench.netlist = std::filesystem::absolute(named["--netlist"]).string();
     bench.spinit = model_spinit(named["--models"]);
     return bench;
+}
+
+// Prints each figure in ns beside its reference and their relative difference, and then the largest
+// difference in size.
+struct Compared {
+    const char* name;
+    double value;
+    double reference;
+};
+
+void print_compared(const std::vector<Compared>& figures, const std::string& value_label,
+                    const std::string& reference_label, const std::string& difference_label)
+{
+    double worst = 0.0;
+    for (const Compared& figure : figures) {
+        double difference = (figure.value - figure.reference) / figure.reference;
+        print(std::string(figure.name) + "_" + value_label + "_ns", figure.value * 1e9);
+        print(std::string(figure.name) + "_" + reference_label + "_ns", figure.reference * 1e9);
+        print(std::string(figure.name) + "_" + difference_label, difference);
+        worst = std::max(worst, std::abs(difference));
+    }
+    print(difference_label + "_max", worst);
 }
 
 std::size_t grid_index(const std::vector<double>& axis, double value, const std::string& what)
@@ -194,18 +215,11 @@ int run_pad_deviation(int argc, char** argv)
     PadArcPoint theirs = only_point(named["--kit"]);
     if (ours.point.slew != theirs.point.slew || ours.point.load != theirs.point.load)
         throw InputError("the deviation compares the same point in both runs");
-    double worst = 0.0;
-    for (const auto& [name, mine, kit] : {std::tuple{"cell_rise", ours.cell_rise, theirs.cell_rise},
-                                          std::tuple{"rise_transition", ours.rise_transition, theirs.rise_transition},
-                                          std::tuple{"cell_fall", ours.cell_fall, theirs.cell_fall},
-                                          std::tuple{"fall_transition", ours.fall_transition, theirs.fall_transition}}) {
-        double difference = (mine - kit) / kit;
-        print(std::string(name) + "_prepared_ns", mine * 1e9);
-        print(std::string(name) + "_kit_ns", kit * 1e9);
-        print(std::string(name) + "_rel_diff", difference);
-        worst = std::max(worst, std::abs(difference));
-    }
-    print("rel_diff_max", worst);
+    print_compared({{"cell_rise", ours.cell_rise, theirs.cell_rise},
+                    {"rise_transition", ours.rise_transition, theirs.rise_transition},
+                    {"cell_fall", ours.cell_fall, theirs.cell_fall},
+                    {"fall_transition", ours.fall_transition, theirs.fall_transition}},
+                   "prepared", "kit", "rel_diff");
     return 0;
 }
 
@@ -219,18 +233,11 @@ int run_pad_readback(int argc, char** argv)
     std::size_t row = grid_index(arc.slews, slew, "slew");
     std::size_t column = grid_index(arc.loads, load, "load");
     StaArc read = read_sta_dcalc(named["--log"]);
-    double worst = 0.0;
-    for (const auto& [name, sta, measured] : {std::tuple{"cell_rise", read.rise_delay, arc.cell_rise(row, column)},
-                                              std::tuple{"rise_transition", read.rise_slew, arc.rise_transition(row, column)},
-                                              std::tuple{"cell_fall", read.fall_delay, arc.cell_fall(row, column)},
-                                              std::tuple{"fall_transition", read.fall_slew, arc.fall_transition(row, column)}}) {
-        double error = std::abs(sta - measured) / measured;
-        print(std::string(name) + "_sta_ns", sta * 1e9);
-        print(std::string(name) + "_measured_ns", measured * 1e9);
-        print(std::string(name) + "_rel_err", error);
-        worst = std::max(worst, error);
-    }
-    print("rel_err_max", worst);
+    print_compared({{"cell_rise", read.rise_delay, arc.cell_rise(row, column)},
+                    {"rise_transition", read.rise_slew, arc.rise_transition(row, column)},
+                    {"cell_fall", read.fall_delay, arc.cell_fall(row, column)},
+                    {"fall_transition", read.fall_slew, arc.fall_transition(row, column)}},
+                   "sta", "measured", "rel_err");
     return 0;
 }
 
@@ -330,16 +337,9 @@ int run_pad_second_check(int argc, char** argv)
     PadArc arc = read_arc_measures(named["--measures"] + "/arc.csv");
     std::size_t row = grid_index(arc.slews, point.slew, "slew");
     std::size_t column = grid_index(arc.loads, point.load, "load");
-    double worst = 0.0;
-    for (const auto& [name, again, first] : {std::tuple{"cell_rise", second.cell_rise, arc.cell_rise(row, column)},
-                                             std::tuple{"rise_transition", second.rise_transition, arc.rise_transition(row, column)}}) {
-        double difference = std::abs(again - first) / first;
-        print(std::string(name) + "_second_ns", again * 1e9);
-        print(std::string(name) + "_characterised_ns", first * 1e9);
-        print(std::string(name) + "_rel_diff", difference);
-        worst = std::max(worst, difference);
-    }
-    print("rel_diff_max", worst);
+    print_compared({{"cell_rise", second.cell_rise, arc.cell_rise(row, column)},
+                    {"rise_transition", second.rise_transition, arc.rise_transition(row, column)}},
+                   "second", "characterised", "rel_diff");
     return 0;
 }
 

@@ -1,6 +1,7 @@
 #include "cli/shared.hpp"
 
 #include "elspread/reduction/arnoldi.hpp"
+#include "elspread/reduction/cards.hpp"
 #include "elspread/reduction/figures.hpp"
 #include "elspread/reduction/numbers.hpp"
 #include "elspread/reduction/response.hpp"
@@ -175,11 +176,7 @@ std::string model_label(const Options& options, int order)
 
 std::string read_text(const std::string& path)
 {
-    std::ifstream input(path);
-    if (!input) throw InputError(path + ":0: cannot open the file");
-    std::stringstream buffer;
-    buffer << input.rdbuf();
-    return buffer.str();
+    return read_file_text(path, "file");
 }
 
 std::vector<std::pair<std::string, Parameters>> bound_corners(const Line& line)

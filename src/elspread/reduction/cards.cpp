@@ -3,6 +3,7 @@
 #include "elspread/reduction/line.hpp"
 
 #include <cctype>
+#include <fstream>
 #include <sstream>
 
 namespace elspread {
@@ -44,6 +45,16 @@ std::string lower(std::string text)
 [[noreturn]] void fail(const std::string& file, int line_number, const std::string& message)
 {
     throw InputError(file + ":" + std::to_string(line_number) + ": " + message);
+}
+
+std::string read_file_text(const std::string& path, const std::string& what)
+{
+    std::ifstream input(path);
+    if (!input) throw InputError(path + ":0: cannot open the " + what);
+    std::stringstream buffer;
+    buffer << input.rdbuf();
+    if (input.bad()) throw InputError(path + ":0: cannot read the " + what);
+    return buffer.str();
 }
 
 }

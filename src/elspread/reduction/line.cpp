@@ -236,12 +236,7 @@ Line parse_line_text(const std::string& text, const std::string& file)
 
 Line read_line_file(const std::string& path)
 {
-    std::ifstream input(path);
-    if (!input) throw InputError(path + ":0: cannot open the file");
-    std::stringstream buffer;
-    buffer << input.rdbuf();
-    if (input.bad()) throw InputError(path + ":0: cannot read the file");
-    return parse_line_text(buffer.str(), path);
+    return parse_line_text(read_file_text(path, "file"), path);
 }
 
 Line at_temperature(const Line& line, double celsius)

@@ -138,11 +138,7 @@ PadCorner pad_corner_of(const LibertyHeader& header, const std::string& models, 
 
 std::vector<std::string> subcircuit_ports(const std::string& netlist_path, const std::string& cell)
 {
-    std::ifstream input(netlist_path);
-    if (!input) throw InputError(netlist_path + ":0: cannot open the netlist");
-    std::stringstream buffer;
-    buffer << input.rdbuf();
-    for (const Card& card : split_cards(buffer.str(), netlist_path)) {
+    for (const Card& card : split_cards(read_file_text(netlist_path, "netlist"), netlist_path)) {
         if (card.words.size() < 2 || lower(card.words[0]) != ".subckt" || card.words[1] != cell) continue;
         std::vector<std::string> ports;
         for (std::size_t k = 2; k < card.words.size(); ++k)

@@ -254,13 +254,7 @@ PadNetlist prepare_pad_netlist(const std::string& path, const std::string& cell)
     }
     if (!expected) throw InputError("no expected edits for cell " + cell + "; the table holds " + table);
 
-    std::ifstream input(path);
-    if (!input) throw InputError(path + ":0: cannot open the file");
-    std::stringstream buffer;
-    buffer << input.rdbuf();
-    if (input.bad()) throw InputError(path + ":0: cannot read the file");
-
-    PadNetlist netlist = edit_pad_netlist(buffer.str(), path, cell);
+    PadNetlist netlist = edit_pad_netlist(read_file_text(path, "file"), path, cell);
     check_count(path, cell, "clamp", "to swap", netlist.edits.clamps_swapped, expected->clamps_swapped, netlist.clamp_lines);
     check_count(path, cell, "metal resistor", "to wrap", netlist.edits.resistors_wrapped, expected->resistors_wrapped,
                 netlist.resistor_lines);

@@ -1,5 +1,6 @@
 #include "elspread/spice/playback.hpp"
 
+#include "elspread/reduction/cards.hpp"
 #include "elspread/reduction/mna.hpp"
 #include "elspread/reduction/numbers.hpp"
 #include "elspread/spice/writer.hpp"
@@ -266,11 +267,7 @@ LogSummary parse_log(const std::string& text, const std::string& name)
 
 LogSummary read_log(const std::string& path)
 {
-    std::ifstream input(path);
-    if (!input) throw InputError(path + ":0: cannot open the log");
-    std::stringstream buffer;
-    buffer << input.rdbuf();
-    return parse_log(buffer.str(), path);
+    return parse_log(read_file_text(path, "log"), path);
 }
 
 double log_measure(const LogSummary& log, const std::string& name)

@@ -1,5 +1,6 @@
 #include "elspread/timing/liberty.hpp"
 
+#include "elspread/reduction/cards.hpp"
 #include "elspread/reduction/line.hpp"
 
 #include <cctype>
@@ -275,12 +276,7 @@ Liberty parse_liberty_text(const std::string& text, const std::string& file)
 
 Liberty read_liberty_file(const std::string& path)
 {
-    std::ifstream input(path);
-    if (!input) throw InputError(path + ":0: cannot open the file");
-    std::stringstream buffer;
-    buffer << input.rdbuf();
-    if (input.bad()) throw InputError(path + ":0: cannot read the file");
-    return parse_liberty_text(buffer.str(), path);
+    return parse_liberty_text(read_file_text(path, "file"), path);
 }
 
 bool parse_liberty_number(const std::string& text, double& value)

@@ -1,5 +1,6 @@
 #include "elspread/timing/sta_log.hpp"
 
+#include "elspread/reduction/cards.hpp"
 #include "elspread/reduction/line.hpp"
 
 #include <cmath>
@@ -55,11 +56,7 @@ StaArc parse_sta_dcalc(const std::string& text, const std::string& name)
 
 StaArc read_sta_dcalc(const std::string& path)
 {
-    std::ifstream input(path);
-    if (!input) throw InputError(path + ":0: cannot open the OpenSTA log");
-    std::stringstream buffer;
-    buffer << input.rdbuf();
-    return parse_sta_dcalc(buffer.str(), path);
+    return parse_sta_dcalc(read_file_text(path, "OpenSTA log"), path);
 }
 
 }

@@ -230,7 +230,7 @@ The netlist holds only the subcircuits the cell reaches, in the kit's order, wit
 | sky130_fd_io__top_gpiov2 | 1 | 0 | 95 |
 | sky130_fd_io__top_gpio_ovtv2 | 1 | 3 | 126 |
 
-The three resistors are XRI26 and XRI39 (met1) and XRI49 (met2) of sky130_fd_io__gpio_ovtv2_hotswap_i2c_fix_leak_fix. The tests pad_netlist_kit_gpiov2 and pad_netlist_kit_gpio_ovtv2 prepare both pads from the kit under $PDK_ROOT into build/pads, and fail when the kit is missing. Both netlists were loaded by hand in ngspice 45 under the tt corner, with the supplies on and every other port on a named node, and each finished an op with no model or subcircuit error.
+The three resistors are XRI26 and XRI39 (met1) and XRI49 (met2) of sky130_fd_io__gpio_ovtv2_hotswap_i2c_fix_leak_fix. The tests pad_netlist_kit_gpiov2 and pad_netlist_kit_gpio_ovtv2 prepare both pads from the kit under $PDK_ROOT into build/pads, and fail when the kit is missing. An op deck that is not committed loaded both netlists in ngspice 45 under the tt corner, with the supplies on and every other port on a named node, and each finished its op with no model or subcircuit error (run on the code of commit 5f3c2d2).
 
 ## Pad characterisation
 
@@ -243,7 +243,7 @@ The corner comes from the kit Liberty's header, never typed in. `elspread corner
 | decks/pad_out.sp | for each grid point, a rise and then a fall of OUT, a straight ramp whose 20% to 80% time is the point's slew, into one capacitor on PAD | OUT to PAD delay at 50% of each pin's swing, PAD's 20% to 80% transition, and the level PAD reached |
 | decks/pad_pins.sp | OUT, then PAD (held by a source), swing with the driver off, then OE_N turns the driver on and off | each pin's rise and fall capacitance, charge over swing |
 
-`scripts/characterise` prepares the netlist, writes one OUT to PAD deck for each worker with the grid points dealt in turn, runs each deck in its own folder as one ngspice session with one thread, and reads the logs. Each session loads the models once. A run sets the load and the ramp with `alter`, since `alterparam` needs a reset that re-loads the pad, about 18 s against 0.5 s for `alter` and a new operating point in a probe. Each run stops once PAD is within 5% of its final rail, with a 50 ps maximum step and a 200 ns limit, so the stop time follows the delay and transition. A run whose PAD did not come within 5% of its rail fails its point. ngspice may report a run that its stop condition halted as "Too many iterations without convergence". The log reader passes that line over only right after the line saying the condition was met. Each run folder holds the kit's spinit, beside the models, as .spiceinit, as the kit asks and as signoff's runs read it.
+`scripts/characterise` prepares the netlist, writes one OUT to PAD deck for each worker with the grid points dealt in turn, runs each deck in its own folder as one ngspice session with one thread, and reads the logs. Each session loads the models once. A run sets the load and the ramp with `alter`, since `alterparam` needs a reset that re-loads the pad. A probe deck that is not committed, one session timing two resets and then an `alter` with a new operating point, took about 18 s a reset against 0.5 s. Each run stops once PAD is within 5% of its final rail, with a 50 ps maximum step and a 200 ns limit, so the stop time follows the delay and transition. A run whose PAD did not come within 5% of its rail fails its point. ngspice may report a run that its stop condition halted as "Too many iterations without convergence". The log reader passes that line over only right after the line saying the condition was met. Each run folder holds the kit's spinit, beside the models, as .spiceinit, as the kit asks and as signoff's runs read it.
 
 The grid is three input slews by four external loads. The slews 0.01, 0.5 and 1.5 ns are the ends and the middle of the kit's index. The loads run from 0.01 pF, the kit's smallest external load, to 14 pF, the largest that board_pad presents (its 7.8 pF at the upper spread bound with the 5 pF far-end load), with 2 and 6 pF between.
 
@@ -352,7 +352,7 @@ signoff plants each fault in a copy of the project and its build folder. tests/f
 
 ## Budget
 
-CI runs the unit tests and the whole sign-off on a machine of 2 cores and must end within 60 minutes. The transient bench holds almost all of the ngspice time, and within it the paper's bus holds almost all of the bench's.
+CI runs the unit tests and the whole sign-off on a machine of 2 cores and must end within 60 minutes. The transient bench holds most of the ngspice time, and within it the paper's bus holds almost all of the bench's. The pad steps hold most of the rest.
 
 | step | runs | cost |
 |---|---|---|

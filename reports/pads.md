@@ -1,6 +1,6 @@
 # The gpiov2 pad at the typical corner
 
-This report gives the figures of sky130_fd_io__top_gpiov2 at the kit's corner tt_tt_025C_1v80_3v30, in the strong push-pull mode (DM = 110) with SLOW low. Every figure comes from the CI run of commit a841a9c on a clean clone pinned to 2 cores, `make pads` and signoff's spec, arcs and faults checks, but for the extraction's counts, which `signoff extract` printed when run by hand on a scratch configuration that is not committed. The doc/manual.md sections Pad netlists and Pad characterisation describe the method.
+This report gives the figures of sky130_fd_io__top_gpiov2 at the kit's corner tt_tt_025C_1v80_3v30, in the strong push-pull mode (DM = 110) with SLOW low. Every figure comes from the CI run of commit a841a9c on a clean clone pinned to 2 cores, `make pads` and signoff's spec, arcs and faults checks, but for the extraction's counts, which `signoff extract` printed for a scratch configuration that is not committed. The doc/manual.md sections Pad netlists and Pad characterisation describe the method.
 
 ## Characterisation
 
