@@ -21,16 +21,19 @@ run: build
 test: build
 	cd build && ctest -j $(JOBS) --output-on-failure
 
-# the typical corner of the gpiov2 pad: characterised into build/pads/tt, released into build/lib/tt with
-# every arc that meets the kit median
-PAD = sky130_fd_io__top_gpiov2
+# both pads at the kit's typical corner: characterised into build/pads/tt/CELL and released into build/lib/tt,
+# gpiov2 with every arc that meets the kit median and ovtv2, which the kit ships no tables of, with all
 PAD_CORNER = tt_tt_025C_1v80_3v30
+PAD_KIT = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_$(PAD_CORNER).lib
+PADS = sky130_fd_io__top_gpiov2 sky130_fd_io__top_gpio_ovtv2
 pads: build
-	sh scripts/characterise $(PAD_CORNER) build/pads/tt
+	for cell in $(PADS); do sh scripts/characterise $$cell $(PAD_CORNER) build/pads/tt/$$cell || exit 1; done
 	mkdir -p build/lib/tt
-	build/elspread pad-release --kit $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_io/lib/$(PAD)_$(PAD_CORNER).lib \
-	    --cell $(PAD) --measures build/pads/tt --median build/pads/tt/median.txt --pending signoff/pending \
-	    -o build/lib/tt/elspread_gpiov2_$(PAD_CORNER).lib
+	for cell in $(PADS); do \
+	    build/elspread pad-release --kit $(PAD_KIT) --cell $$cell --measures build/pads/tt/$$cell \
+	        $$(cat build/pads/tt/$$cell/release_options) --pending signoff/pending \
+	        -o build/lib/tt/elspread_$${cell##*_}_$(PAD_CORNER).lib || exit 1; \
+	done
 
 signoff: pads
 	signoff run signoff/elspread.toml

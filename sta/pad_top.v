@@ -1,6 +1,7 @@
-module pad_top (out, oe_n, pad);
+module pad_top (out, oe_n, pad, in);
     input out;
     input oe_n;
     inout pad;
-    sky130_fd_io__top_gpiov2 pad (.OUT(out), .OE_N(oe_n), .PAD(pad));
+    output in;
+    PAD_CELL pad (.OUT(out), .OE_N(oe_n), .PAD(pad), .IN(in));
 endmodule

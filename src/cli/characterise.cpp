@@ -3,14 +3,17 @@
 
 #include "elspread/reduction/line.hpp"
 #include "elspread/reduction/numbers.hpp"
+#include "elspread/spice/pad_arcs.hpp"
 #include "elspread/spice/pad_deck.hpp"
 #include "elspread/spice/writer.hpp"
 #include "elspread/timing/header.hpp"
 #include "elspread/timing/liberty.hpp"
 #include "elspread/timing/liberty_writer.hpp"
+#include "elspread/timing/median.hpp"
 #include "elspread/timing/pad.hpp"
 #include "elspread/timing/sta_log.hpp"
 
+#include <algorithm>
 #include <filesystem>
 #include <map>
 #include <sstream>
@@ -18,6 +21,18 @@
 namespace elspread::cli {
 
 namespace {
+
+std::vector<PadArcKind> arc_list_of(const std::string& text)
+{
+    std::vector<PadArcKind> kinds;
+    for (const auto& item : split_list(text)) {
+        PadArcKind kind = pad_arc_type(item).kind;
+        if (std::find(kinds.begin(), kinds.end(), kind) != kinds.end()) throw InputError("the arcs name " + item + " twice");
+        kinds.push_back(kind);
+    }
+    if (kinds.empty()) throw InputError("a list of arcs is empty");
+    return kinds;
+}
 
 std::vector<double> positive_list(const std::string& option, const std::string& text)
 {
@@ -52,26 +67,37 @@ PadBench pad_bench(Named& named)
     return bench;
 }
 
-// Prints each figure in ns beside its reference and their relative difference, and then the largest
-// difference in size.
+// Prints each figure in ns beside its reference and their relative difference, each name after the
+// prefix, and returns the largest difference in size.
 struct Compared {
     const char* name;
     double value;
     double reference;
 };
 
-void print_compared(const std::vector<Compared>& figures, const std::string& value_label,
-                    const std::string& reference_label, const std::string& difference_label)
+double print_compared(const std::vector<Compared>& figures, const std::string& prefix, const std::string& value_label,
+                      const std::string& reference_label, const std::string& difference_label)
 {
     double worst = 0.0;
     for (const Compared& figure : figures) {
         double difference = (figure.value - figure.reference) / figure.reference;
-        print(std::string(figure.name) + "_" + value_label + "_ns", figure.value * 1e9);
-        print(std::string(figure.name) + "_" + reference_label + "_ns", figure.reference * 1e9);
-        print(std::string(figure.name) + "_" + difference_label, difference);
+        print(prefix + figure.name + "_" + value_label + "_ns", figure.value * 1e9);
+        print(prefix + figure.name + "_" + reference_label + "_ns", figure.reference * 1e9);
+        print(prefix + figure.name + "_" + difference_label, difference);
         worst = std::max(worst, std::abs(difference));
     }
-    print(difference_label + "_max", worst);
+    return worst;
+}
+
+std::vector<Compared> arc_figures(const PadArcType& type, double cell_rise, double rise_transition, double cell_fall,
+                                  double fall_transition, double reference_rise, double reference_rise_transition,
+                                  double reference_fall, double reference_fall_transition)
+{
+    if (!type.transitions) return {{"cell_rise", cell_rise, reference_rise}, {"cell_fall", cell_fall, reference_fall}};
+    return {{"cell_rise", cell_rise, reference_rise},
+            {"rise_transition", rise_transition, reference_rise_transition},
+            {"cell_fall", cell_fall, reference_fall},
+            {"fall_transition", fall_transition, reference_fall_transition}};
 }
 
 std::size_t grid_index(const std::vector<double>& axis, double value, const std::string& what)
@@ -81,57 +107,119 @@ std::size_t grid_index(const std::vector<double>& axis, double value, const std:
     throw InputError(what + " " + exact_number(value) + " is no grid point of the characterisation");
 }
 
+bool kit_has_cell(const Liberty& kit, const std::string& name)
+{
+    for (const LibertyGroup* cell : kit.library.children("cell"))
+        if (cell->name() == name) return true;
+    return false;
+}
+
+// The pad as measured: its pins as the kit Liberty gives them, or as it gives those of the cell that
+// --pins-from names for a pad the kit has no Liberty of, the capacitances of pins.csv, and the run's arcs.
+PadCell measured_cell(Named& named, const Liberty& kit)
+{
+    bool borrowed = named.count("--pins-from");
+    if (borrowed != static_cast<bool>(named.count("--area"))) throw InputError("--pins-from and --area go together");
+    if (borrowed == kit_has_cell(kit, named["--cell"]))
+        throw InputError(borrowed ? "--pins-from is for a pad that " + kit.file + " has no cell of, and it has " + named["--cell"]
+                                  : kit.file + " has no cell " + named["--cell"] + ", so --pins-from and --area must name a pad whose pins it takes and the area");
+    PadCell cell = kit_pad_cell(kit, named["--cell"], borrowed ? named["--pins-from"] : "");
+    cell.name = named["--cell"];
+    if (borrowed) {
+        double area = 0.0;
+        if (!parse_spice_number(named["--area"], area) || !(area > 0.0))
+            throw InputError("--area takes a positive number, not '" + named["--area"] + "'");
+        cell.area = area;
+    }
+    read_pin_capacitances(named["--measures"] + "/pins.csv", cell);
+    return cell;
+}
+
+std::vector<PadArcKind> measured_arcs(const std::string& folder)
+{
+    std::string path = folder + "/settings.txt";
+    return arc_list_of(setting(read_named_settings(path), path, "arcs"));
+}
+
+}
+
+namespace {
+
+std::string arc_names(const std::vector<PadArcKind>& kinds)
+{
+    std::string text;
+    for (PadArcKind kind : kinds) text += (text.empty() ? "" : ",") + std::string(pad_arc_type(kind).name);
+    return text;
+}
+
 }
 
 int run_pad_decks(int argc, char** argv)
 {
     Named named = named_arguments(argc, argv, 2,
                                   {"--cell", "--netlist", "--ports", "--kit", "--models", "--section", "--slews",
-                                   "--loads", "--workers", "--dir", "--template", "--pins-template", "--pins"},
+                                   "--loads", "--workers", "--dir", "--template", "--pins-template", "--pins", "--arcs",
+                                   "--input-slews", "--input-loads"},
                                   {"--cell", "--netlist", "--ports", "--kit", "--models", "--section", "--slews",
                                    "--loads", "--workers", "--dir"});
     std::string cell = named["--cell"];
     PadPorts ports = read_pad_ports(named["--ports"], cell);
     std::vector<std::string> order = subcircuit_ports(named["--netlist"], cell);
     PadCorner corner = read_pad_corner(named["--kit"], named["--models"], named["--section"]);
-    std::vector<double> slews = positive_list("--slews", named["--slews"]);
-    std::vector<double> loads = positive_list("--loads", named["--loads"]);
+    std::vector<PadArcKind> kinds = arc_list_of(named.count("--arcs") ? named["--arcs"] : "output");
     int workers = whole("--workers", named["--workers"], 1);
-    std::string out_template = read_text(named.count("--template") ? named["--template"] : "decks/pad_out.sp");
+    std::string arcs_template = read_text(named.count("--template") ? named["--template"] : "decks/pad_arcs.sp");
     std::string pins_template = read_text(named.count("--pins-template") ? named["--pins-template"] : "decks/pad_pins.sp");
     std::string netlist = std::filesystem::absolute(named["--netlist"]).string();
     std::string folder = named["--dir"];
     std::string with_pins = named.count("--pins") ? named["--pins"] : "yes";
     if (with_pins != "yes" && with_pins != "no") throw InputError("--pins takes yes or no, not '" + with_pins + "'");
+    bool with_input = std::find(kinds.begin(), kinds.end(), PadArcKind::input) != kinds.end();
+    if (with_input != (named.count("--input-slews") && named.count("--input-loads")))
+        throw InputError("--input-slews and --input-loads go with the input arc, and only with it");
 
-    // grid points, dealt to the workers in turn
-    std::vector<std::vector<std::pair<int, PadPoint>>> shares(workers);
+    // every arc's points, dealt to the workers in turn
+    std::vector<std::map<PadArcKind, std::vector<std::pair<int, PadPoint>>>> shares(workers);
     std::ostringstream settings;
     settings << "cell = " << cell << "\n";
     settings << "corner = " << corner.name << "\n";
-    settings << "pad_high = " << exact_number(pin_high(ports, corner, "PAD")) << "\n";
+    PadLevels levels = pad_levels(ports, corner);
+    settings << "pad_high = " << exact_number(levels.pad_high) << "\n";
+    settings << "input_high = " << exact_number(levels.input_high) << "\n";
+    settings << "in_high = " << exact_number(levels.in_high) << "\n";
     settings << "workers = " << workers << "\n";
     settings << "pins = " << with_pins << "\n";
-    int index = 0;
-    for (double slew : slews)
-        for (double load : loads) {
-            shares[index % workers].push_back({index, {slew, load}});
-            settings << "point" << index << " = " << exact_number(slew) << " " << exact_number(load) << " "
-                     << index % workers << "\n";
-            ++index;
-        }
-    settings << "points = " << index << "\n";
+    settings << "arcs = " << arc_names(kinds) << "\n";
+    int dealt = 0;
+    for (PadArcKind kind : kinds) {
+        bool input = kind == PadArcKind::input;
+        std::vector<double> slews = positive_list(input ? "--input-slews" : "--slews", named[input ? "--input-slews" : "--slews"]);
+        std::vector<double> loads = positive_list(input ? "--input-loads" : "--loads", named[input ? "--input-loads" : "--loads"]);
+        std::string name = pad_arc_type(kind).name;
+        int index = 0;
+        for (double slew : slews)
+            for (double load : loads) {
+                int worker = dealt++ % workers;
+                shares[worker][kind].push_back({index, {slew, load}});
+                settings << name << "_point" << index << " = " << exact_number(slew) << " " << exact_number(load) << " "
+                         << worker << "\n";
+                ++index;
+            }
+        settings << name << "_points = " << index << "\n";
+    }
 
     std::string spinit = model_spinit(named["--models"]);
     std::filesystem::create_directories(folder);
     PadTiming timing;
     for (int worker = 0; worker < workers; ++worker) {
         if (shares[worker].empty()) continue;
-        std::string runs = pad_out_runs(shares[worker], ports, corner, timing);
-        std::filesystem::create_directories(folder + "/worker" + std::to_string(worker));
-        write_file(folder + "/worker" + std::to_string(worker) + "/deck.sp",
-                   fill_pad_out_deck(out_template, ports, corner, netlist, order, runs));
-        write_file(folder + "/worker" + std::to_string(worker) + "/.spiceinit", spinit);
+        std::string runs;
+        for (PadArcKind kind : kinds)
+            if (shares[worker].count(kind)) runs += pad_arc_runs(kind, shares[worker][kind], ports, corner, timing);
+        std::string worker_folder = folder + "/worker" + std::to_string(worker);
+        std::filesystem::create_directories(worker_folder);
+        write_file(worker_folder + "/deck.sp", fill_pad_arcs_deck(arcs_template, ports, corner, netlist, order, runs));
+        write_file(worker_folder + "/.spiceinit", spinit);
     }
     if (with_pins == "yes") {
         std::filesystem::create_directories(folder + "/pins");
@@ -139,8 +227,35 @@ int run_pad_decks(int argc, char** argv)
         write_file(folder + "/pins/.spiceinit", spinit);
     }
     write_file(folder + "/settings.txt", settings.str());
-    print("points", index);
+    print("points", dealt);
     return 0;
+}
+
+namespace {
+
+std::vector<PadArcPoint> read_arc_points(const std::string& folder, PadArcKind kind, const PadLevels& levels,
+                                         std::map<int, LogSummary>& logs, int& dc_messages)
+{
+    std::string path = folder + "/settings.txt";
+    Named settings = read_named_settings(path);
+    std::string name = pad_arc_type(kind).name;
+    int points = static_cast<int>(setting_number(settings, path, name + "_points"));
+    std::vector<PadArcPoint> measured;
+    for (int index = 0; index < points; ++index) {
+        std::istringstream words(setting(settings, path, name + "_point" + std::to_string(index)));
+        PadPoint point;
+        int worker = -1;
+        if (!(words >> point.slew >> point.load >> worker) || worker < 0)
+            throw InputError(path + ":0: " + name + "_point" + std::to_string(index) + " is garbled");
+        if (!logs.count(worker)) {
+            logs[worker] = read_log(folder + "/worker" + std::to_string(worker) + "/deck.log");
+            dc_messages += logs[worker].dc_messages;
+        }
+        measured.push_back(read_pad_arc_point(logs[worker], kind, index, point, levels));
+    }
+    return measured;
+}
+
 }
 
 int run_pad_measures(int argc, char** argv)
@@ -155,27 +270,25 @@ int run_pad_measures(int argc, char** argv)
     PadCorner corner = read_pad_corner(named["--kit"], named["--models"], named["--section"]);
     if (corner.name != setting(settings, path, "corner"))
         throw InputError(path + ":0: the run is of corner " + setting(settings, path, "corner") + ", not " + corner.name);
-    double pad_high = pin_high(ports, corner, "PAD");
-    int points = static_cast<int>(setting_number(settings, path, "points"));
+    PadLevels levels = pad_levels(ports, corner);
 
     std::map<int, LogSummary> logs;
-    std::ostringstream arc;
-    arc << "slew_s,load_f,cell_rise_s,rise_transition_s,cell_fall_s,fall_transition_s\n";
     int dc_messages = 0;
-    for (int index = 0; index < points; ++index) {
-        std::istringstream words(setting(settings, path, "point" + std::to_string(index)));
-        PadPoint point;
-        int worker = -1;
-        if (!(words >> point.slew >> point.load >> worker) || worker < 0)
-            throw InputError(path + ":0: point" + std::to_string(index) + " is garbled");
-        if (!logs.count(worker)) {
-            logs[worker] = read_log(folder + "/worker" + std::to_string(worker) + "/deck.log");
-            dc_messages += logs[worker].dc_messages;
+    int points = 0;
+    for (PadArcKind kind : arc_list_of(setting(settings, path, "arcs"))) {
+        const PadArcType& type = pad_arc_type(kind);
+        std::ostringstream table;
+        table << arc_measures_header(type) << "\n";
+        for (const PadArcPoint& measured : read_arc_points(folder, kind, levels, logs, dc_messages)) {
+            table << exact_number(measured.point.slew) << "," << exact_number(measured.point.load) << ","
+                  << exact_number(measured.cell_rise) << ",";
+            if (type.transitions) table << exact_number(measured.rise_transition) << ",";
+            table << exact_number(measured.cell_fall);
+            if (type.transitions) table << "," << exact_number(measured.fall_transition);
+            table << "\n";
+            ++points;
         }
-        PadArcPoint measured = read_pad_point(logs[worker], index, point, pad_high);
-        arc << exact_number(point.slew) << "," << exact_number(point.load) << "," << exact_number(measured.cell_rise) << ","
-            << exact_number(measured.rise_transition) << "," << exact_number(measured.cell_fall) << ","
-            << exact_number(measured.fall_transition) << "\n";
+        write_file(folder + "/" + type.name + ".csv", table.str());
     }
     if (setting(settings, path, "pins") == "yes") {
         LogSummary pins_log = read_log(folder + "/pins/deck.log");
@@ -188,7 +301,6 @@ int run_pad_measures(int argc, char** argv)
         }
         write_file(folder + "/pins.csv", pins.str());
     }
-    write_file(folder + "/arc.csv", arc.str());
     print("points", points);
     print("dc_messages", dc_messages);
     return 0;
@@ -204,40 +316,62 @@ int run_pad_deviation(int argc, char** argv)
     auto only_point = [](const std::string& folder) {
         std::string path = folder + "/settings.txt";
         Named settings = read_named_settings(path);
-        if (setting(settings, path, "points") != "1") throw InputError(path + ":0: the deviation compares one point a run");
-        std::istringstream words(setting(settings, path, "point0"));
-        PadPoint point;
-        if (!(words >> point.slew >> point.load)) throw InputError(path + ":0: point0 is garbled");
-        LogSummary log = read_log(folder + "/worker0/deck.log");
-        return read_pad_point(log, 0, point, setting_number(settings, path, "pad_high"));
+        if (setting(settings, path, "arcs") != "output" || setting(settings, path, "output_points") != "1")
+            throw InputError(path + ":0: the deviation compares one point of the output arc a run");
+        std::map<int, LogSummary> logs;
+        int dc_messages = 0;
+        PadLevels levels;
+        levels.pad_high = setting_number(settings, path, "pad_high");
+        levels.input_high = setting_number(settings, path, "input_high");
+        levels.in_high = setting_number(settings, path, "in_high");
+        return read_arc_points(folder, PadArcKind::output, levels, logs, dc_messages).at(0);
     };
     PadArcPoint ours = only_point(named["--prepared"]);
     PadArcPoint theirs = only_point(named["--kit"]);
     if (ours.point.slew != theirs.point.slew || ours.point.load != theirs.point.load)
         throw InputError("the deviation compares the same point in both runs");
-    print_compared({{"cell_rise", ours.cell_rise, theirs.cell_rise},
-                    {"rise_transition", ours.rise_transition, theirs.rise_transition},
-                    {"cell_fall", ours.cell_fall, theirs.cell_fall},
-                    {"fall_transition", ours.fall_transition, theirs.fall_transition}},
-                   "prepared", "kit", "rel_diff");
+    double worst = print_compared({{"cell_rise", ours.cell_rise, theirs.cell_rise},
+                                   {"rise_transition", ours.rise_transition, theirs.rise_transition},
+                                   {"cell_fall", ours.cell_fall, theirs.cell_fall},
+                                   {"fall_transition", ours.fall_transition, theirs.fall_transition}},
+                                  "", "prepared", "kit", "rel_diff");
+    print("rel_diff_max", worst);
     return 0;
 }
 
 int run_pad_readback(int argc, char** argv)
 {
-    Named named = named_arguments(argc, argv, 2, {"--measures", "--log", "--slew", "--load"},
-                                  {"--measures", "--log", "--slew", "--load"});
-    PadArc arc = read_arc_measures(named["--measures"] + "/arc.csv");
-    double slew = positive_list("--slew", named["--slew"]).at(0);
-    double load = positive_list("--load", named["--load"]).at(0);
-    std::size_t row = grid_index(arc.slews, slew, "slew");
-    std::size_t column = grid_index(arc.loads, load, "load");
-    StaArc read = read_sta_dcalc(named["--log"]);
-    print_compared({{"cell_rise", read.rise_delay, arc.cell_rise(row, column)},
-                    {"rise_transition", read.rise_slew, arc.rise_transition(row, column)},
-                    {"cell_fall", read.fall_delay, arc.cell_fall(row, column)},
-                    {"fall_transition", read.fall_slew, arc.fall_transition(row, column)}},
-                   "sta", "measured", "rel_err");
+    Named named = named_arguments(argc, argv, 2, {"--measures", "--arcs", "--logs", "--slew", "--load", "--input-slew", "--input-load"},
+                                  {"--measures", "--arcs", "--logs", "--slew", "--load"});
+    std::vector<std::string> measures = split_list(named["--measures"]);
+    std::vector<std::string> logs = split_list(named["--logs"]);
+    if (measures.empty() || measures.size() != logs.size())
+        throw InputError("--measures and --logs take one folder each for every pad");
+    double worst = 0.0;
+    for (std::size_t pad = 0; pad < measures.size(); ++pad) {
+        // each pad's figures go under the name of its measures folder
+        std::string prefix = std::filesystem::path(measures[pad]).filename().string() + "_";
+        for (PadArcKind kind : arc_list_of(named["--arcs"])) {
+            const PadArcType& type = pad_arc_type(kind);
+            bool input = kind == PadArcKind::input;
+            if (input && !(named.count("--input-slew") && named.count("--input-load")))
+                throw InputError("the input arc is read back at --input-slew and --input-load");
+            PadArc arc = read_arc_measures(measures[pad] + "/" + type.name + ".csv", type);
+            double slew = positive_list("--slew", named[input ? "--input-slew" : "--slew"]).at(0);
+            double load = positive_list("--load", named[input ? "--input-load" : "--load"]).at(0);
+            std::size_t row = grid_index(arc.slews, slew, "slew");
+            std::size_t column = grid_index(arc.loads, load, "load");
+            StaArc read = read_sta_dcalc(logs[pad] + "/sta_" + type.name + ".log", type);
+            auto measured = [&](const Eigen::MatrixXd& table) { return table.size() ? table(row, column) : 0.0; };
+            double arc_worst = print_compared(arc_figures(type, read.rise_delay, read.rise_slew, read.fall_delay, read.fall_slew,
+                                                          arc.cell_rise(row, column), measured(arc.rise_transition),
+                                                          arc.cell_fall(row, column), measured(arc.fall_transition)),
+                                              prefix + type.name + "_", "sta", "measured", "rel_err");
+            print(prefix + type.name + "_rel_err_max", arc_worst);
+            worst = std::max(worst, arc_worst);
+        }
+    }
+    print("rel_err_max", worst);
     return 0;
 }
 
@@ -258,10 +392,9 @@ int run_pad_high_impedance(int argc, char** argv)
 
 int run_pad_high_impedance_check(int argc, char** argv)
 {
-    Named named = named_arguments(argc, argv, 2, {"--dir", "--pins", "--kit"}, {"--dir", "--pins", "--kit"});
+    Named named = named_arguments(argc, argv, 2, {"--dir", "--pins"}, {"--dir", "--pins"});
     std::string path = named["--dir"] + "/settings.txt";
     Named settings = read_named_settings(path);
-    PadCell cell = kit_pad_cell(read_liberty_file(named["--kit"]), setting(settings, path, "cell"));
     PadHighImpedance read = read_pad_high_impedance(read_log(named["--dir"] + "/deck.log"),
                                                     setting_number(settings, path, "pad_high"));
     // the share of the swing by which PAD misses the rail it is pulled to
@@ -272,6 +405,9 @@ int run_pad_high_impedance_check(int argc, char** argv)
     print("pad_capacitance_f", read.capacitance);
 
     // the second measure of PAD's capacitance: charge over swing in the pins deck
+    PadCell cell;
+    cell.inputs = {PadPin{data_pin_name, "", "", 0.0, 0.0}, PadPin{enable_pin_name, "", "", 0.0, 0.0}};
+    cell.pad.name = pad_pin_name;
     read_pin_capacitances(named["--pins"] + "/pins.csv", cell);
     double charged = cell.pad.capacitance();
     print("pad_capacitance_charge_f", charged);
@@ -282,27 +418,106 @@ int run_pad_high_impedance_check(int argc, char** argv)
 // The plain netlist's bound on the kit median, from the architecture's table of gates under Timing.
 constexpr double kit_median_bound = 0.25;
 
-int run_pad_release(int argc, char** argv)
+int run_pad_liberty(int argc, char** argv)
 {
-    Named named = named_arguments(argc, argv, 2, {"--kit", "--cell", "--measures", "--median", "--pending", "-o"},
-                                  {"--kit", "--cell", "--measures", "--median", "--pending", "-o"});
+    Named named = named_arguments(argc, argv, 2, {"--kit", "--cell", "--measures", "-o", "--pins-from", "--area"},
+                                  {"--kit", "--cell", "--measures", "-o"});
     Liberty kit = read_liberty_file(named["--kit"]);
     LibertyHeader header = read_header(kit);
-    PadCell cell = kit_pad_cell(kit, named["--cell"]);
-    read_pin_capacitances(named["--measures"] + "/pins.csv", cell);
-    double median = setting_number(read_named_settings(named["--median"]), named["--median"], "median_rel_err");
+    PadCell cell = measured_cell(named, kit);
+    for (PadArcKind kind : measured_arcs(named["--measures"])) {
+        const PadArcType& type = pad_arc_type(kind);
+        cell.arcs[kind] = read_arc_measures(named["--measures"] + "/" + type.name + ".csv", type);
+        print(std::string("pad_liberty.") + type.name + "_slews", static_cast<double>(cell.arcs[kind].slews.size()));
+        print(std::string("pad_liberty.") + type.name + "_loads", static_cast<double>(cell.arcs[kind].loads.size()));
+    }
+    std::string library_name = std::filesystem::path(named["-o"]).stem().string();
+    write_file(named["-o"], write_pad_liberty(header, library_name, cell));
+    print("pad_liberty.library", library_name);
+    print("pad_liberty.corner", header.name);
+    print("pad_liberty.pad_rise_capacitance_f", cell.pad.rise_capacitance);
+    print("pad_liberty.pad_fall_capacitance_f", cell.pad.fall_capacitance);
+    print("written", named["-o"]);
+    return 0;
+}
 
-    // an arc that misses stays out, and the pending list must name it with its figure
-    std::string key = "release2:arc:" + named["--cell"] + "/" + header.name + "/OUT/PAD";
-    if (median <= kit_median_bound) {
-        cell.arc = read_arc_measures(named["--measures"] + "/arc.csv");
-        print("arc_OUT_PAD", "written");
-    } else {
-        std::string pending = read_text(named["--pending"]);
-        if (pending.find("\n" + key + " ") == std::string::npos && pending.rfind(key + " ", 0) != 0)
-            throw InputError("the OUT to PAD arc misses the kit median at " + exact_number(median) + ", and " +
-                             named["--pending"] + " has no row " + key);
-        print("arc_OUT_PAD", "left out, kit median " + std::to_string(median) + " over " + std::to_string(kit_median_bound));
+int run_pad_median(int argc, char** argv)
+{
+    Named named = named_arguments(argc, argv, 2, {"--kit", "--ours", "--cell", "--arc", "--when", "--csv"},
+                                  {"--kit", "--ours", "--cell", "--arc", "--when"});
+    Liberty kit = read_liberty_file(named["--kit"]);
+    Liberty ours = read_liberty_file(named["--ours"]);
+    const PadArcType& type = pad_arc_type(named["--arc"]);
+    std::vector<TableComparison> comparisons = compare_with_kit(ours, kit, named["--cell"], type, named["--when"]);
+    std::vector<double> all_ours;
+    std::vector<double> all_kit;
+    for (const TableComparison& comparison : comparisons) {
+        all_ours.insert(all_ours.end(), comparison.ours.begin(), comparison.ours.end());
+        all_kit.insert(all_kit.end(), comparison.kit.begin(), comparison.kit.end());
+    }
+    print("median_rel_err", median_relative_error(all_ours, all_kit));
+    for (const TableComparison& comparison : comparisons)
+        print(comparison.kind + "_median_rel_err", median_relative_error(comparison.ours, comparison.kit));
+    print("entries", static_cast<double>(all_ours.size()));
+    print("mean_signed_rel_err", mean_signed_relative_error(all_ours, all_kit));
+
+    // every compared entry, for the histograms of the arc class
+    if (named.count("--csv")) {
+        std::string corner = read_header(ours).name;
+        std::ostringstream table;
+        table << "cell,corner,arc_class,related_pin,pin,timing_type,table,slew_ns,load_pf,ours_ns,kit_ns,rel_err\n";
+        for (const TableComparison& comparison : comparisons)
+            for (std::size_t k = 0; k < comparison.ours.size(); ++k)
+                table << named["--cell"] << "," << corner << "," << type.arc_class << "," << type.related_pin << ","
+                      << type.pin << "," << type.timing_type << "," << comparison.kind << ","
+                      << exact_number(comparison.slews[k] * 1e9) << "," << exact_number(comparison.loads[k] * 1e12) << ","
+                      << exact_number(comparison.ours[k] * 1e9) << "," << exact_number(comparison.kit[k] * 1e9) << ","
+                      << exact_number(comparison.ours[k] / comparison.kit[k] - 1.0) << "\n";
+        write_file(named["--csv"], table.str());
+    }
+    return 0;
+}
+
+// The key of an arc's pending row: the cell, the corner, the related pin and the pin, and the timing
+// type of a three-state arc.
+std::string arc_key(const std::string& cell, const std::string& corner, const PadArcType& type)
+{
+    std::string key = "release2:arc:" + cell + "/" + corner + "/" + type.related_pin + "/" + type.pin;
+    if (std::string(type.timing_type) != "combinational") key += "/" + std::string(type.timing_type);
+    return key;
+}
+
+int run_pad_release(int argc, char** argv)
+{
+    Named named = named_arguments(argc, argv, 2, {"--kit", "--cell", "--measures", "--pending", "-o", "--pins-from", "--area"},
+                                  {"--kit", "--cell", "--measures", "--pending", "-o"});
+    Liberty kit = read_liberty_file(named["--kit"]);
+    LibertyHeader header = read_header(kit);
+    PadCell cell = measured_cell(named, kit);
+    // a pad the kit ships tables of is released arc by arc against them; one it ships none of keeps all
+    bool judged = kit_has_cell(kit, named["--cell"]);
+    std::string pending = read_text(named["--pending"]);
+    for (PadArcKind kind : measured_arcs(named["--measures"])) {
+        const PadArcType& type = pad_arc_type(kind);
+        std::string label = std::string("arc_") + type.name;
+        if (!judged) {
+            cell.arcs[kind] = read_arc_measures(named["--measures"] + "/" + type.name + ".csv", type);
+            print(label, "written, the kit has no tables of the cell");
+            continue;
+        }
+        std::string median_file = named["--measures"] + "/median_" + type.name + ".txt";
+        double median = setting_number(read_named_settings(median_file), median_file, "median_rel_err");
+        // an arc that misses stays out, and the pending list must name it with its figure
+        std::string key = arc_key(named["--cell"], header.name, type);
+        if (median <= kit_median_bound) {
+            cell.arcs[kind] = read_arc_measures(named["--measures"] + "/" + type.name + ".csv", type);
+            print(label, "written, kit median " + format_number(median));
+        } else {
+            if (pending.find("\n" + key + " ") == std::string::npos && pending.rfind(key + " ", 0) != 0)
+                throw InputError("the " + std::string(type.name) + " arc misses the kit median at " + format_number(median) +
+                                 ", and " + named["--pending"] + " has no row " + key);
+            print(label, "left out, kit median " + format_number(median) + " over " + format_number(kit_median_bound));
+        }
     }
     std::string library_name = std::filesystem::path(named["-o"]).stem().string();
     write_file(named["-o"], write_pad_liberty(header, library_name, cell));
@@ -313,17 +528,23 @@ int run_pad_release(int argc, char** argv)
 int run_pad_second(int argc, char** argv)
 {
     Named named = named_arguments(argc, argv, 2,
-                                  {"--cell", "--netlist", "--ports", "--kit", "--models", "--section", "--slew", "--load", "--dir", "--template"},
-                                  {"--cell", "--netlist", "--ports", "--kit", "--models", "--section", "--slew", "--load", "--dir"});
+                                  {"--cell", "--netlist", "--ports", "--kit", "--models", "--section", "--slew", "--load",
+                                   "--in-load", "--dir", "--template"},
+                                  {"--cell", "--netlist", "--ports", "--kit", "--models", "--section", "--slew", "--load",
+                                   "--in-load", "--dir"});
     PadBench bench = pad_bench(named);
     PadPoint point{positive_list("--slew", named["--slew"]).at(0), positive_list("--load", named["--load"]).at(0)};
+    double in_load = positive_list("--in-load", named["--in-load"]).at(0);
     std::string deck_template = read_text(named.count("--template") ? named["--template"] : "decks/pad_second.sp");
+    PadLevels levels = pad_levels(bench.ports, bench.corner);
     std::filesystem::create_directories(named["--dir"]);
     write_file(named["--dir"] + "/deck.sp",
-               fill_pad_second_deck(deck_template, bench.ports, bench.corner, bench.netlist, bench.order, point));
+               fill_pad_second_deck(deck_template, bench.ports, bench.corner, bench.netlist, bench.order, point, in_load));
     write_file(named["--dir"] + "/.spiceinit", bench.spinit);
-    write_file(named["--dir"] + "/settings.txt", "slew = " + exact_number(point.slew) + "\nload = " + exact_number(point.load) +
-                                                     "\npad_high = " + exact_number(pin_high(bench.ports, bench.corner, "PAD")) + "\n");
+    write_file(named["--dir"] + "/settings.txt",
+               "slew = " + exact_number(point.slew) + "\nload = " + exact_number(point.load) + "\nin_load = " +
+                   exact_number(in_load) + "\npad_high = " + exact_number(levels.pad_high) + "\ninput_high = " +
+                   exact_number(levels.input_high) + "\nin_high = " + exact_number(levels.in_high) + "\n");
     return 0;
 }
 
@@ -333,13 +554,23 @@ int run_pad_second_check(int argc, char** argv)
     std::string path = named["--dir"] + "/settings.txt";
     Named settings = read_named_settings(path);
     PadPoint point{setting_number(settings, path, "slew"), setting_number(settings, path, "load")};
-    PadArcPoint second = read_pad_second(read_log(named["--dir"] + "/deck.log"), point, setting_number(settings, path, "pad_high"));
-    PadArc arc = read_arc_measures(named["--measures"] + "/arc.csv");
-    std::size_t row = grid_index(arc.slews, point.slew, "slew");
-    std::size_t column = grid_index(arc.loads, point.load, "load");
-    print_compared({{"cell_rise", second.cell_rise, arc.cell_rise(row, column)},
-                    {"rise_transition", second.rise_transition, arc.rise_transition(row, column)}},
-                   "second", "characterised", "rel_diff");
+    double in_load = setting_number(settings, path, "in_load");
+    PadLevels levels;
+    levels.pad_high = setting_number(settings, path, "pad_high");
+    levels.input_high = setting_number(settings, path, "input_high");
+    levels.in_high = setting_number(settings, path, "in_high");
+    std::map<PadArcKind, PadArcPoint> second = read_pad_second(read_log(named["--dir"] + "/deck.log"), point, in_load, levels);
+    double worst = 0.0;
+    for (const auto& [kind, measured] : second) {
+        const PadArcType& type = pad_arc_type(kind);
+        PadArc arc = read_arc_measures(named["--measures"] + "/" + type.name + ".csv", type);
+        std::size_t row = grid_index(arc.slews, measured.point.slew, "slew");
+        std::size_t column = grid_index(arc.loads, measured.point.load, "load");
+        std::vector<Compared> figures = {{"cell_rise", measured.cell_rise, arc.cell_rise(row, column)}};
+        if (type.transitions) figures.push_back({"rise_transition", measured.rise_transition, arc.rise_transition(row, column)});
+        worst = std::max(worst, print_compared(figures, std::string(type.name) + "_", "second", "characterised", "rel_diff"));
+    }
+    print("rel_diff_max", worst);
     return 0;
 }
 

@@ -33,8 +33,8 @@ int run_pad_second_check(int argc, char** argv);
 int run_pad_high_impedance(int argc, char** argv);
 int run_pad_high_impedance_check(int argc, char** argv);
 int run_corners(const Options& options);
-int run_pad_liberty(const Options& options);
-int run_pad_median(const Options& options);
+int run_pad_liberty(int argc, char** argv);
+int run_pad_median(int argc, char** argv);
 int run_pad_path(int argc, char** argv);
 int run_pad_path_check(int argc, char** argv);
 

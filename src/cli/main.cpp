@@ -17,6 +17,8 @@ int main(int argc, char** argv)
         if (command == "pad-measures") return run_pad_measures(argc, argv);
         if (command == "pad-deviation") return run_pad_deviation(argc, argv);
         if (command == "pad-readback") return run_pad_readback(argc, argv);
+        if (command == "pad-liberty") return run_pad_liberty(argc, argv);
+        if (command == "pad-median") return run_pad_median(argc, argv);
         if (command == "pad-release") return run_pad_release(argc, argv);
         if (command == "pad-second") return run_pad_second(argc, argv);
         if (command == "pad-second-check") return run_pad_second_check(argc, argv);
@@ -41,8 +43,6 @@ int main(int argc, char** argv)
         if (options.command == "transient-flattest") return run_transient_flattest(options);
         if (options.command == "pad-netlist") return run_pad_netlist(options);
         if (options.command == "corners") return run_corners(options);
-        if (options.command == "pad-liberty") return run_pad_liberty(options);
-        if (options.command == "pad-median") return run_pad_median(options);
         throw InputError("unknown command '" + options.command + "'\n" + usage);
     } catch (const std::exception& error) {
         std::cout.flush();

@@ -18,26 +18,6 @@ double number_argument(const std::string& option, const std::string& text)
     return value;
 }
 
-Options checked_pad_options(const Options& options)
-{
-    if (!options.lines.empty())
-        throw InputError(options.command + " takes no file argument, not '" + options.lines.front() + "'");
-    bool liberty = options.command == "pad-liberty";
-    std::vector<std::pair<const char*, bool>> needed = {{"--kit", !options.kit.empty()}, {"--cell", !options.cell.empty()}};
-    if (liberty) {
-        needed.push_back({"--measures", !options.measures.empty()});
-        needed.push_back({"-o", !options.output.empty()});
-    } else {
-        needed.push_back({"--ours", !options.ours.empty()});
-        needed.push_back({"--when", options.when.has_value()});
-    }
-    for (const auto& [option, given] : needed)
-        if (!given) throw InputError(options.command + " needs " + option + "\n" + std::string(usage));
-    if (options.no_arc && options.no_arc->find_first_not_of(" \t") == std::string::npos)
-        throw InputError("--no-arc needs a reason");
-    return options;
-}
-
 }
 
 const char* usage =
@@ -58,8 +38,12 @@ const char* usage =
     "       elspread transient-check DIR... [--ungated LINE.BASIS[,...] --pending FILE]\n"
     "       elspread pad-netlist --kit SPICE --cell NAME -o OUT.spice\n"
     "       elspread corners LIBERTY...\n"
-    "       elspread pad-liberty --kit LIBERTY --cell NAME --measures DIR -o OUT.lib [--no-arc REASON]\n"
-    "       elspread pad-median --kit LIBERTY --ours LIBERTY --cell NAME --when WHEN\n"
+    "       elspread pad-decks --cell NAME --netlist FILE --ports FILE --kit KITLIB --models LIB --section S --slews LIST\n"
+    "                 --loads LIST --workers W --dir DIR [--arcs LIST --input-slews LIST --input-loads LIST] [--pins yes|no]\n"
+    "       elspread pad-measures --dir DIR --ports FILE --kit KITLIB --models LIB --section S\n"
+    "       elspread pad-liberty --kit KITLIB --cell NAME --measures DIR -o OUT.lib [--pins-from CELL --area UM2]\n"
+    "       elspread pad-median --kit KITLIB --ours LIBERTY --cell NAME --arc KIND --when WHEN [--csv FILE]\n"
+    "       elspread pad-release --kit KITLIB --cell NAME --measures DIR --pending FILE -o OUT.lib [--pins-from CELL --area UM2]\n"
     "       elspread pad-path LINE [--netlist FILE] --ports FILE --kit KITLIB --models LIB --section S --count N --seed S\n"
     "                 --workers W --dir DIR [--template DECK]\n"
     "       elspread pad-path-check DIR\n"
@@ -148,14 +132,6 @@ Options parse_arguments(int argc, char** argv)
         } else if (word == "--cl") {
             options.load_farad = number_argument("--cl", value());
             if (options.load_farad < 0.0) throw InputError("--cl must not be negative");
-        } else if (word == "--measures") {
-            options.measures = value();
-        } else if (word == "--ours") {
-            options.ours = value();
-        } else if (word == "--when") {
-            options.when = value();
-        } else if (word == "--no-arc") {
-            options.no_arc = value();
         } else if (word.size() > 1 && word[0] == '-') {
             throw InputError("unknown option '" + word + "'\n" + usage);
         } else {
@@ -168,7 +144,6 @@ Options parse_arguments(int argc, char** argv)
             throw InputError("pad-netlist needs --kit SPICE, --cell NAME and -o FILE");
         return options;
     }
-    if (options.command == "pad-liberty" || options.command == "pad-median") return checked_pad_options(options);
     if (options.command == "corners") {
         if (options.lines.empty()) throw InputError("corners needs Liberty files\n" + std::string(usage));
         return options;

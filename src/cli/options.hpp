@@ -30,10 +30,6 @@ struct Options {
     long long seed = -1;
     std::string kit;
     std::string cell;
-    std::string measures;
-    std::string ours;
-    std::optional<std::string> when;
-    std::optional<std::string> no_arc;
 };
 
 extern const char* usage;

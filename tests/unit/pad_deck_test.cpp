@@ -28,17 +28,6 @@ void expect_failure(const std::string& file, const std::string& message)
     }
 }
 
-// a point whose rise and fall both settled, with the given reached levels
-std::string point_log(double rise_reached, double fall_reached)
-{
-    return "p3_cell_rise = 2.8e-09 targ= 3.4e-09 trig= 5.8e-10\n"
-           "p3_rise_transition = 9.2e-10 targ= 3.8e-09 trig= 2.9e-09\n"
-           "p3_rise_reached = " + std::to_string(rise_reached) + " at= 4.3e-09\n"
-           "p3_cell_fall = 2.9e-09 targ= 3.5e-09 trig= 5.8e-10\n"
-           "p3_fall_transition = 1.0e-09 targ= 4.0e-09 trig= 3.0e-09\n"
-           "p3_fall_reached = " + std::to_string(fall_reached) + " at= 4.5e-09\n";
-}
-
 }
 
 TEST(PadPorts, ReadsEveryRole)
@@ -86,25 +75,6 @@ TEST(PadDeck, CornerWithoutASupplyFails)
 }
 
 TEST(PadDeck, NodeNamesOfBusPorts) { EXPECT_EQ(pad_node("DM[2]"), "dm_2"); }
-
-TEST(PadPoint, SettledEdgesAreRead)
-{
-    PadArcPoint point = read_pad_point(parse_log(point_log(3.14, 0.16), "point.log"), 3, {1e-10, 5e-12}, 3.3);
-    EXPECT_DOUBLE_EQ(point.cell_rise, 2.8e-9);
-    EXPECT_DOUBLE_EQ(point.fall_transition, 1.0e-9);
-}
-
-TEST(PadPoint, EdgeShortOfItsRailFails)
-{
-    // 95% of 3.3 V is 3.135 V and 5% is 0.165 V
-    EXPECT_THROW(read_pad_point(parse_log(point_log(3.13, 0.16), "point.log"), 3, {1e-10, 5e-12}, 3.3), std::runtime_error);
-    EXPECT_THROW(read_pad_point(parse_log(point_log(3.14, 0.17), "point.log"), 3, {1e-10, 5e-12}, 3.3), std::runtime_error);
-}
-
-TEST(PadPoint, MissingMeasureFails)
-{
-    EXPECT_THROW(read_pad_point(parse_log(point_log(3.14, 0.16), "point.log"), 4, {1e-10, 5e-12}, 3.3), std::runtime_error);
-}
 
 TEST(PadLog, StopReportedAsNonConvergenceOnlyAfterTheCondition)
 {

@@ -10,6 +10,7 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -24,6 +25,7 @@ const std::string measures = std::string(ELSPREAD_SOURCE_DIR) + "/tests/cases/pa
 const std::string kit_cell = "sky130_fd_io__top_gpiov2";
 const std::string kit_when = "( !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW )";
 const std::string arc_header = "slew_s,load_f,cell_rise_s,rise_transition_s,cell_fall_s,fall_transition_s\n";
+const PadArcType& output_type = pad_arc_type(PadArcKind::output);
 const std::string pins_header = "pin,rise_capacitance_f,fall_capacitance_f\n";
 
 class ScratchFolder {
@@ -94,7 +96,7 @@ PadCell example_cell(const Liberty& kit)
 {
     PadCell cell = kit_pad_cell(kit, kit_cell);
     set_capacitances(cell);
-    cell.arc = example_arc();
+    cell.arcs[PadArcKind::output] = example_arc();
     return cell;
 }
 
@@ -121,7 +123,9 @@ TEST(KitPadCell, TakesAreaSuppliesAndRelatedPinsFromTheKit)
     EXPECT_EQ(cell.inputs[1].related_ground_pin, "VSSD");
     EXPECT_EQ(cell.pad.related_power_pin, "VDDIO");
     EXPECT_EQ(cell.pad.related_ground_pin, "VSSIO");
-    EXPECT_FALSE(cell.arc);
+    EXPECT_EQ(cell.in.name, "IN");
+    EXPECT_EQ(cell.in.related_power_pin, "VCCHIB");
+    EXPECT_TRUE(cell.arcs.empty());
 }
 
 TEST(KitPadCell, RefusesWrongCellsAndSupplies)
@@ -145,7 +149,7 @@ TEST(PadLiberty, RoundTripKeepsEveryEntry)
     Liberty back = parse_liberty_text(write_pad_liberty(kit_header, "round_trip", cell), "round_trip.lib");
     LibertyHeader header = read_header(back);
     TimingArc arc = read_timing_arc(back, header, {kit_cell, "PAD", "OUT", "combinational", ""});
-    const PadArc& written = *cell.arc;
+    const PadArc& written = cell.arcs.at(PadArcKind::output);
     const std::pair<const TimingTable*, std::pair<const Eigen::MatrixXd*, double>> tables[] = {
         {&arc.cell_rise, {&written.cell_rise, cell.pad.rise_capacitance}},
         {&arc.rise_transition, {&written.rise_transition, cell.pad.rise_capacitance}},
@@ -242,17 +246,17 @@ TEST(PadLiberty, WritesInTheKitsOwnUnits)
     TimingArc arc = read_timing_arc(back, read_header(back), {kit_cell, "PAD", "OUT", "combinational", ""});
     expect_relative(arc.cell_fall.slews[2], 1.5e-9, "slew");
     expect_relative(arc.cell_fall.loads[3], 5e-11 + 1.2e-12, "load");
-    expect_relative(arc.cell_fall.values(2, 3), cell.arc->cell_fall(2, 3), "cell_fall");
+    expect_relative(arc.cell_fall.values(2, 3), cell.arcs.at(PadArcKind::output).cell_fall(2, 3), "cell_fall");
 }
 
 TEST(PadLiberty, RefusesTablesOffTheArcGrid)
 {
     Liberty kit = read_liberty_file(fixture);
     PadCell cell = example_cell(kit);
-    cell.arc->fall_transition.resize(3, 3);
+    cell.arcs[PadArcKind::output].fall_transition.resize(3, 3);
     EXPECT_THROW(write_pad_liberty(read_header(kit), "refused", cell), std::invalid_argument);
     cell = example_cell(kit);
-    cell.arc->cell_rise.resize(4, 4);
+    cell.arcs[PadArcKind::output].cell_rise.resize(4, 4);
     EXPECT_THROW(write_pad_liberty(read_header(kit), "refused", cell), std::invalid_argument);
 }
 
@@ -260,7 +264,7 @@ TEST(PadLiberty, WithoutArcHoldsPinsAndCapacitancesOnly)
 {
     Liberty kit = read_liberty_file(fixture);
     PadCell cell = example_cell(kit);
-    cell.arc.reset();
+    cell.arcs.clear();
     std::string text = write_pad_liberty(read_header(kit), "pins_only", cell);
     EXPECT_EQ(text.find("timing ()"), std::string::npos);
     EXPECT_EQ(text.find("lu_table_template"), std::string::npos);
@@ -273,7 +277,7 @@ TEST(PadLiberty, WithoutArcHoldsPinsAndCapacitancesOnly)
 
 TEST(PadMeasures, ReadsTheGrid)
 {
-    PadArc arc = read_arc_measures(measures + "kit_grid/arc.csv");
+    PadArc arc = read_arc_measures(measures + "kit_grid/output.csv", output_type);
     ASSERT_EQ(arc.slews.size(), 3u);
     ASSERT_EQ(arc.loads.size(), 3u);
     EXPECT_EQ(arc.slews[1], 7.6e-10);
@@ -290,9 +294,9 @@ TEST(PadMeasures, ReadsTheGrid)
 
 TEST(PadMeasures, MissingPointFails)
 {
-    expect_refused([] { read_arc_measures(measures + "missing_point/arc.csv"); },
-                   "missing_point/arc.csv:9: the grid has no row for slew_s 7.6e-10 and load_f 2.345205e-12");
-    expect_refused([] { read_arc_measures(measures + "no_such_folder/arc.csv"); }, "no_such_folder/arc.csv:0: cannot open");
+    expect_refused([] { read_arc_measures(measures + "missing_point/output.csv", output_type); },
+                   "missing_point/output.csv:9: the grid has no row for slew_s 7.6e-10 and load_f 2.345205e-12");
+    expect_refused([] { read_arc_measures(measures + "no_such_folder/output.csv", output_type); }, "no_such_folder/output.csv:0: cannot open");
 }
 
 TEST(PadMeasures, RefusesGarbledArcRows)
@@ -301,7 +305,7 @@ TEST(PadMeasures, RefusesGarbledArcRows)
     const std::string good = "1e-10,0,1e-9,1e-9,1e-9,1e-9\n1e-10,1e-12,1e-9,1e-9,1e-9,1e-9\n2e-10,0,1e-9,1e-9,1e-9,1e-9\n";
     auto arc_refused = [&](const std::string& text, const std::string& message_part) {
         std::string path = scratch.file("arc.csv", text);
-        expect_refused([&] { read_arc_measures(path); }, "arc.csv:" + message_part);
+        expect_refused([&] { read_arc_measures(path, output_type); }, "arc.csv:" + message_part);
     };
     arc_refused("slew,load\n" + good, "1: the header is not 'slew_s,load_f,");
     arc_refused("", "1: the header is not");
@@ -314,7 +318,7 @@ TEST(PadMeasures, RefusesGarbledArcRows)
     arc_refused(arc_header + good + "1e-10,1e-12,1e-9,1e-9,1e-9,1e-9\n", "5: slew_s 1e-10 and load_f 1e-12 given twice (first on line 3)");
     arc_refused(arc_header + "1e-10,0,1e-9,1e-9,1e-9,1e-9\n1e-10,1e-12,1e-9,1e-9,1e-9,1e-9\n", "3: the grid needs two slews and two loads");
     arc_refused(arc_header + good, "4: the grid has no row for slew_s 2e-10 and load_f 1e-12");
-    PadArc complete = read_arc_measures(scratch.file("arc.csv", arc_header + good + "\n2e-10,1e-12,1e-9,1e-9,1e-9,1e-9\n"));
+    PadArc complete = read_arc_measures(scratch.file("arc.csv", arc_header + good + "\n2e-10,1e-12,1e-9,1e-9,1e-9,1e-9\n"), output_type);
     EXPECT_EQ(complete.loads.size(), 2u);
 }
 
@@ -328,7 +332,7 @@ TEST(PadMeasures, RefusesGarbledPinRows)
     };
     const std::string rows = "OUT,3e-14,3e-14\nOE_N,2e-14,2e-14\n";
     pins_refused("pin,rise,fall\n" + rows, "1: the header is not 'pin,rise_capacitance_f,fall_capacitance_f'");
-    pins_refused(pins_header + rows + "IN,1e-12,1e-12\n", "4: unknown pin 'IN'");
+    pins_refused(pins_header + rows + "VINREF,1e-12,1e-12\n", "4: unknown pin 'VINREF'");
     pins_refused(pins_header + rows + "OUT,1e-12,1e-12\n", "4: pin 'OUT' given twice (first on line 2)");
     pins_refused(pins_header + rows, "3: no row for pin 'PAD'");
     pins_refused(pins_header + rows + "PAD,1e-12,0\n", "4: the capacitances of pin 'PAD' must be positive");
@@ -341,9 +345,9 @@ TEST(KitComparison, OurTablesOnTheKitGridMatchTheKit)
     Liberty kit = read_liberty_file(fixture);
     PadCell cell = kit_pad_cell(kit, kit_cell);
     read_pin_capacitances(measures + "kit_grid/pins.csv", cell);
-    cell.arc = read_arc_measures(measures + "kit_grid/arc.csv");
+    cell.arcs[PadArcKind::output] = read_arc_measures(measures + "kit_grid/output.csv", output_type);
     Liberty ours = parse_liberty_text(write_pad_liberty(read_header(kit), "ours", cell), "ours.lib");
-    std::vector<TableComparison> comparisons = compare_with_kit(ours, kit, kit_cell, kit_when);
+    std::vector<TableComparison> comparisons = compare_with_kit(ours, kit, kit_cell, output_type, kit_when);
     ASSERT_EQ(comparisons.size(), 4u);
     const char* kinds[] = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
     for (size_t k = 0; k < 4; ++k) {
@@ -359,18 +363,141 @@ TEST(KitComparison, OurPointOutsideTheKitRangeFails)
 {
     Liberty kit = read_liberty_file(fixture);
     PadCell cell = example_cell(kit);
-    cell.arc->loads = {1e-11, 2e-11, 5.5e-10, 5.6e-10};
+    cell.arcs[PadArcKind::output].loads = {1e-11, 2e-11, 5.5e-10, 5.6e-10};
     Liberty ours = parse_liberty_text(write_pad_liberty(read_header(kit), "ours", cell), "ours.lib");
-    expect_refused([&] { compare_with_kit(ours, kit, kit_cell, kit_when); },
+    expect_refused([&] { compare_with_kit(ours, kit, kit_cell, output_type, kit_when); },
                    "gpiov2_tt_header_and_arc.lib:142: cell_rise: load 5.51117215e-10 F lies outside the table's range "
                    "1.12721e-12 to 5.51117e-10 F");
     cell = example_cell(kit);
-    cell.arc->slews = {1e-11, 5e-10, 1.6e-9};
-    cell.arc->loads = {1e-11, 2e-11, 5e-11, 1e-10};
+    cell.arcs[PadArcKind::output].slews = {1e-11, 5e-10, 1.6e-9};
+    cell.arcs[PadArcKind::output].loads = {1e-11, 2e-11, 5e-11, 1e-10};
     ours = parse_liberty_text(write_pad_liberty(read_header(kit), "ours", cell), "ours.lib");
-    expect_refused([&] { compare_with_kit(ours, kit, kit_cell, kit_when); },
+    expect_refused([&] { compare_with_kit(ours, kit, kit_cell, output_type, kit_when); },
                    "cell_rise: slew 1.6e-09 s lies outside the table's range 1e-11 to 1.5e-09 s");
 }
 
+
+// every arc of the pad, each with its own values so that a table written under another arc shows
+PadCell every_arc_cell(const Liberty& kit)
+{
+    PadCell cell = example_cell(kit);
+    int shift = 0;
+    for (PadArcKind kind : {PadArcKind::enable, PadArcKind::disable, PadArcKind::input}) {
+        PadArc arc = example_arc();
+        ++shift;
+        for (Eigen::MatrixXd* table : {&arc.cell_rise, &arc.rise_transition, &arc.cell_fall, &arc.fall_transition})
+            table->array() += 1e-10 * shift;
+        if (kind == PadArcKind::disable) {
+            arc.rise_transition.resize(0, 0);
+            arc.fall_transition.resize(0, 0);
+        }
+        if (kind == PadArcKind::input) arc.loads = {5e-15, 1e-14, 5e-14, 1e-13};
+        cell.arcs[kind] = arc;
+    }
+    return cell;
+}
+
+TEST(PadLiberty, WritesEachArcUnderItsTimingType)
+{
+    Liberty kit = read_liberty_file(fixture);
+    PadCell cell = every_arc_cell(kit);
+    Liberty back = parse_liberty_text(write_pad_liberty(read_header(kit), "every_arc", cell), "every_arc.lib");
+    LibertyHeader header = read_header(back);
+    TimingArc enable = read_timing_arc(back, header, {kit_cell, "PAD", "OE_N", "three_state_enable", ""});
+    expect_relative(enable.cell_rise.values(2, 3), cell.arcs.at(PadArcKind::enable).cell_rise(2, 3), "enable cell_rise");
+    expect_relative(enable.fall_transition.values(1, 2), cell.arcs.at(PadArcKind::enable).fall_transition(1, 2),
+                    "enable fall_transition");
+    expect_relative(enable.cell_fall.loads[0], 1.2e-12, "enable load with PAD's fall capacitance");
+    TimingArc disable = read_timing_arc(back, header, {kit_cell, "PAD", "OE_N", "three_state_disable", "", false});
+    expect_relative(disable.cell_fall.values(0, 1), cell.arcs.at(PadArcKind::disable).cell_fall(0, 1), "disable cell_fall");
+    TimingArc input = read_timing_arc(back, header, {kit_cell, "IN", "PAD", "combinational", ""});
+    expect_relative(input.rise_transition.values(2, 0), cell.arcs.at(PadArcKind::input).rise_transition(2, 0),
+                    "input rise_transition");
+    expect_relative(input.cell_rise.loads[0], 5e-15, "IN's load, which holds no PAD capacitance");
+
+    const LibertyGroup& pad = find_pin(back, find_cell(back, kit_cell), "PAD");
+    std::map<std::string, std::string> senses;
+    for (const LibertyGroup* timing : pad.children("timing"))
+        senses[simple_value(back.file, *timing, "timing_type")] = simple_value(back.file, *timing, "timing_sense");
+    EXPECT_EQ(senses["three_state_enable"], "negative_unate");
+    EXPECT_EQ(senses["three_state_disable"], "positive_unate");
+    EXPECT_EQ(senses["combinational"], "positive_unate");
+    const LibertyGroup& in = find_pin(back, find_cell(back, kit_cell), "IN");
+    EXPECT_EQ(simple_value(back.file, in, "direction"), "output");
+    EXPECT_EQ(simple_value(back.file, in, "function"), "PAD");
+    // a disable's transitions are Liberty's scalar zero
+    std::string text = write_pad_liberty(read_header(kit), "every_arc", cell);
+    EXPECT_NE(text.find("rise_transition (\"scalar\") {\n          values (\"0\");"), std::string::npos);
+}
+
+TEST(PadMeasures, DisableHasDelaysOnly)
+{
+    ScratchFolder scratch;
+    const PadArcType& disable = pad_arc_type(PadArcKind::disable);
+    EXPECT_EQ(arc_measures_header(disable), "slew_s,load_f,cell_rise_s,cell_fall_s");
+    std::string rows = "1e-11,0,1.5e-9,1.2e-9\n1e-11,1e-12,1.6e-9,1.3e-9\n1e-9,0,1.7e-9,1.4e-9\n1e-9,1e-12,1.8e-9,1.5e-9\n";
+    PadArc arc = read_arc_measures(scratch.file("disable.csv", arc_measures_header(disable) + "\n" + rows), disable);
+    EXPECT_EQ(arc.cell_fall(1, 1), 1.5e-9);
+    EXPECT_EQ(arc.rise_transition.size(), 0);
+    expect_refused([&] { read_arc_measures(scratch.file("disable.csv", arc_header + rows), disable); },
+                   "disable.csv:1: the header is not 'slew_s,load_f,cell_rise_s,cell_fall_s'");
+    expect_refused([] { pad_arc_type("tristate"); }, "'tristate' is no pad arc");
+}
+
+TEST(KitPadCell, TakesThePinsOfAnotherCellForAPadTheKitHasNoTablesOf)
+{
+    Liberty kit = read_liberty_file(fixture);
+    PadCell cell = kit_pad_cell(kit, "sky130_fd_io__top_gpio_ovtv2", kit_cell);
+    EXPECT_EQ(cell.name, "sky130_fd_io__top_gpio_ovtv2");
+    EXPECT_EQ(cell.pad.related_power_pin, "VDDIO");
+    EXPECT_EQ(cell.pg_pins.size(), 10u);
+    expect_refused([&] { kit_pad_cell(kit, "sky130_fd_io__top_gpio_ovtv2"); }, "has no cell 'sky130_fd_io__top_gpio_ovtv2'");
+}
+
+TEST(KitComparison, EveryArcAgainstTheKitsOwnGroup)
+{
+    Liberty kit = read_liberty_file(fixture);
+    LibertyHeader kit_header = read_header(kit);
+    std::string mode = "(  DM[2] & DM[1] & !DM[0] & !SLOW )";
+    // our tables take the kit's values at its grid points, the PAD arcs at external load
+    PadCell cell = kit_pad_cell(kit, kit_cell);
+    set_capacitances(cell);
+    struct Case {
+        PadArcKind kind;
+        const char* when;
+        size_t tables;
+    };
+    for (const Case& example : {Case{PadArcKind::enable, mode.c_str(), 4}, Case{PadArcKind::disable, mode.c_str(), 2},
+                                Case{PadArcKind::input, "(  !IB_MODE_SEL & !VTRIP_SEL )", 4}}) {
+        const PadArcType& type = pad_arc_type(example.kind);
+        TimingArc theirs = read_timing_arc(kit, kit_header, {kit_cell, type.pin, type.related_pin, type.timing_type, example.when,
+                                                             type.transitions});
+        bool on_pad = std::string(type.pin) == "PAD";
+        PadArc arc;
+        arc.slews = {theirs.cell_rise.slews[1], theirs.cell_rise.slews[2]};
+        arc.loads = {theirs.cell_rise.loads[2] - (on_pad ? 1.117215e-12 : 0.0), theirs.cell_rise.loads[3] - (on_pad ? 1.117215e-12 : 0.0)};
+        std::vector<std::pair<Eigen::MatrixXd*, const TimingTable*>> pairs = {{&arc.cell_rise, &theirs.cell_rise},
+                                                                              {&arc.cell_fall, &theirs.cell_fall}};
+        if (type.transitions) {
+            pairs.push_back({&arc.rise_transition, &theirs.rise_transition});
+            pairs.push_back({&arc.fall_transition, &theirs.fall_transition});
+        }
+        for (auto& [ours, kit_table] : pairs) {
+            ours->resize(2, 2);
+            for (int row = 0; row < 2; ++row)
+                for (int column = 0; column < 2; ++column) (*ours)(row, column) = kit_table->values(row + 1, column + 2);
+        }
+        // the kit's PAD capacitance, so that our external load plus ours is the kit's index
+        cell.pad.rise_capacitance = cell.pad.fall_capacitance = 1.117215e-12;
+        cell.arcs.clear();
+        cell.arcs[example.kind] = arc;
+        Liberty ours = parse_liberty_text(write_pad_liberty(kit_header, "ours", cell), "ours.lib");
+        std::vector<TableComparison> comparisons = compare_with_kit(ours, kit, kit_cell, type, example.when);
+        ASSERT_EQ(comparisons.size(), example.tables) << type.name;
+        for (const TableComparison& comparison : comparisons)
+            for (size_t entry = 0; entry < comparison.ours.size(); ++entry)
+                EXPECT_NEAR(comparison.ours[entry], comparison.kit[entry], 1e-6 * comparison.kit[entry]) << type.name << " " << comparison.kind;
+    }
+}
 }
 }

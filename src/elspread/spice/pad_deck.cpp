@@ -187,7 +187,7 @@ std::string pad_instance(const PadPorts& ports, const std::vector<std::string>& 
     for (const auto& name : order) {
         const PadPort& port = ports.find(name);
         std::string node = pad_node(name);
-        if (!tag.empty() && (name == "PAD" || port.role == "open")) node = tag + "_" + node;
+        if (!tag.empty() && (name == "PAD" || name == "IN" || port.role == "open")) node = tag + "_" + node;
         if (column + node.size() > 100) {
             text << "\n+";
             column = 1;
@@ -245,27 +245,6 @@ std::string pad_edge_measures(bool rising, const std::string& delay, const std::
     return text.str();
 }
 
-std::string pad_out_runs(const std::vector<std::pair<int, PadPoint>>& points, const PadPorts& ports,
-                         const PadCorner& corner, const PadTiming& timing)
-{
-    std::ostringstream text;
-    for (const auto& [index, point] : points) {
-        std::string tag = "p" + std::to_string(index) + "_";
-        text << "\n* point " << index << ": slew " << exact_number(point.slew) << " s, load "
-             << exact_number(point.load) << " F\n";
-        text << "alter cload = " << exact_number(point.load) << "\n";
-        // the ramp is slew over the share of the swing between the slew thresholds
-        double ramp_end = timing.start + point.slew / (corner.slew_upper - corner.slew_lower);
-        for (bool rising : {true, false}) {
-            const char* edge = rising ? "rise" : "fall";
-            text << pad_edge_run(rising, ramp_end, "v(out) v(pad)", "v(pad)", ports, corner, timing);
-            text << pad_edge_measures(rising, tag + "cell_" + edge, tag + edge + "_transition", tag + edge + "_reached",
-                                      "v(pad)", ports, corner);
-        }
-    }
-    return text.str();
-}
-
 std::string insert_runs(std::string text, const std::string& runs)
 {
     auto at = text.find("@RUNS@");
@@ -277,15 +256,6 @@ std::string insert_runs(std::string text, const std::string& runs)
     return text;
 }
 
-std::string fill_pad_out_deck(const std::string& deck_template, const PadPorts& ports, const PadCorner& corner,
-                              const std::string& netlist, const std::vector<std::string>& order,
-                              const std::string& runs)
-{
-    std::string text = common_markers(deck_template, ports, corner, netlist, order);
-    text = replace_marker(text, "OUT_HIGH", exact_number(pin_high(ports, corner, "OUT")));
-    return insert_runs(text, runs);
-}
-
 std::string fill_pad_pins_deck(const std::string& deck_template, const PadPorts& ports, const PadCorner& corner,
                                const std::string& netlist, const std::vector<std::string>& order)
 {
@@ -294,25 +264,6 @@ std::string fill_pad_pins_deck(const std::string& deck_template, const PadPorts&
     text = replace_marker(text, "PAD_HIGH", exact_number(pin_high(ports, corner, "PAD")));
     if (text.find('@') != std::string::npos) throw std::runtime_error("deck template has an unknown marker");
     return text;
-}
-
-PadArcPoint read_pad_point(const LogSummary& log, int index, const PadPoint& point, double pad_high)
-{
-    std::string tag = "p" + std::to_string(index) + "_";
-    // a run that ended on its time limit has not settled, and its transition may be cut short
-    double rise_reached = log_measure(log, tag + "rise_reached");
-    double fall_reached = log_measure(log, tag + "fall_reached");
-    if (rise_reached < 0.95 * pad_high || fall_reached > 0.05 * pad_high)
-        throw std::runtime_error("point " + std::to_string(index) + " did not settle: PAD reached " +
-                                 exact_number(rise_reached) + " V rising and " + exact_number(fall_reached) +
-                                 " V falling");
-    PadArcPoint result;
-    result.point = point;
-    result.cell_rise = positive_log_measure(log, tag + "cell_rise");
-    result.rise_transition = positive_log_measure(log, tag + "rise_transition");
-    result.cell_fall = positive_log_measure(log, tag + "cell_fall");
-    result.fall_transition = positive_log_measure(log, tag + "fall_transition");
-    return result;
 }
 
 std::vector<PadPinCapacitance> read_pad_pins(const LogSummary& log, const PadPorts& ports, const PadCorner& corner)
@@ -351,35 +302,6 @@ PadHighImpedance read_pad_high_impedance(const LogSummary& log, double pad_high)
     result.low_share = log_measure(log, "low_level") / pad_high;
     result.high_share = log_measure(log, "high_level") / pad_high;
     result.capacitance = positive_log_measure(log, "pull_half") / (pad_pull_ohm * std::log(2.0));
-    return result;
-}
-
-std::string fill_pad_second_deck(const std::string& deck_template, const PadPorts& ports, const PadCorner& corner,
-                                 const std::string& netlist, const std::vector<std::string>& order, const PadPoint& point)
-{
-    std::string text = common_markers(deck_template, ports, corner, netlist, order);
-    double out_high = pin_high(ports, corner, "OUT");
-    double pad_high = pin_high(ports, corner, "PAD");
-    double ramp = point.slew / (corner.slew_upper - corner.slew_lower);
-    text = replace_marker(text, "OUT_HIGH", exact_number(out_high));
-    text = replace_marker(text, "RISE_END", exact_number(1e-9 + ramp));
-    text = replace_marker(text, "LOAD", exact_number(point.load));
-    text = replace_marker(text, "IN_LEVEL", exact_number(corner.input_threshold * out_high));
-    text = replace_marker(text, "OUT_LEVEL", exact_number(corner.output_threshold * pad_high));
-    text = replace_marker(text, "LOWER", exact_number(corner.slew_lower * pad_high));
-    text = replace_marker(text, "UPPER", exact_number(corner.slew_upper * pad_high));
-    if (text.find('@') != std::string::npos) throw std::runtime_error("deck template has an unknown marker");
-    return text;
-}
-
-PadArcPoint read_pad_second(const LogSummary& log, const PadPoint& point, double pad_high)
-{
-    if (log_measure(log, "reached") < 0.95 * pad_high)
-        throw std::runtime_error("the second simulation's PAD reached only " + exact_number(log_measure(log, "reached")) + " V");
-    PadArcPoint result;
-    result.point = point;
-    result.cell_rise = positive_log_measure(log, "cell_rise");
-    result.rise_transition = positive_log_measure(log, "rise_transition");
     return result;
 }
 

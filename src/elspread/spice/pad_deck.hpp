@@ -69,7 +69,7 @@ std::string pad_node(const std::string& port);
 std::string replace_marker(std::string text, const std::string& marker, const std::string& value);
 
 // The supply and tie sources, and the instance line with every port on its node. With a tag the instance
-// is Xpad_TAG, and its PAD and open ports lie on nodes of its own, TAG_pad and so on, so that two
+// is Xpad_TAG, and its PAD, IN and open ports lie on nodes of its own, TAG_pad and so on, so that two
 // instances share only their supplies, ties and inputs.
 std::string pad_supplies(const PadPorts& ports, const PadCorner& corner);
 std::string pad_instance(const PadPorts& ports, const std::vector<std::string>& order, const std::string& tag = "");
@@ -87,18 +87,8 @@ std::string pad_edge_measures(bool rising, const std::string& delay, const std::
                               const std::string& reached, const std::string& node, const PadPorts& ports,
                               const PadCorner& corner);
 
-// Two runs a point, a rise and a fall of OUT, each stopping once PAD is within 5% of its final rail. The
-// runs set the load and the ramp with alter, because alterparam needs a reset, which re-loads the pad's
-// circuit (about 18 s a time in a probe, against 0.5 s for alter and a new operating point).
-std::string pad_out_runs(const std::vector<std::pair<int, PadPoint>>& points, const PadPorts& ports,
-                         const PadCorner& corner, const PadTiming& timing);
-
 // Puts the runs in place of @RUNS@, once no other marker is left in the template.
 std::string insert_runs(std::string text, const std::string& runs);
-
-std::string fill_pad_out_deck(const std::string& deck_template, const PadPorts& ports, const PadCorner& corner,
-                              const std::string& netlist, const std::vector<std::string>& order,
-                              const std::string& runs);
 
 std::string fill_pad_pins_deck(const std::string& deck_template, const PadPorts& ports, const PadCorner& corner,
                                const std::string& netlist, const std::vector<std::string>& order);
@@ -120,10 +110,6 @@ struct PadPinCapacitance {
     double fall = 0.0;
 };
 
-// The measures of point `index` from a worker's log. A missing or non-positive measure, or an edge whose
-// PAD did not come within 5% of its rail before the run's limit, fails.
-PadArcPoint read_pad_point(const LogSummary& log, int index, const PadPoint& point, double pad_high);
-
 // The pin capacitances of the pins deck (OUT, OE_N and PAD), charge over swing.
 std::vector<PadPinCapacitance> read_pad_pins(const LogSummary& log, const PadPorts& ports, const PadCorner& corner);
 
@@ -143,13 +129,5 @@ struct PadHighImpedance {
 // PAD's settled levels as shares of its swing, and its capacitance from the pull's time constant (the
 // time from the pull's step to PAD's 50% over the pull resistance and ln 2). A missing measure fails.
 PadHighImpedance read_pad_high_impedance(const LogSummary& log, double pad_high);
-
-// The second simulation of one grid point, in a deck of its own (decks/pad_second.sp).
-std::string fill_pad_second_deck(const std::string& deck_template, const PadPorts& ports, const PadCorner& corner,
-                                 const std::string& netlist, const std::vector<std::string>& order, const PadPoint& point);
-
-// The rising delay and transition of the second simulation; a PAD that stayed short of 95% of its
-// swing fails.
-PadArcPoint read_pad_second(const LogSummary& log, const PadPoint& point, double pad_high);
 
 }

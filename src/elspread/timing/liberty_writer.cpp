@@ -34,14 +34,19 @@ std::string placeholder_index(size_t count)
     return quoted(text);
 }
 
+std::string template_name(const PadArcType& type)
+{
+    return std::string("pad_") + type.name + "_template";
+}
+
 void write_table(std::ostringstream& out, const std::string& kind, const Eigen::MatrixXd& values, const PadArc& arc,
-                 double pad_capacitance, const LibertyHeader& kit)
+                 const PadArcType& type, double pad_capacitance, const LibertyHeader& kit)
 {
     std::vector<double> loads = arc.loads;
     for (double& load : loads) load += pad_capacitance;
     if (values.rows() != static_cast<long>(arc.slews.size()) || values.cols() != static_cast<long>(arc.loads.size()))
         throw std::invalid_argument(kind + " is not a table over the arc's slews and loads");
-    out << "        " << kind << " (" << quoted(pad_template_name) << ") {\n";
+    out << "        " << kind << " (" << quoted(template_name(type)) << ") {\n";
     out << "          index_1 (" << number_list(arc.slews, kit.time.scale) << ");\n";
     out << "          index_2 (" << number_list(loads, kit.capacitance_scale) << ");\n";
     out << "          values (";
@@ -52,6 +57,27 @@ void write_table(std::ostringstream& out, const std::string& kind, const Eigen::
     }
     out << ");\n";
     out << "        }\n";
+}
+
+void write_arc(std::ostringstream& out, const PadArcType& type, const PadArc& arc, const PadCell& cell, const LibertyHeader& kit)
+{
+    // OpenSTA adds PAD's own capacitance of the edge to the load of an arc that drives PAD
+    bool on_pad = std::string(type.pin) == pad_pin_name;
+    double rise_pad = on_pad ? cell.pad.rise_capacitance : 0.0;
+    double fall_pad = on_pad ? cell.pad.fall_capacitance : 0.0;
+    out << "      timing () {\n";
+    out << "        related_pin : " << quoted(type.related_pin) << ";\n";
+    out << "        timing_type : " << quoted(type.timing_type) << ";\n";
+    out << "        timing_sense : " << quoted(type.timing_sense) << ";\n";
+    write_table(out, "cell_rise", arc.cell_rise, arc, type, rise_pad, kit);
+    if (type.transitions) write_table(out, "rise_transition", arc.rise_transition, arc, type, rise_pad, kit);
+    write_table(out, "cell_fall", arc.cell_fall, arc, type, fall_pad, kit);
+    if (type.transitions) write_table(out, "fall_transition", arc.fall_transition, arc, type, fall_pad, kit);
+    if (!type.transitions) {
+        out << "        rise_transition (\"scalar\") {\n          values (\"0\");\n        }\n";
+        out << "        fall_transition (\"scalar\") {\n          values (\"0\");\n        }\n";
+    }
+    out << "      }\n";
 }
 
 void write_pin(std::ostringstream& out, const PadPin& pin, const std::string& direction, const LibertyHeader& kit)
@@ -92,12 +118,12 @@ std::string write_pad_liberty(const LibertyHeader& kit, const std::string& libra
     if (!conditions.tree_type.empty()) out << "    tree_type : " << quoted(conditions.tree_type) << ";\n";
     out << "  }\n";
     out << "  default_operating_conditions : " << quoted(conditions.name) << ";\n";
-    if (cell.arc) {
-        out << "  lu_table_template (" << quoted(pad_template_name) << ") {\n";
+    for (const auto& [kind, arc] : cell.arcs) {
+        out << "  lu_table_template (" << quoted(template_name(pad_arc_type(kind))) << ") {\n";
         out << "    variable_1 : \"input_net_transition\";\n";
         out << "    variable_2 : \"total_output_net_capacitance\";\n";
-        out << "    index_1 (" << placeholder_index(cell.arc->slews.size()) << ");\n";
-        out << "    index_2 (" << placeholder_index(cell.arc->loads.size()) << ");\n";
+        out << "    index_1 (" << placeholder_index(arc.slews.size()) << ");\n";
+        out << "    index_2 (" << placeholder_index(arc.loads.size()) << ");\n";
         out << "  }\n";
     }
 
@@ -116,18 +142,17 @@ std::string write_pad_liberty(const LibertyHeader& kit, const std::string& libra
     write_pin(out, cell.pad, "inout", kit);
     out << "      function : " << quoted(data_pin_name) << ";\n";
     out << "      three_state : " << quoted(enable_pin_name) << ";\n";
-    if (cell.arc) {
-        out << "      timing () {\n";
-        out << "        related_pin : " << quoted(data_pin_name) << ";\n";
-        out << "        timing_type : \"combinational\";\n";
-        out << "        timing_sense : \"positive_unate\";\n";
-        const PadArc& arc = *cell.arc;
-        write_table(out, "cell_rise", arc.cell_rise, arc, cell.pad.rise_capacitance, kit);
-        write_table(out, "rise_transition", arc.rise_transition, arc, cell.pad.rise_capacitance, kit);
-        write_table(out, "cell_fall", arc.cell_fall, arc, cell.pad.fall_capacitance, kit);
-        write_table(out, "fall_transition", arc.fall_transition, arc, cell.pad.fall_capacitance, kit);
-        out << "      }\n";
-    }
+    for (const auto& [kind, arc] : cell.arcs)
+        if (std::string(pad_arc_type(kind).pin) == pad_pin_name) write_arc(out, pad_arc_type(kind), arc, cell, kit);
+    out << "    }\n";
+
+    out << "    pin (" << quoted(cell.in.name) << ") {\n";
+    out << "      direction : \"output\";\n";
+    out << "      related_power_pin : " << quoted(cell.in.related_power_pin) << ";\n";
+    out << "      related_ground_pin : " << quoted(cell.in.related_ground_pin) << ";\n";
+    out << "      function : " << quoted(pad_pin_name) << ";\n";
+    for (const auto& [kind, arc] : cell.arcs)
+        if (std::string(pad_arc_type(kind).pin) == input_pin_name) write_arc(out, pad_arc_type(kind), arc, cell, kit);
     out << "    }\n";
     out << "  }\n";
     out << "}\n";

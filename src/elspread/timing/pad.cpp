@@ -15,10 +15,35 @@ namespace elspread {
 const char* const pad_pin_name = "PAD";
 const char* const data_pin_name = "OUT";
 const char* const enable_pin_name = "OE_N";
+const char* const input_pin_name = "IN";
+
+const std::vector<PadArcType>& pad_arc_types()
+{
+    static const std::vector<PadArcType> types = {
+        {PadArcKind::output, "output", data_pin_name, pad_pin_name, "combinational", "positive_unate", "output", true},
+        {PadArcKind::enable, "enable", enable_pin_name, pad_pin_name, "three_state_enable", "negative_unate", "three_state", true},
+        {PadArcKind::disable, "disable", enable_pin_name, pad_pin_name, "three_state_disable", "positive_unate", "three_state", false},
+        {PadArcKind::input, "input", pad_pin_name, input_pin_name, "combinational", "positive_unate", "input", true},
+    };
+    return types;
+}
+
+const PadArcType& pad_arc_type(PadArcKind kind)
+{
+    for (const PadArcType& type : pad_arc_types())
+        if (type.kind == kind) return type;
+    throw std::logic_error("no pad arc type of that kind");
+}
+
+const PadArcType& pad_arc_type(const std::string& name)
+{
+    for (const PadArcType& type : pad_arc_types())
+        if (name == type.name) return type;
+    throw InputError("'" + name + "' is no pad arc: output, enable, disable or input");
+}
 
 namespace {
 
-const char* const arc_header = "slew_s,load_f,cell_rise_s,rise_transition_s,cell_fall_s,fall_transition_s";
 const char* const pins_header = "pin,rise_capacitance_f,fall_capacitance_f";
 
 struct CsvRow {
@@ -85,9 +110,9 @@ PadPin kit_pin(const Liberty& kit, const LibertyGroup& cell, const std::string& 
 
 }
 
-PadCell kit_pad_cell(const Liberty& kit, const std::string& cell_name)
+PadCell kit_pad_cell(const Liberty& kit, const std::string& cell_name, const std::string& pins_from)
 {
-    const LibertyGroup& cell = find_cell(kit, cell_name);
+    const LibertyGroup& cell = find_cell(kit, pins_from.empty() ? cell_name : pins_from);
     PadCell pad_cell;
     pad_cell.name = cell_name;
     pad_cell.area = number_value(kit.file, cell, "area");
@@ -103,25 +128,32 @@ PadCell kit_pad_cell(const Liberty& kit, const std::string& cell_name)
     if (pad_cell.pg_pins.empty()) input_failure(kit.file, cell.line_number, "cell '" + cell_name + "' has no pg_pin");
     pad_cell.inputs = {kit_pin(kit, cell, data_pin_name), kit_pin(kit, cell, enable_pin_name)};
     pad_cell.pad = kit_pin(kit, cell, pad_pin_name);
+    pad_cell.in = kit_pin(kit, cell, input_pin_name);
     return pad_cell;
 }
 
-PadArc read_arc_measures(const std::string& path)
+std::string arc_measures_header(const PadArcType& type)
 {
-    static const char* const names[] = {"slew_s",      "load_f",           "cell_rise_s", "rise_transition_s",
-                                        "cell_fall_s", "fall_transition_s"};
-    Csv csv = read_csv(path, arc_header);
+    return type.transitions ? "slew_s,load_f,cell_rise_s,rise_transition_s,cell_fall_s,fall_transition_s"
+                            : "slew_s,load_f,cell_rise_s,cell_fall_s";
+}
+
+PadArc read_arc_measures(const std::string& path, const PadArcType& type)
+{
+    std::vector<std::string> names = {"slew_s", "load_f", "cell_rise_s", "rise_transition_s", "cell_fall_s", "fall_transition_s"};
+    if (!type.transitions) names = {"slew_s", "load_f", "cell_rise_s", "cell_fall_s"};
+    size_t columns = names.size();
+    Csv csv = read_csv(path, arc_measures_header(type));
     std::map<std::pair<double, double>, std::pair<int, std::vector<double>>> points;
     std::set<double> slews;
     std::set<double> loads;
     for (const CsvRow& row : csv.rows) {
         std::vector<double> numbers;
-        for (size_t column = 0; column < 6; ++column) numbers.push_back(field_number(path, row, column, names[column]));
+        for (size_t column = 0; column < columns; ++column) numbers.push_back(field_number(path, row, column, names[column]));
         if (!(numbers[0] > 0.0)) input_failure(path, row.line_number, "slew_s must be positive");
         if (numbers[1] < 0.0) input_failure(path, row.line_number, "load_f must not be negative");
-        for (size_t column = 2; column < 6; ++column)
-            if (!(numbers[column] > 0.0))
-                input_failure(path, row.line_number, std::string(names[column]) + " must be positive");
+        for (size_t column = 2; column < columns; ++column)
+            if (!(numbers[column] > 0.0)) input_failure(path, row.line_number, names[column] + " must be positive");
         auto inserted = points.insert({{numbers[0], numbers[1]}, {row.line_number, numbers}});
         if (!inserted.second)
             input_failure(path, row.line_number,
@@ -136,8 +168,9 @@ PadArc read_arc_measures(const std::string& path)
     PadArc arc;
     arc.slews.assign(slews.begin(), slews.end());
     arc.loads.assign(loads.begin(), loads.end());
-    for (Eigen::MatrixXd* table : {&arc.cell_rise, &arc.rise_transition, &arc.cell_fall, &arc.fall_transition})
-        table->resize(arc.slews.size(), arc.loads.size());
+    std::vector<Eigen::MatrixXd*> tables = {&arc.cell_rise, &arc.rise_transition, &arc.cell_fall, &arc.fall_transition};
+    if (!type.transitions) tables = {&arc.cell_rise, &arc.cell_fall};
+    for (Eigen::MatrixXd* table : tables) table->resize(arc.slews.size(), arc.loads.size());
     for (size_t row = 0; row < arc.slews.size(); ++row)
         for (size_t column = 0; column < arc.loads.size(); ++column) {
             auto found = points.find({arc.slews[row], arc.loads[column]});
@@ -146,10 +179,7 @@ PadArc read_arc_measures(const std::string& path)
                               "the grid has no row for slew_s " + precise_number(arc.slews[row]) + " and load_f " +
                                   precise_number(arc.loads[column]));
             const std::vector<double>& numbers = found->second.second;
-            arc.cell_rise(row, column) = numbers[2];
-            arc.rise_transition(row, column) = numbers[3];
-            arc.cell_fall(row, column) = numbers[4];
-            arc.fall_transition(row, column) = numbers[5];
+            for (size_t table = 0; table < tables.size(); ++table) (*tables[table])(row, column) = numbers[2 + table];
         }
     return arc;
 }
@@ -188,31 +218,36 @@ double pin_capacitance(const Liberty& liberty, const LibertyHeader& header, cons
 }
 
 std::vector<TableComparison> compare_with_kit(const Liberty& ours, const Liberty& kit, const std::string& cell,
-                                              const std::string& when)
+                                              const PadArcType& type, const std::string& when)
 {
     LibertyHeader our_header = read_header(ours);
     LibertyHeader kit_header = read_header(kit);
-    TimingArc our_arc = read_timing_arc(ours, our_header, {cell, pad_pin_name, data_pin_name, "combinational", ""});
-    TimingArc kit_arc = read_timing_arc(kit, kit_header, {cell, pad_pin_name, data_pin_name, "combinational", when});
+    TimingArc our_arc = read_timing_arc(ours, our_header, {cell, type.pin, type.related_pin, type.timing_type, "", type.transitions});
+    TimingArc kit_arc = read_timing_arc(kit, kit_header, {cell, type.pin, type.related_pin, type.timing_type, when, type.transitions});
     struct Pair {
         const TimingTable* ours;
         const TimingTable* kit;
         const char* edge;
     };
-    const Pair pairs[] = {{&our_arc.cell_rise, &kit_arc.cell_rise, "rise"},
-                          {&our_arc.rise_transition, &kit_arc.rise_transition, "rise"},
-                          {&our_arc.cell_fall, &kit_arc.cell_fall, "fall"},
-                          {&our_arc.fall_transition, &kit_arc.fall_transition, "fall"}};
+    std::vector<Pair> pairs = {{&our_arc.cell_rise, &kit_arc.cell_rise, "rise"}, {&our_arc.cell_fall, &kit_arc.cell_fall, "fall"}};
+    if (type.transitions)
+        pairs = {{&our_arc.cell_rise, &kit_arc.cell_rise, "rise"},
+                 {&our_arc.rise_transition, &kit_arc.rise_transition, "rise"},
+                 {&our_arc.cell_fall, &kit_arc.cell_fall, "fall"},
+                 {&our_arc.fall_transition, &kit_arc.fall_transition, "fall"}};
+    bool on_pad = std::string(type.pin) == pad_pin_name;
     std::vector<TableComparison> comparisons;
     for (const Pair& pair : pairs) {
         const TimingTable* our_table = pair.ours;
         const TimingTable* kit_table = pair.kit;
-        double our_pad = pin_capacitance(ours, our_header, cell, pad_pin_name, pair.edge);
-        double kit_pad = pin_capacitance(kit, kit_header, cell, pad_pin_name, pair.edge);
-        TableComparison comparison{our_table->kind, {}, {}};
+        double our_pad = on_pad ? pin_capacitance(ours, our_header, cell, pad_pin_name, pair.edge) : 0.0;
+        double kit_pad = on_pad ? pin_capacitance(kit, kit_header, cell, pad_pin_name, pair.edge) : 0.0;
+        TableComparison comparison{our_table->kind, {}, {}, {}, {}};
         for (size_t row = 0; row < our_table->slews.size(); ++row)
             for (size_t column = 0; column < our_table->loads.size(); ++column) {
                 double external = our_table->loads[column] - our_pad;
+                comparison.slews.push_back(our_table->slews[row]);
+                comparison.loads.push_back(external);
                 comparison.ours.push_back(our_table->values(row, column));
                 comparison.kit.push_back(interpolate(*kit_table, our_table->slews[row], external + kit_pad));
             }

@@ -5,7 +5,7 @@
 
 #include <Eigen/Dense>
 
-#include <optional>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -14,6 +14,31 @@ namespace elspread {
 extern const char* const pad_pin_name;
 extern const char* const data_pin_name;
 extern const char* const enable_pin_name;
+extern const char* const input_pin_name;
+
+// The arcs a pad is characterised in, one bench each as Liberty's timing types define them. An enable
+// starts with PAD held at the opposite rail by a weak pull and a disable ends with PAD pulled away from
+// its driven level, both measured at PAD.
+enum class PadArcKind { output, enable, disable, input };
+
+struct PadArcType {
+    PadArcKind kind;
+    const char* name;
+    const char* related_pin;
+    const char* pin;
+    const char* timing_type;
+    const char* timing_sense;
+    // the class of the error histograms
+    const char* arc_class;
+    // a disable has no edge of its own at PAD, so its transitions are written as zero, as Liberty takes
+    // a released output
+    bool transitions;
+};
+
+const std::vector<PadArcType>& pad_arc_types();
+const PadArcType& pad_arc_type(PadArcKind kind);
+// The type of a name (output, enable, disable or input); another name fails.
+const PadArcType& pad_arc_type(const std::string& name);
 
 struct PgPin {
     std::string name;
@@ -32,8 +57,8 @@ struct PadPin {
     double capacitance() const { return 0.5 * (rise_capacitance + fall_capacitance); }
 };
 
-// The OUT to PAD tables in SI units: values(i, j) at slews[i] and at the external load loads[j], which
-// leaves out the PAD pin's own capacitance.
+// One arc's tables in SI units: values(i, j) at slews[i] and at the external load loads[j], which leaves
+// out the PAD pin's own capacitance. A disable's transition tables are empty.
 struct PadArc {
     std::vector<double> slews;
     std::vector<double> loads;
@@ -49,17 +74,20 @@ struct PadCell {
     std::vector<PgPin> pg_pins;
     std::vector<PadPin> inputs;
     PadPin pad;
-    std::optional<PadArc> arc;
+    PadPin in;
+    std::map<PadArcKind, PadArc> arcs;
 };
 
-// The cell's area, its pg_pins and the related power and ground pins of OUT, OE_N and PAD, as the kit
-// Liberty gives them; capacitances and the arc are left empty. A pg_pin whose pg_type is neither
-// primary_power nor primary_ground is refused.
-PadCell kit_pad_cell(const Liberty& kit, const std::string& cell_name);
+// The cell's area, its pg_pins and the related power and ground pins of OUT, OE_N, PAD and IN, as the
+// kit Liberty gives them for the cell named `pins_from`; capacitances and arcs are left empty. A pg_pin
+// whose pg_type is neither primary_power nor primary_ground is refused.
+PadCell kit_pad_cell(const Liberty& kit, const std::string& cell_name, const std::string& pins_from = "");
 
-// arc.csv holds slew_s,load_f,cell_rise_s,rise_transition_s,cell_fall_s,fall_transition_s with one row
-// for every slew and load of the grid; a missing or repeated point fails.
-PadArc read_arc_measures(const std::string& path);
+// The measures of one arc, KIND.csv: slew_s,load_f,cell_rise_s,rise_transition_s,cell_fall_s,
+// fall_transition_s, or for a disable slew_s,load_f,cell_rise_s,cell_fall_s, with one row for every slew
+// and load of the grid; a missing or repeated point fails.
+std::string arc_measures_header(const PadArcType& type);
+PadArc read_arc_measures(const std::string& path, const PadArcType& type);
 
 // pins.csv holds pin,rise_capacitance_f,fall_capacitance_f with one row each for OUT, OE_N and PAD.
 void read_pin_capacitances(const std::string& path, PadCell& cell);
@@ -69,16 +97,18 @@ void read_pin_capacitances(const std::string& path, PadCell& cell);
 double pin_capacitance(const Liberty& liberty, const LibertyHeader& header, const std::string& cell, const std::string& pin,
                        const std::string& edge);
 
-// Our OUT to PAD tables against the kit's, table by table. Each of our points goes back to its external
-// load by taking off our PAD capacitance of the table's edge and is looked up in the kit at that load
-// plus the kit's PAD capacitance of the edge, since the kit's index_2 holds the PAD pin's own capacitance
-// as well.
+// One arc's tables against the kit's, table by table. On PAD each of our points goes back to its
+// external load by taking off our PAD capacitance of the table's edge and is looked up in the kit at that
+// load plus the kit's PAD capacitance of the edge, since the kit's index_2 holds the PAD pin's own
+// capacitance as well. On IN, which has no capacitance, both index the load alone.
 struct TableComparison {
     std::string kind;
+    std::vector<double> slews;
+    std::vector<double> loads;
     std::vector<double> ours;
     std::vector<double> kit;
 };
 std::vector<TableComparison> compare_with_kit(const Liberty& ours, const Liberty& kit, const std::string& cell,
-                                              const std::string& when);
+                                              const PadArcType& type, const std::string& when);
 
 }

@@ -1,5 +1,7 @@
 #pragma once
 
+#include "elspread/timing/pad.hpp"
+
 #include <string>
 
 namespace elspread {
@@ -13,10 +15,12 @@ struct StaArc {
     double fall_slew = 0.0;
 };
 
-// Reads the rising section (a line "A ^ -> Z ^") and the falling one ("A v -> Z v"), each with one
-// "Delay = " and one "Slew = " line. A missing file or section, a repeated section, a warning or error
-// from OpenSTA, or a value that is not a positive number fails with the file and line.
-StaArc read_sta_dcalc(const std::string& path);
-StaArc parse_sta_dcalc(const std::string& text, const std::string& name);
+// Reads the rising and the falling section of one arc type, each with one "Delay = " and one "Slew = "
+// line: "A ^ -> Z ^" and "A v -> Z v" for a combinational arc, "OE_N v -> PAD Z1" and "Z0" for an enable,
+// "OE_N ^ -> PAD 0Z" and "1Z" for a disable, whose slews are zero. Sections of the other three-state
+// type are passed over. A missing file or section, a section of another sense, a repeated section, a
+// warning or error from OpenSTA, or a value that is not a positive number fails with the file and line.
+StaArc read_sta_dcalc(const std::string& path, const PadArcType& type);
+StaArc parse_sta_dcalc(const std::string& text, const std::string& name, const PadArcType& type);
 
 }

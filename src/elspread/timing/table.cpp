@@ -176,9 +176,11 @@ TimingArc read_timing_arc(const Liberty& liberty, const LibertyHeader& header, c
     arc.file = liberty.file;
     arc.line_number = chosen->line_number;
     arc.cell_rise = read_table(liberty, header, *chosen, "cell_rise");
-    arc.rise_transition = read_table(liberty, header, *chosen, "rise_transition");
     arc.cell_fall = read_table(liberty, header, *chosen, "cell_fall");
-    arc.fall_transition = read_table(liberty, header, *chosen, "fall_transition");
+    if (choice.transitions) {
+        arc.rise_transition = read_table(liberty, header, *chosen, "rise_transition");
+        arc.fall_transition = read_table(liberty, header, *chosen, "fall_transition");
+    }
     return arc;
 }
 

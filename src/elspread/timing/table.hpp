@@ -37,11 +37,13 @@ struct ArcChoice {
     std::string related_pin;
     std::string timing_type;
     std::string when;
+    // a three-state disable of the kit holds scalar transitions, which are not read
+    bool transitions = true;
 };
 
 std::string collapse_spaces(const std::string& text);
 
-// Reads the four tables of the chosen group. A table over a template whose variables are not
+// Reads the four tables of the chosen group, or its two delay tables without transitions. A table over a template whose variables are not
 // input_net_transition and total_output_net_capacitance, in either order, is refused, and so are a
 // group that matches twice or not at all and a table with fewer than two points on an axis.
 TimingArc read_timing_arc(const Liberty& liberty, const LibertyHeader& header, const ArcChoice& choice);
