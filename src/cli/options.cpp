@@ -57,7 +57,7 @@ const char* usage =
     "       elspread transient-flattest DIR...\n"
     "       elspread transient-check DIR... [--ungated LINE.BASIS[,...] --pending FILE]\n"
     "       elspread pad-netlist --kit SPICE --cell NAME -o OUT.spice\n"
-    "       elspread corners LIBERTY...\n"
+    "       elspread corners LIBERTY... [--bounds]\n"
     "       elspread pad-liberty --kit LIBERTY --cell NAME --measures DIR -o OUT.lib [--no-arc REASON]\n"
     "       elspread pad-median --kit LIBERTY --ours LIBERTY --cell NAME --when WHEN\n"
     "       elspread pad-path LINE [--netlist FILE] --ports FILE --kit KITLIB --models LIB --section S --count N --seed S\n"
@@ -156,6 +156,8 @@ Options parse_arguments(int argc, char** argv)
             options.when = value();
         } else if (word == "--no-arc") {
             options.no_arc = value();
+        } else if (word == "--bounds") {
+            options.bounds = true;
         } else if (word.size() > 1 && word[0] == '-') {
             throw InputError("unknown option '" + word + "'\n" + usage);
         } else {
@@ -169,6 +171,7 @@ Options parse_arguments(int argc, char** argv)
         return options;
     }
     if (options.command == "pad-liberty" || options.command == "pad-median") return checked_pad_options(options);
+    if (options.bounds && options.command != "corners") throw InputError("--bounds belongs to corners");
     if (options.command == "corners") {
         if (options.lines.empty()) throw InputError("corners needs Liberty files\n" + std::string(usage));
         return options;

@@ -34,6 +34,7 @@ struct Options {
     std::string ours;
     std::optional<std::string> when;
     std::optional<std::string> no_arc;
+    bool bounds = false;
 };
 
 extern const char* usage;

@@ -4,6 +4,7 @@
 
 #include <gtest/gtest.h>
 
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -316,7 +317,8 @@ TEST(Corners, ReadsKitCorner)
 {
     Corner corner = corner_of(read_header(read_liberty_file(fixture)));
     EXPECT_EQ(corner.name, "sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30");
-    EXPECT_EQ(corner.process, 1.0);
+    EXPECT_EQ(corner.conditions, "tt_tt_1p80v_x_3p30v_025C");
+    EXPECT_EQ(corner_process(corner), "tt_tt");
     EXPECT_EQ(corner.temperature, 25.0);
     EXPECT_EQ(corner.voltage, 1.8);
     ASSERT_EQ(corner.supplies.size(), 11u);
@@ -330,6 +332,120 @@ TEST(Corners, VoltagesInVolts)
     EXPECT_DOUBLE_EQ(corner.voltage, 1.8);
     ASSERT_EQ(corner.supplies.size(), 4u);
     EXPECT_DOUBLE_EQ(corner.supplies[1].second, 3.3);
+}
+
+
+Corner speed_corner(const std::string& name, const std::string& conditions, double vddio, double vccd, double temperature)
+{
+    Corner corner;
+    corner.file = name + ".lib";
+    corner.name = name;
+    corner.conditions = conditions;
+    corner.temperature = temperature;
+    corner.supplies = {{"VSS", 0.0}, {"VCCD", vccd}, {"VDDIO", vddio}};
+    return corner;
+}
+
+// the slower corner first; both orders of the list must give the same bounds
+void expect_bounds(const Corner& slower, const Corner& faster)
+{
+    for (const auto& corners : {std::vector<Corner>{slower, faster}, std::vector<Corner>{faster, slower}}) {
+        CornerBounds bounds = bounding_corners(corners);
+        EXPECT_EQ(bounds.slowest.name, slower.name) << corners.front().name << " first";
+        EXPECT_EQ(bounds.fastest.name, faster.name) << corners.front().name << " first";
+    }
+    EXPECT_LT(compare_speed(slower, faster), 0);
+    EXPECT_GT(compare_speed(faster, slower), 0);
+}
+
+void expect_corner_refused(const std::function<void()>& action, const std::string& message)
+{
+    try {
+        action();
+        ADD_FAILURE() << "accepted, expected '" << message << "'";
+    } catch (const InputError& error) {
+        EXPECT_NE(std::string(error.what()).find(message), std::string::npos) << error.what();
+    }
+}
+
+TEST(Corners, ProcessFromTheConditionsName)
+{
+    EXPECT_EQ(corner_process(speed_corner("a", "ss_ff_1p35v_x_5p50v_n40C", 5.5, 1.35, -40)), "ss_ff");
+    EXPECT_EQ(corner_process(speed_corner("a", "ff", 5.5, 1.95, -40)), "ff");
+    EXPECT_EQ(corner_process(speed_corner("a", "tt_025C_1v80", 3.3, 1.8, 25)), "tt");
+    expect_corner_refused([] { corner_process(speed_corner("a", "typical", 3.3, 1.8, 25)); },
+                          "a.lib:0: operating_conditions 'typical' does not start with a process such as ss_ff");
+    expect_corner_refused([] { corner_process(speed_corner("a", "sss_1p60v", 3.3, 1.8, 25)); }, "'sss_1p60v'");
+}
+
+TEST(Corners, ProcessSpeed)
+{
+    EXPECT_EQ(process_speed("ss_ss"), 0);
+    EXPECT_EQ(process_speed("ss"), 0);
+    EXPECT_EQ(process_speed("ff_ff"), 2);
+    EXPECT_EQ(process_speed("ss_ff"), 1);
+    EXPECT_EQ(process_speed("ff_ss"), 1);
+    EXPECT_EQ(process_speed("sf"), 1);
+    EXPECT_EQ(process_speed("tt_tt"), 1);
+}
+
+// each key decides against every key after it, which points the other way
+TEST(Corners, BoundsByProcessFirst)
+{
+    expect_bounds(speed_corner("z_slow", "ss_ss_x", 5.5, 1.95, -40), speed_corner("a_typical", "tt_tt_x", 1.65, 1.35, 100));
+    expect_bounds(speed_corner("z_mixed", "ss_ff_x", 5.5, 1.95, -40), speed_corner("a_fast", "ff_ff_x", 1.65, 1.35, 100));
+}
+
+TEST(Corners, BoundsByVddioSecond)
+{
+    expect_bounds(speed_corner("z_low", "ss_ss_x", 1.65, 1.95, -40), speed_corner("a_high", "ss_ss_x", 3.0, 1.35, 100));
+}
+
+TEST(Corners, BoundsByVccdThird)
+{
+    expect_bounds(speed_corner("z_low", "ff_ff_x", 5.5, 1.6, -40), speed_corner("a_high", "ff_ff_x", 5.5, 1.95, 100));
+}
+
+TEST(Corners, BoundsByTemperatureLast)
+{
+    expect_bounds(speed_corner("z_hot", "tt_tt_x", 3.3, 1.8, 100), speed_corner("a_cold", "tt_tt_x", 3.3, 1.8, -40));
+}
+
+TEST(Corners, TieGoesToTheFirstName)
+{
+    Corner b = speed_corner("b", "ss_ss_x", 1.65, 1.35, -40);
+    Corner a = speed_corner("a", "ss_ss_x", 1.65, 1.35, -40);
+    EXPECT_EQ(compare_speed(a, b), 0);
+    for (const auto& corners : {std::vector<Corner>{a, b}, std::vector<Corner>{b, a}}) {
+        CornerBounds bounds = bounding_corners(corners);
+        EXPECT_EQ(bounds.slowest.name, "a");
+        EXPECT_EQ(bounds.fastest.name, "a");
+    }
+}
+
+TEST(Corners, EqualWithinOneNanovolt)
+{
+    Corner a = speed_corner("a", "ss_ss_x", 1.65, 1.35, -40);
+    EXPECT_EQ(compare_speed(a, speed_corner("b", "ss_ss_x", 1.65 + 0.5e-9, 1.35, -40)), 0);
+    expect_bounds(a, speed_corner("b", "ss_ss_x", 1.65 + 2e-9, 1.35, -40));
+}
+
+TEST(Corners, BoundsNeedConditionsAndVddio)
+{
+    std::vector<std::string> lines = header_lines;
+    lines[22] = "  operating_conditions (tt_tt_1p80v_x_3p30v_025C) {";
+    lines[28] = "";
+    Corner without_vddio = corner_of(header_of(joined(lines)));
+    Corner slow = speed_corner("slow", "ss_ss_x", 1.65, 1.35, -40);
+    expect_corner_refused([&] { bounding_corners({without_vddio}); }, "example.lib:0: the library's voltage_map has no VDDIO");
+    expect_corner_refused([&] { bounding_corners({slow, without_vddio}); }, "has no VDDIO");
+    Corner without_vccd = slow;
+    without_vccd.supplies.erase(without_vccd.supplies.begin() + 1);
+    expect_corner_refused([&] { bounding_corners({without_vccd}); }, "has no VCCD");
+
+    for (int line = 23; line <= 29; ++line) lines[line - 1] = "";
+    expect_corner_refused([&] { corner_of(header_of(joined(lines))); }, "example.lib:1: the library has no operating_conditions");
+    EXPECT_THROW(bounding_corners({}), std::invalid_argument);
 }
 
 }

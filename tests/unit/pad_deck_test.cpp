@@ -1,7 +1,10 @@
 #include "elspread/spice/pad_deck.hpp"
 
+#include "elspread/reduction/line.hpp"
+
 #include <gtest/gtest.h>
 
+#include <filesystem>
 #include <stdexcept>
 
 using namespace elspread;
@@ -83,6 +86,68 @@ TEST(PadDeck, CornerWithoutASupplyFails)
     PadCorner corner = small_corner();
     corner.supplies.erase("VDD");
     EXPECT_THROW(pad_supplies(ports, corner), std::runtime_error);
+}
+
+TEST(CornerSupplies, ExtraSupplyFailsNamingIt)
+{
+    const std::string source = ELSPREAD_SOURCE_DIR;
+    PadPorts ports = read_pad_ports(source + "/decks/sky130_fd_io__top_gpiov2.ports", "sky130_fd_io__top_gpiov2");
+    PadCorner corner = read_pad_corner(source + "/tests/cases/liberty/gpiov2_extra_supply.lib", "models.lib", "tt");
+    try {
+        check_corner_supplies(ports, corner);
+        FAIL() << "VDDX was accepted";
+    } catch (const InputError& error) {
+        EXPECT_EQ(std::string(error.what()), "corner sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30 has supplies that are "
+                                             "no supply port of sky130_fd_io__top_gpiov2: VDDX");
+    }
+}
+
+TEST(CornerSupplies, EveryPortListPassesAtTheTypicalCorner)
+{
+    const std::string source = ELSPREAD_SOURCE_DIR;
+    PadCorner corner = read_pad_corner(source + "/tests/fixtures/gpiov2_tt_header_and_arc.lib", "models.lib", "tt");
+    int lists = 0;
+    for (const auto& entry : std::filesystem::directory_iterator(source + "/decks")) {
+        if (entry.path().extension() != ".ports") continue;
+        std::string cell = entry.path().stem().string();
+        EXPECT_NO_THROW(check_corner_supplies(read_pad_ports(entry.path().string(), cell), corner)) << cell;
+        ++lists;
+    }
+    EXPECT_GE(lists, 1);
+}
+
+TEST(CornerSupplies, GroundVssOnlyAtZero)
+{
+    PadCorner corner = small_corner();
+    corner.supplies["VSSX"] = 0.0;
+    EXPECT_THROW(check_corner_supplies(read_pad_ports(cases + "small.ports", "small"), corner), InputError);
+
+    PadPorts without_ground = read_pad_ports(cases + "without_ground.ports", "small");
+    corner = small_corner();
+    EXPECT_NO_THROW(check_corner_supplies(without_ground, corner));
+    corner.supplies["VSS"] = 1e-3;
+    try {
+        check_corner_supplies(without_ground, corner);
+        FAIL() << "VSS at 1 mV was accepted";
+    } catch (const InputError& error) {
+        EXPECT_NE(std::string(error.what()).find("no supply port of small: VSS"), std::string::npos) << error.what();
+    }
+}
+
+TEST(CornerSupplies, PinOfTheSupplysNameIsNoSupplyPort)
+{
+    PadPorts ports = read_pad_ports(cases + "small.ports", "small");
+    PadCorner corner = small_corner();
+    corner.supplies["A"] = 1.8;
+    corner.supplies["Y"] = 1.8;
+    try {
+        check_corner_supplies(ports, corner);
+        FAIL() << "supplies A and Y were accepted";
+    } catch (const InputError& error) {
+        EXPECT_NE(std::string(error.what()).find("corner typical has supplies that are no supply port of small: A, Y"),
+                  std::string::npos)
+            << error.what();
+    }
 }
 
 TEST(PadDeck, NodeNamesOfBusPorts) { EXPECT_EQ(pad_node("DM[2]"), "dm_2"); }

@@ -383,4 +383,20 @@ PadArcPoint read_pad_second(const LogSummary& log, const PadPoint& point, double
     return result;
 }
 
+void check_corner_supplies(const PadPorts& ports, const PadCorner& corner)
+{
+    std::vector<std::string> missing;
+    for (const auto& [supply, volts] : corner.supplies) {
+        bool ground = supply == "VSS" && volts == 0.0;
+        bool port = false;
+        for (const PadPort& candidate : ports.ports) port = port || (candidate.name == supply && candidate.role == "supply");
+        if (!ground && !port) missing.push_back(supply);
+    }
+    if (missing.empty()) return;
+
+    std::string names;
+    for (const std::string& supply : missing) names += (names.empty() ? "" : ", ") + supply;
+    throw InputError("corner " + corner.name + " has supplies that are no supply port of " + ports.cell + ": " + names);
+}
+
 }

@@ -152,4 +152,9 @@ std::string fill_pad_second_deck(const std::string& deck_template, const PadPort
 // swing fails.
 PadArcPoint read_pad_second(const LogSummary& log, const PadPoint& point, double pad_high);
 
+// Every voltage_map supply of the corner must be a supply port of the list, except a ground named VSS at
+// 0 V, which the netlist takes as node 0. Otherwise it fails naming the corner, the missing supplies and
+// the cell.
+void check_corner_supplies(const PadPorts& ports, const PadCorner& corner);
+
 }

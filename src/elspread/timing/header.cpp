@@ -1,6 +1,7 @@
 #include "elspread/timing/header.hpp"
 
 #include <cctype>
+#include <cmath>
 #include <set>
 #include <stdexcept>
 
@@ -158,9 +159,75 @@ const OperatingConditions& chosen_conditions(const LibertyHeader& header)
 Corner corner_of(const LibertyHeader& header)
 {
     const OperatingConditions& conditions = chosen_conditions(header);
-    Corner corner{header.name, conditions.process, conditions.temperature, conditions.voltage * header.voltage.scale, {}};
+    Corner corner;
+    corner.file = header.file;
+    corner.line_number = conditions.line_number;
+    corner.name = header.name;
+    corner.conditions = conditions.name;
+    corner.temperature = conditions.temperature;
+    corner.voltage = conditions.voltage * header.voltage.scale;
     for (const auto& [name, value] : header.voltage_map) corner.supplies.push_back({name, value * header.voltage.scale});
     return corner;
+}
+
+std::string corner_process(const Corner& corner)
+{
+    std::string process;
+    std::size_t start = 0;
+    while (start + 2 <= corner.conditions.size()) {
+        std::string word = corner.conditions.substr(start, 2);
+        bool letters = std::string("stf").find(word[0]) != std::string::npos &&
+                       std::string("stf").find(word[1]) != std::string::npos;
+        bool ends = start + 2 == corner.conditions.size() || corner.conditions[start + 2] == '_';
+        if (!letters || !ends) break;
+        process += (process.empty() ? "" : "_") + word;
+        start += 3;
+    }
+    if (process.empty())
+        input_failure(corner.file, corner.line_number,
+                      "operating_conditions '" + corner.conditions + "' does not start with a process such as ss_ff");
+    return process;
+}
+
+double corner_supply(const Corner& corner, const std::string& supply)
+{
+    for (const auto& [name, volts] : corner.supplies)
+        if (name == supply) return volts;
+    input_failure(corner.file, 0, "the library's voltage_map has no " + supply);
+}
+
+int process_speed(const std::string& process)
+{
+    if (process.find_first_not_of("s_") == std::string::npos) return 0;
+    if (process.find_first_not_of("f_") == std::string::npos) return 2;
+    return 1;
+}
+
+int compare_speed(const Corner& a, const Corner& b)
+{
+    // every key is read before any is compared, so a corner without one fails whatever the others say
+    auto keys = [](const Corner& corner) {
+        return std::vector<double>{static_cast<double>(process_speed(corner_process(corner))),
+                                   corner_supply(corner, "VDDIO"), corner_supply(corner, "VCCD"), -corner.temperature};
+    };
+    std::vector<double> first = keys(a);
+    std::vector<double> second = keys(b);
+    for (std::size_t k = 0; k < first.size(); ++k)
+        if (std::abs(first[k] - second[k]) > 1e-9) return first[k] < second[k] ? -1 : 1;
+    return 0;
+}
+
+CornerBounds bounding_corners(const std::vector<Corner>& corners)
+{
+    if (corners.empty()) throw std::invalid_argument("no corners to bound");
+    CornerBounds bounds{corners.front(), corners.front()};
+    for (const Corner& corner : corners) {
+        int slower = compare_speed(corner, bounds.slowest);
+        if (slower < 0 || (slower == 0 && corner.name < bounds.slowest.name)) bounds.slowest = corner;
+        int faster = compare_speed(corner, bounds.fastest);
+        if (faster > 0 || (faster == 0 && corner.name < bounds.fastest.name)) bounds.fastest = corner;
+    }
+    return bounds;
 }
 
 }

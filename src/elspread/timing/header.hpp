@@ -60,13 +60,40 @@ const OperatingConditions& chosen_conditions(const LibertyHeader& header);
 
 // A library's corner with its voltages in volts.
 struct Corner {
+    std::string file;
+    int line_number = 0;
     std::string name;
-    double process = 0.0;
+    std::string conditions;
     double temperature = 0.0;
     double voltage = 0.0;
     std::vector<std::pair<std::string, double>> supplies;
 };
 
 Corner corner_of(const LibertyHeader& header);
+
+// The process of a corner: the leading words of its operating conditions' name that are each two of the
+// letters s, t and f, so "ss_ff" of "ss_ff_1p35v_x_5p50v_n40C". A name that starts otherwise fails, because
+// the kit's process attribute is 1 at every corner and says nothing.
+std::string corner_process(const Corner& corner);
+
+// A supply's voltage; a corner without that supply fails.
+double corner_supply(const Corner& corner, const std::string& supply);
+
+// 0 when every letter of the process is s, 2 when every letter is f, and 1 for mixed and typical.
+int process_speed(const std::string& process);
+
+// The bounding rule: the process (process_speed), then VDDIO, then VCCD, where lower is slower, then the
+// temperature, where higher is slower. Values within 1e-9 of each other count as equal. Negative when a
+// is slower than b, positive when it is faster, and zero on a tie.
+int compare_speed(const Corner& a, const Corner& b);
+
+struct CornerBounds {
+    Corner slowest;
+    Corner fastest;
+};
+
+// The slowest and the fastest corner by compare_speed; of corners that tie, the name that sorts first.
+// An empty list fails.
+CornerBounds bounding_corners(const std::vector<Corner>& corners);
 
 }

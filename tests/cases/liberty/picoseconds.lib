@@ -22,7 +22,7 @@ library (picoseconds) {
   voltage_map (VDDIO, 3300);
   voltage_map (VSSD, 0);
   voltage_map (VSSIO, 0);
-  operating_conditions (typical) {
+  operating_conditions (tt_1p80v_3p30v_025C) {
     process : 1;
     temperature : 25;
     voltage : 1800;
