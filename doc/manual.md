@@ -96,7 +96,7 @@ Before it projects, the split turns each segment's node and branch blocks within
 | `elspread transient-flattest DIR...` | prints the sample of each folder's flattest crossing, whose floor deck is run beside the first sample's |
 | `elspread transient-check DIR...` | reads the transient logs of each folder and prints the transient figures |
 | `elspread pad-netlist --kit SPICE --cell NAME -o OUT.spice` | writes the pad cell's subcircuits from the kit's sky130_fd_io.spice with the edits of Pad netlists, and prints their counts |
-| `elspread corners LIBERTY...` | prints each library's corner on one line: its name, process, temperature, voltage and every voltage_map supply in volts, then the count |
+| `elspread corners LIBERTY... [--bounds]` | prints each library's corner on one line: its name, operating conditions, process, temperature, voltage and every voltage_map supply in volts, then the count, and with `--bounds` the slowest and the fastest corner and their files (see Pad corners) |
 | `elspread pad-liberty --kit LIBERTY --cell NAME --measures DIR -o OUT.lib [--no-arc REASON]` | writes the pad cell's Liberty at the kit's corner from DIR/pins.csv and DIR/arc.csv, or without the OUT to PAD arc and its arc.csv when --no-arc gives the reason |
 | `elspread pad-median --kit LIBERTY --ours LIBERTY --cell NAME --when WHEN` | prints the median relative error of our OUT to PAD tables against the kit's arc of that `when`, over all four tables and for each |
 | `elspread pad-decks PAD --slews S,... --loads F,... --workers W --dir DIR [--pins no]` | writes one OUT to PAD deck for each worker, the pins deck and DIR/settings.txt |
@@ -266,6 +266,40 @@ The OUT to PAD arc of the plain netlist misses the kit median, so the released L
 | pad_second (benches/pad_checks) | the grid point 0.5 ns and 6 pF simulated again in a deck of its own, a rising edge at a fixed 10 ps step with no stop condition |
 
 signoff's reference check compares only the kit's hd and hdll tables and reports the pad's corner as not applicable. A 'tool:' row under the project's key release2:pad_tables_unserved records it.
+
+## Pad corners
+
+`elspread corners` takes each corner's process from the name of its operating conditions, because the kit's process attribute and nom_process are 1 at every corner. The process is the leading words of that name that are each two of the letters s, t and f, so ss_ff_1p35v_x_5p50v_n40C gives ss_ff. A name that starts otherwise is refused.
+
+`elspread corners --bounds` prints the slowest and the fastest of the libraries given. Corners are ordered by the keys below in turn, each key deciding only where those before it tie. Values within 1e-9 of each other are equal, and corners that tie on every key go to the library name that sorts first. A library without operating conditions, VDDIO or VCCD is refused.
+
+| key | slowest | fastest |
+|---|---|---|
+| process | every letter s | every letter f, with mixed and typical processes between |
+| VDDIO | lowest | highest |
+| VCCD | lowest | highest |
+| temperature | highest | lowest |
+
+Over the 21 gpiov2 libraries of the kit the rule gives sky130_fd_io__top_gpiov2_ss_ss_n40C_1v35_1v65 as the slowest and sky130_fd_io__top_gpiov2_ff_ff_n40C_1v95_5v50 as the fastest (the test corners_kit_gpiov2_bounds). The fastest ties on every key with sky130_fd_io__top_gpiov2_ff_ff_n40C_1v95_5v50_nointpwr and is taken by its name.
+
+A pad corner must be simulable with the pad's port list. Every voltage_map supply of the corner must be a supply port of the list, except a ground named VSS at 0 V, which the netlist takes as node 0. A corner that names another supply is refused with the corner, the missing supplies and the cell.
+
+`make pads-corners` characterises both pads, sky130_fd_io__top_gpiov2 and sky130_fd_io__top_gpio_ovtv2, at the typical corner and at the two bounding corners of the kit's gpiov2 libraries, each by `scripts/characterise CELL CORNER FOLDER` into build/pads-corners/CORNER/CELL. It then draws the pad histograms from the kit comparison file kit_comparison.csv of every folder, and from signoff's report.json as well when REPORT names it. The target runs outside CI.
+
+scripts/pad-histograms.py draws the error histograms of the pad arcs with matplotlib, one PNG for each class and source (pad_CLASS_SOURCE.png in the output folder). For each it prints the count, the median of the absolute relative errors, the worst relative error and where it lies.
+
+| class | arcs |
+|---|---|
+| output | OUT to PAD |
+| three_state | OE_N to PAD, enable and disable |
+| input | PAD to IN |
+
+| source | option | entries | relative error |
+|---|---|---|---|
+| kit comparison files, one for each cell and corner, with the header `cell,corner,arc_class,related_pin,pin,timing_type,table,slew_ns,load_pf,ours_ns,kit_ns,rel_err` | `--kit FILE...` | every row | ours_ns / kit_ns - 1 |
+| signoff's report.json | `--signoff FILE...` | each delay and slew item of the arcs check on one of the two pads | table_ps / ngspice_ps - 1 |
+
+A kit row's arc_class must agree with its pins, and its rel_err must lie within 1e-4 of ours_ns / kit_ns - 1, which the rounding of the three written numbers allows. signoff runs an arc from several starting states and lists an ngspice value for each, and the histogram takes the one farthest from the table, so that no state's error is hidden. A signoff item names its arc as CELL/CORNER/KIND/RELATED-PIN/EDGE, with a sense after a tilde where it has one (OE_N-PAD~neg). Items of other cells are counted and left out. A missing or garbled file, an unknown header, an item without its values, or a class with no entry in any source given fails. A class drawn from one source alone is printed as such, as CLASS.drawn_from.
 
 ## Benches and rows
 
