@@ -2,7 +2,7 @@ LINE ?= tests/cases/paper_bus.line
 ORDER ?= 10
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup build run test pads signoff transient-tune transient-time clean
+.PHONY: all setup build run test pads pads-corners signoff transient-tune transient-time clean
 
 all: build
 
@@ -34,6 +34,30 @@ pads: build
 	        $$(cat build/pads/tt/$$cell/release_options) --pending signoff/pending \
 	        -o build/lib/tt/elspread_$${cell##*_}_$(PAD_CORNER).lib || exit 1; \
 	done
+
+# both pads at the typical corner and at the slowest and fastest corners of the kit's gpiov2 Liberty, each
+# into build/pads-corners/CORNER/CELL and released beside it as at the typical corner, then the error
+# histograms of their kit comparisons, and of signoff's arcs as well when REPORT names its report.json
+KIT_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_io/lib
+CORNERS_FOLDER = build/pads-corners
+REPORT ?=
+pads-corners: build
+	mkdir -p $(CORNERS_FOLDER)
+	build/elspread corners --bounds $(KIT_LIBERTY)/sky130_fd_io__top_gpiov2_*.lib > $(CORNERS_FOLDER)/corners.txt
+	set -e; \
+	slowest=$$(sed -n 's|^slowest.file = .*/sky130_fd_io__top_gpiov2_\(.*\)\.lib$$|\1|p' $(CORNERS_FOLDER)/corners.txt); \
+	fastest=$$(sed -n 's|^fastest.file = .*/sky130_fd_io__top_gpiov2_\(.*\)\.lib$$|\1|p' $(CORNERS_FOLDER)/corners.txt); \
+	test -n "$$slowest" -a -n "$$fastest" || { echo "pads-corners: no bounds in $(CORNERS_FOLDER)/corners.txt" >&2; exit 1; }; \
+	for corner in $(PAD_CORNER) $$slowest $$fastest; do \
+	    for cell in $(PADS); do \
+	        folder=$(CORNERS_FOLDER)/$$corner/$$cell; \
+	        sh scripts/characterise $$cell $$corner $$folder; \
+	        build/elspread pad-release --kit $(KIT_LIBERTY)/sky130_fd_io__top_gpiov2_$$corner.lib --cell $$cell --measures $$folder \
+	            $$(cat $$folder/release_options) --pending signoff/pending -o $$folder/elspread_$${cell##*_}_$$corner.lib; \
+	    done; \
+	done
+	python3 scripts/pad-histograms.py $(CORNERS_FOLDER)/histograms --kit $(CORNERS_FOLDER)/*/*/kit_*.csv \
+	    $(if $(REPORT),--signoff $(REPORT))
 
 signoff: pads
 	signoff run signoff/elspread.toml

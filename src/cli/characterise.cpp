@@ -62,6 +62,7 @@ PadBench pad_bench(Named& named)
     bench.ports = read_pad_ports(named["--ports"], named["--cell"]);
     bench.order = subcircuit_ports(named["--netlist"], named["--cell"]);
     bench.corner = read_pad_corner(named["--kit"], named["--models"], named["--section"]);
+    check_corner_supplies(bench.ports, bench.corner);
     bench.netlist = std::filesystem::absolute(named["--netlist"]).string();
     bench.spinit = model_spinit(named["--models"]);
     return bench;
@@ -166,6 +167,7 @@ int run_pad_decks(int argc, char** argv)
     PadPorts ports = read_pad_ports(named["--ports"], cell);
     std::vector<std::string> order = subcircuit_ports(named["--netlist"], cell);
     PadCorner corner = read_pad_corner(named["--kit"], named["--models"], named["--section"]);
+    check_corner_supplies(ports, corner);
     std::vector<PadArcKind> kinds = arc_list_of(named.count("--arcs") ? named["--arcs"] : "output");
     int workers = whole("--workers", named["--workers"], 1);
     std::string arcs_template = read_text(named.count("--template") ? named["--template"] : "decks/pad_arcs.sp");

@@ -37,7 +37,7 @@ const char* usage =
     "       elspread transient-flattest DIR...\n"
     "       elspread transient-check DIR... [--ungated LINE.BASIS[,...] --pending FILE]\n"
     "       elspread pad-netlist --kit SPICE --cell NAME -o OUT.spice\n"
-    "       elspread corners LIBERTY...\n"
+    "       elspread corners LIBERTY... [--bounds]\n"
     "       elspread pad-decks --cell NAME --netlist FILE --ports FILE --kit KITLIB --models LIB --section S --slews LIST\n"
     "                 --loads LIST --workers W --dir DIR [--arcs LIST --input-slews LIST --input-loads LIST] [--pins yes|no]\n"
     "       elspread pad-measures --dir DIR --ports FILE --kit KITLIB --models LIB --section S\n"
@@ -132,6 +132,8 @@ Options parse_arguments(int argc, char** argv)
         } else if (word == "--cl") {
             options.load_farad = number_argument("--cl", value());
             if (options.load_farad < 0.0) throw InputError("--cl must not be negative");
+        } else if (word == "--bounds") {
+            options.bounds = true;
         } else if (word.size() > 1 && word[0] == '-') {
             throw InputError("unknown option '" + word + "'\n" + usage);
         } else {
@@ -144,6 +146,7 @@ Options parse_arguments(int argc, char** argv)
             throw InputError("pad-netlist needs --kit SPICE, --cell NAME and -o FILE");
         return options;
     }
+    if (options.bounds && options.command != "corners") throw InputError("--bounds belongs to corners");
     if (options.command == "corners") {
         if (options.lines.empty()) throw InputError("corners needs Liberty files\n" + std::string(usage));
         return options;

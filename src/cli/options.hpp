@@ -30,6 +30,7 @@ struct Options {
     long long seed = -1;
     std::string kit;
     std::string cell;
+    bool bounds = false;
 };
 
 extern const char* usage;

@@ -130,4 +130,9 @@ struct PadHighImpedance {
 // time from the pull's step to PAD's 50% over the pull resistance and ln 2). A missing measure fails.
 PadHighImpedance read_pad_high_impedance(const LogSummary& log, double pad_high);
 
+// Every voltage_map supply of the corner must be a supply port of the list, except a ground named VSS at
+// 0 V, which the netlist takes as node 0. Otherwise it fails naming the corner, the missing supplies and
+// the cell.
+void check_corner_supplies(const PadPorts& ports, const PadCorner& corner);
+
 }
