@@ -69,6 +69,29 @@ TEST(Log, UnparsedLineFails)
     }
 }
 
+TEST(Log, KitResistorWarningsPass)
+{
+    std::string text = std::string(clean_log) +
+                       "Warning: Model issue on line 1783 :\n"
+                       "  .model rndiff_v5 r tc1=    1.405000000000000e-03     tc2=    4.233000000 ...\n"
+                       "unrecognized parameter (tref) - ignored\n"
+                       "Warning: Model issue on line 1787 :\n"
+                       "  .model sky130_fd_pr__res_generic_m1 r tc1=    3.179000000000000e-03      ...\n"
+                       "unrecognized parameter (tref) - ignored\n"
+                       "Warning: sky130_fd_pr__diode_pw2nd_11v0: IKR too small - model effect disabled!\n";
+    LogSummary summary = parse_log(text, "ovtv2.log");
+    EXPECT_EQ(summary.dc_messages, 0);
+    EXPECT_DOUBLE_EQ(summary.measures.at("fall50"), 2.825215e-11);
+}
+
+TEST(Log, OtherModelWarningsFail)
+{
+    std::string model = std::string(clean_log) + "  .model rpdiff_v5 r tc1=    1.0e-03 ...\n";
+    EXPECT_THROW(parse_log(model, "model.log"), std::runtime_error);
+    std::string diode = std::string(clean_log) + "Warning: sky130_fd_pr__diode_pd2nw_11v0: IKR too small - model effect disabled!\n";
+    EXPECT_THROW(parse_log(diode, "diode.log"), std::runtime_error);
+}
+
 TEST(Log, FailedMeasureFails)
 {
     std::string text = std::string(clean_log) +

@@ -205,10 +205,13 @@ LogSummary parse_log(const std::string& text, const std::string& name)
         std::regex(R"(^Node\s+Voltage$)"),
         std::regex(R"(^doAnalyses: pause requested$)"),
         std::regex(R"(^tran simulation interrupted$)"),
-        // the kit's combined models give the metal resistor models a tref that ngspice does not know
+        // the kit's combined models give the metal and high-voltage n-diffusion resistor models a tref
+        // that ngspice does not know
         std::regex(R"(^Warning: Model issue on line [0-9]+ :$)"),
-        std::regex(R"(^  \.model sky130_fd_pr__res_generic_m[0-9] r tc1= .*$)"),
+        std::regex(R"(^  \.model (sky130_fd_pr__res_generic_m[0-9]|rndiff_v5) r tc1= .*$)"),
         std::regex(R"(^unrecognized parameter \(tref\) - ignored$)"),
+        // the diode of that resistor, as both model sets give it, has an ikr that ngspice turns off
+        std::regex(R"(^Warning: sky130_fd_pr__diode_pw2nd_11v0: IKR too small - model effect disabled!$)"),
         // the kit's initialisation file asks for HSPICE compatibility, which brings these two notes
         std::regex(R"(^option SCALE: Scale is set to 1e-06 for instance and model parameters$)"),
         std::regex(R"(^Warning: m=xx on \.subckt line will override multiplier m hierarchy!$)")};
