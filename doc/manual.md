@@ -262,6 +262,7 @@ The OUT to PAD arc of the plain netlist misses the kit median, so the released L
 | signoff's logic | judges PAD with a pull sized for a small cell, and fails a correct three-state PAD; it stands on signoff/pending as a 'tool:' row, and pad_high_impedance stands in |
 | pad_high_impedance, pad_capacitance_second (benches/pad_checks) | with OE_N high, PAD follows a 10 kohm pull to each rail while OUT asks for the other, and PAD's capacitance is measured a second time from the pull's time constant |
 | pad_deviation | the prepared netlist on the combined models against the kit's unmodified netlist on the libs.tech/ngspice models, at 0.1 ns and 5 pF |
+| pad_deviation_ovtv2 | the same for ovtv2, with the kit's netlist given the two metal resistor subcircuits it lacks (see Benches and rows) |
 | pad_readback | the characterisation's measures written by the Liberty writer and read by OpenSTA (`report_dcalc` at 0.5 ns and 2 pF), against the measured values |
 | pad_second (benches/pad_checks) | the grid point 0.5 ns and 6 pF simulated again in a deck of its own, a rising edge at a fixed 10 ps step with no stop condition |
 
@@ -297,6 +298,7 @@ signoff's reference check compares only the kit's hd and hdll tables and reports
 | transient_samples | transient.samples | at least 60 |
 | path_reduced_full | pad_path.err_ratio_max | at most 1.0 |
 | pad_deviation | pad_deviation.rel_diff_max | at most 0.06 |
+| pad_deviation_ovtv2 | pad_deviation_ovtv2.rel_diff_max | at most 0.3 |
 | pad_readback | pad_readback.rel_err_max | at most 0.005 |
 | pad_high_impedance | pad_checks.rail_miss_max | at most 0.1 |
 | pad_capacitance_second | pad_checks.pad_capacitance_rel_diff | at most 0.2 |
@@ -317,6 +319,17 @@ The paper's bus is lossy, with 27 ohm of series resistance against a 31.6 ohm im
 benches/pad_path drives board_pad from the gpiov2 pad at transistor level, 5 unseen samples of seed 1301, untruncated at the line's sigmas. Each deck holds two pads on one OUT ramp of 0.1 ns, one into the full ladder (141 states) and one into the SPMOR model of order 4 at decade points up to the band of a 0.5 ns edge (73 states), each far end loaded by 5 pF. Each sample runs a rise and a fall of OUT, stopped once both far ends are within 5% of the rail, and path_reduced_full holds the worst far-end delay or transition error over max(5% of the full net's, 2 ps). A worker's first sample is written into its deck's own parameters, and each later one is `alterparam` lines and a reset, which re-loads both pads.
 
 The pad_deviation bound of 0.06 was set once, at twice the difference that benches/pad_deviation measured on the clean netlist, 3.04% on the rise transition (a run of the bench at commit 83686f5, and again in the CI run of commit a841a9c). The difference holds that of the two model sets as well as the clamp's swap.
+
+benches/pad_deviation and benches/pad_deviation_ovtv2 run one script, scripts/pad-deviation, which takes the cell. Both pads run at gpiov2's typical corner, because the kit has no Liberty for ovtv2. The kit's netlist places three of ovtv2's metal resistors, XRI26, XRI39 and XRI49, as subcircuits, and the ngspice models give sky130_fd_pr__res_generic_m1 and _m2 only as resistor models, so the unmodified netlist stops there with an unknown subcircuit. The script therefore appends to the kit's netlist, for ovtv2 alone, two subcircuits of those names that call the resistor models with w and l, as the preparation's wrappers do. ovtv2's row thus holds the clamp's swap and the two model sets, and not the wrapping.
+
+| ovtv2 at 0.1 ns and 5 pF | prepared, combined models | kit, ngspice models | difference |
+|---|---|---|---|
+| OUT to PAD rise delay | 2.769 ns | 2.682 ns | 3.27% |
+| rise transition | 0.814 ns | 0.789 ns | 3.15% |
+| fall delay | 3.075 ns | 2.931 ns | 4.91% |
+| fall transition | 0.970 ns | 0.861 ns | 12.58% |
+
+The figures come from a run of benches/pad_deviation_ovtv2 at commit 01596c4. The pad_deviation_ovtv2 bound of 0.3 was set once from that run, at twice the largest difference, rounded up. Most of the difference is that of the model sets. A probe deck that is not committed ran the prepared netlist on the ngspice models, and it came within 0.72% of the kit's netlist on every figure (on the code of commit 01596c4).
 
 The monte_carlo_ngspice row is the project's own, in signoff/elspread.toml. It is the second simulation of the Monte Carlo's full-net figure, held to the playback's same-model tolerance of 1e-6.
 
@@ -346,6 +359,8 @@ The dc_matrix row is the project's own, in signoff/elspread.toml. When the dead 
 | pad_output_length_doubled | the pad netlist preparation doubles l of gpiov2's strong output drivers, Xndrv_q0 of sky130_fd_io__com_pddrvr_unit_2_5 and Xpdrv_q0 of sky130_fd_io__gpio_pudrvr_unit_2_5 | pad_deviation, the only row that compares the prepared netlist with one it did not prepare |
 | pad_rise_fall_swap | the Liberty writer puts the falling tables of the pad arc under the rising names and the rising ones under the falling | pad_readback, with no simulation, because rise and fall differ at its grid point by 5% in delay and 8% in slew |
 
+ovtv2's doubled output-stage length has a patch, tests/faults/pad_output_length_doubled_ovtv2.patch, and no entry. It doubles l of Xndrv_q0 of sky130_fd_io__gpio_ovtv2_pddrvr_unit and Xpdrv_q0 of sky130_fd_io__gpio_ovtv2_pudrvr_unit_2_5, an esd_nfet_g5v0d10v5 and an esd_pfet_g5v0d10v5 at l = 0.55 um that pull PAD down and up. Neither model set bins either device at l = 1.1 um. benches/pad_deviation_ovtv2 on a patched copy of commit b621b00 failed in the prepared netlist's session, where ngspice stopped on the first doubled pull-down driver with "could not find a valid modelname", and the ngspice models refused the same netlist with the same message in a probe deck that is not committed. The fault therefore stops on a missing model and not on a value, and it stands on signoff/pending by name.
+
 The architecture planned a third entry of the shifted map on the transient rows. It is not kept, because it would run the transient bench a second time in CI, and the moment and Monte Carlo rows already catch the shift.
 
 signoff plants each fault in a copy of the project and its build folder. tests/faults/rebuild configures the copy afresh in build-fault, beside build and at the same depth, because the copied CMake cache names the original source folder. The compiler runs through ccache with its cache in build/ccache and its base folder at the project's root, so a copy finds every unchanged object under the same relative path and compiles only the file its patch changes. The rebuilt command is copied over build/elspread.
@@ -362,11 +377,14 @@ CI runs the unit tests and the whole sign-off on a machine of 2 cores and must e
 | faults | 4 rebuilds of one file each through ccache, each followed by the one bench its row needs | a few minutes in all |
 | pad characterisation, `make pads` | 12 grid points dealt over 2 sessions, 2 edge runs a point, and the pins deck in a third session | 3.0 minutes |
 | signoff's liberty, logic and arcs checks on the pad | OpenSTA and Yosys, the logic vectors, and the two input pins' capacitances | 196 s for logic and 208 s for arcs, beside the first benches |
-| pad_deviation | 2 sessions, one OUT to PAD point each, on the two model sets | 2.4 minutes |
+| pad_deviation | 2 sessions, one OUT to PAD point each, on the two model sets | 2.4 minutes, and 48 s alone on 2 cores at commit 01596c4 |
+| pad_deviation_ovtv2 | the same for ovtv2 | 164 s alone on 2 cores at commit 01596c4, not yet run in CI |
 | pad_checks | 2 sessions, the high-impedance run and the second simulation of a rising edge | 1.6 minutes |
 | pad_path | 5 samples dealt over 2 sessions, 2 edge runs each through 2 pads | 14.0 minutes beside the transient bench, and 5.1 minutes alone on 2 cores at commit 9d18796 |
 | pad faults | 2 rebuilds of one file each, then pad_deviation and pad_readback | within the faults check's 250 s |
 
 The pad steps' times come from the CI run of commit a841a9c on a clean clone pinned to 2 cores, which took 52.1 minutes in all, with 2376 s in signoff's spec check and 250 s in its faults. signoff runs two benches at once and its checks on the pad beside them, so a time beside the transient bench is longer than the same bench alone.
+
+Nearly all of pad_deviation_ovtv2's time is the kit's session, and the prepared netlist's session took 34 s of it in the same run. On the ngspice models ovtv2's operating point fails gmin and source stepping, and ngspice finds it by its transient op before each of the two edges. The bench adds its time to the 52.1 minutes of the CI run of commit a841a9c.
 
 The sessions run as many at once as there are cores, and the flattest crossing's floor run waits for the parts, so on 2 cores the paper's bus takes about half its core time and one floor run more. On 8 cores signoff's spec check took 1008 s, the transient bench most of it (signoff run at commit f61ea4b). A clean clone of commit 48dbf36 ran .ci/run on 2 cores, pinned by taskset with an empty HOME, in 32.6 minutes, of which signoff's spec check took 1527 s and its faults 169 s.
