@@ -36,10 +36,13 @@ pads: build
 	done
 
 # both pads at the typical corner and at the slowest and fastest corners of the kit's gpiov2 Liberty, each
-# into build/pads-corners/CORNER/CELL and released beside it as at the typical corner, then the error
-# histograms of their kit comparisons, and of signoff's arcs as well when REPORT names its report.json
+# into build/pads-corners/CORNER/CELL, then each released beside its measures
+# as at the typical corner once all are characterised, then the error histograms of their kit comparisons,
+# and of signoff's arcs as well when REPORT names its report.json
 KIT_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_io/lib
 CORNERS_FOLDER = build/pads-corners
+# the release grid adds the middle of the kit's slew index to the CI sample's two slews
+CORNER_SLEWS = 10p,500p,1500p
 REPORT ?=
 pads-corners: build
 	mkdir -p $(CORNERS_FOLDER)
@@ -49,9 +52,11 @@ pads-corners: build
 	fastest=$$(sed -n 's|^fastest.file = .*/sky130_fd_io__top_gpiov2_\(.*\)\.lib$$|\1|p' $(CORNERS_FOLDER)/corners.txt); \
 	test -n "$$slowest" -a -n "$$fastest" || { echo "pads-corners: no bounds in $(CORNERS_FOLDER)/corners.txt" >&2; exit 1; }; \
 	for corner in $(PAD_CORNER) $$slowest $$fastest; do \
+	    for cell in $(PADS); do SLEWS=$(CORNER_SLEWS) sh scripts/characterise $$cell $$corner $(CORNERS_FOLDER)/$$corner/$$cell; done; \
+	done; \
+	for corner in $(PAD_CORNER) $$slowest $$fastest; do \
 	    for cell in $(PADS); do \
 	        folder=$(CORNERS_FOLDER)/$$corner/$$cell; \
-	        sh scripts/characterise $$cell $$corner $$folder; \
 	        build/elspread pad-release --kit $(KIT_LIBERTY)/sky130_fd_io__top_gpiov2_$$corner.lib --cell $$cell --measures $$folder \
 	            $$(cat $$folder/release_options) --pending signoff/pending -o $$folder/elspread_$${cell##*_}_$$corner.lib; \
 	    done; \
