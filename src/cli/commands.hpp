@@ -36,6 +36,7 @@ int run_corners(const Options& options);
 int run_pad_liberty(const Options& options);
 int run_pad_median(const Options& options);
 int run_pad_path(int argc, char** argv);
+int run_board_core(int argc, char** argv);
 int run_pad_path_check(int argc, char** argv);
 
 }

@@ -24,6 +24,7 @@ int main(int argc, char** argv)
         if (command == "pad-high-impedance-check") return run_pad_high_impedance_check(argc, argv);
         if (command == "pad-path") return run_pad_path(argc, argv);
         if (command == "pad-path-check") return run_pad_path_check(argc, argv);
+        if (command == "board-core") return run_board_core(argc, argv);
         Options options = parse_arguments(argc, argv);
         if (options.command == "moments") return run_moments(options);
         if (options.command == "passivity") return run_passivity(options);

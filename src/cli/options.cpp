@@ -60,9 +60,12 @@ const char* usage =
     "       elspread corners LIBERTY...\n"
     "       elspread pad-liberty --kit LIBERTY --cell NAME --measures DIR -o OUT.lib [--no-arc REASON]\n"
     "       elspread pad-median --kit LIBERTY --ours LIBERTY --cell NAME --when WHEN\n"
-    "       elspread pad-path LINE [--netlist FILE] --ports FILE --kit KITLIB --models LIB --section S --count N --seed S\n"
-    "                 --workers W --dir DIR [--template DECK]\n"
-    "       elspread pad-path-check DIR\n"
+    "       elspread pad-path LINE [--netlist FILE] --ports FILE --kit KITLIB --models LIB --section S --order R --edge SECONDS\n"
+    "                 --count N --seed S --workers W --dir DIR [--template DECK]\n"
+    "       elspread board-core LINE ROUTE [--netlist FILE] --ports FILE --kit KITLIB --models LIB --section S --core SPICE\n"
+    "                 --core-cell NAME --order R --edge SECONDS --rs OHM --cl FARAD\n"
+    "                 --count N --seed S --workers W --dir DIR [--template DECK]\n"
+    "       elspread pad-path-check DIR...\n"
     "   the segment basis: --basis segments --edge SECONDS in place of --order, with reduce, passivity,\n"
     "   playback, playback-check, montecarlo and transient\n";
 

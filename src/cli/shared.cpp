@@ -191,19 +191,25 @@ std::vector<std::pair<std::string, Parameters>> bound_corners(const Line& line)
 // when one lies more than realised_limit standard errors from the line's value.
 Samples checked_samples(const Line& line, const Options& options)
 {
-    Samples samples = draw_samples(line, options.count, static_cast<std::uint64_t>(options.seed));
+    Gaussian gaussian(static_cast<std::uint64_t>(options.seed));
     print("seed", static_cast<double>(options.seed));
-    print("samples", static_cast<double>(samples.draws.size()));
-    print("redraws", static_cast<double>(samples.redraws));
+    return checked_samples(line, options.count, gaussian, "");
+}
+
+Samples checked_samples(const Line& line, int count, Gaussian& gaussian, const std::string& prefix)
+{
+    Samples samples = draw_samples(line, count, gaussian);
+    print(prefix + "samples", static_cast<double>(samples.draws.size()));
+    print(prefix + "redraws", static_cast<double>(samples.redraws));
     Worst worst;
     for (const Realised& realised : realised_statistics(line, samples)) {
-        print(realised.name + ".mean", realised.mean);
-        print(realised.name + ".sigma", realised.sigma);
-        print(realised.name + ".mean_standard_errors", realised.mean_errors);
-        print(realised.name + ".sigma_standard_errors", realised.sigma_errors);
+        print(prefix + realised.name + ".mean", realised.mean);
+        print(prefix + realised.name + ".sigma", realised.sigma);
+        print(prefix + realised.name + ".mean_standard_errors", realised.mean_errors);
+        print(prefix + realised.name + ".sigma_standard_errors", realised.sigma_errors);
         worst.offer(std::max(realised.mean_errors, realised.sigma_errors), realised.name);
     }
-    print("realised_standard_errors_max", worst.value());
+    print(prefix + "realised_standard_errors_max", worst.value());
     if (!(worst.value() <= realised_limit))
         throw std::runtime_error(line.file + ": realised " + worst.where() + " lies " + format_number(worst.value()) +
                                  " standard errors from the line's value");

@@ -43,6 +43,9 @@ std::string model_label(const Options& options, int order);
 
 Samples checked_samples(const Line& line, const Options& options);
 
+// Draws from a running stream and prints the figures under the prefix.
+Samples checked_samples(const Line& line, int count, Gaussian& gaussian, const std::string& prefix);
+
 // The pad commands take `--name value` pairs from argument first on; an option not allowed, or one
 // required and not given, fails.
 using Named = std::map<std::string, std::string>;

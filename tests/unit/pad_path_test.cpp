@@ -334,3 +334,177 @@ TEST(PadPathTimes, LogKeepsTheRusageTimesInOrder)
     EXPECT_DOUBLE_EQ(log.elapsed[1], 36.5);
     EXPECT_TRUE(log.measures.empty());
 }
+
+namespace {
+
+PadPorts core_ports()
+{
+    PadPorts ports = small_ports();
+    ports.ports.push_back({"VCCD", "supply", ""});
+    return ports;
+}
+
+const std::vector<std::string> core_order = {"IN", "OE_N", "OUT", "PAD", "SLOW", "VCCD", "VCCHIB", "VDDIO", "VSSD"};
+
+PadCorner core_corner()
+{
+    PadCorner corner = small_corner();
+    corner.supplies["VCCD"] = 1.8;
+    return corner;
+}
+
+Line route_line()
+{
+    return parse_line_text(".line route near=drv far=rcv\n"
+                           ".segment s1 sections=2 r=12 c=0.4f r_sigma=0.6 c_sigma=0.02f\n"
+                           ".segment s2 sections=3 r=25 c=0.9f r_sigma=1.2 c_sigma=0.04f\n"
+                           ".end\n",
+                           "route.line");
+}
+
+const CoreCell buffer = {"core_buffer", "/kit/hd.spice", {"A", "VGND", "VNB", "VPB", "VPWR", "X"}};
+
+const std::vector<BoardCoreNet> core_nets = {
+    {"full", {"full", "../full.sp", "board_full"}, {"full", "../route_full.sp", "route_full"}},
+    {"spmor", {"spmor", "../spmor.sp", "board_reduced"}, {"full", "../route_full.sp", "route_full"}}};
+
+const std::string core_template = "* @LINE@ @CELL@ @ROUTE@ @CORE_CELL@ at @CORNER@\n.lib \"@MODELS@\" @SECTION@\n"
+                                  ".include \"@NETLIST@\"\n.include \"@CORE@\"\n@INCLUDES@.temp @TEMPERATURE@\n"
+                                  "@PARAMETERS@@SUPPLIES@Voe_n oe_n 0 @OE_N_HIGH@\nVout out 0 0\n@NETS@\n"
+                                  "Blatest latest 0 V = @LATEST@\n.control\n@RUNS@\n.endc\n.end\n";
+
+std::string fill_core(const PadPorts& ports, const CoreCell& cell = buffer, const std::string& runs = "")
+{
+    return fill_board_core_deck(core_template, two_segment_line(), route_line(), core_nets, ports, core_corner(),
+                                "/kit/pad.spice", core_order, cell, BoardCoreValues(),
+                                Parameters::mean_of(two_segment_line()), Parameters::mean_of(route_line()), runs);
+}
+
+PathFigures figures_with(double full_delay, double reduced_delay)
+{
+    return path_figures({{1, sample_with(full_delay, reduced_delay)}}, "spmor");
+}
+
+}
+
+TEST(BoardCoreDeck, GivesEachCopyItsSourceLinePadRouteAndCell)
+{
+    std::string text = fill_core(core_ports());
+    EXPECT_TRUE(contains(text, "\nVfull_source full_source 0 pwl(0 0 5.0000000000000003e-10 0 1.0000000000000001e-09 3.2999999999999998)\n"
+                               "Rfull_source full_source full_far 50\n"
+                               "Xfull_board full_pad full_far board_full r1={p_r1} r2={p_r2} c1={p_c1} c2={p_c2} l1={p_l1} l2={p_l2}\n"
+                               "Xpad_full full_in oe_n out full_pad slow vccd vcchib vddio vssd\n+ pad_cell\n"
+                               "Xfull_route full_in full_a route_full r1={route_r1} r2={route_r2} c1={route_c1} c2={route_c2}\n"
+                               "Xfull_core full_a vssd vssd vccd vccd full_x core_buffer\n"
+                               "Cfull_load full_x 0 1e-14\n"))
+        << text;
+    EXPECT_TRUE(contains(text, "Xspmor_board spmor_pad spmor_far board_reduced r1={p_r1}"));
+    EXPECT_TRUE(contains(text, "Xspmor_route spmor_in spmor_a route_full r1={route_r1}"));
+    EXPECT_TRUE(contains(text, ".include \"/kit/hd.spice\"\n.include ../full.sp\n.include ../route_full.sp\n"
+                               ".include ../spmor.sp\n.temp"));
+    EXPECT_TRUE(contains(text, ".param p_l2=8.5000000000000006e-10\n.param route_r1=12\n"));
+    EXPECT_TRUE(contains(text, ".param route_c2=9.0000000000000003e-16\n"));
+    EXPECT_TRUE(contains(text, "* board pad_cell route core_buffer at tt_corner\n"));
+    EXPECT_TRUE(contains(text, "Voe_n oe_n 0 1.8\n"));
+    EXPECT_TRUE(contains(text, "Vvccd vccd 0 1.8\n"));
+    EXPECT_TRUE(contains(text, "V = v(full_source) > 1.6499999999999999 ? min(v(full_x), v(spmor_x)) : max(v(full_x), v(spmor_x))"));
+    EXPECT_EQ(text.find('@'), std::string::npos);
+}
+
+TEST(BoardCoreDeck, RefusesAPortListOrCoreCellItCannotWire)
+{
+    PadPorts tied = core_ports();
+    for (PadPort& port : tied.ports)
+        if (port.name == "IN") port = {"IN", "tie", "VSSD"};
+    EXPECT_THROW(fill_core(tied), std::runtime_error);
+    EXPECT_THROW(fill_core(small_ports()), std::runtime_error);
+    CoreCell unknown = buffer;
+    unknown.order.back() = "Y";
+    EXPECT_THROW(fill_core(core_ports(), unknown), std::runtime_error);
+    CoreCell without_output = buffer;
+    without_output.order.pop_back();
+    EXPECT_THROW(fill_core(core_ports(), without_output), std::runtime_error);
+    EXPECT_EQ(core_instance(buffer, "spmor"), "Xspmor_core spmor_a vssd vssd vccd vccd spmor_x core_buffer\n");
+}
+
+TEST(BoardCoreDeck, SampleRampsBothSourcesAndMeasuresFromSourceToCoreOutput)
+{
+    Parameters board = Parameters::mean_of(two_segment_line());
+    Parameters route = Parameters::mean_of(route_line());
+    route.c[1] = 1e-15;
+    std::string text = board_core_sample(two_segment_line(), route_line(), board, route, 2, core_nets, core_ports(),
+                                         core_corner(), BoardCoreValues(), false);
+    EXPECT_TRUE(contains(text, "alterparam p_l2 = 8.5000000000000006e-10\nalterparam route_r1 = 12\n"));
+    EXPECT_TRUE(contains(text, "alterparam route_c2 = 1.0000000000000001e-15\nreset\nrusage totalcputime\n"));
+    EXPECT_TRUE(contains(text, "alter @vfull_source[pwl] = [ 0 0 5.0000000000000003e-10 0 1.0000000000000001e-09 3.2999999999999998 ]\n"
+                               "alter @vspmor_source[pwl] = [ 0 0 5.0000000000000003e-10 0 1.0000000000000001e-09 3.2999999999999998 ]\n"
+                               "delete all\nsave v(full_source) v(spmor_source) v(full_x) v(spmor_x) v(latest)\n"
+                               "stop when v(latest) > 1.71\n"));
+    EXPECT_TRUE(contains(text, "stop when v(latest) < 0.090000000000000011\n"));
+    EXPECT_TRUE(contains(text, "meas tran s2_full_rise_delay trig v(full_source) val=1.6499999999999999 rise=1 targ v(full_x) "
+                               "val=0.90000000000000002 rise=1\n"));
+    EXPECT_TRUE(contains(text, "meas tran s2_spmor_fall_transition trig v(spmor_x) val=1.4400000000000002 fall=1 targ v(spmor_x) "
+                               "val=0.36000000000000004 fall=1\n"));
+    EXPECT_TRUE(contains(text, "meas tran s2_spmor_fall_reached min v(spmor_x)\n"));
+    std::string first = board_core_sample(two_segment_line(), route_line(), board, route, 1, core_nets, core_ports(),
+                                          core_corner(), BoardCoreValues(), true);
+    EXPECT_FALSE(contains(first, "alterparam"));
+    EXPECT_FALSE(contains(first, "reset"));
+    route.r.pop_back();
+    EXPECT_THROW(board_core_sample(two_segment_line(), route_line(), board, route, 2, core_nets, core_ports(), core_corner(),
+                                   BoardCoreValues(), false),
+                 std::invalid_argument);
+    EXPECT_THROW(fill_board_core_deck(core_template, two_segment_line(), route_line(), core_nets, core_ports(), core_corner(),
+                                      "/kit/pad.spice", core_order, buffer, BoardCoreValues(), board, route, ""),
+                 std::invalid_argument);
+}
+
+TEST(BoardCoreMeasures, RefusesAMissingMeasureAndAnOutputJustShortOfItsRail)
+{
+    auto log_with = [](double rise_reached, double fall_reached) {
+        return parse_log(net_lines(1, "full", 2.1e-9, 2.2e-9, 1.8, 0.0) +
+                             net_lines(1, "spmor", 2.1e-9, 2.2e-9, rise_reached, fall_reached),
+                         "deck.log");
+    };
+    EXPECT_NO_THROW(read_pad_path_sample(log_with(1.71, 0.09), 1, {"full", "spmor"}, 1.8));
+    EXPECT_THROW(read_pad_path_sample(log_with(1.7099, 0.0), 1, {"full", "spmor"}, 1.8), std::runtime_error);
+    EXPECT_THROW(read_pad_path_sample(log_with(1.8, 0.0901), 1, {"full", "spmor"}, 1.8), std::runtime_error);
+    std::string text = net_lines(1, "full", 2.1e-9, 2.2e-9, 1.8, 0.0) + net_lines(1, "spmor", 2.1e-9, 2.2e-9, 1.8, 0.0);
+    text.erase(text.find("s1_spmor_fall_transition"), text.find("s1_spmor_fall_reached") - text.find("s1_spmor_fall_transition"));
+    try {
+        read_pad_path_sample(parse_log(text, "deck.log"), 1, {"full", "spmor"}, 1.8);
+        FAIL() << "read a sample without its falling transition";
+    } catch (const std::runtime_error& error) {
+        EXPECT_TRUE(contains(error.what(), "s1_spmor_fall_transition")) << error.what();
+    }
+}
+
+TEST(BoardCoreMeasures, PassesTheKluLineAndRefusesAGarbledLog)
+{
+    EXPECT_EQ(parse_log("Using KLU as Direct Linear Solver\n" + net_lines(1, "full", 2.1e-9, 2.2e-9, 1.8, 0.0), "deck.log")
+                  .measures.size(),
+              6u);
+    EXPECT_THROW(parse_log("Using KLU2 as Direct Linear Solver\n", "deck.log"), std::runtime_error);
+    std::string text = net_lines(1, "full", 2.1e-9, 2.2e-9, 1.8, 0.0);
+    text.insert(text.find(" targ=", text.find("s1_full_fall_delay")), "ns");
+    try {
+        parse_log(text, "worker0/deck.log");
+        FAIL() << "read a delay with a unit after it";
+    } catch (const std::runtime_error& error) {
+        EXPECT_TRUE(contains(error.what(), "worker0/deck.log:4: unparsed ngspice line")) << error.what();
+    }
+}
+
+TEST(PathsWorst, UnequalPathsInEitherOrderGiveOneWorst)
+{
+    // 30 ps over 3 ns is a ratio of 0.2, and 45 ps over 1.5 ns one of 0.6
+    std::pair<std::string, PathFigures> small = {"pad_board", figures_with(3e-9, 3.03e-9)};
+    std::pair<std::string, PathFigures> large = {"board_core", figures_with(1.5e-9, 1.545e-9)};
+    for (const PathsWorst& worst : {worst_over_paths({small, large}), worst_over_paths({large, small})}) {
+        EXPECT_NEAR(worst.delay_ratio.value(), 0.6, 1e-9);
+        EXPECT_EQ(worst.delay_ratio.where(), "board_core.s1.rise");
+        EXPECT_EQ(worst.slew_ratio.value(), 0.0);
+    }
+    EXPECT_THROW(worst_over_paths({}), std::invalid_argument);
+    EXPECT_THROW(worst_over_paths({small, small}), std::invalid_argument);
+}

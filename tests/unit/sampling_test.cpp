@@ -44,6 +44,19 @@ TEST(Gaussian, ThirtyPercentSigmaOverTenThousandDraws)
     EXPECT_NEAR(mean_of(values), 1.0, 4.0 * 0.3 / 100.0);
 }
 
+TEST(Sampler, RunningStreamContinuesWhereTheLastLineStopped)
+{
+    // one sample of an RLC segment takes three draws, so the second line starts on the fourth value
+    Gaussian stream(1);
+    Samples first = draw_samples(spread(""), 1, stream);
+    Samples second = draw_samples(spread(""), 1, stream);
+    Samples seeded = draw_samples(spread(""), 1, 1);
+    EXPECT_EQ(first.draws[0].r, seeded.draws[0].r);
+    EXPECT_EQ(first.draws[0].l, seeded.draws[0].l);
+    EXPECT_NEAR(second.draws[0].r[0], 1.0 + 0.3 * 0.1661713810523931, 1e-14);
+    EXPECT_NE(second.draws[0].r, first.draws[0].r);
+}
+
 TEST(Sampler, BoundLeavesTheDrawsUntouched)
 {
     Samples free = draw_samples(spread(""), 500, 11);

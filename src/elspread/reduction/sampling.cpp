@@ -27,6 +27,12 @@ double Gaussian::next()
 
 Samples draw_samples(const Line& line, int count, std::uint64_t seed)
 {
+    Gaussian gaussian(seed);
+    return draw_samples(line, count, gaussian);
+}
+
+Samples draw_samples(const Line& line, int count, Gaussian& gaussian)
+{
     if (count < 1) throw std::invalid_argument("the sample count must be at least 1");
     for (const auto& segment : line.segments) {
         std::string where = line.file + ":" + std::to_string(segment.line_number) + ": segment '" + segment.name + "' ";
@@ -34,7 +40,6 @@ Samples draw_samples(const Line& line, int count, std::uint64_t seed)
             throw InputError(where + "has no sigma for one of its parameters");
     }
 
-    Gaussian gaussian(seed);
     Samples samples;
     auto draw = [&](double mean, double sigma, bool zero_allowed) {
         for (;;) {

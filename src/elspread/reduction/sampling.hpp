@@ -34,6 +34,9 @@ struct Samples {
 // for one of its parameters is refused.
 Samples draw_samples(const Line& line, int count, std::uint64_t seed);
 
+// The same from a running stream, so that the lines of one path draw from one seed in turn.
+Samples draw_samples(const Line& line, int count, Gaussian& gaussian);
+
 // The sampler gives up once the redraws pass redraw_limit a sample, as sigmas that need so many are not
 // physical. redraws_allowed says whether a redraw count is still within the limit for count samples.
 constexpr long redraw_limit = 1000;

@@ -3,7 +3,9 @@
 #include "elspread/reduction/sampling.hpp"
 #include "elspread/spice/writer.hpp"
 
+#include <algorithm>
 #include <cmath>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 
@@ -16,6 +18,129 @@ std::string far_end(const TransientNet& net)
     return "v(" + net.name + "_far)";
 }
 
+void check_sample(const Line& line, const Parameters& sample, int index)
+{
+    size_t segments = line.segments.size();
+    bool rlc = line.is_rlc();
+    if (sample.r.size() != segments || sample.c.size() != segments || (rlc && sample.l.size() != segments))
+        throw std::invalid_argument("sample " + std::to_string(index) + " does not match the segments of line " + line.name);
+}
+
+std::string line_alterations(const PathLine& path_line, const Parameters& sample)
+{
+    const char* kinds[3] = {"r", "c", "l"};
+    const std::vector<double>* lists[3] = {&sample.r, &sample.c, &sample.l};
+    std::ostringstream text;
+    for (int kind = 0; kind < (path_line.line.is_rlc() ? 3 : 2); ++kind)
+        for (size_t i = 0; i < lists[kind]->size(); ++i)
+            text << "alterparam " << path_line.prefix << kinds[kind] << i + 1 << " = " << exact_number((*lists[kind])[i]) << "\n";
+    return text.str();
+}
+
+std::string saved_vectors(const PathEdges& edges)
+{
+    std::vector<std::string> triggers;
+    for (const PathCopy& copy : edges.copies)
+        if (std::find(triggers.begin(), triggers.end(), copy.trigger) == triggers.end()) triggers.push_back(copy.trigger);
+    std::string saved;
+    for (const std::string& trigger : triggers) saved += (saved.empty() ? "" : " ") + trigger;
+    for (const PathCopy& copy : edges.copies) saved += " " + copy.end;
+    return saved + " v(latest)";
+}
+
+double supply_of(const PadPorts& ports, const PadCorner& corner, const std::string& supply)
+{
+    if (ports.find(supply).role != "supply") throw std::runtime_error(supply + " is not a supply of the port list");
+    auto found = corner.supplies.find(supply);
+    if (found == corner.supplies.end()) throw std::runtime_error("corner " + corner.name + " has no voltage for " + supply);
+    return found->second;
+}
+
+}
+
+std::string path_latest(const PathEdges& edges, const PadCorner& corner)
+{
+    if (edges.copies.empty()) throw std::invalid_argument("the path deck needs a net");
+    std::string lowest, highest;
+    for (const PathCopy& copy : edges.copies) {
+        lowest = lowest.empty() ? copy.end : "min(" + lowest + ", " + copy.end + ")";
+        highest = highest.empty() ? copy.end : "max(" + highest + ", " + copy.end + ")";
+    }
+    double threshold = corner.input_threshold * edges.source_high;
+    return edges.copies.front().trigger + " > " + exact_number(threshold) + " ? " + lowest + " : " + highest;
+}
+
+std::string path_edge_run(bool rising, double ramp_end, const PathEdges& edges, const PadTiming& timing)
+{
+    if (edges.sources.empty() || edges.copies.empty()) throw std::invalid_argument("the path deck needs a source and a net");
+    std::string from = exact_number(rising ? 0.0 : edges.source_high);
+    std::string to = exact_number(rising ? edges.source_high : 0.0);
+    std::ostringstream text;
+    for (const std::string& source : edges.sources)
+        text << "alter @" << source << "[pwl] = [ 0 " << from << " " << exact_number(timing.start) << " " << from << " "
+             << exact_number(ramp_end) << " " << to << " ]\n";
+    // delete all also drops the saved vectors, so they are saved again after it
+    text << "delete all\n";
+    text << "save " << saved_vectors(edges) << "\n";
+    if (rising)
+        text << "stop when v(latest) > " << exact_number(0.95 * edges.end_high) << "\n";
+    else
+        text << "stop when v(latest) < " << exact_number(0.05 * edges.end_high) << "\n";
+    text << "tran " << exact_number(timing.step) << " " << exact_number(timing.limit) << "\n";
+    return text.str();
+}
+
+std::string path_edge_measures(bool rising, const std::string& tag, const PathEdges& edges, const PadCorner& corner)
+{
+    std::string lower = exact_number(corner.slew_lower * edges.end_high);
+    std::string upper = exact_number(corner.slew_upper * edges.end_high);
+    const char* edge = rising ? "rise" : "fall";
+    std::ostringstream text;
+    for (const PathCopy& copy : edges.copies) {
+        std::string name = tag + copy.name + "_" + edge + "_";
+        text << "meas tran " << name << "delay trig " << copy.trigger << " val="
+             << exact_number(corner.input_threshold * edges.source_high) << " " << edge << "=1 targ " << copy.end
+             << " val=" << exact_number(corner.output_threshold * edges.end_high) << " " << edge << "=1\n";
+        text << "meas tran " << name << "transition trig " << copy.end << " val=" << (rising ? lower : upper) << " "
+             << edge << "=1 targ " << copy.end << " val=" << (rising ? upper : lower) << " " << edge << "=1\n";
+        text << "meas tran " << name << "reached " << (rising ? "max " : "min ") << copy.end << "\n";
+    }
+    return text.str();
+}
+
+std::string path_sample(const std::vector<PathLine>& lines, const std::vector<Parameters>& sample, int index,
+                        const PathEdges& edges, double ramp_end, const PadCorner& corner, const PadTiming& timing,
+                        bool first)
+{
+    if (lines.size() != sample.size())
+        throw std::invalid_argument("sample " + std::to_string(index) + " does not give every line of the path");
+    for (size_t k = 0; k < lines.size(); ++k) check_sample(lines[k].line, sample[k], index);
+    std::string tag = "s" + std::to_string(index) + "_";
+
+    std::ostringstream text;
+    text << "\n* sample " << index << "\n";
+    if (!first) {
+        for (size_t k = 0; k < lines.size(); ++k) text << line_alterations(lines[k], sample[k]);
+        text << "reset\n";
+    }
+    text << "rusage totalcputime\n";
+    for (bool rising : {true, false}) {
+        text << path_edge_run(rising, ramp_end, edges, timing);
+        text << "rusage totalcputime\n";
+        text << path_edge_measures(rising, tag, edges, corner);
+    }
+    return text.str();
+}
+
+std::string path_parameters(const std::vector<PathLine>& lines, const std::vector<Parameters>& sample)
+{
+    if (lines.size() != sample.size()) throw std::invalid_argument("the first sample does not give every line of the path");
+    std::string text;
+    for (size_t k = 0; k < lines.size(); ++k) {
+        check_sample(lines[k].line, sample[k], 1);
+        text += parameter_text(lines[k].line, sample[k], lines[k].prefix).parameters;
+    }
+    return text;
 }
 
 std::string pad_path_nets(const Line& line, const std::vector<TransientNet>& nets, const PadPorts& ports,
@@ -33,52 +158,28 @@ std::string pad_path_nets(const Line& line, const std::vector<TransientNet>& net
     return text.str();
 }
 
+PathEdges pad_path_edges(const std::vector<TransientNet>& nets, const PadPorts& ports, const PadCorner& corner)
+{
+    PathEdges edges;
+    edges.sources = {"vout"};
+    edges.source_high = pin_high(ports, corner, "OUT");
+    edges.end_high = pin_high(ports, corner, "PAD");
+    for (const TransientNet& net : nets) edges.copies.push_back({net.name, "v(out)", far_end(net)});
+    return edges;
+}
+
 std::string pad_path_latest(const std::vector<TransientNet>& nets, const PadPorts& ports, const PadCorner& corner)
 {
-    if (nets.empty()) throw std::invalid_argument("the path deck needs a net");
-    std::string lowest, highest;
-    for (const TransientNet& net : nets) {
-        lowest = lowest.empty() ? far_end(net) : "min(" + lowest + ", " + far_end(net) + ")";
-        highest = highest.empty() ? far_end(net) : "max(" + highest + ", " + far_end(net) + ")";
-    }
-    double threshold = corner.input_threshold * pin_high(ports, corner, "OUT");
-    return "v(out) > " + exact_number(threshold) + " ? " + lowest + " : " + highest;
+    return path_latest(pad_path_edges(nets, ports, corner), corner);
 }
 
 std::string pad_path_sample(const Line& line, const Parameters& sample, int index, const std::vector<TransientNet>& nets,
                             const PadPorts& ports, const PadCorner& corner, const PadPathValues& values, bool first)
 {
-    std::string tag = "s" + std::to_string(index) + "_";
-    const PadTiming& timing = values.timing;
-
-    std::ostringstream text;
-    text << "\n* sample " << index << "\n";
-    if (!first) {
-        const char* kinds[3] = {"r", "c", "l"};
-        const std::vector<double>* lists[3] = {&sample.r, &sample.c, &sample.l};
-        for (int kind = 0; kind < (line.is_rlc() ? 3 : 2); ++kind) {
-            if (lists[kind]->size() != line.segments.size())
-                throw std::invalid_argument("sample " + std::to_string(index) + " does not match the line's segments");
-            for (size_t i = 0; i < lists[kind]->size(); ++i)
-                text << "alterparam p_" << kinds[kind] << i + 1 << " = " << exact_number((*lists[kind])[i]) << "\n";
-        }
-        text << "reset\n";
-    }
-    text << "rusage totalcputime\n";
-    double ramp_end = timing.start + values.slew / (corner.slew_upper - corner.slew_lower);
-    std::string saved = "v(out)";
-    for (const TransientNet& net : nets) saved += " " + far_end(net);
-    saved += " v(latest)";
-    for (bool rising : {true, false}) {
-        const char* edge = rising ? "rise" : "fall";
-        text << pad_edge_run(rising, ramp_end, saved, "v(latest)", ports, corner, timing);
-        text << "rusage totalcputime\n";
-        for (const TransientNet& net : nets) {
-            std::string name = tag + net.name + "_" + edge + "_";
-            text << pad_edge_measures(rising, name + "delay", name + "transition", name + "reached", far_end(net), ports, corner);
-        }
-    }
-    return text.str();
+    // the ramp is the slew over the share of the swing between the slew thresholds
+    double ramp_end = values.timing.start + values.slew / (corner.slew_upper - corner.slew_lower);
+    return path_sample({{line, "p_"}}, {sample}, index, pad_path_edges(nets, ports, corner), ramp_end, corner,
+                       values.timing, first);
 }
 
 std::string fill_pad_path_deck(const std::string& deck_template, const Line& line, const std::vector<TransientNet>& nets,
@@ -91,14 +192,119 @@ std::string fill_pad_path_deck(const std::string& deck_template, const Line& lin
     std::string text = pad_markers(deck_template, ports, corner, netlist);
     text = replace_marker(text, "LINE", line.name);
     text = replace_marker(text, "INCLUDES", includes.str());
-    text = replace_marker(text, "PARAMETERS", parameter_text(line, first_sample).parameters);
+    text = replace_marker(text, "PARAMETERS", path_parameters({{line, "p_"}}, {first_sample}));
     text = replace_marker(text, "OUT_HIGH", exact_number(pin_high(ports, corner, "OUT")));
     text = replace_marker(text, "NETS", pad_path_nets(line, nets, ports, order, values.load));
     text = replace_marker(text, "LATEST", pad_path_latest(nets, ports, corner));
     return insert_runs(text, runs);
 }
 
-PathSample read_pad_path_sample(const LogSummary& log, int index, const std::vector<std::string>& nets, double pad_high)
+std::string core_instance(const CoreCell& cell, const std::string& net)
+{
+    std::ostringstream text;
+    text << "X" << net << "_core";
+    int ends = 0;
+    for (const std::string& port : cell.order) {
+        std::string node;
+        if (port == "A" || port == "X") {
+            node = net + "_" + pad_node(port);
+            ++ends;
+        } else if (port == "VPWR" || port == "VPB") {
+            node = pad_node("VCCD");
+        } else if (port == "VGND" || port == "VNB") {
+            node = pad_node("VSSD");
+        } else {
+            throw std::runtime_error("the core cell " + cell.name + " has a port " + port + " that the path does not connect");
+        }
+        text << " " << node;
+    }
+    if (ends != 2) throw std::runtime_error("the core cell " + cell.name + " lacks its input A or its output X");
+    text << " " << cell.name << "\n";
+    return text.str();
+}
+
+std::vector<PathLine> board_core_lines(const Line& board, const Line& route)
+{
+    return {{board, "p_"}, {route, "route_"}};
+}
+
+std::string board_core_nets(const Line& board, const Line& route, const std::vector<BoardCoreNet>& nets,
+                            const PadPorts& ports, const std::vector<std::string>& order, const CoreCell& cell,
+                            const PadCorner& corner, const BoardCoreValues& values)
+{
+    if (nets.empty()) throw std::invalid_argument("the path deck needs a net");
+    // IN lies on a node of each pad's own only when the port list leaves it open
+    if (ports.find("IN").role != "open") throw std::runtime_error("the port list of " + ports.cell + " does not leave IN open");
+    supply_of(ports, corner, "VCCD");
+    supply_of(ports, corner, "VSSD");
+    ParameterText board_names = parameter_text(board, Parameters::mean_of(board), "p_");
+    ParameterText route_names = parameter_text(route, Parameters::mean_of(route), "route_");
+    double high = pin_high(ports, corner, "PAD");
+    std::ostringstream text;
+    for (const BoardCoreNet& net : nets) {
+        std::string name = net.name;
+        text << "\nV" << name << "_source " << name << "_source 0 pwl(0 0 " << exact_number(values.timing.start) << " 0 "
+             << exact_number(values.timing.start + values.edge) << " " << exact_number(high) << ")\n";
+        text << "R" << name << "_source " << name << "_source " << name << "_far " << exact_number(values.source_ohm) << "\n";
+        text << "X" << name << "_board " << name << "_pad " << name << "_far " << net.board.subcircuit << " "
+             << board_names.instance << "\n";
+        text << pad_instance(ports, order, name);
+        text << "X" << name << "_route " << name << "_in " << name << "_a " << net.route.subcircuit << " "
+             << route_names.instance << "\n";
+        text << core_instance(cell, name);
+        text << "C" << name << "_load " << name << "_x 0 " << exact_number(values.load) << "\n";
+    }
+    return text.str();
+}
+
+PathEdges board_core_edges(const std::vector<BoardCoreNet>& nets, const PadPorts& ports, const PadCorner& corner)
+{
+    PathEdges edges;
+    edges.source_high = pin_high(ports, corner, "PAD");
+    edges.end_high = supply_of(ports, corner, "VCCD");
+    for (const BoardCoreNet& net : nets) {
+        edges.sources.push_back("v" + net.name + "_source");
+        edges.copies.push_back({net.name, "v(" + net.name + "_source)", "v(" + net.name + "_x)"});
+    }
+    return edges;
+}
+
+std::string board_core_sample(const Line& board, const Line& route, const Parameters& board_sample,
+                              const Parameters& route_sample, int index, const std::vector<BoardCoreNet>& nets,
+                              const PadPorts& ports, const PadCorner& corner, const BoardCoreValues& values, bool first)
+{
+    return path_sample(board_core_lines(board, route), {board_sample, route_sample}, index,
+                       board_core_edges(nets, ports, corner), values.timing.start + values.edge, corner, values.timing,
+                       first);
+}
+
+std::string fill_board_core_deck(const std::string& deck_template, const Line& board, const Line& route,
+                                 const std::vector<BoardCoreNet>& nets, const PadPorts& ports, const PadCorner& corner,
+                                 const std::string& netlist, const std::vector<std::string>& order, const CoreCell& cell,
+                                 const BoardCoreValues& values, const Parameters& first_board,
+                                 const Parameters& first_route, const std::string& runs)
+{
+    // copies may share a file, which is included once
+    std::vector<std::string> files;
+    for (const BoardCoreNet& net : nets)
+        for (const std::string& file : {net.board.file, net.route.file})
+            if (std::find(files.begin(), files.end(), file) == files.end()) files.push_back(file);
+    std::string includes;
+    for (const std::string& file : files) includes += ".include " + file + "\n";
+    std::string text = pad_markers(deck_template, ports, corner, netlist);
+    text = replace_marker(text, "LINE", board.name);
+    text = replace_marker(text, "ROUTE", route.name);
+    text = replace_marker(text, "CORE_CELL", cell.name);
+    text = replace_marker(text, "CORE", cell.netlist);
+    text = replace_marker(text, "INCLUDES", includes);
+    text = replace_marker(text, "PARAMETERS", path_parameters(board_core_lines(board, route), {first_board, first_route}));
+    text = replace_marker(text, "OE_N_HIGH", exact_number(pin_high(ports, corner, "OE_N")));
+    text = replace_marker(text, "NETS", board_core_nets(board, route, nets, ports, order, cell, corner, values));
+    text = replace_marker(text, "LATEST", path_latest(board_core_edges(nets, ports, corner), corner));
+    return insert_runs(text, runs);
+}
+
+PathSample read_pad_path_sample(const LogSummary& log, int index, const std::vector<std::string>& nets, double end_high)
 {
     if (nets.empty()) throw std::invalid_argument("no net to read");
     std::string tag = "s" + std::to_string(index) + "_";
@@ -108,8 +314,8 @@ PathSample read_pad_path_sample(const LogSummary& log, int index, const std::vec
         // a run that ended on its time limit has not settled, and its transition may be cut short
         double rise_reached = log_measure(log, name + "rise_reached");
         double fall_reached = log_measure(log, name + "fall_reached");
-        if (rise_reached < 0.95 * pad_high || fall_reached > 0.05 * pad_high)
-            throw std::runtime_error("sample " + std::to_string(index) + " did not settle: the far end of " + net +
+        if (rise_reached < 0.95 * end_high || fall_reached > 0.05 * end_high)
+            throw std::runtime_error("sample " + std::to_string(index) + " did not settle: the end of " + net +
                                      " reached " + exact_number(rise_reached) + " V rising and " +
                                      exact_number(fall_reached) + " V falling");
         PathNet measured;
@@ -153,6 +359,19 @@ PathFigures path_figures(const std::vector<std::pair<int, PathSample>>& samples,
     figures.full_rise_transition_mean = mean_of(rise_transitions);
     figures.full_fall_transition_mean = mean_of(fall_transitions);
     return figures;
+}
+
+PathsWorst worst_over_paths(const std::vector<std::pair<std::string, PathFigures>>& paths)
+{
+    if (paths.empty()) throw std::invalid_argument("no path to judge");
+    std::set<std::string> names;
+    PathsWorst worst;
+    for (const auto& [name, figures] : paths) {
+        if (!names.insert(name).second) throw std::invalid_argument("path " + name + " is judged twice");
+        worst.delay_ratio.offer(figures.delay_ratio.value(), name + "." + figures.delay_ratio.where());
+        worst.slew_ratio.offer(figures.slew_ratio.value(), name + "." + figures.slew_ratio.where());
+    }
+    return worst;
 }
 
 SessionTimes session_times(const std::vector<double>& elapsed, int samples, const std::string& log)

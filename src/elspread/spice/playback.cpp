@@ -93,7 +93,7 @@ void require_markers(const std::string& deck_template, std::initializer_list<con
 
 ParameterText parameter_text(const Line& line) { return parameter_text(line, Parameters::mean_of(line)); }
 
-ParameterText parameter_text(const Line& line, const Parameters& values)
+ParameterText parameter_text(const Line& line, const Parameters& values, const std::string& prefix)
 {
     Parameters copy = values;
     std::ostringstream parameters;
@@ -101,8 +101,8 @@ ParameterText parameter_text(const Line& line, const Parameters& values)
     for (const auto& list : named(copy, line.is_rlc())) {
         for (size_t i = 0; i < list.second->size(); ++i) {
             std::string name = list.first + std::to_string(i + 1);
-            parameters << ".param p_" << name << "=" << exact_number((*list.second)[i]) << "\n";
-            instance << (instance.tellp() > 0 ? " " : "") << name << "={p_" << name << "}";
+            parameters << ".param " << prefix << name << "=" << exact_number((*list.second)[i]) << "\n";
+            instance << (instance.tellp() > 0 ? " " : "") << name << "={" << prefix << name << "}";
         }
     }
     return {parameters.str(), instance.str()};
@@ -195,7 +195,7 @@ LogSummary parse_log(const std::string& text, const std::string& name)
         std::regex(R"(^Note: Compatibility modes selected: [a-z ]+$)"),
         std::regex(R"(^Circuit: .*$)"),
         std::regex(R"(^Doing analysis at TEMP = [-+0-9.eE]+ and TNOM = [-+0-9.eE]+$)"),
-        std::regex(R"(^Using SPARSE 1\.3 as Direct Linear Solver$)"),
+        std::regex(R"(^Using (SPARSE 1\.3|KLU) as Direct Linear Solver$)"),
         std::regex(R"(^No\. of Data Rows : [0-9]+$)"),
         std::regex(R"(^Reset re-loads circuit .*$)"),
         std::regex(R"(^Note: Simulation executed from \.control section $)"),

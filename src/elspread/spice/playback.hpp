@@ -37,13 +37,14 @@ DeckValues playback_values(const Line& line, double lowest_point, double highest
 // Z of the line with a resistor of shunt_ohm from each port to ground, as the playback deck measures it.
 Eigen::Matrix2cd shunted(const Eigen::Matrix2cd& z, double shunt_ohm);
 
-// The `.param p_NAME=mean` lines of a line's parameters, and the instance's `NAME={p_NAME}` list.
+// The `.param p_NAME=mean` lines of a line's parameters, and the instance's `NAME={p_NAME}` list. A deck
+// with two lines gives the second another prefix than p_.
 struct ParameterText {
     std::string parameters;
     std::string instance;
 };
 ParameterText parameter_text(const Line& line);
-ParameterText parameter_text(const Line& line, const Parameters& values);
+ParameterText parameter_text(const Line& line, const Parameters& values, const std::string& prefix = "p_");
 
 // Fills the deck template's @NAME@ markers. A template without @PARAMETERS@, @INSTANCE@ and @REDUCED@, or
 // with a marker left over, fails.
