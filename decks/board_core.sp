@@ -23,8 +23,6 @@ Blatest latest 0 V = @LATEST@
 .control
 set num_threads = 1
 option noinit
-* this ngspice solves with Sparse unless told, and KLU factors the matrix of two pads several times faster
-option klu
 rusage totalcputime
 @RUNS@
 .endc

@@ -479,12 +479,8 @@ TEST(BoardCoreMeasures, RefusesAMissingMeasureAndAnOutputJustShortOfItsRail)
     }
 }
 
-TEST(BoardCoreMeasures, PassesTheKluLineAndRefusesAGarbledLog)
+TEST(BoardCoreMeasures, RefusesAGarbledLog)
 {
-    EXPECT_EQ(parse_log("Using KLU as Direct Linear Solver\n" + net_lines(1, "full", 2.1e-9, 2.2e-9, 1.8, 0.0), "deck.log")
-                  .measures.size(),
-              6u);
-    EXPECT_THROW(parse_log("Using KLU2 as Direct Linear Solver\n", "deck.log"), std::runtime_error);
     std::string text = net_lines(1, "full", 2.1e-9, 2.2e-9, 1.8, 0.0);
     text.insert(text.find(" targ=", text.find("s1_full_fall_delay")), "ns");
     try {

@@ -195,7 +195,7 @@ LogSummary parse_log(const std::string& text, const std::string& name)
         std::regex(R"(^Note: Compatibility modes selected: [a-z ]+$)"),
         std::regex(R"(^Circuit: .*$)"),
         std::regex(R"(^Doing analysis at TEMP = [-+0-9.eE]+ and TNOM = [-+0-9.eE]+$)"),
-        std::regex(R"(^Using (SPARSE 1\.3|KLU) as Direct Linear Solver$)"),
+        std::regex(R"(^Using SPARSE 1\.3 as Direct Linear Solver$)"),
         std::regex(R"(^No\. of Data Rows : [0-9]+$)"),
         std::regex(R"(^Reset re-loads circuit .*$)"),
         std::regex(R"(^Note: Simulation executed from \.control section $)"),
