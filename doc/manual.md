@@ -106,7 +106,9 @@ Before it projects, the split turns each segment's node and branch blocks within
 | `elspread pad-readback --measures DIR --log STA.LOG --slew S --load F` | prints OpenSTA's delays and slews of the OUT to PAD arc at one grid point against the measures |
 | `elspread pad-high-impedance PAD --dir DIR`, `pad-high-impedance-check --dir DIR --pins DIR --kit LIBERTY` | write the high-impedance deck, and print PAD's levels and its capacitance from the pull |
 | `elspread pad-second PAD --slew S --load F --dir DIR`, `pad-second-check --dir DIR --measures DIR` | write the second simulation of one grid point, and print its differences from the characterisation |
-| `elspread pad-path LINE PAD --count N --seed S --workers W --dir DIR`, `pad-path-check DIR` | write the pad-to-board decks of N samples, and print the path figures |
+| `elspread pad-path LINE PAD --order R --edge SECONDS --count N --seed S --workers W --dir DIR` | writes the pad to board decks of N samples (see Pad paths) |
+| `elspread board-core LINE ROUTE PAD --core SPICE --core-cell NAME --order R --edge SECONDS --rs OHM --cl FARAD --count N --seed S --workers W --dir DIR` | writes the board to core decks of N samples (see Pad paths) |
+| `elspread pad-path-check DIR...` | reads the logs of each path's folder and prints the path figures |
 
 MODEL is `--order R` for the SPMOR basis, or `--basis segments --edge SECONDS` for the segment basis. `passivity` and `montecarlo` take several orders. `transient` takes `--basis spmor,segments --order R --edge SECONDS` to put both reduced models in one deck. `moments`, `response` and `band` judge the SPMOR basis only.
 
@@ -116,7 +118,8 @@ MODEL is `--order R` for the SPMOR basis, or `--basis segments --edge SECONDS` f
 | `--basis B[,B...]` | spmor (the default) or segments |
 | `--edge SECONDS` | the input ramp's 0 to 100% time, whose band the segment basis and the transient's points span |
 | `--s0 S[,S...]` | expansion points in rad/s instead of the default point |
-| `--rs OHM`, `--cl FARAD` | driver resistance and far-end load, for the Elmore constant of the default point, for H and for the transient |
+| `--rs OHM`, `--cl FARAD` | driver resistance and far-end load, for the Elmore constant of the default point, for H and for the transient; in `board-core`, the board source's resistance and the load on the core cell's output |
+| `--core SPICE`, `--core-cell NAME` | the kit's standard-cell SPICE and the core cell that ends the board to core path |
 | `-o FILE`, `--dir DIR` | the file or folder written |
 | `--template DECK`, `--tran-template DECK` | the deck templates of `playback`, decks/playback.sp and decks/playback_tran.sp by default |
 | `--sample-template DECK` | the one-sample deck of `montecarlo`, decks/monte_carlo_check.sp by default |
@@ -267,6 +270,31 @@ The OUT to PAD arc of the plain netlist misses the kit median, so the released L
 
 signoff's reference check compares only the kit's hd and hdll tables and reports the pad's corner as not applicable. A 'tool:' row under the project's key release2:pad_tables_unserved records it.
 
+## Pad paths
+
+benches/pad_path runs the two paths of the architecture that pass through a pad's PAD, at transistor level with the gpiov2 pad's prepared netlist at the kit's typical corner. Each path has its own deck, which holds two copies of the path on one time grid, one on board_pad's full ladder (141 states) and one on its SPMOR model of order 4 at decade points up to the band of a 0.5 ns edge (73 states). Each path runs 5 unseen samples, untruncated at the lines' sigmas, with a seed that no other bench uses, and each sample runs a rising and a falling edge. The samples are dealt over one session a core. A worker's first sample is written into its deck's own parameters, and each later one is `alterparam` lines and a reset, which re-loads both pads. Each run stops once the later of the two copies' ends is within 5% of its final rail, and a run whose end did not get there fails its sample.
+
+| path | command | seed | source | nets | measured |
+|---|---|---|---|---|---|
+| pad to board | `pad-path` | 1301 | OUT of both pads, a ramp of 0.1 ns from 20% to 80% | board_pad from PAD at its near end, 5 pF at its far end | OUT at 50% to the far end at 50%, and the far end's transition |
+| board to core | `board-core` | 1302 | a ramp from 0 to VDDIO in 0.5 ns for each copy, through 50 ohm | board_pad from the source at its far end to PAD at its near end, the pad's IN through rc_route_met2 to sky130_fd_sc_hd__buf_2's A, and 10 fF on its X | the source at 50% to X at 50% of VCCD, and X's transition |
+
+In the board to core path each pad is in the mode of its port list with OE_N high at VCCHIB and OUT low, so its driver is off, PAD is an input and IN follows it. VDDIO and VCCD come from the kit header, 3.3 V and 1.8 V at the typical corner. The source resistance lies near the 51 ohm of trace2, the segment it meets, so the wave that the open PAD sends back ends at the source. The buffer comes from the kit's sky130_fd_sc_hd SPICE on the same combined models, with VPWR and VPB on VCCD and VGND and VNB on VSSD. Both copies take the route's full ladder. In a probe deck that is not committed (the full copy of the first sample's rise, on cores 2 and 3 at the code of commit cb93181), IN to A took 28 ps, far below the path's bound of 5% of about 1.5 ns, so the path could not see an error of a reduced route, and the transient bench holds rc_route_met2's own model to its bound. The board line draws every sample from the seed first and the route continues the same stream. In the deck the board line's parameters are p_r1 and so on and the route's are route_r1 and so on.
+
+`pad-path-check` reads the folder of each path, prints each path's figures under its name (pad_board. and board_core.), and then the worst delay and transition ratios over both edges and both paths, with the path, sample and edge of each. path_reduced_full holds err_ratio_max, the larger of the two, to 1.0. A ratio is the error over max(5% of the full net's value, 2 ps).
+
+| figure | pad to board | board to core |
+|---|---|---|
+| worst error ratio | 4.9e-5 (transition, sample 1 rising) | 5.0e-6 (transition, sample 1 falling) |
+| worst delay error | 0.004 ps | below the log's 0.001 ps resolution |
+| full net's mean delay, rising and falling | 3.40 ns and 3.71 ns | 1.447 ns and 1.573 ns |
+| full net's mean transition, rising and falling | 1.24 ns and 1.79 ns | 61.3 ps and 37.2 ps |
+| longest session | 207 s | 337 s |
+| loading and resetting, both sessions | 31 s | 32 s |
+| simulating, both sessions | 328 s | 532 s |
+
+These figures come from a run of benches/pad_path at commit d25f04a on cores 2 and 3 with JOBS=2, whose time is in Budget. The pad to board figures equal, to every printed digit, those of the same bench at commit 9db7b48, and its decks are byte for byte the same. Three of the five loads and resets of the board to core sessions note dynamic gmin stepping, which the check counts under dc_messages (6, against 10 for the pad to board path) and does not gate.
+
 ## Benches and rows
 
 | row | figure | bound |
@@ -314,7 +342,7 @@ benches/transient runs 20 unseen samples of each transient line through both red
 
 The paper's bus is lossy, with 27 ohm of series resistance against a 31.6 ohm impedance, so a source of its own impedance leaves the first incident wave short of 80% of the swing. At 14 ohm the first wave passes 80% on most samples. The board trace is nearly lossless and its source matches its 55 ohm. The transient_slew_floor and segment_static rows are the project's own, in signoff/elspread.toml.
 
-benches/pad_path drives board_pad from the gpiov2 pad at transistor level, 5 unseen samples of seed 1301, untruncated at the line's sigmas. Each deck holds two pads on one OUT ramp of 0.1 ns, one into the full ladder (141 states) and one into the SPMOR model of order 4 at decade points up to the band of a 0.5 ns edge (73 states), each far end loaded by 5 pF. Each sample runs a rise and a fall of OUT, stopped once both far ends are within 5% of the rail, and path_reduced_full holds the worst far-end delay or transition error over max(5% of the full net's, 2 ps). A worker's first sample is written into its deck's own parameters, and each later one is `alterparam` lines and a reset, which re-loads both pads.
+benches/pad_path runs the pad to board and the board to core paths, and path_reduced_full holds the worst error ratio of the reduced board line over both (see Pad paths).
 
 The pad_deviation bound of 0.06 was set once, at twice the difference that benches/pad_deviation measured on the clean netlist, 3.04% on the rise transition (a run of the bench at commit 83686f5, and again in the CI run of commit a841a9c). The difference holds that of the two model sets as well as the clamp's swap.
 
@@ -364,9 +392,9 @@ CI runs the unit tests and the whole sign-off on a machine of 2 cores and must e
 | signoff's liberty, logic and arcs checks on the pad | OpenSTA and Yosys, the logic vectors, and the two input pins' capacitances | 196 s for logic and 208 s for arcs, beside the first benches |
 | pad_deviation | 2 sessions, one OUT to PAD point each, on the two model sets | 2.4 minutes |
 | pad_checks | 2 sessions, the high-impedance run and the second simulation of a rising edge | 1.6 minutes |
-| pad_path | 5 samples dealt over 2 sessions, 2 edge runs each through 2 pads | 14.0 minutes beside the transient bench, and 5.1 minutes alone on 2 cores at commit 9d18796 |
+| pad_path | 5 samples of each path dealt over 2 sessions a path, 2 edge runs a sample through 2 pads | 8.1 minutes alone on 2 cores at commit d25f04a, against 4.1 minutes for the pad to board path alone at commit 9db7b48; the pad to board path took 14.0 minutes beside the transient bench |
 | pad faults | 2 rebuilds of one file each, then pad_deviation and pad_readback | within the faults check's 250 s |
 
-The pad steps' times come from the CI run of commit a841a9c on a clean clone pinned to 2 cores, which took 52.1 minutes in all, with 2376 s in signoff's spec check and 250 s in its faults. signoff runs two benches at once and its checks on the pad beside them, so a time beside the transient bench is longer than the same bench alone.
+The pad steps' times come from the CI run of commit a841a9c on a clean clone pinned to 2 cores, which took 52.1 minutes in all, with 2376 s in signoff's spec check and 250 s in its faults. The board to core path adds the time of its two sessions, about 9.4 minutes of one core (see Pad paths), so by that count the same CI run would take about 57 minutes. signoff runs two benches at once and its checks on the pad beside them, so a time beside the transient bench is longer than the same bench alone.
 
 The sessions run as many at once as there are cores, and the flattest crossing's floor run waits for the parts, so on 2 cores the paper's bus takes about half its core time and one floor run more. On 8 cores signoff's spec check took 1008 s, the transient bench most of it (signoff run at commit f61ea4b). A clean clone of commit 48dbf36 ran .ci/run on 2 cores, pinned by taskset with an empty HOME, in 32.6 minutes, of which signoff's spec check took 1527 s and its faults 169 s.
