@@ -46,7 +46,7 @@ This table is the project's one record of design review findings. It holds every
      - On buf_8 with OE_N rising, the kit's three_state_disable arc is 2.30 ns, but in ngspice the far end holds 3.3 V and a far-end measure finds no crossing.
      - serious
      - Each timing type gets its own bench. An enable starts from the opposite rail through a weak pull, and a disable is measured at PAD to a stated excursion.
-     - Pending as ``release2:path:core_to_pad_enable``, built in Release 2 part 2 with the three-state and input arcs.
+     - The enable and disable benches of both pads in ``make pads`` (the Pad characterisation section of the Elspread reference manual states the pulls and the excursion), the tests ``PadArcPoint.EnableWhosePadNeverLeavesThePulledRailFails``, ``PadArcPoint.DisableFromTheDrivenLevelToTheExcursion`` and ``PadArcPoint.DisableWhoseExcursionComesAtTheWrongEdgeFails``, the second simulation of each arc in rows ``pad_second`` and ``pad_second_ovtv2``, and the read-back of each timing type in row ``pad_readback``. The enable and disable paths from a core cell stay pending as ``release2:path:core_to_pad_enable``.
    * - DR8
      - The 40 pad transients of a corner take about 56 minutes before any check, and the kit's SLOW table reaches 551 pF, where a run needs some 300 ns. Each planted fault repeats many pad runs in its copy.
      - serious

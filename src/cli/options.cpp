@@ -44,9 +44,12 @@ const char* usage =
     "       elspread pad-liberty --kit KITLIB --cell NAME --measures DIR -o OUT.lib [--pins-from CELL --area UM2]\n"
     "       elspread pad-median --kit KITLIB --ours LIBERTY --cell NAME --arc KIND --when WHEN [--csv FILE]\n"
     "       elspread pad-release --kit KITLIB --cell NAME --measures DIR --pending FILE -o OUT.lib [--pins-from CELL --area UM2]\n"
-    "       elspread pad-path LINE [--netlist FILE] --ports FILE --kit KITLIB --models LIB --section S --count N --seed S\n"
-    "                 --workers W --dir DIR [--template DECK]\n"
-    "       elspread pad-path-check DIR\n"
+    "       elspread pad-path LINE [--netlist FILE] --ports FILE --kit KITLIB --models LIB --section S --order R --edge SECONDS\n"
+    "                 --count N --seed S --workers W --dir DIR [--template DECK]\n"
+    "       elspread board-core LINE ROUTE [--netlist FILE] --ports FILE --kit KITLIB --models LIB --section S --core SPICE\n"
+    "                 --core-cell NAME --order R --edge SECONDS --rs OHM --cl FARAD\n"
+    "                 --count N --seed S --workers W --dir DIR [--template DECK]\n"
+    "       elspread pad-path-check DIR...\n"
     "   the segment basis: --basis segments --edge SECONDS in place of --order, with reduce, passivity,\n"
     "   playback, playback-check, montecarlo and transient\n";
 
