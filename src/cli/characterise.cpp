@@ -363,7 +363,7 @@ int run_pad_readback(int argc, char** argv)
             double load = positive_list("--load", named[input ? "--input-load" : "--load"]).at(0);
             std::size_t row = grid_index(arc.slews, slew, "slew");
             std::size_t column = grid_index(arc.loads, load, "load");
-            StaArc read = read_sta_dcalc(logs[pad] + "/sta_" + type.name + ".log", type);
+            StaArc read = read_sta_dcalc(logs[pad] + "/sta_" + type.name + ".log", type, slew);
             auto measured = [&](const Eigen::MatrixXd& table) { return table.size() ? table(row, column) : 0.0; };
             double arc_worst = print_compared(arc_figures(type, read.rise_delay, read.rise_slew, read.fall_delay, read.fall_slew,
                                                           arc.cell_rise(row, column), measured(arc.rise_transition),
@@ -489,6 +489,11 @@ std::string arc_key(const std::string& cell, const std::string& corner, const Pa
     return key;
 }
 
+bool pending_names(const std::string& pending, const std::string& key)
+{
+    return pending.rfind(key + " ", 0) == 0 || pending.find("\n" + key + " ") != std::string::npos;
+}
+
 int run_pad_release(int argc, char** argv)
 {
     Named named = named_arguments(argc, argv, 2, {"--kit", "--cell", "--measures", "--pending", "-o", "--pins-from", "--area"},
@@ -496,30 +501,31 @@ int run_pad_release(int argc, char** argv)
     Liberty kit = read_liberty_file(named["--kit"]);
     LibertyHeader header = read_header(kit);
     PadCell cell = measured_cell(named, kit);
-    // a pad the kit ships tables of is released arc by arc against them; one it ships none of keeps all
+    // a pad the kit ships tables of is judged arc by arc against them; one it ships none of is not
     bool judged = kit_has_cell(kit, named["--cell"]);
     std::string pending = read_text(named["--pending"]);
     for (PadArcKind kind : measured_arcs(named["--measures"])) {
         const PadArcType& type = pad_arc_type(kind);
         std::string label = std::string("arc_") + type.name;
-        if (!judged) {
-            cell.arcs[kind] = read_arc_measures(named["--measures"] + "/" + type.name + ".csv", type);
-            print(label, "written, the kit has no tables of the cell");
+        std::string key = arc_key(named["--cell"], header.name, type);
+        std::string median_text = "the kit has no tables of the cell";
+        bool misses = false;
+        if (judged) {
+            std::string median_file = named["--measures"] + "/median_" + type.name + ".txt";
+            double median = setting_number(read_named_settings(median_file), median_file, "median_rel_err");
+            misses = median > kit_median_bound;
+            median_text = "kit median " + format_number(median) + (misses ? " over " : " within ") + format_number(kit_median_bound);
+        }
+        // an arc stays out exactly when the pending list names it, and one that misses must be named
+        if (misses && !pending_names(pending, key))
+            throw InputError("the " + std::string(type.name) + " arc misses the " + median_text + ", and " + named["--pending"] +
+                             " has no row " + key);
+        if (pending_names(pending, key)) {
+            print(label, "left out, named by " + named["--pending"] + ", " + median_text);
             continue;
         }
-        std::string median_file = named["--measures"] + "/median_" + type.name + ".txt";
-        double median = setting_number(read_named_settings(median_file), median_file, "median_rel_err");
-        // an arc that misses stays out, and the pending list must name it with its figure
-        std::string key = arc_key(named["--cell"], header.name, type);
-        if (median <= kit_median_bound) {
-            cell.arcs[kind] = read_arc_measures(named["--measures"] + "/" + type.name + ".csv", type);
-            print(label, "written, kit median " + format_number(median));
-        } else {
-            if (pending.find("\n" + key + " ") == std::string::npos && pending.rfind(key + " ", 0) != 0)
-                throw InputError("the " + std::string(type.name) + " arc misses the kit median at " + format_number(median) +
-                                 ", and " + named["--pending"] + " has no row " + key);
-            print(label, "left out, kit median " + format_number(median) + " over " + format_number(kit_median_bound));
-        }
+        cell.arcs[kind] = read_arc_measures(named["--measures"] + "/" + type.name + ".csv", type);
+        print(label, "written, " + median_text);
     }
     std::string library_name = std::filesystem::path(named["-o"]).stem().string();
     write_file(named["-o"], write_pad_liberty(header, library_name, cell));

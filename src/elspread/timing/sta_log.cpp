@@ -24,9 +24,10 @@ std::pair<std::string, std::string> section_labels(const PadArcType& type)
 
 }
 
-StaArc parse_sta_dcalc(const std::string& text, const std::string& name, const PadArcType& type)
+StaArc parse_sta_dcalc(const std::string& text, const std::string& name, const PadArcType& type, double input_slew)
 {
     static const std::regex section(R"(^\S+ ([\^v]) -> \S+ (\S+)$)");
+    static const std::regex transition(R"(^-+ input_net_transition = (\S+)$)");
     static const std::regex value(R"(^(Delay|Slew) = (\S+)$)");
     static const std::regex complaint(R"((warning|error))", std::regex::icase);
 
@@ -39,10 +40,13 @@ StaArc parse_sta_dcalc(const std::string& text, const std::string& name, const P
         }
     auto [rise_label, fall_label] = section_labels(type);
 
+    // A bidirectional pin is two vertices in OpenSTA, the port's and the cell driver's, so an arc from
+    // PAD is reported once for each; the section at the input slew asked for is the one read.
     StaArc arc;
     double* slots[2][2] = {{&arc.rise_delay, &arc.rise_slew}, {&arc.fall_delay, &arc.fall_slew}};
     int edge = -1;
     bool passing_over = false;
+    bool transition_read = false;
     bool seen[2] = {false, false};
     std::istringstream stream(text);
     std::string raw;
@@ -55,16 +59,31 @@ StaArc parse_sta_dcalc(const std::string& text, const std::string& name, const P
         if (std::regex_match(raw, match, section)) {
             std::string label = std::string(match[1]) + " " + std::string(match[2]);
             passing_over = others.count(label) > 0;
+            transition_read = false;
+            edge = -1;
             if (passing_over) continue;
             if (label != rise_label && label != fall_label)
                 throw InputError(where + "the section is no " + type.timing_type + " " + type.timing_sense + " edge: " + raw);
             edge = label == rise_label ? 0 : 1;
-            if (seen[edge]) throw InputError(where + "the section is repeated: " + raw);
+            continue;
+        }
+        if (passing_over) continue;
+        if (std::regex_match(raw, match, transition)) {
+            if (edge < 0) throw InputError(where + "an input transition comes before any arc: " + raw);
+            if (transition_read) continue;
+            transition_read = true;
+            double read = std::strtod(std::string(match[1]).c_str(), nullptr) * 1e-9;
+            if (std::abs(read - input_slew) > 1e-6 * input_slew) {
+                passing_over = true;
+                continue;
+            }
+            if (seen[edge]) throw InputError(where + "the section at this input slew is repeated");
             seen[edge] = true;
             continue;
         }
-        if (passing_over || !std::regex_match(raw, match, value)) continue;
+        if (!std::regex_match(raw, match, value)) continue;
         if (edge < 0) throw InputError(where + "a value comes before any arc: " + raw);
+        if (!transition_read) throw InputError(where + "a value comes before the section's input transition: " + raw);
         bool is_slew = match[1] == "Slew";
         double* slot = slots[edge][is_slew ? 1 : 0];
         if (*slot != 0.0) throw InputError(where + "a second " + std::string(match[1]) + " in one section");
@@ -78,7 +97,9 @@ StaArc parse_sta_dcalc(const std::string& text, const std::string& name, const P
         *slot = read * 1e-9;
     }
     for (int k = 0; k < 2; ++k) {
-        if (!seen[k]) throw InputError(name + ":0: no section of the " + std::string(k ? "falling" : "rising") + " arc");
+        if (!seen[k])
+            throw InputError(name + ":0: no section of the " + std::string(k ? "falling" : "rising") + " arc at an input slew of " +
+                             std::to_string(input_slew * 1e9) + " ns");
         for (int m = 0; m < 2; ++m)
             if (*slots[k][m] == 0.0 && (m == 0 || type.transitions))
                 throw InputError(name + ":0: no " + std::string(m ? "slew" : "delay") + " of the " +
@@ -87,9 +108,9 @@ StaArc parse_sta_dcalc(const std::string& text, const std::string& name, const P
     return arc;
 }
 
-StaArc read_sta_dcalc(const std::string& path, const PadArcType& type)
+StaArc read_sta_dcalc(const std::string& path, const PadArcType& type, double input_slew)
 {
-    return parse_sta_dcalc(read_file_text(path, "OpenSTA log"), path, type);
+    return parse_sta_dcalc(read_file_text(path, "OpenSTA log"), path, type, input_slew);
 }
 
 }

@@ -237,39 +237,65 @@ The three resistors are XRI26 and XRI39 (met1) and XRI49 (met2) of sky130_fd_io_
 
 ## Pad characterisation
 
-The gpiov2 pad is characterised from its prepared netlist on the combined models, the netlist and models that signoff simulates, at the kit's typical corner, sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30. The mode is the one the paths use, the strong push-pull mode (DM = 110) with SLOW low. decks/sky130_fd_io__top_gpiov2.ports gives each port its role: a supply, a tie to the level of a named supply, a pin the bench drives or loads, or an open port. The `bias` map of signoff/elspread.toml gives signoff the same ties, so both simulate one circuit.
+Both pads, sky130_fd_io__top_gpiov2 and sky130_fd_io__top_gpio_ovtv2, are characterised from their prepared netlists on the combined models, the netlist and models that signoff simulates, at the corner of the kit's typical gpiov2 Liberty, sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30. The kit ships no Liberty for ovtv2, so ovtv2 takes gpiov2's header, supplies and pins. The mode is the one the paths use, the strong push-pull mode (DM = 110) with SLOW low, and for ovtv2 the slew control at 00, the CMOS input buffer and no hysteresis trim. decks/CELL.ports gives each port its role: a supply, a tie to the level of a named supply, a pin the bench drives or loads, or an open port. OUT, OE_N, PAD and IN are pins. The `bias` maps of signoff/elspread.toml give signoff the same ties, so both simulate one circuit.
 
-The corner comes from the kit Liberty's header, never typed in. `elspread corners` reads the header of every library it is given (units, thresholds, nominal values, voltage_map, operating conditions) and prints the corner. It reads all 21 gpiov2 libraries and all 18 sky130_fd_sc_hd libraries of the kit. The benches take the temperature, each supply's voltage and the thresholds from the header of the corner's gpiov2 Liberty. A threshold that differs between rise and fall is refused.
+The corner comes from the kit Liberty's header, never typed in (see Pad corners). The benches take the temperature, each supply's voltage and the thresholds from it, and refuse a threshold that differs between rise and fall and a header whose supplies the port list lacks.
 
-| deck | runs | measures |
+Each arc has its own bench, as Liberty's timing types define them. Every run is one edge, a straight ramp whose 20% to 80% time is the point's slew, and every delay is measured from 50% of the driving pin's swing to 50% of the driven pin's.
+
+| arc | timing type | run | measured at |
+|---|---|---|---|
+| OUT to PAD | combinational, positive unate | OE_N low, OUT ramps, PAD loaded by one capacitor | PAD: delay, 20% to 80% transition |
+| OE_N to PAD, enable | three_state_enable, negative unate | OUT holds the level PAD is driven to, a 10 kohm pull holds PAD at the other rail, OE_N falls | PAD: delay, 20% to 80% transition |
+| OE_N to PAD, disable | three_state_disable, positive unate | OUT holds PAD at one rail, a 1 kohm pull goes to the other, OE_N rises | PAD: delay to an excursion of a tenth of the swing from the level PAD stood at before the edge |
+| PAD to IN | combinational, positive unate | OE_N high, PAD driven through 1 ohm, IN loaded by one capacitor | IN: delay, 20% to 80% transition |
+
+The enable's pull stays on through the run, where it moves PAD's final level by about 0.3% of the swing. The disable's pull sets its delay as much as the pad does, and Liberty's rise of a disable is the edge from a low PAD, which the pull then takes up. A released output has no edge of its own, so the disable's transitions are written as Liberty's scalar zero, as the kit writes them.
+
+| deck | runs |
+|---|---|
+| decks/pad_arcs.sp | every run of every arc: each sets OUT, OE_N, the source behind PAD's pull or drive, the resistance between them and the loads of PAD and IN with `alter`, and stops once the watched pin is past its target |
+| decks/pad_pins.sp | OUT, then PAD (held by a source), swing with the driver off, then OE_N turns the driver on and off: each pin's rise and fall capacitance, charge over swing |
+
+`scripts/characterise CELL CORNER FOLDER` prepares the netlist, writes one arcs deck for each worker with the points of every arc dealt in turn, runs each deck in its own folder as one ngspice session with one thread, and reads the logs. Each session loads the models once. A run changes the sources and loads with `alter`, since `alterparam` needs a reset that re-loads the pad. A probe deck that is not committed, one session timing two resets and then an `alter` with a new operating point, took about 18 s a reset against 0.5 s. Runs have a 50 ps maximum step and a 200 ns limit. An output, enable or input run stops once its pin is within 5% of the rail it is driven to, and fails its point if it never got there. A disable run stops once PAD has moved three tenths of the swing, and fails its point if PAD did not stand within a tenth of the swing of its driven rail before the edge or never reached the excursion. A delay that is not positive fails, so an excursion or crossing reached before the edge that causes it is refused. ngspice may report a run that its stop condition halted as "Too many iterations without convergence". The log reader passes that line over only right after the line saying the condition was met. Each run folder holds the kit's spinit, beside the models, as .spiceinit, as the kit asks and as signoff's runs read it.
+
+| grid | input slews | loads |
 |---|---|---|
-| decks/pad_out.sp | for each grid point, a rise and then a fall of OUT, a straight ramp whose 20% to 80% time is the point's slew, into one capacitor on PAD | OUT to PAD delay at 50% of each pin's swing, PAD's 20% to 80% transition, and the level PAD reached |
-| decks/pad_pins.sp | OUT, then PAD (held by a source), swing with the driver off, then OE_N turns the driver on and off | each pin's rise and fall capacitance, charge over swing |
+| OUT to PAD, enable and disable | 0.01 ns and 1.5 ns, the ends of the kit's index | 0.01, 2, 6 and 14 pF external on PAD |
+| PAD to IN | 0.01 ns and 1.5 ns | 0.01 and 0.1 pF on IN |
 
-`scripts/characterise` prepares the netlist, writes one OUT to PAD deck for each worker with the grid points dealt in turn, runs each deck in its own folder as one ngspice session with one thread, and reads the logs. Each session loads the models once. A run sets the load and the ramp with `alter`, since `alterparam` needs a reset that re-loads the pad. A probe deck that is not committed, one session timing two resets and then an `alter` with a new operating point, took about 18 s a reset against 0.5 s. Each run stops once PAD is within 5% of its final rail, with a 50 ps maximum step and a 200 ns limit, so the stop time follows the delay and transition. A run whose PAD did not come within 5% of its rail fails its point. ngspice may report a run that its stop condition halted as "Too many iterations without convergence". The log reader passes that line over only right after the line saying the condition was met. Each run folder holds the kit's spinit, beside the models, as .spiceinit, as the kit asks and as signoff's runs read it.
+The loads on PAD run from 0.01 pF, the kit's smallest external load, to 14 pF, the largest that board_pad presents (its 7.8 pF at the upper spread bound with the 5 pF far-end load). The loads on IN run from the kit's smallest to 0.1 pF, above the board to core path's route and buf_2. The kit's slew index of the input arc reaches 1500 ns, an edge no board presents, and the input grid stops at 1.5 ns as the others do. This is the CI sample. The release target adds 0.5 ns, the middle of the kit's index (see Pad corners).
 
-The grid is three input slews by four external loads. The slews 0.01, 0.5 and 1.5 ns are the ends and the middle of the kit's index. The loads run from 0.01 pF, the kit's smallest external load, to 14 pF, the largest that board_pad presents (its 7.8 pF at the upper spread bound with the 5 pF far-end load), with 2 and 6 pF between.
+OpenSTA adds a bidirectional driver pin's own capacitance of each edge to the load it looks the tables up at. The test sta_bidirectional_load shows it on tests/cases/sta_load: with 5 pF on the port and PAD's rise and fall capacitances at 1.0 and 1.2 pF, OpenSTA's delay tables are looked up at 6.0 pF rising and 6.2 pF falling. So the written rise tables of an arc to PAD are indexed by the external load plus PAD's rise capacitance as written, and the fall tables by the external load plus its fall capacitance, and OpenSTA's delay at an external load is then ngspice's at that load. IN has no capacitance, and its tables are indexed by the load alone. The kit's tables are compared at equal external load under the same rule, at the external load plus the kit's PAD capacitance of 1.117215 pF.
 
-OpenSTA adds a bidirectional driver pin's own capacitance of each edge to the load it looks the tables up at. The test sta_bidirectional_load shows it on tests/cases/sta_load: with 5 pF on the port and PAD's rise and fall capacitances at 1.0 and 1.2 pF, OpenSTA's delay tables are looked up at 6.0 pF rising and 6.2 pF falling. So the written rise tables are indexed by the external load plus PAD's rise capacitance as written, and the fall tables by the external load plus its fall capacitance, and OpenSTA's delay at an external load is then ngspice's at that load. The kit's tables are compared at equal external load under the same rule, at the external load plus the kit's PAD capacitance of 1.117215 pF. The kit's own index starts at 1.12721 pF, the kit's PAD capacitance with 0.01 pF outside.
+The written Liberty takes the kit header's units, thresholds, nominal values, voltage_map and operating conditions. gpiov2 takes the kit cell's area, pg_pins and related pins, and ovtv2 takes gpiov2's pg_pins and related pins with its own area from the kit's LEF, 140 by 200 um. It holds OUT and OE_N as inputs, PAD as an inout pin with function OUT and three_state OE_N, each with its measured capacitances, and IN as an output with function PAD. Each arc has a template of its own. The Liberty carries no default_fanout_load, on which OpenSTA warns.
 
-The written Liberty takes the kit header's units, thresholds, nominal values, voltage_map and operating conditions, and the kit cell's area and pg_pins. It holds OUT and OE_N as inputs and PAD as an inout pin with function OUT and three_state OE_N, each with its measured capacitances, and the OUT to PAD arc. It carries no default_fanout_load, on which OpenSTA warns.
+`make pads` characterises both pads into build/pads/tt/CELL, with every measured arc in characterised.lib, and prints the kit median of each of gpiov2's arcs, kept in median_ARC.txt with every compared entry in kit_ARC.csv. `elspread pad-median` reads the kit's group of the same arc, timing type and mode, interpolates it at our points and takes the median of the relative errors over every delay and transition (the delays alone for a disable, whose kit transitions are scalar zeros). `make pads` then releases build/lib/tt/elspread_gpiov2_tt_tt_025C_1v80_3v30.lib and elspread_ovtv2_tt_tt_025C_1v80_3v30.lib for signoff. `elspread pad-release` leaves an arc out exactly when signoff/pending names it, under release2:arc:CELL/CORNER/RELATED/PIN with the timing type after a three-state arc. It fails when an arc of gpiov2 misses the kit median of 25%, the bound the architecture sets for plain netlists, and the list does not name it.
 
-`make pads` characterises the typical corner into build/pads/tt, with the Liberty of every measured arc in build/pads/tt/characterised.lib, prints the kit median of each arc and keeps it in build/pads/tt/median.txt, and then releases build/lib/tt/elspread_gpiov2_tt_tt_025C_1v80_3v30.lib for signoff. `elspread pad-release` writes an arc into the released Liberty only when its kit median is at most 25%, the bound the architecture sets for plain netlists. An arc over it is left out, and the command fails unless signoff/pending has a row release2:arc:CELL/CORNER/OUT/PAD for it.
+Every arc of gpiov2 misses the kit median, and signoff cannot hold any arc of either pad (below), so both released Liberties hold the pins and their capacitances only. The figures are in reports/pads.md and each arc stands on signoff/pending by name. The architecture's way out for gpiov2, the pad's layout extracted with capacitances, is not open: `signoff extract` refuses the kit's gpiov2 layout against its schematic. Paths through the arcs are therefore timed in ngspice only.
 
-The OUT to PAD arc of the plain netlist misses the kit median, so the released Liberty holds the pins and their capacitances only. Its figures are in reports/pads.md. The architecture's way out, the pad's layout extracted with capacitances, is not open: `signoff extract` refuses the kit's gpiov2 layout against its schematic (signoff/pending gives the message). Paths through the arc are therefore timed in ngspice only.
+signoff's arcs check cannot hold a pad arc, for four reasons that signoff runs showed.
+
+| arc | what signoff does |
+|---|---|
+| OUT to PAD | simulates the table with index_2 as the external capacitor, where OpenSTA takes it as the external load plus PAD's own capacitance, so it fails a table written for OpenSTA at small loads |
+| enable | finds no input sequence that shows it once IN is a pin of the Liberty, and would fail it on the load as above |
+| disable | does not simulate the three_state_disable type |
+| PAD to IN | drives only OUT and OE_N, and cannot drive the bidirectional PAD as an input |
+
+A Liberty that holds arcs signoff can simulate none of fails its arcs check, and signoff takes no pending row for a missed delay of kind models, so the arcs are left out and stand on the list under 'tool:' reasons, and the project's read-back and second simulation of every arc stand in.
 
 | pad check | does |
 |---|---|
-| signoff's liberty | OpenSTA and Yosys read the released Liberty, whose conditions, pins and senses agree with the netlist |
+| signoff's liberty | OpenSTA and Yosys read both released Liberties, whose conditions, pins and senses agree with the netlists |
 | signoff's arcs | each input pin's capacitance against ngspice, within a factor of 1.35 |
-| signoff's logic | judges PAD with a pull sized for a small cell, and fails a correct three-state PAD; it stands on signoff/pending as a 'tool:' row, and pad_high_impedance stands in |
-| pad_high_impedance, pad_capacitance_second (benches/pad_checks) | with OE_N high, PAD follows a 10 kohm pull to each rail while OUT asks for the other, and PAD's capacitance is measured a second time from the pull's time constant |
-| pad_deviation | the prepared netlist on the combined models against the kit's unmodified netlist on the libs.tech/ngspice models, at 0.1 ns and 5 pF |
-| pad_deviation_ovtv2 | the same for ovtv2, with the kit's netlist given the two metal resistor subcircuits it lacks (see Benches and rows) |
-| pad_readback | the characterisation's measures written by the Liberty writer and read by OpenSTA (`report_dcalc` at 0.5 ns and 2 pF), against the measured values |
-| pad_second (benches/pad_checks) | the grid point 0.5 ns and 6 pF simulated again in a deck of its own, a rising edge at a fixed 10 ps step with no stop condition |
+| signoff's logic | judges PAD with a pull sized for a small cell, and fails a correct three-state PAD; it stands on signoff/pending as a 'tool:' row for each pad, and pad_high_impedance and pad_high_impedance_ovtv2 stand in |
+| pad_high_impedance, pad_capacitance_second (benches/pad_checks, and the same rows of ovtv2) | with OE_N high, PAD follows a 10 kohm pull to each rail while OUT asks for the other, and PAD's capacitance is measured a second time from the pull's time constant |
+| pad_deviation, pad_deviation_ovtv2 | the prepared netlist on the combined models against the kit's netlist on the libs.tech/ngspice models, at 0.1 ns and 5 pF |
+| pad_readback | the characterisation of every arc of both pads written by the Liberty writer and read by OpenSTA (`report_dcalc` at 1.5 ns and 2 pF, the input arc at 1.5 ns and 0.1 pF), against the measured values |
+| pad_second, pad_second_ovtv2 (benches/pad_checks) | the rising table's edge of every arc at the grid point 1.5 ns and 6 pF (0.1 pF on IN) simulated again in a deck of its own, at a fixed 10 ps step with no stop condition and with its own measures |
 
-signoff's reference check compares only the kit's hd and hdll tables and reports the pad's corner as not applicable. A 'tool:' row under the project's key release2:pad_tables_unserved records it.
+OpenSTA reports an arc from PAD once for the port's vertex and once for the cell driver's, and the read-back takes the section at the input slew it set. signoff's reference check compares only the kit's hd and hdll tables and reports the pads' corner as not applicable. A 'tool:' row under the project's key release2:pad_tables_unserved records it.
 
 ## Pad corners
 
