@@ -155,5 +155,7 @@ TEST(PadArcRuns, EachArcDrivesItsOwnPinAndWatchesItsOwnTarget)
     std::string input = pad_arc_runs(PadArcKind::input, points, ports, corner, timing);
     EXPECT_NE(input.find("alter cin = 2e-12"), std::string::npos) << input;
     EXPECT_NE(input.find("stop when v(in) > 1.71"), std::string::npos) << input;
+    EXPECT_NE(input.find("tran 9.9999999999999994e-12 "), std::string::npos) << input;
+    EXPECT_NE(enable.find("tran 5.0000000000000002e-11 "), std::string::npos) << enable;
     EXPECT_NE(input.find("trig v(pad) val=1.6499999999999999 rise=1 targ v(in) val=0.90000000000000002 rise=1"), std::string::npos);
 }

@@ -128,7 +128,8 @@ std::string pad_arc_runs(PadArcKind kind, const std::vector<std::pair<int, PadPo
             if (kind == PadArcKind::disable) stop = edge.target_rising ? 0.3 : 0.7;
             text << "stop when " << edge.target << (edge.target_rising ? " > " : " < ")
                  << exact_number(stop * edge.target_high) << "\n";
-            text << "tran " << exact_number(timing.step) << " " << exact_number(timing.limit) << "\n";
+            double step = kind == PadArcKind::input ? timing.input_step : timing.step;
+            text << "tran " << exact_number(step) << " " << exact_number(timing.limit) << "\n";
 
             const char* trigger_edge = edge.trigger_rising ? "rise" : "fall";
             const char* target_edge = edge.target_rising ? "rise" : "fall";

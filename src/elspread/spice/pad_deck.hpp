@@ -55,11 +55,13 @@ struct PadPoint {
     double load = 0.0;
 };
 
-// The bench's timing, in seconds: the settled start before each edge, the maximum step, and the limit
-// of a run that never reaches its stop condition.
+// The bench's timing, in seconds: the settled start before each edge, the maximum step, the maximum
+// step of an input run, whose IN edges last about 0.1 ns, and the limit of a run that never reaches its
+// stop condition.
 struct PadTiming {
     double start = 0.5e-9;
     double step = 50e-12;
+    double input_step = 10e-12;
     double limit = 200e-9;
 };
 
