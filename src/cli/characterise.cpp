@@ -180,8 +180,15 @@ int run_pad_decks(int argc, char** argv)
     if (with_input != (named.count("--input-slews") && named.count("--input-loads")))
         throw InputError("--input-slews and --input-loads go with the input arc, and only with it");
 
-    // every arc's points, dealt to the workers in turn
-    std::vector<std::map<PadArcKind, std::vector<std::pair<int, PadPoint>>>> shares(workers);
+    // Every arc's points, each dealt to the worker with the least work so far, the costliest first. A run's
+    // time grows with the load on PAD, so a point's cost is taken as one run plus one for every 2 pF.
+    struct Job {
+        PadArcKind kind;
+        int index;
+        PadPoint point;
+        double cost;
+    };
+    std::vector<Job> jobs;
     std::ostringstream settings;
     settings << "cell = " << cell << "\n";
     settings << "corner = " << corner.name << "\n";
@@ -192,23 +199,31 @@ int run_pad_decks(int argc, char** argv)
     settings << "workers = " << workers << "\n";
     settings << "pins = " << with_pins << "\n";
     settings << "arcs = " << arc_names(kinds) << "\n";
-    int dealt = 0;
     for (PadArcKind kind : kinds) {
         bool input = kind == PadArcKind::input;
         std::vector<double> slews = positive_list(input ? "--input-slews" : "--slews", named[input ? "--input-slews" : "--slews"]);
         std::vector<double> loads = positive_list(input ? "--input-loads" : "--loads", named[input ? "--input-loads" : "--loads"]);
-        std::string name = pad_arc_type(kind).name;
         int index = 0;
         for (double slew : slews)
             for (double load : loads) {
-                int worker = dealt++ % workers;
-                shares[worker][kind].push_back({index, {slew, load}});
-                settings << name << "_point" << index << " = " << exact_number(slew) << " " << exact_number(load) << " "
-                         << worker << "\n";
-                ++index;
+                double cost = 1.0 + (input ? 0.0 : load / 2e-12);
+                jobs.push_back({kind, index++, {slew, load}, cost});
             }
-        settings << name << "_points = " << index << "\n";
     }
+    std::vector<double> costs;
+    for (const Job& job : jobs) costs.push_back(job.cost);
+    std::vector<int> worker_of = deal_by_cost(costs, workers);
+    std::vector<std::map<PadArcKind, std::vector<std::pair<int, PadPoint>>>> shares(workers);
+    std::map<PadArcKind, int> counts;
+    for (std::size_t k = 0; k < jobs.size(); ++k) {
+        const Job& job = jobs[k];
+        shares[worker_of[k]][job.kind].push_back({job.index, job.point});
+        settings << pad_arc_type(job.kind).name << "_point" << job.index << " = " << exact_number(job.point.slew) << " "
+                 << exact_number(job.point.load) << " " << worker_of[k] << "\n";
+        ++counts[job.kind];
+    }
+    for (PadArcKind kind : kinds) settings << pad_arc_type(kind).name << "_points = " << counts[kind] << "\n";
+    int dealt = static_cast<int>(jobs.size());
 
     std::string spinit = model_spinit(named["--models"]);
     std::filesystem::create_directories(folder);

@@ -33,7 +33,7 @@ const char* usage =
     "       elspread montecarlo LINE --order R[,R...] --count N --seed S --freq F --dir DIR [--rs OHM]\n"
     "       elspread montecarlo-check LINE --count N --seed S --freq F --dir DIR [--rs OHM]\n"
     "       elspread transient LINE [--basis spmor,segments] [--order R] --count N --seed S --rs OHM --cl FARAD --edge SECONDS\n"
-    "                 --dir DIR [--parts P] [--alone N] [--s0 S[,S...]]\n"
+    "                 --dir DIR [--parts P] [--alone N] [--s0 S[,S...]] [--floor yes|no]\n"
     "       elspread transient-flattest DIR...\n"
     "       elspread transient-check DIR... [--ungated LINE.BASIS[,...] --pending FILE]\n"
     "       elspread pad-netlist --kit SPICE --cell NAME -o OUT.spice\n"
@@ -137,6 +137,10 @@ Options parse_arguments(int argc, char** argv)
             if (options.load_farad < 0.0) throw InputError("--cl must not be negative");
         } else if (word == "--bounds") {
             options.bounds = true;
+        } else if (word == "--floor") {
+            std::string choice = value();
+            if (choice != "yes" && choice != "no") throw InputError("--floor takes yes or no, not '" + choice + "'");
+            options.floor = choice == "yes";
         } else if (word.size() > 1 && word[0] == '-') {
             throw InputError("unknown option '" + word + "'\n" + usage);
         } else {

@@ -31,6 +31,7 @@ struct Options {
     std::string kit;
     std::string cell;
     bool bounds = false;
+    bool floor = true;
 };
 
 extern const char* usage;

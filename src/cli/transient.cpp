@@ -44,6 +44,7 @@ struct TransientSettings {
     int samples = 0;
     int parts = 0;
     std::vector<std::string> nets;
+    bool floor = true;
 };
 
 int whole_number(const std::string& path, const std::string& name, const std::string& text)
@@ -75,6 +76,12 @@ TransientSettings read_settings(const std::string& path)
     settings.parts = whole_number(path, "parts", fields["parts"]);
     std::istringstream nets(fields["nets"]);
     for (std::string net; nets >> net;) settings.nets.push_back(net);
+    // settings written before floor runs could be left out hold no floor line, and every line had them
+    if (fields.count("floor")) {
+        if (fields["floor"] != "yes" && fields["floor"] != "no")
+            throw InputError(path + ": floor is yes or no, not '" + fields["floor"] + "'");
+        settings.floor = fields["floor"] == "yes";
+    }
     if (settings.nets.size() < 2 || settings.nets.front() != "full")
         throw InputError(path + ": nets must name the full net first and at least one reduced net");
     return settings;
@@ -164,7 +171,7 @@ int run_transient(const Options& options)
     }
 
     // a floor deck for every sample; transient-flattest names the one to run beside the first
-    for (int k = 0; k < count; ++k) {
+    for (int k = 0; k < count && options.floor; ++k) {
         std::string tag = "floor_s" + std::to_string(k + 1);
         std::string folder = options.output + "/" + tag;
         make_folder(folder);
@@ -191,6 +198,7 @@ int run_transient(const Options& options)
     settings << "nets =";
     for (const TransientNet& net : nets) settings << " " << net.name;
     settings << "\n";
+    settings << "floor = " << (options.floor ? "yes" : "no") << "\n";
     write_file(options.output + "/settings.txt", settings.str());
     print("source_ohm", values.source_ohm);
     print("load_farad", values.load_farad);
@@ -235,9 +243,18 @@ int run_transient_check(const Options& options)
                                                 std::to_string(report.flattest.percent) + "%");
         print(prefix + "flattest_share", report.flattest.share);
 
-        // floor runs on the first sample and on the flattest crossing's
+        // Floor runs on the first sample and on the flattest crossing's. A line run without them must have
+        // every model out of the gate, since a floor judges only the gated comparison.
         std::vector<int> floor_samples = {1};
         if (sample_index(report.flattest.run) != 1) floor_samples.push_back(sample_index(report.flattest.run));
+        if (!settings.floor) {
+            for (size_t n = 1; n < settings.nets.size(); ++n)
+                if (std::find(ungated.begin(), ungated.end(), line.name + "." + settings.nets[n]) == ungated.end())
+                    throw InputError(dir + ": the line was run without floor runs, but its model " + line.name + "." +
+                                     settings.nets[n] + " is gated");
+            floor_samples.clear();
+            print(prefix + "floor_runs", "none, every model of the line is out of the gate");
+        }
         std::vector<std::pair<int, RunResult>> fine_runs;
         for (int k : floor_samples) {
             std::string tag = "floor_s" + std::to_string(k);

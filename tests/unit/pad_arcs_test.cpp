@@ -159,3 +159,12 @@ TEST(PadArcRuns, EachArcDrivesItsOwnPinAndWatchesItsOwnTarget)
     EXPECT_NE(enable.find("tran 5.0000000000000002e-11 "), std::string::npos) << enable;
     EXPECT_NE(input.find("trig v(pad) val=1.6499999999999999 rise=1 targ v(in) val=0.90000000000000002 rise=1"), std::string::npos);
 }
+
+TEST(PadDeal, CostliestFirstToTheLeastLoadedWorkerInEitherOrder)
+{
+    EXPECT_EQ(deal_by_cost({1.0, 8.0, 3.0, 4.0}, 2), (std::vector<int>{1, 0, 1, 1}));
+    EXPECT_EQ(deal_by_cost({4.0, 3.0, 8.0, 1.0}, 2), (std::vector<int>{1, 1, 0, 1}));
+    // equal costs go to the lower worker first
+    EXPECT_EQ(deal_by_cost({2.0, 2.0, 2.0}, 2), (std::vector<int>{0, 1, 0}));
+    EXPECT_THROW(deal_by_cost({1.0}, 0), std::invalid_argument);
+}

@@ -2,6 +2,7 @@
 
 #include "elspread/spice/writer.hpp"
 
+#include <algorithm>
 #include <regex>
 #include <sstream>
 #include <stdexcept>
@@ -90,6 +91,22 @@ PadLevels pad_levels(const PadPorts& ports, const PadCorner& corner)
     levels.pad_high = pin_high(ports, corner, "PAD");
     levels.in_high = pin_high(ports, corner, "IN");
     return levels;
+}
+
+std::vector<int> deal_by_cost(const std::vector<double>& costs, int workers)
+{
+    if (workers < 1) throw std::invalid_argument("jobs are dealt to one worker at least");
+    std::vector<std::size_t> order(costs.size());
+    for (std::size_t k = 0; k < order.size(); ++k) order[k] = k;
+    std::stable_sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return costs[a] > costs[b]; });
+    std::vector<double> work(workers, 0.0);
+    std::vector<int> worker_of(costs.size(), 0);
+    for (std::size_t k : order) {
+        int least = static_cast<int>(std::min_element(work.begin(), work.end()) - work.begin());
+        worker_of[k] = least;
+        work[least] += costs[k];
+    }
+    return worker_of;
 }
 
 std::string pad_arc_tag(PadArcKind kind, int index)

@@ -28,6 +28,10 @@ struct PadLevels {
 };
 PadLevels pad_levels(const PadPorts& ports, const PadCorner& corner);
 
+// The worker of each job: the costliest first, each to the worker with the least cost so far, the lower
+// worker on a tie.
+std::vector<int> deal_by_cost(const std::vector<double>& costs, int workers);
+
 // The prefix of a point's measures: p for the output arc, e enable, d disable, i input.
 std::string pad_arc_tag(PadArcKind kind, int index);
 
