@@ -215,7 +215,7 @@ The samples are dealt round `--parts` decks, each in a folder of its own (part1,
 | `delay_err_ratio_max`, `slew_err_ratio_max`, `delay_sigma_diff_ps`, `noise_floor_ps`, `slew_floor_share_max` | the worst of each over the models in the gate |
 | `samples` | the samples of the lines with a model in the gate |
 
-A floor is taken only where the quarter step at least doubles the accepted time points, and the check fails otherwise, because a cut that leaves the step to the error control proves nothing. It is taken on the first sample and on the sample of the flattest crossing, where model and integration errors both grow. A model named by `--ungated` is printed with its figures and kept out of the gate's figures, and it must stand on the pending list under release1:transient:LINE.BASIS.
+A floor is taken only where the quarter step at least doubles the accepted time points, and the check fails otherwise, because a cut that leaves the step to the error control proves nothing. It is taken on the first sample and on the sample of the flattest crossing, where model and integration errors both grow. A model named by `--ungated` is printed with its figures and kept out of the gate's figures, and it must stand on the pending list under release1:transient:LINE.BASIS. A floor judges only a gated comparison, so a line whose every model is ungated may be written with `--floor no`, which writes no floor decks and prints LINE.floor_runs as none. The check fails when such a line has a gated model. benches/transient runs the paper's bus so, and its floors in reports/transient.md come from the signoff run at commit f61ea4b.
 
 `make transient-tune` runs the measured error test, 20 samples of the paper's bus at seed 3201, which no gate uses, through the same decks and check. `make transient-time` times each net of the paper's bus alone over three of those samples on one core.
 
@@ -391,6 +391,9 @@ These figures come from a run of benches/pad_path at commit d25f04a on cores 2 a
 | pad_high_impedance | pad_checks.rail_miss_max | at most 0.1 |
 | pad_capacitance_second | pad_checks.pad_capacitance_rel_diff | at most 0.2 |
 | pad_second | pad_checks.rel_diff_max | at most 0.01 |
+| pad_high_impedance_ovtv2 | pad_checks_ovtv2.rail_miss_max | at most 0.1 |
+| pad_capacitance_second_ovtv2 | pad_checks_ovtv2.pad_capacitance_rel_diff | at most 0.2 |
+| pad_second_ovtv2 | pad_checks_ovtv2.rel_diff_max | at most 0.01 |
 
 benches/moments and benches/passivity run every case of tests/cases at orders 4 and 8, then the paper's bus at orders 10 and 20. benches/passivity then runs the segment basis of the paper's bus and of board_rlc. benches/playback plays back rc_route, rlc_far_spread and board_rlc at order 8, the paper's bus at order 10, and the segment models of the paper's bus and board_rlc. benches/paper_bus runs `band` on the paper's bus at orders 10 and 20 with an ideal source (Rs = 0), as the paper drives it. benches/monte_carlo draws 200 samples on paper_wire at order 20, the paper's bus at orders 10 and 20, and rlc_far_spread at order 8, with the seeds 1101, 1102 and 1103 that no other bench uses, runs ngspice's AC of the written full ladder at the first sample of each line, runs the segment models of the paper's bus and rlc_far_spread on the same samples, and draws the histograms. benches/segments writes the segment model of each transient line and of rlc_far_spread. Each call prints its own worst, and signoff judges every value printed under a row's name.
 
