@@ -61,7 +61,7 @@ pads-corners: build
 	            $$(cat $$folder/release_options) --pending signoff/pending -o $$folder/elspread_$${cell##*_}_$$corner.lib; \
 	    done; \
 	done
-	python3 scripts/pad-histograms.py $(CORNERS_FOLDER)/histograms --kit $(CORNERS_FOLDER)/*/*/kit_*.csv \
+	/usr/bin/python3 scripts/pad-histograms.py $(CORNERS_FOLDER)/histograms --kit $(CORNERS_FOLDER)/*/*/kit_*.csv \
 	    $(if $(REPORT),--signoff $(REPORT))
 
 signoff: pads

@@ -1,7 +1,7 @@
 Review table
 ============
 
-This table is the project's one record of design review findings. It holds every finding of the Design review of the architecture in both of its turns, the three cases of the project's own second review of the plan, and the findings of this part's review. Each row gives the failing case, its severity, the fix or the reason for none, and the tests, bench rows or runs that cover it, or the pending row that holds it until a later release part builds it.
+This table is the project's one record of design review findings. It holds every finding of the Design review of the architecture in both of its turns, the three cases of the project's own second review of the plan, and the findings met while building and reviewing the parts, R1 onward. Each row gives the failing case, its severity, the fix or the reason for none, and the tests, bench rows or runs that cover it, or the pending row that holds it until a later release part builds it.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ This table is the project's one record of design review findings. It holds every
      - The pad is about 95% of a path, so a plain-netlist pad 12% off the kit's table passes the kit median yet fails the whole-path gate. That gate also misses a SPEF unit fault and a doubled ovtv2 output stage.
      - serious
      - Paths are timed with the project's own pad Liberty from the same plain netlist, with case analysis per mode. The SPEF is read back net by net, and the length fault aims at the reference check.
-     - Pending as the ``release2:cell``, ``release2:path`` and ``release2:spef_readback`` rows. Release 2 part 1 builds gpiov2 at the typical corner and part 2 builds ovtv2 and the other kit corners, and the SPEF read-back comes after part 2.
+     - Both pads are characterised in every arc class the paths use (Release 2 part 2), and the pad to board and board to core paths run at transistor level in row ``path_reduced_full``. The core cells, the OpenSTA timing of paths and the SPEF read-back stay pending as the ``release2:cell``, ``release2:path``, ``release2:sta`` and ``release2:spef_readback`` rows. ovtv2's doubled output stage stops on a missing model (DR14).
    * - DR7
      - On buf_8 with OE_N rising, the kit's three_state_disable arc is 2.30 ns, but in ngspice the far end holds 3.3 V and a far-end measure finds no crossing.
      - serious
@@ -71,7 +71,7 @@ This table is the project's one record of design review findings. It holds every
      - The kit's gpiov2 OUT to PAD table gives 3.90 ns at a 0.1 ns edge and 5 pF, so the plain netlist's 2.76 ns is 29% fast. A probe at the kit's thresholds gave a median of 25.2%.
      - serious
      - The median is taken at the header's thresholds over a grid that spans the kit's slew index and the paths' loads, at equal external load. An arc that misses is characterised from the extracted layout and held to a 10% median, and one that misses both is listed by name.
-     - ``make pads`` measures the plain netlist's OUT to PAD arc at the header's thresholds over 3 slews and 4 external loads, at equal external load under the rule that the test ``sta_bidirectional_load`` shows for OpenSTA. The arc misses at 29.4%, so ``pad-release`` leaves it out of the released Liberty and it stands pending by name, ``release2:arc:sky130_fd_io__top_gpiov2/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30/OUT/PAD``. The extracted layout could not be made, since ``signoff extract`` refuses the kit's layout against its schematic, pending as ``release2:pad_extracted:sky130_fd_io__top_gpiov2``. The ``cli_pad_release`` tests cover the release rule.
+     - ``make pads`` measures every arc of gpiov2 at the header's thresholds over 2 slews and 4 external loads (the input arc over 2 loads on IN), at equal external load under the rule that the test ``sta_bidirectional_load`` shows for OpenSTA, and ``make pads-corners`` does so at the bounding corners over 3 slews. Every arc misses the 25% median (reports/pads.md), so ``pad-release`` leaves each out of the released Liberty and each stands pending by name. The extracted layout is refused by ``signoff extract``, pending as ``release2:pad_extracted``.
    * - DR13
      - With the project's tables at 0.77 of the kit's, swapping rise and fall on the pad output arc leaves the kit median at 23.0%, because rise and fall differ by only 1% to 7%.
      - serious
@@ -81,12 +81,12 @@ This table is the project's one record of design review findings. It holds every
      - ovtv2's output-stage devices have no model bin at 1.1 um, so a doubled length stops ngspice on a missing model instead of a wrong value. The deviation row had no bound and could not fail.
      - serious
      - The deviation row takes a bound set once from the measured clean difference (2.7% in the probe), and the length fault aims at it on gpiov2. ovtv2's doubled length stands pending as a named miss.
-     - Row ``pad_deviation`` on benches/pad_deviation, with a bound of 0.06 set at twice the clean difference of 3.04%, and the ``pad_output_length_doubled`` fault on it. ovtv2's doubled length waits for ovtv2, pending as ``release2:fault:pad_output_length_doubled_ovtv2``.
+     - Row ``pad_deviation`` on benches/pad_deviation, with a bound of 0.06 set at twice the clean difference of 3.04%, and the ``pad_output_length_doubled`` fault on it. Row ``pad_deviation_ovtv2`` on benches/pad_deviation_ovtv2, with a bound of 0.3 set at twice the clean difference of 12.58%, rounded up. tests/faults/pad_output_length_doubled_ovtv2.patch stops ngspice with "could not find a valid modelname" on both model sets (a run of benches/pad_deviation_ovtv2 on a patched copy of commit b621b00), pending as ``release2:fault:pad_output_length_doubled_ovtv2``.
    * - DR15
      - A recount of the plan's own figures gives 65 to 67 minutes without Release 2's faults and 96 to 106 with them, against the CI limit of 60.
      - serious
      - Path transients run inside the characterisation sessions, CI keeps one path per arc class at the typical corner, and the swap is caught without simulating. Each issue writes its CI total into its note.
-     - The pad steps of Release 2 part 1 are counted and timed on 2 cores in the Budget section of the Elspread reference manual, and the swap fault is caught by the read-back without a simulation. The path transients run as a bench of their own, 5 samples in 2 sessions, and the CI total is in the part's closing note.
+     - The pad steps of Release 2 are counted and timed on 2 cores in the Budget section of the Elspread reference manual. The swap fault is caught by the read-back without a simulation. The bounding corners and the release grid run in ``make pads-corners``, outside CI, with the run recorded in reports/pads.md. The path transients run as a bench of their own, 5 samples a path in 2 sessions each, and the CI total is in the part's closing note.
    * - DR16
      - OpenSTA 3.1.0's ``report_net`` prints capacitance only, so the resistance half of the SPEF read-back cannot be built as planned.
      - serious
@@ -142,3 +142,23 @@ This table is the project's one record of design review findings. It holds every
      - lesser
      - The slope is taken at the crossing itself, from the far end's derivative vector. At that crossing it is 0.24 of the mean slope on the full net, so the crossing lies on a slow part but above the 0.2 flag, and the sample stays in the figures as the architecture sets.
      - ``TransientDeck.LumpedRcMatchesClosedForm``, which holds the slope at the 50% and 80% crossings of a lumped RC to its closed form, and the ``CrossingReport`` tests.
+   * - R5
+     - signoff's arcs check cannot hold an arc of a pad. It simulates a table of the inout PAD with index_2 as the external capacitor where OpenSTA adds PAD's own capacitance, so a table written for OpenSTA came out 5.9% fast at 2 pF external on ovtv2's falling OUT to PAD arc. It finds no input sequence for an enable once IN is a Liberty pin, does not simulate a three_state_disable, and cannot drive PAD as an input. A Liberty whose arcs it can simulate none of fails its arcs check, and it takes no pending row for a missed delay of kind models.
+     - serious
+     - Both pads' released Liberties hold the pins and their capacitances, each arc stands pending by name under a 'tool:' reason or its kit median, and the project's read-back and second simulation of every arc stand in. The characterised Liberty with every arc stays beside the measures.
+     - Rows ``pad_readback``, ``pad_second`` and ``pad_second_ovtv2``, the test ``cli_pad_release_other_pad_named``, and the signoff runs named in the Pad characterisation section of the Elspread reference manual.
+   * - R6
+     - The planted swap of rise and fall named the writer's old lines, so after the writer took one template an arc the patch no longer applied and signoff's faults check would have stopped on it.
+     - lesser
+     - The swap is planted in the writer of every pad arc, and a test applies every planted fault to the sources.
+     - ``faults_apply`` and the ``pad_rise_fall_swap`` fault on benches/pad_readback.
+   * - R7
+     - At the characterisation's 50 ps maximum step the input arc's transition on IN, about 0.14 ns, came out 1.5% off the second simulation at 10 ps on ovtv2, past the 1% bound.
+     - lesser
+     - Input runs take a 10 ps maximum step.
+     - ``PadArcRuns.EachArcDrivesItsOwnPinAndWatchesItsOwnTarget`` and rows ``pad_second`` and ``pad_second_ovtv2``.
+   * - R8
+     - OpenSTA reports an arc from the bidirectional PAD once for the port's vertex and once for the cell driver's, whose slew is the pad's own output transition, so the read-back found a repeated section.
+     - lesser
+     - The read-back takes the section at the input slew it set and passes over the other.
+     - ``StaLog.EachVertexOfABidirectionalPinInEitherOrder`` and row ``pad_readback``.

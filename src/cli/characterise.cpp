@@ -480,7 +480,7 @@ int run_pad_median(int argc, char** argv)
 
     // every compared entry, for the histograms of the arc class
     if (named.count("--csv")) {
-        std::string corner = read_header(ours).name;
+        std::string corner = read_header(kit).name;
         std::ostringstream table;
         table << "cell,corner,arc_class,related_pin,pin,timing_type,table,slew_ns,load_pf,ours_ns,kit_ns,rel_err\n";
         for (const TableComparison& comparison : comparisons)

@@ -2,7 +2,7 @@
 
 Elspread re-times sky130 I/O paths at wire-spread and temperature corners that the kit's sky130_fd_io Liberty does not cover. Its engine is the structure-preserving parameterized model-order reduction (SPMOR) of the reference paper, which turns a long RC or RLC net into a small model that keeps each segment's r, c and l as parameters. A corner or a Monte Carlo sample then changes parameters on the small model instead of simulating the full net.
 
-Release 1 is the engine, Release 2 drives the lines with sky130 pads and core cells and times them in OpenSTA, and Release 3 writes pad Liberty. Release 1 is built: the line reader, the affine MNA pair, the block Arnoldi basis, the SPMOR split, the segment basis, the moment and passivity checks, the subcircuit writers, the ngspice playback, the paper's single-bus example, the sampler, the Monte Carlo and the transient gate. The SPMOR model of the paper's bus misses the transient gate and stands on the pending list with its figures, while the segment model of the same bus passes it (reports/transient.md). Of Release 2, the gpiov2 pad is characterised at the kit's typical corner from its prepared netlist into the project's own Liberty, read back in OpenSTA and Yosys and held to ngspice, and at transistor level it drives a board line, and takes one in and drives an on-chip route into sky130_fd_sc_hd__buf_2, each through the full and the reduced board line (doc/manual.md, Pad netlists, Pad characterisation and Pad paths). Its OUT to PAD arc misses the kit median and is left out of the released Liberty, with its figures in reports/pads.md. What is not built yet stands in signoff/pending.
+Release 1 is the engine, Release 2 drives the lines with sky130 pads and core cells and times them in OpenSTA, and Release 3 writes pad Liberty. Release 1 is built: the line reader, the affine MNA pair, the block Arnoldi basis, the SPMOR split, the segment basis, the moment and passivity checks, the subcircuit writers, the ngspice playback, the paper's single-bus example, the sampler, the Monte Carlo and the transient gate. The SPMOR model of the paper's bus misses the transient gate and stands on the pending list with its figures, while the segment model of the same bus passes it (reports/transient.md). Of Release 2, both GPIO pads, sky130_fd_io__top_gpiov2 and sky130_fd_io__top_gpio_ovtv2, are characterised from their prepared netlists in every arc class the paths use (OUT to PAD, the three-state enable and disable, and PAD to IN), at the kit's typical corner in CI and at the kit's bounding corners in `make pads-corners`, and read back in OpenSTA and held to a second simulation. At transistor level a pad drives a board line, and takes one in and drives an on-chip route into sky130_fd_sc_hd__buf_2, each through the full and the reduced board line (doc/manual.md, Pad netlists, Pad characterisation, Pad corners and Pad paths). Every arc of gpiov2 misses the kit median, and signoff's arcs check cannot hold a pad arc, so the released Liberties hold the pins alone and each arc stands on the pending list by name, with its figures in reports/pads.md. What is not built yet stands in signoff/pending.
 
 ## Commands
 
@@ -13,13 +13,13 @@ Both commands install the Debian packages they need where any is missing (as roo
 | `make run` | reduces the paper's single bus (tests/cases/paper_bus.line) at order 10 into build/run/reduced.sp, then plays the reduced subcircuit and the full ladder back in ngspice against the engine in build/run/playback, and `LINE=` and `ORDER=` choose another line and order |
 | `make test` | runs the unit tests and the command tests through ctest |
 
-`make pads` characterises the gpiov2 pad at the typical corner and releases its Liberty into build/lib, `make signoff` runs it and then the sign-off, `make transient-tune` the measured error test of the transient models, and `make transient-time` the sweep times of the paper's bus.
+`make pads` characterises both pads at the typical corner and releases their Liberty into build/lib, `make pads-corners` characterises them at the typical and the bounding corners of the kit, `make signoff` runs it and then the sign-off, `make transient-tune` the measured error test of the transient models, and `make transient-time` the sweep times of the paper's bus.
 
 ## Sign-off
 
 The project needs two tools that are installed on the project's machines and are not part of this repository: ngspice 45 and the `signoff` command. Both commands above also install ccache, through which signoff's rebuilds of planted faults reuse compiled objects. `make signoff` runs `signoff run signoff/elspread.toml`, which runs the benches in benches/, judges their figures against the rows of signoff/elspread.limits.toml, and plants each fault of tests/faults in a copy of the project. Only a last line of SIGNOFF PASS is signed off.
 
-signoff/pending lists every figure, part, cell, corner and fault of the specification that is not met or not built yet. An accuracy row never stands there: scripts/check-pending fails when a pending key names one of the rows in signoff/accuracy. CI (.ci/run) installs the packages, runs `make test` and `make pads`, runs signoff whole, prints the pending list and runs that check.
+signoff/pending lists every figure, part, cell, corner and fault of the specification that is not met or not built yet. An accuracy row never stands there: scripts/check-pending fails when a pending key names one of the rows in signoff/accuracy. CI (.ci/run) installs the packages, runs `make test` and `make pads`, runs signoff whole, draws the pad error histograms, prints the pending list and runs that check.
 
 ## Layout
 
@@ -29,7 +29,7 @@ signoff/pending lists every figure, part, cell, corner and fault of the specific
 | src/elspread/spice | the library's SPICE side: writers, playback, transient and pad deck filling, ngspice log parsing and pad netlist preparation |
 | src/elspread/timing | Liberty reader, headers and corners, table interpolation, the kit median, the pad Liberty writer and OpenSTA's log |
 | src/cli | the `elspread` command, one file per group of subcommands |
-| decks | the ngspice deck templates of the playback, the Monte Carlo check, the transient and the pad benches, and the pad's port list |
+| decks | the ngspice deck templates of the playback, the Monte Carlo check, the transient and the pad benches, and the pads' port lists |
 | sta | the OpenSTA script and netlist of the pad read-back |
 | benches | the commands signoff runs, printing `name = value` |
 | scripts | the playback and transient jobs, the tuning and timing runs, the histograms, the pending check and the set-up |
@@ -50,4 +50,4 @@ signoff/pending lists every figure, part, cell, corner and fault of the specific
 | reports/paper-example.md | the single-bus example of the SPMOR paper reproduced, with its figures |
 | reports/monte-carlo.md | the Monte Carlo of \|H\| at 1 MHz, full against reduced, with its figures |
 | reports/transient.md | the transient gate's figures for each line and model, the tuning run, and the sweep times |
-| reports/pads.md | the gpiov2 pad at the typical corner: its kit median, deviation, read-back, checks and path figures, and its run count |
+| reports/pads.md | both pads at the typical and the bounding corners: their arcs, kit medians, deviation, read-back, checks and path figures, and the run counts |
