@@ -92,20 +92,20 @@ Before it projects, the split turns each segment's node and branch blocks within
 | `elspread sample LINE --count N --seed S --dir DIR` | draws the samples, prints the redraws and each parameter's realised mean and sigma, and writes DIR/samples.txt and the `alterparam` list DIR/samples.alter |
 | `elspread montecarlo LINE MODEL --count N --seed S --freq F --dir DIR` | prints the Monte Carlo figures of \|H\| at F, writes the table DIR/h_LINE_orderR.txt (h_LINE_segments.txt) of full and reduced \|H\|, and writes the full ladder and a one-sample deck for ngspice |
 | `elspread montecarlo-check LINE --count N --seed S --freq F --dir DIR` | reads ngspice's \|H\| of the first sample from DIR and prints its error against the engine |
-| `elspread transient LINE MODELS --count N --seed S --rs OHM --cl FARAD --edge SECONDS --dir DIR` | writes the models and the transient decks for N samples (see Transient) |
+| `elspread transient LINE MODELS --count N --seed S --rs OHM --cl FARAD --edge SECONDS --dir DIR [--floor no]` | writes the models and the transient decks for N samples, and the floor decks unless `--floor no` (see Transient) |
 | `elspread transient-flattest DIR...` | prints the sample of each folder's flattest crossing, whose floor deck is run beside the first sample's |
 | `elspread transient-check DIR...` | reads the transient logs of each folder and prints the transient figures |
 | `elspread pad-netlist --kit SPICE --cell NAME -o OUT.spice` | writes the pad cell's subcircuits from the kit's sky130_fd_io.spice with the edits of Pad netlists, and prints their counts |
 | `elspread corners LIBERTY... [--bounds]` | prints each library's corner on one line: its name, operating conditions, process, temperature, voltage and every voltage_map supply in volts, then the count, and with `--bounds` the slowest and the fastest corner and their files (see Pad corners) |
-| `elspread pad-liberty --kit LIBERTY --cell NAME --measures DIR -o OUT.lib [--no-arc REASON]` | writes the pad cell's Liberty at the kit's corner from DIR/pins.csv and DIR/arc.csv, or without the OUT to PAD arc and its arc.csv when --no-arc gives the reason |
-| `elspread pad-median --kit LIBERTY --ours LIBERTY --cell NAME --when WHEN` | prints the median relative error of our OUT to PAD tables against the kit's arc of that `when`, over all four tables and for each |
-| `elspread pad-decks PAD --slews S,... --loads F,... --workers W --dir DIR [--pins no]` | writes one OUT to PAD deck for each worker, the pins deck and DIR/settings.txt |
-| `elspread pad-measures PAD --dir DIR` | reads the decks' logs and writes DIR/arc.csv and DIR/pins.csv |
-| `elspread pad-release --kit LIBERTY --cell NAME --measures DIR --median FILE --pending FILE -o OUT.lib` | writes the released Liberty, with the arc only when the median in FILE meets the plain netlist's bound (see Pad characterisation) |
+| `elspread pad-liberty --kit LIBERTY --cell NAME --measures DIR -o OUT.lib [--pins-from CELL --area UM2]` | writes the pad cell's Liberty at the kit's corner from DIR/pins.csv and every arc of the run, DIR/ARC.csv; a pad the kit has no cell of takes the pins of the cell --pins-from names and the area --area gives |
+| `elspread pad-median --kit LIBERTY --ours LIBERTY --cell NAME --arc ARC --when WHEN [--csv FILE]` | prints the median relative error of our tables of one arc against the kit's group of the same arc, timing type and `when`, over all its tables and for each, and writes every compared entry to FILE |
+| `elspread pad-decks PAD --slews S,... --loads F,... --workers W --dir DIR [--arcs ARC,... --input-slews S,... --input-loads F,...] [--pins no]` | writes one arcs deck for each worker with the points of the arcs named (output, enable, disable, input; output alone by default) dealt by cost, the pins deck and DIR/settings.txt |
+| `elspread pad-measures PAD --dir DIR` | reads the decks' logs and writes DIR/ARC.csv for every arc of the run and DIR/pins.csv |
+| `elspread pad-release --kit LIBERTY --cell NAME --measures DIR --pending FILE -o OUT.lib [--pins-from CELL --area UM2]` | writes the released Liberty with every arc of the run that FILE does not name, and fails on an arc that misses the kit median in DIR/median_ARC.txt unnamed (see Pad characterisation) |
 | `elspread pad-deviation --prepared DIR --kit DIR` | prints the relative differences of the one point of two `pad-decks` runs |
-| `elspread pad-readback --measures DIR --log STA.LOG --slew S --load F` | prints OpenSTA's delays and slews of the OUT to PAD arc at one grid point against the measures |
-| `elspread pad-high-impedance PAD --dir DIR`, `pad-high-impedance-check --dir DIR --pins DIR --kit LIBERTY` | write the high-impedance deck, and print PAD's levels and its capacitance from the pull |
-| `elspread pad-second PAD --slew S --load F --dir DIR`, `pad-second-check --dir DIR --measures DIR` | write the second simulation of one grid point, and print its differences from the characterisation |
+| `elspread pad-readback --measures DIR,... --logs DIR,... --arcs ARC,... --slew S --load F [--input-slew S --input-load F]` | prints OpenSTA's delays and slews of each arc of each pad at one grid point against the measures, from the logs sta_ARC.log |
+| `elspread pad-high-impedance PAD --dir DIR`, `pad-high-impedance-check --dir DIR --pins DIR` | write the high-impedance deck, and print PAD's levels and its capacitance from the pull |
+| `elspread pad-second PAD --slew S --load F --in-load F --dir DIR`, `pad-second-check --dir DIR --measures DIR` | write the second simulation of one grid point of every arc, and print its differences from the characterisation |
 | `elspread pad-path LINE PAD --order R --edge SECONDS --count N --seed S --workers W --dir DIR` | writes the pad to board decks of N samples (see Pad paths) |
 | `elspread board-core LINE ROUTE PAD --core SPICE --core-cell NAME --order R --edge SECONDS --rs OHM --cl FARAD --count N --seed S --workers W --dir DIR` | writes the board to core decks of N samples (see Pad paths) |
 | `elspread pad-path-check DIR...` | reads the logs of each path's folder and prints the path figures |
@@ -314,7 +314,7 @@ Over the 21 gpiov2 libraries of the kit the rule gives sky130_fd_io__top_gpiov2_
 
 A pad corner must be simulable with the pad's port list. Every voltage_map supply of the corner must be a supply port of the list, except a ground named VSS at 0 V, which the netlist takes as node 0. A corner that names another supply is refused with the corner, the missing supplies and the cell.
 
-`make pads-corners` characterises both pads, sky130_fd_io__top_gpiov2 and sky130_fd_io__top_gpio_ovtv2, at the typical corner and at the two bounding corners of the kit's gpiov2 libraries, each by `scripts/characterise CELL CORNER FOLDER` into build/pads-corners/CORNER/CELL. It then draws the pad histograms from the kit comparison file kit_comparison.csv of every folder, and from signoff's report.json as well when REPORT names it. The target runs outside CI.
+`make pads-corners` characterises both pads, sky130_fd_io__top_gpiov2 and sky130_fd_io__top_gpio_ovtv2, at the typical corner and at the two bounding corners of the kit's gpiov2 libraries, each by `scripts/characterise CELL CORNER FOLDER` into build/pads-corners/CORNER/CELL on the release grid, which adds 0.5 ns to the CI sample's slews. Once every pad and corner is characterised it releases each beside its measures under the rule of `make pads`, so an arc of gpiov2 that misses the kit median at a bounding corner must stand on signoff/pending by name. It then draws the pad histograms from the kit comparison files kit_ARC.csv of every folder, and from signoff's report.json as well when REPORT names it. The target runs outside CI, and reports/pads.md records its run. CI draws the same histograms from the typical corner's kit comparison and its own signoff report.
 
 scripts/pad-histograms.py draws the error histograms of the pad arcs with matplotlib, one PNG for each class and source (pad_CLASS_SOURCE.png in the output folder). For each it prints the count, the median of the absolute relative errors, the worst relative error and where it lies.
 
