@@ -15,6 +15,7 @@
 
 #include <algorithm>
 #include <filesystem>
+#include <fnmatch.h>
 #include <map>
 #include <sstream>
 
@@ -504,9 +505,17 @@ std::string arc_key(const std::string& cell, const std::string& corner, const Pa
     return key;
 }
 
+// A row names the key when its own key matches it, with * in a row's key standing for any text, as in
+// signoff's keys.
 bool pending_names(const std::string& pending, const std::string& key)
 {
-    return pending.rfind(key + " ", 0) == 0 || pending.find("\n" + key + " ") != std::string::npos;
+    std::istringstream rows(pending);
+    for (std::string row; std::getline(rows, row);) {
+        std::istringstream words(row);
+        std::string row_key;
+        if ((words >> row_key) && fnmatch(row_key.c_str(), key.c_str(), 0) == 0) return true;
+    }
+    return false;
 }
 
 int run_pad_release(int argc, char** argv)
