@@ -21,13 +21,17 @@ run: build
 test: build
 	cd build && ctest -j $(JOBS) --output-on-failure
 
-# both pads at the kit's typical corner: characterised into build/pads/tt/CELL and released into build/lib/tt,
-# gpiov2 with every arc that meets the kit median and ovtv2, which the kit ships no tables of, with all
+# both pads at the kit's typical corner, characterised into build/pads/tt/CELL and released into build/lib/tt
+# with every arc that signoff/pending does not name
 PAD_CORNER = tt_tt_025C_1v80_3v30
 PAD_KIT = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_$(PAD_CORNER).lib
 PADS = sky130_fd_io__top_gpiov2 sky130_fd_io__top_gpio_ovtv2
+# The kit ships no tables of ovtv2 and its arcs stand out of the released Liberty, so CI samples them at
+# the loads of the read-back and the second simulation alone; make pads-corners runs its whole grid.
+OVTV2_CI_LOADS = 2p,6p
 pads: build
-	for cell in $(PADS); do sh scripts/characterise $$cell $(PAD_CORNER) build/pads/tt/$$cell || exit 1; done
+	sh scripts/characterise sky130_fd_io__top_gpiov2 $(PAD_CORNER) build/pads/tt/sky130_fd_io__top_gpiov2
+	LOADS=$(OVTV2_CI_LOADS) sh scripts/characterise sky130_fd_io__top_gpio_ovtv2 $(PAD_CORNER) build/pads/tt/sky130_fd_io__top_gpio_ovtv2
 	mkdir -p build/lib/tt
 	for cell in $(PADS); do \
 	    build/elspread pad-release --kit $(PAD_KIT) --cell $$cell --measures build/pads/tt/$$cell \
