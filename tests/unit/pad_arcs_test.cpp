@@ -88,7 +88,7 @@ TEST(PadArcPoint, EnableWhosePadNeverLeavesThePulledRailFails)
 
 TEST(PadArcPoint, DisableFromTheDrivenLevelToTheExcursion)
 {
-    // a tenth of 3.3 V is 0.33 V, and the driven level must lie within 0.33 V of its rail
+    // a tenth of 3.3 V is 0.33 V, and the driven level must lie within 0.99 V of its rail
     PadArcPoint point = read(disable_log(0.034, 1.19, 3.19, 2.30), PadArcKind::disable, 2);
     EXPECT_DOUBLE_EQ(point.cell_rise, 1.5e-9);
     EXPECT_DOUBLE_EQ(point.cell_fall, 1.3e-9);
@@ -96,8 +96,9 @@ TEST(PadArcPoint, DisableFromTheDrivenLevelToTheExcursion)
     EXPECT_NO_THROW(read(disable_log(0.034, 0.365, 3.19, 2.85), PadArcKind::disable, 2));
     EXPECT_THROW(read(disable_log(0.034, 0.363, 3.19, 2.30), PadArcKind::disable, 2), std::runtime_error);
     EXPECT_THROW(read(disable_log(0.034, 1.19, 3.19, 2.861), PadArcKind::disable, 2), std::runtime_error);
-    EXPECT_THROW(read(disable_log(0.34, 1.19, 3.19, 2.30), PadArcKind::disable, 2), std::runtime_error);
-    EXPECT_THROW(read(disable_log(0.034, 1.19, 2.96, 2.30), PadArcKind::disable, 2), std::runtime_error);
+    EXPECT_NO_THROW(read(disable_log(0.989, 1.33, 2.311, 1.90), PadArcKind::disable, 2));
+    EXPECT_THROW(read(disable_log(0.991, 1.33, 3.19, 2.30), PadArcKind::disable, 2), std::runtime_error);
+    EXPECT_THROW(read(disable_log(0.034, 1.19, 2.309, 1.90), PadArcKind::disable, 2), std::runtime_error);
 }
 
 TEST(PadArcPoint, DisableWhoseExcursionComesAtTheWrongEdgeFails)

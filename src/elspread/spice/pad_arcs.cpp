@@ -142,7 +142,7 @@ std::string pad_arc_runs(PadArcKind kind, const std::vector<std::pair<int, PadPo
             text << "delete all\n";
             text << "save v(out) v(oe_n) v(pad) v(in)\n";
             double stop = edge.target_rising ? 0.95 : 0.05;
-            if (kind == PadArcKind::disable) stop = edge.target_rising ? 0.3 : 0.7;
+            if (kind == PadArcKind::disable) stop = 0.5;
             text << "stop when " << edge.target << (edge.target_rising ? " > " : " < ")
                  << exact_number(stop * edge.target_high) << "\n";
             double step = kind == PadArcKind::input ? timing.input_step : timing.step;
@@ -195,9 +195,12 @@ PadArcPoint read_pad_arc_point(const LogSummary& log, PadArcKind kind, int index
         double reached = log_measure(log, name + "_reached");
         double swing = edge.target_high;
         if (kind == PadArcKind::disable) {
-            // the level PAD was driven to before the edge, and how far the pull took it
+            // The level PAD was driven to before the edge, and how far the pull took it. At the kit's slowest
+            // corner the pull holds a driven PAD 11% of the swing off its rail, so the level need only lie
+            // within pad_disable_driven_share of it, where the excursion still ends short of the stop at half
+            // the swing.
             double start = log_measure(log, name + "_start");
-            bool driven = rising ? start <= 0.1 * swing : start >= 0.9 * swing;
+            bool driven = rising ? start <= pad_disable_driven_share * swing : start >= (1.0 - pad_disable_driven_share) * swing;
             if (!driven)
                 throw std::runtime_error(where + ": PAD stood at " + exact_number(start) + " V before the " + edge_name +
                                          " disable, not at its driven rail");

@@ -17,6 +17,7 @@ namespace elspread {
 constexpr double pad_enable_pull_ohm = 10e3;
 constexpr double pad_disable_pull_ohm = 1e3;
 constexpr double pad_disable_excursion = 0.1;
+constexpr double pad_disable_driven_share = 0.3;
 constexpr double pad_input_drive_ohm = 1.0;
 constexpr double pad_pull_off_ohm = 1e12;
 
@@ -45,8 +46,9 @@ std::string fill_pad_arcs_deck(const std::string& deck_template, const PadPorts&
                                const std::string& netlist, const std::vector<std::string>& order, const std::string& runs);
 
 // The measures of one point. A missing or non-positive delay or transition fails, and so do an output or
-// enable whose PAD did not come within 5% of its driven rail, a disable whose PAD was not driven before
-// the edge or never reached the excursion, and an input whose IN did not come within 5% of its rail.
+// enable whose PAD did not come within 5% of its driven rail, a disable whose PAD stood more than
+// pad_disable_driven_share of the swing from its driven rail before the edge or never reached the
+// excursion, and an input whose IN did not come within 5% of its rail.
 PadArcPoint read_pad_arc_point(const LogSummary& log, PadArcKind kind, int index, const PadPoint& point,
                                const PadLevels& levels);
 
