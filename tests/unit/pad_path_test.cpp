@@ -417,6 +417,11 @@ TEST(BoardCoreDeck, RefusesAPortListOrCoreCellItCannotWire)
     for (PadPort& port : tied.ports)
         if (port.name == "IN") port = {"IN", "tie", "VSSD"};
     EXPECT_THROW(fill_core(tied), std::runtime_error);
+    // the pads' own port lists make IN a pin, which a tagged pad also keeps on a node of its own
+    PadPorts pin = core_ports();
+    for (PadPort& port : pin.ports)
+        if (port.name == "IN") port = {"IN", "pin", "VCCHIB"};
+    EXPECT_TRUE(contains(fill_core(pin), "Xpad_full full_in oe_n out full_pad"));
     EXPECT_THROW(fill_core(small_ports()), std::runtime_error);
     CoreCell unknown = buffer;
     unknown.order.back() = "Y";

@@ -233,8 +233,10 @@ std::string board_core_nets(const Line& board, const Line& route, const std::vec
                             const PadCorner& corner, const BoardCoreValues& values)
 {
     if (nets.empty()) throw std::invalid_argument("the path deck needs a net");
-    // IN lies on a node of each pad's own only when the port list leaves it open
-    if (ports.find("IN").role != "open") throw std::runtime_error("the port list of " + ports.cell + " does not leave IN open");
+    // a tagged pad's IN lies on a node of its own, unless the port list ties it
+    const std::string& in_role = ports.find("IN").role;
+    if (in_role != "open" && in_role != "pin")
+        throw std::runtime_error("the port list of " + ports.cell + " gives IN the role " + in_role + ", not a pin or open");
     supply_of(ports, corner, "VCCD");
     supply_of(ports, corner, "VSSD");
     ParameterText board_names = parameter_text(board, Parameters::mean_of(board), "p_");
