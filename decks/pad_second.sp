@@ -21,7 +21,7 @@ Cin in 0 1f
 .control
 set num_threads = 1
 option noinit
-save v(out) v(oe_n) v(pad) v(in)
+save v(out) v(oe_n) v(pad) v(in) i(voe_n)
 
 * output: OUT rises with the driver on
 tran 10p 7n
@@ -37,6 +37,8 @@ tran 10p 7n
 meas tran enable_cell_rise trig v(oe_n) val=@IN_LEVEL@ fall=1 targ v(pad) val=@OUT_LEVEL@ rise=1
 meas tran enable_rise_transition trig v(pad) val=@LOWER@ rise=1 targ v(pad) val=@UPPER@ rise=1
 meas tran enable_rise_reached max v(pad)
+* the charge OE_N's source takes back over its fall gives OE_N's fall capacitance a second time
+meas tran enable_q_oe_n integ i(voe_n) from=0.9n to=@CHARGE_END@
 
 * disable: OE_N rises with OUT low, and the pull takes PAD up from its driven level
 alter @vout[pwl] = [ 0 0 1 0 ]

@@ -143,10 +143,10 @@ This table is the project's one record of design review findings. It holds every
      - The slope is taken at the crossing itself, from the far end's derivative vector. At that crossing it is 0.24 of the mean slope on the full net, so the crossing lies on a slow part but above the 0.2 flag, and the sample stays in the figures as the architecture sets.
      - ``TransientDeck.LumpedRcMatchesClosedForm``, which holds the slope at the 50% and 80% crossings of a lumped RC to its closed form, and the ``CrossingReport`` tests.
    * - R5
-     - signoff's arcs check cannot hold an arc of a pad. It simulates a table of the inout PAD with index_2 as the external capacitor where OpenSTA adds PAD's own capacitance, so a table written for OpenSTA came out 5.9% fast at 2 pF external on ovtv2's falling OUT to PAD arc. It finds no input sequence for an enable once IN is a Liberty pin, does not simulate a three_state_disable, and cannot drive PAD as an input. A Liberty whose arcs it can simulate none of fails its arcs check, and it takes no pending row for a missed delay of kind models.
+     - signoff's arcs check cannot hold an arc of a pad. It simulates a table of the inout PAD with index_2 as the external capacitor where OpenSTA adds PAD's own capacitance, so a table written for OpenSTA came out 5.9% fast at 2 pF external on ovtv2's falling OUT to PAD arc. It finds no input sequence for an enable, or for OE_N's capacitance, once IN is a Liberty pin, does not simulate a three_state_disable, and cannot drive PAD as an input. A Liberty whose arcs it can simulate none of fails its arcs check, and it takes no pending row for a missed delay of kind models.
      - serious
      - Both pads' released Liberties hold the pins and their capacitances, each arc stands pending by name under a 'tool:' reason or its kit median, and the project's read-back and second simulation of every arc stand in. The characterised Liberty with every arc stays beside the measures.
-     - Rows ``pad_readback``, ``pad_second`` and ``pad_second_ovtv2``, the test ``cli_pad_release_other_pad_named``, and the signoff runs named in the Pad characterisation section of the Elspread reference manual.
+     - Rows ``pad_readback``, ``pad_second``, ``pad_second_ovtv2``, ``pad_oe_n_capacitance_second`` and ``pad_oe_n_capacitance_second_ovtv2``, the test ``cli_pad_release_other_pad_named``, and the signoff runs named in the Pad characterisation section of the Elspread reference manual.
    * - R6
      - The planted swap of rise and fall named the writer's old lines, so after the writer took one template an arc the patch no longer applied and signoff's faults check would have stopped on it.
      - lesser

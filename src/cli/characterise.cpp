@@ -591,7 +591,8 @@ int run_pad_second_check(int argc, char** argv)
     levels.pad_high = setting_number(settings, path, "pad_high");
     levels.input_high = setting_number(settings, path, "input_high");
     levels.in_high = setting_number(settings, path, "in_high");
-    std::map<PadArcKind, PadArcPoint> second = read_pad_second(read_log(named["--dir"] + "/deck.log"), point, in_load, levels);
+    LogSummary log = read_log(named["--dir"] + "/deck.log");
+    std::map<PadArcKind, PadArcPoint> second = read_pad_second(log, point, in_load, levels);
     double worst = 0.0;
     for (const auto& [kind, measured] : second) {
         const PadArcType& type = pad_arc_type(kind);
@@ -603,6 +604,17 @@ int run_pad_second_check(int argc, char** argv)
         worst = std::max(worst, print_compared(figures, std::string(type.name) + "_", "second", "characterised", "rel_diff"));
     }
     print("rel_diff_max", worst);
+
+    // OE_N's capacitance against the pins deck's charge over swing
+    PadCell cell;
+    cell.inputs = {PadPin{data_pin_name, "", "", 0.0, 0.0}, PadPin{enable_pin_name, "", "", 0.0, 0.0}};
+    cell.pad.name = pad_pin_name;
+    read_pin_capacitances(named["--measures"] + "/pins.csv", cell);
+    double second_capacitance = read_second_oe_n_capacitance(log, levels);
+    double charged = cell.inputs[1].fall_capacitance;
+    print("oe_n_capacitance_second_f", second_capacitance);
+    print("oe_n_capacitance_charge_f", charged);
+    print("oe_n_capacitance_rel_diff", std::abs(second_capacitance - charged) / charged);
     return 0;
 }
 

@@ -366,7 +366,7 @@ TEST(KitComparison, OurPointOutsideTheKitRangeFails)
     cell.arcs[PadArcKind::output].loads = {1e-11, 2e-11, 5.5e-10, 5.6e-10};
     Liberty ours = parse_liberty_text(write_pad_liberty(read_header(kit), "ours", cell), "ours.lib");
     expect_refused([&] { compare_with_kit(ours, kit, kit_cell, output_type, kit_when); },
-                   "gpiov2_tt_header_and_arc.lib:142: cell_rise: load 5.51117215e-10 F lies outside the table's range "
+                   "gpiov2_tt_header_and_arc.lib:142: cell_rise: load 5.61117215e-10 F lies outside the table's range "
                    "1.12721e-12 to 5.51117e-10 F");
     cell = example_cell(kit);
     cell.arcs[PadArcKind::output].slews = {1e-11, 5e-10, 1.6e-9};

@@ -242,8 +242,16 @@ TEST(Interpolation, RoundingPastAnEdgeWithinTheTolerance)
     double load_width = 6e-12;
     EXPECT_NEAR(interpolate(grid, 4e-9 + 0.5 * range_tolerance * slew_width, 7e-12), 20e-9, 1e-21);
     EXPECT_NEAR(interpolate(grid, 4e-9, 1e-12 - 0.5 * range_tolerance * load_width), 4e-9, 1e-21);
-    EXPECT_THROW(interpolate(grid, 4e-9 + 2 * range_tolerance * slew_width, 7e-12), InputError);
-    EXPECT_THROW(interpolate(grid, 4e-9, 1e-12 - 2 * range_tolerance * load_width), InputError);
+}
+
+TEST(Interpolation, RoundingOfAnIndexInItsSixthDigit)
+{
+    // each edge's slack is its own value's share, so the lower load edge takes 5 aF and the upper slew 20 as
+    TimingTable grid = grid_table();
+    EXPECT_NEAR(interpolate(grid, 2e-9, 1e-12 - 4e-18), 3e-9, 1e-21);
+    EXPECT_NEAR(interpolate(grid, 4e-9 + 16e-15, 4e-12), 11.75e-9, 1e-21);
+    EXPECT_THROW(interpolate(grid, 2e-9, 1e-12 - 6e-18), InputError);
+    EXPECT_THROW(interpolate(grid, 4e-9 + 24e-15, 4e-12), InputError);
 }
 
 TEST(TimingTables, OtherUnitsComeOutInSeconds)

@@ -234,6 +234,7 @@ std::string fill_pad_second_deck(const std::string& deck_template, const PadPort
     text = replace_marker(text, "OUT_HIGH", exact_number(levels.input_high));
     text = replace_marker(text, "PAD_HIGH", exact_number(levels.pad_high));
     text = replace_marker(text, "RISE_END", exact_number(1e-9 + ramp));
+    text = replace_marker(text, "CHARGE_END", exact_number(2e-9 + ramp));
     text = replace_marker(text, "LOAD", exact_number(point.load));
     text = replace_marker(text, "IN_LOAD", exact_number(in_load));
     text = replace_marker(text, "IN_LEVEL", exact_number(corner.input_threshold * levels.input_high));
@@ -250,6 +251,14 @@ std::string fill_pad_second_deck(const std::string& deck_template, const PadPort
     // the runs name sources as @vout[pwl], so the leftover check looks for markers only
     if (std::regex_search(text, std::regex("@[A-Z_]+@"))) throw std::runtime_error("deck template has an unknown marker");
     return text;
+}
+
+double read_second_oe_n_capacitance(const LogSummary& log, const PadLevels& levels)
+{
+    double capacitance = log_measure(log, "enable_q_oe_n") / levels.input_high;
+    if (!(capacitance > 0.0))
+        throw std::runtime_error("the second simulation gives OE_N a capacitance that is not positive: " + exact_number(capacitance) + " F");
+    return capacitance;
 }
 
 std::map<PadArcKind, PadArcPoint> read_pad_second(const LogSummary& log, const PadPoint& point, double in_load,

@@ -64,4 +64,9 @@ std::string fill_pad_second_deck(const std::string& deck_template, const PadPort
 std::map<PadArcKind, PadArcPoint> read_pad_second(const LogSummary& log, const PadPoint& point, double in_load,
                                                   const PadLevels& levels);
 
+// OE_N's fall capacitance from the charge its source takes back over the enable's falling ramp, over its
+// swing; signoff's arcs check does not simulate it once IN is a pin of the Liberty. A missing or
+// non-positive figure fails.
+double read_second_oe_n_capacitance(const LogSummary& log, const PadLevels& levels);
+
 }

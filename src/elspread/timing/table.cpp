@@ -119,7 +119,9 @@ Place place_on(const TimingTable& table, const std::vector<double>& axis, double
     double low = axis.front();
     double high = axis.back();
     double slack = range_tolerance * (high - low);
-    if (!(point >= low - slack && point <= high + slack))
+    double low_slack = std::max(slack, index_digits_tolerance * std::abs(low));
+    double high_slack = std::max(slack, index_digits_tolerance * std::abs(high));
+    if (!(point >= low - low_slack && point <= high + high_slack))
         input_failure(table.file, table.line_number,
                       table.kind + ": " + name + " " + precise_number(point) + " " + unit + " lies outside the table's range " +
                           precise_number(low) + " to " + precise_number(high) + " " + unit +

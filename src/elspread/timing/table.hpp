@@ -49,8 +49,12 @@ std::string collapse_spaces(const std::string& text);
 TimingArc read_timing_arc(const Liberty& liberty, const LibertyHeader& header, const ArcChoice& choice);
 
 // Bilinear interpolation inside the table. A point outside either index range fails, naming the point
-// and the range; a point within range_tolerance of the range's width past an edge is taken as on it.
+// and the range; a point within range_tolerance of the range's width, or within index_digits_tolerance of
+// the edge's own value, past an edge is taken as on it. The kit prints its indices to six significant
+// digits, so at its fastest gpiov2 corner 0.01 pF plus its PAD capacitance, 1.057768 pF, lies 2 aF below
+// an index written as 1.05777 pF.
 constexpr double range_tolerance = 1e-9;
+constexpr double index_digits_tolerance = 5e-6;
 double interpolate(const TimingTable& table, double slew, double load);
 
 }

@@ -288,12 +288,13 @@ A Liberty that holds arcs signoff can simulate none of fails its arcs check, and
 | pad check | does |
 |---|---|
 | signoff's liberty | OpenSTA and Yosys read both released Liberties, whose conditions, pins and senses agree with the netlists |
-| signoff's arcs | each input pin's capacitance against ngspice, within a factor of 1.35 |
+| signoff's arcs | OUT's capacitance against ngspice, within a factor of 1.35; it finds no input sequence for OE_N's once IN is a pin of the Liberty |
 | signoff's logic | judges PAD with a pull sized for a small cell, and fails a correct three-state PAD; it stands on signoff/pending as a 'tool:' row for each pad, and pad_high_impedance and pad_high_impedance_ovtv2 stand in |
 | pad_high_impedance, pad_capacitance_second (benches/pad_checks, and the same rows of ovtv2) | with OE_N high, PAD follows a 10 kohm pull to each rail while OUT asks for the other, and PAD's capacitance is measured a second time from the pull's time constant |
 | pad_deviation, pad_deviation_ovtv2 | the prepared netlist on the combined models against the kit's netlist on the libs.tech/ngspice models, at 0.1 ns and 5 pF |
 | pad_readback | the characterisation of every arc of both pads written by the Liberty writer and read by OpenSTA (`report_dcalc` at 1.5 ns and 2 pF, the input arc at 1.5 ns and 0.1 pF), against the measured values |
 | pad_second, pad_second_ovtv2 (benches/pad_checks) | the rising table's edge of every arc at the grid point 1.5 ns and 2 pF (0.1 pF on IN) simulated again in a deck of its own, at a fixed 10 ps step with no stop condition and with its own measures |
+| pad_oe_n_capacitance_second, pad_oe_n_capacitance_second_ovtv2 (benches/pad_checks) | OE_N's fall capacitance from the charge its source takes back over the second simulation's enable ramp, against the pins deck's charge over swing, since signoff's arcs check does not simulate OE_N's capacitance once IN is a pin of the Liberty |
 
 OpenSTA reports an arc from PAD once for the port's vertex and once for the cell driver's, and the read-back takes the section at the input slew it set. signoff's reference check compares only the kit's hd and hdll tables and reports the pads' corner as not applicable. A 'tool:' row under the project's key release2:pad_tables_unserved records it.
 
@@ -394,6 +395,8 @@ These figures come from a run of benches/pad_path at commit d25f04a on cores 2 a
 | pad_high_impedance_ovtv2 | pad_checks_ovtv2.rail_miss_max | at most 0.1 |
 | pad_capacitance_second_ovtv2 | pad_checks_ovtv2.pad_capacitance_rel_diff | at most 0.2 |
 | pad_second_ovtv2 | pad_checks_ovtv2.rel_diff_max | at most 0.01 |
+| pad_oe_n_capacitance_second | pad_checks.oe_n_capacitance_rel_diff | at most 0.2 |
+| pad_oe_n_capacitance_second_ovtv2 | pad_checks_ovtv2.oe_n_capacitance_rel_diff | at most 0.2 |
 
 benches/moments and benches/passivity run every case of tests/cases at orders 4 and 8, then the paper's bus at orders 10 and 20. benches/passivity then runs the segment basis of the paper's bus and of board_rlc. benches/playback plays back rc_route, rlc_far_spread and board_rlc at order 8, the paper's bus at order 10, and the segment models of the paper's bus and board_rlc. benches/paper_bus runs `band` on the paper's bus at orders 10 and 20 with an ideal source (Rs = 0), as the paper drives it. benches/monte_carlo draws 200 samples on paper_wire at order 20, the paper's bus at orders 10 and 20, and rlc_far_spread at order 8, with the seeds 1101, 1102 and 1103 that no other bench uses, runs ngspice's AC of the written full ladder at the first sample of each line, runs the segment models of the paper's bus and rlc_far_spread on the same samples, and draws the histograms. benches/segments writes the segment model of each transient line and of rlc_far_spread. Each call prints its own worst, and signoff judges every value printed under a row's name.
 
