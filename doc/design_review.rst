@@ -71,7 +71,7 @@ This table is the project's one record of design review findings. It holds every
      - The kit's gpiov2 OUT to PAD table gives 3.90 ns at a 0.1 ns edge and 5 pF, so the plain netlist's 2.76 ns is 29% fast. A probe at the kit's thresholds gave a median of 25.2%.
      - serious
      - The median is taken at the header's thresholds over a grid that spans the kit's slew index and the paths' loads, at equal external load. An arc that misses is characterised from the extracted layout and held to a 10% median, and one that misses both is listed by name.
-     - ``make pads`` measures every arc of gpiov2 at the header's thresholds over 2 slews and 4 external loads (the input arc over 2 loads on IN), at equal external load under the rule that the test ``sta_bidirectional_load`` shows for OpenSTA, and ``make pads-corners`` does so at the bounding corners over 3 slews. Every arc misses the 25% median (reports/pads.md), so ``pad-release`` leaves each out of the released Liberty and each stands pending by name. The extracted layout is refused by ``signoff extract``, pending as ``release2:pad_extracted``.
+     - ``make pads`` measures every arc of gpiov2 at the header's thresholds over 2 slews and 4 external loads (the input arc over 2 loads on IN), at equal external load under the rule that the test ``sta_bidirectional_load`` shows for OpenSTA, and ``make pads-corners`` does so at the bounding corners over 3 slews. Every arc misses the 25% median at the typical and the slowest corner, and the input arc at the fastest, where the other three meet it (reports/pads.md), so ``pad-release`` leaves each miss out of its corner's Liberty and each stands pending by name. The extracted layout is refused by ``signoff extract``, pending as ``release2:pad_extracted``.
    * - DR13
      - With the project's tables at 0.77 of the kit's, swapping rise and fall on the pad output arc leaves the kit median at 23.0%, because rise and fall differ by only 1% to 7%.
      - serious

@@ -153,6 +153,9 @@ TEST(PadArcRuns, EachArcDrivesItsOwnPinAndWatchesItsOwnTarget)
     EXPECT_NE(disable.find("let d5_rise_target = d5_rise_start + 0.33"), std::string::npos) << disable;
     EXPECT_NE(disable.find("let d5_fall_target = d5_fall_start + -0.33"), std::string::npos) << disable;
     EXPECT_EQ(disable.find("transition"), std::string::npos);
+    // a driven level three tenths off its rail plus the excursion still lies short of the stop
+    EXPECT_NE(disable.find("stop when v(pad) > 1.3860000000000001"), std::string::npos) << disable;
+    EXPECT_NE(disable.find("stop when v(pad) < 1.9139999999999997"), std::string::npos) << disable;
     std::string input = pad_arc_runs(PadArcKind::input, points, ports, corner, timing);
     EXPECT_NE(input.find("alter cin = 2e-12"), std::string::npos) << input;
     EXPECT_NE(input.find("stop when v(in) > 1.71"), std::string::npos) << input;

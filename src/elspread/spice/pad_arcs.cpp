@@ -142,7 +142,11 @@ std::string pad_arc_runs(PadArcKind kind, const std::vector<std::pair<int, PadPo
             text << "delete all\n";
             text << "save v(out) v(oe_n) v(pad) v(in)\n";
             double stop = edge.target_rising ? 0.95 : 0.05;
-            if (kind == PadArcKind::disable) stop = 0.5;
+            // a disable's target lies at most pad_disable_driven_share and pad_disable_excursion from its rail
+            if (kind == PadArcKind::disable) {
+                double past = pad_disable_driven_share + pad_disable_excursion + 0.02;
+                stop = edge.target_rising ? past : 1.0 - past;
+            }
             text << "stop when " << edge.target << (edge.target_rising ? " > " : " < ")
                  << exact_number(stop * edge.target_high) << "\n";
             double step = kind == PadArcKind::input ? timing.input_step : timing.step;

@@ -257,7 +257,7 @@ The enable's pull stays on through the run, where it moves PAD's final level by 
 | decks/pad_arcs.sp | every run of every arc: each sets OUT, OE_N, the source behind PAD's pull or drive, the resistance between them and the loads of PAD and IN with `alter`, and stops once the watched pin is past its target |
 | decks/pad_pins.sp | OUT, then PAD (held by a source), swing with the driver off, then OE_N turns the driver on and off: each pin's rise and fall capacitance, charge over swing |
 
-`scripts/characterise CELL CORNER FOLDER` prepares the netlist, writes one arcs deck for each worker with the points of every arc dealt in turn, runs each deck in its own folder as one ngspice session with one thread, and reads the logs. Each session loads the models once. A run changes the sources and loads with `alter`, since `alterparam` needs a reset that re-loads the pad. A probe deck that is not committed, one session timing two resets and then an `alter` with a new operating point, took about 18 s a reset against 0.5 s. Runs have a 50 ps maximum step and a 200 ns limit. An output, enable or input run stops once its pin is within 5% of the rail it is driven to, and fails its point if it never got there. A disable run stops once PAD crosses half the swing, and fails its point if PAD stood more than three tenths of the swing from its driven rail before the edge or never reached the excursion. The pull holds a driven PAD about 1% of the swing off its rail at the typical corner and 11% at the kit's slowest, where ovtv2's driver is weakest. A delay that is not positive fails, so an excursion or crossing reached before the edge that causes it is refused. ngspice may report a run that its stop condition halted as "Too many iterations without convergence". The log reader passes that line over only right after the line saying the condition was met. Each run folder holds the kit's spinit, beside the models, as .spiceinit, as the kit asks and as signoff's runs read it.
+`scripts/characterise CELL CORNER FOLDER` prepares the netlist and writes one arcs deck for each worker, one worker more than there are cores, with the points of every arc dealt by cost, the costliest first to the worker with the least so far, a point costing one run and one more for every 2 pF on PAD. It runs the pins deck first and then the workers' decks, each in its own folder as one ngspice session with one thread, as many at once as there are cores, and reads the logs. Each session loads the models once. A run changes the sources and loads with `alter`, since `alterparam` needs a reset that re-loads the pad. A probe deck that is not committed, one session timing two resets and then an `alter` with a new operating point, took about 18 s a reset against 0.5 s. Runs have a 50 ps maximum step and a 200 ns limit. An output, enable or input run stops once its pin is within 5% of the rail it is driven to, and fails its point if it never got there. A disable run stops once PAD has moved 0.42 of the swing from its driven rail, and fails its point if PAD stood more than three tenths of the swing from its driven rail before the edge or never reached the excursion. The pull holds a driven PAD about 1% of the swing off its rail at the typical corner and 11% at the kit's slowest, where ovtv2's driver is weakest. A delay that is not positive fails, so an excursion or crossing reached before the edge that causes it is refused. ngspice may report a run that its stop condition halted as "Too many iterations without convergence". The log reader passes that line over only right after the line saying the condition was met. Each run folder holds the kit's spinit, beside the models, as .spiceinit, as the kit asks and as signoff's runs read it.
 
 | grid | input slews | loads |
 |---|---|---|
@@ -272,7 +272,7 @@ The written Liberty takes the kit header's units, thresholds, nominal values, vo
 
 `make pads` characterises both pads into build/pads/tt/CELL, with every measured arc in characterised.lib, and prints the kit median of each of gpiov2's arcs, kept in median_ARC.txt with every compared entry in kit_ARC.csv. `elspread pad-median` reads the kit's group of the same arc, timing type and mode, interpolates it at our points and takes the median of the relative errors over every delay and transition (the delays alone for a disable, whose kit transitions are scalar zeros). `make pads` then releases build/lib/tt/elspread_gpiov2_tt_tt_025C_1v80_3v30.lib and elspread_ovtv2_tt_tt_025C_1v80_3v30.lib for signoff. `elspread pad-release` leaves an arc out exactly when signoff/pending names it, under release2:arc:CELL/CORNER/RELATED/PIN with the timing type after a three-state arc. It fails when an arc of gpiov2 misses the kit median of 25%, the bound the architecture sets for plain netlists, and the list does not name it.
 
-Every arc of gpiov2 misses the kit median, and signoff cannot hold any arc of either pad (below), so both released Liberties hold the pins and their capacitances only. The figures are in reports/pads.md and each arc stands on signoff/pending by name. The architecture's way out for gpiov2, the pad's layout extracted with capacitances, is not open: `signoff extract` refuses the kit's gpiov2 layout against its schematic. Paths through the arcs are therefore timed in ngspice only.
+At the typical corner every arc of gpiov2 misses the kit median, and signoff cannot hold any arc of either pad (below), so both released Liberties of CI hold the pins and their capacitances only. At the kit's fastest corner gpiov2's output, enable and disable arcs meet the median, and the release target writes them into that corner's Liberty, which no signoff configuration judges. The figures are in reports/pads.md and each arc left out stands on signoff/pending by name. The architecture's way out for gpiov2, the pad's layout extracted with capacitances, is not open: `signoff extract` refuses the kit's gpiov2 layout against its schematic. Paths through the arcs left out are therefore timed in ngspice only.
 
 signoff's arcs check cannot hold a pad arc, for four reasons that signoff runs showed.
 
