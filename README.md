@@ -2,7 +2,7 @@
 
 Elspread re-times sky130 I/O paths at wire-spread and temperature corners that the kit's sky130_fd_io Liberty does not cover. Its engine is the structure-preserving parameterized model-order reduction (SPMOR) of the reference paper, which turns a long RC or RLC net into a small model that keeps each segment's r, c and l as parameters. A corner or a Monte Carlo sample then changes parameters on the small model instead of simulating the full net.
 
-Release 1 is the engine, Release 2 drives the lines with sky130 pads and core cells and times them in OpenSTA, and Release 3 writes pad Liberty. Release 1 is built: the line reader, the affine MNA pair, the block Arnoldi basis, the SPMOR split, the segment basis, the moment and passivity checks, the subcircuit writers, the ngspice playback, the paper's single-bus example, the sampler, the Monte Carlo and the transient gate. The SPMOR model of the paper's bus misses the transient gate and stands on the pending list with its figures, while the segment model of the same bus passes it (reports/transient.md). Of Release 2, both GPIO pads, sky130_fd_io__top_gpiov2 and sky130_fd_io__top_gpio_ovtv2, are characterised from their prepared netlists in every arc class the paths use (OUT to PAD, the three-state enable and disable, and PAD to IN), at the kit's typical corner in CI and at the kit's bounding corners in `make pads-corners`, and read back in OpenSTA and held to a second simulation. At transistor level a pad drives a board line, and takes one in and drives an on-chip route into sky130_fd_sc_hd__buf_2, each through the full and the reduced board line (doc/manual.md, Pad netlists, Pad characterisation, Pad corners and Pad paths). Every arc of gpiov2 misses the kit median, and signoff's arcs check cannot hold a pad arc, so the released Liberties hold the pins alone and each arc stands on the pending list by name, with its figures in reports/pads.md. What is not built yet stands in signoff/pending.
+Release 1 is the engine, Release 2 drives the lines with sky130 pads and core cells and times them in OpenSTA, and Release 3 writes pad Liberty. Release 1 is built: the line reader, the affine MNA pair, the block Arnoldi basis, the SPMOR split, the segment basis, the moment and passivity checks, the subcircuit writers, the ngspice playback, the paper's single-bus example, the sampler, the Monte Carlo and the transient gate. The SPMOR model of the paper's bus misses the transient gate and stands on the pending list with its figures, while the segment model of the same bus passes it (reports/transient.md). Of Release 2, both GPIO pads, sky130_fd_io__top_gpiov2 and sky130_fd_io__top_gpio_ovtv2, are characterised from their prepared netlists in every arc class the paths use (OUT to PAD, the three-state enable and disable, and PAD to IN), at the kit's typical corner in CI and at the kit's bounding corners in `make pads-corners`, and read back in OpenSTA and held to a second simulation. At transistor level a pad drives a board line, and takes one in and drives an on-chip route into sky130_fd_sc_hd__buf_2, each through the full and the reduced board line (doc/manual.md, Pad netlists, Pad characterisation, Pad corners and Pad paths). At the typical corner every arc of gpiov2 misses the kit median, and signoff's arcs check cannot hold a pad arc, so the released Liberties hold the pins alone and each arc stands on the pending list by name, with its figures in reports/pads.md. At the kit's fastest corner three of gpiov2's arcs meet the median. What is not built yet stands in signoff/pending.
 
 ## Commands
 
