@@ -26,14 +26,11 @@ test: build
 PAD_CORNER = tt_tt_025C_1v80_3v30
 PAD_KIT = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_$(PAD_CORNER).lib
 PADS = sky130_fd_io__top_gpiov2 sky130_fd_io__top_gpio_ovtv2
-# CI's sample of the PAD loads: gpiov2's spans the kit's smallest load to the largest a path presents, and
-# ovtv2's, which the kit ships no tables of, holds the read-back's and the second simulation's load; make
+# CI's sample of the PAD loads, the kit's smallest and the read-back's and second simulation's load; make
 # pads-corners runs the whole grid of scripts/characterise
-GPIOV2_CI_LOADS = 10f,2p,14p
-OVTV2_CI_LOADS = 10f,2p
+PAD_CI_LOADS = 10f,2p
 pads: build
-	LOADS=$(GPIOV2_CI_LOADS) sh scripts/characterise sky130_fd_io__top_gpiov2 $(PAD_CORNER) build/pads/tt/sky130_fd_io__top_gpiov2
-	LOADS=$(OVTV2_CI_LOADS) sh scripts/characterise sky130_fd_io__top_gpio_ovtv2 $(PAD_CORNER) build/pads/tt/sky130_fd_io__top_gpio_ovtv2
+	for cell in $(PADS); do LOADS=$(PAD_CI_LOADS) sh scripts/characterise $$cell $(PAD_CORNER) build/pads/tt/$$cell || exit 1; done
 	mkdir -p build/lib/tt
 	for cell in $(PADS); do \
 	    build/elspread pad-release --kit $(PAD_KIT) --cell $$cell --measures build/pads/tt/$$cell \

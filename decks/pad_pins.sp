@@ -17,7 +17,7 @@ Voe_n oe_n 0 pwl(0 @OUT_HIGH@ 11n @OUT_HIGH@ 11.1n 0 13n 0 13.1n @OUT_HIGH@)
 .control
 set num_threads = 1
 option noinit
-tran 10p 15n
+tran 20p 15n
 meas tran q_out_rise integ i(vout) from=0.9n to=2.9n
 meas tran q_out_fall integ i(vout) from=2.9n to=4.9n
 meas tran q_pad_rise integ i(vpad) from=4.9n to=7.9n

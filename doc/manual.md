@@ -264,7 +264,7 @@ The enable's pull stays on through the run, where it moves PAD's final level by 
 | OUT to PAD, enable and disable | 0.01 ns and 1.5 ns, the ends of the kit's index | 0.01, 2, 6 and 14 pF external on PAD |
 | PAD to IN | 0.01 ns and 1.5 ns | 0.01 and 0.1 pF on IN |
 
-The loads on PAD run from 0.01 pF, the kit's smallest external load, to 14 pF, the largest that board_pad presents (its 7.8 pF at the upper spread bound with the 5 pF far-end load). The loads on IN run from the kit's smallest to 0.1 pF, above the board to core path's route and buf_2. The kit's slew index of the input arc reaches 1500 ns, an edge no board presents, and the input grid stops at 1.5 ns as the others do. The release target (see Pad corners) runs both pads over this grid and adds 0.5 ns, the middle of the kit's index. CI takes a sample of the loads on PAD. gpiov2's holds 0.01, 2 and 14 pF, so that its kit median still spans the loads. The kit ships no tables of ovtv2 and its arcs stand out of the released Liberty (below), so ovtv2's holds 0.01 and 2 pF, the second being the load of the read-back and the second simulation.
+The loads on PAD run from 0.01 pF, the kit's smallest external load, to 14 pF, the largest that board_pad presents (its 7.8 pF at the upper spread bound with the 5 pF far-end load). The loads on IN run from the kit's smallest to 0.1 pF, above the board to core path's route and buf_2. The kit's slew index of the input arc reaches 1500 ns, an edge no board presents, and the input grid stops at 1.5 ns as the others do. The release target (see Pad corners) runs both pads over this grid and adds 0.5 ns, the middle of the kit's index. CI takes a sample of the loads on PAD, 0.01 pF, the kit's smallest, and 2 pF, the load of the read-back and the second simulation, to fit its 60 minutes. Its kit median of gpiov2 therefore spans the small loads alone, and the release target's spans every load.
 
 OpenSTA adds a bidirectional driver pin's own capacitance of each edge to the load it looks the tables up at. The test sta_bidirectional_load shows it on tests/cases/sta_load: with 5 pF on the port and PAD's rise and fall capacitances at 1.0 and 1.2 pF, OpenSTA's delay tables are looked up at 6.0 pF rising and 6.2 pF falling. So the written rise tables of an arc to PAD are indexed by the external load plus PAD's rise capacitance as written, and the fall tables by the external load plus its fall capacitance, and OpenSTA's delay at an external load is then ngspice's at that load. IN has no capacitance, and its tables are indexed by the load alone. The kit's tables are compared at equal external load under the same rule, at the external load plus the kit's PAD capacitance of 1.117215 pF.
 
