@@ -451,7 +451,7 @@ The dc_matrix row is the project's own, in signoff/elspread.toml. When the dead 
 | dead_directions_kept | the split keeps the node directions that no reduced branch sees | dc_matrix |
 | parameter_map_shifted_monte_carlo | the same shifted map as parameter_map_shifted | monte_carlo_sigma, because on rlc_far_spread at 1 MHz the shift hides inside the paired row |
 | pad_output_length_doubled | the pad netlist preparation doubles l of gpiov2's strong output drivers, Xndrv_q0 of sky130_fd_io__com_pddrvr_unit_2_5 and Xpdrv_q0 of sky130_fd_io__gpio_pudrvr_unit_2_5 | pad_deviation, the only row that compares the prepared netlist with one it did not prepare |
-| pad_rise_fall_swap | the Liberty writer puts the falling tables of the pad arc under the rising names and the rising ones under the falling | pad_readback, with no simulation, because rise and fall differ at its grid point by 5% in delay and 8% in slew |
+| pad_rise_fall_swap | the Liberty writer puts the falling tables of every pad arc under the rising names and the rising ones under the falling | pad_readback, with no simulation, because rise and fall differ at its grid point by 5% or more in delay and slew on every arc |
 
 ovtv2's doubled output-stage length has a patch, tests/faults/pad_output_length_doubled_ovtv2.patch, and no entry. It doubles l of Xndrv_q0 of sky130_fd_io__gpio_ovtv2_pddrvr_unit and Xpdrv_q0 of sky130_fd_io__gpio_ovtv2_pudrvr_unit_2_5, an esd_nfet_g5v0d10v5 and an esd_pfet_g5v0d10v5 at l = 0.55 um that pull PAD down and up. Neither model set bins either device at l = 1.1 um. benches/pad_deviation_ovtv2 on a patched copy of commit b621b00 failed in the prepared netlist's session, where ngspice stopped on the first doubled pull-down driver with "could not find a valid modelname", and the ngspice models refused the same netlist with the same message in a probe deck that is not committed. The fault therefore stops on a missing model and not on a value, and it stands on signoff/pending by name.
 
@@ -461,24 +461,21 @@ signoff plants each fault in a copy of the project and its build folder. tests/f
 
 ## Budget
 
-CI runs the unit tests and the whole sign-off on a machine of 2 cores and must end within 60 minutes. The transient bench holds most of the ngspice time, and within it the paper's bus holds almost all of the bench's. The pad steps hold most of the rest.
+CI runs the unit tests and the whole sign-off on a machine of 2 cores and must end within 60 minutes. The transient bench holds most of the ngspice time, and within it the paper's bus. The pad steps hold most of the rest. The times below come from the CI run of commit c121b08 on a clean clone pinned to 2 cores with an empty HOME, which took 56.3 minutes (3378 s) in all, unless another run is named.
 
 | step | runs | cost |
 |---|---|---|
-| paper's bus, transient | 20 rising edges of the full ladder and both reduced models in one deck, dealt over 4 sessions | about 100 s of one core a sample, in the signoff run at commit f61ea4b |
-| paper's bus, floor runs | the first sample and the flattest crossing at a quarter of the maximum step | about 6 minutes of one core each, in the same run |
+| build and unit tests | the whole build with an empty compiler cache, the tests' own files at -O1, then ctest | 8.2 minutes |
+| `make pads`, gpiov2 | 12 points (2 slews by 2 loads for each arc to PAD, and the input arc's 4) dealt by cost over 3 sessions, 2 edge runs a point, and the pins deck in a fourth, run on 2 cores | 2.6 minutes |
+| `make pads`, ovtv2 | the same points of ovtv2 | 6.0 minutes |
+| signoff's liberty, logic and arcs checks on both pads | OpenSTA and Yosys, the logic vectors, and OUT's capacitance | 185 s for logic and 324 s for arcs, beside the first benches |
+| paper's bus, transient | 20 rising edges of the full ladder and both reduced models in one deck, dealt over 4 sessions, and no floor run since both models are out of the gate | about 100 s of one core a sample, in the signoff run at commit f61ea4b |
 | rc_route_met2 and board_rlc, transient and floor runs | 30 samples and 2 floor runs a line | a few seconds a line |
-| faults | 4 rebuilds of one file each through ccache, each followed by the one bench its row needs | a few minutes in all |
-| pad characterisation, `make pads` | 12 grid points dealt over 2 sessions, 2 edge runs a point, and the pins deck in a third session | 3.0 minutes |
-| signoff's liberty, logic and arcs checks on the pad | OpenSTA and Yosys, the logic vectors, and the two input pins' capacitances | 196 s for logic and 208 s for arcs, beside the first benches |
-| pad_deviation | 2 sessions, one OUT to PAD point each, on the two model sets | 2.4 minutes, and 48 s alone on 2 cores at commit 01596c4 |
-| pad_deviation_ovtv2 | the same for ovtv2 | 164 s alone on 2 cores at commit 01596c4, not yet run in CI |
-| pad_checks | 2 sessions, the high-impedance run and the second simulation of a rising edge | 1.6 minutes |
-| pad_path | 5 samples of each path dealt over 2 sessions a path, 2 edge runs a sample through 2 pads | 8.1 minutes alone on 2 cores at commit d25f04a, against 4.1 minutes for the pad to board path alone at commit 9db7b48; the pad to board path took 14.0 minutes beside the transient bench |
-| pad faults | 2 rebuilds of one file each, then pad_deviation and pad_readback | within the faults check's 250 s |
+| pad_path | 5 samples of each path dealt over 2 sessions a path, 2 edge runs a sample through 2 pads | 603.8 s alone on 2 cores at commit 9bd8629 |
+| pad_deviation and pad_deviation_ovtv2 | 2 sessions each, one OUT to PAD point on each model set | 48 s and 164 s alone on 2 cores at commit 01596c4 |
+| pad_checks and pad_checks_ovtv2 | 2 sessions each, the high-impedance run and the second simulation of one point of every arc | 185.5 s for ovtv2 alone on 2 cores at commit bd36431, whose second simulation was at 6 pF |
+| faults | 4 rebuilds of one file each through ccache for Release 1 and 2 for the pads, each followed by the one bench its row needs | 276 s |
 
-The pad steps' times come from the CI run of commit a841a9c on a clean clone pinned to 2 cores, which took 52.1 minutes in all, with 2376 s in signoff's spec check and 250 s in its faults. The board to core path adds the time of its two sessions, about 9.4 minutes of one core (see Pad paths), so by that count the same CI run would take about 57 minutes. signoff runs two benches at once and its checks on the pad beside them, so a time beside the transient bench is longer than the same bench alone.
+signoff runs two benches at once and its checks on the pads beside them, so a bench's time beside another is longer than alone. Its spec check took 2092 s and its faults check 276 s. On 8 cores signoff's spec check took 1008 s, the transient bench most of it (signoff run at commit f61ea4b).
 
-Nearly all of pad_deviation_ovtv2's time is the kit's session, and the prepared netlist's session took 34 s of it in the same run. On the ngspice models ovtv2's operating point fails gmin and source stepping, and ngspice finds it by its transient op before each of the two edges. The bench adds its time to the 52.1 minutes of the CI run of commit a841a9c.
-
-The sessions run as many at once as there are cores, and the flattest crossing's floor run waits for the parts, so on 2 cores the paper's bus takes about half its core time and one floor run more. On 8 cores signoff's spec check took 1008 s, the transient bench most of it (signoff run at commit f61ea4b). A clean clone of commit 48dbf36 ran .ci/run on 2 cores, pinned by taskset with an empty HOME, in 32.6 minutes, of which signoff's spec check took 1527 s and its faults 169 s.
+CI keeps the typical corner and a sample of its grid. The release target's grid and the bounding corners take about 1.1 core-hours a corner (reports/pads.md), and the other 18 kit corners would take about 20 more, so none of them runs in CI.

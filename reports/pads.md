@@ -1,6 +1,6 @@
 # The GPIO pads at the typical and the bounding corners
 
-This report gives the figures of sky130_fd_io__top_gpiov2 and sky130_fd_io__top_gpio_ovtv2 in the strong push-pull mode (DM = 110) with SLOW low, in every arc class the paths use. Two runs made them. The kit corners come from `make pads-corners` at commit 38902f4 on a clean clone pinned to 6 cores, with the fastest corner characterised again at commit ceeaeff by the same script (see Corners). The CI sample and the bench figures come from the CI run of commit @CI_COMMIT@ on a clean clone pinned to 2 cores. The sections Pad netlists, Pad characterisation, Pad corners and Pad paths of the Elspread reference manual describe the method.
+This report gives the figures of sky130_fd_io__top_gpiov2 and sky130_fd_io__top_gpio_ovtv2 in the strong push-pull mode (DM = 110) with SLOW low, in every arc class the paths use. Two runs made them. The kit corners come from `make pads-corners` at commit 38902f4 on a clean clone pinned to 6 cores, with the fastest corner characterised again at commit ceeaeff by the same script (see Corners). The CI sample and the bench figures come from the CI run of commit c121b08 on a clean clone pinned to 2 cores. The sections Pad netlists, Pad characterisation, Pad corners and Pad paths of the Elspread reference manual describe the method.
 
 ## Arcs at the typical corner
 
@@ -36,21 +36,30 @@ At the fastest corner ovtv2's PAD took 1.98 pF of charge over its falling swing 
 | disable | 26.7% | 47.5% | 22.2% |
 | PAD to IN | 32.4% | 49.5% | 27.1% |
 
-These are the release run's figures over 3 slews by 4 loads (2 IN loads for the input arc). The CI sample at the typical corner, 2 slews by the loads 0.01, 2 and 14 pF, gives @CI_MEDIANS@ in the same order. On average the plain netlist is 12% (disable) to 38% faster than the kit's tables at the typical corner and 46% to 56% at the slowest. At the fastest it is 19% to 32% faster on three arcs and 13% slower on the disable, whose delay the pull's time constant sets at large loads. At the fastest corner the output, enable and disable arcs meet the bound, and the release run writes them into that corner's Liberty. Every other arc of gpiov2 stays out of its corner's Liberty and stands on signoff/pending by name with its figures. The layout extracted with capacitances, the architecture's next step, is not open, because `signoff extract` refuses the kit's gpiov2 layout against its schematic.
+These are the release run's figures over 3 slews by 4 loads (2 IN loads for the input arc). The CI sample at the typical corner, 2 slews by the loads 0.01 and 2 pF, gives 37.0%, 34.7%, 32.6% and 32.4% in the same order, on the small loads alone. On average the plain netlist is 12% (disable) to 38% faster than the kit's tables at the typical corner and 46% to 56% at the slowest. At the fastest it is 19% to 32% faster on three arcs and 13% slower on the disable, whose delay the pull's time constant sets at large loads. At the fastest corner the output, enable and disable arcs meet the bound, and the release run writes them into that corner's Liberty. Every other arc of gpiov2 stays out of its corner's Liberty and stands on signoff/pending by name with its figures. The layout extracted with capacitances, the architecture's next step, is not open, because `signoff extract` refuses the kit's gpiov2 layout against its schematic.
 
 ## signoff on the pads
 
-signoff's liberty check passed both released Liberties (OpenSTA and Yosys read them with no warning), its arcs check passed OUT's capacitance of both pads, and its logic check failed PAD of both pads on the pull it sizes for a small cell, under a 'tool:' row each (CI run of commit @CI_COMMIT@). signoff's arcs check cannot hold a pad arc, so no arc stands in a Liberty that signoff judges. A signoff run on a 2 by 2 cut of ovtv2's OUT to PAD arc, in a scratch configuration that is not committed, simulated the falling arc at 10 ps and 2 pF external at 2.803 ns, where the table gives 2.638 ns, because it places the table's index, external load plus PAD's 0.92 pF, as the external capacitor. The same runs reported the enable, the PAD to IN arc and OE_N's capacitance as not simulated once IN is a pin of the Liberty, and the disable as a type it does not simulate.
+signoff's liberty check passed both released Liberties (OpenSTA and Yosys read them with no warning), its arcs check passed OUT's capacitance of both pads, and its logic check failed PAD of both pads on the pull it sizes for a small cell, under a 'tool:' row each (CI run of commit c121b08). signoff's arcs check cannot hold a pad arc, so no arc stands in a Liberty that signoff judges. A signoff run on a 2 by 2 cut of ovtv2's OUT to PAD arc, in a scratch configuration that is not committed, simulated the falling arc at 10 ps and 2 pF external at 2.803 ns, where the table gives 2.638 ns, because it places the table's index, external load plus PAD's 0.92 pF, as the external capacitor. The same runs reported the enable, the PAD to IN arc and OE_N's capacitance as not simulated once IN is a pin of the Liberty, and the disable as a type it does not simulate.
 
 ## Benches
 
 | bench | figure | value | bound |
 |---|---|---|---|
-@BENCH_ROWS@
+| pad_deviation | largest relative difference of gpiov2's prepared netlist on the combined models against the kit's netlist on the ngspice models, 0.1 ns and 5 pF | 3.04% (rise transition; rise delay 2.861 ns against 2.786 ns) | 6% |
+| pad_deviation_ovtv2 | the same for ovtv2 | 12.58% (fall transition; rise delay 2.75%, fall delay 4.91%) | 30% |
+| pad_readback | largest relative error of OpenSTA's delay and slew of every arc of both pads at one grid point against the measured values | 4.1e-7 | 0.5% |
+| pad_checks | share of the swing by which gpiov2's released PAD misses a pulled rail | 4.3e-4 | 0.1 |
+| pad_checks | gpiov2's PAD capacitance from the pull's time constant against its charge over swing | 565 fF against 611 fF, 7.5% | 20% |
+| pad_checks | largest difference of gpiov2's second simulation of every arc at 1.5 ns and 2 pF | 0.45% | 1% |
+| pad_checks | gpiov2's OE_N fall capacitance from the second simulation against the pins deck | 8.88 fF against 8.98 fF, 1.1% | 20% |
+| pad_checks_ovtv2 | the same four figures for ovtv2 | 3.8e-3; 896 fF against 923 fF, 2.9%; 0.27%; 8.88 fF against 8.98 fF, 1.1% | as gpiov2's |
+| pad_path | worst error ratio of the reduced board line over 5 unseen samples a path and both edges | 4.9e-5 pad to board, 5.0e-6 board to core | 1.0 |
 
 | fault | caught by | figure |
 |---|---|---|
-@FAULT_ROWS@
+| pad_rise_fall_swap | pad_readback | 91.8% against 0.5% |
+| pad_output_length_doubled | pad_deviation | 80.2% against 6% |
 
 Doubling ovtv2's output-stage length stops ngspice with "could not find a valid modelname" on both model sets, because neither bins its esd devices at l = 1.1 um, so it has no fault entry and stands on signoff/pending.
 
