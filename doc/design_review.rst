@@ -163,7 +163,7 @@ This table is the project's one record of design review findings. It holds every
      - The read-back takes the section at the input slew it set and passes over the other.
      - ``StaLog.EachVertexOfABidirectionalPinInEitherOrder`` and row ``pad_readback``.
    * - R9
-     - With both pads in every arc class, signoff's checks on both pads and the board to core path, the CI run on 2 cores came to about 64 minutes by the times of the runs of commits 81a612e and 9bd8629, past its 60.
+     - With both pads in every arc class, signoff's checks on both pads and the board to core path, CI on 2 cores came to about 65 minutes by a count, past its 60: the CI run of commit 81a612e took 56.9 minutes with the path bench failing at once, and the path bench took 603.8 s alone on 2 cores at commit 9bd8629.
      - serious
      - CI samples the PAD loads at 0.01 and 2 pF, the release target runs the whole grid, a line whose every transient model is out of the gate runs no floor run, the characterisation deals its points by cost to one worker more than there are cores with the pins deck first, the pins deck takes a 20 ps step and the tests' own files are compiled at -O1.
      - The CI run of commit c121b08 on a clean clone pinned to 2 cores took 56.3 minutes (the Budget section of the Elspread reference manual).
