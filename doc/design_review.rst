@@ -153,7 +153,7 @@ This table is the project's one record of design review findings. It holds every
      - The swap is planted in the writer of every pad arc, and a test applies every planted fault to the sources.
      - ``faults_apply`` and the ``pad_rise_fall_swap`` fault on benches/pad_readback.
    * - R7
-     - At the characterisation's 50 ps maximum step the input arc's transition on IN, about 0.14 ns, came out 1.5% off the second simulation at 10 ps on ovtv2, past the 1% bound.
+     - At the characterisation's 50 ps maximum step the input arc's transition on IN, about 0.14 ns, came out 1.5% off the second simulation at 10 ps on ovtv2, past the 1% bound (benches/pad_checks on ovtv2 at commit bd36431).
      - lesser
      - Input runs take a 10 ps maximum step.
      - ``PadArcRuns.EachArcDrivesItsOwnPinAndWatchesItsOwnTarget`` and rows ``pad_second`` and ``pad_second_ovtv2``.
