@@ -257,7 +257,7 @@ The enable's pull stays on through the run, where it moves PAD's final level by 
 | decks/pad_arcs.sp | every run of every arc: each sets OUT, OE_N, the source behind PAD's pull or drive, the resistance between them and the loads of PAD and IN with `alter`, and stops once the watched pin is past its target |
 | decks/pad_pins.sp | OUT, then PAD (held by a source), swing with the driver off, then OE_N turns the driver on and off: each pin's rise and fall capacitance, charge over swing |
 
-`scripts/characterise CELL CORNER FOLDER` prepares the netlist and writes one arcs deck for each worker, one worker more than there are cores, with the points of every arc dealt by cost, the costliest first to the worker with the least so far, a point costing one run and one more for every 2 pF on PAD. It runs the pins deck first and then the workers' decks, each in its own folder as one ngspice session with one thread, as many at once as there are cores, and reads the logs. Each session loads the models once. A run changes the sources and loads with `alter`, since `alterparam` needs a reset that re-loads the pad. A probe deck that is not committed, one session timing two resets and then an `alter` with a new operating point, took about 18 s a reset against 0.5 s. Runs have a 50 ps maximum step and a 200 ns limit. An output, enable or input run stops once its pin is within 5% of the rail it is driven to, and fails its point if it never got there. A disable run stops once PAD has moved 0.42 of the swing from its driven rail, and fails its point if PAD stood more than three tenths of the swing from its driven rail before the edge or never reached the excursion. The pull held a driven PAD about 1% of the swing off its rail at the typical corner and 11% at the kit's slowest, where ovtv2's driver is weakest (the disable's start levels in the release run of commit 38902f4, 0.034 V of 3.3 V for gpiov2 at the typical corner, and the first make pads-corners run at commit fcb49a9, 1.471 V of 1.65 V for ovtv2 at the slowest). A delay that is not positive fails, so an excursion or crossing reached before the edge that causes it is refused. ngspice may report a run that its stop condition halted as "Too many iterations without convergence". The log reader passes that line over only right after the line saying the condition was met. Each run folder holds the kit's spinit, beside the models, as .spiceinit, as the kit asks and as signoff's runs read it.
+`scripts/characterise CELL CORNER FOLDER` prepares the netlist and writes one arcs deck for each worker, one worker more than there are cores, with the points of every arc dealt by cost, the costliest first to the worker with the least so far, a point costing one run and one more for every 2 pF on PAD. It runs the pins deck first and then the workers' decks, each in its own folder as one ngspice session with one thread, as many at once as there are cores, and reads the logs. Each session loads the models once. A run changes the sources and loads with `alter`, since `alterparam` needs a reset that re-loads the pad. A probe deck that is not committed, one session timing two resets and then an `alter` with a new operating point, took about 18 s a reset against 0.5 s. Runs have a 50 ps maximum step and a 200 ns limit. An output, enable or input run stops once its pin is within 5% of the rail it is driven to, and fails its point if it never got there. A disable run stops once PAD has moved 0.42 of the swing from its driven rail, and fails its point if PAD stood more than three tenths of the swing from its driven rail before the edge or never reached the excursion. The pull held a driven PAD about 1% of the swing off its rail at the typical corner and 11% at the kit's slowest, where ovtv2's driver is weakest (the disable's start levels in the release run of commit 38902f4, 0.034 V of 3.3 V for gpiov2 at the typical corner and 1.471 V of 1.65 V for ovtv2 at the slowest). A delay that is not positive fails, so an excursion or crossing reached before the edge that causes it is refused. ngspice may report a run that its stop condition halted as "Too many iterations without convergence". The log reader passes that line over only right after the line saying the condition was met. Each run folder holds the kit's spinit, beside the models, as .spiceinit, as the kit asks and as signoff's runs read it.
 
 | grid | input slews | loads |
 |---|---|---|
