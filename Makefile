@@ -1,6 +1,8 @@
 LINE ?= tests/cases/paper_bus.line
 ORDER ?= 10
 JOBS ?= $(shell nproc)
+# the band top of make transient-tune and make transient-time, in multiples of the edge's band
+BAND_TOP ?= 2
 
 .PHONY: all setup build run test pads pads-corners signoff transient-tune transient-time clean
 
@@ -71,10 +73,10 @@ signoff: pads
 	signoff run signoff/elspread.toml
 
 transient-tune: build
-	sh scripts/transient-tune
+	sh scripts/transient-tune $(BAND_TOP)
 
 transient-time: build
-	sh scripts/transient-time
+	sh scripts/transient-time $(BAND_TOP)
 
 clean:
 	rm -rf build build-fault

@@ -5,14 +5,15 @@
 * one ramp through the source resistance for each net, each far end loaded
 @NETS@
 
-* the latest far end, on which each run stops
+* the latest far end, whose 50% crossing starts each run's window
 Blatest latest 0 V = @LATEST@
 
 .control
 option reltol=1e-6
 option noinit
 option numdgt=15
-save @SAVED@v(latest)
+set wr_singlescale
+set wr_vecnames
 @RUNS@
 .endc
 .end

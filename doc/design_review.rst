@@ -1,7 +1,7 @@
 Review table
 ============
 
-This table is the project's one record of design review findings. It holds every finding of the Design review of the architecture in both of its turns, the three cases of the project's own second review of the plan, and the findings met while building and reviewing the parts, R1 onward. Each row gives the failing case, its severity, the fix or the reason for none, and the tests, bench rows or runs that cover it, or the pending row that holds it until a later release part builds it.
+This table is the project's one record of design review findings. It holds every finding of the Design review of the architecture in its three turns, the three cases of the project's own second review of the plan, and the findings met while building and reviewing the parts, R1 onward. Each row gives the failing case, its severity, the fix or the reason for none, and the tests, bench rows or runs that cover it, or the pending row that holds it until a later release part builds it.
 
 .. list-table::
    :header-rows: 1
@@ -107,6 +107,46 @@ This table is the project's one record of design review findings. It holds every
      - lesser
      - The row for signoff's reference check on the pads takes a key of the project's own that names no accuracy row.
      - The rule is built and checked by scripts/check-pending in the tests ``pending_accuracy_row`` and ``pending_signoff_key``. The row itself stands on signoff/pending as ``release2:pad_tables_unserved``.
+   * - DR20
+     - With gpiov2's netlist switched to the extraction, 12 to 16 times slower a point, every step that loads it slows alike. pad_path, with two pads a deck, took 604 s on 2 cores and would take hours, and ovtv2 and pad_checks were not counted.
+     - serious
+     - Every pad-loading step is counted before the switch, pad_path keeps the plain netlist, and ovtv2 stays plain until its cost is counted.
+     - Built by Release 2 part 3, which switches gpiov2 to its extraction. Until then every pad step runs the plain netlist, and the extraction stands pending as ``release2:pad_extracted:sky130_fd_io__top_gpiov2`` and ``release2:pad_extracted:sky130_fd_io__top_gpio_ovtv2``.
+   * - DR21
+     - On the paper's bus the integral of the full net's \|H\| \|V\| above the band top is 9.7e-4 of the swing at the default top and reaches 1e-4 only at about 2.15 times it, near 1,100 states, which costs ngspice more than the full ladder. The planned bound also ignored the model's own response above the top.
+     - serious
+     - The band top stays a setting of the build (``--band-top``, twice the edge's band by default), chosen on the tuning seed 3201 only. Each model prints the bound (1/pi) times the integral of \|H - H_r\| \|V\| up to the full net's highest mode at the mean and both bound corners, and the first transient sample's largest far-end voltage difference is held to the bound at that sample as its second simulation.
+     - BOUND_TESTS, row ``transient_bound`` on benches/transient, and the tuning runs of ``make transient-tune`` recorded in the report Transient delay and slew, full against reduced.
+   * - DR22
+     - On sample 8 of seed 1201 the full net's far end clears 50% by 0.22 mV and falls back, and a segment model 0.32 mV off crosses on the second rise, 275 ps late. A quarter of the maximum step moved the full net's own first crossing by 6.5 ps.
+     - serious
+     - The gated delay is the last 50% crossing inside a window of ten edge times past the first crossing. Each run goes on to the window's end and until every far end stands past 80%. Each sample reports its first crossing, its count of 50% crossings, the first crossing's clearance and the last crossing's margin. A crossing in the window's last edge time and a margin below the model's largest voltage difference are flagged, and every sample that crosses more than once gets a floor run. The gate takes new seeds, 2401, 2402 and 2403.
+     - ``FarEndEdge.BumpThatCrossesAgain``, ``FarEndEdge.MonotoneRiseCrossesOnce``, ``FarEndEdge.CrossingInTheWindowsLastEdgeTimeIsLate``, ``FarEndEdge.CrossingPastTheWindowIsNotCounted``, ``FarEndEdge.EdgesThatCannotBeJudgedFail``, ``TransientTable.ReadsEveryNetAndItsDifference``, ``TransientTable.MissingOrGarbledTableFails``, ``MarginFlag.JustBelowAndJustAboveTheLargestDifference``, ``FloorSamples.FirstFlattestAndEveryRepeatedCrossing``, ``cli_transient_table_missing`` and the rows ``transient_delay`` to ``transient_samples`` on benches/transient.
+   * - DR23
+     - The planted length fault doubles l inside two of the schematic's driver subcircuits, while the extraction is one flat subcircuit without those names, so the fault would be caught on the plain netlist while the characterised pad stays untouched.
+     - serious
+     - The fault acts in the extraction's preparation, picking the output drivers by model, size and their terminal on PAD, and the deviation row compares the prepared extraction on the combined models with the same extraction on the ngspice models.
+     - Built by Release 2 part 3 with the extraction. Until then the fault acts on the plain netlist that is characterised, and its move to the extraction stands pending as ``release2:fault:pad_output_length_doubled_extracted``.
+   * - DR24
+     - The plan kept the plain netlist's 25% median on the pending list while it misses, but an accuracy gate may never stand there.
+     - serious
+     - The shipped gpiov2 tables come from the extraction, held to 10%, and the plain median is reported as a measurement of a netlist from which nothing ships, with no pending row.
+     - Built by Release 2 part 3. Until the extracted arcs ship, each gpiov2 arc that the plain netlist leaves out stands pending by name with its median, under a ``release2:arc`` key that names no accuracy row.
+   * - DR25
+     - The device count that stands in for signoff's match sees neither an open nor a short, and the probe extraction still needed ngspice's transient start.
+     - lesser
+     - Every node with no DC path to a supply is listed and takes 1 Tohm to VSSD, and the extraction fails on a short between supplies or a port with no device.
+     - Built by Release 2 part 3 with the extraction, pending until then as ``release2:pad_extracted:sky130_fd_io__top_gpiov2``.
+   * - DR26
+     - The project's pad Liberty has no DM or SLOW pin and no ``when``, so the STA script's when-arc rule has nothing to judge there.
+     - lesser
+     - The when-arc rule applies to the OpenSTA run with the kit's gpiov2 Liberty only.
+     - Built with that run, pending as ``release2:kit_liberty_second_run`` and ``release2:sta``.
+   * - DR27
+     - At an added temperature the core cells move from the kit's tables to the project's own, which differ (buf_8 117 ps in the kit's table against 89 ps in ngspice), so a core arc can get faster from 100 C to 125 C.
+     - lesser
+     - The step from the kit's table to the project's own is printed for each cell.
+     - Built with the core cells at added temperatures, pending as ``release2:core_cells_added_temperatures``.
    * - Core cells at added temperatures
      - The plan characterised only the pads at temperatures the kit's Liberty headers lack, so OpenSTA would time the core cells there with a table from another temperature. The path gate is loose enough to hide a badly wrong core arc beside a 2.8 ns pad.
      - serious

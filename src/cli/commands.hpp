@@ -19,7 +19,7 @@ int run_montecarlo(const Options& options);
 int run_montecarlo_check(const Options& options);
 
 int run_transient(const Options& options);
-int run_transient_flattest(const Options& options);
+int run_transient_floors(const Options& options);
 int run_transient_check(const Options& options);
 
 int run_pad_netlist(const Options& options);

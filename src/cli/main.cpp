@@ -41,7 +41,7 @@ int main(int argc, char** argv)
         if (options.command == "montecarlo-check") return run_montecarlo_check(options);
         if (options.command == "transient") return run_transient(options);
         if (options.command == "transient-check") return run_transient_check(options);
-        if (options.command == "transient-flattest") return run_transient_flattest(options);
+        if (options.command == "transient-floors") return run_transient_floors(options);
         if (options.command == "pad-netlist") return run_pad_netlist(options);
         if (options.command == "corners") return run_corners(options);
         throw InputError("unknown command '" + options.command + "'\n" + usage);

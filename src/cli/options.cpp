@@ -33,8 +33,8 @@ const char* usage =
     "       elspread montecarlo LINE --order R[,R...] --count N --seed S --freq F --dir DIR [--rs OHM]\n"
     "       elspread montecarlo-check LINE --count N --seed S --freq F --dir DIR [--rs OHM]\n"
     "       elspread transient LINE [--basis spmor,segments] [--order R] --count N --seed S --rs OHM --cl FARAD --edge SECONDS\n"
-    "                 --dir DIR [--parts P] [--alone N] [--s0 S[,S...]] [--floor yes|no]\n"
-    "       elspread transient-flattest DIR...\n"
+    "                 --dir DIR [--parts P] [--alone N] [--s0 S[,S...]] [--floor yes|no] [--band-top FACTOR]\n"
+    "       elspread transient-floors DIR...\n"
     "       elspread transient-check DIR... [--ungated LINE.BASIS[,...] --pending FILE]\n"
     "       elspread pad-netlist --kit SPICE --cell NAME -o OUT.spice\n"
     "       elspread corners LIBERTY... [--bounds]\n"
@@ -50,8 +50,10 @@ const char* usage =
     "                 --core-cell NAME --order R --edge SECONDS --rs OHM --cl FARAD\n"
     "                 --count N --seed S --workers W --dir DIR [--template DECK]\n"
     "       elspread pad-path-check DIR...\n"
-    "   the segment basis: --basis segments --edge SECONDS in place of --order, with reduce, passivity,\n"
-    "   playback, playback-check, montecarlo and transient\n";
+    "   the segment basis: --basis segments --edge SECONDS [--band-top FACTOR] in place of --order, with reduce,\n"
+    "   passivity, playback, playback-check, montecarlo and transient\n"
+    "   --band-top FACTOR: the band top, FACTOR times the edge's band (2 by default), up to which the segment\n"
+    "   basis and transient's decade points span\n";
 
 std::vector<std::string> split_list(const std::string& text)
 {
@@ -106,6 +108,10 @@ Options parse_arguments(int argc, char** argv)
         } else if (word == "--edge") {
             options.edge = number_argument("--edge", value());
             if (!(options.edge > 0.0)) throw InputError("--edge must be positive");
+        } else if (word == "--band-top") {
+            options.band_top = number_argument("--band-top", value());
+            if (!(options.band_top > 0.0))
+                throw InputError(std::string("--band-top takes a positive factor, not '") + argv[k] + "'");
         } else if (word == "--basis") {
             options.basis = value();
         } else if (word == "--parts" || word == "--alone") {
@@ -159,7 +165,7 @@ Options parse_arguments(int argc, char** argv)
         return options;
     }
     if (options.lines.empty()) throw InputError("no line file given\n" + std::string(usage));
-    if (options.command == "transient-check" || options.command == "transient-flattest") return options;
+    if (options.command == "transient-check" || options.command == "transient-floors") return options;
     bool sampled = options.command == "sample" || options.command == "montecarlo" || options.command == "montecarlo-check" ||
                    options.command == "transient";
     bool single = options.command == "reduce" || options.command == "netlist" || options.command == "response" ||

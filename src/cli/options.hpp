@@ -1,5 +1,7 @@
 #pragma once
 
+#include "elspread/reduction/arnoldi.hpp"
+
 #include <optional>
 #include <string>
 #include <vector>
@@ -25,6 +27,7 @@ struct Options {
     std::string ungated;
     std::string pending;
     double edge = 0.0;
+    double band_top = default_band_top;
     std::string basis = "spmor";
     int count = 0;
     long long seed = -1;

@@ -18,7 +18,7 @@ namespace elspread::cli {
 namespace {
 
 // The board line's model is SPMOR at the order asked, its points a decade apart from 1/max(tau, T) at 55
-// ohm and 5 pF up to the band of the edge asked, as the transient bench builds it for board_rlc.
+// ohm and 5 pF up to the default band top of the edge asked, as the transient bench builds it for board_rlc.
 constexpr double board_driver_ohm = 55.0;
 constexpr double board_load_farad = 5e-12;
 
@@ -86,7 +86,8 @@ std::pair<TransientNet, TransientNet> write_board_models(const Line& line, int o
     model.driver_ohm = board_driver_ohm;
     model.load_farad = board_load_farad;
     model.edge = edge;
-    model.points = decade_points(default_expansion_point(line, board_driver_ohm, board_load_farad).s0, edge);
+    model.points = decade_points(default_expansion_point(line, board_driver_ohm, board_load_farad).s0,
+                                 band_top(edge, default_band_top));
     BuiltModel built = build_model(line, system, model, "spmor", order, "spmor.");
     check_model(line, system, built, "spmor.");
     std::filesystem::create_directories(folder);

@@ -74,7 +74,7 @@ bool has_bounds(const Line& line)
 }
 
 // Reduces the line at its mean with the named basis: the SPMOR split of the Krylov basis at the expansion
-// points, or the segment basis over twice the edge's band, built until one more band step changes nothing.
+// points, or the segment basis up to the band top, built until one more band step changes nothing.
 BuiltModel build_model(const Line& line, const AffineSystem& system, const Options& options, const std::string& basis,
                        int order, const std::string& prefix)
 {
@@ -85,18 +85,30 @@ BuiltModel build_model(const Line& line, const AffineSystem& system, const Optio
     built.points = expansion_points(line, options, prefix);
     std::ostringstream provenance;
     print(prefix + "full_order", system.size());
+
+    // an SPMOR model built without an edge has no band top
+    std::string top_text = "no band top";
+    double top = 0.0;
+    if (options.edge > 0.0) {
+        top = band_top(options.edge, options.band_top);
+        top_text = "band top " + exact_number(top) + " rad/s, " + format_number(options.band_top) + " times the edge's band";
+        print(prefix + "band_top_rad_s", top);
+    } else {
+        print(prefix + "band_top_rad_s", "none");
+    }
+
     if (basis == "segments") {
         double band = edge_band(options.edge);
-        ConvergedSegments converged = converged_segments(line, system, band, options.driver_ohm);
+        ConvergedSegments converged = converged_segments(line, system, top, options.driver_ohm);
         built.model = converged.model.model;
-        built.highest = 2.0 * band;
+        built.highest = top;
         built.basis_columns = built.model.size + built.model.dead_removed;
         print(prefix + "band_rad_s", band);
         print(prefix + "band_steps", converged.band_steps);
         print(prefix + "band_step_change", converged.change);
         print(prefix + "local_bases", converged.model.local_bases);
-        provenance << "segment basis, " << converged.band_steps << " band steps up to " << exact_number(built.highest)
-                   << " rad/s, " << built.model.size << " states, s0 = " << exact_number(built.points.front()) << " rad/s";
+        provenance << "segment basis, " << converged.band_steps << " band steps up to the " << top_text << ", "
+                   << built.model.size << " states, s0 = " << exact_number(built.points.front()) << " rad/s";
     } else {
         KrylovBasis krylov = block_arnoldi(system, mean, built.points, order);
         built.model = reduce_split(system, krylov);
@@ -105,7 +117,7 @@ BuiltModel build_model(const Line& line, const AffineSystem& system, const Optio
         provenance << "order " << order << ", " << krylov.columns() << " basis columns, " << built.model.size
                    << " states, s0 =";
         for (double point : built.points) provenance << " " << exact_number(point);
-        provenance << " rad/s";
+        provenance << " rad/s, " << top_text;
     }
     print(prefix + "basis_columns", built.basis_columns);
     print(prefix + "split_order", built.model.size);

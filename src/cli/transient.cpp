@@ -2,6 +2,7 @@
 #include "cli/shared.hpp"
 
 #include "elspread/reduction/arnoldi.hpp"
+#include "elspread/reduction/bound.hpp"
 #include "elspread/reduction/figures.hpp"
 #include "elspread/reduction/numbers.hpp"
 #include "elspread/spice/playback.hpp"
@@ -9,6 +10,7 @@
 #include "elspread/spice/writer.hpp"
 
 #include <algorithm>
+#include <chrono>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
@@ -43,8 +45,10 @@ struct TransientSettings {
     std::string line;
     int samples = 0;
     int parts = 0;
+    double edge = 0.0;
     std::vector<std::string> nets;
     bool floor = true;
+    std::map<std::string, std::string> fields;
 };
 
 int whole_number(const std::string& path, const std::string& name, const std::string& text)
@@ -59,7 +63,8 @@ TransientSettings read_settings(const std::string& path)
 {
     std::ifstream input(path);
     if (!input) throw InputError(path + ":0: cannot open the settings");
-    std::map<std::string, std::string> fields;
+    TransientSettings settings;
+    std::map<std::string, std::string>& fields = settings.fields;
     std::string raw;
     int line_number = 0;
     while (std::getline(input, raw)) {
@@ -68,47 +73,50 @@ TransientSettings read_settings(const std::string& path)
         if (equals == std::string::npos) throw InputError(path + ":" + std::to_string(line_number) + ": expected name = value");
         fields[raw.substr(0, equals)] = raw.substr(equals + 3);
     }
-    for (const char* required : {"line", "samples", "parts", "nets"})
+    for (const char* required : {"line", "samples", "parts", "edge", "nets", "floor"})
         if (!fields.count(required)) throw InputError(path + ": no " + required);
-    TransientSettings settings;
     settings.line = fields["line"];
     settings.samples = whole_number(path, "samples", fields["samples"]);
     settings.parts = whole_number(path, "parts", fields["parts"]);
+    if (!parse_spice_number(fields["edge"], settings.edge) || !(settings.edge > 0.0))
+        throw InputError(path + ": edge is not a positive number: '" + fields["edge"] + "'");
     std::istringstream nets(fields["nets"]);
     for (std::string net; nets >> net;) settings.nets.push_back(net);
-    // settings written before floor runs could be left out hold no floor line, and every line had them
-    if (fields.count("floor")) {
-        if (fields["floor"] != "yes" && fields["floor"] != "no")
-            throw InputError(path + ": floor is yes or no, not '" + fields["floor"] + "'");
-        settings.floor = fields["floor"] == "yes";
-    }
+    if (fields["floor"] != "yes" && fields["floor"] != "no")
+        throw InputError(path + ": floor is yes or no, not '" + fields["floor"] + "'");
+    settings.floor = fields["floor"] == "yes";
     if (settings.nets.size() < 2 || settings.nets.front() != "full")
         throw InputError(path + ": nets must name the full net first and at least one reduced net");
     return settings;
 }
 
-// the runs of every sample of one transient folder, from all its parts
+// a number the transient command wrote for a reduced net
+double settings_number(const std::string& path, const TransientSettings& settings, const std::string& name)
+{
+    auto found = settings.fields.find(name);
+    double value = 0.0;
+    if (found == settings.fields.end()) throw InputError(path + ": no " + name);
+    if (!parse_spice_number(found->second, value)) throw InputError(path + ": " + name + " is not a number: '" + found->second + "'");
+    return value;
+}
+
+// the runs of every sample of one transient folder, from all its parts, sample K in part (K - 1) mod P + 1
 std::vector<std::pair<std::string, RunResult>> read_sample_runs(const std::string& dir, const TransientSettings& settings)
 {
-    LogSummary merged;
+    std::vector<LogSummary> logs;
     for (int part = 1; part <= settings.parts; ++part) {
         std::string path = dir + "/part" + std::to_string(part) + "/transient.log";
-        LogSummary log = read_log(path);
-        if (log.dc_messages > 0) throw std::runtime_error(path + ": ngspice gave DC messages in the transient runs");
-        for (const auto& measure : log.measures)
-            if (!merged.measures.insert(measure).second) throw std::runtime_error(path + ": measure " + measure.first + " given twice");
+        logs.push_back(read_log(path));
+        if (logs.back().dc_messages > 0) throw std::runtime_error(path + ": ngspice gave DC messages in the transient runs");
     }
     std::vector<std::pair<std::string, RunResult>> runs;
     for (int k = 1; k <= settings.samples; ++k) {
         std::string tag = "s" + std::to_string(k);
-        runs.push_back({tag, read_run(merged, tag, settings.nets)});
+        int part = (k - 1) % settings.parts;
+        std::string folder = dir + "/part" + std::to_string(part + 1);
+        runs.push_back({tag, read_run_folder(folder, logs[part], tag, settings.nets, settings.edge)});
     }
     return runs;
-}
-
-int sample_index(const std::string& tag)
-{
-    return std::stoi(tag.substr(1));
 }
 
 // Ungated models are named LINE.BASIS and must each stand on the pending list as release1:transient:LINE.BASIS.
@@ -131,6 +139,43 @@ std::vector<std::string> checked_ungated(const Options& options)
     return ungated;
 }
 
+
+// Each model's states, band top and bound of its far-end voltage error under the ramp, at the mean, the
+// bound corners and the first sample, as settings lines for transient-check.
+std::string model_bounds(const Line& line, const AffineSystem& system, const std::vector<BuiltModel>& models,
+                         const Parameters& first_sample, const TransientValues& values, double top)
+{
+    std::vector<Setting> points = {{"mean", Parameters::mean_of(line)}};
+    if (has_bounds(line)) {
+        std::vector<Setting> corners = playback_settings(line);
+        points.push_back(corners[1]);
+        points.push_back(corners[2]);
+    }
+    points.push_back({"s1", first_sample});
+    std::vector<const ReducedModel*> reduced;
+    for (const BuiltModel& built : models) reduced.push_back(&built.model);
+
+    std::ostringstream text;
+    for (const BuiltModel& built : models) {
+        text << built.basis << ".states = " << built.model.size << "\n";
+        text << built.basis << ".band_top_rad_s = " << exact_number(top) << "\n";
+    }
+    for (const Setting& point : points) {
+        auto start = std::chrono::steady_clock::now();
+        std::vector<RampBound> bounds =
+            ramp_error_bounds(line, system, reduced, point.parameters, values.source_ohm, values.load_farad, values.edge);
+        for (size_t m = 0; m < models.size(); ++m) {
+            std::string name = models[m].basis + ".bound_" + point.name;
+            print(name, bounds[m].value);
+            print(name + "_mode_rad_s", bounds[m].top);
+            print(name + "_intervals", bounds[m].intervals);
+            text << name << " = " << exact_number(bounds[m].value) << "\n";
+        }
+        print("bound_" + point.name + "_s", seconds_since(start));
+    }
+    return text.str();
+}
+
 }
 
 int run_transient(const Options& options)
@@ -140,10 +185,12 @@ int run_transient(const Options& options)
     AffineSystem system = build_system(line);
     Options with_points = options;
     if (with_points.points.empty())
-        with_points.points = decade_points(default_expansion_point(line, options.driver_ohm, options.load_farad).s0, options.edge);
+        with_points.points = decade_points(default_expansion_point(line, options.driver_ohm, options.load_farad).s0,
+                                           band_top(options.edge, options.band_top));
 
     make_folder(options.output);
     std::vector<TransientNet> nets = {{"full", "../full.sp", full_subcircuit_name(line)}};
+    std::vector<BuiltModel> models;
     for (const std::string& basis : transient_bases(options)) {
         int order = basis == "segments" ? 0 : options.orders.front();
         BuiltModel built = build_model(line, system, with_points, basis, order, basis + ".");
@@ -151,6 +198,7 @@ int run_transient(const Options& options)
         std::string name = basis == "spmor" ? reduced_subcircuit_name(line) : line.name + "_" + basis;
         write_file(options.output + "/" + basis + ".sp", write_reduced_model(line, built.model, built.provenance, name));
         nets.push_back({basis, "../" + basis + ".sp", name});
+        models.push_back(built);
     }
     write_file(options.output + "/full.sp", write_full_ladder(line));
 
@@ -170,7 +218,7 @@ int run_transient(const Options& options)
         write_file(folder + "/transient.sp", fill_transient_deck(deck_template, line, values, nets, runs[part]));
     }
 
-    // a floor deck for every sample; transient-flattest names the one to run beside the first
+    // a floor deck for every sample; transient-floors names the ones to run
     for (int k = 0; k < count && options.floor; ++k) {
         std::string tag = "floor_s" + std::to_string(k + 1);
         std::string folder = options.output + "/" + tag;
@@ -195,27 +243,47 @@ int run_transient(const Options& options)
     settings << "line = " << options.lines.front() << "\n";
     settings << "samples = " << count << "\n";
     settings << "parts = " << parts << "\n";
+    settings << "edge = " << exact_number(options.edge) << "\n";
     settings << "nets =";
     for (const TransientNet& net : nets) settings << " " << net.name;
     settings << "\n";
     settings << "floor = " << (options.floor ? "yes" : "no") << "\n";
+    settings << model_bounds(line, system, models, samples.draws.front(), values, band_top(options.edge, options.band_top));
     write_file(options.output + "/settings.txt", settings.str());
     print("source_ohm", values.source_ohm);
     print("load_farad", values.load_farad);
     print("edge_s", values.edge);
     print("max_step_s", values.step);
+    print("window_s", values.window);
     print("stop_limit_s", values.stop_limit);
     print("parts", parts);
     print("written", options.output);
     return 0;
 }
 
-int run_transient_flattest(const Options& options)
+namespace {
+
+// a line run without floor runs must have every model out of the gate, since a floor judges only the
+// gated comparison
+void check_floorless(const std::string& dir, const Line& line, const TransientSettings& settings,
+                     const std::vector<std::string>& ungated)
+{
+    for (size_t n = 1; n < settings.nets.size(); ++n)
+        if (std::find(ungated.begin(), ungated.end(), line.name + "." + settings.nets[n]) == ungated.end())
+            throw InputError(dir + ": the line was run without floor runs, but its model " + line.name + "." + settings.nets[n] +
+                             " is gated");
+}
+
+}
+
+int run_transient_floors(const Options& options)
 {
     for (const std::string& dir : options.lines) {
         TransientSettings settings = read_settings(dir + "/settings.txt");
-        CrossingReport report = report_crossings(read_sample_runs(dir, settings));
-        print(read_line_file(settings.line).name + ".flattest_sample", sample_index(report.flattest.run));
+        auto runs = read_sample_runs(dir, settings);
+        std::ostringstream samples;
+        for (int k : floor_samples(runs, report_crossings(runs))) samples << (samples.tellp() > 0 ? " " : "") << k;
+        print(read_line_file(settings.line).name + ".floor_samples", samples.str());
     }
     return 0;
 }
@@ -223,10 +291,11 @@ int run_transient_flattest(const Options& options)
 int run_transient_check(const Options& options)
 {
     std::vector<std::string> ungated = checked_ungated(options);
-    Worst delay_ratio, slew_ratio, sigma_gap, floor, slew_floor;
+    Worst delay_ratio, slew_ratio, sigma_gap, floor, slew_floor, worst_bound;
     int total = 0;
     for (const std::string& dir : options.lines) {
-        TransientSettings settings = read_settings(dir + "/settings.txt");
+        std::string settings_path = dir + "/settings.txt";
+        TransientSettings settings = read_settings(settings_path);
         Line line = read_line_file(settings.line);
         std::string prefix = line.name + ".";
         auto runs = read_sample_runs(dir, settings);
@@ -243,31 +312,56 @@ int run_transient_check(const Options& options)
                                                 std::to_string(report.flattest.percent) + "%");
         print(prefix + "flattest_share", report.flattest.share);
 
-        // Floor runs on the first sample and on the flattest crossing's. A line run without them must have
-        // every model out of the gate, since a floor judges only the gated comparison.
-        std::vector<int> floor_samples = {1};
-        if (sample_index(report.flattest.run) != 1) floor_samples.push_back(sample_index(report.flattest.run));
+        // every sample's 50% crossings, with late ones and thin margins flagged
+        int late = 0, thin = 0, repeated = 0;
+        for (const auto& run : runs) {
+            bool again = false;
+            for (const auto& net : run.second.nets) {
+                std::string at = prefix + run.first + "." + net.first + ".";
+                print(at + "first_delay_s", net.second.first_delay);
+                print(at + "delay_s", net.second.delay);
+                print(at + "crossings", net.second.crossings);
+                print(at + "clearance", net.second.clearance);
+                print(at + "margin", net.second.margin);
+                again = again || net.second.crossings > 1;
+                if (net.second.late) {
+                    print(prefix + "late_crossing", run.first + " " + net.first);
+                    ++late;
+                }
+            }
+            repeated += again;
+            for (const auto& difference : run.second.differences) {
+                print(prefix + run.first + "." + difference.first + ".voltage_difference", difference.second);
+                if (margin_flagged(run.second, difference.first)) {
+                    print(prefix + "thin_margin", run.first + " " + difference.first);
+                    ++thin;
+                }
+            }
+        }
+        print(prefix + "late_crossings", late);
+        print(prefix + "thin_margins", thin);
+        print(prefix + "repeated_crossing_samples", repeated);
+
+        // floor runs on the first sample, the flattest crossing's and every sample that crosses more than once
+        std::set<int> floored = floor_samples(runs, report);
         if (!settings.floor) {
-            for (size_t n = 1; n < settings.nets.size(); ++n)
-                if (std::find(ungated.begin(), ungated.end(), line.name + "." + settings.nets[n]) == ungated.end())
-                    throw InputError(dir + ": the line was run without floor runs, but its model " + line.name + "." +
-                                     settings.nets[n] + " is gated");
-            floor_samples.clear();
+            check_floorless(dir, line, settings, ungated);
+            floored.clear();
             print(prefix + "floor_runs", "none, every model of the line is out of the gate");
         }
-        std::vector<std::pair<int, RunResult>> fine_runs;
-        for (int k : floor_samples) {
+        std::map<int, RunResult> fine_runs;
+        for (int k : floored) {
             std::string tag = "floor_s" + std::to_string(k);
-            std::string path = dir + "/" + tag + "/transient.log";
-            LogSummary log = read_log(path);
-            if (log.dc_messages > 0) throw std::runtime_error(path + ": ngspice gave DC messages");
-            RunResult fine = read_run(log, tag, settings.nets);
+            std::string folder = dir + "/" + tag;
+            LogSummary log = read_log(folder + "/transient.log");
+            if (log.dc_messages > 0) throw std::runtime_error(folder + "/transient.log: ngspice gave DC messages");
+            RunResult fine = read_run_folder(folder, log, tag, settings.nets, settings.edge);
             const RunResult& normal = runs[k - 1].second;
             print(prefix + tag + ".normal_points", normal.points);
             print(prefix + tag + ".fine_points", fine.points);
             if (fine.points < 2.0 * normal.points)
-                throw std::runtime_error(path + ": a quarter of the maximum step did not double the accepted time points");
-            fine_runs.push_back({k, fine});
+                throw std::runtime_error(folder + ": a quarter of the maximum step did not double the accepted time points");
+            fine_runs[k] = fine;
         }
 
         bool gated_line = false;
@@ -288,6 +382,8 @@ int run_transient_check(const Options& options)
                 square_sum += (reduced.delay - full.delay) * (reduced.delay - full.delay);
             }
             double gap = sigma_difference(full_delays, reduced_delays) * 1e12;
+            print(model + ".states", settings_number(settings_path, settings, net + ".states"));
+            print(model + ".band_top_rad_s", settings_number(settings_path, settings, net + ".band_top_rad_s"));
             print(model + ".full_delay_mean_s", mean_of(full_delays));
             print(model + ".full_delay_sigma_ps", sigma_of(full_delays) * 1e12);
             print(model + ".reduced_delay_sigma_ps", sigma_of(reduced_delays) * 1e12);
@@ -297,6 +393,23 @@ int run_transient_check(const Options& options)
             print(model + ".delay_worst_at", model_delay.where());
             print(model + ".slew_err_ratio_max", model_slew.value());
             print(model + ".slew_worst_at", model_slew.where());
+
+            // The bound holds the exact responses, so the first sample's voltage difference is held to it
+            // with the simulation's own share, the change the floor run makes to that difference or what
+            // ngspice does not resolve.
+            for (const char* corner : {"mean", "low", "high"}) {
+                std::string key = net + ".bound_" + corner;
+                if (settings.fields.count(key)) print(model + ".bound_" + corner, settings_number(settings_path, settings, key));
+            }
+            double bound = settings_number(settings_path, settings, net + ".bound_s1");
+            double difference = runs.front().second.differences.at(net);
+            double noise = fine_runs.count(1) ? std::abs(fine_runs.at(1).differences.at(net) - difference) : 0.0;
+            print(model + ".bound_s1", bound);
+            print(model + ".voltage_difference_s1", difference);
+            print(model + ".voltage_difference_floor_s1", noise);
+            double ratio = elspread::bound_ratio(difference, bound, noise);
+            print(model + ".bound_ratio_s1", ratio);
+            worst_bound.offer(ratio, model);
 
             Worst model_floor, model_slew_floor;
             for (const auto& fine : fine_runs) {
@@ -338,6 +451,8 @@ int run_transient_check(const Options& options)
     print("floor_worst_at", floor.where());
     print("slew_floor_share_max", slew_floor.value());
     print("slew_floor_worst_at", slew_floor.where());
+    print("bound_ratio_max", worst_bound.value());
+    print("bound_worst_at", worst_bound.where());
     return 0;
 }
 

@@ -100,20 +100,39 @@ TEST(ExpansionPoint, RefusedJustPastTenOverFlightTime)
     EXPECT_THROW(check_expansion_point(board, -1.0), std::runtime_error);
 }
 
-TEST(ExpansionPoint, DecadesUpToTheEdgesBand)
+TEST(ExpansionPoint, DecadesUpToTheBandTop)
 {
-    // a 1 ns ramp rises from 20% to 80% in 0.6 ns, whose band is 1.0472e10 rad/s, so from 3e7 the decades
-    // stop at 3e10, the first at or above it
+    // a 1 ns ramp rises from 20% to 80% in 0.6 ns, whose band is 1.0472e10 rad/s and whose default band top
+    // is 2.0944e10, so from 3e7 the decades stop at 3e10, the first at or above it
     EXPECT_NEAR(edge_band(1e-9), 1.0471975511965976e10, 1.0);
-    std::vector<double> points = decade_points(3e7, 1e-9);
+    double top = band_top(1e-9, default_band_top);
+    EXPECT_EQ(top, 2.0 * edge_band(1e-9));
+    std::vector<double> points = decade_points(3e7, top);
     ASSERT_EQ(points.size(), 4u);
     EXPECT_DOUBLE_EQ(points[3], 3e10);
-    EXPECT_GE(points.back(), edge_band(1e-9));
+    EXPECT_GE(points.back(), top);
 
-    // just either side of a decade below the band: 1.0473e9 needs one more point, 1.0471e9 two
-    EXPECT_EQ(decade_points(1.0473e9, 1e-9).size(), 2u);
-    EXPECT_EQ(decade_points(1.0471e9, 1e-9).size(), 3u);
-    EXPECT_EQ(decade_points(1.0473e10, 1e-9).size(), 1u);
-    EXPECT_EQ(decade_points(1.0471e10, 1e-9).size(), 2u);
-    EXPECT_THROW(decade_points(0.0, 1e-9), std::invalid_argument);
+    // just either side of a decade below the top: 2.0945e9 needs one more point, 2.0943e9 two
+    EXPECT_EQ(decade_points(2.0945e9, top).size(), 2u);
+    EXPECT_EQ(decade_points(2.0943e9, top).size(), 3u);
+    EXPECT_EQ(decade_points(2.0945e10, top).size(), 1u);
+    EXPECT_EQ(decade_points(2.0943e10, top).size(), 2u);
+    EXPECT_THROW(decade_points(0.0, top), std::invalid_argument);
+    EXPECT_THROW(decade_points(3e7, 0.0), std::invalid_argument);
+}
+
+TEST(ExpansionPoint, DecadesStopAtTheFirstPointAtOrAboveTheTop)
+{
+    EXPECT_EQ(decade_points(1e8, 1e10), (std::vector<double>{1e8, 1e9, 1e10}));
+    EXPECT_EQ(decade_points(1e8, 1.0001e10), (std::vector<double>{1e8, 1e9, 1e10, 1e11}));
+    EXPECT_EQ(decade_points(1e8, 0.9999e10), (std::vector<double>{1e8, 1e9, 1e10}));
+}
+
+TEST(ExpansionPoint, BandTopRefusesAFactorOfZeroOrBelow)
+{
+    EXPECT_DOUBLE_EQ(band_top(1e-9, 2.5), 2.5 * edge_band(1e-9));
+    EXPECT_THROW(band_top(1e-9, 0.0), std::invalid_argument);
+    EXPECT_THROW(band_top(1e-9, -2.0), std::invalid_argument);
+    EXPECT_THROW(band_top(1e-9, std::nan("")), std::invalid_argument);
+    EXPECT_THROW(band_top(0.0, 2.0), std::invalid_argument);
 }

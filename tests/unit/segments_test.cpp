@@ -31,8 +31,8 @@ Line unequal_rc()
                            "route.line");
 }
 
-// 2 pi over a 100 ps edge
-constexpr double band = 6.283185307179586e10;
+// twice 2 pi over a 100 ps edge
+constexpr double top = 2.0 * 6.283185307179586e10;
 
 double low_point_error(const Line& line, const ReducedModel& model, const Parameters& parameters)
 {
@@ -48,7 +48,7 @@ TEST(SegmentBasis, EachSegmentKeepsItsParametersTimesIdentity)
 {
     for (const Line& line : {unequal_rlc(), unequal_rc()}) {
         AffineSystem system = build_system(line);
-        SegmentModel segments = reduce_segments(line, system, {band, 8});
+        SegmentModel segments = reduce_segments(line, system, {top, 8});
         EXPECT_NO_THROW(check_structure(segments.model)) << line.name;
 
         // C_r is diagonal with c_i on segment i's node states, and G_r holds r_i times an identity on its branches
@@ -73,7 +73,7 @@ TEST(SegmentBasis, StaticResponseHoldsAtTheBoundCornersAndFarOff)
 {
     for (const Line& line : {unequal_rlc(), unequal_rc()}) {
         AffineSystem system = build_system(line);
-        SegmentModel segments = reduce_segments(line, system, {band, 8});
+        SegmentModel segments = reduce_segments(line, system, {top, 8});
         EXPECT_LE(low_point_error(line, segments.model, bound_corner(line, [](int) { return 1.0; })), 1e-8) << line.name;
         EXPECT_LE(low_point_error(line, segments.model, bound_corner(line, [](int i) { return i % 2 == 0 ? -1.0 : 1.0; })), 1e-8)
             << line.name;
@@ -91,7 +91,7 @@ TEST(SegmentBasis, PassiveAtACorner)
 {
     Line line = unequal_rlc();
     AffineSystem system = build_system(line);
-    ReducedModel model = reduce_segments(line, system, {band, 8}).model;
+    ReducedModel model = reduce_segments(line, system, {top, 8}).model;
     Parameters low = bound_corner(line, [](int) { return -1.0; });
     Eigen::MatrixXd g = model.g_matrix(low);
     EXPECT_GE(smallest_eigenvalue_ratio(model.c_matrix(low)), -semidefinite_tolerance);
@@ -107,7 +107,7 @@ TEST(SegmentBasis, EqualSegmentsShareOneLocalBasis)
                                 ".segment s4 sections=10 r=0.03 c=1p l=1n\n"
                                 ".end\n",
                                 "bus.line");
-    SegmentModel segments = reduce_segments(line, build_system(line), {6.28e9, 6});
+    SegmentModel segments = reduce_segments(line, build_system(line), {2.0 * 6.28e9, 6});
     EXPECT_EQ(segments.local_bases, 2);
 }
 
@@ -115,7 +115,7 @@ TEST(SegmentBasis, OneSegmentLine)
 {
     Line line = parse_line_text(".line single near=a far=b\n.segment s1 sections=40 r=0.027 c=1p l=1n\n.end\n", "single.line");
     AffineSystem system = build_system(line);
-    SegmentModel segments = reduce_segments(line, system, {6.28e9, 6});
+    SegmentModel segments = reduce_segments(line, system, {2.0 * 6.28e9, 6});
     EXPECT_NO_THROW(check_structure(segments.model));
     EXPECT_EQ(segments.local_bases, 1);
     EXPECT_LE(low_point_error(line, segments.model, Parameters::mean_of(line)), 1e-8);
@@ -131,7 +131,7 @@ TEST(SegmentBasis, SegmentsOfOneSectionKeepTheWholeLine)
                                 ".end\n",
                                 "short.line");
     AffineSystem system = build_system(line);
-    SegmentModel segments = reduce_segments(line, system, {1e10, 4});
+    SegmentModel segments = reduce_segments(line, system, {2e10, 4});
     EXPECT_EQ(segments.model.size, system.size());
     Complex s(0.0, 3e9);
     Parameters mean = Parameters::mean_of(line);
@@ -142,24 +142,36 @@ TEST(SegmentBasis, ConvergesByOneMoreBandStep)
 {
     Line line = unequal_rlc();
     AffineSystem system = build_system(line);
-    ConvergedSegments converged = converged_segments(line, system, band, 50.0);
+    ConvergedSegments converged = converged_segments(line, system, top, 50.0);
     EXPECT_GT(converged.band_steps, first_band_steps);
     EXPECT_LE(converged.change, segment_convergence_tolerance);
 
     // the last build against one with a step fewer shows the change that was judged
-    SegmentModel fewer = reduce_segments(line, system, {band, converged.band_steps - 1});
+    SegmentModel fewer = reduce_segments(line, system, {top, converged.band_steps - 1});
     // the builds are compared before their dead directions go, which moves Z by about 1e-12
-    EXPECT_NEAR(transfer_change(fewer.model, converged.model.model, Parameters::mean_of(line), band, 50.0), converged.change,
+    EXPECT_NEAR(transfer_change(fewer.model, converged.model.model, Parameters::mean_of(line), top, 50.0), converged.change,
                 1e-6 * converged.change);
-    EXPECT_EQ(transfer_change(fewer.model, fewer.model, Parameters::mean_of(line), band, 50.0), 0.0);
+    EXPECT_EQ(transfer_change(fewer.model, fewer.model, Parameters::mean_of(line), top, 50.0), 0.0);
 }
 
 TEST(SegmentBasis, RefusesNoBand)
 {
     EXPECT_THROW(snapshot_frequencies({0.0, 4}), std::invalid_argument);
-    EXPECT_THROW(snapshot_frequencies({1e9, 0}), std::invalid_argument);
-    std::vector<double> points = snapshot_frequencies({1e9, 4});
+    EXPECT_THROW(snapshot_frequencies({2e9, 0}), std::invalid_argument);
+    std::vector<double> points = snapshot_frequencies({2e9, 4});
     ASSERT_EQ(points.size(), 4u);
     EXPECT_DOUBLE_EQ(points.front(), 5e8);
     EXPECT_DOUBLE_EQ(points.back(), 2e9);
+}
+
+TEST(SegmentBasis, SnapshotsReachTheBandTop)
+{
+    double band = edge_band(1e-10);
+    std::vector<double> points = snapshot_frequencies({band_top(1e-10, 2.5), 5});
+    ASSERT_EQ(points.size(), 5u);
+    EXPECT_DOUBLE_EQ(points.front(), 0.5 * band);
+    EXPECT_DOUBLE_EQ(points.back(), 2.5 * band);
+
+    // the default keeps the snapshots of twice the band
+    EXPECT_EQ(snapshot_frequencies({band_top(1e-10, default_band_top), 5}), snapshot_frequencies({2.0 * band, 5}));
 }

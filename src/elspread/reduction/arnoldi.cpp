@@ -93,12 +93,18 @@ double edge_band(double edge_seconds)
     return 2.0 * M_PI / (0.6 * edge_seconds);
 }
 
-std::vector<double> decade_points(double lowest, double edge_seconds)
+double band_top(double edge_seconds, double factor)
 {
-    if (!(lowest > 0.0) || !(edge_seconds > 0.0)) throw std::invalid_argument("decade points need a positive point and edge");
-    double highest = edge_band(edge_seconds);
+    if (!(factor > 0.0) || !std::isfinite(factor))
+        throw std::invalid_argument("a band top must be a positive factor of the edge's band, not " + format_number(factor));
+    return factor * edge_band(edge_seconds);
+}
+
+std::vector<double> decade_points(double lowest, double top)
+{
+    if (!(lowest > 0.0) || !(top > 0.0)) throw std::invalid_argument("decade points need a positive point and top");
     std::vector<double> points = {lowest};
-    while (points.size() < 12 && points.back() < highest) points.push_back(points.back() * 10.0);
+    while (points.size() < 12 && points.back() < top) points.push_back(points.back() * 10.0);
     return points;
 }
 

@@ -38,9 +38,15 @@ ExpansionChoice default_expansion_point(const Line& line, double driver_ohm, dou
 // The band of a linear ramp of the given 0 to 100% time: 2 pi over its 20% to 80% time, in rad/s.
 double edge_band(double edge_seconds);
 
-// Real points a decade apart from the lowest until one lies at or above the edge's band; the lowest alone
-// when it already lies there.
-std::vector<double> decade_points(double lowest, double edge_seconds);
+// The models span the edge's band up to the band top, this factor times the band unless --band-top gives another.
+constexpr double default_band_top = 2.0;
+
+// The band top of an edge in rad/s: factor times the edge's band. A factor that is not a positive number is refused.
+double band_top(double edge_seconds, double factor);
+
+// Real points a decade apart from the lowest until one lies at or above the top; the lowest alone when it
+// already lies there.
+std::vector<double> decade_points(double lowest, double top);
 
 // Refuses a point that is not positive, or one whose product with the flight time exceeds 10.
 void check_expansion_point(const Line& line, double s0);

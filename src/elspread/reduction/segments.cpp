@@ -72,10 +72,10 @@ Eigen::MatrixXd row_group_basis(const Eigen::MatrixXd& statics, const Eigen::Mat
 
 std::vector<double> snapshot_frequencies(const SegmentSnapshots& snapshots)
 {
-    if (!(snapshots.band > 0.0) || snapshots.band_steps < 1)
-        throw std::invalid_argument("segment snapshots need a positive band and at least one step");
+    if (!(snapshots.top > 0.0) || snapshots.band_steps < 1)
+        throw std::invalid_argument("segment snapshots need a positive band top and at least one step");
     std::vector<double> points;
-    for (int k = 1; k <= snapshots.band_steps; ++k) points.push_back(2.0 * snapshots.band * k / snapshots.band_steps);
+    for (int k = 1; k <= snapshots.band_steps; ++k) points.push_back(snapshots.top * k / snapshots.band_steps);
     return points;
 }
 
@@ -253,12 +253,12 @@ Eigen::Matrix2cd sparse_impedance(const ReducedModel& model, const Parameters& p
 
 namespace {
 
-std::vector<Complex> band_transfer(const ReducedModel& model, const Parameters& mean, double band, double source_ohm)
+std::vector<Complex> band_transfer(const ReducedModel& model, const Parameters& mean, double top, double source_ohm)
 {
     const int points = 40;
     std::vector<Complex> values;
     for (int k = 1; k <= points; ++k)
-        values.push_back(transfer(sparse_impedance(model, mean, Complex(0.0, 2.0 * band * k / points)), source_ohm));
+        values.push_back(transfer(sparse_impedance(model, mean, Complex(0.0, top * k / points)), source_ohm));
     return values;
 }
 
@@ -276,23 +276,23 @@ double largest_change(const std::vector<Complex>& first, const std::vector<Compl
 
 }
 
-double transfer_change(const ReducedModel& first, const ReducedModel& second, const Parameters& mean, double band,
+double transfer_change(const ReducedModel& first, const ReducedModel& second, const Parameters& mean, double top,
                        double source_ohm)
 {
-    return largest_change(band_transfer(first, mean, band, source_ohm), band_transfer(second, mean, band, source_ohm));
+    return largest_change(band_transfer(first, mean, top, source_ohm), band_transfer(second, mean, top, source_ohm));
 }
 
-ConvergedSegments converged_segments(const Line& line, const AffineSystem& system, double band, double source_ohm)
+ConvergedSegments converged_segments(const Line& line, const AffineSystem& system, double top, double source_ohm)
 {
     Parameters mean = Parameters::mean_of(line);
     ConvergedSegments converged;
 
     // the dead directions and the turns leave Z as it is, so the builds are compared before them
-    SegmentBasis previous = assemble_segment_basis(line, system, {band, first_band_steps});
-    std::vector<Complex> previous_transfer = band_transfer(project(system, previous.split), mean, band, source_ohm);
+    SegmentBasis previous = assemble_segment_basis(line, system, {top, first_band_steps});
+    std::vector<Complex> previous_transfer = band_transfer(project(system, previous.split), mean, top, source_ohm);
     for (int steps = first_band_steps + 1; steps <= segment_band_steps_limit; ++steps) {
-        SegmentBasis next = assemble_segment_basis(line, system, {band, steps});
-        std::vector<Complex> next_transfer = band_transfer(project(system, next.split), mean, band, source_ohm);
+        SegmentBasis next = assemble_segment_basis(line, system, {top, steps});
+        std::vector<Complex> next_transfer = band_transfer(project(system, next.split), mean, top, source_ohm);
         double change = largest_change(previous_transfer, next_transfer);
         previous = next;
         previous_transfer = next_transfer;

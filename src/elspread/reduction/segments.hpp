@@ -8,9 +8,9 @@ namespace elspread {
 
 // The segment basis: every boundary node is kept as a unit column, and each segment's interior is
 // reduced on its own with its two boundary voltages as inputs, so its model does not depend on what
-// its neighbours look like at the mean.
+// its neighbours look like at the mean. The snapshots span the imaginary axis up to the band top, in rad/s.
 struct SegmentSnapshots {
-    double band = 0.0;
+    double top = 0.0;
     int band_steps = 0;
 };
 
@@ -26,7 +26,7 @@ struct LocalBasis {
     Eigen::MatrixXd branches;
 };
 
-// Imaginary points of the snapshots: band_steps of them, evenly spaced up to twice the band.
+// Imaginary points of the snapshots: band_steps of them, evenly spaced up to the band top.
 std::vector<double> snapshot_frequencies(const SegmentSnapshots& snapshots);
 
 // One segment's interior basis at the line's means. The static response, its two further moments at
@@ -46,8 +46,8 @@ struct SegmentModel {
 SegmentModel reduce_segments(const Line& line, const AffineSystem& system, const SegmentSnapshots& snapshots);
 
 // The largest change of H = Z21 / (Z11 + Rs) between two models, over the largest |H| of the first, on
-// 40 even points up to twice the band at the mean.
-double transfer_change(const ReducedModel& first, const ReducedModel& second, const Parameters& mean, double band,
+// 40 even points up to the band top at the mean.
+double transfer_change(const ReducedModel& first, const ReducedModel& second, const Parameters& mean, double top,
                        double source_ohm);
 
 struct ConvergedSegments {
@@ -56,10 +56,10 @@ struct ConvergedSegments {
     double change = 0.0;
 };
 
-// Builds the segment model at first_band_steps and at one step more, and goes on adding a step until
-// the change of H between the last two builds is at most segment_convergence_tolerance. The model of the
-// last build is returned. More than segment_band_steps_limit steps fails.
-ConvergedSegments converged_segments(const Line& line, const AffineSystem& system, double band, double source_ohm);
+// Builds the segment model up to the band top at first_band_steps and at one step more, and goes on adding
+// a step until the change of H between the last two builds is at most segment_convergence_tolerance. The
+// model of the last build is returned. More than segment_band_steps_limit steps fails.
+ConvergedSegments converged_segments(const Line& line, const AffineSystem& system, double top, double source_ohm);
 constexpr int first_band_steps = 6;
 constexpr int segment_band_steps_limit = 40;
 constexpr double segment_convergence_tolerance = 1e-3;

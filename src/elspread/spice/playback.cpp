@@ -205,6 +205,8 @@ LogSummary parse_log(const std::string& text, const std::string& name)
         std::regex(R"(^Node\s+Voltage$)"),
         std::regex(R"(^doAnalyses: pause requested$)"),
         std::regex(R"(^tran simulation interrupted$)"),
+        // a transient resumed after one stop and halted by the next
+        std::regex(R"(^simulation interrupted$)"),
         // the kit's combined models give the metal and high-voltage n-diffusion resistor models a tref
         // that ngspice does not know
         std::regex(R"(^Warning: Model issue on line [0-9]+ :$)"),

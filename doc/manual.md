@@ -21,7 +21,7 @@ The node blocks usually keep more columns than the branch blocks, so Q = V1^T E 
 
 The default point is s0 = 1/max(tau, T). tau is the Elmore constant of the mean line with the driver resistance and far-end load given by `--rs` and `--cl` (both zero by default), and T is the flight time, the sum over segments of sections times sqrt(l c). `--s0` takes a list of points, each of which adds its own Krylov blocks to one basis. The lowest of them is refused when s0 T exceeds 10, because a point far above 1/T sees only the sections near each port and a model without a lower point carries no transmission. A point at or below zero is refused, because an open line has no DC path to ground.
 
-`transient` joins one point a decade from the default lowest point until one lies at or above the edge's band, unless `--s0` is given. The edge's band is 2 pi over the ramp's 20% to 80% time, and `--edge` gives the ramp's 0 to 100% time, so the band is 2 pi over 0.6 times `--edge`. The architecture puts the highest point at or above the band because, in the study behind it, a set that stopped a decade short left a package trace's slew error near its bound.
+`transient` joins one point a decade from the default lowest point until one lies at or above the band top, unless `--s0` is given, and `pad-path` and `board-core` build their board model the same way up to the default band top. The edge's band is 2 pi over the ramp's 20% to 80% time, and `--edge` gives the ramp's 0 to 100% time, so the band is 2 pi over 0.6 times `--edge`. The band top is `--band-top` times the band, 2 by default, and it is the one setting for how far up a model spans: the segment basis takes its snapshots and judges its convergence up to it, and the decade points go until one lies at or above it. The architecture puts the highest point at or above the band because, in the study behind it, a set that stopped a decade short left a package trace's slew error near its bound. Going on to the band top adds a point where the band and twice the band straddle a decade.
 
 ## Segment basis
 
@@ -32,11 +32,11 @@ The interior columns are snapshots of the interior's response to each boundary v
 | snapshot | columns a boundary voltage and r value |
 |---|---|
 | the static response and its next two moments at s = 0 | 3 |
-| the response at band_steps points evenly spaced up to twice the edge's band, real and imaginary parts apart | 2 band_steps |
+| the response at band_steps points evenly spaced up to the band top, real and imaginary parts apart | 2 band_steps |
 
 The node rows and the branch rows are reduced apart. The columns at s = 0 are kept exactly, by Gram-Schmidt with column pivoting and the deflation rule of the Krylov basis. The rest are normalised column by column, stripped of the exact columns, and cut by an SVD at 1e-3 of the first singular value of the whole normalised set. Segments of equal section count and means share one local basis. The basis is assembled in the block order of the SPMOR split, and the same removal of dead directions, turns and writer follow, so segment i's reduced c, l and r are exactly c_i, l_i and r_i times an identity and the model is passive by construction.
 
-The build starts at 6 band steps and is repeated with one step more until the largest change of H = Z21 / (Z11 + Rs) between the last two builds, over the largest |H|, is at most 1e-3 on 40 even points up to twice the band at the mean. More than 40 steps fails. Each build's cut keeps a slightly different set of directions, so H keeps moving by a small share of the cut itself, and a rule much tighter than 1e-3 need not end. The paper's bus needs 15 steps (benches/segments in the signoff run at commit f61ea4b), because each of its segments has a resonance about every 1e9 rad/s.
+The build starts at 6 band steps and is repeated with one step more until the largest change of H = Z21 / (Z11 + Rs) between the last two builds, over the largest |H|, is at most 1e-3 on 40 even points up to the band top at the mean. More than 40 steps fails. Each build's cut keeps a slightly different set of directions, so H keeps moving by a small share of the cut itself, and a rule much tighter than 1e-3 need not end. The paper's bus needs 15 steps (benches/segments in the signoff run at commit f61ea4b), because each of its segments has a resonance about every 1e9 rad/s.
 
 Before a segment model is written, its Z is compared with the full net's at 0.01 times the default lowest point, at the mean and at each bound corner, and a miss above 1e-8 writes nothing. The exact columns at s = 0 fix Z near DC at any parameters, which is what the comparison holds.
 
@@ -92,8 +92,8 @@ Before it projects, the split turns each segment's node and branch blocks within
 | `elspread sample LINE --count N --seed S --dir DIR` | draws the samples, prints the redraws and each parameter's realised mean and sigma, and writes DIR/samples.txt and the `alterparam` list DIR/samples.alter |
 | `elspread montecarlo LINE MODEL --count N --seed S --freq F --dir DIR` | prints the Monte Carlo figures of \|H\| at F, writes the table DIR/h_LINE_orderR.txt (h_LINE_segments.txt) of full and reduced \|H\|, and writes the full ladder and a one-sample deck for ngspice |
 | `elspread montecarlo-check LINE --count N --seed S --freq F --dir DIR` | reads ngspice's \|H\| of the first sample from DIR and prints its error against the engine |
-| `elspread transient LINE MODELS --count N --seed S --rs OHM --cl FARAD --edge SECONDS --dir DIR [--floor no]` | writes the models and the transient decks for N samples, and the floor decks unless `--floor no` (see Transient) |
-| `elspread transient-flattest DIR...` | prints the sample of each folder's flattest crossing, whose floor deck is run beside the first sample's |
+| `elspread transient LINE MODELS --count N --seed S --rs OHM --cl FARAD --edge SECONDS --dir DIR [--band-top FACTOR] [--floor no]` | writes the models, their error bounds and the transient decks for N samples, and the floor decks unless `--floor no` (see Transient) |
+| `elspread transient-floors DIR...` | prints the samples of each folder that get a floor run: the first, the flattest crossing's and every one that crosses 50% more than once |
 | `elspread transient-check DIR...` | reads the transient logs of each folder and prints the transient figures |
 | `elspread pad-netlist --kit SPICE --cell NAME -o OUT.spice` | writes the pad cell's subcircuits from the kit's sky130_fd_io.spice with the edits of Pad netlists, and prints their counts |
 | `elspread corners LIBERTY... [--bounds]` | prints each library's corner on one line: its name, operating conditions, process, temperature, voltage and every voltage_map supply in volts, then the count, and with `--bounds` the slowest and the fastest corner and their files (see Pad corners) |
@@ -117,6 +117,7 @@ MODEL is `--order R` for the SPMOR basis, or `--basis segments --edge SECONDS` f
 | `--order R[,R...]` | block iterations at each point of the SPMOR basis |
 | `--basis B[,B...]` | spmor (the default) or segments |
 | `--edge SECONDS` | the input ramp's 0 to 100% time, whose band the segment basis and the transient's points span |
+| `--band-top FACTOR` | the band top as a factor of the edge's band, 2 by default; a factor that is not a positive number is refused |
 | `--s0 S[,S...]` | expansion points in rad/s instead of the default point |
 | `--rs OHM`, `--cl FARAD` | driver resistance and far-end load, for the Elmore constant of the default point, for H and for the transient; in `board-core`, the board source's resistance and the load on the core cell's output |
 | `--core SPICE`, `--core-cell NAME` | the kit's standard-cell SPICE and the core cell that ends the board to core path |
@@ -139,6 +140,7 @@ Every printed line is `name = value`. Lines for one run start with `LINE.orderR.
 | `split_order` | states of the written model |
 | `dead_removed` | node directions removed because no reduced branch sees them |
 | `band_steps`, `band_step_change` | band steps of the segment basis and the change of H the last step made |
+| `band_top_rad_s` | the band top, or none for an SPMOR model built without `--edge`; the written model's provenance line names it too |
 | `local_bases` | local bases built for the segment basis, one for each set of equal segments |
 | `unsplit_rel_err_max` | worst relative moment error of the unsplit basis over its first r block moments |
 | `split_rel_err_max` | worst relative moment error of the split model over its first 2r block moments |
@@ -181,13 +183,13 @@ The Monte Carlo compares |H| of the full and the reduced net sample by sample. I
 
 ## Playback
 
-The playback runs one ngspice session a line. decks/playback.sp instantiates the full ladder and the reduced model twice each, fed by a 1 A AC current at the near port of one copy and at the far port of the other, so one AC run gives all four entries of Z for both nets. Every port carries a 1e9 ohm resistor to ground, which gives the open line a DC reference that ngspice can pivot on, and the engine adds the same resistors to its Z before comparing. The session sets the mean, then every parameter at its low bound, at its high bound, and odd segments low with even ones high, each by `alterparam` and `reset`, and writes each AC run with `wrdata`, in 5 points a decade from 0.01 times the lowest point up to the highest expansion point of an SPMOR model, or up to twice the edge's band for a segment model. A second session, decks/playback_tran.sp, drives the reduced net alone from 1 V through 50 ohm into an open far end, prints its operating point and measures the far end's first 50% fall. The full ladders are kept out of that session, because their unknowns would be solved again at every time step while they stand still.
+The playback runs one ngspice session a line. decks/playback.sp instantiates the full ladder and the reduced model twice each, fed by a 1 A AC current at the near port of one copy and at the far port of the other, so one AC run gives all four entries of Z for both nets. Every port carries a 1e9 ohm resistor to ground, which gives the open line a DC reference that ngspice can pivot on, and the engine adds the same resistors to its Z before comparing. The session sets the mean, then every parameter at its low bound, at its high bound, and odd segments low with even ones high, each by `alterparam` and `reset`, and writes each AC run with `wrdata`, in 5 points a decade from 0.01 times the lowest point up to the highest expansion point of an SPMOR model, or up to the band top for a segment model. A second session, decks/playback_tran.sp, drives the reduced net alone from 1 V through 50 ohm into an open far end, prints its operating point and measures the far end's first 50% fall. The full ladders are kept out of that session, because their unknowns would be solved again at every time step while they stand still.
 
 `playback-check` reads the tables and the logs strictly. A table row of the wrong width, a word that is not a number, a missing file, an ngspice error, a failed measure or any log line it does not know fails the bench. ngspice under signoff reads signoff's own .spiceinit, which adds a compatibility note to the log, and the check knows that line.
 
 ## Transient
 
-`elspread transient` writes the full ladder and each reduced model of a line into one folder, and decks from decks/transient.sp in which every net is driven by its own ramp through the same source resistance into the same far-end load, so all nets share one time grid. The paper's bus runs its full ladder and both reduced models in one deck. Each control script sets a sample by `alterparam` and `reset`, runs one rising edge, and stops once every far end has passed 85% of the swing. It saves only the sources, the far ends and the node the stop watches. Each run measures, for each net, the 50% delay from the source's 50% point, the 20% to 80% slew, and the slope at the 20%, 50% and 80% crossings, found on the far end's `deriv` vector. The slope is taken at the crossing itself, because a secant over the levels 1% either side of a crossing would miss a ledge narrower than that band.
+`elspread transient` writes the full ladder and each reduced model of a line into one folder, and decks from decks/transient.sp in which every net is driven by its own ramp through the same source resistance into the same far-end load, so all nets share one time grid. The paper's bus runs its full ladder and both reduced models in one deck. Each control script sets a sample by `alterparam` and `reset` and saves only the sources, the far ends and the node the stops watch. It runs one rising edge until every far end has crossed 50%, then resumes to ten edge times past that point and on until every far end stands past 80%, and writes the sources and far ends of the run with `wrdata` into sK.txt beside the log. `delete all` drops the saved vectors along with the stops, so each run saves its vectors again after its reset.
 
 Only the rising edge is run. The nets are linear and the ramps start from rest at one rail, so a falling edge is the rising one mirrored about half the swing, with the same delay and slew.
 
@@ -196,28 +198,56 @@ Only the rising edge is run. The nets are linear and the ramps start from rest a
 | reltol | 1e-6 |
 | maximum step | 1/400 of the input edge |
 | ramp start | one edge after zero |
-| run limit | two edges plus 20 times the longer of the Elmore constant and the flight time, if the stop does not come first |
+| window | ten edge times past each far end's first 50% crossing |
+| run limit | two edges plus 20 times the longer of the Elmore constant and the flight time, plus the window, if the stops do not come first |
 
-The samples are dealt round `--parts` decks, each in a folder of its own (part1, part2 and so on) for one ngspice session. A floor deck is written for every sample (floor_s1, floor_s2 and so on), the same run at a quarter of the maximum step. scripts/transient runs the parts and the first sample's floor deck, as many sessions at once as there are cores, then asks `transient-flattest` for the sample of the flattest crossing and runs its floor deck too.
+`transient-check` reads each far end's samples and judges its rising edge.
 
-`transient-check` reads every log strictly, and a missing or garbled log, an ngspice error, a failed measure or a DC message fails it.
+| measure | definition |
+|---|---|
+| delay | from the source's 50% point to the last 50% crossing inside the window, after which the far end stays past 50% to the window's end |
+| first delay | the same to the first 50% crossing |
+| crossings | the 50% crossings inside the window, both ways |
+| clearance | the largest excursion past 50% after the first crossing, before the far end comes back through 50%, or before the window ends when it never does |
+| margin | the closest the far end comes back to 50% after its first peak past the last crossing, or its level past 50% at the window's end when it has no peak there |
+| slew | from the last 20% crossing before the gated crossing to the first 80% crossing after it |
+| slopes | at the 20% crossing, the gated 50% crossing and the 80% crossing, from the parabola through each sample and its neighbours, as ngspice's `deriv` takes it, interpolated to the crossing |
+
+A far end that bumps over 50% by less than a model's error and falls back would move a first crossing by the time to its next rise, so the delay is taken at the last crossing, the time a receiver sees the new level. The slope is taken at the crossing itself, because a secant over the levels 1% either side of a crossing would miss a ledge narrower than that band. A crossing in the window's last edge time is flagged as late, and a sample whose lower margin of the full net and a model lies below that model's largest far-end voltage difference on the sample is flagged as a thin margin. Flagged samples stay in the figures.
+
+The samples are dealt round `--parts` decks, each in a folder of its own (part1, part2 and so on) for one ngspice session. A floor deck is written for every sample (floor_s1, floor_s2 and so on), the same run at a quarter of the maximum step. scripts/transient runs the parts and the first sample's floor deck, as many sessions at once as there are cores, then asks `transient-floors` for the samples that need a floor run and runs their floor decks too.
+
+Before it writes the decks, `transient` prints each model's states and band top and the bound of its far-end error under the ramp, at the mean, at the all-low and all-high bound corners and at the first sample, and writes them into settings.txt. The bound is (1/pi) times the integral of \|H(jw) - H_r(jw)\| \|V(jw)\| from 0 to the full net's highest mode, in units of the swing. H is the voltage transfer from the source to the far end with the bench's source resistance and load, H = Z21 / ((1 + Z22 Y)(Rs + Z11) - Z12 Z21 Y) with Y = s CL, and V is the spectrum of the unit ramp, whose magnitude is \|sin(w te / 2)\| / (w te / 2) / w for an edge te. The highest mode is that of the ladder without its resistance on an RLC line and with it on an RC line, found from the tridiagonal node matrix. The integral is a midpoint sum under a grading that spaces the points evenly below twice the edge's band and by a constant ratio above it, and it doubles from 2048 intervals until two sums agree within 1e-3, at most six times, or fails. The full net's H comes from one tridiagonal solve a frequency and each reduced model's from its generalized Schur form, computed once a parameter set.
+
+`transient-check` reads every log and table strictly, and a missing or garbled log or table, an ngspice error, a missing column or a DC message fails it.
 
 | figure | meaning |
 |---|---|
 | `LINE.sK.NET.share_P` | the slope at sample K's P% crossing on NET, over its mean 20% to 80% slope, for every crossing |
 | `LINE.flat_crossing` | a crossing whose share is below 0.2, named by sample, net and level, whose sample stays in the figures |
 | `LINE.flat_crossings`, `LINE.flattest_crossing` | the count of flat crossings and the one of least share |
+| `LINE.sK.NET.delay_s`, `.first_delay_s`, `.crossings`, `.clearance`, `.margin` | the measures above for every sample and net |
+| `LINE.sK.BASIS.voltage_difference` | the largest \|v(model) - v(full)\| at the far end over the run |
+| `LINE.late_crossing`, `LINE.thin_margin` | a flagged sample and net, and their counts `late_crossings` and `thin_margins` |
+| `LINE.repeated_crossing_samples` | samples in which some net crosses 50% more than once |
+| `LINE.BASIS.states`, `.band_top_rad_s` | the model's states and band top |
 | `LINE.BASIS.delay_err_ratio_max`, `.slew_err_ratio_max` | worst \|reduced - full\| / max(5% of full, 2 ps) over the samples |
 | `LINE.BASIS.delay_sigma_diff_ps` | \|sigma of the reduced delays - sigma of the full delays\| |
 | `LINE.BASIS.delay_err_rms_ps` | root mean square of the paired delay error |
+| `LINE.BASIS.bound_mean`, `_low`, `_high`, `_s1` | the bound at the mean, the bound corners and the first sample |
+| `LINE.BASIS.voltage_difference_s1`, `voltage_difference_floor_s1` | the first sample's largest voltage difference, and its change in the floor run |
+| `LINE.BASIS.bound_ratio_s1` | the first sample's voltage difference over its bound plus that change |
 | `LINE.BASIS.floor_sK.noise_floor_ps` | the change of the reduced-minus-full delay from the normal run of sample K to its floor run |
 | `LINE.BASIS.floor_sK.slew_floor_share` | the same change of the slew, over the slew's bound max(5% of full, 2 ps) |
 | `delay_err_ratio_max`, `slew_err_ratio_max`, `delay_sigma_diff_ps`, `noise_floor_ps`, `slew_floor_share_max` | the worst of each over the models in the gate |
+| `bound_ratio_max` | the worst bound ratio over every model, in the gate or not |
 | `samples` | the samples of the lines with a model in the gate |
 
-A floor is taken only where the quarter step at least doubles the accepted time points, and the check fails otherwise, because a cut that leaves the step to the error control proves nothing. It is taken on the first sample and on the sample of the flattest crossing, where model and integration errors both grow. A model named by `--ungated` is printed with its figures and kept out of the gate's figures, and it must stand on the pending list under release1:transient:LINE.BASIS. A floor judges only a gated comparison, so a line whose every model is ungated may be written with `--floor no`, which writes no floor decks and prints LINE.floor_runs as none. The check fails when such a line has a gated model. benches/transient runs the paper's bus so, and its floors in reports/transient.md come from the signoff run at commit f61ea4b.
+The bound holds the exact responses, and the first sample's transient holds ngspice's integration error as well, so the voltage difference is held to the bound plus the change the floor run makes to it. That second simulation of the bound is held by the row transient_bound at a ratio of at most 1.
 
-`make transient-tune` runs the measured error test, 20 samples of the paper's bus at seed 3201, which no gate uses, through the same decks and check. `make transient-time` times each net of the paper's bus alone over three of those samples on one core.
+A floor is taken only where the quarter step at least doubles the accepted time points, and the check fails otherwise, because a cut that leaves the step to the error control proves nothing. It is taken on the first sample, on the sample of the flattest crossing, where model and integration errors both grow, and on every sample in which some net crosses 50% more than once, where a crossing can move by the time to the next rise. A model named by `--ungated` is printed with its figures and kept out of the gate's figures, and it must stand on the pending list under release1:transient:LINE.BASIS. A floor judges only a gated comparison, so a line whose every model is ungated may be written with `--floor no`, which writes no floor decks and prints LINE.floor_runs as none. The check fails when such a line has a gated model.
+
+`make transient-tune` runs the measured error test, 20 samples of the paper's bus at seed 3201, which no gate uses, through the same decks and check, at the band top `BAND_TOP` (2 by default). `make transient-time` times each net of the paper's bus alone over three of those samples on one core, at the same band top.
 
 ## Pad netlists
 
