@@ -20,8 +20,8 @@ This table is the project's one record of design review findings. It holds every
    * - DR2
      - On the paper's bus under a 1 ns edge, one point near 12 MHz gives a reduced delay sigma 4.7 ps off the full net. At the -15% corner the reduced slew is 3.91 ns against 0.86 ns.
      - serious
-     - The engine joins Krylov blocks from several real points, one a decade from the default lowest point until one lies at or above 2 pi over the edge's 20% to 80% time. A segment basis is offered by ``--basis segments``, and the slope at every crossing is reported, with shares below 0.2 flagged and counted while the sample stays in the figures.
-     - ``ExpansionPoint.DecadesUpToTheEdgesBand``, the ``SegmentBasis`` tests, the ``segment_static`` row on benches/segments, ``CrossingReport.OneFlatCrossingAmongSteepOnesIsReportedWhole`` and ``CrossingReport.FlattestInEitherOrder``. The gate on benches/transient has rows ``transient_delay``, ``transient_slew``, ``transient_sigma``, ``transient_floor``, ``transient_slew_floor`` and ``transient_samples`` over the paper's bus, rc_route_met2 and board_rlc. Both models of the paper's bus miss the gate on its 20 unseen samples, so they stay out of it and stand pending as ``release1:transient:paper_bus.spmor`` and ``release1:transient:paper_bus.segments`` with their measured figures, and the other two lines carry the gate's 60 samples, 30 each.
+     - The engine joins Krylov blocks from several real points, one a decade from the default lowest point until one lies at or above the band top, by default twice 2 pi over the edge's 20% to 80% time. A segment basis is offered by ``--basis segments``, and the slope at every crossing is reported, with shares below 0.2 flagged and counted while the sample stays in the figures.
+     - ``ExpansionPoint.DecadesUpToTheEdgesBand``, the ``SegmentBasis`` tests, the ``segment_static`` row on benches/segments, ``CrossingReport.OneFlatCrossingAmongSteepOnesIsReportedWhole`` and ``CrossingReport.FlattestInEitherOrder``. The gate on benches/transient has rows ``transient_delay``, ``transient_slew``, ``transient_sigma``, ``transient_floor``, ``transient_slew_floor``, ``transient_samples`` and ``transient_bound`` over the paper's bus, rc_route_met2 and board_rlc. The segment model of the paper's bus stands in the gate on the 20 unseen samples of seed 2401. Its SPMOR model misses the floor rule there and stands pending as ``release1:transient:paper_bus.spmor`` with its measured figures, and the other two lines run 30 samples each so that the gate holds at least 60 samples without the paper's bus.
    * - DR3
      - On the paper's bus with unequal segment means, the null space of Q^T gives 6 to 11 poles at s = 0. Rounding moves some of them to Re p / \|p\| near 1, against the planned limit of 1e-9.
      - serious
@@ -55,8 +55,8 @@ This table is the project's one record of design review findings. It holds every
    * - DR9
      - A full-net run of the paper's bus took 43 s to 70 s and held up to 2.8 GB with every vector saved. Halving the maximum step proved nothing, because the error control set the step in both runs.
      - serious
-     - Only probed nodes are saved, and each run stops once every far end has passed 85% of the swing. The floor is the change of the full-minus-reduced difference against a run at a quarter of the maximum step, taken only when the accepted time points at least double.
-     - Rows ``transient_floor`` and ``transient_slew_floor`` on benches/transient, on the first sample and on the flattest crossing of each line. The sample counts are sized from measured run times on 2 cores, as the Budget section of the Elspread reference manual sets out.
+     - Only probed nodes are saved, and each run stops ten edge times past the latest first 50% crossing once every far end stands past 80%. The floor is the change of the full-minus-reduced difference against a run at a quarter of the maximum step, taken only when the accepted time points at least double.
+     - Rows ``transient_floor`` and ``transient_slew_floor`` on benches/transient, on the first sample, on the flattest crossing and on every sample that crosses 50% more than once, and ``TransientRun.SavesItsVectorsAfterTheReset`` (R10). The sample counts are sized from measured run times on 2 cores, as the Budget section of the Elspread reference manual sets out.
    * - DR10
      - A weighted inner product in the block re-orthonormalisation gives the near-end port node a weight of zero, which divides by zero or deflates the port away.
      - lesser
@@ -116,7 +116,7 @@ This table is the project's one record of design review findings. It holds every
      - On the paper's bus the integral of the full net's \|H\| \|V\| above the band top is 9.7e-4 of the swing at the default top and reaches 1e-4 only at about 2.15 times it, near 1,100 states, which costs ngspice more than the full ladder. The planned bound also ignored the model's own response above the top.
      - serious
      - The band top stays a setting of the build (``--band-top``, twice the edge's band by default), chosen on the tuning seed 3201 only. Each model prints the bound (1/pi) times the integral of \|H - H_r\| \|V\| up to the full net's highest mode at the mean and both bound corners, and the first transient sample's largest far-end voltage difference is held to the bound at that sample as its second simulation.
-     - BOUND_TESTS, row ``transient_bound`` on benches/transient, and the tuning runs of ``make transient-tune`` recorded in the report Transient delay and slew, full against reduced.
+     - ``RampErrorBound.MatchesSimpsonOnAChainOfSections``, which holds the bound of a one-segment RC line's model to an integration by Simpson's rule over a chain of section matrices, ``RampErrorBound.ModelOfTheWholeNetGivesNothing``, ``RampErrorBound.AnUnsettledIntegralFails``, ``RampErrorBound.RefusesGarbledInput``, the ``HighestMode``, ``LoadedTransfer`` and ``RampSpectrum`` tests, ``BoundRatio.JustPastTheBoundAndBelowWhatNgspiceResolves``, row ``transient_bound`` on benches/transient, and the tuning runs of ``make transient-tune`` at band tops of 2 and 2.5 recorded in the report Transient delay and slew, full against reduced.
    * - DR22
      - On sample 8 of seed 1201 the full net's far end clears 50% by 0.22 mV and falls back, and a segment model 0.32 mV off crosses on the second rise, 275 ps late. A quarter of the maximum step moved the full net's own first crossing by 6.5 ps.
      - serious
@@ -207,3 +207,8 @@ This table is the project's one record of design review findings. It holds every
      - serious
      - CI samples the PAD loads at 0.01 and 2 pF, the release target runs the whole grid, a line whose every transient model is out of the gate runs no floor run, the characterisation deals its points by cost to one worker more than there are cores with the pins deck first, the pins deck takes a 20 ps step and the tests' own files are compiled at -O1.
      - The CI run of commit c121b08 on a clean clone pinned to 2 cores took 56.3 minutes (the Budget section of the Elspread reference manual).
+   * - R10
+     - The transient deck's one ``save`` stood before the first ``reset``, and a reset drops the saved vectors, so ngspice kept every node of every net in every run. One sample of the paper's bus held 1.09 GB against 25 MB with the save after the reset (a probe deck of one sample, not committed), and a tuning session reached 4.2 GB and was stopped by the kernel for want of memory beside five other sessions and a compile.
+     - lesser
+     - Each run saves its vectors after its reset. The full ladder of the paper's bus alone then took 28 s for three samples of seed 3201 against 52.5 s before (``make transient-time``, reports/transient.md).
+     - ``TransientRun.SavesItsVectorsAfterTheReset``.

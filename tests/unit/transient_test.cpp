@@ -357,8 +357,7 @@ TEST(TransientDeck, LumpedRcMatchesClosedForm)
 
 TEST(TransientRun, SavesItsVectorsAfterTheReset)
 {
-    // delete all at the end of a run drops the saved vectors, and without a save after the next reset
-    // ngspice keeps every node of every net
+    // a reset drops the saved vectors, and without a save after it ngspice keeps every node of every net
     Line line = parse_line_text(".line lumped near=a far=b\n.segment s1 sections=1 r=1k c=1p\n.end\n", "lumped.line");
     TransientValues values = transient_values(line, 50.0, 0.0, 1e-9);
     std::vector<TransientNet> nets = {{"full", "full.sp", "lumped_full"}, {"spmor", "reduced.sp", "lumped_reduced"}};

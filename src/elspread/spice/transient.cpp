@@ -39,7 +39,7 @@ std::string transient_run(const Line& line, const Parameters& sample, const std:
             text << "alterparam p_" << kinds[kind] << i + 1 << " = " << exact_number((*lists[kind])[i]) << "\n";
     text << "reset\n";
 
-    // delete all drops the saved vectors along with the stops, so each run saves its own after the reset
+    // a reset drops the saved vectors, so each run saves its own after it
     text << "save";
     for (const TransientNet& net : nets) text << " v(" << net.name << "_source) v(" << net.name << "_far)";
     text << " v(latest)\n";

@@ -2,7 +2,7 @@
 
 Elspread re-times sky130 I/O paths at wire-spread and temperature corners that the kit's sky130_fd_io Liberty does not cover. Its engine is the structure-preserving parameterized model-order reduction (SPMOR) of the reference paper, which turns a long RC or RLC net into a small model that keeps each segment's r, c and l as parameters. A corner or a Monte Carlo sample then changes parameters on the small model instead of simulating the full net.
 
-Release 1 is the engine, Release 2 drives the lines with sky130 pads and core cells and times them in OpenSTA, and Release 3 writes pad Liberty. Release 1 is built: the line reader, the affine MNA pair, the block Arnoldi basis, the SPMOR split, the segment basis, the moment and passivity checks, the subcircuit writers, the ngspice playback, the paper's single-bus example, the sampler, the Monte Carlo and the transient gate. The SPMOR model of the paper's bus misses the transient gate and stands on the pending list with its figures, while the segment model of the same bus passes it (reports/transient.md). Of Release 2, both GPIO pads, sky130_fd_io__top_gpiov2 and sky130_fd_io__top_gpio_ovtv2, are characterised from their prepared netlists in every arc class the paths use (OUT to PAD, the three-state enable and disable, and PAD to IN), at the kit's typical corner in CI and at the kit's bounding corners in `make pads-corners`, and read back in OpenSTA and held to a second simulation. At transistor level a pad drives a board line, and takes one in and drives an on-chip route into sky130_fd_sc_hd__buf_2, each through the full and the reduced board line (doc/manual.md, Pad netlists, Pad characterisation, Pad corners and Pad paths). At the typical corner every arc of gpiov2 misses the kit median, and signoff's arcs check cannot hold a pad arc, so the released Liberties hold the pins alone and each arc stands on the pending list by name, with its figures in reports/pads.md. At the kit's fastest corner three of gpiov2's arcs meet the median. What is not built yet stands in signoff/pending.
+Release 1 is the engine, Release 2 drives the lines with sky130 pads and core cells and times them in OpenSTA, and Release 3 writes pad Liberty. Release 1 is built: the line reader, the affine MNA pair, the block Arnoldi basis, the SPMOR split, the segment basis, the moment and passivity checks, the subcircuit writers, the ngspice playback, the paper's single-bus example, the sampler, the Monte Carlo and the transient gate. The transient gate takes each far end's last 50% crossing inside a window of ten edge times. The segment model of the paper's bus stands in it, while the SPMOR model of the same bus misses its floor rule and stands on the pending list with its figures (reports/transient.md). Of Release 2, both GPIO pads, sky130_fd_io__top_gpiov2 and sky130_fd_io__top_gpio_ovtv2, are characterised from their prepared netlists in every arc class the paths use (OUT to PAD, the three-state enable and disable, and PAD to IN), at the kit's typical corner in CI and at the kit's bounding corners in `make pads-corners`, and read back in OpenSTA and held to a second simulation. At transistor level a pad drives a board line, and takes one in and drives an on-chip route into sky130_fd_sc_hd__buf_2, each through the full and the reduced board line (doc/manual.md, Pad netlists, Pad characterisation, Pad corners and Pad paths). At the typical corner every arc of gpiov2 misses the kit median, and signoff's arcs check cannot hold a pad arc, so the released Liberties hold the pins alone and each arc stands on the pending list by name, with its figures in reports/pads.md. At the kit's fastest corner three of gpiov2's arcs meet the median. What is not built yet stands in signoff/pending.
 
 ## Commands
 
@@ -13,7 +13,7 @@ Both commands install the Debian packages they need where any is missing (as roo
 | `make run` | reduces the paper's single bus (tests/cases/paper_bus.line) at order 10 into build/run/reduced.sp, then plays the reduced subcircuit and the full ladder back in ngspice against the engine in build/run/playback, and `LINE=` and `ORDER=` choose another line and order |
 | `make test` | runs the unit tests and the command tests through ctest |
 
-`make pads` characterises both pads at the typical corner and releases their Liberty into build/lib, `make pads-corners` characterises them at the typical and the bounding corners of the kit, `make signoff` runs it and then the sign-off, `make transient-tune` the measured error test of the transient models, and `make transient-time` the sweep times of the paper's bus.
+`make pads` characterises both pads at the typical corner and releases their Liberty into build/lib, `make pads-corners` characterises them at the typical and the bounding corners of the kit, `make signoff` runs it and then the sign-off, `make transient-tune` the measured error test of the transient models, and `make transient-time` the sweep times of the paper's bus, both at the band top `BAND_TOP` (2 by default).
 
 ## Sign-off
 
@@ -25,7 +25,7 @@ signoff/pending lists every figure, part, cell, corner and fault of the specific
 
 | folder | holds |
 |---|---|
-| src/elspread/reduction | the library's reduction: line reader, MNA pair, Arnoldi, split, segment basis, moments, passivity, response and sampling |
+| src/elspread/reduction | the library's reduction: line reader, MNA pair, Arnoldi, split, segment basis, moments, passivity, response, the ramp error bound and sampling |
 | src/elspread/spice | the library's SPICE side: writers, playback, transient and pad deck filling, ngspice log parsing and pad netlist preparation |
 | src/elspread/timing | Liberty reader, headers and corners, table interpolation, the kit median, the pad Liberty writer and OpenSTA's log |
 | src/cli | the `elspread` command, one file per group of subcommands |

@@ -189,7 +189,7 @@ The playback runs one ngspice session a line. decks/playback.sp instantiates the
 
 ## Transient
 
-`elspread transient` writes the full ladder and each reduced model of a line into one folder, and decks from decks/transient.sp in which every net is driven by its own ramp through the same source resistance into the same far-end load, so all nets share one time grid. The paper's bus runs its full ladder and both reduced models in one deck. Each control script sets a sample by `alterparam` and `reset` and saves only the sources, the far ends and the node the stops watch. It runs one rising edge until every far end has crossed 50%, then resumes to ten edge times past that point and on until every far end stands past 80%, and writes the sources and far ends of the run with `wrdata` into sK.txt beside the log. `delete all` drops the saved vectors along with the stops, so each run saves its vectors again after its reset.
+`elspread transient` writes the full ladder and each reduced model of a line into one folder, and decks from decks/transient.sp in which every net is driven by its own ramp through the same source resistance into the same far-end load, so all nets share one time grid. The paper's bus runs its full ladder and both reduced models in one deck. Each control script sets a sample by `alterparam` and `reset` and saves only the sources, the far ends and the node the stops watch. It runs one rising edge until every far end has crossed 50%, then resumes to ten edge times past that point and on until every far end stands past 80%, and writes the sources and far ends of the run with `wrdata` into sK.txt beside the log. A reset drops the saved vectors, so each run saves its vectors again after its reset.
 
 Only the rising edge is run. The nets are linear and the ramps start from rest at one rail, so a falling edge is the rising one mirrored about half the swing, with the same delay and slew.
 
@@ -415,6 +415,7 @@ These figures come from a run of benches/pad_path at commit d25f04a on cores 2 a
 | transient_floor | transient.noise_floor_ps | at most 0.1 ps |
 | transient_slew_floor | transient.slew_floor_share_max | at most 0.1 |
 | transient_samples | transient.samples | at least 60 |
+| transient_bound | transient.bound_ratio_max | at most 1.0 |
 | path_reduced_full | pad_path.err_ratio_max | at most 1.0 |
 | pad_deviation | pad_deviation.rel_diff_max | at most 0.06 |
 | pad_deviation_ovtv2 | pad_deviation_ovtv2.rel_diff_max | at most 0.3 |
@@ -430,15 +431,15 @@ These figures come from a run of benches/pad_path at commit d25f04a on cores 2 a
 
 benches/moments and benches/passivity run every case of tests/cases at orders 4 and 8, then the paper's bus at orders 10 and 20. benches/passivity then runs the segment basis of the paper's bus and of board_rlc. benches/playback plays back rc_route, rlc_far_spread and board_rlc at order 8, the paper's bus at order 10, and the segment models of the paper's bus and board_rlc. benches/paper_bus runs `band` on the paper's bus at orders 10 and 20 with an ideal source (Rs = 0), as the paper drives it. benches/monte_carlo draws 200 samples on paper_wire at order 20, the paper's bus at orders 10 and 20, and rlc_far_spread at order 8, with the seeds 1101, 1102 and 1103 that no other bench uses, runs ngspice's AC of the written full ladder at the first sample of each line, runs the segment models of the paper's bus and rlc_far_spread on the same samples, and draws the histograms. benches/segments writes the segment model of each transient line and of rlc_far_spread. Each call prints its own worst, and signoff judges every value printed under a row's name.
 
-benches/transient runs 20 unseen samples of each transient line through both reduced models, with seeds that no other step uses. The SPMOR model of the paper's bus is run and printed but kept out of the gate, because it misses the sigma and slew rules (reports/transient.md), and it stands on the pending list with its figures.
+benches/transient runs unseen samples of each transient line through both reduced models, with seeds that no other step uses, drawn once for this gate. The paper's bus takes a band top of 2.5 times its edge's band, chosen on the tuning seed 3201 (reports/transient.md), and the other lines the default of 2. The SPMOR model of the paper's bus is run and printed but kept out of the gate, because it misses the floor rule, and it stands on the pending list with its figures. The other two lines run 30 samples each, so that the gate holds at least 60 samples without the paper's bus.
 
-| line | seed | source | far-end load | edge | SPMOR order |
-|---|---|---|---|---|---|
-| paper_bus | 1201 | 14 ohm | 10 pF | 1 ns | 8 |
-| rc_route_met2 | 1202 | 500 ohm | 5 fF | 50 ps | 8 |
-| board_rlc | 1203 | 55 ohm | 5 pF | 100 ps | 8 |
+| line | seed | samples | source | far-end load | edge | band top | SPMOR order |
+|---|---|---|---|---|---|---|---|
+| paper_bus | 2401 | 20 | 14 ohm | 10 pF | 1 ns | 2.5 times the band | 8 |
+| rc_route_met2 | 2402 | 30 | 500 ohm | 5 fF | 50 ps | 2 times the band | 8 |
+| board_rlc | 2403 | 30 | 55 ohm | 5 pF | 100 ps | 2 times the band | 8 |
 
-The paper's bus is lossy, with 27 ohm of series resistance against a 31.6 ohm impedance, so a source of its own impedance leaves the first incident wave short of 80% of the swing. At 14 ohm the first wave passes 80% on most samples. The board trace is nearly lossless and its source matches its 55 ohm. The transient_slew_floor and segment_static rows are the project's own, in signoff/elspread.toml.
+The paper's bus is lossy, with 27 ohm of series resistance against a 31.6 ohm impedance, so a source of its own impedance leaves the first incident wave short of 80% of the swing. At 14 ohm the first wave passes 80% on most samples. The board trace is nearly lossless and its source matches its 55 ohm. The transient_slew_floor, transient_bound and segment_static rows are the project's own, in signoff/elspread.toml.
 
 benches/pad_path runs the pad to board and the board to core paths, and path_reduced_full holds the worst error ratio of the reduced board line over both (see Pad paths).
 
