@@ -429,7 +429,7 @@ These figures come from a run of benches/pad_path at commit d25f04a on cores 2 a
 | pad_oe_n_capacitance_second | pad_checks.oe_n_capacitance_rel_diff | at most 0.2 |
 | pad_oe_n_capacitance_second_ovtv2 | pad_checks_ovtv2.oe_n_capacitance_rel_diff | at most 0.2 |
 
-benches/moments and benches/passivity run every case of tests/cases at orders 4 and 8, then the paper's bus at orders 10 and 20. benches/passivity then runs the segment basis of the paper's bus and of board_rlc. benches/playback plays back rc_route, rlc_far_spread and board_rlc at order 8, the paper's bus at order 10, and the segment models of the paper's bus and board_rlc. benches/paper_bus runs `band` on the paper's bus at orders 10 and 20 with an ideal source (Rs = 0), as the paper drives it. benches/monte_carlo draws 200 samples on paper_wire at order 20, the paper's bus at orders 10 and 20, and rlc_far_spread at order 8, with the seeds 1101, 1102 and 1103 that no other bench uses, runs ngspice's AC of the written full ladder at the first sample of each line, runs the segment models of the paper's bus and rlc_far_spread on the same samples, and draws the histograms. benches/segments writes the segment model of each transient line and of rlc_far_spread. Each call prints its own worst, and signoff judges every value printed under a row's name.
+benches/moments and benches/passivity run every case of tests/cases at orders 4 and 8, then the paper's bus at orders 10 and 20. benches/passivity then runs the segment basis of the paper's bus and of board_rlc. benches/playback plays back rc_route, rlc_far_spread and board_rlc at order 8, the paper's bus at order 10, and the segment models of the paper's bus and board_rlc. Both benches, and benches/segments, take the segment model of the paper's bus at its gate's band top of 2.5 times the band. benches/paper_bus runs `band` on the paper's bus at orders 10 and 20 with an ideal source (Rs = 0), as the paper drives it. benches/monte_carlo draws 200 samples on paper_wire at order 20, the paper's bus at orders 10 and 20, and rlc_far_spread at order 8, with the seeds 1101, 1102 and 1103 that no other bench uses, runs ngspice's AC of the written full ladder at the first sample of each line, runs the segment models of the paper's bus and rlc_far_spread on the same samples, and draws the histograms. benches/segments writes the segment model of each transient line and of rlc_far_spread. Each call prints its own worst, and signoff judges every value printed under a row's name.
 
 benches/transient runs unseen samples of each transient line through both reduced models, with seeds that no other step uses, drawn once for this gate. The paper's bus takes a band top of 2.5 times its edge's band, chosen on the tuning seed 3201 (reports/transient.md), and the other lines the default of 2. The SPMOR model of the paper's bus is run and printed but kept out of the gate, because it misses the floor rule, and it stands on the pending list with its figures. The other two lines run 30 samples each, so that the gate holds at least 60 samples without the paper's bus.
 
