@@ -210,5 +210,5 @@ This table is the project's one record of design review findings. It holds every
    * - R10
      - The transient deck's one ``save`` stood before the first ``reset``, and a reset drops the saved vectors, so ngspice kept every node of every net in every run. One sample of the paper's bus held 1.09 GB against 25 MB with the save after the reset (a probe deck of one sample, not committed), and a tuning session reached 4.2 GB and was stopped by the kernel for want of memory beside five other sessions and a compile.
      - lesser
-     - Each run saves its vectors after its reset. The full ladder of the paper's bus alone then took 28 s for three samples of seed 3201 against 52.5 s before (``make transient-time``, reports/transient.md).
+     - Each run saves its vectors after its reset. The full ladder of the paper's bus alone then took 23.9 s and 27.4 s for three samples of seed 3201 in two runs of ``make transient-time`` at commit c65c960, window included, against 52.5 s at commit aa6efce (reports/transient.md).
      - ``TransientRun.SavesItsVectorsAfterTheReset``.
