@@ -36,7 +36,7 @@ The interior columns are snapshots of the interior's response to each boundary v
 
 The node rows and the branch rows are reduced apart. The columns at s = 0 are kept exactly, by Gram-Schmidt with column pivoting and the deflation rule of the Krylov basis. The rest are normalised column by column, stripped of the exact columns, and cut by an SVD at 1e-3 of the first singular value of the whole normalised set. Segments of equal section count and means share one local basis. The basis is assembled in the block order of the SPMOR split, and the same removal of dead directions, turns and writer follow, so segment i's reduced c, l and r are exactly c_i, l_i and r_i times an identity and the model is passive by construction.
 
-The build starts at 6 band steps and is repeated with one step more until the largest change of H = Z21 / (Z11 + Rs) between the last two builds, over the largest |H|, is at most 1e-3 on 40 even points up to the band top at the mean. More than 40 steps fails. Each build's cut keeps a slightly different set of directions, so H keeps moving by a small share of the cut itself, and a rule much tighter than 1e-3 need not end. The paper's bus needs 15 steps (benches/segments in the signoff run at commit f61ea4b), because each of its segments has a resonance about every 1e9 rad/s.
+The build starts at 6 band steps and is repeated with one step more until the largest change of H = Z21 / (Z11 + Rs) between the last two builds, over the largest |H|, is at most 1e-3 on 40 even points up to the band top at the mean. More than 40 steps fails. Each build's cut keeps a slightly different set of directions, so H keeps moving by a small share of the cut itself, and a rule much tighter than 1e-3 need not end. The paper's bus needs 15 steps at twice the band and 19 at the 2.5 times of its gate (`make transient-tune` at commit c65c960), because each of its segments has a resonance about every 1e9 rad/s.
 
 Before a segment model is written, its Z is compared with the full net's at 0.01 times the default lowest point, at the mean and at each bound corner, and a miss above 1e-8 writes nothing. The exact columns at s = 0 fix Z near DC at any parameters, which is what the comparison holds.
 
