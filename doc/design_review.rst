@@ -212,3 +212,8 @@ This table is the project's one record of design review findings. It holds every
      - lesser
      - Each run saves its vectors after its reset. The full ladder of the paper's bus alone then took 23.9 s and 27.4 s for three samples of seed 3201 in two runs of ``make transient-time`` at commit c65c960, window included, against 52.5 s at commit aa6efce (reports/transient.md).
      - ``TransientRun.SavesItsVectorsAfterTheReset``.
+   * - R11
+     - ngspice writes its stop messages unbuffered to stderr and the rest to a stdout that is buffered in blocks when it goes to a file, so in a log that takes both a stop message can land inside a line. The CI run of commit b9470e4 on 2 cores stopped in benches/transient on rc_route_met2's log, at "Using SPARSE 1.3 as Direct Linear89: condition met", since the window's second stop doubled the stop messages of a session.
+     - lesser
+     - Every ngspice session of the scripts and benches runs with stdout line-buffered (``stdbuf -oL``), so the log holds whole lines in the order ngspice wrote them, and the log reader stays strict.
+     - ``TransientLog.StopMessageInsideALineFails`` and the CI run of the commit that made the change.

@@ -240,6 +240,15 @@ TEST(TransientLog, GarbledLogFails)
     EXPECT_THROW(read_log(testing::TempDir() + "/no_such_transient.log"), std::runtime_error);
 }
 
+TEST(TransientLog, StopMessageInsideALineFails)
+{
+    // ngspice's unbuffered stop message landed inside a block-buffered stdout line in a CI run at commit
+    // b9470e4; the sessions now run with stdout line-buffered, and such a log still fails
+    std::string text = "Using SPARSE 1.3 as Direct Linear89: condition met: stop  when v(latest) > 0.5\n";
+    EXPECT_THROW(parse_log(text, "split.log"), std::runtime_error);
+    EXPECT_NO_THROW(parse_log("Using SPARSE 1.3 as Direct Linear Solver\n89: condition met: stop  when v(latest) > 0.5\n", "whole.log"));
+}
+
 TEST(MarginFlag, JustBelowAndJustAboveTheLargestDifference)
 {
     RunResult thin = run_of({{"full", net_with(1, 1.0, 0.00049)}, {"segments", net_with(1)}}, {{"segments", 0.0005}});
@@ -334,7 +343,7 @@ TEST(TransientDeck, LumpedRcMatchesClosedForm)
     std::string runs = transient_run(line, Parameters::mean_of(line), "s1", nets, values, values.step);
     std::string deck_template = read_file(std::string(ELSPREAD_SOURCE_DIR) + "/decks/transient.sp");
     write_file(folder + "/transient.sp", fill_transient_deck(deck_template, line, values, nets, runs));
-    ASSERT_EQ(std::system(("cd " + folder + " && ngspice -b transient.sp > transient.log 2>&1").c_str()), 0);
+    ASSERT_EQ(std::system(("cd " + folder + " && stdbuf -oL ngspice -b transient.sp > transient.log 2>&1").c_str()), 0);
 
     LogSummary log = read_log(folder + "/transient.log");
     EXPECT_EQ(log.dc_messages, 0);

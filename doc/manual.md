@@ -215,7 +215,7 @@ Only the rising edge is run. The nets are linear and the ramps start from rest a
 
 A far end that bumps over 50% by less than a model's error and falls back would move a first crossing by the time to its next rise, so the delay is taken at the last crossing, the time a receiver sees the new level. The slope is taken at the crossing itself, because a secant over the levels 1% either side of a crossing would miss a ledge narrower than that band. A crossing in the window's last edge time is flagged as late, and a sample whose lower margin of the full net and a model lies below that model's largest far-end voltage difference on the sample is flagged as a thin margin. Flagged samples stay in the figures.
 
-The samples are dealt round `--parts` decks, each in a folder of its own (part1, part2 and so on) for one ngspice session. A floor deck is written for every sample (floor_s1, floor_s2 and so on), the same run at a quarter of the maximum step. scripts/transient runs the parts and the first sample's floor deck, as many sessions at once as there are cores, then asks `transient-floors` for the samples that need a floor run and runs their floor decks too.
+The samples are dealt round `--parts` decks, each in a folder of its own (part1, part2 and so on) for one ngspice session. A floor deck is written for every sample (floor_s1, floor_s2 and so on), the same run at a quarter of the maximum step. scripts/transient runs the parts and the first sample's floor deck, as many sessions at once as there are cores, then asks `transient-floors` for the samples that need a floor run and runs their floor decks too. Like every ngspice session of the scripts and benches, each runs with its stdout line-buffered (`stdbuf -oL`), because ngspice writes its stop messages unbuffered to stderr and the rest to a stdout buffered in blocks, and in one log a stop message would otherwise land inside a line that the strict log reader then refuses.
 
 Before it writes the decks, `transient` prints each model's states and band top and the bound of its far-end error under the ramp, at the mean, at the all-low and all-high bound corners and at the first sample, and writes them into settings.txt. The bound is (1/pi) times the integral of \|H(jw) - H_r(jw)\| \|V(jw)\| from 0 to the full net's highest mode, in units of the swing. H is the voltage transfer from the source to the far end with the bench's source resistance and load, H = Z21 / ((1 + Z22 Y)(Rs + Z11) - Z12 Z21 Y) with Y = s CL, and V is the spectrum of the unit ramp, whose magnitude is \|sin(w te / 2)\| / (w te / 2) / w for an edge te. The highest mode is that of the ladder without its resistance on an RLC line and with it on an RC line, found from the tridiagonal node matrix. The integral is a midpoint sum under a grading that spaces the points evenly below twice the edge's band and by a constant ratio above it, and it doubles from 2048 intervals until two sums agree within 1e-3, at most six times, or fails. The full net's H comes from one tridiagonal solve a frequency and each reduced model's from its generalized Schur form, computed once a parameter set.
 
