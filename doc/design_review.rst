@@ -121,7 +121,7 @@ This table is the project's one record of design review findings. It holds every
      - On sample 8 of seed 1201 the full net's far end clears 50% by 0.22 mV and falls back, and a segment model 0.32 mV off crosses on the second rise, 275 ps late. A quarter of the maximum step moved the full net's own first crossing by 6.5 ps.
      - serious
      - The gated delay is the last 50% crossing inside a window of ten edge times past the first crossing. Each run goes on to the window's end and until every far end stands past 80%. Each sample reports its first crossing, its count of 50% crossings, the first crossing's clearance and the last crossing's margin. A crossing in the window's last edge time and a margin below the model's largest voltage difference are flagged, and every sample that crosses more than once gets a floor run. The gate takes new seeds, 2401, 2402 and 2403.
-     - ``FarEndEdge.BumpThatCrossesAgain``, ``FarEndEdge.MonotoneRiseCrossesOnce``, ``FarEndEdge.CrossingInTheWindowsLastEdgeTimeIsLate``, ``FarEndEdge.CrossingPastTheWindowIsNotCounted``, ``FarEndEdge.EdgesThatCannotBeJudgedFail``, ``TransientTable.ReadsEveryNetAndItsDifference``, ``TransientTable.MissingOrGarbledTableFails``, ``MarginFlag.JustBelowAndJustAboveTheLargestDifference``, ``FloorSamples.FirstFlattestAndEveryRepeatedCrossing``, ``cli_transient_table_missing`` and the rows ``transient_delay`` to ``transient_samples`` on benches/transient.
+     - ``FarEndEdge.BumpThatCrossesAgain``, ``FarEndEdge.MonotoneRiseCrossesOnce``, ``FarEndEdge.CrossingInTheWindowsLastEdgeTimeIsLate``, ``FarEndEdge.CrossingsBetweenSamplesAndTheWindowsEndInterpolated``, ``FarEndEdge.CrossingPastTheWindowIsNotCounted``, ``FarEndEdge.EdgesThatCannotBeJudgedFail``, ``TransientTable.ReadsEveryNetAndItsDifference``, ``TransientTable.MissingOrGarbledTableFails``, ``MarginFlag.JustBelowAndJustAboveTheLargestDifference``, ``FloorSamples.FirstFlattestAndEveryRepeatedCrossing``, ``cli_transient_table_missing`` and the rows ``transient_delay`` to ``transient_samples`` on benches/transient.
    * - DR23
      - The planted length fault doubles l inside two of the schematic's driver subcircuits, while the extraction is one flat subcircuit without those names, so the fault would be caught on the plain netlist while the characterised pad stays untouched.
      - serious

@@ -167,6 +167,23 @@ TEST(FarEndEdge, CrossingInTheWindowsLastEdgeTimeIsLate)
     }
 }
 
+TEST(FarEndEdge, CrossingsBetweenSamplesAndTheWindowsEndInterpolated)
+{
+    // sampled every 5 ps: 50% at 102.5 ps, so the window ends at 1.1025 ns between two samples, and the
+    // return through 50% at 1.0925 ns also lies between two samples and in the window's last edge time
+    Wave wave = piecewise({{0.0, 0.0}, {205e-12, 1.0}, {1.0e-9, 1.0}, {1.09e-9, 0.4}, {1.105e-9, 1.0}, {1.2e-9, 1.0}}, 5e-12);
+    NetResult edge = far_end_edge(wave.time, wave.value, 50e-12, test_edge);
+    EXPECT_NEAR(edge.first_delay, 52.5e-12, 1e-18);
+    EXPECT_NEAR(edge.window_end, 1.1025e-9, 1e-18);
+    EXPECT_NEAR(edge.delay, 1.0925e-9 - 50e-12, 1e-18);
+    EXPECT_EQ(edge.crossings, 3);
+    EXPECT_TRUE(edge.late);
+    // the far end has no peak between the last crossing and the window's end, where it stands at 90%
+    EXPECT_NEAR(edge.margin, 0.4, 1e-12);
+    // the dip stops at 40%, so the slew runs from 20% on the first rise, at 41 ps, to 80% at 1.1 ns
+    EXPECT_NEAR(edge.slew, 1.1e-9 - 41e-12, 1e-18);
+}
+
 TEST(FarEndEdge, CrossingPastTheWindowIsNotCounted)
 {
     // a dip below 50% that starts after the window's end at 1.1 ns leaves the gated crossing on the first rise
