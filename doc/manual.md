@@ -492,21 +492,20 @@ signoff plants each fault in a copy of the project and its build folder. tests/f
 
 ## Budget
 
-CI runs the unit tests and the whole sign-off on a machine of 2 cores and must end within 60 minutes. The transient bench holds most of the ngspice time, and within it the paper's bus. The pad steps hold most of the rest. The times below come from the CI run of commit c121b08 on a clean clone pinned to 2 cores with an empty HOME, which took 56.3 minutes (3378 s) in all, unless another run is named.
+CI runs the unit tests and the whole sign-off on a machine of 2 cores and must end within 60 minutes. The transient bench holds most of the ngspice time, and within it the paper's bus. The pad steps hold most of the rest. The CI run of commit b2ff44f on a clean clone pinned to 2 cores with an empty HOME took 35.0 minutes (2101 s) in all. Its signoff spec check took 1355 s, the faults check 177 s, the logic check 108 s and the arcs check 151 s, and the transient bench took 1172 s of it beside the other benches. The steps that run unchanged keep the times of the CI run of commit c121b08, which took 56.3 minutes on a busier machine, unless another run is named.
 
 | step | runs | cost |
 |---|---|---|
-| build and unit tests | the whole build with an empty compiler cache, the tests' own files at -O1, then ctest | 8.2 minutes |
-| `make pads`, gpiov2 | 12 points (2 slews by 2 loads for each arc to PAD, and the input arc's 4) dealt by cost over 3 sessions, 2 edge runs a point, and the pins deck in a fourth, run on 2 cores | 2.6 minutes |
-| `make pads`, ovtv2 | the same points of ovtv2 | 6.0 minutes |
-| signoff's liberty, logic and arcs checks on both pads | OpenSTA and Yosys, the logic vectors, and OUT's capacitance | 185 s for logic and 324 s for arcs, beside the first benches |
-| paper's bus, transient | 20 rising edges of the full ladder and both reduced models in one deck, dealt over 4 sessions, and no floor run since both models are out of the gate | about 100 s of one core a sample, in the signoff run at commit f61ea4b |
-| rc_route_met2 and board_rlc, transient and floor runs | 30 samples and 2 floor runs a line | a few seconds a line |
+| build and unit tests | the whole build with an empty compiler cache, the tests' own files at -O1, then ctest | 8.2 minutes at commit c121b08 |
+| `make pads`, gpiov2 | 12 points (2 slews by 2 loads for each arc to PAD, and the input arc's 4) dealt by cost over 3 sessions, 2 edge runs a point, and the pins deck in a fourth, run on 2 cores | 2.6 minutes at commit c121b08 |
+| `make pads`, ovtv2 | the same points of ovtv2 | 6.0 minutes at commit c121b08 |
+| paper's bus, transient | the models' bounds at four parameter sets, then 20 rising edges of the full ladder and both reduced models in one deck to ten edges past the first crossing, dealt over 4 sessions, and the floor runs of samples 1 and 3 | 84 s for the bounds at commit b2ff44f, within the bench's 1172 s, and 398 s for the whole bench on 8 cores at commit c65c960 |
+| rc_route_met2 and board_rlc, transient and floor runs | 30 samples and 2 floor runs a line | under a minute a line |
 | pad_path | 5 samples of each path dealt over 2 sessions a path, 2 edge runs a sample through 2 pads | 603.8 s alone on 2 cores at commit 9bd8629 |
 | pad_deviation and pad_deviation_ovtv2 | 2 sessions each, one OUT to PAD point on each model set | 48 s and 164 s alone on 2 cores at commit 01596c4 |
 | pad_checks and pad_checks_ovtv2 | 2 sessions each, the high-impedance run and the second simulation of one point of every arc | 185.5 s for ovtv2 alone on 2 cores at commit bd36431, whose second simulation was at 6 pF |
-| faults | 4 rebuilds of one file each through ccache for Release 1 and 2 for the pads, each followed by the one bench its row needs | 276 s |
+| faults | 4 rebuilds of one file each through ccache for Release 1 and 2 for the pads, each followed by the one bench its row needs | 177 s at commit b2ff44f |
 
-signoff runs two benches at once and its checks on the pads beside them, so a bench's time beside another is longer than alone. Its spec check took 2092 s and its faults check 276 s. On 8 cores signoff's spec check took 1008 s, the transient bench most of it (signoff run at commit f61ea4b).
+signoff runs two benches at once and its checks on the pads beside them, so a bench's time beside another is longer than alone. A paper's bus session saves only its probed nodes since commit c65c960, which halved the full ladder's time in `make transient-time` (reports/transient.md), so the window and the floor runs of a gated line cost less than the whole vectors saved before.
 
 CI keeps the typical corner and a sample of its grid. The release target's grid and the bounding corners take about 1.1 core-hours a corner (reports/pads.md), and the other 18 kit corners would take about 20 more, so none of them runs in CI.
