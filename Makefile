@@ -23,25 +23,36 @@ run: build
 test: build
 	cd build && ctest -j $(JOBS) --output-on-failure
 
-# both pads at the kit's typical corner, characterised into build/pads/tt/CELL and released into build/lib/tt
-# with every arc that signoff/pending does not name
+# both pads at the kit's typical corner, characterised into build/pads/tt/CELL and released into build/lib/tt,
+# the timing view in build/lib/tt/timing and the signoff view beside it; gpiov2 is characterised from its
+# extracted layout, ovtv2 from its plain netlist until its extraction fits the budget (DR20)
 PAD_CORNER = tt_tt_025C_1v80_3v30
 PAD_KIT = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_$(PAD_CORNER).lib
 PADS = sky130_fd_io__top_gpiov2 sky130_fd_io__top_gpio_ovtv2
-# CI's sample of the PAD loads, the kit's smallest and the read-back's and second simulation's load; make
-# pads-corners runs the whole grid of scripts/characterise
+EXTRACTED_PADS = sky130_fd_io__top_gpiov2
+# CI's sample of the PAD loads: the kit's smallest and the read-back's and second simulation's load, and for
+# an extracted pad, whose kit median is gated, also the largest of the release grid; make pads-corners runs
+# the whole grid of scripts/characterise
 PAD_CI_LOADS = 10f,2p
+EXTRACTED_CI_LOADS = 10f,2p,14p
 pads: build
-	for cell in $(PADS); do LOADS=$(PAD_CI_LOADS) sh scripts/characterise $$cell $(PAD_CORNER) build/pads/tt/$$cell || exit 1; done
-	mkdir -p build/lib/tt
+	for cell in $(PADS); do \
+	    case " $(EXTRACTED_PADS) " in \
+	        *" $$cell "*) netlist=extracted loads=$(EXTRACTED_CI_LOADS) ;; \
+	        *) netlist=plain loads=$(PAD_CI_LOADS) ;; \
+	    esac; \
+	    NETLIST=$$netlist LOADS=$$loads sh scripts/characterise $$cell $(PAD_CORNER) build/pads/tt/$$cell || exit 1; \
+	done
 	for cell in $(PADS); do \
 	    build/elspread pad-release --kit $(PAD_KIT) --cell $$cell --measures build/pads/tt/$$cell \
 	        $$(cat build/pads/tt/$$cell/release_options) --pending signoff/pending \
-	        -o build/lib/tt/elspread_$${cell##*_}_$(PAD_CORNER).lib || exit 1; \
+	        --timing build/lib/tt/timing/elspread_$${cell##*_}_$(PAD_CORNER).lib \
+	        --signoff build/lib/tt/elspread_$${cell##*_}_$(PAD_CORNER).lib || exit 1; \
 	done
 
 # both pads at the typical corner and at the slowest and fastest corners of the kit's gpiov2 Liberty, each
-# into build/pads-corners/CORNER/CELL, then each released beside its measures
+# into build/pads-corners/CORNER/CELL, and each extracted pad's plain netlist into CORNER/plain/CELL, a
+# measurement from which nothing ships; then each pad released beside its measures
 # as at the typical corner once all are characterised, then the error histograms of their kit comparisons,
 # and of signoff's arcs as well when REPORT names its report.json
 KIT_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_io/lib
@@ -57,13 +68,20 @@ pads-corners: build
 	fastest=$$(sed -n 's|^fastest.file = .*/sky130_fd_io__top_gpiov2_\(.*\)\.lib$$|\1|p' $(CORNERS_FOLDER)/corners.txt); \
 	test -n "$$slowest" -a -n "$$fastest" || { echo "pads-corners: no bounds in $(CORNERS_FOLDER)/corners.txt" >&2; exit 1; }; \
 	for corner in $(PAD_CORNER) $$slowest $$fastest; do \
-	    for cell in $(PADS); do SLEWS=$(CORNER_SLEWS) sh scripts/characterise $$cell $$corner $(CORNERS_FOLDER)/$$corner/$$cell; done; \
+	    for cell in $(PADS); do \
+	        case " $(EXTRACTED_PADS) " in *" $$cell "*) netlist=extracted ;; *) netlist=plain ;; esac; \
+	        NETLIST=$$netlist SLEWS=$(CORNER_SLEWS) sh scripts/characterise $$cell $$corner $(CORNERS_FOLDER)/$$corner/$$cell; \
+	    done; \
+	    for cell in $(EXTRACTED_PADS); do \
+	        NETLIST=plain SLEWS=$(CORNER_SLEWS) sh scripts/characterise $$cell $$corner $(CORNERS_FOLDER)/$$corner/plain/$$cell; \
+	    done; \
 	done; \
 	for corner in $(PAD_CORNER) $$slowest $$fastest; do \
 	    for cell in $(PADS); do \
 	        folder=$(CORNERS_FOLDER)/$$corner/$$cell; \
 	        build/elspread pad-release --kit $(KIT_LIBERTY)/sky130_fd_io__top_gpiov2_$$corner.lib --cell $$cell --measures $$folder \
-	            $$(cat $$folder/release_options) --pending signoff/pending -o $$folder/elspread_$${cell##*_}_$$corner.lib; \
+	            $$(cat $$folder/release_options) --pending signoff/pending \
+	            --timing $$folder/timing/elspread_$${cell##*_}_$$corner.lib --signoff $$folder/elspread_$${cell##*_}_$$corner.lib; \
 	    done; \
 	done
 	/usr/bin/python3 scripts/pad-histograms.py $(CORNERS_FOLDER)/histograms --kit $(CORNERS_FOLDER)/*/*/kit_*.csv \

@@ -24,7 +24,7 @@ option noinit
 save v(out) v(oe_n) v(pad) v(in) i(voe_n)
 
 * output: OUT rises with the driver on
-tran 10p 7n
+tran 10p 10n
 meas tran output_cell_rise trig v(out) val=@IN_LEVEL@ rise=1 targ v(pad) val=@OUT_LEVEL@ rise=1
 meas tran output_rise_transition trig v(pad) val=@LOWER@ rise=1 targ v(pad) val=@UPPER@ rise=1
 meas tran output_rise_reached max v(pad)
@@ -33,7 +33,7 @@ meas tran output_rise_reached max v(pad)
 alter @vout[pwl] = [ 0 @OUT_HIGH@ 1 @OUT_HIGH@ ]
 alter @voe_n[pwl] = [ 0 @OUT_HIGH@ 1n @OUT_HIGH@ @RISE_END@ 0 ]
 alter rpull = @ENABLE_PULL@
-tran 10p 7n
+tran 10p 10n
 meas tran enable_cell_rise trig v(oe_n) val=@IN_LEVEL@ fall=1 targ v(pad) val=@OUT_LEVEL@ rise=1
 meas tran enable_rise_transition trig v(pad) val=@LOWER@ rise=1 targ v(pad) val=@UPPER@ rise=1
 meas tran enable_rise_reached max v(pad)
@@ -45,7 +45,7 @@ alter @vout[pwl] = [ 0 0 1 0 ]
 alter @voe_n[pwl] = [ 0 0 1n 0 @RISE_END@ @OUT_HIGH@ ]
 alter @vpull[pwl] = [ 0 @PAD_HIGH@ 1 @PAD_HIGH@ ]
 alter rpull = @DISABLE_PULL@
-tran 10p 7n
+tran 10p 10n
 meas tran disable_rise_start find v(pad) at=1n
 let disable_rise_target = disable_rise_start + @EXCURSION@
 meas tran disable_cell_rise trig v(oe_n) val=@IN_LEVEL@ rise=1 targ v(pad) val=$&disable_rise_target rise=1
@@ -56,7 +56,7 @@ alter @voe_n[pwl] = [ 0 @OUT_HIGH@ 1 @OUT_HIGH@ ]
 alter @vpull[pwl] = [ 0 0 1n 0 @RISE_END@ @PAD_HIGH@ ]
 alter rpull = @INPUT_DRIVE@
 alter cin = @IN_LOAD@
-tran 10p 7n
+tran 10p 10n
 meas tran input_cell_rise trig v(pad) val=@OUT_LEVEL@ rise=1 targ v(in) val=@IN_HALF@ rise=1
 meas tran input_rise_transition trig v(in) val=@IN_LOWER@ rise=1 targ v(in) val=@IN_UPPER@ rise=1
 meas tran input_rise_reached max v(in)

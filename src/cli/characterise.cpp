@@ -12,6 +12,7 @@
 #include "elspread/timing/median.hpp"
 #include "elspread/timing/pad.hpp"
 #include "elspread/timing/sta_log.hpp"
+#include "elspread/timing/table.hpp"
 
 #include <algorithm>
 #include <filesystem>
@@ -330,7 +331,10 @@ namespace elspread::cli {
 
 int run_pad_deviation(int argc, char** argv)
 {
-    Named named = named_arguments(argc, argv, 2, {"--prepared", "--kit"}, {"--prepared", "--kit"});
+    Named named = named_arguments(argc, argv, 2, {"--prepared", "--kit", "--names", "--prefix"}, {"--prepared", "--kit"});
+    std::vector<std::string> names = split_list(named.count("--names") ? named["--names"] : "prepared,kit");
+    if (names.size() != 2) throw InputError("--names takes two names, the prepared run's and the other's");
+    std::string prefix = named.count("--prefix") ? named["--prefix"] : "";
     auto only_point = [](const std::string& folder) {
         std::string path = folder + "/settings.txt";
         Named settings = read_named_settings(path);
@@ -352,8 +356,10 @@ int run_pad_deviation(int argc, char** argv)
                                    {"rise_transition", ours.rise_transition, theirs.rise_transition},
                                    {"cell_fall", ours.cell_fall, theirs.cell_fall},
                                    {"fall_transition", ours.fall_transition, theirs.fall_transition}},
-                                  "", "prepared", "kit", "rel_diff");
-    print("rel_diff_max", worst);
+                                  prefix, names[0], names[1], "rel_diff");
+    print(prefix + "rel_diff_max", worst);
+    print(prefix + "delay_rel_diff_max", std::max(std::abs(ours.cell_rise / theirs.cell_rise - 1.0),
+                                                  std::abs(ours.cell_fall / theirs.cell_fall - 1.0)));
     return 0;
 }
 
@@ -433,8 +439,10 @@ int run_pad_high_impedance_check(int argc, char** argv)
     return 0;
 }
 
-// The plain netlist's bound on the kit median, from the architecture's table of gates under Timing.
-constexpr double kit_median_bound = 0.25;
+// The kit median's bound for a pad characterised from its extracted layout and from its plain netlist,
+// from the architecture's table of gates under Timing.
+constexpr double extracted_median_bound = 0.10;
+constexpr double plain_median_bound = 0.25;
 
 int run_pad_liberty(int argc, char** argv)
 {
@@ -505,31 +513,45 @@ std::string arc_key(const std::string& cell, const std::string& corner, const Pa
     return key;
 }
 
-// A row names the key when its own key matches it, with * in a row's key standing for any text, as in
-// signoff's keys.
-bool pending_names(const std::string& pending, const std::string& key)
+// The reasons of every row whose key matches the given one, with * in a row's key standing for any text,
+// as in signoff's keys.
+std::vector<std::string> pending_reasons(const std::string& pending, const std::string& key)
 {
+    std::vector<std::string> reasons;
     std::istringstream rows(pending);
     for (std::string row; std::getline(rows, row);) {
         std::istringstream words(row);
         std::string row_key;
-        if ((words >> row_key) && fnmatch(row_key.c_str(), key.c_str(), 0) == 0) return true;
+        if (!(words >> row_key) || fnmatch(row_key.c_str(), key.c_str(), 0) != 0) continue;
+        std::string reason;
+        std::getline(words >> std::ws, reason);
+        if (reason.empty()) throw InputError("the pending row " + row_key + " gives no reason");
+        reasons.push_back(reason);
     }
-    return false;
+    return reasons;
 }
 
+// Writes the timing view and the signoff view of a pad from one set of measures. An arc that a row of the
+// pending list names with a reason of the project's own stays out of both, and one that only rows starting
+// with 'tool:' name stays out of the signoff view only. An arc that misses its kit median must have a row
+// of the first kind.
 int run_pad_release(int argc, char** argv)
 {
-    Named named = named_arguments(argc, argv, 2, {"--kit", "--cell", "--measures", "--pending", "-o", "--pins-from", "--area"},
-                                  {"--kit", "--cell", "--measures", "--pending", "-o"});
+    Named named = named_arguments(argc, argv, 2,
+                                  {"--kit", "--cell", "--measures", "--pending", "--timing", "--signoff", "--pins-from", "--area"},
+                                  {"--kit", "--cell", "--measures", "--pending", "--timing", "--signoff"});
     Liberty kit = read_liberty_file(named["--kit"]);
     LibertyHeader header = read_header(kit);
-    PadCell cell = measured_cell(named, kit);
-    // a pad the kit ships tables of is judged arc by arc against them; one it ships none of is not
+    PadCell timing = measured_cell(named, kit);
+    PadCell signoff = timing;
     bool judged = kit_has_cell(kit, named["--cell"]);
+    std::string netlist_file = named["--measures"] + "/netlist.txt";
+    std::string kind = setting(read_named_settings(netlist_file), netlist_file, "kind");
+    if (kind != "extracted" && kind != "plain") throw InputError(netlist_file + ":0: kind is extracted or plain, not '" + kind + "'");
+    double bound = kind == "extracted" ? extracted_median_bound : plain_median_bound;
     std::string pending = read_text(named["--pending"]);
-    for (PadArcKind kind : measured_arcs(named["--measures"])) {
-        const PadArcType& type = pad_arc_type(kind);
+    for (PadArcKind arc : measured_arcs(named["--measures"])) {
+        const PadArcType& type = pad_arc_type(arc);
         std::string label = std::string("arc_") + type.name;
         std::string key = arc_key(named["--cell"], header.name, type);
         std::string median_text = "the kit has no tables of the cell";
@@ -537,23 +559,48 @@ int run_pad_release(int argc, char** argv)
         if (judged) {
             std::string median_file = named["--measures"] + "/median_" + type.name + ".txt";
             double median = setting_number(read_named_settings(median_file), median_file, "median_rel_err");
-            misses = median > kit_median_bound;
-            median_text = "kit median " + format_number(median) + (misses ? " over " : " within ") + format_number(kit_median_bound);
+            misses = median > bound;
+            median_text = "kit median " + format_number(median) + (misses ? " over " : " within ") + format_number(bound);
         }
-        // an arc stays out exactly when the pending list names it, and one that misses must be named
-        if (misses && !pending_names(pending, key))
+        bool own = false, tool = false;
+        for (const std::string& reason : pending_reasons(pending, key)) (reason.rfind("tool:", 0) == 0 ? tool : own) = true;
+        if (misses && !own)
             throw InputError("the " + std::string(type.name) + " arc misses the " + median_text + ", and " + named["--pending"] +
-                             " has no row " + key);
-        if (pending_names(pending, key)) {
-            print(label, "left out, named by " + named["--pending"] + ", " + median_text);
+                             " has no row " + key + " of the project's own");
+        if (own) {
+            print(label, "left out of both views, named by " + named["--pending"] + ", " + median_text);
             continue;
         }
-        cell.arcs[kind] = read_arc_measures(named["--measures"] + "/" + type.name + ".csv", type);
-        print(label, "written, " + median_text);
+        timing.arcs[arc] = read_arc_measures(named["--measures"] + "/" + type.name + ".csv", type);
+        if (tool) {
+            print(label, "timing view only, a tool row of " + named["--pending"] + ", " + median_text);
+            continue;
+        }
+        signoff.arcs[arc] = timing.arcs[arc];
+        print(label, "both views, " + median_text);
     }
-    std::string library_name = std::filesystem::path(named["-o"]).stem().string();
-    write_file(named["-o"], write_pad_liberty(header, library_name, cell));
-    print("written", named["-o"]);
+
+    // both views under one library name, so that either reads as the other's stand-in
+    std::string library_name = std::filesystem::path(named["--signoff"]).stem().string();
+    if (std::filesystem::path(named["--timing"]).stem().string() != library_name)
+        throw InputError("--timing and --signoff must have one file name, as both views are one library");
+    for (const std::string& option : {"--timing", "--signoff"})
+        std::filesystem::create_directories(std::filesystem::path(named[option]).parent_path());
+    write_file(named["--timing"], write_pad_liberty(header, library_name, timing));
+    write_file(named["--signoff"], write_pad_liberty(header, library_name, signoff));
+    print("timing", named["--timing"]);
+    print("signoff", named["--signoff"]);
+    return 0;
+}
+
+int run_pad_view_arcs(int argc, char** argv)
+{
+    Named named = named_arguments(argc, argv, 2, {"--liberty", "--cell"}, {"--liberty", "--cell"});
+    Liberty view = read_liberty_file(named["--liberty"]);
+    for (const PadArcType& type : pad_arc_types())
+        print(type.name, holds_timing_arc(view, {named["--cell"], type.pin, type.related_pin, type.timing_type, "", type.transitions})
+                             ? "held"
+                             : "absent");
     return 0;
 }
 

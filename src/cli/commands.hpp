@@ -23,11 +23,13 @@ int run_transient_floors(const Options& options);
 int run_transient_check(const Options& options);
 
 int run_pad_netlist(const Options& options);
+int run_pad_extracted(int argc, char** argv);
 int run_pad_decks(int argc, char** argv);
 int run_pad_measures(int argc, char** argv);
 int run_pad_deviation(int argc, char** argv);
 int run_pad_readback(int argc, char** argv);
 int run_pad_release(int argc, char** argv);
+int run_pad_view_arcs(int argc, char** argv);
 int run_pad_second(int argc, char** argv);
 int run_pad_second_check(int argc, char** argv);
 int run_pad_high_impedance(int argc, char** argv);

@@ -13,6 +13,7 @@ int main(int argc, char** argv)
 {
     try {
         std::string command = argc > 1 ? argv[1] : "";
+        if (command == "pad-extracted") return run_pad_extracted(argc, argv);
         if (command == "pad-decks") return run_pad_decks(argc, argv);
         if (command == "pad-measures") return run_pad_measures(argc, argv);
         if (command == "pad-deviation") return run_pad_deviation(argc, argv);
@@ -20,6 +21,7 @@ int main(int argc, char** argv)
         if (command == "pad-liberty") return run_pad_liberty(argc, argv);
         if (command == "pad-median") return run_pad_median(argc, argv);
         if (command == "pad-release") return run_pad_release(argc, argv);
+        if (command == "pad-view-arcs") return run_pad_view_arcs(argc, argv);
         if (command == "pad-second") return run_pad_second(argc, argv);
         if (command == "pad-second-check") return run_pad_second_check(argc, argv);
         if (command == "pad-high-impedance") return run_pad_high_impedance(argc, argv);

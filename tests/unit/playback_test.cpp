@@ -84,12 +84,29 @@ TEST(Log, KitResistorWarningsPass)
     EXPECT_DOUBLE_EQ(summary.measures.at("fall50"), 2.825215e-11);
 }
 
+TEST(Log, ExtractedPadMessagesPass)
+{
+    std::string text = "Using KLU as Direct Linear Solver\n" + std::string(clean_log) +
+                       "Warning: Model issue on line 1791 :\n"
+                       "  .model sky130_fd_pr__res_generic_l1 r tc1=    1.0e-03      ...\n"
+                       "unrecognized parameter (tref) - ignored\n"
+                       "Note: Transient op started\n"
+                       "Note: Transient op finished successfully\n";
+    LogSummary summary = parse_log(text, "extracted.log");
+    EXPECT_EQ(summary.dc_messages, 2);
+    EXPECT_DOUBLE_EQ(summary.measures.at("fall50"), 2.825215e-11);
+}
+
 TEST(Log, OtherModelWarningsFail)
 {
     std::string model = std::string(clean_log) + "  .model rpdiff_v5 r tc1=    1.0e-03 ...\n";
     EXPECT_THROW(parse_log(model, "model.log"), std::runtime_error);
     std::string diode = std::string(clean_log) + "Warning: sky130_fd_pr__diode_pd2nw_11v0: IKR too small - model effect disabled!\n";
     EXPECT_THROW(parse_log(diode, "diode.log"), std::runtime_error);
+    std::string poly = std::string(clean_log) + "  .model sky130_fd_pr__res_generic_l2 r tc1=    1.0e-03 ...\n";
+    EXPECT_THROW(parse_log(poly, "l2.log"), std::runtime_error);
+    std::string solver = std::string(clean_log) + "Using KLU 2 as Direct Linear Solver\n";
+    EXPECT_THROW(parse_log(solver, "solver.log"), std::runtime_error);
 }
 
 TEST(Log, FailedMeasureFails)

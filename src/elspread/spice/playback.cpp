@@ -196,6 +196,8 @@ LogSummary parse_log(const std::string& text, const std::string& name)
         std::regex(R"(^Circuit: .*$)"),
         std::regex(R"(^Doing analysis at TEMP = [-+0-9.eE]+ and TNOM = [-+0-9.eE]+$)"),
         std::regex(R"(^Using SPARSE 1\.3 as Direct Linear Solver$)"),
+        // the prepared extractions ask for KLU
+        std::regex(R"(^Using KLU as Direct Linear Solver$)"),
         std::regex(R"(^No\. of Data Rows : [0-9]+$)"),
         std::regex(R"(^Reset re-loads circuit .*$)"),
         std::regex(R"(^Note: Simulation executed from \.control section $)"),
@@ -207,10 +209,10 @@ LogSummary parse_log(const std::string& text, const std::string& name)
         std::regex(R"(^tran simulation interrupted$)"),
         // a transient resumed after one stop and halted by the next
         std::regex(R"(^simulation interrupted$)"),
-        // the kit's combined models give the metal and high-voltage n-diffusion resistor models a tref
-        // that ngspice does not know
+        // the kit's combined models give the metal, local interconnect and high-voltage n-diffusion resistor
+        // models a tref that ngspice does not know; the extracted pads place the local interconnect's
         std::regex(R"(^Warning: Model issue on line [0-9]+ :$)"),
-        std::regex(R"(^  \.model (sky130_fd_pr__res_generic_m[0-9]|rndiff_v5) r tc1= .*$)"),
+        std::regex(R"(^  \.model (sky130_fd_pr__res_generic_(m[0-9]|l1)|rndiff_v5) r tc1= .*$)"),
         std::regex(R"(^unrecognized parameter \(tref\) - ignored$)"),
         // the diode of that resistor, as both model sets give it, has an ikr that ngspice turns off
         std::regex(R"(^Warning: sky130_fd_pr__diode_pw2nd_11v0: IKR too small - model effect disabled!$)"),

@@ -150,6 +150,23 @@ std::string collapse_spaces(const std::string& text)
     return collapsed;
 }
 
+bool holds_timing_arc(const Liberty& liberty, const ArcChoice& choice)
+{
+    const LibertyGroup& cell = find_cell(liberty, choice.cell);
+    const LibertyGroup& pin = find_pin(liberty, cell, choice.pin);
+    std::string wanted_when = collapse_spaces(choice.when);
+    for (const LibertyGroup* timing : pin.children("timing")) {
+        const LibertyAttribute* related = timing->attribute("related_pin");
+        std::string timing_type =
+            timing->attribute("timing_type") ? simple_value(liberty.file, *timing, "timing_type") : "combinational";
+        std::string when = timing->attribute("when") ? collapse_spaces(simple_value(liberty.file, *timing, "when")) : "";
+        if (related && !related->complex && related->values.front() == choice.related_pin && timing_type == choice.timing_type &&
+            when == wanted_when)
+            return true;
+    }
+    return false;
+}
+
 TimingArc read_timing_arc(const Liberty& liberty, const LibertyHeader& header, const ArcChoice& choice)
 {
     const LibertyGroup& cell = find_cell(liberty, choice.cell);

@@ -48,6 +48,9 @@ std::string collapse_spaces(const std::string& text);
 // group that matches twice or not at all and a table with fewer than two points on an axis.
 TimingArc read_timing_arc(const Liberty& liberty, const LibertyHeader& header, const ArcChoice& choice);
 
+// Whether the choice's pin holds a timing group of the choice; a missing cell or pin fails.
+bool holds_timing_arc(const Liberty& liberty, const ArcChoice& choice);
+
 // Bilinear interpolation inside the table. A point outside either index range fails, naming the point
 // and the range; a point within range_tolerance of the range's width, or within index_digits_tolerance of
 // the edge's own value, past an edge is taken as on it. The kit prints its indices to six significant
