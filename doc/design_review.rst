@@ -111,7 +111,7 @@ This table is the project's one record of design review findings. It holds every
      - With gpiov2's netlist switched to the extraction, 12 to 16 times slower a point, every step that loads it slows alike. pad_path, with two pads a deck, took 604 s on 2 cores and would take hours, and ovtv2 and pad_checks were not counted.
      - serious
      - Every pad-loading step is counted before the switch, pad_path keeps the plain netlist, and ovtv2 stays plain until its cost is counted.
-     - Built by Release 2 part 3, which switches gpiov2 to its extraction. Until then every pad step runs the plain netlist, and the extraction stands pending as ``release2:pad_extracted:sky130_fd_io__top_gpiov2`` and ``release2:pad_extracted:sky130_fd_io__top_gpio_ovtv2``.
+     - Release 2 part 3 counted every step that loads gpiov2's netlist on the extraction at commit f5dd8f2, in the reference manual, Budget. pad_path keeps the plain netlist (``benches/pad_path``). ovtv2 was extracted once, one point of it took 4.9 minutes of one core, and it stays plain under ``release2:pad_extracted:sky130_fd_io__top_gpio_ovtv2``.
    * - DR21
      - On the paper's bus the integral of the full net's \|H\| \|V\| above the band top is 9.7e-4 of the swing at the default top and reaches 1e-4 only at about 2.15 times it, near 1,100 states, which costs ngspice more than the full ladder. The planned bound also ignored the model's own response above the top.
      - serious
@@ -126,17 +126,17 @@ This table is the project's one record of design review findings. It holds every
      - The planted length fault doubles l inside two of the schematic's driver subcircuits, while the extraction is one flat subcircuit without those names, so the fault would be caught on the plain netlist while the characterised pad stays untouched.
      - serious
      - The fault acts in the extraction's preparation, picking the output drivers by model, size and their terminal on PAD, and the deviation row compares the prepared extraction on the combined models with the same extraction on the ngspice models.
-     - Built by Release 2 part 3 with the extraction. Until then the fault acts on the plain netlist that is characterised, and its move to the extraction stands pending as ``release2:fault:pad_output_length_doubled_extracted``.
+     - The fault ``pad_output_length_doubled`` (tests/faults/pad_output_length_doubled.patch), caught by row ``pad_deviation`` on ``benches/pad_deviation``, whose second netlist is Magic's extraction with only the clamps' width set by the bench's script. On a patched copy the row read 54.8% against 6%. ``PadExtraction.EachEditCounted`` and ``PadExtraction.EachCountOneOffFails`` hold the output driver count.
    * - DR24
      - The plan kept the plain netlist's 25% median on the pending list while it misses, but an accuracy gate may never stand there.
      - serious
      - The shipped gpiov2 tables come from the extraction, held to 10%, and the plain median is reported as a measurement of a netlist from which nothing ships, with no pending row.
-     - Built by Release 2 part 3. Until the extracted arcs ship, each gpiov2 arc that the plain netlist leaves out stands pending by name with its median, under a ``release2:arc`` key that names no accuracy row.
+     - Row ``pad_kit_median`` on ``benches/pad_kit_median`` over the arcs of gpiov2's timing view, with the tests ``pad_kit_median_bench``, ``cli_pad_release_extracted_within``, ``cli_pad_release_extracted_past`` and ``cli_pad_release_miss_under_tool_row``. The plain netlist's medians are measured by ``make pads-corners`` into CORNER/plain and take no pending row.
    * - DR25
      - The device count that stands in for signoff's match sees neither an open nor a short, and the probe extraction still needed ngspice's transient start.
      - lesser
      - Every node with no DC path to a supply is listed and takes 1 Tohm to VSSD, and the extraction fails on a short between supplies or a port with no device.
-     - Built by Release 2 part 3 with the extraction, pending until then as ``release2:pad_extracted:sky130_fd_io__top_gpiov2``.
+     - ``PadExtraction.SupplyShortFails``, ``PadExtraction.PortWithoutDeviceFails``, ``PadExtraction.PortsMustBeTheSchematics``, ``PadExtraction.EachEditCounted``, the ``DeviceCount`` tests, ``pad_extract_kit_inverter`` (the kit's inverter extracted, and failed with a metal1 bar across its rails), and row ``pad_extraction_shunts`` on ``benches/pad_deviation``. The probe's need for the transient start was met by the abstol of the prepared netlist's option line (reference manual, Pad extraction).
    * - DR26
      - The project's pad Liberty has no DM or SLOW pin and no ``when``, so the STA script's when-arc rule has nothing to judge there.
      - lesser

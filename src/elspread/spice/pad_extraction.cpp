@@ -108,7 +108,7 @@ double element_value(const Element& element, const std::string& file)
     return value;
 }
 
-// nodes joined by a DC path, rooted at a supply where one is reached
+// nodes joined by DC paths
 struct Joined {
     std::map<std::string, std::string> parent;
 

@@ -265,9 +265,56 @@ The netlist holds only the subcircuits the cell reaches, in the kit's order, wit
 
 The three resistors are XRI26 and XRI39 (met1) and XRI49 (met2) of sky130_fd_io__gpio_ovtv2_hotswap_i2c_fix_leak_fix. The tests pad_netlist_kit_gpiov2 and pad_netlist_kit_gpio_ovtv2 prepare both pads from the kit under $PDK_ROOT into build/pads, and fail when the kit is missing. An op deck that is not committed loaded both netlists in ngspice 45 under the tt corner, with the supplies on and every other port on a named node, and each finished its op with no model or subcircuit error (run on the code of commit 5f3c2d2).
 
+## Pad extraction
+
+gpiov2 is characterised from its layout extracted with capacitances, because the kit's tables come from netlists with parasitics and the plain netlist misses them by about 30% (see Pad characterisation). `signoff extract` refuses the kit's gpiov2 layout against its schematic, as the architecture describes under Pad timing views, so the project extracts the layout itself with the settings signoff's extraction uses and checks the result with a device count of its own. A 'tool:' row, release2:pad_extracted:sky130_fd_io__top_gpiov2, records the refusal.
+
+`scripts/pad-extract GDS CELL FOLDER` writes Magic's flat subcircuit FOLDER/CELL.spice. scripts/pad_flatten.py, run by $PYTHON_EXE with KLayout's module, flattens the cell from the kit's sky130_fd_io.gds into FOLDER/flat.gds and keeps only the top cell's texts, since a subcell's label would join nets that share its name. scripts/pad_extract.tcl then runs Magic with the kit's magicrc. It extracts capacitance to any size (`ext2spice cthresh 0`) and no resistance into one subcircuit with the layout's port names, and writes a zero-volt source wherever the layout joins two ports (`ext2spice short voltage`). Labels drawn twice join into one port. Magic takes 30 s to 45 s a pad.
+
+`elspread pad-extracted` checks the extraction, counts its devices against the kit's schematic and prepares it for ngspice, and fails on any of the following.
+
+| check | fails when |
+|---|---|
+| ports | a port of the schematic is missing, a port is not one of the schematic's, or a supply of decks/CELL.ports is no port |
+| shorts | the extraction holds a zero-volt source, which names the two ports the layout joins (as supplies when both are) |
+| empty ports | a port reaches no device or resistor |
+| device count | a count differs from the schematic's and decks/CELL.differences does not list that difference with both counts, or a listed difference is not found |
+| edits | an edit count of the preparation differs from decks/CELL.extraction |
+
+The device count flattens the schematic from the kit's sky130_fd_io.spice and merges parallel fingers on each side, the devices of one model, w and l with one gate, one body and the same pair of drain and source. A device's multiplier is its m times its mult. Resistors with both ends on one node are dropped. Devices are counted by model, w, l and merged multiplier, and metal and local-interconnect straps by model alone, since the schematic writes them at a nominal size. The differences of gpiov2 are these, each read off the two netlists.
+
+| key | schematic | layout | difference |
+|---|---|---|---|
+| esd_nfet_g5v0d10v5, w = 5.4, l = 0.6, m = 1 | 2 | 0 | the two input clamps, drawn at w = 5.57 um |
+| esd_nfet_g5v0d10v5, w = 5.57, l = 0.6, m = 1 | 0 | 2 | the same clamps |
+| pfet_g5v0d10v5, w = 1, l = 0.6, m = 2 | 93 | 113 | the two series pfets of each of the ten sky130_fd_io__hvsbt_nor, which the schematic gives m=2 and mult=2 and the layout draws with 2 fingers |
+| pfet_g5v0d10v5, w = 1, l = 0.6, m = 4 | 26 | 6 | the same 20 pfets, 40 fingers fewer |
+| res_generic_m1 straps | 129 | 131 | two more straps at the open ring ends on VDDIO_Q |
+
+The preparation edits the netlist as follows, and writes an option line ahead of the subcircuit, `.option klu abstol=1e-10`.
+
+| edit | gpiov2 | ovtv2 |
+|---|---|---|
+| esd_nfet_g5v0d10v5 at w = 5.57 um becomes nfet_g5v0d10v5 of the same size, as in the plain netlist | 2 | 3 |
+| zero-valued or shorted capacitors dropped | 7,521 | 12,248 |
+| resistors with both ends on one node dropped | 12 | 6 |
+| capacitors between the same two nodes summed into one | 0 | 0 |
+| nodes with no DC path to a supply, each given 1 Tohm to VSSD | 243 | 369 |
+| output drivers counted, nfet and pfet_g5v0d10v5 at w = 5 um and l = 0.6 um with drain or source on PAD | 112 | 0 |
+
+A DC path runs through a MOS device's drain, source and body, and through every terminal of a resistor or other device, and never through a gate or a capacitor. Of gpiov2's 243 nodes without one, 19 are input ports that drive gates only and take the bench's sources, and 224 are inner nodes held by capacitors or by shorted straps alone. The command prints each of them. The prepared gpiov2 holds 1,844 devices, 212 resistors and 11,095 capacitors of 7.73 pF. Magic marks a capacitor on a node it found floating with an inline comment, `$ **FLOATING`, which the reader cuts.
+
+The option line follows from the operating points. At ngspice's default abstol of 1 pA, gmin and source stepping failed after 164 s in one state, and with PAD pulled high and the driver off ngspice's transient start did not end in 25 minutes, taking steps of a fraction of a picosecond. At 100 pA dynamic gmin stepping converged in each of four states in about 4 s, and an OUT to PAD delay moved by 4e-6 of itself. KLU solved the netlist about three times faster than Sparse at the same delay. ngspice's own shunt on every node (`rshunt`) also let the operating points converge, but at 1 Tohm it moved the falling delay of the deviation's point by 0.66%, so it is not used. With the listed nodes' shunts alone, 1 Tohm and 10 Tohm gave the same delays.
+
+`--capacitors extracted` keeps every capacitor as Magic wrote it, and `--shunt OHM` sets the shunts' value. benches/pad_deviation uses both for the preparation's second simulation (see Benches and rows). The log reader passes the lines the extraction brings, the KLU solver's line and the tref warning of the local-interconnect resistor model, as named cases.
+
+ovtv2 was extracted once and stays on its plain netlist (DR20), because one OUT to PAD point of its extraction took 4.9 minutes of one core, about seven times a point of gpiov2's. Its figures are on the pending row release2:pad_extracted:sky130_fd_io__top_gpio_ovtv2 and in reports/pads.md. Its differences, in decks/sky130_fd_io__top_gpio_ovtv2.differences, hold its three clamps, an output stage drawn at w = 40.39 um and 15.58 um where the schematic gives 40.31 um and 15.5 um, 28 pfets drawn with 2 fingers where the schematic gives m=2 and mult=2, a predriver's poly resistor 513 um long where the schematic gives 513.445 um, and 254 metal1 and 83 metal2 straps where the schematic gives 317 and 17.
+
+The test pad_extract_kit_inverter extracts the kit's sky130_fd_sc_hd__inv_1 with the same scripts, checks that its subcircuit takes the schematic's port names and passes the device count, and draws a metal1 bar across both rails (tests/cases/extraction/draw_short.py), on which pad-extracted fails as a short between VPWR and VGND.
+
 ## Pad characterisation
 
-Both pads, sky130_fd_io__top_gpiov2 and sky130_fd_io__top_gpio_ovtv2, are characterised from their prepared netlists on the combined models, the netlist and models that signoff simulates, at the corner of the kit's typical gpiov2 Liberty, sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30. The kit ships no Liberty for ovtv2, so ovtv2 takes gpiov2's header, supplies and pins. The mode is the one the paths use, the strong push-pull mode (DM = 110) with SLOW low, and for ovtv2 the slew control at 00, the CMOS input buffer and no hysteresis trim. decks/CELL.ports gives each port its role: a supply, a tie to the level of a named supply, a pin the bench drives or loads, or an open port. OUT, OE_N, PAD and IN are pins. The `bias` maps of signoff/elspread.toml give signoff the same ties, so both simulate one circuit.
+Both pads are characterised on the combined models, the models that signoff simulates, from the netlist that signoff's configuration names: sky130_fd_io__top_gpiov2 from its prepared extraction (see Pad extraction) and sky130_fd_io__top_gpio_ovtv2 from its prepared plain netlist. `scripts/characterise` takes the netlist from NETLIST, extracted or plain, and writes the netlist's path and kind into netlist.txt beside the measures. Both are characterised at the corner of the kit's typical gpiov2 Liberty, sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30. The kit ships no Liberty for ovtv2, so ovtv2 takes gpiov2's header, supplies and pins. The mode is the one the paths use, the strong push-pull mode (DM = 110) with SLOW low, and for ovtv2 the slew control at 00, the CMOS input buffer and no hysteresis trim. decks/CELL.ports gives each port its role: a supply, a tie to the level of a named supply, a pin the bench drives or loads, or an open port. OUT, OE_N, PAD and IN are pins. The `bias` maps of signoff/elspread.toml give signoff the same ties, so both simulate one circuit.
 
 The corner comes from the kit Liberty's header, never typed in (see Pad corners). The benches take the temperature, each supply's voltage and the thresholds from it, and refuse a threshold that differs between rise and fall and a header whose supplies the port list lacks.
 
@@ -294,15 +341,32 @@ The enable's pull stays on through the run, where it moves PAD's final level by 
 | OUT to PAD, enable and disable | 0.01 ns and 1.5 ns, the ends of the kit's index | 0.01, 2, 6 and 14 pF external on PAD |
 | PAD to IN | 0.01 ns and 1.5 ns | 0.01 and 0.1 pF on IN |
 
-The loads on PAD run from 0.01 pF, the kit's smallest external load, to 14 pF, the largest that board_pad presents (its 7.8 pF at the upper spread bound with the 5 pF far-end load). The loads on IN run from the kit's smallest to 0.1 pF, above the board to core path's route and buf_2. The kit's slew index of the input arc reaches 1500 ns, an edge no board presents, and the input grid stops at 1.5 ns as the others do. The release target (see Pad corners) runs both pads over this grid and adds 0.5 ns, the middle of the kit's index. CI takes a sample of the loads on PAD, 0.01 pF, the kit's smallest, and 2 pF, the load of the read-back and the second simulation, to fit its 60 minutes. Its kit median of gpiov2 therefore spans the small loads alone, and the release target's spans every load.
+The loads on PAD run from 0.01 pF, the kit's smallest external load, to 14 pF, the largest that board_pad presents (its 7.8 pF at the upper spread bound with the 5 pF far-end load). The loads on IN run from the kit's smallest to 0.1 pF, above the board to core path's route and buf_2. The kit's slew index of the input arc reaches 1500 ns, an edge no board presents, and the input grid stops at 1.5 ns as the others do. The release target (see Pad corners) runs both pads over this grid and adds 0.5 ns, the middle of the kit's index. CI takes a sample of the loads on PAD to fit its 60 minutes: 0.01 pF, the kit's smallest, 2 pF, the load of the read-back and the second simulation, and 14 pF, the largest.
 
 OpenSTA adds a bidirectional driver pin's own capacitance of each edge to the load it looks the tables up at. The test sta_bidirectional_load shows it on tests/cases/sta_load: with 5 pF on the port and PAD's rise and fall capacitances at 1.0 and 1.2 pF, OpenSTA's delay tables are looked up at 6.0 pF rising and 6.2 pF falling. So the written rise tables of an arc to PAD are indexed by the external load plus PAD's rise capacitance as written, and the fall tables by the external load plus its fall capacitance, and OpenSTA's delay at an external load is then ngspice's at that load. IN has no capacitance, and its tables are indexed by the load alone. The kit's tables are compared at equal external load under the same rule, at the external load plus the kit's PAD capacitance of 1.117215 pF.
 
 The written Liberty takes the kit header's units, thresholds, nominal values, voltage_map and operating conditions. gpiov2 takes the kit cell's area, pg_pins and related pins, and ovtv2 takes gpiov2's pg_pins and related pins with its own area from the kit's LEF, 140 by 200 um. It holds OUT and OE_N as inputs, PAD as an inout pin with function OUT and three_state OE_N, each with its measured capacitances, and IN as an output with function PAD. Each arc has a template of its own. The Liberty carries no default_fanout_load, on which OpenSTA warns.
 
-`make pads` characterises both pads into build/pads/tt/CELL, with every measured arc in characterised.lib, and prints the kit median of each of gpiov2's arcs, kept in median_ARC.txt with every compared entry in kit_ARC.csv. `elspread pad-median` reads the kit's group of the same arc, timing type and mode, interpolates it at our points and takes the median of the relative errors over every delay and transition (the delays alone for a disable, whose kit transitions are scalar zeros). `make pads` then releases build/lib/tt/elspread_gpiov2_tt_tt_025C_1v80_3v30.lib and elspread_ovtv2_tt_tt_025C_1v80_3v30.lib for signoff. `elspread pad-release` leaves an arc out exactly when signoff/pending names it, under release2:arc:CELL/CORNER/RELATED/PIN with the timing type after a three-state arc. It fails when an arc of gpiov2 misses the kit median of 25%, the bound the architecture sets for plain netlists, and the list does not name it.
+`make pads` characterises both pads into build/pads/tt/CELL, with every measured arc in characterised.lib, and prints the kit median of each of gpiov2's arcs, kept in median_ARC.txt with every compared entry in kit_ARC.csv. `elspread pad-median` reads the kit's group of the same arc, timing type and mode, interpolates it at our points and takes the median of the relative errors over every delay and transition (the delays alone for a disable, whose kit transitions are scalar zeros).
 
-At the typical corner every arc of gpiov2 misses the kit median, and signoff cannot hold any arc of either pad (below), so both released Liberties of CI hold the pins and their capacitances only. At the kit's fastest corner gpiov2's output, enable and disable arcs meet the median, and the release target writes them into that corner's Liberty, which no signoff configuration judges. The figures are in reports/pads.md and each arc left out stands on signoff/pending by name. The architecture's way out for gpiov2, the pad's layout extracted with capacitances, is not open: `signoff extract` refuses the kit's gpiov2 layout against its schematic. Paths through the arcs left out are therefore timed in ngspice only.
+`make pads` then writes each pad's two views with `elspread pad-release`, from one set of measures. The timing view, build/lib/tt/timing/elspread_PAD_tt_tt_025C_1v80_3v30.lib, holds every arc that meets the project's rows and is the Liberty that OpenSTA times paths with. The signoff view, build/lib/tt/elspread_PAD_tt_tt_025C_1v80_3v30.lib, is the same library without the arcs that 'tool:' rows of signoff/pending name, and signoff's liberty, logic and arcs checks judge it. Both carry one library name. Pending rows are keyed release2:arc:CELL/CORNER/RELATED/PIN with the timing type after a three-state arc.
+
+| rows that name the arc | timing view | signoff view |
+|---|---|---|
+| none | written | written |
+| only rows whose reason starts with 'tool:' | written | left out |
+| a row of the project's own | left out | left out |
+
+An arc of gpiov2 whose kit median misses its bound must stand on the list under a row of the project's own, or pad-release fails. The bound is 10% for a pad characterised from its extraction and 25% for a plain netlist, the two gates of the architecture's table under Timing, as the kind in netlist.txt says.
+
+| gpiov2 arc at tt_tt_025C_1v80_3v30 | kit median | views |
+|---|---|---|
+| OUT to PAD | 6.26% | timing |
+| enable | 6.58% | timing |
+| disable | 10.02% | neither, on signoff/pending |
+| PAD to IN | 11.92% | neither, on signoff/pending |
+
+These are CI's sample of 2 slews by 3 loads (2 IN loads for the input arc) from `make pads` at commit f5dd8f2 on 8 cores. The row pad_kit_median holds the largest median of an arc in the timing view to 10% (see Benches and rows). signoff's arcs check cannot hold any pad arc (below), so a 'tool:' row names every arc of both pads, and both signoff views hold the pins and their capacitances only. ovtv2 has no kit tables, and its timing view holds its four arcs. The plain netlist's medians are measured by the release target as a measurement of a netlist from which nothing ships (see Pad corners).
 
 signoff's arcs check cannot hold a pad arc, for four reasons that signoff runs showed.
 
@@ -313,15 +377,16 @@ signoff's arcs check cannot hold a pad arc, for four reasons that signoff runs s
 | disable | does not simulate the three_state_disable type |
 | PAD to IN | drives only OUT and OE_N, and cannot drive the bidirectional PAD as an input |
 
-A Liberty that holds arcs signoff can simulate none of fails its arcs check, and signoff takes no pending row for a missed delay of kind models, so the arcs are left out and stand on the list under 'tool:' reasons, and the project's read-back and second simulation of every arc stand in.
+A Liberty that holds arcs signoff can simulate none of fails its arcs check, and signoff takes no pending row for a missed delay of kind models, so the arcs stay out of the signoff view under 'tool:' reasons, and the project's read-back and second simulation of every arc of the timing view stand in.
 
 | pad check | does |
 |---|---|
-| signoff's liberty | OpenSTA and Yosys read both released Liberties, whose conditions, pins and senses agree with the netlists |
+| signoff's liberty | OpenSTA and Yosys read both signoff views, whose conditions, pins and senses agree with the netlists |
+| pad_views_warnings (benches/pad_views) | OpenSTA and Yosys read both timing views with no warning, and each holds its pad cell |
 | signoff's arcs | OUT's capacitance against ngspice, within a factor of 1.35; it finds no input sequence for OE_N's once IN is a pin of the Liberty |
 | signoff's logic | judges PAD with a pull sized for a small cell, and fails a correct three-state PAD; it stands on signoff/pending as a 'tool:' row for each pad, and pad_high_impedance and pad_high_impedance_ovtv2 stand in |
 | pad_high_impedance, pad_capacitance_second (benches/pad_checks, and the same rows of ovtv2) | with OE_N high, PAD follows a 10 kohm pull to each rail while OUT asks for the other, and PAD's capacitance is measured a second time from the pull's time constant |
-| pad_deviation, pad_deviation_ovtv2 | the prepared netlist on the combined models against the kit's netlist on the libs.tech/ngspice models, at 0.1 ns and 5 pF |
+| pad_deviation, pad_deviation_ovtv2 | the prepared netlist on the combined models against one the preparation did not touch on the libs.tech/ngspice models, at 0.1 ns and 5 pF (see Benches and rows) |
 | pad_readback | the characterisation of every arc of both pads written by the Liberty writer and read by OpenSTA (`report_dcalc` at 1.5 ns and 2 pF, the input arc at 1.5 ns and 0.1 pF), against the measured values |
 | pad_second, pad_second_ovtv2 (benches/pad_checks) | the rising table's edge of every arc at the grid point 1.5 ns and 2 pF (0.1 pF on IN) simulated again in a deck of its own, at a fixed 10 ps step with no stop condition and with its own measures |
 | pad_oe_n_capacitance_second, pad_oe_n_capacitance_second_ovtv2 (benches/pad_checks) | OE_N's fall capacitance from the charge its source takes back over the second simulation's enable ramp, against the pins deck's charge over swing, since signoff's arcs check does not simulate OE_N's capacitance once IN is a pin of the Liberty |
@@ -345,7 +410,7 @@ Over the 21 gpiov2 libraries of the kit the rule gives sky130_fd_io__top_gpiov2_
 
 A pad corner must be simulable with the pad's port list. Every voltage_map supply of the corner must be a supply port of the list, except a ground named VSS at 0 V, which the netlist takes as node 0. A corner that names another supply is refused with the corner, the missing supplies and the cell.
 
-`make pads-corners` characterises both pads, sky130_fd_io__top_gpiov2 and sky130_fd_io__top_gpio_ovtv2, at the typical corner and at the two bounding corners of the kit's gpiov2 libraries, each by `scripts/characterise CELL CORNER FOLDER` into build/pads-corners/CORNER/CELL on the release grid, which adds 0.5 ns to the CI sample's slews. Once every pad and corner is characterised it releases each beside its measures under the rule of `make pads`, so an arc of gpiov2 that misses the kit median at a bounding corner must stand on signoff/pending by name. It then draws the pad histograms from the kit comparison files kit_ARC.csv of every folder, and from signoff's report.json as well when REPORT names it. The target runs outside CI, and reports/pads.md records its run. CI draws the same histograms from the typical corner's kit comparison and its own signoff report.
+`make pads-corners` characterises both pads, sky130_fd_io__top_gpiov2 from its extraction and sky130_fd_io__top_gpio_ovtv2 from its plain netlist, at the typical corner and at the two bounding corners of the kit's gpiov2 libraries, each by `scripts/characterise CELL CORNER FOLDER` into build/pads-corners/CORNER/CELL on the release grid, which adds 0.5 ns to the CI sample's slews. It also characterises gpiov2's plain netlist into CORNER/plain/CELL, whose kit medians are reported against the 25% of plain netlists as a measurement from which nothing ships, with no pending row (DR24). Once every pad and corner is characterised it writes both views of each beside its measures under the rule of `make pads`, so an arc of gpiov2 that misses the kit median at a bounding corner must stand on signoff/pending by name. It then draws the pad histograms from the kit comparison files kit_ARC.csv of every folder, and from signoff's report.json as well when REPORT names it. The target runs outside CI, and reports/pads.md records its run. CI draws the same histograms from the typical corner's kit comparison and its own signoff report.
 
 scripts/pad-histograms.py draws the error histograms of the pad arcs with matplotlib, one PNG for each class and source (pad_CLASS_SOURCE.png in the output folder). For each it prints the count, the median of the absolute relative errors, the worst relative error and where it lies.
 
@@ -418,6 +483,10 @@ These figures come from a run of benches/pad_path at commit d25f04a on cores 2 a
 | transient_bound | transient.bound_ratio_max | at most 1.0 |
 | path_reduced_full | pad_path.err_ratio_max | at most 1.0 |
 | pad_deviation | pad_deviation.rel_diff_max | at most 0.06 |
+| pad_extraction_capacitors | pad_deviation.capacitors_delay_rel_diff_max | at most 0.001 |
+| pad_extraction_shunts | pad_deviation.shunt_rel_diff_max | at most 0.001 |
+| pad_kit_median | pad_kit_median.median_rel_err_max | at most 0.10 |
+| pad_views_warnings | pad_views.warnings | at most 0 |
 | pad_deviation_ovtv2 | pad_deviation_ovtv2.rel_diff_max | at most 0.3 |
 | pad_readback | pad_readback.rel_err_max | at most 0.005 |
 | pad_high_impedance | pad_checks.rail_miss_max | at most 0.1 |
@@ -443,9 +512,18 @@ The paper's bus is lossy, with 27 ohm of series resistance against a 31.6 ohm im
 
 benches/pad_path runs the pad to board and the board to core paths, and path_reduced_full holds the worst error ratio of the reduced board line over both (see Pad paths).
 
-The pad_deviation bound of 0.06 was set once, at twice the difference that benches/pad_deviation measured on the clean netlist, 3.04% on the rise transition (a run of the bench at commit 83686f5, and again in the CI run of commit a841a9c). The difference holds that of the two model sets as well as the clamp's swap.
+benches/pad_deviation compares gpiov2's prepared extraction on the combined models with the extraction as Magic wrote it on the ngspice models, at one OUT to PAD point, 0.1 ns and 5 pF. The preparation's own code does not touch the second netlist. The bench's script sets its two clamps to the schematic's width of 5.4 um, the one width at which the ngspice models bin the ESD device, on the lines alone, and adds the option line and the listed nodes' shunts of the prepared netlist. The same run gives the preparation's second simulation. The prepared netlist is run against one with its capacitors as extracted, whose delays may differ by 0.1% at most, and against one whose shunts are 10 Tohm in place of 1 Tohm, which may differ by 0.1% at most on any figure.
 
-benches/pad_deviation and benches/pad_deviation_ovtv2 run one script, scripts/pad-deviation, which takes the cell. Both pads run at gpiov2's typical corner, because the kit has no Liberty for ovtv2. The kit's netlist places three of ovtv2's metal resistors, XRI26, XRI39 and XRI49, as subcircuits, and the ngspice models give sky130_fd_pr__res_generic_m1 and _m2 only as resistor models, so the unmodified netlist stops there with an unknown subcircuit. The script therefore appends to the kit's netlist, for ovtv2 alone, two subcircuits of those names that call the resistor models with w and l, as the preparation's wrappers do. ovtv2's row thus holds the clamp's swap and the two model sets, and not the wrapping.
+| gpiov2 at 0.1 ns and 5 pF | prepared, combined models | as extracted, ngspice models | difference |
+|---|---|---|---|
+| OUT to PAD rise delay | 4.327 ns | 4.219 ns | 2.57% |
+| rise transition | 1.501 ns | 1.464 ns | 2.52% |
+| fall delay | 4.556 ns | 4.450 ns | 2.38% |
+| fall transition | 1.431 ns | 1.411 ns | 1.41% |
+
+The capacitors as extracted moved the fall delay by 0.063% and the fall transition by 0.108%, and the rise not at all. The 10 Tohm shunts moved nothing. These figures come from a run of scripts/pad-deviation at commit f5dd8f2 on 4 cores. The pad_deviation bound of 0.06 was set once, at twice the difference that the bench measured on the clean plain netlist, 3.04% on the rise transition (a run at commit 83686f5). On the extraction the clean difference is 2.57%, so the bound holds twice it, and the planted length fault moved the rise transition by 54.8% (a patched copy of the same code).
+
+benches/pad_deviation and benches/pad_deviation_ovtv2 run one script, scripts/pad-deviation, which takes the cell and compares a plain pad, one without a decks/CELL.extraction file, with the kit's unmodified netlist. Both pads run at gpiov2's typical corner, because the kit has no Liberty for ovtv2. The kit's netlist places three of ovtv2's metal resistors, XRI26, XRI39 and XRI49, as subcircuits, and the ngspice models give sky130_fd_pr__res_generic_m1 and _m2 only as resistor models, so the unmodified netlist stops there with an unknown subcircuit. The script therefore appends to the kit's netlist, for ovtv2 alone, two subcircuits of those names that call the resistor models with w and l, as the preparation's wrappers do. ovtv2's row thus holds the clamp's swap and the two model sets, and not the wrapping.
 
 | ovtv2 at 0.1 ns and 5 pF | prepared, combined models | kit, ngspice models | difference |
 |---|---|---|---|
@@ -481,7 +559,7 @@ The dc_matrix row is the project's own, in signoff/elspread.toml. When the dead 
 | parameter_map_shifted | the reduced assembly gives segment i the parameters of segment i + 1 | moments_split, through the unequal means of rlc_far_spread and the other unequal lines |
 | dead_directions_kept | the split keeps the node directions that no reduced branch sees | dc_matrix |
 | parameter_map_shifted_monte_carlo | the same shifted map as parameter_map_shifted | monte_carlo_sigma, because on rlc_far_spread at 1 MHz the shift hides inside the paired row |
-| pad_output_length_doubled | the pad netlist preparation doubles l of gpiov2's strong output drivers, Xndrv_q0 of sky130_fd_io__com_pddrvr_unit_2_5 and Xpdrv_q0 of sky130_fd_io__gpio_pudrvr_unit_2_5 | pad_deviation, the only row that compares the prepared netlist with one it did not prepare |
+| pad_output_length_doubled | the preparation of gpiov2's extraction doubles l of the output drivers it counts, the 112 nfet and pfet_g5v0d10v5 at w = 5 um and l = 0.6 um with drain or source on PAD (DR23) | pad_deviation, the only row that compares the prepared extraction with one the preparation did not touch |
 | pad_rise_fall_swap | the Liberty writer puts the falling tables of every pad arc under the rising names and the rising ones under the falling | pad_readback, with no simulation, because rise and fall differ at its grid point by 5% or more in delay and slew on every arc |
 
 ovtv2's doubled output-stage length has a patch, tests/faults/pad_output_length_doubled_ovtv2.patch, and no entry. It doubles l of Xndrv_q0 of sky130_fd_io__gpio_ovtv2_pddrvr_unit and Xpdrv_q0 of sky130_fd_io__gpio_ovtv2_pudrvr_unit_2_5, an esd_nfet_g5v0d10v5 and an esd_pfet_g5v0d10v5 at l = 0.55 um that pull PAD down and up. Neither model set bins either device at l = 1.1 um. benches/pad_deviation_ovtv2 on a patched copy of commit b621b00 failed in the prepared netlist's session, where ngspice stopped on the first doubled pull-down driver with "could not find a valid modelname", and the ngspice models refused the same netlist with the same message in a probe deck that is not committed. The fault therefore stops on a missing model and not on a value, and it stands on signoff/pending by name.
@@ -492,20 +570,29 @@ signoff plants each fault in a copy of the project and its build folder. tests/f
 
 ## Budget
 
-CI runs the unit tests and the whole sign-off on a machine of 2 cores and must end within 60 minutes. The transient bench holds most of the ngspice time, and within it the paper's bus. The pad steps hold most of the rest. The CI run of commit b2ff44f on a clean clone pinned to 2 cores with an empty HOME took 35.0 minutes (2101 s) in all. Its signoff spec check took 1355 s, the faults check 177 s, the logic check 108 s and the arcs check 151 s, and the transient bench took 1172 s of it beside the other benches. The steps that run unchanged keep the times of the CI run of commit c121b08, which took 56.3 minutes on a busier machine, unless another run is named.
+CI runs the unit tests and the whole sign-off on a machine of 2 cores and must end within 60 minutes. The transient bench holds most of the ngspice time, and within it the paper's bus. The pad steps hold most of the rest. The CI run of commit b2ff44f on a clean clone pinned to 2 cores with an empty HOME took 35.0 minutes (2101 s) in all, before gpiov2 moved to its extraction. Its signoff spec check took 1355 s, the faults check 177 s, the logic check 108 s and the arcs check 151 s, and the transient bench took 1172 s of it beside the other benches. The steps that run unchanged keep the times of that run or of the CI run of commit c121b08, which took 56.3 minutes on a busier machine, unless another run is named.
 
-| step | runs | cost |
+Every step that loads gpiov2's netlist was counted on the extraction at commit f5dd8f2, on 8 cores with nothing else running unless named.
+
+| step that loads gpiov2 | runs | cost on the extraction | on the plain netlist |
+|---|---|---|---|
+| `make pads`, gpiov2 | 22 points (2 slews by 3 loads for each arc to PAD, and the input arc's 4), 2 edge runs a point, dealt by cost over 9 sessions, and the pins deck | 3.8 minutes on 8 cores, 14.5 core-minutes | 12 points, 2.6 minutes on 2 cores at commit c121b08 |
+| pad_checks | the high-impedance run and the second simulation, 2 sessions | 3.8 minutes | not timed alone |
+| pad_deviation | 4 sessions of one OUT to PAD point: the prepared extraction, the extraction as Magic wrote it, the capacitors as extracted and the 10 Tohm shunts | 1.5 minutes on 4 cores, 4.1 core-minutes | 2 sessions, 48 s on 2 cores at commit 01596c4 |
+| pad_readback, pad_kit_median and pad_views | no simulation | seconds | seconds |
+| signoff's logic and arcs | signoff's own runs of both signoff views | 452 s and 416 s on 2 cores, beside the corners run on the other 6 | 108 s and 151 s at commit b2ff44f |
+| the length fault | a rebuild and pad_deviation's 4 sessions again | not timed alone | a rebuild and 2 sessions |
+| pad_path | keeps the plain netlist (DR20) | | 603.8 s alone on 2 cores at commit 9bd8629 |
+
+| other step | runs | cost |
 |---|---|---|
 | build and unit tests | the whole build with an empty compiler cache, the tests' own files at -O1, then ctest | 8.2 minutes at commit c121b08 |
-| `make pads`, gpiov2 | 12 points (2 slews by 2 loads for each arc to PAD, and the input arc's 4) dealt by cost over 3 sessions, 2 edge runs a point, and the pins deck in a fourth, run on 2 cores | 2.6 minutes at commit c121b08 |
-| `make pads`, ovtv2 | the same points of ovtv2 | 6.0 minutes at commit c121b08 |
+| `make pads`, ovtv2 | 12 points of its plain netlist, 2 slews by 2 loads | 6.0 minutes on 2 cores at commit c121b08 |
 | paper's bus, transient | the models' bounds at four parameter sets, then 20 rising edges of the full ladder and both reduced models in one deck to ten edges past the first crossing, dealt over 4 sessions, and the floor runs of samples 1 and 3 | 84 s for the bounds at commit b2ff44f, within the bench's 1172 s, and 398 s for the whole bench on 8 cores at commit c65c960 |
 | rc_route_met2 and board_rlc, transient and floor runs | 30 samples and 2 floor runs a line | under a minute a line |
-| pad_path | 5 samples of each path dealt over 2 sessions a path, 2 edge runs a sample through 2 pads | 603.8 s alone on 2 cores at commit 9bd8629 |
-| pad_deviation and pad_deviation_ovtv2 | 2 sessions each, one OUT to PAD point on each model set | 48 s and 164 s alone on 2 cores at commit 01596c4 |
-| pad_checks and pad_checks_ovtv2 | 2 sessions each, the high-impedance run and the second simulation of one point of every arc | 185.5 s for ovtv2 alone on 2 cores at commit bd36431, whose second simulation was at 6 pF |
+| pad_deviation_ovtv2 and pad_checks_ovtv2 | 2 sessions each | 164 s and 185.5 s alone on 2 cores at commits 01596c4 and bd36431 |
 | faults | 4 rebuilds of one file each through ccache for Release 1 and 2 for the pads, each followed by the one bench its row needs | 177 s at commit b2ff44f |
 
-signoff runs two benches at once and its checks on the pads beside them, so a bench's time beside another is longer than alone. A paper's bus session saves only its probed nodes since commit c65c960, which halved the full ladder's time in `make transient-time` (reports/transient.md), so the window and the floor runs of a gated line cost less than the whole vectors saved before.
+signoff runs two benches at once and its checks on the pads beside them, so a bench's time beside another is longer than alone. A run beside others on the same machine is slower too: the CI run of commit f2f5b26 on 2 cores, beside characterisation runs on the other 6, gave the transient bench no value within its 45 minutes, where the quiet run of commit b2ff44f took 1172 s. The extraction adds about 12 minutes of CI on 2 cores by this count, mostly in `make pads` and signoff's logic and arcs. ovtv2's extraction, at 4.9 minutes a point, would add about 30 more, and stays out of CI (DR20).
 
-CI keeps the typical corner and a sample of its grid. The release target's grid and the bounding corners take about 1.1 core-hours a corner (reports/pads.md), and the other 18 kit corners would take about 20 more, so none of them runs in CI.
+CI keeps the typical corner and a sample of its grid. The release target's grid at the bounding corners takes about 1.8 core-hours a corner for both pads with gpiov2's extraction and its plain netlist (reports/pads.md), and the other 18 kit corners would take about 33 more, so none of them runs in CI.
