@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 # the band top of make transient-tune and make transient-time, in multiples of the edge's band
 BAND_TOP ?= 2
 
-.PHONY: all setup build run test pads pads-corners signoff transient-tune transient-time clean
+.PHONY: all setup build run test pads pads-corners pad-extraction-second signoff transient-tune transient-time clean
 
 all: build
 
@@ -86,6 +86,16 @@ pads-corners: build
 	done
 	/usr/bin/python3 scripts/pad-histograms.py $(CORNERS_FOLDER)/histograms --kit $(CORNERS_FOLDER)/*/*/kit_*.csv \
 	    $(if $(REPORT),--signoff $(REPORT))
+
+# the preparation's second simulation of gpiov2's extraction at the deviation's point, beside the deviation,
+# from the extraction that make pads left, and ovtv2's deviation held to the bound set once at twice its clean
+# difference of 12.58% (DR14), both out of CI for its time (DR20)
+OVTV2_DEVIATION_BOUND = 0.3
+pad-extraction-second: build
+	SECOND=yes JOBS=$(JOBS) sh scripts/pad-deviation sky130_fd_io__top_gpiov2 build/pad_extraction_second
+	sh benches/pad_deviation_ovtv2 | tee build/pad_deviation_ovtv2.out
+	awk -v bound=$(OVTV2_DEVIATION_BOUND) '$$1 == "rel_diff_max" { found = 1; if ($$3 > bound) { print "pad_deviation_ovtv2: " $$3 " over " bound; exit 1 } } \
+	    END { if (!found) { print "pad_deviation_ovtv2: no rel_diff_max"; exit 1 } }' build/pad_deviation_ovtv2.out
 
 signoff: pads
 	signoff run signoff/elspread.toml

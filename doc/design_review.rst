@@ -136,7 +136,7 @@ This table is the project's one record of design review findings. It holds every
      - The device count that stands in for signoff's match sees neither an open nor a short, and the probe extraction still needed ngspice's transient start.
      - lesser
      - Every node with no DC path to a supply is listed and takes 1 Tohm to VSSD, and the extraction fails on a short between supplies or a port with no device.
-     - ``PadExtraction.SupplyShortFails``, ``PadExtraction.PortWithoutDeviceFails``, ``PadExtraction.PortsMustBeTheSchematics``, ``PadExtraction.EachEditCounted``, the ``DeviceCount`` tests, ``pad_extract_kit_inverter`` (the kit's inverter extracted, and failed with a metal1 bar across its rails), and row ``pad_extraction_shunts`` on ``benches/pad_deviation``. The probe's need for the transient start was met by the abstol of the prepared netlist's option line (reference manual, Pad extraction).
+     - ``PadExtraction.SupplyShortFails``, ``PadExtraction.PortWithoutDeviceFails``, ``PadExtraction.PortsMustBeTheSchematics``, ``PadExtraction.EachEditCounted``, the ``DeviceCount`` tests, ``pad_extract_kit_inverter`` (the kit's inverter extracted, and failed with a metal1 bar across its rails), and the shunt run of ``make pad-extraction-second``. The probe's need for the transient start was met by the abstol of the prepared netlist's option line (reference manual, Pad extraction).
    * - DR26
      - The project's pad Liberty has no DM or SLOW pin and no ``when``, so the STA script's when-arc rule has nothing to judge there.
      - lesser
@@ -217,3 +217,13 @@ This table is the project's one record of design review findings. It holds every
      - lesser
      - Every ngspice session of the scripts and benches runs with stdout line-buffered (``stdbuf -oL``), so the log holds whole lines in the order ngspice wrote them, and the log reader stays strict.
      - ``TransientLog.StopMessageInsideALineFails`` and the CI run of the commit that made the change.
+   * - R12
+     - At ngspice's default abstol of 1 pA the operating points of gpiov2's extraction failed or took minutes. gmin and source stepping failed after 164 s in one state, and with PAD pulled high and the driver off the transient start ran 25 minutes without ending, at steps of a fraction of a picosecond. ngspice's own shunt on every node let Newton converge but moved the fall delay of the deviation's point by 0.66% at 1 Tohm.
+     - serious
+     - The prepared extraction carries ``.option klu abstol=1e-10``, under which dynamic gmin stepping converged in each of four states in about 4 s and an OUT to PAD delay moved by 4e-6 of itself, and no ``rshunt``.
+     - CI's characterisation of gpiov2's extraction, ``benches/pad_checks``, and the shunt run of ``make pad-extraction-second``, under which 1 Tohm and 10 Tohm shunts on the listed nodes give the same delays (the reference manual, Pad extraction).
+   * - R13
+     - The architecture took the layout of gpiov2 to hold 40 pfet_g5v0d10v5 fingers fewer than its schematic, 686 against 726. A first device count that multiplied m by mult found them in the ten sky130_fd_io__hvsbt_nor, whose series pfets the schematic gives m=2 and mult=2. The kit's models use mult only to scale mismatch, and signoff's match reads m alone, so under either the schematic holds the 2 fingers the layout draws.
+     - lesser
+     - The device count multiplies by m alone and checks mult as a whole number, and the pfets are not listed as a difference.
+     - ``DeviceCount.HierarchyFlattenedAndFingersMerged``, whose load counts its m=2 and not its mult=3, ``DeviceCount.GarbledNetlistRefused``, and the device count of gpiov2 in ``make pads``.

@@ -12,7 +12,8 @@ namespace {
 const std::string nfet = "sky130_fd_pr__nfet_g5v0d10v5";
 const std::string strap = "sky130_fd_pr__res_generic_m1";
 
-// the inverter's two nfet fingers, one with drain and source swapped, merge into one of m=3
+// the inverter's two nfet fingers, one with drain and source swapped, merge into one of m=3, and the
+// load counts its m=2 and not its mult=3
 const std::string schematic =
     ".subckt top in out vdd vss\n"
     "Xinv in out vdd vss inverter\n"
@@ -33,7 +34,7 @@ std::string layout(int inverter_fingers)
     std::string text = ".subckt top in out vdd vss\n";
     for (int k = 0; k < inverter_fingers; ++k)
         text += "X" + std::to_string(k) + " out in vss vss sky130_fd_pr__nfet_g5v0d10v5 ad=0.1 w=5.4 l=0.6\n";
-    for (int k = 0; k < 6; ++k) text += "XL" + std::to_string(k) + " out vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\n";
+    for (int k = 0; k < 2; ++k) text += "XL" + std::to_string(k) + " out vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\n";
     return text +
            "X10 out in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.6\n"
            "X11 a_12_40# in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.6\n"
@@ -86,7 +87,7 @@ TEST(DeviceCount, HierarchyFlattenedAndFingersMerged)
     DeviceTally tally = count(schematic);
     std::map<DeviceKey, int> expected = {
         {DeviceKey{nfet, 5.4, 0.6, 3}, 1},
-        {DeviceKey{nfet, 1.0, 0.5, 6}, 1},
+        {DeviceKey{nfet, 1.0, 0.5, 2}, 1},
         {DeviceKey{"sky130_fd_pr__pfet_g5v0d10v5", 1.0, 0.6, 1}, 2},
         {DeviceKey{strap, std::nullopt, std::nullopt, std::nullopt}, 1},
     };
@@ -114,7 +115,7 @@ TEST(DeviceCount, SameCountsCompareEqual)
     DeviceComparison comparison = compare(layout(3), "* no differences\n");
     EXPECT_TRUE(comparison.differences.empty());
     EXPECT_EQ(comparison.counts.size(), 4u);
-    EXPECT_EQ(comparison.layout.devices, 12);
+    EXPECT_EQ(comparison.layout.devices, 8);
     EXPECT_EQ(comparison.layout.merged, 5);
 }
 
@@ -193,7 +194,7 @@ TEST(DeviceCount, DiodesAndValuesRead)
     std::map<DeviceKey, int> expected = {
         {DeviceKey{"sky130_fd_pr__diode_pd2nw_05v5", std::nullopt, std::nullopt, 1}, 1},
         {DeviceKey{"sky130_fd_pr__diode_pw2nd_05v5", std::nullopt, std::nullopt, 1}, 1},
-        {DeviceKey{"sky130_fd_pr__nfet_01v8", 0.5, 150e-9, 2}, 1},
+        {DeviceKey{"sky130_fd_pr__nfet_01v8", 0.5, 150e-9, 1}, 1},
     };
     EXPECT_EQ(tally.counts, expected);
 }

@@ -137,6 +137,8 @@ bool parse_whole(const std::string& text, int& value)
     return true;
 }
 
+// The kit's schematic gives many devices both m and mult, but its models use mult only to scale mismatch
+// and signoff's match takes m alone, so mult is checked and does not multiply.
 int read_multiplier(const Words& words, const Card& card, const std::string& file)
 {
     int multiplier = 1;
@@ -144,9 +146,9 @@ int read_multiplier(const Words& words, const Card& card, const std::string& fil
         auto found = words.parameters.find(key);
         if (found == words.parameters.end()) continue;
         double value = 0.0;
-        if (!parse_spice_number(found->second, value) || value < 1.0 || value > INT_MAX / multiplier || value != std::floor(value))
+        if (!parse_spice_number(found->second, value) || value < 1.0 || value > INT_MAX || value != std::floor(value))
             fail(file, card.line_number, key + " '" + found->second + "' of " + card.words.front() + " is not a positive whole number");
-        multiplier *= static_cast<int>(value);
+        if (key == "m") multiplier = static_cast<int>(value);
     }
     return multiplier;
 }

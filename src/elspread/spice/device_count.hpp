@@ -32,8 +32,8 @@ struct DeviceTally {
 
 // Flattens the netlist from its subcircuit top and counts its devices after merging parallel fingers.
 // Nets, models and names are compared in lower case, as SPICE does. An X instance of a subcircuit the
-// text defines is expanded, its inner nets named path/net, and its m and mult multiply those of what it
-// holds; any other X instance is a device whose model is its last word before the parameters. An R card
+// text defines is expanded, its inner nets named path/net, and its m multiplies that of what it holds,
+// while mult is checked and multiplies nothing; any other X instance is a device whose model is its last word before the parameters. An R card
 // with a model is a device, one with a value is a parasitic and ignored like C cards. A D card is a
 // device with its model after two nets. A resistor (an R card or a sky130_fd_pr__res_ model) with both
 // ends on one net is dropped. Four-terminal devices of one model, w, l, gate and body across the same

@@ -24,6 +24,15 @@ const std::set<std::string> driver_models = {"sky130_fd_pr__nfet_g5v0d10v5", "sk
 const std::string pad_port = "PAD";
 constexpr double size_tolerance = 1e-6;
 
+const std::vector<std::pair<std::string, int ExtractionCounts::*>> count_fields = {
+    {"clamps_swapped", &ExtractionCounts::clamps_swapped},
+    {"zero_capacitors", &ExtractionCounts::zero_capacitors},
+    {"shorted_resistors", &ExtractionCounts::shorted_resistors},
+    {"parallel_capacitors", &ExtractionCounts::parallel_capacitors},
+    {"floating_nodes", &ExtractionCounts::floating_nodes},
+    {"output_drivers", &ExtractionCounts::output_drivers},
+};
+
 struct Element {
     Card card;
     std::vector<std::string> terminals;
@@ -306,42 +315,27 @@ ExtractedNetlist prepare_extracted_netlist(const std::string& text, const std::s
 
 ExtractionCounts read_extraction_counts(const std::string& path)
 {
-    std::map<std::string, int ExtractionCounts::*> fields = {
-        {"clamps_swapped", &ExtractionCounts::clamps_swapped},
-        {"zero_capacitors", &ExtractionCounts::zero_capacitors},
-        {"shorted_resistors", &ExtractionCounts::shorted_resistors},
-        {"parallel_capacitors", &ExtractionCounts::parallel_capacitors},
-        {"floating_nodes", &ExtractionCounts::floating_nodes},
-        {"output_drivers", &ExtractionCounts::output_drivers},
-    };
     ExtractionCounts counts;
     std::set<std::string> given;
     for (const Card& card : split_cards(read_file_text(path, "expected counts"), path)) {
         if (card.words.size() != 3 || card.words[1] != "=") fail(path, card.line_number, "expected name = count");
-        auto field = fields.find(card.words[0]);
-        if (field == fields.end()) fail(path, card.line_number, "no count named " + card.words[0]);
+        auto field = std::find_if(count_fields.begin(), count_fields.end(),
+                                  [&](const auto& entry) { return entry.first == card.words[0]; });
+        if (field == count_fields.end()) fail(path, card.line_number, "no count named " + card.words[0]);
         if (!given.insert(card.words[0]).second) fail(path, card.line_number, card.words[0] + " given twice");
         const std::string& word = card.words[2];
         if (word.empty() || !std::all_of(word.begin(), word.end(), [](char ch) { return std::isdigit(static_cast<unsigned char>(ch)) != 0; }))
             fail(path, card.line_number, "count '" + word + "' is not a whole number");
         counts.*(field->second) = std::stoi(word);
     }
-    for (const auto& field : fields)
-        if (!given.count(field.first)) throw InputError(path + ":0: no count " + field.first);
+    for (const auto& [name, field] : count_fields)
+        if (!given.count(name)) throw InputError(path + ":0: no count " + name);
     return counts;
 }
 
 void check_extraction_counts(const ExtractionCounts& found, const ExtractionCounts& expected, const std::string& file)
 {
-    const std::vector<std::pair<std::string, int ExtractionCounts::*>> fields = {
-        {"clamps_swapped", &ExtractionCounts::clamps_swapped},
-        {"zero_capacitors", &ExtractionCounts::zero_capacitors},
-        {"shorted_resistors", &ExtractionCounts::shorted_resistors},
-        {"parallel_capacitors", &ExtractionCounts::parallel_capacitors},
-        {"floating_nodes", &ExtractionCounts::floating_nodes},
-        {"output_drivers", &ExtractionCounts::output_drivers},
-    };
-    for (const auto& [name, field] : fields)
+    for (const auto& [name, field] : count_fields)
         if (found.*field != expected.*field)
             throw InputError(file + ": the preparation found " + name + " = " + std::to_string(found.*field) + " where " +
                              std::to_string(expected.*field) + " is expected");

@@ -281,15 +281,15 @@ gpiov2 is characterised from its layout extracted with capacitances, because the
 | device count | a count differs from the schematic's and decks/CELL.differences does not list that difference with both counts, or a listed difference is not found |
 | edits | an edit count of the preparation differs from decks/CELL.extraction |
 
-The device count flattens the schematic from the kit's sky130_fd_io.spice and merges parallel fingers on each side, the devices of one model, w and l with one gate, one body and the same pair of drain and source. A device's multiplier is its m times its mult. Resistors with both ends on one node are dropped. Devices are counted by model, w, l and merged multiplier, and metal and local-interconnect straps by model alone, since the schematic writes them at a nominal size. The differences of gpiov2 are these, each read off the two netlists.
+The device count flattens the schematic from the kit's sky130_fd_io.spice and merges parallel fingers on each side, the devices of one model, w and l with one gate, one body and the same pair of drain and source. A device's multiplier is its m. The schematic gives many devices a mult as well, which the kit's models use only to scale mismatch and signoff's match does not multiply, so mult is checked as a whole number and multiplies nothing. Resistors with both ends on one node are dropped. Devices are counted by model, w, l and merged multiplier, and metal and local-interconnect straps by model alone, since the schematic writes them at a nominal size. The differences of gpiov2 are these, each read off the two netlists.
 
 | key | schematic | layout | difference |
 |---|---|---|---|
 | esd_nfet_g5v0d10v5, w = 5.4, l = 0.6, m = 1 | 2 | 0 | the two input clamps, drawn at w = 5.57 um |
 | esd_nfet_g5v0d10v5, w = 5.57, l = 0.6, m = 1 | 0 | 2 | the same clamps |
-| pfet_g5v0d10v5, w = 1, l = 0.6, m = 2 | 93 | 113 | the two series pfets of each of the ten sky130_fd_io__hvsbt_nor, which the schematic gives m=2 and mult=2 and the layout draws with 2 fingers |
-| pfet_g5v0d10v5, w = 1, l = 0.6, m = 4 | 26 | 6 | the same 20 pfets, 40 fingers fewer |
 | res_generic_m1 straps | 129 | 131 | two more straps at the open ring ends on VDDIO_Q |
+
+The architecture expected 40 pfet_g5v0d10v5 fingers of w = 1 um and l = 0.6 um fewer in the layout than in the schematic, 686 against 726. They are the two series pfets of each of the ten sky130_fd_io__hvsbt_nor, which the schematic gives m=2 and mult=2. Read as a multiplier, mult makes them 4 fingers each, while the layout draws 2. With m alone, as the models and signoff's match read it, the counts agree, so the difference is not listed.
 
 The preparation edits the netlist as follows, and writes an option line ahead of the subcircuit, `.option klu abstol=1e-10`.
 
@@ -308,7 +308,7 @@ The option line follows from the operating points. At ngspice's default abstol o
 
 `--capacitors extracted` keeps every capacitor as Magic wrote it, and `--shunt OHM` sets the shunts' value. benches/pad_deviation uses both for the preparation's second simulation (see Benches and rows). The log reader passes the lines the extraction brings, the KLU solver's line and the tref warning of the local-interconnect resistor model, as named cases.
 
-ovtv2 was extracted once and stays on its plain netlist (DR20), because one OUT to PAD point of its extraction took 4.9 minutes of one core, about seven times a point of gpiov2's. Its figures are on the pending row release2:pad_extracted:sky130_fd_io__top_gpio_ovtv2 and in reports/pads.md. Its differences, in decks/sky130_fd_io__top_gpio_ovtv2.differences, hold its three clamps, an output stage drawn at w = 40.39 um and 15.58 um where the schematic gives 40.31 um and 15.5 um, 28 pfets drawn with 2 fingers where the schematic gives m=2 and mult=2, a predriver's poly resistor 513 um long where the schematic gives 513.445 um, and 254 metal1 and 83 metal2 straps where the schematic gives 317 and 17.
+ovtv2 was extracted once and stays on its plain netlist (DR20), because one OUT to PAD point of its extraction took 4.9 minutes of one core, about seven times a point of gpiov2's. Its figures are on the pending row release2:pad_extracted:sky130_fd_io__top_gpio_ovtv2 and in reports/pads.md. Its differences, in decks/sky130_fd_io__top_gpio_ovtv2.differences, hold its three clamps, an output stage drawn at w = 40.39 um and 15.58 um where the schematic gives 40.31 um and 15.5 um, a predriver's poly resistor 513 um long where the schematic gives 513.445 um, and 254 metal1 and 83 metal2 straps where the schematic gives 317 and 17.
 
 The test pad_extract_kit_inverter extracts the kit's sky130_fd_sc_hd__inv_1 with the same scripts, checks that its subcircuit takes the schematic's port names and passes the device count, and draws a metal1 bar across both rails (tests/cases/extraction/draw_short.py), on which pad-extracted fails as a short between VPWR and VGND.
 
@@ -483,11 +483,8 @@ These figures come from a run of benches/pad_path at commit d25f04a on cores 2 a
 | transient_bound | transient.bound_ratio_max | at most 1.0 |
 | path_reduced_full | pad_path.err_ratio_max | at most 1.0 |
 | pad_deviation | pad_deviation.rel_diff_max | at most 0.06 |
-| pad_extraction_capacitors | pad_deviation.capacitors_delay_rel_diff_max | at most 0.001 |
-| pad_extraction_shunts | pad_deviation.shunt_rel_diff_max | at most 0.001 |
 | pad_kit_median | pad_kit_median.median_rel_err_max | at most 0.10 |
 | pad_views_warnings | pad_views.warnings | at most 0 |
-| pad_deviation_ovtv2 | pad_deviation_ovtv2.rel_diff_max | at most 0.3 |
 | pad_readback | pad_readback.rel_err_max | at most 0.005 |
 | pad_high_impedance | pad_checks.rail_miss_max | at most 0.1 |
 | pad_capacitance_second | pad_checks.pad_capacitance_rel_diff | at most 0.2 |
@@ -512,7 +509,7 @@ The paper's bus is lossy, with 27 ohm of series resistance against a 31.6 ohm im
 
 benches/pad_path runs the pad to board and the board to core paths, and path_reduced_full holds the worst error ratio of the reduced board line over both (see Pad paths).
 
-benches/pad_deviation compares gpiov2's prepared extraction on the combined models with the extraction as Magic wrote it on the ngspice models, at one OUT to PAD point, 0.1 ns and 5 pF. The preparation's own code does not touch the second netlist. The bench's script sets its two clamps to the schematic's width of 5.4 um, the one width at which the ngspice models bin the ESD device, on the lines alone, and adds the option line and the listed nodes' shunts of the prepared netlist. The same run gives the preparation's second simulation. The prepared netlist is run against one with its capacitors as extracted, whose delays may differ by 0.1% at most, and against one whose shunts are 10 Tohm in place of 1 Tohm, which may differ by 0.1% at most on any figure.
+benches/pad_deviation compares gpiov2's prepared extraction on the combined models with the extraction as Magic wrote it on the ngspice models, at one OUT to PAD point, 0.1 ns and 5 pF. The preparation's own code does not touch the second netlist. The bench's script sets its two clamps to the schematic's width of 5.4 um, the one width at which the ngspice models bin the ESD device, on the lines alone, and adds the option line and the listed nodes' shunts of the prepared netlist. `make pad-extraction-second` runs the same comparison with two more sessions, the preparation's second simulation: the prepared netlist against one with its capacitors as extracted, whose delays may differ by 0.1% at most, and against one whose shunts are 10 Tohm in place of 1 Tohm, which may differ by 0.1% at most on any figure. The same target runs benches/pad_deviation_ovtv2 and holds it to its bound of 0.3. Both left CI for its time (DR20) and stand on signoff/pending under release2:ci keys.
 
 | gpiov2 at 0.1 ns and 5 pF | prepared, combined models | as extracted, ngspice models | difference |
 |---|---|---|---|
@@ -578,7 +575,7 @@ Every step that loads gpiov2's netlist was counted on the extraction at commit f
 |---|---|---|---|
 | `make pads`, gpiov2 | 22 points (2 slews by 3 loads for each arc to PAD, and the input arc's 4), 2 edge runs a point, dealt by cost over 9 sessions, and the pins deck | 3.8 minutes on 8 cores, 14.5 core-minutes | 12 points, 2.6 minutes on 2 cores at commit c121b08 |
 | pad_checks | the high-impedance run and the second simulation, 2 sessions | 3.8 minutes | not timed alone |
-| pad_deviation | 4 sessions of one OUT to PAD point: the prepared extraction, the extraction as Magic wrote it, the capacitors as extracted and the 10 Tohm shunts | 1.5 minutes on 4 cores, 4.1 core-minutes | 2 sessions, 48 s on 2 cores at commit 01596c4 |
+| pad_deviation | 2 sessions of one OUT to PAD point, the prepared extraction and the extraction as Magic wrote it; `make pad-extraction-second` adds the capacitors as extracted and the 10 Tohm shunts | the 4 sessions took 1.5 minutes on 4 cores, 4.1 core-minutes | 2 sessions, 48 s on 2 cores at commit 01596c4 |
 | pad_readback, pad_kit_median and pad_views | no simulation | seconds | seconds |
 | signoff's logic and arcs | signoff's own runs of both signoff views | 452 s and 416 s on 2 cores, beside the corners run on the other 6 | 108 s and 151 s at commit b2ff44f |
 | the length fault | a rebuild and pad_deviation's 4 sessions again | not timed alone | a rebuild and 2 sessions |
@@ -590,9 +587,10 @@ Every step that loads gpiov2's netlist was counted on the extraction at commit f
 | `make pads`, ovtv2 | 12 points of its plain netlist, 2 slews by 2 loads | 6.0 minutes on 2 cores at commit c121b08 |
 | paper's bus, transient | the models' bounds at four parameter sets, then 20 rising edges of the full ladder and both reduced models in one deck to ten edges past the first crossing, dealt over 4 sessions, and the floor runs of samples 1 and 3 | 84 s for the bounds at commit b2ff44f, within the bench's 1172 s, and 398 s for the whole bench on 8 cores at commit c65c960 |
 | rc_route_met2 and board_rlc, transient and floor runs | 30 samples and 2 floor runs a line | under a minute a line |
-| pad_deviation_ovtv2 and pad_checks_ovtv2 | 2 sessions each | 164 s and 185.5 s alone on 2 cores at commits 01596c4 and bd36431 |
+| pad_checks_ovtv2 | 2 sessions | 185.5 s alone on 2 cores at commit bd36431 |
+| pad_deviation_ovtv2, in `make pad-extraction-second` since commit c494ab1 | 2 sessions | 164 s alone on 2 cores at commit 01596c4 |
 | faults | 4 rebuilds of one file each through ccache for Release 1 and 2 for the pads, each followed by the one bench its row needs | 177 s at commit b2ff44f |
 
-signoff runs two benches at once and its checks on the pads beside them, so a bench's time beside another is longer than alone. A run beside others on the same machine is slower too: the CI run of commit f2f5b26 on 2 cores, beside characterisation runs on the other 6, gave the transient bench no value within its 45 minutes, where the quiet run of commit b2ff44f took 1172 s. The extraction adds about 12 minutes of CI on 2 cores by this count, mostly in `make pads` and signoff's logic and arcs. ovtv2's extraction, at 4.9 minutes a point, would add about 30 more, and stays out of CI (DR20).
+signoff runs two benches at once and its checks on the pads beside them, so a bench's time beside another is longer than alone. A run beside others on the same machine is slower too: the CI run of commit f2f5b26 on 2 cores, beside characterisation runs on the other 6, gave the transient bench no value within its 45 minutes, where the quiet run of commit b2ff44f took 1172 s. In the CI run of commit c494ab1 on a clean clone pinned to 2 cores, `make pads` took 14.5 minutes (8.1 for gpiov2's extraction and 6.4 for ovtv2) and signoff's logic and arcs checks 517 s and 450 s, beside the spec check's first benches. Its times put the whole run at about 64 minutes, so the preparation's second simulation and ovtv2's deviation moved to `make pad-extraction-second`, which saves about 3 minutes of the spec check and 1.5 of the faults check, and that run was stopped before its end. ovtv2's extraction, at 4.9 minutes a point, would add about 30 more, and stays out of CI (DR20).
 
 CI keeps the typical corner and a sample of its grid. The release target's grid at the bounding corners takes about 1.8 core-hours a corner for both pads with gpiov2's extraction and its plain netlist (reports/pads.md), and the other 18 kit corners would take about 33 more, so none of them runs in CI.

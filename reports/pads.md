@@ -12,7 +12,7 @@ This report gives the figures of sky130_fd_io__top_gpiov2 and sky130_fd_io__top_
 
 ## gpiov2's extraction
 
-scripts/pad-extract flattened gpiov2 in KLayout and extracted it in Magic in 29 s to 45 s. The extraction holds every port of the schematic once, no short between ports, and 1,844 devices, 224 resistors and 18,616 capacitors. After the preparation 1,844 devices, 212 resistors and 11,095 capacitors of 7.73 pF remain, and 243 nodes take a 1 Tohm shunt: 19 input ports that drive gates only and 224 inner nodes held by capacitors or by shorted straps alone. The device count merges the schematic's 1,254 devices into 1,206 and the layout's 2,046 into 1,208, and finds the five differences that the reference manual lists under Pad extraction, and no other.
+scripts/pad-extract flattened gpiov2 in KLayout and extracted it in Magic in 29 s to 45 s. The extraction holds every port of the schematic once, no short between ports, and 1,844 devices, 224 resistors and 18,616 capacitors. After the preparation 1,844 devices, 212 resistors and 11,095 capacitors of 7.73 pF remain, and 243 nodes take a 1 Tohm shunt: 19 input ports that drive gates only and 224 inner nodes held by capacitors or by shorted straps alone. The device count merges the schematic's 1,254 devices into 1,206 and the layout's 2,046 into 1,208, and finds the three differences that the reference manual lists under Pad extraction, and no other.
 
 | pin | extracted gpiov2 rise / fall | plain gpiov2 rise / fall |
 |---|---|---|
@@ -74,9 +74,9 @@ signoff judges each pad's signoff view, which holds its pins and their capacitan
 | bench | figure | value | bound |
 |---|---|---|---|
 | pad_deviation | largest relative difference of gpiov2's prepared extraction on the combined models against the extraction as Magic wrote it, clamps at the schematic's width, on the ngspice models, 0.1 ns and 5 pF | 2.57% (rise delay 4.327 ns against 4.219 ns) | 6% |
-| pad_extraction_capacitors | largest difference of the delays with the capacitors as extracted | 0.063% (fall; the fall transition 0.108%) | 0.1% |
-| pad_extraction_shunts | largest difference with the shunts at 10 Tohm | 0 | 0.1% |
-| pad_deviation_ovtv2 | ovtv2's prepared plain netlist on the combined models against the kit's netlist on the ngspice models | 12.58% (fall transition; rise delay 2.75%, fall delay 4.91%) | 30% |
+| preparation's second simulation, make pad-extraction-second | largest difference of the delays with the capacitors as extracted | 0.063% (fall; the fall transition 0.108%) | 0.1% |
+| preparation's second simulation, make pad-extraction-second | largest difference with the shunts at 10 Tohm | 0 | 0.1% |
+| pad_deviation_ovtv2, make pad-extraction-second | ovtv2's prepared plain netlist on the combined models against the kit's netlist on the ngspice models | 12.58% (fall transition; rise delay 2.75%, fall delay 4.91%) | 30% |
 | pad_readback | largest relative error of OpenSTA's delay and slew of every arc of both pads at one grid point against the measured values | 4.1e-7 | 0.5% |
 | pad_kit_median | largest kit median of an arc in gpiov2's timing view | 6.58% | 10% |
 | pad_views_warnings | warnings of OpenSTA and Yosys on both timing views | 0 | 0 |
@@ -96,7 +96,7 @@ Doubling ovtv2's output-stage length stops ngspice with "could not find a valid 
 
 ## ovtv2's extraction
 
-scripts/pad-extract extracted ovtv2 at commit f5dd8f2 in 45 s. After the preparation it holds 2,504 devices, 338 resistors and 16,603 capacitors of 14.6 pF, and 369 nodes take a shunt. Its device differences, listed in decks/sky130_fd_io__top_gpio_ovtv2.differences, hold the three clamps, an output stage drawn at w = 40.39 um and 15.58 um where the schematic gives 40.31 um and 15.5 um, 28 pfets drawn with 2 fingers where the schematic gives m=2 and mult=2, a predriver's poly resistor of 513 um where the schematic gives 513.445 um, and 254 metal1 and 83 metal2 straps where the schematic gives 317 and 17. One OUT to PAD point at 0.1 ns and 5 pF, run by pad-decks' deck on one core, took 4.9 minutes.
+scripts/pad-extract extracted ovtv2 at commit f5dd8f2 in 45 s. After the preparation it holds 2,504 devices, 338 resistors and 16,603 capacitors of 14.6 pF, and 369 nodes take a shunt. Its device differences, listed in decks/sky130_fd_io__top_gpio_ovtv2.differences, hold the three clamps, an output stage drawn at w = 40.39 um and 15.58 um where the schematic gives 40.31 um and 15.5 um, a predriver's poly resistor of 513 um where the schematic gives 513.445 um, and 254 metal1 and 83 metal2 straps where the schematic gives 317 and 17. One OUT to PAD point at 0.1 ns and 5 pF, run by pad-decks' deck on one core, took 4.9 minutes.
 
 | ovtv2 at 0.1 ns and 5 pF | extracted | plain |
 |---|---|---|
