@@ -347,7 +347,7 @@ OpenSTA adds a bidirectional driver pin's own capacitance of each edge to the lo
 
 The written Liberty takes the kit header's units, thresholds, nominal values, voltage_map and operating conditions. gpiov2 takes the kit cell's area, pg_pins and related pins, and ovtv2 takes gpiov2's pg_pins and related pins with its own area from the kit's LEF, 140 by 200 um. It holds OUT and OE_N as inputs, PAD as an inout pin with function OUT and three_state OE_N, each with its measured capacitances, and IN as an output with function PAD. Each arc has a template of its own. The Liberty carries no default_fanout_load, on which OpenSTA warns.
 
-`make pads` characterises both pads into build/pads/tt/CELL, with every measured arc in characterised.lib, and prints the kit median of each of gpiov2's arcs, kept in median_ARC.txt with every compared entry in kit_ARC.csv. `elspread pad-median` reads the kit's group of the same arc, timing type and mode, interpolates it at our points and takes the median of the relative errors over every delay and transition (the delays alone for a disable, whose kit transitions are scalar zeros).
+`make pads` characterises both pads into build/pads/tt/CELL, with every measured arc in characterised.lib, and prints the kit median of each of gpiov2's arcs, kept in median_ARC.txt with every compared entry in kit_ARC.csv. `elspread pad-median` reads the kit's group of the same arc, timing type and mode, interpolates it at the project's points and takes the median of the relative errors over every delay and transition (the delays alone for a disable, whose kit transitions are scalar zeros).
 
 `make pads` then writes each pad's two views with `elspread pad-release`, from one set of measures. The timing view, build/lib/tt/timing/elspread_PAD_tt_tt_025C_1v80_3v30.lib, holds every arc that meets the project's rows and is the Liberty that OpenSTA times paths with. The signoff view, build/lib/tt/elspread_PAD_tt_tt_025C_1v80_3v30.lib, is the same library without the arcs that 'tool:' rows of signoff/pending name, and signoff's liberty, logic and arcs checks judge it. Both carry one library name. Pending rows are keyed release2:arc:CELL/CORNER/RELATED/PIN with the timing type after a three-state arc.
 
@@ -591,6 +591,6 @@ Every step that loads gpiov2's netlist was counted on the extraction at commit f
 | pad_deviation_ovtv2, in `make pad-extraction-second` since commit c494ab1 | 2 sessions | 164 s alone on 2 cores at commit 01596c4 |
 | faults | 4 rebuilds of one file each through ccache for Release 1 and 2 for the pads, each followed by the one bench its row needs | 177 s at commit b2ff44f |
 
-signoff runs two benches at once and its checks on the pads beside them, so a bench's time beside another is longer than alone. A run beside others on the same machine is slower too: the CI run of commit f2f5b26 on 2 cores, beside characterisation runs on the other 6, gave the transient bench no value within its 45 minutes, where the quiet run of commit b2ff44f took 1172 s. In the CI run of commit c494ab1 on a clean clone pinned to 2 cores, `make pads` took 14.5 minutes (8.1 for gpiov2's extraction and 6.4 for ovtv2) and signoff's logic and arcs checks 517 s and 450 s, beside the spec check's first benches. Its times put the whole run at about 64 minutes, so the preparation's second simulation and ovtv2's deviation moved to `make pad-extraction-second`, which saves about 3 minutes of the spec check and 1.5 of the faults check, and that run was stopped before its end. ovtv2's extraction, at 4.9 minutes a point, would add about 30 more, and stays out of CI (DR20).
+signoff runs two benches at once and its checks on the pads beside them, so a bench's time beside another is longer than alone. A run beside others on the same machine is slower too: the CI run of commit f2f5b26 on 2 cores, beside characterisation runs on the other 6, gave the transient bench no value within its 45 minutes, where the quiet run of commit b2ff44f took 1172 s. In the CI run of commit c494ab1 on a clean clone pinned to 2 cores, `make pads` took 14.5 minutes (8.1 for gpiov2's extraction and 6.4 for ovtv2) and signoff's logic and arcs checks 517 s and 450 s, beside the spec check's first benches. That run was stopped in its spec check. The preparation's second simulation and ovtv2's deviation then moved to `make pad-extraction-second`, and the CI run of commit d89e172 had still not ended after 60 minutes, with its spec check running. signoff's logic and arcs checks on the extraction, 494 s and 411 s, held the 2 cores at the start of the spec check, the transient bench started 7.8 minutes into it, and pad_path beside the transient bench ran from 9 to 33 minutes into it. CI on 2 cores is therefore past its budget with gpiov2's extraction, which signoff/pending holds as release2:ci_budget. ovtv2's extraction, at 4.9 minutes a point, would add about 30 more, and stays out of CI (DR20).
 
 CI keeps the typical corner and a sample of its grid. The release target's grid at the bounding corners takes about 1.8 core-hours a corner for both pads with gpiov2's extraction and its plain netlist (reports/pads.md), and the other 18 kit corners would take about 33 more, so none of them runs in CI.
