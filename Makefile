@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 # the band top of make transient-tune and make transient-time, in multiples of the edge's band
 BAND_TOP ?= 2
 
-.PHONY: all setup build run test pads pads-corners pad-extraction-second signoff transient-tune transient-time clean
+.PHONY: all setup build run test pads core-cells pads-corners pad-extraction-second signoff transient-tune transient-time clean
 
 all: build
 
@@ -49,6 +49,12 @@ pads: build
 	        --timing build/lib/tt/timing/elspread_$${cell##*_}_$(PAD_CORNER).lib \
 	        --signoff build/lib/tt/elspread_$${cell##*_}_$(PAD_CORNER).lib || exit 1; \
 	done
+
+# the four core drivers of the paths from the kit's layouts, extracted with capacitances by signoff, into
+# build/core
+CORE_CELLS = sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nand2_1
+core-cells:
+	signoff extract signoff/elspread.toml $(CORE_CELLS) --to build/core
 
 # both pads at the typical corner and at the slowest and fastest corners of the kit's gpiov2 Liberty, each
 # into build/pads-corners/CORNER/CELL, and each extracted pad's plain netlist into CORNER/plain/CELL, a
@@ -97,7 +103,7 @@ pad-extraction-second: build
 	awk -v bound=$(OVTV2_DEVIATION_BOUND) '$$1 == "rel_diff_max" { found = 1; if ($$3 > bound) { print "pad_deviation_ovtv2: " $$3 " over " bound; exit 1 } } \
 	    END { if (!found) { print "pad_deviation_ovtv2: no rel_diff_max"; exit 1 } }' build/pad_deviation_ovtv2.out
 
-signoff: pads
+signoff: pads core-cells
 	signoff run signoff/elspread.toml
 
 transient-tune: build

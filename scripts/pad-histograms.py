@@ -17,8 +17,12 @@ TITLES = {"output": "pad output, OUT to PAD", "three_state": "pad enable and dis
           "input": "pad input, PAD to IN"}
 PADS = {"sky130_fd_io__top_gpiov2", "sky130_fd_io__top_gpio_ovtv2"}
 SOURCES = {"kit": "ours / kit - 1", "signoff": "table / ngspice - 1"}
+PATH_HEADER = ["cell", "pin", "corner", "edge", "ngspice_ps", "sta_ps", "rel_err"]
+PATH_TITLES = {"core_path": "core cell into the pad pin, OpenSTA against ngspice",
+               "wire": "wire delay, OpenSTA against ngspice on a ramp"}
+PATH_WORDS = {"pin": ["out", "oe_n"], "corner": ["mean", "low", "high"], "edge": ["rise", "fall"]}
 
-# rel_err as written may differ from ours_ns / kit_ns - 1 by the rounding of the three numbers
+# a written rel_err may differ from the one its two written times give by the rounding of the three numbers
 REL_ERR_AGREEMENT = 1e-4
 
 
@@ -75,6 +79,37 @@ def read_kit(path):
     return entries
 
 
+def read_path(path, arc_class):
+    rows = list(csv.reader(read_text(path).splitlines()))
+    if not rows or rows[0] != PATH_HEADER:
+        fail(f"{path}:1: expected the header '{','.join(PATH_HEADER)}'")
+    entries = []
+    for line, row in enumerate(rows[1:], start=2):
+        if not row:
+            continue
+        if len(row) != len(PATH_HEADER):
+            fail(f"{path}:{line}: expected {len(PATH_HEADER)} fields, found {len(row)}")
+        field = dict(zip(PATH_HEADER, row))
+        if not field["cell"]:
+            fail(f"{path}:{line}: the cell is empty")
+        for name, words in PATH_WORDS.items():
+            if field[name] not in words:
+                fail(f"{path}:{line}: {name} '{field[name]}' is not {', '.join(words[:-1])} or {words[-1]}")
+        simulated = number(path, line, "ngspice_ps", field["ngspice_ps"])
+        timed = number(path, line, "sta_ps", field["sta_ps"])
+        written = number(path, line, "rel_err", field["rel_err"])
+        if simulated <= 0.0 or timed <= 0.0:
+            fail(f"{path}:{line}: ngspice_ps and sta_ps must be positive")
+        error = timed / simulated - 1.0
+        if abs(written - error) > REL_ERR_AGREEMENT:
+            fail(f"{path}:{line}: rel_err {field['rel_err']} is not sta_ps / ngspice_ps - 1 = {error:.6g}")
+        where = f"{field['cell']}.{field['pin']}.{field['corner']}.{field['edge']} in {path}"
+        entries.append((arc_class, error, where))
+    if not entries:
+        fail(f"{path}:{len(rows)}: no row after the header")
+    return entries
+
+
 def read_signoff(path):
     try:
         report = json.loads(read_text(path))
@@ -117,27 +152,39 @@ def read_signoff(path):
     return entries, ignored
 
 
-def draw(output_folder, arc_class, source, errors):
+def draw(target, title, ratio, errors):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     axes.hist([100.0 * error for error in errors], bins=30, histtype="stepfilled", alpha=0.6)
-    axes.set_xlabel(f"relative error, {SOURCES[source]} (%)")
+    axes.set_xlabel(f"relative error, {ratio} (%)")
     axes.set_ylabel("entries")
-    axes.set_title(f"{TITLES[arc_class]}, {source}, {len(errors)} entries", fontsize=10)
+    axes.set_title(f"{title}, {len(errors)} entries", fontsize=10)
     figure.tight_layout()
-    target = output_folder / f"pad_{arc_class}_{source}.png"
     figure.savefig(target)
     plt.close(figure)
     return target
 
 
+def summarise(prefix, found, target, title, ratio):
+    errors = [entry[1] for entry in found]
+    worst = max(found, key=lambda entry: abs(entry[1]))
+    print(f"{prefix}.count = {len(found)}")
+    print(f"{prefix}.median_abs_rel_err = {statistics.median(abs(error) for error in errors):.6g}")
+    print(f"{prefix}.worst_rel_err = {worst[1]:.6g}")
+    print(f"{prefix}.worst_at = {worst[2]}")
+    print(f"{prefix}.histogram = {draw(target, title, ratio, errors)}")
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Error histograms of the pad arcs.")
+    parser = argparse.ArgumentParser(description="Error histograms of the pad arcs, core paths and wire delays.")
     parser.add_argument("output_folder")
     parser.add_argument("--kit", nargs="+", default=[], metavar="CSV", help="kit comparison files")
     parser.add_argument("--signoff", nargs="+", default=[], metavar="REPORT", help="signoff's report.json")
+    parser.add_argument("--paths", nargs="+", default=[], metavar="CSV", help="core path delays of core-path-check")
+    parser.add_argument("--wires", nargs="+", default=[], metavar="CSV", help="wire delays of core-wires-check")
     arguments = parser.parse_args()
-    if not arguments.kit and not arguments.signoff:
-        fail("give kit comparison files (--kit) or signoff reports (--signoff)")
+    if not (arguments.kit or arguments.signoff or arguments.paths or arguments.wires):
+        fail("give kit comparison files (--kit), signoff reports (--signoff), core path delays (--paths) "
+             "or wire delays (--wires)")
 
     entries = {"kit": [], "signoff": []}
     for path in arguments.kit:
@@ -147,10 +194,15 @@ def main():
         found, skipped = read_signoff(path)
         entries["signoff"] += found
         ignored += skipped
+    path_entries = {"core_path": [], "wire": []}
+    for path in arguments.paths:
+        path_entries["core_path"] += read_path(path, "core_path")
+    for path in arguments.wires:
+        path_entries["wire"] += read_path(path, "wire")
 
     given = [source for source in SOURCES if getattr(arguments, source)]
     for arc_class in TITLES:
-        if not any(entry[0] == arc_class for source in given for entry in entries[source]):
+        if given and not any(entry[0] == arc_class for source in given for entry in entries[source]):
             fail(f"class {arc_class} has no entry in any source given ({', '.join(given)})")
 
     output_folder = pathlib.Path(arguments.output_folder)
@@ -161,17 +213,15 @@ def main():
             found = [entry for entry in entries[source] if entry[0] == arc_class]
             if not found:
                 continue
-            errors = [entry[1] for entry in found]
-            worst = max(found, key=lambda entry: abs(entry[1]))
-            prefix = f"{arc_class}.{source}"
-            print(f"{prefix}.count = {len(found)}")
-            print(f"{prefix}.median_abs_rel_err = {statistics.median(abs(error) for error in errors):.6g}")
-            print(f"{prefix}.worst_rel_err = {worst[1]:.6g}")
-            print(f"{prefix}.worst_at = {worst[2]}")
-            print(f"{prefix}.histogram = {draw(output_folder, arc_class, source, errors)}")
+            summarise(f"{arc_class}.{source}", found, output_folder / f"pad_{arc_class}_{source}.png",
+                      f"{TITLES[arc_class]}, {source}", SOURCES[source])
             drawn.append(source)
         if len(drawn) == 1:
             print(f"{arc_class}.drawn_from = {drawn[0]} only")
+    for arc_class, found in path_entries.items():
+        if found:
+            summarise(arc_class, found, output_folder / f"path_{arc_class}.png", PATH_TITLES[arc_class],
+                      "OpenSTA / ngspice - 1")
     if arguments.signoff:
         print(f"signoff.items_of_other_cells = {ignored}")
 

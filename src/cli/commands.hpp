@@ -40,5 +40,14 @@ int run_pad_median(int argc, char** argv);
 int run_pad_path(int argc, char** argv);
 int run_board_core(int argc, char** argv);
 int run_pad_path_check(int argc, char** argv);
+int run_route(int argc, char** argv);
+int run_core_path(int argc, char** argv);
+int run_core_path_check(int argc, char** argv);
+int run_core_wires(int argc, char** argv);
+int run_core_wires_check(int argc, char** argv);
+int run_core_spef(int argc, char** argv);
+int run_core_spef_readback(int argc, char** argv);
+int run_spef(int argc, char** argv);
+int run_spef_readback(int argc, char** argv);
 
 }

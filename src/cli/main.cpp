@@ -29,6 +29,15 @@ int main(int argc, char** argv)
         if (command == "pad-path") return run_pad_path(argc, argv);
         if (command == "pad-path-check") return run_pad_path_check(argc, argv);
         if (command == "board-core") return run_board_core(argc, argv);
+        if (command == "route") return run_route(argc, argv);
+        if (command == "core-path") return run_core_path(argc, argv);
+        if (command == "core-path-check") return run_core_path_check(argc, argv);
+        if (command == "core-wires") return run_core_wires(argc, argv);
+        if (command == "core-wires-check") return run_core_wires_check(argc, argv);
+        if (command == "core-spef") return run_core_spef(argc, argv);
+        if (command == "core-spef-readback") return run_core_spef_readback(argc, argv);
+        if (command == "spef") return run_spef(argc, argv);
+        if (command == "spef-readback") return run_spef_readback(argc, argv);
         Options options = parse_arguments(argc, argv);
         if (options.command == "moments") return run_moments(options);
         if (options.command == "passivity") return run_passivity(options);

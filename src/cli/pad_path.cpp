@@ -30,14 +30,6 @@ long long seed_number(const std::string& text)
     return static_cast<long long>(value);
 }
 
-double positive(const std::string& option, const std::string& text)
-{
-    double value = 0.0;
-    if (!parse_spice_number(text, value) || !(value > 0.0))
-        throw InputError(option + " takes a positive number, not '" + text + "'");
-    return value;
-}
-
 int setting_whole(const Named& settings, const std::string& path, const std::string& name, int least)
 {
     double value = setting_number(settings, path, name);
@@ -54,27 +46,6 @@ std::vector<std::string> path_nets(const Named& settings, const std::string& pat
     if (nets.size() != 2 || nets.front() != "full")
         throw InputError(path + ":0: nets must name the full net and one reduced net");
     return nets;
-}
-
-struct Pad {
-    std::string cell;
-    PadPorts ports;
-    std::string netlist;
-    std::vector<std::string> order;
-    PadCorner corner;
-};
-
-Pad read_pad(Named& named)
-{
-    Pad pad;
-    std::string ports_path = named["--ports"];
-    pad.cell = std::filesystem::path(ports_path).stem().string();
-    pad.ports = read_pad_ports(ports_path, pad.cell);
-    std::string netlist_path = named.count("--netlist") ? named["--netlist"] : "build/pads/" + pad.cell + ".spice";
-    pad.order = subcircuit_ports(netlist_path, pad.cell);
-    pad.corner = read_pad_corner(named["--kit"], named["--models"], named["--section"]);
-    pad.netlist = std::filesystem::absolute(netlist_path).string();
-    return pad;
 }
 
 // The board line's full ladder and reduced model, written into the folder as full.sp and spmor.sp before
@@ -118,18 +89,6 @@ Dealt deal_samples(size_t count, int workers, const std::function<std::string(si
     }
     dealt.settings = settings.str();
     return dealt;
-}
-
-void write_workers(const std::string& folder, int workers, const std::string& models,
-                   const std::function<std::string(int)>& deck)
-{
-    std::string spinit = model_spinit(models);
-    for (int worker = 0; worker < workers; ++worker) {
-        std::string worker_folder = folder + "/worker" + std::to_string(worker);
-        std::filesystem::create_directories(worker_folder);
-        write_file(worker_folder + "/deck.sp", deck(worker));
-        write_file(worker_folder + "/.spiceinit", spinit);
-    }
 }
 
 struct CheckedPath {

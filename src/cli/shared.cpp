@@ -69,7 +69,7 @@ double seconds_since(std::chrono::steady_clock::time_point start)
 bool has_bounds(const Line& line)
 {
     for (const auto& segment : line.segments)
-        if (segment.r_bound || segment.c_bound || segment.l_bound) return true;
+        if (segment.r_low || segment.c_low || segment.l_low) return true;
     return false;
 }
 
@@ -290,6 +290,52 @@ double setting_number(const Named& settings, const std::string& path, const std:
 std::string model_spinit(const std::string& models)
 {
     return read_text((std::filesystem::path(models).parent_path() / "spinit").string());
+}
+
+std::set<std::string> pending_keys(const std::string& path)
+{
+    std::ifstream input(path);
+    if (!input) throw InputError(path + ":0: cannot open the pending list");
+    std::set<std::string> keys;
+    for (std::string raw; std::getline(input, raw);) {
+        std::istringstream words(raw);
+        std::string key;
+        if (words >> key) keys.insert(key);
+    }
+    return keys;
+}
+
+double positive(const std::string& option, const std::string& text)
+{
+    double value = 0.0;
+    if (!parse_spice_number(text, value) || !(value > 0.0))
+        throw InputError(option + " takes a positive number, not '" + text + "'");
+    return value;
+}
+
+Pad read_pad(Named& named)
+{
+    Pad pad;
+    std::string ports_path = named["--ports"];
+    pad.cell = std::filesystem::path(ports_path).stem().string();
+    pad.ports = read_pad_ports(ports_path, pad.cell);
+    std::string netlist_path = named.count("--netlist") ? named["--netlist"] : "build/pads/" + pad.cell + ".spice";
+    pad.order = subcircuit_ports(netlist_path, pad.cell);
+    pad.corner = read_pad_corner(named["--kit"], named["--models"], named["--section"]);
+    pad.netlist = std::filesystem::absolute(netlist_path).string();
+    return pad;
+}
+
+void write_workers(const std::string& folder, int workers, const std::string& models,
+                   const std::function<std::string(int)>& deck)
+{
+    std::string spinit = model_spinit(models);
+    for (int worker = 0; worker < workers; ++worker) {
+        std::string worker_folder = folder + "/worker" + std::to_string(worker);
+        std::filesystem::create_directories(worker_folder);
+        write_file(worker_folder + "/deck.sp", deck(worker));
+        write_file(worker_folder + "/.spiceinit", spinit);
+    }
 }
 
 }

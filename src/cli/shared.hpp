@@ -6,9 +6,12 @@
 #include "elspread/reduction/mna.hpp"
 #include "elspread/reduction/reduce.hpp"
 #include "elspread/reduction/sampling.hpp"
+#include "elspread/spice/pad_deck.hpp"
 
 #include <chrono>
+#include <functional>
 #include <map>
+#include <set>
 #include <string>
 #include <utility>
 #include <vector>
@@ -57,6 +60,27 @@ int whole(const std::string& option, const std::string& text, int least);
 Named read_named_settings(const std::string& path);
 const std::string& setting(const Named& settings, const std::string& path, const std::string& name);
 double setting_number(const Named& settings, const std::string& path, const std::string& name);
+
+double positive(const std::string& option, const std::string& text);
+
+// The keys of the pending list, the first word of each row. A list that cannot be read fails.
+std::set<std::string> pending_keys(const std::string& path);
+
+// A pad as the path commands take it from --ports, --netlist (by default build/pads/CELL.spice), --kit,
+// --models and --section.
+struct Pad {
+    std::string cell;
+    PadPorts ports;
+    std::string netlist;
+    std::vector<std::string> order;
+    PadCorner corner;
+};
+
+Pad read_pad(Named& named);
+
+// Writes FOLDER/workerN/deck.sp for each worker, with the models' .spiceinit beside it.
+void write_workers(const std::string& folder, int workers, const std::string& models,
+                   const std::function<std::string(int)>& deck);
 
 // The kit's initialisation file beside a model library, which each pad run folder takes as its
 // .spiceinit, as the kit asks and as signoff's runs read it.

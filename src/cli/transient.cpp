@@ -125,14 +125,7 @@ std::vector<std::string> checked_ungated(const Options& options)
     std::vector<std::string> ungated = split_list(options.ungated);
     if (ungated.empty()) return ungated;
     if (options.pending.empty()) throw InputError("--ungated needs --pending, the list that must name each ungated model");
-    std::ifstream input(options.pending);
-    if (!input) throw InputError(options.pending + ":0: cannot open the pending list");
-    std::set<std::string> keys;
-    for (std::string raw; std::getline(input, raw);) {
-        std::istringstream words(raw);
-        std::string key;
-        if (words >> key) keys.insert(key);
-    }
+    std::set<std::string> keys = pending_keys(options.pending);
     for (const std::string& model : ungated)
         if (!keys.count("release1:transient:" + model))
             throw InputError(options.pending + ": the ungated model " + model + " has no row release1:transient:" + model);

@@ -86,17 +86,16 @@ TEST(LineReader, ReadsArchitectureExample)
     EXPECT_NEAR(*first.r_sigma, 0.0081, 1e-15);
     EXPECT_NEAR(*first.c_sigma, 0.3e-12, 1e-24);
     EXPECT_NEAR(*first.l_sigma, 0.3e-9, 1e-21);
-    EXPECT_FALSE(first.r_bound || first.c_bound || first.l_bound);
+    EXPECT_FALSE(first.r_low || first.r_high || first.c_low || first.c_high || first.l_low || first.l_high);
     EXPECT_FALSE(first.tnom || first.tc1 || first.tc2);
 
     const Segment& second = line.segments[1];
     EXPECT_EQ(second.name, "s2");
     EXPECT_EQ(second.line_number, 4);
     EXPECT_FALSE(second.r_sigma || second.c_sigma || second.l_sigma);
-    ASSERT_TRUE(second.r_bound && second.c_bound && second.l_bound);
-    EXPECT_NEAR(*second.r_bound, 0.15, 1e-15);
-    EXPECT_NEAR(*second.c_bound, 0.15, 1e-15);
-    EXPECT_NEAR(*second.l_bound, 0.15, 1e-15);
+    ASSERT_TRUE(second.r_low && second.c_low && second.l_low && second.r_high && second.c_high && second.l_high);
+    for (double bound : {*second.r_low, *second.r_high, *second.c_low, *second.c_high, *second.l_low, *second.l_high})
+        EXPECT_NEAR(bound, 0.15, 1e-15);
 }
 
 TEST(LineReader, ReadsCommentsBlankLinesCrlfAndContinuations)
@@ -283,8 +282,8 @@ TEST(LineReader, RefusesBoundOfWholePercentOrMore)
 
 TEST(LineReader, AcceptsBoundJustInsideLimits)
 {
-    EXPECT_NEAR(*only_segment("s1 sections=10 r=2 c=1p bound=99.9%").r_bound, 0.999, 1e-15);
-    EXPECT_NEAR(*only_segment("s1 sections=10 r=2 c=1p bound=0.1%").c_bound, 0.001, 1e-15);
+    EXPECT_NEAR(*only_segment("s1 sections=10 r=2 c=1p bound=99.9%").r_low, 0.999, 1e-15);
+    EXPECT_NEAR(*only_segment("s1 sections=10 r=2 c=1p bound=0.1%").c_high, 0.001, 1e-15);
 }
 
 TEST(LineReader, RefusesBoundWithoutPercentSign)
@@ -295,6 +294,65 @@ TEST(LineReader, RefusesBoundWithoutPercentSign)
 TEST(LineReader, RefusesBoundWithPerParameterBound)
 {
     expect_refused(with_segment("s2 sections=10 r=2 c=1p bound=15% r_bound=10%"), 5, "bound and a per-parameter bound");
+}
+
+TEST(LineReader, ReadsUnequalBounds)
+{
+    Segment segment = only_segment("s1 sections=10 r=2 c=1p l=1n r_low=24.3152% r_high=34.5054% c_low=7% c_high=4.9% "
+                                   "l_low=1% l_high=2%");
+    ASSERT_TRUE(segment.r_low && segment.r_high && segment.c_low && segment.c_high && segment.l_low && segment.l_high);
+    EXPECT_NEAR(*segment.r_low, 0.243152, 1e-15);
+    EXPECT_NEAR(*segment.r_high, 0.345054, 1e-15);
+    EXPECT_NEAR(*segment.c_low, 0.07, 1e-15);
+    EXPECT_NEAR(*segment.c_high, 0.049, 1e-15);
+    EXPECT_NEAR(*segment.l_low, 0.01, 1e-15);
+    EXPECT_NEAR(*segment.l_high, 0.02, 1e-15);
+}
+
+TEST(LineReader, RefusesLowerBoundWithoutUpper)
+{
+    expect_refused(with_segment("s2 sections=10 r=2 c=1p r_low=10%"), 5, "r_low without r_high");
+    expect_refused(with_segment("s2 sections=10 r=2 c=1p c_high=10%"), 5, "c_high without c_low");
+}
+
+TEST(LineReader, RefusesSymmetricAndUnequalBoundOnOneParameter)
+{
+    expect_refused(with_segment("s2 sections=10 r=2 c=1p bound=15% r_low=10% r_high=20%"), 5,
+                   "bound and r_low/r_high on one parameter");
+    expect_refused(with_segment("s2 sections=10 r=2 c=1p c_bound=15% c_low=10% c_high=20%"), 5,
+                   "c_bound and c_low/c_high on one parameter");
+}
+
+TEST(LineReader, AcceptsSymmetricAndUnequalBoundsOnOtherParameters)
+{
+    Segment segment = only_segment("s1 sections=10 r=2 c=1p r_bound=15% c_low=10% c_high=20%");
+    EXPECT_NEAR(*segment.r_low, 0.15, 1e-15);
+    EXPECT_NEAR(*segment.r_high, 0.15, 1e-15);
+    EXPECT_NEAR(*segment.c_low, 0.10, 1e-15);
+    EXPECT_NEAR(*segment.c_high, 0.20, 1e-15);
+}
+
+TEST(LineReader, RefusesUnequalLBoundWithoutInductance)
+{
+    expect_refused(with_segment("s2 sections=10 r=2 c=1p l_low=10% l_high=20%"), 5, "l_low on a segment without inductance");
+    expect_refused(with_segment("s2 sections=10 r=2 c=1p l_high=20%"), 5, "l_high on a segment without inductance");
+}
+
+TEST(LineReader, LowerBoundStaysBelowWholePercent)
+{
+    EXPECT_NEAR(*only_segment("s1 sections=10 r=2 c=1p r_low=99.9999% r_high=5%").r_low, 0.999999, 1e-15);
+    expect_refused(with_segment("s2 sections=10 r=2 c=1p r_low=100% r_high=5%"), 5, "bound 'r_low' must be below 100%");
+    EXPECT_NEAR(*only_segment("s1 sections=10 r=2 c=1p c_low=0.0001% c_high=5%").c_low, 1e-6, 1e-18);
+    expect_refused(with_segment("s2 sections=10 r=2 c=1p c_low=0% c_high=5%"), 5, "bound 'c_low' must be positive");
+}
+
+// an upper bound only raises the parameter, so it has no limit of 100%
+TEST(LineReader, UpperBoundNeedsOnlyToBePositive)
+{
+    EXPECT_NEAR(*only_segment("s1 sections=10 r=2 c=1p r_low=5% r_high=0.0001%").r_high, 1e-6, 1e-18);
+    EXPECT_NEAR(*only_segment("s1 sections=10 r=2 c=1p r_low=5% r_high=150%").r_high, 1.5, 1e-15);
+    expect_refused(with_segment("s2 sections=10 r=2 c=1p r_low=5% r_high=0%"), 5, "bound 'r_high' must be positive");
+    expect_refused(with_segment("s2 sections=10 r=2 c=1p r_low=5% r_high=-1%"), 5, "bound 'r_high' must be positive");
 }
 
 TEST(LineReader, RefusesTc1WithoutTnom)
@@ -375,14 +433,15 @@ TEST(LineReader, RefusesContinuationWithoutCard)
 TEST(LineReader, BoundSetsLBoundOnlyWithInductance)
 {
     Segment rc = only_segment("s1 sections=10 r=2 c=1p bound=15%");
-    ASSERT_TRUE(rc.r_bound && rc.c_bound);
-    EXPECT_NEAR(*rc.r_bound, 0.15, 1e-15);
-    EXPECT_NEAR(*rc.c_bound, 0.15, 1e-15);
-    EXPECT_FALSE(rc.l_bound);
+    ASSERT_TRUE(rc.r_low && rc.r_high && rc.c_low && rc.c_high);
+    EXPECT_NEAR(*rc.r_low, 0.15, 1e-15);
+    EXPECT_NEAR(*rc.c_high, 0.15, 1e-15);
+    EXPECT_FALSE(rc.l_low || rc.l_high);
 
     Segment rlc = only_segment("s1 sections=10 r=2 c=1p l=1n bound=15%");
-    ASSERT_TRUE(rlc.l_bound);
-    EXPECT_NEAR(*rlc.l_bound, 0.15, 1e-15);
+    ASSERT_TRUE(rlc.l_low && rlc.l_high);
+    EXPECT_NEAR(*rlc.l_low, 0.15, 1e-15);
+    EXPECT_NEAR(*rlc.l_high, 0.15, 1e-15);
 }
 
 TEST(LineTotals, SumsOverUnequalSegments)
@@ -408,6 +467,48 @@ TEST(Parameters, MeanOfKeepsNearToFarOrder)
     EXPECT_NEAR(parameters.l[1], 2e-9, 1e-21);
 }
 
+const std::string spread =
+    ".line bus near=in far=out\n"
+    ".segment s1 sections=10 r=2 c=1p l=1n r_low=20% r_high=40% c_low=10% c_high=5% l_low=1% l_high=3%\n"
+    ".segment s2 sections=30 r=5 c=3p l=2n bound=15%\n"
+    ".end\n";
+
+TEST(Parameters, LowCornerTakesLowerBounds)
+{
+    Parameters low = bound_corner(parse_line_text(spread, "bus.line"), [](int) { return -1.0; });
+    EXPECT_NEAR(low.r[0], 2.0 * 0.80, 1e-15);
+    EXPECT_NEAR(low.c[0], 1e-12 * 0.90, 1e-27);
+    EXPECT_NEAR(low.l[0], 1e-9 * 0.99, 1e-24);
+    EXPECT_NEAR(low.r[1], 5.0 * 0.85, 1e-15);
+    EXPECT_NEAR(low.c[1], 3e-12 * 0.85, 1e-27);
+    EXPECT_NEAR(low.l[1], 2e-9 * 0.85, 1e-24);
+}
+
+TEST(Parameters, HighCornerTakesUpperBounds)
+{
+    Parameters high = bound_corner(parse_line_text(spread, "bus.line"), [](int) { return 1.0; });
+    EXPECT_NEAR(high.r[0], 2.0 * 1.40, 1e-15);
+    EXPECT_NEAR(high.c[0], 1e-12 * 1.05, 1e-27);
+    EXPECT_NEAR(high.l[0], 1e-9 * 1.03, 1e-24);
+    EXPECT_NEAR(high.r[1], 5.0 * 1.15, 1e-14);
+    EXPECT_NEAR(high.c[1], 3e-12 * 1.15, 1e-27);
+    EXPECT_NEAR(high.l[1], 2e-9 * 1.15, 1e-24);
+}
+
+TEST(Parameters, MixedCornerTakesEachSegmentsOwnSide)
+{
+    Line line = parse_line_text(spread, "bus.line");
+    Parameters first_high = bound_corner(line, [](int i) { return i == 0 ? 1.0 : -1.0; });
+    EXPECT_NEAR(first_high.r[0], 2.0 * 1.40, 1e-15);
+    EXPECT_NEAR(first_high.r[1], 5.0 * 0.85, 1e-15);
+    Parameters first_low = bound_corner(line, [](int i) { return i == 0 ? -1.0 : 1.0; });
+    EXPECT_NEAR(first_low.c[0], 1e-12 * 0.90, 1e-27);
+    EXPECT_NEAR(first_low.c[1], 3e-12 * 1.15, 1e-27);
+    Parameters halfway = bound_corner(line, [](int i) { return i == 0 ? -0.5 : 0.0; });
+    EXPECT_NEAR(halfway.r[0], 2.0 * 0.90, 1e-15);
+    EXPECT_NEAR(halfway.r[1], 5.0, 1e-15);
+}
+
 const std::string warm =
     ".line bus near=in far=out\n"
     ".segment s1 sections=10 r=2 c=1p l=1n r_sigma=0.2 c_sigma=0.1p l_sigma=0.1n bound=15% tnom=25 tc1=4m tc2=1u\n"
@@ -424,9 +525,8 @@ TEST(Temperature, MovesRAndRSigmaOnly)
     EXPECT_NEAR(segment.l, 1e-9, 1e-21);
     EXPECT_NEAR(*segment.c_sigma, 0.1e-12, 1e-24);
     EXPECT_NEAR(*segment.l_sigma, 0.1e-9, 1e-21);
-    EXPECT_NEAR(*segment.r_bound, 0.15, 1e-15);
-    EXPECT_NEAR(*segment.c_bound, 0.15, 1e-15);
-    EXPECT_NEAR(*segment.l_bound, 0.15, 1e-15);
+    for (double bound : {*segment.r_low, *segment.r_high, *segment.c_low, *segment.c_high, *segment.l_low, *segment.l_high})
+        EXPECT_NEAR(bound, 0.15, 1e-15);
 }
 
 TEST(Temperature, KeepsRAtNominal)

@@ -60,13 +60,16 @@ Parameters bound_corner(const Line& line, double (*sense)(int segment))
     Parameters parameters = Parameters::mean_of(line);
     for (int i = 0; i < static_cast<int>(line.segments.size()); ++i) {
         const Segment& segment = line.segments[i];
-        if (!segment.r_bound || !segment.c_bound || (line.is_rlc() && !segment.l_bound))
+        if (!segment.r_low || !segment.c_low || (line.is_rlc() && !segment.l_low))
             throw InputError(line.file + ":" + std::to_string(segment.line_number) + ": segment '" + segment.name +
                              "' has no bound for the corners");
         double moved = sense(i);
-        parameters.r[i] *= 1.0 + moved * *segment.r_bound;
-        parameters.c[i] *= 1.0 + moved * *segment.c_bound;
-        if (line.is_rlc()) parameters.l[i] *= 1.0 + moved * *segment.l_bound;
+        auto factor = [moved](const std::optional<double>& low, const std::optional<double>& high) {
+            return 1.0 + moved * (moved < 0.0 ? *low : *high);
+        };
+        parameters.r[i] *= factor(segment.r_low, segment.r_high);
+        parameters.c[i] *= factor(segment.c_low, segment.c_high);
+        if (line.is_rlc()) parameters.l[i] *= factor(segment.l_low, segment.l_high);
     }
     return parameters;
 }
@@ -98,14 +101,44 @@ double number_of(const std::map<std::string, std::string>& values, const std::st
     return value;
 }
 
-double percent_of(const std::map<std::string, std::string>& values, const std::string& key, const std::string& file, int line_number)
+// An upper bound may pass 100%, as it only raises the parameter; a bound that lowers it may not.
+double percent_of(const std::map<std::string, std::string>& values, const std::string& key, const std::string& file, int line_number,
+                  bool lowers)
 {
     double fraction = 0.0;
     if (!parse_percent(values.at(key), fraction))
         fail(file, line_number, "key '" + key + "' needs a percentage such as 15%: '" + values.at(key) + "'");
     if (!(fraction > 0.0)) fail(file, line_number, "bound '" + key + "' must be positive");
-    if (!(fraction < 1.0)) fail(file, line_number, "bound '" + key + "' must be below 100%");
+    if (lowers && !(fraction < 1.0)) fail(file, line_number, "bound '" + key + "' must be below 100%");
     return fraction;
+}
+
+// Reads the bounds of one parameter from `bound`, its own symmetric bound or its lower and upper pair.
+void read_spread(const std::map<std::string, std::string>& values, const std::string& parameter, bool held,
+                 std::optional<double>& low, std::optional<double>& high, const std::string& file, int line_number)
+{
+    const std::string symmetric = parameter + "_bound";
+    const std::string lower = parameter + "_low";
+    const std::string upper = parameter + "_high";
+    for (const std::string& key : {symmetric, lower, upper})
+        if (values.count(key) && !held) fail(file, line_number, key + " on a segment without inductance");
+
+    bool unequal = values.count(lower) || values.count(upper);
+    if (unequal) {
+        if (values.count("bound") || values.count(symmetric))
+            fail(file, line_number, (values.count(symmetric) ? symmetric : std::string("bound")) + " and " + lower + "/" + upper +
+                                        " on one parameter");
+        if (!values.count(upper)) fail(file, line_number, lower + " without " + upper);
+        if (!values.count(lower)) fail(file, line_number, upper + " without " + lower);
+        low = percent_of(values, lower, file, line_number, true);
+        high = percent_of(values, upper, file, line_number, false);
+        return;
+    }
+
+    const std::string key = values.count(symmetric) ? symmetric : "bound";
+    if (!held || !values.count(key)) return;
+    low = percent_of(values, key, file, line_number, true);
+    high = low;
 }
 
 Segment read_segment(const Card& card, const std::string& file)
@@ -114,7 +147,8 @@ Segment read_segment(const Card& card, const std::string& file)
         fail(file, card.line_number, ".segment needs a name");
     static const std::set<std::string> known = {
         "sections", "r", "c", "l", "r_sigma", "c_sigma", "l_sigma",
-        "bound", "r_bound", "c_bound", "l_bound", "tnom", "tc1", "tc2"};
+        "bound", "r_bound", "c_bound", "l_bound", "r_low", "r_high", "c_low", "c_high", "l_low", "l_high",
+        "tnom", "tc1", "tc2"};
     auto values = key_values(card, 2, file);
     for (const auto& entry : values)
         if (!known.count(entry.first)) fail(file, card.line_number, "unknown key '" + entry.first + "' on .segment");
@@ -152,20 +186,11 @@ Segment read_segment(const Card& card, const std::string& file)
     if (segment.l == 0.0 && segment.l_sigma && *segment.l_sigma > 0.0)
         fail(file, card.line_number, "l_sigma on a segment without inductance");
 
-    if (values.count("bound")) {
-        if (values.count("r_bound") || values.count("c_bound") || values.count("l_bound"))
-            fail(file, card.line_number, "bound and a per-parameter bound on one segment");
-        double fraction = percent_of(values, "bound", file, card.line_number);
-        segment.r_bound = fraction;
-        segment.c_bound = fraction;
-        if (segment.l > 0.0) segment.l_bound = fraction;
-    }
-    if (values.count("r_bound")) segment.r_bound = percent_of(values, "r_bound", file, card.line_number);
-    if (values.count("c_bound")) segment.c_bound = percent_of(values, "c_bound", file, card.line_number);
-    if (values.count("l_bound")) {
-        if (segment.l == 0.0) fail(file, card.line_number, "l_bound on a segment without inductance");
-        segment.l_bound = percent_of(values, "l_bound", file, card.line_number);
-    }
+    if (values.count("bound") && (values.count("r_bound") || values.count("c_bound") || values.count("l_bound")))
+        fail(file, card.line_number, "bound and a per-parameter bound on one segment");
+    read_spread(values, "r", true, segment.r_low, segment.r_high, file, card.line_number);
+    read_spread(values, "c", true, segment.c_low, segment.c_high, file, card.line_number);
+    read_spread(values, "l", segment.l > 0.0, segment.l_low, segment.l_high, file, card.line_number);
 
     if (values.count("tnom")) segment.tnom = number_of(values, "tnom", file, card.line_number);
     if (values.count("tc1")) segment.tc1 = number_of(values, "tc1", file, card.line_number);

@@ -16,9 +16,13 @@ struct Segment {
     std::optional<double> r_sigma;
     std::optional<double> c_sigma;
     std::optional<double> l_sigma;
-    std::optional<double> r_bound;
-    std::optional<double> c_bound;
-    std::optional<double> l_bound;
+    // relative spread bounds; a symmetric bound fills the lower and the upper alike
+    std::optional<double> r_low;
+    std::optional<double> r_high;
+    std::optional<double> c_low;
+    std::optional<double> c_high;
+    std::optional<double> l_low;
+    std::optional<double> l_high;
     std::optional<double> tnom;
     std::optional<double> tc1;
     std::optional<double> tc2;
@@ -49,8 +53,9 @@ struct Parameters {
     int segments() const { return static_cast<int>(r.size()); }
 };
 
-// The line's means with every parameter of segment i moved by sense(i) times its bound, so -1 is the low
-// corner and +1 the high one. A segment without a bound for one of its parameters is refused.
+// The line's means with every parameter of segment i moved by sense(i) times its lower bound where sense(i)
+// is negative and its upper bound where it is positive, so -1 is the low corner and +1 the high one. A
+// segment without a bound for one of its parameters is refused.
 Parameters bound_corner(const Line& line, double (*sense)(int segment));
 
 class InputError : public std::runtime_error {

@@ -175,8 +175,10 @@ std::string pad_supplies(const PadPorts& ports, const PadCorner& corner)
     return text.str();
 }
 
-std::string pad_instance(const PadPorts& ports, const std::vector<std::string>& order, const std::string& tag)
+std::string pad_instance(const PadPorts& ports, const std::vector<std::string>& order, const std::string& tag,
+                         const std::vector<std::string>& own)
 {
+    if (tag.empty() && !own.empty()) throw std::invalid_argument("pins of their own need a tagged pad");
     if (order.size() != ports.ports.size())
         throw std::runtime_error("the subcircuit " + ports.cell + " has " + std::to_string(order.size()) +
                                  " ports and the port list " + std::to_string(ports.ports.size()));
@@ -187,7 +189,9 @@ std::string pad_instance(const PadPorts& ports, const std::vector<std::string>& 
     for (const auto& name : order) {
         const PadPort& port = ports.find(name);
         std::string node = pad_node(name);
-        if (!tag.empty() && (name == "PAD" || name == "IN" || port.role == "open")) node = tag + "_" + node;
+        bool tagged = name == "PAD" || name == "IN" || port.role == "open" ||
+                      std::find(own.begin(), own.end(), name) != own.end();
+        if (!tag.empty() && tagged) node = tag + "_" + node;
         if (column + node.size() > 100) {
             text << "\n+";
             column = 1;

@@ -72,9 +72,10 @@ std::string replace_marker(std::string text, const std::string& marker, const st
 
 // The supply and tie sources, and the instance line with every port on its node. With a tag the instance
 // is Xpad_TAG, and its PAD, IN and open ports lie on nodes of its own, TAG_pad and so on, so that two
-// instances share only their supplies, ties and inputs.
+// instances share only their supplies, ties and inputs. The pins named in `own` also take the tag.
 std::string pad_supplies(const PadPorts& ports, const PadCorner& corner);
-std::string pad_instance(const PadPorts& ports, const std::vector<std::string>& order, const std::string& tag = "");
+std::string pad_instance(const PadPorts& ports, const std::vector<std::string>& order, const std::string& tag = "",
+                         const std::vector<std::string>& own = {});
 
 // Fills the markers every pad deck has: CELL, CORNER, MODELS, SECTION, NETLIST, TEMPERATURE and SUPPLIES.
 std::string pad_markers(std::string text, const PadPorts& ports, const PadCorner& corner, const std::string& netlist);

@@ -26,17 +26,6 @@ void check_sample(const Line& line, const Parameters& sample, int index)
         throw std::invalid_argument("sample " + std::to_string(index) + " does not match the segments of line " + line.name);
 }
 
-std::string line_alterations(const PathLine& path_line, const Parameters& sample)
-{
-    const char* kinds[3] = {"r", "c", "l"};
-    const std::vector<double>* lists[3] = {&sample.r, &sample.c, &sample.l};
-    std::ostringstream text;
-    for (int kind = 0; kind < (path_line.line.is_rlc() ? 3 : 2); ++kind)
-        for (size_t i = 0; i < lists[kind]->size(); ++i)
-            text << "alterparam " << path_line.prefix << kinds[kind] << i + 1 << " = " << exact_number((*lists[kind])[i]) << "\n";
-    return text.str();
-}
-
 std::string saved_vectors(const PathEdges& edges)
 {
     std::vector<std::string> triggers;
@@ -68,6 +57,17 @@ std::string path_latest(const PathEdges& edges, const PadCorner& corner)
     }
     double threshold = corner.input_threshold * edges.source_high;
     return edges.copies.front().trigger + " > " + exact_number(threshold) + " ? " + lowest + " : " + highest;
+}
+
+std::string path_alterations(const PathLine& path_line, const Parameters& sample)
+{
+    const char* kinds[3] = {"r", "c", "l"};
+    const std::vector<double>* lists[3] = {&sample.r, &sample.c, &sample.l};
+    std::ostringstream text;
+    for (int kind = 0; kind < (path_line.line.is_rlc() ? 3 : 2); ++kind)
+        for (size_t i = 0; i < lists[kind]->size(); ++i)
+            text << "alterparam " << path_line.prefix << kinds[kind] << i + 1 << " = " << exact_number((*lists[kind])[i]) << "\n";
+    return text.str();
 }
 
 std::string path_edge_run(bool rising, double ramp_end, const PathEdges& edges, const PadTiming& timing)
@@ -120,7 +120,7 @@ std::string path_sample(const std::vector<PathLine>& lines, const std::vector<Pa
     std::ostringstream text;
     text << "\n* sample " << index << "\n";
     if (!first) {
-        for (size_t k = 0; k < lines.size(); ++k) text << line_alterations(lines[k], sample[k]);
+        for (size_t k = 0; k < lines.size(); ++k) text << path_alterations(lines[k], sample[k]);
         text << "reset\n";
     }
     text << "rusage totalcputime\n";

@@ -44,6 +44,9 @@ struct PathLine {
     std::string prefix;
 };
 
+// The alterparam lines that set a line's parameters to a sample, under the line's prefix.
+std::string path_alterations(const PathLine& path_line, const Parameters& sample);
+
 // The later end: the lowest while the first copy's trigger is above its threshold, the highest while it
 // is below.
 std::string path_latest(const PathEdges& edges, const PadCorner& corner);

@@ -60,10 +60,11 @@ A line file holds SPICE-style cards. Lines starting with `*` are comments, and a
 | | r_sigma, c_sigma, l_sigma | per-section standard deviations, not negative |
 | | bound | a spread bound in percent for r, c and (on RLC lines) l |
 | | r_bound, c_bound, l_bound | a bound for one parameter, in percent, instead of `bound` |
+| | r_low, r_high, c_low, c_high, l_low, l_high | unequal lower and upper bounds of one parameter, in percent, given as a pair instead of a symmetric bound |
 | | tnom, tc1, tc2 | the reference temperature in C and the first and second order temperature coefficients of r |
 | `.end` | | closes the file |
 
-Numbers take SPICE scale suffixes in any case (t, g, meg, k, m, u, n, p, f, a), so `1m` and `1M` are both milli. Anything after the suffix is refused, so `1pF` is an error rather than 1p. Bounds are percentages above 0 and below 100.
+Numbers take SPICE scale suffixes in any case (t, g, meg, k, m, u, n, p, f, a), so `1m` and `1M` are both milli. Anything after the suffix is refused, so `1pF` is an error rather than 1p. Bounds are percentages above 0 and below 100, except an upper bound such as `r_high`, which need only be above 0. The low corner of a parameter is its mean times 1 - low and the high corner its mean times 1 + high, and a parameter given a lower bound without its upper, or the reverse, or both a symmetric and an unequal bound, is refused.
 
 The reader refuses, with the file name and line number, an unknown card or key, a key without a value or given twice, a value that is not a number, a zero or negative r or c, a negative l, RC and RLC segments mixed in one line, zero or fractional sections, more than 1e7 sections in all, a bound that is not positive, a negative sigma, an inductance sigma or bound on an RC segment, a missing `.line` or `.end`, a card after `.end`, and a file without segments. Nothing is defaulted.
 
@@ -412,7 +413,7 @@ A pad corner must be simulable with the pad's port list. Every voltage_map suppl
 
 `make pads-corners` characterises both pads, sky130_fd_io__top_gpiov2 from its extraction and sky130_fd_io__top_gpio_ovtv2 from its plain netlist, at the typical corner and at the two bounding corners of the kit's gpiov2 libraries, each by `scripts/characterise CELL CORNER FOLDER` into build/pads-corners/CORNER/CELL on the release grid, which adds 0.5 ns to the CI sample's slews. It also characterises gpiov2's plain netlist into CORNER/plain/CELL, whose kit medians are reported against the 25% of plain netlists as a measurement from which nothing ships, with no pending row (DR24). Once every pad and corner is characterised it writes both views of each beside its measures under the rule of `make pads`, so an arc of gpiov2 that misses the kit median at a bounding corner must stand on signoff/pending by name. It then draws the pad histograms from the kit comparison files kit_ARC.csv of every folder, and from signoff's report.json as well when REPORT names it. The target runs outside CI, and reports/pads.md records its run. CI draws the same histograms from the typical corner's kit comparison and its own signoff report.
 
-scripts/pad-histograms.py draws the error histograms of the pad arcs with matplotlib, one PNG for each class and source (pad_CLASS_SOURCE.png in the output folder). For each it prints the count, the median of the absolute relative errors, the worst relative error and where it lies.
+scripts/pad-histograms.py draws the error histograms of the pad arcs with matplotlib, one PNG for each class and source (pad_CLASS_SOURCE.png in the output folder). It draws the core paths (`--paths FILE...`, class core_path) and the wire delays (`--wires FILE...`, class wire) as well, from the files that core-path-check and core-wires-check write with the header `cell,pin,corner,edge,ngspice_ps,sta_ps,rel_err`, as sta_ps / ngspice_ps - 1 into path_CLASS.png with the figures printed under CLASS alone, and refuses a file without rows, a pin other than out or oe_n, a corner other than mean, low or high, an edge other than rise or fall, a time that is not positive, or a rel_err more than 1e-4 from its times. For each it prints the count, the median of the absolute relative errors, the worst relative error and where it lies.
 
 | class | arcs |
 |---|---|
