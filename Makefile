@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 # the band top of make transient-tune and make transient-time, in multiples of the edge's band
 BAND_TOP ?= 2
 
-.PHONY: all setup build run test pads core-cells pads-corners pad-extraction-second signoff transient-tune transient-time clean
+.PHONY: all setup build run test pads core-cells pads-corners paths-corners pad-extraction-second signoff transient-tune transient-time clean
 
 all: build
 
@@ -92,6 +92,22 @@ pads-corners: build
 	done
 	/usr/bin/python3 scripts/pad-histograms.py $(CORNERS_FOLDER)/histograms --kit $(CORNERS_FOLDER)/*/*/kit_*.csv \
 	    $(if $(REPORT),--signoff $(REPORT))
+
+# the core paths at the typical and the bounding corners of make pads-corners, each with gpiov2's timing view
+# there and the kit's hd Liberty of the same process, temperature and VCCD, into CORNER/paths, then the
+# error histograms of their path and wire delays
+paths-corners: build core-cells
+	set -e; \
+	slowest=$$(sed -n 's|^slowest.file = .*/sky130_fd_io__top_gpiov2_\(.*\)\.lib$$|\1|p' $(CORNERS_FOLDER)/corners.txt); \
+	fastest=$$(sed -n 's|^fastest.file = .*/sky130_fd_io__top_gpiov2_\(.*\)\.lib$$|\1|p' $(CORNERS_FOLDER)/corners.txt); \
+	test -n "$$slowest" -a -n "$$fastest" || { echo "paths-corners: no bounds in $(CORNERS_FOLDER)/corners.txt" >&2; exit 1; }; \
+	for corner in $(PAD_CORNER) $$slowest $$fastest; do \
+	    CORNER=$$corner PAD_LIBERTY=$(CORNERS_FOLDER)/$$corner/sky130_fd_io__top_gpiov2/timing/elspread_gpiov2_$$corner.lib \
+	        sh scripts/core-paths $(CORNERS_FOLDER)/$$corner/paths > $(CORNERS_FOLDER)/$$corner/paths.out; \
+	    cat $(CORNERS_FOLDER)/$$corner/paths.out; \
+	done
+	/usr/bin/python3 scripts/pad-histograms.py $(CORNERS_FOLDER)/path_histograms --paths $(CORNERS_FOLDER)/*/paths/path_errors.csv \
+	    --wires $(CORNERS_FOLDER)/*/paths/sta/wire_errors.csv
 
 # the preparation's second simulation of gpiov2's extraction at the deviation's point, beside the deviation,
 # from the extraction that make pads left, and ovtv2's deviation held to the bound set once at twice its clean

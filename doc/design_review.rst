@@ -41,7 +41,7 @@ This table is the project's one record of design review findings. It holds every
      - The pad is about 95% of a path, so a plain-netlist pad 12% off the kit's table passes the kit median yet fails the whole-path gate. That gate also misses a SPEF unit fault and a doubled ovtv2 output stage.
      - serious
      - Paths are timed with the project's own pad Liberty from the same plain netlist, with case analysis per mode. The SPEF is read back net by net, and the length fault aims at the reference check.
-     - Both pads are characterised in every arc class the paths use (Release 2 part 2), and the pad to board and board to core paths run at transistor level in row ``path_reduced_full``. The core cells, the OpenSTA timing of paths and the SPEF read-back stay pending as the ``release2:cell``, ``release2:path``, ``release2:sta`` and ``release2:spef_readback`` rows. ovtv2's doubled output stage stops on a missing model (DR14).
+     - Both pads are characterised in every arc class the paths use (Release 2 part 2), and the pad to board and board to core paths run at transistor level in row ``path_reduced_full``. The core paths are timed in OpenSTA with gpiov2's timing view and held to transistor-level ngspice in row ``path_delay`` on benches/core_paths. The SPEF unit fault is ``spef_capacitance_picofarad``, caught by row ``spef_readback`` at 49.1% on a patched copy of commit 1755895. The case analysis of the kit's gpiov2 Liberty waits for its second OpenSTA run, ``release2:kit_liberty_second_run``. ovtv2's doubled output stage stops on a missing model (DR14).
    * - DR7
      - On buf_8 with OE_N rising, the kit's three_state_disable arc is 2.30 ns, but in ngspice the far end holds 3.3 V and a far-end measure finds no crossing.
      - serious
@@ -91,12 +91,12 @@ This table is the project's one record of design review findings. It holds every
      - OpenSTA 3.1.0's ``report_net`` prints capacitance only, so the resistance half of the SPEF read-back cannot be built as planned.
      - serious
      - The far-end pin's Elmore delay from ``sta::find_elmore`` is held to 1% of the engine's at that corner. It gave 29.68 ps on rc_route_met2 driving buf_2, which a hand calculation matches.
-     - Pending as ``release2:spef_resistance_readback``, built with the SPEF after Release 2 part 2.
+     - Row ``spef_readback`` on benches/core_sta, from sta/spef_readback.tcl and ``core-spef-readback``, at the mean and both wire bounds of both routes: 7.3e-7 at commit 1755895, where OpenSTA keeps single-precision values. The engine's figures are held to a hand calculation in ``NetFigures.ElmoreOfTheHandRouteIntoOneFemtofarad`` and to ``elmore_constant`` in ``NetFigures.ElmoreMatchesTheEngineOnAMeanLine``, and the read-back's bound in the ``Readback`` tests just past 1% on each figure. The probe's 29.68 ps on rc_route_met2 into buf_2 came out at 29.676 ps in a scratch run of OpenSTA on a written SPEF.
    * - DR17
      - The planned wire-delay row fails a correct SPEF on a rise on rc_route_met2, with 27.3 ps in OpenSTA against 30.5 ps in ngspice, partly because buf_8 itself differs.
      - lesser
      - The ngspice route is driven by a ramp at OpenSTA's driver-pin slew, so the wire alone is compared.
-     - Pending as ``release2:wire_delay_against_ngspice``, built with the SPEF and STA after Release 2 part 2.
+     - Row ``wire_delay`` on benches/core_sta over the eight routes of the core paths, both edges, at the mean and both wire bounds: 0.36% at commit 1755895 with OpenSTA's two-pole wire model (R16). The SPEF unit fault moved it to 33% on the patched copy.
    * - DR18
      - signoff judges every listed cell at every corner of a configuration, so core cells characterised at added temperatures would also be judged at the kit's corners.
      - lesser
@@ -141,7 +141,7 @@ This table is the project's one record of design review findings. It holds every
      - The project's pad Liberty has no DM or SLOW pin and no ``when``, so the STA script's when-arc rule has nothing to judge there.
      - lesser
      - The when-arc rule applies to the OpenSTA run with the kit's gpiov2 Liberty only.
-     - Built with that run, pending as ``release2:kit_liberty_second_run`` and ``release2:sta``.
+     - The project's pad Liberty is timed in sta/paths.tcl with no case analysis, as it holds one mode. The run with the kit's gpiov2 Liberty, where the rule applies, is pending as ``release2:kit_liberty_second_run``.
    * - DR27
      - At an added temperature the core cells move from the kit's tables to the project's own, which differ (buf_8 117 ps in the kit's table against 89 ps in ngspice), so a core arc can get faster from 100 C to 125 C.
      - lesser
@@ -227,3 +227,28 @@ This table is the project's one record of design review findings. It holds every
      - lesser
      - The device count multiplies by m alone and checks mult as a whole number, and the pfets are not listed as a difference.
      - ``DeviceCount.HierarchyFlattenedAndFingersMerged``, whose load counts its m=2 and not its mult=3, ``DeviceCount.GarbledNetlistRefused``, and the device count of gpiov2 in ``make pads``.
+   * - R14
+     - The issue that asked for the routes quotes 0.0511, 0.0684 and 0.0910 ohm per um for met1 at minimum width. Those are the rule files' ``Metal 1`` RESOVER values, and the rule files number the routing layers of the tech LEF from li1, whose minimum width of 0.17 um is the tables' own. They are also in kohm per um.
+     - lesser
+     - ``elspread route`` maps a layer to its place among the LEF's routing layers and checks the LEF's width against the table's. met1 is ``Metal 2``, 0.93671, 1.23763 and 1.66468 ohm per um at 0.14 um, which is the kit's 0.125 ohm per square over 0.14 um less the model file's m1_dw of 0.039 um.
+     - ``RouteRules`` tests on cuts of the kit's files, which read met1 against a hand reading of the table and refuse a wrong width, met6, a layer the cut lacks and a cut layer.
+   * - R15
+     - OpenSTA 3.1.0 keeps the reduced parasitics of the first delay calculator it times with. Switched to the two-pole calculator after a first report, it gave every route a wire delay of zero, and ``sta::find_elmore`` gives zero under the two-pole calculator. ``with_output_to_variable`` runs its body in a scope of its own, so a variable named in the body is empty there.
+     - lesser
+     - The path delays and the read-back run as two OpenSTA sessions, sta/paths.tcl and sta/spef_readback.tcl, each with one calculator from the start, and the object's name is put into the report's body as text.
+     - Row ``wire_delay``, which read a relative error of -1 on the zero wire delays, and row ``spef_readback``.
+   * - R16
+     - On the core routes OpenSTA's default wire model gave wire delays up to 10.5% slower than ngspice's route driven by a ramp at OpenSTA's own driver-pin slew, on buf_8's data route at the upper bound, falling. The Arnoldi calculator gave up to 25.3%.
+     - lesser
+     - sta/paths.tcl times the paths with ``dmp_ceff_two_pole``, whose wire delays came within 0.36% of ngspice's and whose driver delays equal the default's. The calculator was chosen after all three were measured on these routes, which are the wire_delay row's own, and reports/paths.md gives the three.
+     - Row ``wire_delay``.
+   * - R17
+     - OpenSTA's delay of inv_2 and nand2_1 into either route, from the kit's table at the effective capacitance it takes, is 11% to 14% faster than ngspice on the rising output, on the netlists that ``signoff extract`` writes. inv_2's table at the route's whole 78 fF gives 300 ps where ngspice gives 305.6 ps at its driver pin, and OpenSTA's effective capacitance of 65.6 fF gives 261 ps. Their falling outputs are within 4.3%.
+     - serious
+     - Those four paths are measured and written but kept out of the path_delay figure, each under its own row of the pending list with its errors, and are timed in ngspice only.
+     - ``release2:core_path:inv_2.out``, ``inv_2.oe_n``, ``nand2_1.out`` and ``nand2_1.oe_n`` on signoff/pending, ``cli_core_path_check_ungated_without_row`` and ``cli_core_path_check_ungated_unknown``.
+   * - R18
+     - In a deck of a core cell with two extracted pads, a run for each edge with a reset between corners found no operating point for nand2_1's falling run at the upper wire bound: dynamic and true gmin stepping and source stepping failed, and the transient start ran for more than 5 minutes before it was stopped.
+     - lesser
+     - Each corner is one run in which the input rises and then falls, so that the operating point is found once a corner with the input low, a state whose operating points all converged.
+     - benches/core_paths, whose 12 runs at commit 1755895 needed no transient start, and ``CorePath.InvertingCellMeasuresTheOppositePinEdge``.

@@ -47,6 +47,7 @@ int run_core_wires(int argc, char** argv);
 int run_core_wires_check(int argc, char** argv);
 int run_core_spef(int argc, char** argv);
 int run_core_spef_readback(int argc, char** argv);
+int run_core_corner(int argc, char** argv);
 int run_spef(int argc, char** argv);
 int run_spef_readback(int argc, char** argv);
 

@@ -49,19 +49,19 @@ std::vector<std::string> cell_list(const std::string& text)
 }
 
 // CORNER=LOG pairs, one for each wire corner.
-std::map<std::string, std::string> corner_logs(const std::string& text)
+std::map<std::string, std::string> corner_logs(const std::string& text, const std::string& option = "--sta")
 {
     std::map<std::string, std::string> logs;
     for (const std::string& item : split_list(text)) {
         size_t equals = item.find('=');
-        if (equals == std::string::npos) throw InputError("--sta takes CORNER=LOG pairs, not '" + item + "'");
+        if (equals == std::string::npos) throw InputError(option + " takes CORNER=LOG pairs, not '" + item + "'");
         std::string corner = item.substr(0, equals);
         if (std::find(wire_corners.begin(), wire_corners.end(), corner) == wire_corners.end())
-            throw InputError("--sta names an unknown wire corner '" + corner + "'");
-        if (!logs.emplace(corner, item.substr(equals + 1)).second) throw InputError("--sta names " + corner + " twice");
+            throw InputError(option + " names an unknown wire corner '" + corner + "'");
+        if (!logs.emplace(corner, item.substr(equals + 1)).second) throw InputError(option + " names " + corner + " twice");
     }
     for (const std::string& corner : wire_corners)
-        if (!logs.count(corner)) throw InputError("--sta gives no log of the " + corner + " corner");
+        if (!logs.count(corner)) throw InputError(option + " gives no log of the " + corner + " corner");
     return logs;
 }
 
@@ -70,26 +70,23 @@ std::map<std::string, std::string> corner_logs(const std::string& text)
 std::pair<TransientNet, TransientNet> write_route_models(const Line& line, int order, double edge,
                                                          const std::string& folder)
 {
-    AffineSystem system = build_system(line);
-    Options model;
-    model.driver_ohm = route_driver_ohm;
-    model.load_farad = route_load_farad;
-    model.edge = edge;
-    model.points = decade_points(default_expansion_point(line, route_driver_ohm, route_load_farad).s0,
-                                 band_top(edge, default_band_top));
-    BuiltModel built = build_model(line, system, model, "spmor", order, line.name + ".spmor.");
-    check_model(line, system, built, line.name + ".spmor.");
-    std::filesystem::create_directories(folder);
-    write_file(folder + "/" + line.name + "_full.sp", write_full_ladder(line));
-    write_file(folder + "/" + line.name + "_spmor.sp", write_reduced_model(line, built.model, built.provenance));
-    return {{"full", "../" + line.name + "_full.sp", full_subcircuit_name(line)},
-            {"spmor", "../" + line.name + "_spmor.sp", reduced_subcircuit_name(line)}};
+    return write_path_models(line, order, edge, route_driver_ohm, route_load_farad, folder, line.name + "_",
+                             line.name + ".spmor.");
 }
 
-// The kit's core Liberty must be of the pad's corner: the same temperature, and VPWR at VCCD.
+// The kit's core Liberty must be of the pad's corner: the same temperature, VPWR at VCCD and the same
+// thresholds, with a slew derate of 1, since the ramps take OpenSTA's slews as 20% to 80% times.
 void check_core_corner(const Liberty& liberty, const PadCorner& corner)
 {
-    Corner core = corner_of(read_header(liberty));
+    LibertyHeader header = read_header(liberty);
+    PadCorner shares = pad_corner_of(header, "", "");
+    bool same = std::abs(shares.input_threshold - corner.input_threshold) < 1e-9 &&
+                std::abs(shares.output_threshold - corner.output_threshold) < 1e-9 &&
+                std::abs(shares.slew_lower - corner.slew_lower) < 1e-9 && std::abs(shares.slew_upper - corner.slew_upper) < 1e-9;
+    if (!same) throw InputError(liberty.file + ":" + std::to_string(header.line_number) + ": the core Liberty's thresholds are not the pad corner's");
+    if (std::abs(header.threshold("slew_derate_from_library") - 1.0) > 1e-9)
+        throw InputError(liberty.file + ":" + std::to_string(header.line_number) + ": slew_derate_from_library is not 1");
+    Corner core = corner_of(header);
     if (std::abs(core.temperature - corner.temperature) > 1e-9)
         throw InputError(liberty.file + ":" + std::to_string(core.line_number) + ": the core Liberty is at " +
                          exact_number(core.temperature) + " C and the pad's corner at " + exact_number(corner.temperature) + " C");
@@ -503,17 +500,47 @@ int run_core_spef_readback(int argc, char** argv)
 {
     if (argc < 4 || std::string(argv[2]).rfind("--", 0) == 0 || std::string(argv[3]).rfind("--", 0) == 0)
         throw InputError("core-spef-readback needs the data route and the enable route\n" + std::string(usage));
-    Named named = named_arguments(argc, argv, 4,
-                                  {"--kit", "--core-liberty", "--pad-liberty", "--cells", "--corner", "--log"},
-                                  {"--kit", "--core-liberty", "--pad-liberty", "--cells", "--corner", "--log"});
-    CoreNets built = core_nets(named, argv[2], argv[3]);
-    Readback readback = read_readback(named["--log"], built.figures);
-    for (const ReadbackNet& net : readback.nets) {
-        print(net.name + ".capacitance_rel_err", net.capacitance_rel_err);
-        print(net.name + ".elmore_rel_err", net.elmore_rel_err);
+    Named named = named_arguments(argc, argv, 4, {"--kit", "--core-liberty", "--pad-liberty", "--cells", "--logs"},
+                                  {"--kit", "--core-liberty", "--pad-liberty", "--cells", "--logs"});
+    std::map<std::string, std::string> logs = corner_logs(named["--logs"], "--logs");
+    Worst worst;
+    for (const std::string& corner : wire_corners) {
+        named["--corner"] = corner;
+        CoreNets built = core_nets(named, argv[2], argv[3]);
+        Readback readback = read_readback(logs[corner], built.figures);
+        for (const ReadbackNet& net : readback.nets) {
+            print(corner + "." + net.name + ".capacitance_rel_err", net.capacitance_rel_err);
+            print(corner + "." + net.name + ".elmore_rel_err", net.elmore_rel_err);
+        }
+        print(corner + ".rel_err_max", readback.worst.value());
+        worst.offer(readback.worst.value(), corner + "." + readback.worst.where());
     }
-    print("rel_err_max", readback.worst.value());
-    print("worst_at", readback.worst.where());
+    print("rel_err_max", worst.value());
+    print("worst_at", worst.where());
+    return 0;
+}
+
+int run_core_corner(int argc, char** argv)
+{
+    if (argc < 4) throw InputError("core-corner needs the pad's kit Liberty and the core Liberty files\n" + std::string(usage));
+    Corner pad = corner_of(read_header(read_liberty_file(argv[2])));
+    std::string process = corner_process(pad);
+    std::string core_process = process.substr(0, process.find('_'));
+    double vccd = corner_supply(pad, "VCCD");
+
+    // the core corner takes the pad corner's first process letters, its temperature and VCCD
+    std::vector<std::string> matches;
+    for (int k = 3; k < argc; ++k) {
+        Corner core = corner_of(read_header(read_liberty_file(argv[k])));
+        if (corner_process(core) == core_process && std::abs(core.temperature - pad.temperature) < 1e-9 &&
+            std::abs(corner_supply(core, "VPWR") - vccd) < 1e-9)
+            matches.push_back(argv[k]);
+    }
+    if (matches.size() != 1)
+        throw InputError(std::to_string(matches.size()) + " core Liberty files match the pad corner " + pad.name + ", not one: " +
+                         setting_list(matches));
+    print("pad", pad.name);
+    print("core", matches.front());
     return 0;
 }
 

@@ -36,6 +36,7 @@ int main(int argc, char** argv)
         if (command == "core-wires-check") return run_core_wires_check(argc, argv);
         if (command == "core-spef") return run_core_spef(argc, argv);
         if (command == "core-spef-readback") return run_core_spef_readback(argc, argv);
+        if (command == "core-corner") return run_core_corner(argc, argv);
         if (command == "spef") return run_spef(argc, argv);
         if (command == "spef-readback") return run_spef_readback(argc, argv);
         Options options = parse_arguments(argc, argv);

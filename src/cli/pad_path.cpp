@@ -52,19 +52,7 @@ std::vector<std::string> path_nets(const Named& settings, const std::string& pat
 // any deck.
 std::pair<TransientNet, TransientNet> write_board_models(const Line& line, int order, double edge, const std::string& folder)
 {
-    AffineSystem system = build_system(line);
-    Options model;
-    model.driver_ohm = board_driver_ohm;
-    model.load_farad = board_load_farad;
-    model.edge = edge;
-    model.points = decade_points(default_expansion_point(line, board_driver_ohm, board_load_farad).s0,
-                                 band_top(edge, default_band_top));
-    BuiltModel built = build_model(line, system, model, "spmor", order, "spmor.");
-    check_model(line, system, built, "spmor.");
-    std::filesystem::create_directories(folder);
-    write_file(folder + "/full.sp", write_full_ladder(line));
-    write_file(folder + "/spmor.sp", write_reduced_model(line, built.model, built.provenance));
-    return {{"full", "../full.sp", full_subcircuit_name(line)}, {"spmor", "../spmor.sp", reduced_subcircuit_name(line)}};
+    return write_path_models(line, order, edge, board_driver_ohm, board_load_farad, folder, "", "spmor.");
 }
 
 // Samples are dealt to the workers in turn. A worker's first sample goes into its deck's own parameters.

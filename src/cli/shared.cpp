@@ -338,4 +338,23 @@ void write_workers(const std::string& folder, int workers, const std::string& mo
     }
 }
 
+std::pair<TransientNet, TransientNet> write_path_models(const Line& line, int order, double edge, double driver_ohm,
+                                                        double load_farad, const std::string& folder,
+                                                        const std::string& stem, const std::string& prefix)
+{
+    AffineSystem system = build_system(line);
+    Options model;
+    model.driver_ohm = driver_ohm;
+    model.load_farad = load_farad;
+    model.edge = edge;
+    model.points = decade_points(default_expansion_point(line, driver_ohm, load_farad).s0, band_top(edge, default_band_top));
+    BuiltModel built = build_model(line, system, model, "spmor", order, prefix);
+    check_model(line, system, built, prefix);
+    std::filesystem::create_directories(folder);
+    write_file(folder + "/" + stem + "full.sp", write_full_ladder(line));
+    write_file(folder + "/" + stem + "spmor.sp", write_reduced_model(line, built.model, built.provenance));
+    return {{"full", "../" + stem + "full.sp", full_subcircuit_name(line)},
+            {"spmor", "../" + stem + "spmor.sp", reduced_subcircuit_name(line)}};
+}
+
 }

@@ -7,6 +7,7 @@
 #include "elspread/reduction/reduce.hpp"
 #include "elspread/reduction/sampling.hpp"
 #include "elspread/spice/pad_deck.hpp"
+#include "elspread/spice/transient.hpp"
 
 #include <chrono>
 #include <functional>
@@ -62,6 +63,14 @@ const std::string& setting(const Named& settings, const std::string& path, const
 double setting_number(const Named& settings, const std::string& path, const std::string& name);
 
 double positive(const std::string& option, const std::string& text);
+
+// A line's full ladder and SPMOR model of the order given, whose points run a decade apart from 1/tau at the
+// driver and load given up to the default band top of the edge, checked as `reduce` checks it and printed
+// under the prefix, written into the folder as STEMfull.sp and STEMspmor.sp, and named for a deck in a
+// worker folder below it.
+std::pair<TransientNet, TransientNet> write_path_models(const Line& line, int order, double edge, double driver_ohm,
+                                                        double load_farad, const std::string& folder,
+                                                        const std::string& stem, const std::string& prefix);
 
 // The keys of the pending list, the first word of each row. A list that cannot be read fails.
 std::set<std::string> pending_keys(const std::string& path);

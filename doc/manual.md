@@ -68,7 +68,7 @@ Numbers take SPICE scale suffixes in any case (t, g, meg, k, m, u, n, p, f, a), 
 
 The reader refuses, with the file name and line number, an unknown card or key, a key without a value or given twice, a value that is not a number, a zero or negative r or c, a negative l, RC and RLC segments mixed in one line, zero or fractional sections, more than 1e7 sections in all, a bound that is not positive, a negative sigma, an inductance sigma or bound on an RC segment, a missing `.line` or `.end`, a card after `.end`, and a file without segments. Nothing is defaulted.
 
-At a temperature T, r and r_sigma of each segment scale by 1 + tc1 (T - tnom) + tc2 (T - tnom)^2. A segment without tnom and tc1 is refused at every temperature, so a corner never takes the reference r by default. The engine reads these keys now. Their use in SPEF and decks, and coefficients from the kit's metal data, come with Release 2's corners.
+At a temperature T, r and r_sigma of each segment scale by 1 + tc1 (T - tnom) + tc2 (T - tnom)^2. A segment without tnom and tc1 is refused at every temperature, so a corner never takes the reference r by default. The core paths take every route to the corner's temperature this way before any corner, alike in the SPEF, the engine's figures and every deck, with coefficients from the kit's metal data (Routes).
 
 ## Written models
 
@@ -110,6 +110,15 @@ Before it projects, the split turns each segment's node and branch blocks within
 | `elspread pad-path LINE PAD --order R --edge SECONDS --count N --seed S --workers W --dir DIR` | writes the pad to board decks of N samples (see Pad paths) |
 | `elspread board-core LINE ROUTE PAD --core SPICE --core-cell NAME --order R --edge SECONDS --rs OHM --cl FARAD --count N --seed S --workers W --dir DIR` | writes the board to core decks of N samples (see Pad paths) |
 | `elspread pad-path-check DIR...` | reads the logs of each path's folder and prints the path figures |
+| `elspread route --name NAME --layer LAYER --width UM --lengths UM,... --sections N,... --rules-nom F --rules-min F --rules-max F --lef TLEF --models RCMODEL -o LINE` | writes an on-chip route's line file from the kit's openrcx rules, tech LEF and resistor models (see Routes) |
+| `elspread spef --corner C --temperature T --net NAME LINE DRIVER_INST:PIN DRIVER_CELL LOAD_INST:PIN LOAD_CELL LOAD_PIN_CAP ... -o OUT.spef` | writes the SPEF of the nets at the wire corner and temperature, and prints each net's wire and total capacitance and far-end Elmore delay |
+| `elspread spef-readback --log LOG --corner C --temperature T --net ...` | compares each net's total capacitance and Elmore delay in an OpenSTA log with the engine's |
+| `elspread core-spef DATA ENABLE --kit LIBERTY --core-liberty LIBERTY --pad-liberty LIBERTY --cells LIST --corner C -o OUT.spef` | writes the SPEF of the core paths at the wire corner and the pad corner's temperature (see Core paths) |
+| `elspread core-spef-readback DATA ENABLE ... --logs CORNER=LOG,...` | compares the read-back of sta/spef_readback.tcl at each wire corner with the engine's and prints the worst |
+| `elspread core-path DATA ENABLE PAD --core-liberty LIBERTY --cells-dir DIR --cells LIST --slew SECONDS --order R --dir DIR` | writes the routes' models and one deck a core cell (see Core paths) |
+| `elspread core-path-check DIR --sta CORNER=LOG,... --csv FILE [--ungated CELL.PIN,... --pending FILE]` | reads the decks' logs and OpenSTA's and prints the path figures |
+| `elspread core-wires DATA ENABLE --kit LIBERTY --pad-liberty LIBERTY --sta CORNER=LOG,... --cells LIST --dir DIR`, `core-wires-check DIR --sta CORNER=LOG,... --csv FILE` | write the wire deck and print OpenSTA's wire delays against it |
+| `elspread core-corner PADLIB CORELIB...` | prints the one core Liberty of the pad corner's process, temperature and VCCD, and fails on none or more than one |
 
 MODEL is `--order R` for the SPMOR basis, or `--basis segments --edge SECONDS` for the segment basis. `passivity` and `montecarlo` take several orders. `transient` takes `--basis spmor,segments --order R --edge SECONDS` to put both reduced models in one deck. `moments`, `response` and `band` judge the SPMOR basis only.
 
@@ -132,6 +141,7 @@ MODEL is `--order R` for the SPMOR basis, or `--basis segments --edge SECONDS` f
 | `--kit SPICE`, `--cell NAME` | the kit's sky130_fd_io.spice and the pad cell that `pad-netlist` prepares |
 | PAD | `--cell NAME --netlist FILE --ports FILE --kit LIBERTY --models LIB --section S`: the pad cell, its prepared netlist, its port list, the corner's kit Liberty, the model library and its section |
 | `--ungated LINE.BASIS[,...]`, `--pending FILE` | reduced models that `transient-check` prints but keeps out of the gate, each of which must have a row release1:transient:LINE.BASIS in FILE |
+| `--ungated CELL.PIN[,...]` | core paths that `core-path-check` prints but keeps out of the path_delay figure, each of which must have a row release2:core_path:CELL.PIN in FILE |
 
 Every printed line is `name = value`. Lines for one run start with `LINE.orderR.` or `LINE.segments.`, and the last lines give the worst over all runs, with the run it came from. A missing file, a garbled input or a failed solve prints the file and line on standard error and exits with 1, with no figure printed as the worst. A failed solve in `band` or `response` names its frequency, parameter set and order.
 
@@ -453,6 +463,67 @@ In the board to core path each pad is in the mode of its port list with OE_N hig
 
 These figures come from a run of benches/pad_path at commit d25f04a on cores 2 and 3 with JOBS=2, whose time is in Budget. The pad to board figures equal, to every printed digit, those of the same bench at commit 9db7b48, and its decks are byte for byte the same. Three of the five loads and resets of the board to core sessions note dynamic gmin stepping, which the check counts under dc_messages (6, against 10 for the pad to board path) and does not gate.
 
+## Routes
+
+`elspread route` writes the line file of an on-chip route from three files of the kit. The tech LEF of sky130_fd_sc_hd gives the layer's place among the routing layers, which is how the openrcx rule files number them (li1 is Metal 1, met1 Metal 2 and met2 Metal 3), and the layer's width, which must equal the one width that the rule tables give and the width asked for. The rule files give the per-um values, and the resistor model file the temperature model.
+
+| value | source |
+|---|---|
+| r per um | the fourth column of the row `0 0` of table `Metal N RESOVER 0`, in kohm per um |
+| c per um | the third column of the row with no coupling, the widest spacing, of table `Metal N OVER 0`, in pF per um, the capacitance to substrate of a lone wire |
+| means | rules.openrcx.sky130A.nom.calibre |
+| lower and upper bounds | the min and the max rule files, written as r_low, r_high, c_low and c_high with ten digits |
+| tnom, tc1, tc2 | the `.model sky130_fd_pr__res_generic_mK` line of sky130_fd_pr__model__r+c.model.spice for the layer (l1 for li1, m1 to m5 for met1 to met5), with its braces resolved from the file's `.param` lines |
+
+Each length becomes one segment of the given number of equal sections. The written file opens with comments that name every value's file, table and line. A rule value at or beyond the nominal one on the wrong side, a missing layer, table, row, model or parameter, another width, and a garbled row fail with the file and line. The rule files state no temperature, so the nominal r is taken as r at the model's tnom of 30 C.
+
+| layer | width | r per um, min, nom, max | c per um, min, nom, max | tc1 and tc2 |
+|---|---|---|---|---|
+| met1 | 0.14 um | 0.93671, 1.23763, 1.66468 ohm | 0.0433544, 0.0466363, 0.0489214 fF | 3.179e-3 and 3.094e-7 |
+| met2 | 0.14 um | 0.93671, 1.23763, 1.66468 ohm | 0.0413109, 0.0436865, 0.0453683 fF | 3.161e-3 and -7.272e-7 |
+
+The resistance spreads from 24.3% below to 34.5% above its mean and the capacitance from 5% to 8% either side, so the routes' bounds are unequal.
+
+## Core paths
+
+Each of the four core drivers, sky130_fd_sc_hd__buf_8, __clkbuf_4, __inv_2 and __nand2_1, drives the data route into gpiov2's OUT, and a second instance of it drives the enable route into the same pad's OE_N. Both instances take one input. NAND2's B is tied high. scripts/core-sta writes both routes and runs OpenSTA on them at the mean and both wire bounds of a kit corner, and scripts/core-paths runs the same paths at transistor level, both at the typical corner in benches/core_sta and benches/core_paths.
+
+| route | layer | segments | sections | r at 25 C, mean | c, mean |
+|---|---|---|---|---|---|
+| data_route, into OUT | met2 at 0.14 um | 200, 350, 150 and 100 um | 10, 20, 8 and 5 | 974.4 ohm | 34.95 fF |
+| enable_route, into OE_N | met1 at 0.14 um | 150, 300 and 100 um | 8, 15 and 5 | 669.9 ohm | 25.65 fF |
+
+A wire corner is the mean or a bound of every r and c at once, after r is taken to the corner's temperature. The temperature is the pad corner's, read from the kit's gpiov2 Liberty, and the kit's hd Liberty of the corner must give the same temperature, VPWR at VCCD, the same thresholds and a slew derate of 1. `core-spef` writes one SPEF a wire corner, RC only, in the header's units of ns, fF and ohm. Section k of a route is a resistor from node k - 1 to node k with its capacitor from node k to ground. Node 0 is the driver's output pin and the last node the pad pin, and the inner nodes are NET:1 and onward, so the driver pin carries no capacitance, as in the engine. Nets, instances and pins are those of sta/paths.v, where out_CELL runs from data_CELL into pad_CELL/OUT and oe_n_CELL from enable_CELL into pad_CELL/OE_N.
+
+OpenSTA runs twice on each SPEF, with the kit's hd Liberty of the corner and gpiov2's timing view from `make pads`, both through sta/paths_design.tcl, which reads the files, links, sets the input transition of 0.1 ns on every input and lists each route's driver pin, net and load pin.
+
+| script | delay calculator | prints |
+|---|---|---|
+| sta/paths.tcl | dmp_ceff_two_pole | `arrival PIN rise NS fall NS` for each driver pin and pad pin, from the inputs at time zero, and `slew PIN rise NS fall NS` for each driver pin |
+| sta/spef_readback.tcl | the default, dmp_ceff_elmore | `readback NET total_capacitance_ff FF elmore_ps PS`, the greater total capacitance of `report_net` and `sta::find_elmore` from the driver pin to the pad pin for a rise |
+
+The two scripts run as two sessions, because OpenSTA keeps the reduced parasitics of the first delay calculator it times with: switched after a first report, the two-pole calculator gave every route a wire delay of zero, which the wire_delay row caught at a relative error of -1. find_elmore reads only the default calculator's reduced parasitics and gives zero under the two-pole one. The path delays take the two-pole calculator because its wire delays follow ngspice's ramp response of these routes, where the default calculator's run slow on a fast driver into a long route (reports/paths.md). Both give the same driver delays.
+
+The engine's read-back figures of a net are its total capacitance, the route's plus the greater of the pad pin's rise and fall capacitance in the timing view, and its Elmore delay from the driver pin with no driver resistance, each section's r times all capacitance downstream of it with the pad pin's rise capacitance. `core-spef-readback` holds each net to OpenSTA's at each of the three corners and prints the worst. A net missing from the log or not in the list, a repeated net, a value that is not a positive number and any line with Warning or Error fail.
+
+The wire deck, decks/core_wires.sp, holds each of the eight routes on its full ladder at the corner, driven by a straight ramp whose 20% to 80% time is OpenSTA's slew at its driver pin for that edge, and loaded by the pad pin's rise or fall capacitance from the timing view. One session runs the three corners, each with all sources rising and then falling, and measures each wire from its near end to its far end at 50%. `core-wires-check` holds each against OpenSTA's wire delay, the arrival at the pad pin less the arrival at the driver pin of the same edge.
+
+The path decks, decks/core_pad.sp, run one session a core cell. The cell is the netlist that `signoff extract` writes from the kit's layout with capacitances (`make core-cells`, into build/core), on the combined models, and the pad is gpiov2's prepared extraction with the ports of its port list. Each deck holds the paths twice, on the routes' full ladders and on their SPMOR models of order 4, whose points run a decade apart from 1/tau at 300 ohm and 40 fF up to the default band top of the input ramp. Each copy has a pad of its own, whose PAD a 10 kohm pull holds to VSSIO while it is released. A corner's routes take `alterparam` lines and a reset, the first corner the deck's own parameters. Each corner is one run: the input rises at 0.2 ns and falls at 2 ns, each a straight ramp of 0.1 ns from 20% to 80%, so that ngspice finds one operating point a corner, with the input low. An earlier layout with a run for each edge and a reset between them found no operating point for nand2_1's falling run at the upper bound, where dynamic and true gmin stepping and source stepping failed and the transient start ran for more than 5 minutes before it was stopped. The run stops once every pin is within 5% of the rail the second edge drives it to. Each pin is measured from the input at 50% of VCCD to the pin at 50%, with its transition between 20% and 80% and, as a figure that is printed and not gated, its driver pin's delay. A pin that did not come within 5% of its rail inside its edge's window fails the run.
+
+`core-path-check` prints the worst relative error of OpenSTA's arrival at the pad pin against the full ladders' delay over every path, edge and corner, which path_delay holds to 10%, and the worst error ratio of the reduced routes against the full ones on delay and transition, the error over max(5% of the full value, 2 ps), which core_path_reduced_full holds to 1.0. It writes every compared entry to path_errors.csv. A path named by `--ungated` is measured and written but kept out of the path_delay figure, and must stand on the pending list as release2:core_path:CELL.PIN. inv_2's and nand2_1's paths are ungated: OpenSTA's delay of either cell into its route, from the kit's table at the effective capacitance that OpenSTA takes, is 11% to 14% faster than ngspice on the rising output, while both falling outputs are within 4.3% (reports/paths.md).
+
+| figure | value |
+|---|---|
+| path_delay, over the paths of buf_8 and clkbuf_4 | 9.85%, buf_8's enable route at the lower bound, rising |
+| the ungated paths of inv_2 and nand2_1 | 14.2% at most, nand2_1 rising |
+| core_path_reduced_full | 4.5e-6 |
+| spef_readback | 7.3e-7 |
+| wire_delay | 0.36%, clkbuf_4's data route at the upper bound, falling |
+
+The path figures come from benches/core_paths on 4 cores, on the code of commit 1755895, and the read-back and wire figures from scripts/core-sta on the same code.
+
+Both scripts take the kit corner from CORNER and gpiov2's timing view there from PAD_LIBERTY, so they run at other kit corners as they do at the typical one. `elspread core-corner PADLIB CORELIB...` picks the kit's hd Liberty of the pad corner: its process is the first letters of the pad's, and its temperature and VPWR are the pad's temperature and VCCD. The kit's two _ccsnoise files, which repeat two corners with noise data, are not offered to it. `make paths-corners` runs the paths at the typical and the bounding corners of `make pads-corners`, with gpiov2's timing view from that run, into CORNER/paths, and draws their histograms. The other kit corners that both libraries share are not run (signoff/pending).
+
 ## Benches and rows
 
 | row | figure | bound |
@@ -495,6 +566,10 @@ These figures come from a run of benches/pad_path at commit d25f04a on cores 2 a
 | pad_second_ovtv2 | pad_checks_ovtv2.rel_diff_max | at most 0.01 |
 | pad_oe_n_capacitance_second | pad_checks.oe_n_capacitance_rel_diff | at most 0.2 |
 | pad_oe_n_capacitance_second_ovtv2 | pad_checks_ovtv2.oe_n_capacitance_rel_diff | at most 0.2 |
+| path_delay | core_paths.path_rel_err_max | at most 0.10 |
+| core_path_reduced_full | core_paths.err_ratio_max | at most 1.0 |
+| spef_readback | core_sta.spef_rel_err_max | at most 0.01 |
+| wire_delay | core_sta.wire_rel_err_max | at most 0.10 |
 
 benches/moments and benches/passivity run every case of tests/cases at orders 4 and 8, then the paper's bus at orders 10 and 20. benches/passivity then runs the segment basis of the paper's bus and of board_rlc. benches/playback plays back rc_route, rlc_far_spread and board_rlc at order 8, the paper's bus at order 10, and the segment models of the paper's bus and board_rlc. Both benches, and benches/segments, take the segment model of the paper's bus at its gate's band top of 2.5 times the band. benches/paper_bus runs `band` on the paper's bus at orders 10 and 20 with an ideal source (Rs = 0), as the paper drives it. benches/monte_carlo draws 200 samples on paper_wire at order 20, the paper's bus at orders 10 and 20, and rlc_far_spread at order 8, with the seeds 1101, 1102 and 1103 that no other bench uses, runs ngspice's AC of the written full ladder at the first sample of each line, runs the segment models of the paper's bus and rlc_far_spread on the same samples, and draws the histograms. benches/segments writes the segment model of each transient line and of rlc_far_spread. Each call prints its own worst, and signoff judges every value printed under a row's name.
 
@@ -509,6 +584,8 @@ benches/transient runs unseen samples of each transient line through both reduce
 The paper's bus is lossy, with 27 ohm of series resistance against a 31.6 ohm impedance, so a source of its own impedance leaves the first incident wave short of 80% of the swing. At 14 ohm the first wave passes 80% on most samples. The board trace is nearly lossless and its source matches its 55 ohm. The transient_slew_floor, transient_bound and segment_static rows are the project's own, in signoff/elspread.toml.
 
 benches/pad_path runs the pad to board and the board to core paths, and path_reduced_full holds the worst error ratio of the reduced board line over both (see Pad paths).
+
+benches/core_sta and benches/core_paths run the core paths at the kit's typical corner and hold path_delay, core_path_reduced_full, spef_readback and wire_delay (see Core paths).
 
 benches/pad_deviation compares gpiov2's prepared extraction on the combined models with the extraction as Magic wrote it on the ngspice models, at one OUT to PAD point, 0.1 ns and 5 pF. The preparation's own code does not touch the second netlist. The bench's script sets its two clamps to the schematic's width of 5.4 um, the one width at which the ngspice models bin the ESD device, on the lines alone, and adds the option line and the listed nodes' shunts of the prepared netlist. `make pad-extraction-second` runs the same comparison with two more sessions, the preparation's second simulation: the prepared netlist against one with its capacitors as extracted, whose delays may differ by 0.1% at most, and against one whose shunts are 10 Tohm in place of 1 Tohm, which may differ by 0.1% at most on any figure. The same target runs benches/pad_deviation_ovtv2 and holds it to its bound of 0.3. Both left CI for its time (DR20) and stand on signoff/pending under release2:ci keys.
 
@@ -559,6 +636,7 @@ The dc_matrix row is the project's own, in signoff/elspread.toml. When the dead 
 | parameter_map_shifted_monte_carlo | the same shifted map as parameter_map_shifted | monte_carlo_sigma, because on rlc_far_spread at 1 MHz the shift hides inside the paired row |
 | pad_output_length_doubled | the preparation of gpiov2's extraction doubles l of the output drivers it counts, the 112 nfet and pfet_g5v0d10v5 at w = 5 um and l = 0.6 um with drain or source on PAD (DR23) | pad_deviation, the only row that compares the prepared extraction with one the preparation did not touch |
 | pad_rise_fall_swap | the Liberty writer puts the falling tables of every pad arc under the rising names and the rising ones under the falling | pad_readback, with no simulation, because rise and fall differ at its grid point by 5% or more in delay and slew on every arc |
+| spef_capacitance_picofarad | the SPEF writer writes every capacitance in pF under the header's `*C_UNIT 1 FF`, so OpenSTA reads each route a thousand times too small | spef_readback, which read 49.1% on a patched copy of commit 1755895 (its routes' total capacitance then holds the pad pin's alone), where the path row would move by a few percent only (DR6) |
 
 ovtv2's doubled output-stage length has a patch, tests/faults/pad_output_length_doubled_ovtv2.patch, and no entry. It doubles l of Xndrv_q0 of sky130_fd_io__gpio_ovtv2_pddrvr_unit and Xpdrv_q0 of sky130_fd_io__gpio_ovtv2_pudrvr_unit_2_5, an esd_nfet_g5v0d10v5 and an esd_pfet_g5v0d10v5 at l = 0.55 um that pull PAD down and up. Neither model set bins either device at l = 1.1 um. benches/pad_deviation_ovtv2 on a patched copy of commit b621b00 failed in the prepared netlist's session, where ngspice stopped on the first doubled pull-down driver with "could not find a valid modelname", and the ngspice models refused the same netlist with the same message in a probe deck that is not committed. The fault therefore stops on a missing model and not on a value, and it stands on signoff/pending by name.
 
@@ -591,6 +669,9 @@ Every step that loads gpiov2's netlist was counted on the extraction at commit f
 | pad_checks_ovtv2 | 2 sessions | 185.5 s alone on 2 cores at commit bd36431 |
 | pad_deviation_ovtv2, in `make pad-extraction-second` since commit c494ab1 | 2 sessions | 164 s alone on 2 cores at commit 01596c4 |
 | faults | 4 rebuilds of one file each through ccache for Release 1 and 2 for the pads, each followed by the one bench its row needs | 177 s at commit b2ff44f |
+| core_sta | 2 route files, 3 SPEF files, 6 OpenSTA sessions and one ngspice session of the 8 routes alone | 2 s |
+| core_paths | the same, then 4 ngspice sessions of one core cell each, with 2 extracted pads a session, and 3 runs of 3 ns or less a session | 3.5 minutes on 4 cores, sessions of 168 s to 197 s (27 s to load, 46 s to 55 s a corner), so about 6.5 minutes on 2 cores, at commit 1755895 |
+| the SPEF unit fault | a rebuild of one file through ccache and core_sta | 15 s for the rebuild on 2 cores |
 
 signoff runs two benches at once and its checks on the pads beside them, so a bench's time beside another is longer than alone. A run beside others on the same machine is slower too: the CI run of commit f2f5b26 on 2 cores, beside characterisation runs on the other 6, gave the transient bench no value within its 45 minutes, where the quiet run of commit b2ff44f took 1172 s. In the CI run of commit c494ab1 on a clean clone pinned to 2 cores, `make pads` took 14.5 minutes (8.1 for gpiov2's extraction and 6.4 for ovtv2) and signoff's logic and arcs checks 517 s and 450 s, beside the spec check's first benches. That run was stopped in its spec check. The preparation's second simulation and ovtv2's deviation then moved to `make pad-extraction-second`, and the CI run of commit d89e172 had still not ended after 60 minutes, with its spec check running. signoff's logic and arcs checks on the extraction, 494 s and 411 s, held the 2 cores at the start of the spec check, the transient bench started 7.8 minutes into it, and pad_path beside the transient bench ran from 9 to 33 minutes into it. CI on 2 cores is therefore past its budget with gpiov2's extraction, which signoff/pending holds as release2:ci_budget. ovtv2's extraction, at 4.9 minutes a point, would add about 30 more, and stays out of CI (DR20).
 
