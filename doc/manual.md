@@ -673,6 +673,6 @@ Every step that loads gpiov2's netlist was counted on the extraction at commit f
 | core_paths | the same, then 4 ngspice sessions of one core cell each, with 2 extracted pads a session, and 3 runs of 3 ns or less a session | 3.5 minutes on 4 cores, sessions of 168 s to 197 s (27 s to load, 46 s to 55 s a corner), so about 6.5 minutes on 2 cores, at commit 1755895 |
 | the SPEF unit fault | a rebuild of one file through ccache and core_sta | 15 s for the rebuild on 2 cores |
 
-signoff runs two benches at once and its checks on the pads beside them, so a bench's time beside another is longer than alone. A run beside others on the same machine is slower too: the CI run of commit f2f5b26 on 2 cores, beside characterisation runs on the other 6, gave the transient bench no value within its 45 minutes, where the quiet run of commit b2ff44f took 1172 s. In the CI run of commit c494ab1 on a clean clone pinned to 2 cores, `make pads` took 14.5 minutes (8.1 for gpiov2's extraction and 6.4 for ovtv2) and signoff's logic and arcs checks 517 s and 450 s, beside the spec check's first benches. That run was stopped in its spec check. The preparation's second simulation and ovtv2's deviation then moved to `make pad-extraction-second`, and the CI run of commit d89e172 had still not ended after 60 minutes, with its spec check running. signoff's logic and arcs checks on the extraction, 494 s and 411 s, held the 2 cores at the start of the spec check, the transient bench started 7.8 minutes into it, and pad_path beside the transient bench ran from 9 to 33 minutes into it. The CI run of commit 8dfe06f when it landed passed in 2314 s. The clean-clone run of commit 1755895 on 2 cores of this machine, with the core paths added, took 87.5 minutes: build and tests 10 minutes, `make pads` 16 minutes, signoff's logic and arcs checks 482 s and 487 s, its spec check 3371 s and its faults check 295 s. In that spec check the transient bench took 42.5 minutes of its 45, pad_path 21.9 minutes, core_paths 11.7 minutes and core_sta 13 s. CI on 2 cores of this machine is therefore past its budget, which signoff/pending holds as release2:ci_budget. ovtv2's extraction, at 4.9 minutes a point, would add about 30 more, and stays out of CI (DR20).
+signoff runs two benches at once and its checks on the pads beside them, so a bench's time beside another is longer than alone. A run beside others on the same machine is slower too: the CI run of commit f2f5b26 on 2 cores, beside characterisation runs on the other 6, gave the transient bench no value within its 45 minutes, where the quiet run of commit b2ff44f took 1172 s. In the CI run of commit c494ab1 on a clean clone pinned to 2 cores, `make pads` took 14.5 minutes (8.1 for gpiov2's extraction and 6.4 for ovtv2) and signoff's logic and arcs checks 517 s and 450 s, beside the spec check's first benches. That run was stopped in its spec check. The preparation's second simulation and ovtv2's deviation then moved to `make pad-extraction-second`, and the CI run of commit d89e172 had still not ended after 60 minutes, with its spec check running. signoff's logic and arcs checks on the extraction, 494 s and 411 s, held the 2 cores at the start of the spec check, the transient bench started 7.8 minutes into it, and pad_path beside the transient bench ran from 9 to 33 minutes into it. The CI run of commit 8dfe06f when it landed passed in 2314 s. The clean-clone run of commit 1755895 on 2 cores of this machine, with the core paths added, took 87.5 minutes: build and tests 10 minutes, `make pads` 16 minutes, signoff's logic and arcs checks 482 s and 487 s, its spec check 3371 s and its faults check 295 s. In that spec check the transient bench took 42.5 minutes of its 45, pad_path 21.9 minutes, core_paths 11.7 minutes and core_sta 13 s. In the clean-clone run of commit befc5b8 the transient bench ran beside pad_path (17 minutes) and core_paths (15 minutes) and had not ended after its 45 minutes, so its seven rows gave no value while the other 35 spec items passed. CI on 2 cores of this machine is therefore past its budget, which signoff/pending holds as release2:ci_budget. ovtv2's extraction, at 4.9 minutes a point, would add about 30 more, and stays out of CI (DR20).
 
 CI keeps the typical corner and a sample of its grid. The release target's grid at the bounding corners takes about 1.8 core-hours a corner for both pads with gpiov2's extraction and its plain netlist (reports/pads.md), and the other 18 kit corners would take about 33 more, so none of them runs in CI.
