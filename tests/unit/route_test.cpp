@@ -78,7 +78,7 @@ private:
     std::filesystem::path path_;
 };
 
-// 1.23763, 0.93671 and 1.66468 ohm/um and 0.0466363, 0.0433544 and 0.0489214 fF/um, read by hand from the
+// 1.23763, 0.93671 and 1.66468 ohm/um and 0.0466363, 0.0433544 and 0.0489214 fF/um, the values printed in the
 // row 0 0 of Metal 2 RESOVER 0 and the row 1.68 0 of Metal 2 OVER 0 in each rule file
 TEST(RouteRules, ReadsMet1AtMinimumWidth)
 {
