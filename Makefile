@@ -89,6 +89,17 @@ pads-corners: build
 	            $$(cat $$folder/release_options) --pending signoff/pending \
 	            --timing $$folder/timing/elspread_$${cell##*_}_$$corner.lib --signoff $$folder/elspread_$${cell##*_}_$$corner.lib; \
 	    done; \
+	done; \
+	for corner in $(PAD_CORNER) $$slowest $$fastest; do \
+	    for cell in $(PADS); do \
+	        folder=$(CORNERS_FOLDER)/$$corner/$$cell; \
+	        sh scripts/pad-between $$cell $$corner $$folder/timing/elspread_$${cell##*_}_$$corner.lib $$folder $$folder/between \
+	            > $$folder/between.out; \
+	        cat $$folder/between.out; \
+	        awk '$$1 == "arcs" && $$3 == "none" { found = 1 } $$1 == "err_ratio_max" { found = 1; if ($$3 > 1) missed = 1 } \
+	            END { exit !found || missed }' $$folder/between.out || \
+	            { echo "pads-corners: an arc of $$cell's timing view at $$corner misses 5% or 2 ps between its grid points" >&2; exit 1; }; \
+	    done; \
 	done
 	/usr/bin/python3 scripts/pad-histograms.py $(CORNERS_FOLDER)/histograms --kit $(CORNERS_FOLDER)/*/*/kit_*.csv \
 	    $(if $(REPORT),--signoff $(REPORT))

@@ -163,14 +163,19 @@ int run_pad_decks(int argc, char** argv)
                                   {"--cell", "--netlist", "--ports", "--kit", "--models", "--section", "--slews",
                                    "--loads", "--workers", "--dir", "--template", "--pins-template", "--pins", "--arcs",
                                    "--input-slews", "--input-loads"},
-                                  {"--cell", "--netlist", "--ports", "--kit", "--models", "--section", "--slews",
-                                   "--loads", "--workers", "--dir"});
+                                  {"--cell", "--netlist", "--ports", "--kit", "--models", "--section", "--workers", "--dir"});
     std::string cell = named["--cell"];
+    std::vector<PadArcKind> kinds = arc_list_of(named.count("--arcs") ? named["--arcs"] : "output");
+    bool with_input = std::find(kinds.begin(), kinds.end(), PadArcKind::input) != kinds.end();
+    if (with_input != (named.count("--input-slews") && named.count("--input-loads")))
+        throw InputError("--input-slews and --input-loads go with the input arc, and only with it");
+    bool with_pad = std::any_of(kinds.begin(), kinds.end(), [](PadArcKind kind) { return kind != PadArcKind::input; });
+    if (with_pad != (named.count("--slews") && named.count("--loads")))
+        throw InputError("--slews and --loads go with the arcs to PAD, and only with them");
     PadPorts ports = read_pad_ports(named["--ports"], cell);
     std::vector<std::string> order = subcircuit_ports(named["--netlist"], cell);
     PadCorner corner = read_pad_corner(named["--kit"], named["--models"], named["--section"]);
     check_corner_supplies(ports, corner);
-    std::vector<PadArcKind> kinds = arc_list_of(named.count("--arcs") ? named["--arcs"] : "output");
     int workers = whole("--workers", named["--workers"], 1);
     std::string arcs_template = read_text(named.count("--template") ? named["--template"] : "decks/pad_arcs.sp");
     std::string pins_template = read_text(named.count("--pins-template") ? named["--pins-template"] : "decks/pad_pins.sp");
@@ -178,9 +183,6 @@ int run_pad_decks(int argc, char** argv)
     std::string folder = named["--dir"];
     std::string with_pins = named.count("--pins") ? named["--pins"] : "yes";
     if (with_pins != "yes" && with_pins != "no") throw InputError("--pins takes yes or no, not '" + with_pins + "'");
-    bool with_input = std::find(kinds.begin(), kinds.end(), PadArcKind::input) != kinds.end();
-    if (with_input != (named.count("--input-slews") && named.count("--input-loads")))
-        throw InputError("--input-slews and --input-loads go with the input arc, and only with it");
 
     // Every arc's points, each dealt to the worker with the least work so far, the costliest first. A run's
     // time grows with the load on PAD, so a point's cost is taken as one run plus one for every 2 pF.

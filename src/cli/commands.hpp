@@ -28,6 +28,8 @@ int run_pad_decks(int argc, char** argv);
 int run_pad_measures(int argc, char** argv);
 int run_pad_deviation(int argc, char** argv);
 int run_pad_readback(int argc, char** argv);
+int run_pad_between(int argc, char** argv);
+int run_pad_between_check(int argc, char** argv);
 int run_pad_release(int argc, char** argv);
 int run_pad_view_arcs(int argc, char** argv);
 int run_pad_second(int argc, char** argv);

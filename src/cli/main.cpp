@@ -18,6 +18,8 @@ int main(int argc, char** argv)
         if (command == "pad-measures") return run_pad_measures(argc, argv);
         if (command == "pad-deviation") return run_pad_deviation(argc, argv);
         if (command == "pad-readback") return run_pad_readback(argc, argv);
+        if (command == "pad-between") return run_pad_between(argc, argv);
+        if (command == "pad-between-check") return run_pad_between_check(argc, argv);
         if (command == "pad-liberty") return run_pad_liberty(argc, argv);
         if (command == "pad-median") return run_pad_median(argc, argv);
         if (command == "pad-release") return run_pad_release(argc, argv);

@@ -322,6 +322,26 @@ TEST(PadMeasures, RefusesGarbledArcRows)
     EXPECT_EQ(complete.loads.size(), 2u);
 }
 
+TEST(PadMeasures, RowsOffAGridInTheFilesOrder)
+{
+    ScratchFolder scratch;
+    std::vector<PadMeasure> rows = read_arc_rows(
+        scratch.file("arc.csv", arc_header + "2e-10,3e-12,4e-9,3e-9,2e-9,1e-9\n1e-10,1e-12,1e-9,2e-9,3e-9,4e-9\n"), output_type);
+    ASSERT_EQ(rows.size(), 2u);
+    EXPECT_EQ(rows[0].slew, 2e-10);
+    EXPECT_EQ(rows[0].load, 3e-12);
+    EXPECT_EQ(rows[0].fall_transition, 1e-9);
+    EXPECT_EQ(rows[1].rise_transition, 2e-9);
+    EXPECT_EQ(rows[1].line_number, 3);
+    const PadArcType& disable = pad_arc_type(PadArcKind::disable);
+    std::vector<PadMeasure> delays =
+        read_arc_rows(scratch.file("disable.csv", arc_measures_header(disable) + "\n1e-10,1e-12,1.5e-9,2.5e-9\n"), disable);
+    ASSERT_EQ(delays.size(), 1u);
+    EXPECT_EQ(delays[0].cell_fall, 2.5e-9);
+    EXPECT_EQ(delays[0].rise_transition, 0.0);
+    expect_refused([&] { read_arc_rows(scratch.file("empty.csv", arc_header), output_type); }, "empty.csv:1: no measured point");
+}
+
 TEST(PadMeasures, RefusesGarbledPinRows)
 {
     ScratchFolder scratch;

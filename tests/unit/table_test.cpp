@@ -254,6 +254,43 @@ TEST(Interpolation, RoundingOfAnIndexInItsSixthDigit)
     EXPECT_THROW(interpolate(grid, 4e-9 + 24e-15, 4e-12), InputError);
 }
 
+TEST(PointsBetween, MiddleOfEachIntervalAndTheTopPastTheLastPoint)
+{
+    std::vector<double> index = {1e-12, 2e-12, 4e-12};
+    std::vector<double> inside = points_between(index, 4e-12);
+    ASSERT_EQ(inside.size(), 2u);
+    EXPECT_NEAR(inside[0], 1.5e-12, 1e-27);
+    EXPECT_NEAR(inside[1], 3e-12, 1e-27);
+    std::vector<double> beyond = points_between(index, 14e-12);
+    ASSERT_EQ(beyond.size(), 3u);
+    EXPECT_EQ(beyond[2], 14e-12);
+    EXPECT_EQ(points_between(index, 2e-12).size(), 2u);
+}
+
+TEST(PointsBetween, TopJustPastTheLastPrintedDigit)
+{
+    std::vector<double> index = {1e-9, 1.5e-9};
+    EXPECT_EQ(points_between(index, 1.5e-9 * (1 + 0.5 * index_digits_tolerance)).size(), 1u);
+    EXPECT_EQ(points_between(index, 1.5e-9 * (1 + 2 * index_digits_tolerance)).size(), 2u);
+}
+
+TEST(PointsBetween, RefusesShortOrFallingIndexAndNoTop)
+{
+    EXPECT_THROW(points_between({1e-12}, 1e-12), InputError);
+    EXPECT_THROW(points_between({1e-12, 1e-12}, 1e-12), InputError);
+    EXPECT_THROW(points_between({2e-12, 1e-12}, 2e-12), InputError);
+    EXPECT_THROW(points_between({1e-12, 2e-12}, 0.0), InputError);
+}
+
+TEST(PointsBetween, OnAnIndexPointWithinItsPrintedDigits)
+{
+    std::vector<double> index = {1e-12, 3e-12};
+    EXPECT_TRUE(on_index(index, 3e-12));
+    EXPECT_TRUE(on_index(index, 3e-12 * (1 - 0.5 * index_digits_tolerance)));
+    EXPECT_FALSE(on_index(index, 3e-12 * (1 - 2 * index_digits_tolerance)));
+    EXPECT_FALSE(on_index(index, 2e-12));
+}
+
 TEST(TimingTables, OtherUnitsComeOutInSeconds)
 {
     Liberty kit = read_liberty_file(fixture);

@@ -138,15 +138,14 @@ std::string arc_measures_header(const PadArcType& type)
                             : "slew_s,load_f,cell_rise_s,cell_fall_s";
 }
 
-PadArc read_arc_measures(const std::string& path, const PadArcType& type)
+std::vector<PadMeasure> read_arc_rows(const std::string& path, const PadArcType& type)
 {
     std::vector<std::string> names = {"slew_s", "load_f", "cell_rise_s", "rise_transition_s", "cell_fall_s", "fall_transition_s"};
     if (!type.transitions) names = {"slew_s", "load_f", "cell_rise_s", "cell_fall_s"};
     size_t columns = names.size();
     Csv csv = read_csv(path, arc_measures_header(type));
-    std::map<std::pair<double, double>, std::pair<int, std::vector<double>>> points;
-    std::set<double> slews;
-    std::set<double> loads;
+    std::map<std::pair<double, double>, int> seen;
+    std::vector<PadMeasure> measures;
     for (const CsvRow& row : csv.rows) {
         std::vector<double> numbers;
         for (size_t column = 0; column < columns; ++column) numbers.push_back(field_number(path, row, column, names[column]));
@@ -154,16 +153,38 @@ PadArc read_arc_measures(const std::string& path, const PadArcType& type)
         if (numbers[1] < 0.0) input_failure(path, row.line_number, "load_f must not be negative");
         for (size_t column = 2; column < columns; ++column)
             if (!(numbers[column] > 0.0)) input_failure(path, row.line_number, names[column] + " must be positive");
-        auto inserted = points.insert({{numbers[0], numbers[1]}, {row.line_number, numbers}});
+        auto inserted = seen.insert({{numbers[0], numbers[1]}, row.line_number});
         if (!inserted.second)
             input_failure(path, row.line_number,
                           "slew_s " + precise_number(numbers[0]) + " and load_f " + precise_number(numbers[1]) +
-                              " given twice (first on line " + std::to_string(inserted.first->second.first) + ")");
-        slews.insert(numbers[0]);
-        loads.insert(numbers[1]);
+                              " given twice (first on line " + std::to_string(inserted.first->second) + ")");
+        PadMeasure measure{numbers[0], numbers[1], numbers[2], 0.0, 0.0, 0.0, row.line_number};
+        if (type.transitions) {
+            measure.rise_transition = numbers[3];
+            measure.cell_fall = numbers[4];
+            measure.fall_transition = numbers[5];
+        } else {
+            measure.cell_fall = numbers[3];
+        }
+        measures.push_back(measure);
     }
-    if (slews.size() < 2 || loads.size() < 2)
-        input_failure(path, csv.last_line_number, "the grid needs two slews and two loads at least");
+    if (measures.empty()) input_failure(path, csv.last_line_number, "no measured point");
+    return measures;
+}
+
+PadArc read_arc_measures(const std::string& path, const PadArcType& type)
+{
+    std::vector<PadMeasure> measures = read_arc_rows(path, type);
+    std::map<std::pair<double, double>, const PadMeasure*> points;
+    std::set<double> slews;
+    std::set<double> loads;
+    for (const PadMeasure& measure : measures) {
+        points[{measure.slew, measure.load}] = &measure;
+        slews.insert(measure.slew);
+        loads.insert(measure.load);
+    }
+    int last_line_number = measures.back().line_number;
+    if (slews.size() < 2 || loads.size() < 2) input_failure(path, last_line_number, "the grid needs two slews and two loads at least");
 
     PadArc arc;
     arc.slews.assign(slews.begin(), slews.end());
@@ -175,11 +196,16 @@ PadArc read_arc_measures(const std::string& path, const PadArcType& type)
         for (size_t column = 0; column < arc.loads.size(); ++column) {
             auto found = points.find({arc.slews[row], arc.loads[column]});
             if (found == points.end())
-                input_failure(path, csv.last_line_number,
+                input_failure(path, last_line_number,
                               "the grid has no row for slew_s " + precise_number(arc.slews[row]) + " and load_f " +
                                   precise_number(arc.loads[column]));
-            const std::vector<double>& numbers = found->second.second;
-            for (size_t table = 0; table < tables.size(); ++table) (*tables[table])(row, column) = numbers[2 + table];
+            const PadMeasure& measure = *found->second;
+            arc.cell_rise(row, column) = measure.cell_rise;
+            arc.cell_fall(row, column) = measure.cell_fall;
+            if (type.transitions) {
+                arc.rise_transition(row, column) = measure.rise_transition;
+                arc.fall_transition(row, column) = measure.fall_transition;
+            }
         }
     return arc;
 }

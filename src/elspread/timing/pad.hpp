@@ -89,6 +89,21 @@ PadCell kit_pad_cell(const Liberty& kit, const std::string& cell_name, const std
 std::string arc_measures_header(const PadArcType& type);
 PadArc read_arc_measures(const std::string& path, const PadArcType& type);
 
+// One row of KIND.csv in SI units; a disable's transitions are zero.
+struct PadMeasure {
+    double slew = 0.0;
+    double load = 0.0;
+    double cell_rise = 0.0;
+    double rise_transition = 0.0;
+    double cell_fall = 0.0;
+    double fall_transition = 0.0;
+    int line_number = 0;
+};
+
+// The rows of KIND.csv in the file's order, which need not form a grid; a garbled or repeated point, or a
+// file without rows, fails.
+std::vector<PadMeasure> read_arc_rows(const std::string& path, const PadArcType& type);
+
 // pins.csv holds pin,rise_capacitance_f,fall_capacitance_f with one row each for OUT, OE_N and PAD.
 void read_pin_capacitances(const std::string& path, PadCell& cell);
 

@@ -1,7 +1,10 @@
 #include "elspread/timing/table.hpp"
 
+#include "elspread/reduction/line.hpp"
+
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <sstream>
 
 namespace elspread {
@@ -214,6 +217,25 @@ double interpolate(const TimingTable& table, double slew, double load)
     double load_part = column.fraction;
     return (1 - slew_part) * ((1 - load_part) * at(0, 0) + load_part * at(0, 1)) +
            slew_part * ((1 - load_part) * at(1, 0) + load_part * at(1, 1));
+}
+
+std::vector<double> points_between(const std::vector<double>& index, double top)
+{
+    if (index.size() < 2) throw InputError("an index needs two points to have a point between them");
+    for (std::size_t k = 1; k < index.size(); ++k)
+        if (!(index[k] > index[k - 1])) throw InputError("the index does not increase at its point " + std::to_string(k + 1));
+    if (!(top > 0.0)) throw InputError("the top of the range a table serves must be positive, not " + precise_number(top));
+    std::vector<double> points;
+    for (std::size_t k = 1; k < index.size(); ++k) points.push_back(0.5 * (index[k - 1] + index[k]));
+    if (top > index.back() * (1.0 + index_digits_tolerance)) points.push_back(top);
+    return points;
+}
+
+bool on_index(const std::vector<double>& index, double value)
+{
+    for (double point : index)
+        if (std::abs(value - point) <= index_digits_tolerance * std::abs(point)) return true;
+    return false;
 }
 
 }

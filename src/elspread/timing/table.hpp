@@ -60,4 +60,12 @@ constexpr double range_tolerance = 1e-9;
 constexpr double index_digits_tolerance = 5e-6;
 double interpolate(const TimingTable& table, double slew, double load);
 
+// The points of an axis that a table's own runs never saw: the middle of each interval of the index, and
+// the top of the range the table must serve where that lies past the index's last point. An index of
+// fewer than two points, one that does not increase, or a top that is not positive fails.
+std::vector<double> points_between(const std::vector<double>& index, double top);
+
+// Whether a value lies on a point of the index, within the tolerance of a printed index.
+bool on_index(const std::vector<double>& index, double value);
+
 }

@@ -100,11 +100,13 @@ Before it projects, the split turns each segment's node and branch blocks within
 | `elspread corners LIBERTY... [--bounds]` | prints each library's corner on one line: its name, operating conditions, process, temperature, voltage and every voltage_map supply in volts, then the count, and with `--bounds` the slowest and the fastest corner and their files (see Pad corners) |
 | `elspread pad-liberty --kit LIBERTY --cell NAME --measures DIR -o OUT.lib [--pins-from CELL --area UM2]` | writes the pad cell's Liberty at the kit's corner from DIR/pins.csv and every arc of the run, DIR/ARC.csv; a pad the kit has no cell of takes the pins of the cell --pins-from names and the area --area gives |
 | `elspread pad-median --kit LIBERTY --ours LIBERTY --cell NAME --arc ARC --when WHEN [--csv FILE]` | prints the median relative error of our tables of one arc against the kit's group of the same arc, timing type and `when`, over all its tables and for each, and writes every compared entry to FILE |
-| `elspread pad-decks PAD --slews S,... --loads F,... --workers W --dir DIR [--arcs ARC,... --input-slews S,... --input-loads F,...] [--pins no]` | writes one arcs deck for each worker with the points of the arcs named (output, enable, disable, input; output alone by default) dealt by cost, the pins deck and DIR/settings.txt |
+| `elspread pad-decks PAD --workers W --dir DIR [--arcs ARC,...] [--slews S,... --loads F,...] [--input-slews S,... --input-loads F,...] [--pins no]` | writes one arcs deck for each worker with the points of the arcs named (output, enable, disable, input; output alone by default) dealt by cost, the pins deck and DIR/settings.txt; the slews and loads go with the arcs to PAD and the input's lists with the input arc |
 | `elspread pad-measures PAD --dir DIR` | reads the decks' logs and writes DIR/ARC.csv for every arc of the run and DIR/pins.csv |
 | `elspread pad-release --kit LIBERTY --cell NAME --measures DIR --pending FILE -o OUT.lib [--pins-from CELL --area UM2]` | writes the released Liberty with every arc of the run that FILE does not name, and fails on an arc that misses the kit median in DIR/median_ARC.txt unnamed (see Pad characterisation) |
 | `elspread pad-deviation --prepared DIR --kit DIR` | prints the relative differences of the one point of two `pad-decks` runs |
 | `elspread pad-readback --measures DIR,... --logs DIR,... --arcs ARC,... --slew S --load F [--input-slew S --input-load F]` | prints OpenSTA's delays and slews of each arc of each pad at one grid point against the measures, from the logs sta_ARC.log |
+| `elspread pad-between --liberty VIEW --cell NAME --slew-top S --load-top F --input-load-top F` | prints which arcs the timing view holds, and the points between its grid points as lists for `pad-decks` (see Pad characterisation) |
+| `elspread pad-between-check --liberty VIEW --cell NAME --runs DIR --logs DIR [--csv FILE]` | prints each arc of the view as OpenSTA looks it up, from the logs sta_ARC_K.log of the K-th row of DIR/ARC.csv, against the runs in DIR, and writes every compared entry to FILE |
 | `elspread pad-high-impedance PAD --dir DIR`, `pad-high-impedance-check --dir DIR --pins DIR` | write the high-impedance deck, and print PAD's levels and its capacitance from the pull |
 | `elspread pad-second PAD --slew S --load F --in-load F --dir DIR`, `pad-second-check --dir DIR --measures DIR` | write the second simulation of one grid point of every arc, and print its differences from the characterisation |
 | `elspread pad-path LINE PAD --order R --edge SECONDS --count N --seed S --workers W --dir DIR` | writes the pad to board decks of N samples (see Pad paths) |
@@ -402,6 +404,8 @@ A Liberty that holds arcs signoff can simulate none of fails its arcs check, and
 | pad_second, pad_second_ovtv2 (benches/pad_checks) | the rising table's edge of every arc at the grid point 1.5 ns and 2 pF (0.1 pF on IN) simulated again in a deck of its own, at a fixed 10 ps step with no stop condition and with its own measures |
 | pad_oe_n_capacitance_second, pad_oe_n_capacitance_second_ovtv2 (benches/pad_checks) | OE_N's fall capacitance from the charge its source takes back over the second simulation's enable ramp, against the pins deck's charge over swing, since signoff's arcs check does not simulate OE_N's capacitance once IN is a pin of the Liberty |
 
+The read-back and the second simulation hold each arc at a grid point, where the view holds the deck's own value. Between its grid points OpenSTA interpolates the view's tables, and the row pad_between holds it there to the specification's bound for every model written, 5% or 2 ps, whichever is larger. `scripts/pad-between CELL CORNER VIEW MEASURES FOLDER` runs it for one pad at one corner. `elspread pad-between` reads the grid of each arc that the view holds and lists the points between its grid points, the middle of every interval of the slews and of the external loads, and the top of each range the view serves where that lies past the view's last point. The tops are 1.5 ns, the end of the kit's slew index, 14 pF external on PAD and 0.1 pF on IN, the grid's largest loads. The arcs to PAD share one list, so their grids must agree. The script runs every pair of a listed slew and load with `pad-decks` on the netlist of MEASURES/netlist.txt, without the pins deck, and `pad-measures` reads the runs. OpenSTA then looks up each arc at each run's input slew and external load with sta/pad_readback.tcl, and `pad-between-check` holds each delay and transition of the view to the run's, as \|view - run\| over max(5% of the run, 2 ps). It fails on a run that lies on a grid slew or load of the view, on an arc the view does not hold, and on a missing or garbled log or table. benches/pad_between runs it on both timing views at the typical corner, and `make pads-corners` at each of its corners, where it fails on a miss.
+
 OpenSTA reports an arc from PAD once for the port's vertex and once for the cell driver's, and the read-back takes the section at the input slew it set. signoff's reference check compares only the kit's hd and hdll tables and reports the pads' corner as not applicable. A 'tool:' row under the project's key release2:pad_tables_unserved records it.
 
 ## Pad corners
@@ -421,7 +425,7 @@ Over the 21 gpiov2 libraries of the kit the rule gives sky130_fd_io__top_gpiov2_
 
 A pad corner must be simulable with the pad's port list. Every voltage_map supply of the corner must be a supply port of the list, except a ground named VSS at 0 V, which the netlist takes as node 0. A corner that names another supply is refused with the corner, the missing supplies and the cell.
 
-`make pads-corners` characterises both pads, sky130_fd_io__top_gpiov2 from its extraction and sky130_fd_io__top_gpio_ovtv2 from its plain netlist, at the typical corner and at the two bounding corners of the kit's gpiov2 libraries, each by `scripts/characterise CELL CORNER FOLDER` into build/pads-corners/CORNER/CELL on the release grid, which adds 0.5 ns to the CI sample's slews. It also characterises gpiov2's plain netlist into CORNER/plain/CELL, whose kit medians are reported against the 25% of plain netlists as a measurement from which nothing ships, with no pending row (DR24). Once every pad and corner is characterised it writes both views of each beside its measures under the rule of `make pads`, so an arc of gpiov2 that misses the kit median at a bounding corner must stand on signoff/pending by name. It then draws the pad histograms from the kit comparison files kit_ARC.csv of every folder, and from signoff's report.json as well when REPORT names it. The target runs outside CI, and reports/pads.md records its run. CI draws the same histograms from the typical corner's kit comparison and its own signoff report.
+`make pads-corners` characterises both pads, sky130_fd_io__top_gpiov2 from its extraction and sky130_fd_io__top_gpio_ovtv2 from its plain netlist, at the typical corner and at the two bounding corners of the kit's gpiov2 libraries, each by `scripts/characterise CELL CORNER FOLDER` into build/pads-corners/CORNER/CELL on the release grid, which adds 0.5 ns to the CI sample's slews. It also characterises gpiov2's plain netlist into CORNER/plain/CELL, whose kit medians are reported against the 25% of plain netlists as a measurement from which nothing ships, with no pending row (DR24). Once every pad and corner is characterised it writes both views of each beside its measures under the rule of `make pads`, so an arc of gpiov2 that misses the kit median at a bounding corner must stand on signoff/pending by name. It runs scripts/pad-between on each timing view into CORNER/CELL/between and fails when an arc misses 5% or 2 ps there, so such an arc must stand on signoff/pending by name too, which leaves it out of the view. It then draws the pad histograms from the kit comparison files kit_ARC.csv of every folder, and from signoff's report.json as well when REPORT names it. The target runs outside CI, and reports/pads.md records its run. CI draws the same histograms from the typical corner's kit comparison and its own signoff report.
 
 scripts/pad-histograms.py draws the error histograms of the pad arcs with matplotlib, one PNG for each class and source (pad_CLASS_SOURCE.png in the output folder). It draws the core paths (`--paths FILE...`, class core_path) and the wire delays (`--wires FILE...`, class wire) as well, from the files that core-path-check and core-wires-check write with the header `cell,pin,corner,edge,ngspice_ps,sta_ps,rel_err`, as sta_ps / ngspice_ps - 1 into path_CLASS.png with the figures printed under CLASS alone, and refuses a file without rows, a pin other than out or oe_n, a corner other than mean, low or high, an edge other than rise or fall, a time that is not positive, or a rel_err more than 1e-4 from its times. For each it prints the count, the median of the absolute relative errors, the worst relative error and where it lies.
 
@@ -566,6 +570,7 @@ Both scripts take the kit corner from CORNER and gpiov2's timing view there from
 | pad_second_ovtv2 | pad_checks_ovtv2.rel_diff_max | at most 0.01 |
 | pad_oe_n_capacitance_second | pad_checks.oe_n_capacitance_rel_diff | at most 0.2 |
 | pad_oe_n_capacitance_second_ovtv2 | pad_checks_ovtv2.oe_n_capacitance_rel_diff | at most 0.2 |
+| pad_between | pad_between.err_ratio_max | at most 1.0 |
 | path_delay | core_paths.path_rel_err_max | at most 0.10 |
 | core_path_reduced_full | core_paths.err_ratio_max | at most 1.0 |
 | spef_readback | core_sta.spef_rel_err_max | at most 0.01 |
@@ -608,6 +613,8 @@ benches/pad_deviation and benches/pad_deviation_ovtv2 run one script, scripts/pa
 | fall transition | 0.970 ns | 0.861 ns | 12.58% |
 
 The figures come from a run of benches/pad_deviation_ovtv2 at commit 01596c4. The pad_deviation_ovtv2 bound of 0.3 was set once from that run, at twice the largest difference, rounded up. Most of the difference is that of the model sets. A probe deck that is not committed ran the prepared netlist on the ngspice models, and it came within 0.72% of the kit's netlist on every figure (on the code of commit 01596c4).
+
+benches/pad_between runs scripts/pad-between on both pads' timing views at the typical corner (see Pad characterisation). The pad_between row is the project's own, in signoff/elspread.toml, and holds the worst error ratio of every delay and transition of both views over max(5% of the run, 2 ps) to 1.0.
 
 The monte_carlo_ngspice row is the project's own, in signoff/elspread.toml. It is the second simulation of the Monte Carlo's full-net figure, held to the playback's same-model tolerance of 1e-6.
 
