@@ -30,18 +30,11 @@ PAD_CORNER = tt_tt_025C_1v80_3v30
 PAD_KIT = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_$(PAD_CORNER).lib
 PADS = sky130_fd_io__top_gpiov2 sky130_fd_io__top_gpio_ovtv2
 EXTRACTED_PADS = sky130_fd_io__top_gpiov2
-# CI's sample of the PAD loads: the kit's smallest and the read-back's and second simulation's load, and for
-# an extracted pad, whose kit median is gated, also the largest of the release grid; make pads-corners runs
-# the whole grid of scripts/characterise
-PAD_CI_LOADS = 10f,2p
-EXTRACTED_CI_LOADS = 10f,2p,14p
+# both on the grid of scripts/characterise, whose views hold 5% or 2 ps between its points
 pads: build
 	for cell in $(PADS); do \
-	    case " $(EXTRACTED_PADS) " in \
-	        *" $$cell "*) netlist=extracted loads=$(EXTRACTED_CI_LOADS) ;; \
-	        *) netlist=plain loads=$(PAD_CI_LOADS) ;; \
-	    esac; \
-	    NETLIST=$$netlist LOADS=$$loads sh scripts/characterise $$cell $(PAD_CORNER) build/pads/tt/$$cell || exit 1; \
+	    case " $(EXTRACTED_PADS) " in *" $$cell "*) netlist=extracted ;; *) netlist=plain ;; esac; \
+	    NETLIST=$$netlist sh scripts/characterise $$cell $(PAD_CORNER) build/pads/tt/$$cell || exit 1; \
 	done
 	for cell in $(PADS); do \
 	    build/elspread pad-release --kit $(PAD_KIT) --cell $$cell --measures build/pads/tt/$$cell \
@@ -57,14 +50,12 @@ core-cells:
 	signoff extract signoff/elspread.toml $(CORE_CELLS) --to build/core
 
 # both pads at the typical corner and at the slowest and fastest corners of the kit's gpiov2 Liberty, each
-# into build/pads-corners/CORNER/CELL, and each extracted pad's plain netlist into CORNER/plain/CELL, a
-# measurement from which nothing ships; then each pad released beside its measures
-# as at the typical corner once all are characterised, then the error histograms of their kit comparisons,
-# and of signoff's arcs as well when REPORT names its report.json
+# into build/pads-corners/CORNER/CELL on the grid of make pads, and each extracted pad's plain netlist into
+# CORNER/plain/CELL, a measurement from which nothing ships; then each pad released beside its measures as
+# at the typical corner once all are characterised, each timing view held between its grid points, and the
+# error histograms of their kit comparisons, and of signoff's arcs as well when REPORT names its report.json
 KIT_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_io/lib
 CORNERS_FOLDER = build/pads-corners
-# the release grid adds the middle of the kit's slew index to the CI sample's two slews
-CORNER_SLEWS = 10p,500p,1500p
 REPORT ?=
 pads-corners: build
 	mkdir -p $(CORNERS_FOLDER)
@@ -76,10 +67,10 @@ pads-corners: build
 	for corner in $(PAD_CORNER) $$slowest $$fastest; do \
 	    for cell in $(PADS); do \
 	        case " $(EXTRACTED_PADS) " in *" $$cell "*) netlist=extracted ;; *) netlist=plain ;; esac; \
-	        NETLIST=$$netlist SLEWS=$(CORNER_SLEWS) sh scripts/characterise $$cell $$corner $(CORNERS_FOLDER)/$$corner/$$cell; \
+	        NETLIST=$$netlist sh scripts/characterise $$cell $$corner $(CORNERS_FOLDER)/$$corner/$$cell; \
 	    done; \
 	    for cell in $(EXTRACTED_PADS); do \
-	        NETLIST=plain SLEWS=$(CORNER_SLEWS) sh scripts/characterise $$cell $$corner $(CORNERS_FOLDER)/$$corner/plain/$$cell; \
+	        NETLIST=plain sh scripts/characterise $$cell $$corner $(CORNERS_FOLDER)/$$corner/plain/$$cell; \
 	    done; \
 	done; \
 	for corner in $(PAD_CORNER) $$slowest $$fastest; do \
