@@ -86,7 +86,7 @@ This table is the project's one record of design review findings. It holds every
      - A recount of the plan's own figures gives 65 to 67 minutes without Release 2's faults and 96 to 106 with them, against the CI limit of 60.
      - serious
      - Path transients run inside the characterisation sessions, CI keeps one path per arc class at the typical corner, and the swap is caught without simulating. Each issue writes its CI total into its note.
-     - The pad steps of Release 2 are counted and timed on 2 cores in the Budget section of the Elspread reference manual. The swap fault is caught by the read-back without a simulation. The bounding corners and the release grid run in ``make pads-corners``, outside CI, with the run recorded in reports/pads.md. The path transients run as a bench of their own, 5 samples a path in 2 sessions each, and the CI total is in the part's closing note.
+     - The pad steps of Release 2 are counted and timed on 2 cores in the Budget section of the Elspread reference manual. The swap fault is caught by the read-back without a simulation. The bounding corners run in ``make pads-corners``, outside CI, with the run recorded in reports/pads.md. The path transients run as a bench of their own, 5 samples a path in 2 sessions each, and the CI total is in the part's closing note.
    * - DR16
      - OpenSTA 3.1.0's ``report_net`` prints capacitance only, so the resistance half of the SPEF read-back cannot be built as planned.
      - serious
@@ -205,7 +205,7 @@ This table is the project's one record of design review findings. It holds every
    * - R9
      - With both pads in every arc class, signoff's checks on both pads and the board to core path, CI on 2 cores came to about 65 minutes by a count, past its 60: the CI run of commit 81a612e took 56.9 minutes with the path bench failing at once, and the path bench took 603.8 s alone on 2 cores at commit 9bd8629.
      - serious
-     - CI samples the PAD loads at 0.01 and 2 pF, the release target runs the whole grid, a line whose every transient model is out of the gate runs no floor run, the characterisation deals its points by cost to one worker more than there are cores with the pins deck first, the pins deck takes a 20 ps step and the tests' own files are compiled at -O1.
+     - The bounding corners run in the release target, a line whose every transient model is out of the gate runs no floor run, the characterisation deals its points by cost to one worker more than there are cores with the pins deck first, the pins deck takes a 20 ps step and the tests' own files are compiled at -O1. CI's sample of PAD loads gave way to the whole grid under R19.
      - The CI run of commit c121b08 on a clean clone pinned to 2 cores took 56.3 minutes (the Budget section of the Elspread reference manual).
    * - R10
      - The transient deck's one ``save`` stood before the first ``reset``, and a reset drops the saved vectors, so ngspice kept every node of every net in every run. One sample of the paper's bus held 1.09 GB against 25 MB with the save after the reset (a probe deck of one sample, not committed), and a tuning session reached 4.2 GB and was stopped by the kernel for want of memory beside five other sessions and a compile.
@@ -252,3 +252,8 @@ This table is the project's one record of design review findings. It holds every
      - lesser
      - Each corner is one run in which the input rises and then falls, so that the operating point is found once a corner with the input low, a state whose operating points all converged.
      - benches/core_paths, whose 12 runs at commit 1755895 needed no transient start, and ``CorePath.InvertingCellMeasuresTheOppositePinEdge``.
+   * - R19
+     - ovtv2's view from 0.01 and 2 pF alone read 32 times the bound at 14 pF, gpiov2's 1.55 at 8 pF (benches/pad_between, commit 2e19d7f).
+     - serious
+     - Both pads take 3 slews by 10 loads to 14 pF.
+     - Row ``pad_between``.

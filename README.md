@@ -2,7 +2,7 @@
 
 Elspread re-times sky130 I/O paths at wire-spread and temperature corners that the kit's sky130_fd_io Liberty does not cover. Its engine is the structure-preserving parameterized model-order reduction (SPMOR) of the reference paper, which turns a long RC or RLC net into a small model that keeps each segment's r, c and l as parameters. A corner or a Monte Carlo sample then changes parameters on the small model instead of simulating the full net.
 
-Release 1 is the engine, Release 2 drives the lines with sky130 pads and core cells and times them in OpenSTA, and Release 3 writes pad Liberty. Release 1 is built: the line reader, the affine MNA pair, the block Arnoldi basis, the SPMOR split, the segment basis, the moment and passivity checks, the subcircuit writers, the ngspice playback, the paper's single-bus example, the sampler, the Monte Carlo and the transient gate. The transient gate takes each far end's last 50% crossing inside a window of ten edge times. The segment model of the paper's bus stands in it, while the SPMOR model of the same bus misses its floor rule and stands on the pending list with its figures (reports/transient.md). Of Release 2, both GPIO pads are characterised in every arc class the paths use (OUT to PAD, the three-state enable and disable, and PAD to IN), at the kit's typical corner in CI and at the kit's bounding corners in `make pads-corners`, and read back in OpenSTA and held to a second simulation. sky130_fd_io__top_gpiov2 is characterised from its layout, which the project extracts with capacitances itself (KLayout and Magic) and checks with a device count against the kit's schematic, because `signoff extract` refuses that layout. sky130_fd_io__top_gpio_ovtv2 stays on its plain netlist. Each pad's Liberty is written twice from one set of measures: a timing view with every arc that meets the project's rows, which OpenSTA reads for paths, and a signoff view without the arcs that signoff's checks cannot judge. At the typical corner gpiov2's output and enable arcs meet the 10% kit median and stand in its timing view, while its disable and input arcs miss it and stand on the pending list with their figures (reports/pads.md). At transistor level a pad drives a board line, and takes one in and drives an on-chip route into sky130_fd_sc_hd__buf_2, each through the full and the reduced board line. The first paths are timed in OpenSTA: each of four core cells (buf_8, clkbuf_4, inv_2 and nand2_1) drives a route generated from the kit's openrcx rules into gpiov2's OUT, and another into its OE_N, with one SPEF a wire corner at the kit's typical corner, held to transistor-level ngspice on the full and the reduced routes. The paths of buf_8 and clkbuf_4 meet the 10% path row, while inv_2's and nand2_1's rising outputs miss it and stand on the pending list with their figures (reports/paths.md). The manual's sections Pad netlists, Pad extraction, Pad characterisation, Pad corners, Pad paths, Routes and Core paths describe these parts. What is not built yet stands in signoff/pending.
+Release 1 is the engine, Release 2 drives the lines with sky130 pads and core cells and times them in OpenSTA, and Release 3 writes pad Liberty. Release 1 is built: the line reader, the affine MNA pair, the block Arnoldi basis, the SPMOR split, the segment basis, the moment and passivity checks, the subcircuit writers, the ngspice playback, the paper's single-bus example, the sampler, the Monte Carlo and the transient gate. The transient gate takes each far end's last 50% crossing inside a window of ten edge times. The segment model of the paper's bus stands in it, while the SPMOR model of the same bus misses its floor rule and stands on the pending list with its figures (reports/transient.md). Of Release 2, both GPIO pads are characterised in every arc class the paths use (OUT to PAD, the three-state enable and disable, and PAD to IN), at the kit's typical corner in CI and at the kit's bounding corners in `make pads-corners`, on one grid of 3 slews by 10 loads to 14 pF. Their timing views are read back in OpenSTA and held to a second simulation at a grid point, and to transistor runs between their grid points within 5% or 2 ps. sky130_fd_io__top_gpiov2 is characterised from its layout, which the project extracts with capacitances itself (KLayout and Magic) and checks with a device count against the kit's schematic, because `signoff extract` refuses that layout. sky130_fd_io__top_gpio_ovtv2 stays on its plain netlist. Each pad's Liberty is written twice from one set of measures: a timing view with every arc that meets the project's rows, which OpenSTA reads for paths, and a signoff view without the arcs that signoff's checks cannot judge. At the typical corner gpiov2's output and enable arcs meet the 10% kit median and stand in its timing view, while its disable and input arcs miss it and stand on the pending list with their figures (reports/pads.md). At transistor level a pad drives a board line, and takes one in and drives an on-chip route into sky130_fd_sc_hd__buf_2, each through the full and the reduced board line. The first paths are timed in OpenSTA: each of four core cells (buf_8, clkbuf_4, inv_2 and nand2_1) drives a route generated from the kit's openrcx rules into gpiov2's OUT, and another into its OE_N, with one SPEF a wire corner at the kit's typical corner, held to transistor-level ngspice on the full and the reduced routes. The paths of buf_8 and clkbuf_4 meet the 10% path row, while inv_2's and nand2_1's rising outputs miss it and stand on the pending list with their figures (reports/paths.md). The manual's sections Pad netlists, Pad extraction, Pad characterisation, Pad corners, Pad paths, Routes and Core paths describe these parts. What is not built yet stands in signoff/pending.
 
 ## Commands
 

@@ -351,10 +351,12 @@ The enable's pull stays on through the run, where it moves PAD's final level by 
 
 | grid | input slews | loads |
 |---|---|---|
-| OUT to PAD, enable and disable | 0.01 ns and 1.5 ns, the ends of the kit's index | 0.01, 2, 6 and 14 pF external on PAD |
-| PAD to IN | 0.01 ns and 1.5 ns | 0.01 and 0.1 pF on IN |
+| OUT to PAD, enable and disable | 0.01, 0.5 and 1.5 ns | 0.01, 0.25, 0.5, 1, 2, 3, 4, 6, 10 and 14 pF external on PAD |
+| PAD to IN | 0.01, 0.5 and 1.5 ns | 0.01 and 0.1 pF on IN |
 
-The loads on PAD run from 0.01 pF, the kit's smallest external load, to 14 pF, the largest that board_pad presents (its 7.8 pF at the upper spread bound with the 5 pF far-end load). The loads on IN run from the kit's smallest to 0.1 pF, above the board to core path's route and buf_2. The kit's slew index of the input arc reaches 1500 ns, an edge no board presents, and the input grid stops at 1.5 ns as the others do. The release target (see Pad corners) runs both pads over this grid and adds 0.5 ns, the middle of the kit's index. CI takes a sample of the loads on PAD to fit its 60 minutes: 0.01 pF, the kit's smallest, 2 pF, the load of the read-back and the second simulation, and 14 pF, the largest.
+The slews span the kit's index and its middle. The loads on PAD run from 0.01 pF, the kit's smallest external load, to 14 pF, the largest that board_pad presents (its 7.8 pF at the upper spread bound with the 5 pF far-end load). The loads on IN run from the kit's smallest to 0.1 pF, above the board to core path's route and buf_2. The kit's slew index of the input arc reaches 1500 ns, an edge no board presents, and the input grid stops at 1.5 ns as the others do. `make pads` in CI and `make pads-corners` both run this grid for both pads.
+
+The loads are dense where PAD's transition bends, below 1 pF and from 2 to 14 pF. At the typical corner ovtv2's falling transition is 0.551, 0.810, 0.894, 0.953 and 0.984 ns at 0.01, 0.5, 1, 2 and 6 pF and 1.290 ns at 14 pF, and at the slowest corner it rises from 2.849 ns at 2 pF to 3.773 ns at 3 pF and 4.078 ns at 4 pF. The points come from a study over 6 slews by 10 loads (0.01, 0.1, 0.25, 0.5, 1 and 1.5 ns by 0.01, 0.1, 0.25, 0.5, 1, 2, 4, 6, 10 and 14 pF) of both pads at the typical corner and of ovtv2 at the bounding corners, and a probe from 2.25 to 3.75 pF in steps of 0.25 pF of both pads at the slowest corner, run by `scripts/characterise` on the code of commits 2e19d7f and bbf65ef. Over the study's and the probe's points that are not on the grid, bilinear lookup on the grid missed the arcs to PAD by at most 0.59 of the bound. The input arc's transitions on IN are 20 ps to 140 ps at the typical corner, where 2 ps is the larger bound, so a picosecond of bend or scatter sets its ratio, 0.79 of the bound at most over ovtv2's study.
 
 OpenSTA adds a bidirectional driver pin's own capacitance of each edge to the load it looks the tables up at. The test sta_bidirectional_load shows it on tests/cases/sta_load: with 5 pF on the port and PAD's rise and fall capacitances at 1.0 and 1.2 pF, OpenSTA's delay tables are looked up at 6.0 pF rising and 6.2 pF falling. So the written rise tables of an arc to PAD are indexed by the external load plus PAD's rise capacitance as written, and the fall tables by the external load plus its fall capacitance, and OpenSTA's delay at an external load is then ngspice's at that load. IN has no capacitance, and its tables are indexed by the load alone. The kit's tables are compared at equal external load under the same rule, at the external load plus the kit's PAD capacitance of 1.117215 pF.
 
@@ -374,12 +376,12 @@ An arc of gpiov2 whose kit median misses its bound must stand on the list under 
 
 | gpiov2 arc at tt_tt_025C_1v80_3v30 | kit median | views |
 |---|---|---|
-| OUT to PAD | 6.26% | timing |
-| enable | 6.58% | timing |
-| disable | 10.02% | neither, on signoff/pending |
+| OUT to PAD | 7.34% | timing |
+| enable | 7.46% | timing |
+| disable | 11.12% | neither, on signoff/pending |
 | PAD to IN | 11.92% | neither, on signoff/pending |
 
-These are CI's sample of 2 slews by 3 loads (2 IN loads for the input arc) from `make pads` at commit f5dd8f2 on 8 cores. The row pad_kit_median holds the largest median of an arc in the timing view to 10% (see Benches and rows). signoff's arcs check cannot hold any pad arc (below), so a 'tool:' row names every arc of both pads, and both signoff views hold the pins and their capacitances only. ovtv2 has no kit tables, and its timing view holds its four arcs. The plain netlist's medians are measured by the release target as a measurement of a netlist from which nothing ships (see Pad corners).
+These are the figures of `make pads` in the CI run of commit f89d58a on 2 cores. The row pad_kit_median holds the largest median of an arc in the timing view to 10% (see Benches and rows). signoff's arcs check cannot hold any pad arc (below), so a 'tool:' row names every arc of both pads, and both signoff views hold the pins and their capacitances only. ovtv2 has no kit tables, and its timing view holds its four arcs. The plain netlist's medians are measured by the release target as a measurement of a netlist from which nothing ships (see Pad corners).
 
 signoff's arcs check cannot hold a pad arc, for four reasons that signoff runs showed.
 
@@ -425,7 +427,7 @@ Over the 21 gpiov2 libraries of the kit the rule gives sky130_fd_io__top_gpiov2_
 
 A pad corner must be simulable with the pad's port list. Every voltage_map supply of the corner must be a supply port of the list, except a ground named VSS at 0 V, which the netlist takes as node 0. A corner that names another supply is refused with the corner, the missing supplies and the cell.
 
-`make pads-corners` characterises both pads, sky130_fd_io__top_gpiov2 from its extraction and sky130_fd_io__top_gpio_ovtv2 from its plain netlist, at the typical corner and at the two bounding corners of the kit's gpiov2 libraries, each by `scripts/characterise CELL CORNER FOLDER` into build/pads-corners/CORNER/CELL on the release grid, which adds 0.5 ns to the CI sample's slews. It also characterises gpiov2's plain netlist into CORNER/plain/CELL, whose kit medians are reported against the 25% of plain netlists as a measurement from which nothing ships, with no pending row (DR24). Once every pad and corner is characterised it writes both views of each beside its measures under the rule of `make pads`, so an arc of gpiov2 that misses the kit median at a bounding corner must stand on signoff/pending by name. It runs scripts/pad-between on each timing view into CORNER/CELL/between and fails when an arc misses 5% or 2 ps there, so such an arc must stand on signoff/pending by name too, which leaves it out of the view. It then draws the pad histograms from the kit comparison files kit_ARC.csv of every folder, and from signoff's report.json as well when REPORT names it. The target runs outside CI, and reports/pads.md records its run. CI draws the same histograms from the typical corner's kit comparison and its own signoff report.
+`make pads-corners` characterises both pads, sky130_fd_io__top_gpiov2 from its extraction and sky130_fd_io__top_gpio_ovtv2 from its plain netlist, at the typical corner and at the two bounding corners of the kit's gpiov2 libraries, each by `scripts/characterise CELL CORNER FOLDER` into build/pads-corners/CORNER/CELL on the grid of `make pads`. It also characterises gpiov2's plain netlist into CORNER/plain/CELL, whose kit medians are reported against the 25% of plain netlists as a measurement from which nothing ships, with no pending row (DR24). Once every pad and corner is characterised it writes both views of each beside its measures under the rule of `make pads`, so an arc of gpiov2 that misses the kit median at a bounding corner must stand on signoff/pending by name. It runs scripts/pad-between on each timing view into CORNER/CELL/between and fails when an arc misses 5% or 2 ps there, so such an arc must stand on signoff/pending by name too, which leaves it out of the view. It then draws the pad histograms from the kit comparison files kit_ARC.csv of every folder, and from signoff's report.json as well when REPORT names it. The target runs outside CI, and reports/pads.md records its run. CI draws the same histograms from the typical corner's kit comparison and its own signoff report.
 
 scripts/pad-histograms.py draws the error histograms of the pad arcs with matplotlib, one PNG for each class and source (pad_CLASS_SOURCE.png in the output folder). It draws the core paths (`--paths FILE...`, class core_path) and the wire delays (`--wires FILE...`, class wire) as well, from the files that core-path-check and core-wires-check write with the header `cell,pin,corner,edge,ngspice_ps,sta_ps,rel_err`, as sta_ps / ngspice_ps - 1 into path_CLASS.png with the figures printed under CLASS alone, and refuses a file without rows, a pin other than out or oe_n, a corner other than mean, low or high, an edge other than rise or fall, a time that is not positive, or a rel_err more than 1e-4 from its times. For each it prints the count, the median of the absolute relative errors, the worst relative error and where it lies.
 
@@ -659,7 +661,7 @@ Every step that loads gpiov2's netlist was counted on the extraction at commit f
 
 | step that loads gpiov2 | runs | cost on the extraction | on the plain netlist |
 |---|---|---|---|
-| `make pads`, gpiov2 | 22 points (2 slews by 3 loads for each arc to PAD, and the input arc's 4), 2 edge runs a point, dealt by cost over 9 sessions, and the pins deck | 3.8 minutes on 8 cores, 14.5 core-minutes | 12 points, 2.6 minutes on 2 cores at commit c121b08 |
+| `make pads`, gpiov2 | 96 points (3 slews by 10 loads for each arc to PAD, and the input arc's 6), 2 edge runs a point, dealt by cost over one session more than there are cores, and the pins deck | 21.2 minutes on 2 cores in the CI run of commit f89d58a, and 8.9 minutes on 6 cores in `make pads-corners` at that commit | 96 points, 3.2 minutes on 6 cores in that target |
 | pad_checks | the high-impedance run and the second simulation, 2 sessions | 3.8 minutes | not timed alone |
 | pad_deviation | 2 sessions of one OUT to PAD point, the prepared extraction and the extraction as Magic wrote it; `make pad-extraction-second` adds the capacitors as extracted and the 10 Tohm shunts | the 4 sessions took 1.5 minutes on 4 cores, 4.1 core-minutes | 2 sessions, 48 s on 2 cores at commit 01596c4 |
 | pad_readback, pad_kit_median and pad_views | no simulation | seconds | seconds |
@@ -670,7 +672,8 @@ Every step that loads gpiov2's netlist was counted on the extraction at commit f
 | other step | runs | cost |
 |---|---|---|
 | build and unit tests | the whole build with an empty compiler cache, the tests' own files at -O1, then ctest | 8.2 minutes at commit c121b08 |
-| `make pads`, ovtv2 | 12 points of its plain netlist, 2 slews by 2 loads | 6.0 minutes on 2 cores at commit c121b08 |
+| `make pads`, ovtv2 | 96 points of its plain netlist on the same grid | 21.3 minutes on 2 cores in the CI run of commit f89d58a, and 6.5 minutes on 6 cores in `make pads-corners` at that commit |
+| pad_between | both timing views at the middle of every interval of their grids, 36 points of gpiov2's two arcs and 56 of ovtv2's four, one session a core | 16.1 minutes on 2 cores beside the other benches in the CI run of commit f89d58a, and 6.0 minutes on 6 cores in `make pads-corners` at that commit |
 | paper's bus, transient | the models' bounds at four parameter sets, then 20 rising edges of the full ladder and both reduced models in one deck to ten edges past the first crossing, dealt over 4 sessions, and the floor runs of samples 1 and 3 | 84 s for the bounds at commit b2ff44f, within the bench's 1172 s, and 398 s for the whole bench on 8 cores at commit c65c960 |
 | rc_route_met2 and board_rlc, transient and floor runs | 30 samples and 2 floor runs a line | under a minute a line |
 | pad_checks_ovtv2 | 2 sessions | 185.5 s alone on 2 cores at commit bd36431 |
@@ -680,6 +683,6 @@ Every step that loads gpiov2's netlist was counted on the extraction at commit f
 | core_paths | the same, then 4 ngspice sessions of one core cell each, with 2 extracted pads a session, and 3 runs of 3 ns or less a session | 3.5 minutes on 4 cores, sessions of 168 s to 197 s (27 s to load, 46 s to 55 s a corner), so about 6.5 minutes on 2 cores, at commit 1755895 |
 | the SPEF unit fault | a rebuild of one file through ccache and core_sta | 15 s for the rebuild on 2 cores |
 
-signoff runs two benches at once and its checks on the pads beside them, so a bench's time beside another is longer than alone. A run beside others on the same machine is slower too: the CI run of commit f2f5b26 on 2 cores, beside characterisation runs on the other 6, gave the transient bench no value within its 45 minutes, where the quiet run of commit b2ff44f took 1172 s. In the CI run of commit c494ab1 on a clean clone pinned to 2 cores, `make pads` took 14.5 minutes (8.1 for gpiov2's extraction and 6.4 for ovtv2) and signoff's logic and arcs checks 517 s and 450 s, beside the spec check's first benches. That run was stopped in its spec check. The preparation's second simulation and ovtv2's deviation then moved to `make pad-extraction-second`, and the CI run of commit d89e172 had still not ended after 60 minutes, with its spec check running. signoff's logic and arcs checks on the extraction, 494 s and 411 s, held the 2 cores at the start of the spec check, the transient bench started 7.8 minutes into it, and pad_path beside the transient bench ran from 9 to 33 minutes into it. The CI run of commit 8dfe06f when it landed passed in 2314 s. The clean-clone run of commit 1755895 on 2 cores of this machine, with the core paths added, took 87.5 minutes: build and tests 10 minutes, `make pads` 16 minutes, signoff's logic and arcs checks 482 s and 487 s, its spec check 3371 s and its faults check 295 s. In that spec check the transient bench took 42.5 minutes of its 45, pad_path 21.9 minutes, core_paths 11.7 minutes and core_sta 13 s. In the clean-clone run of commit befc5b8 the transient bench ran beside pad_path (17 minutes) and core_paths (15 minutes) and had not ended after its 45 minutes, so its seven rows gave no value while the other 35 spec items passed. CI on 2 cores of this machine is therefore past its budget, which signoff/pending holds as release2:ci_budget. ovtv2's extraction, at 4.9 minutes a point, would add about 30 more, and stays out of CI (DR20).
+signoff runs two benches at once and its checks on the pads beside them, so a bench's time beside another is longer than alone. A run beside others on the same machine is slower too: the CI run of commit f2f5b26 on 2 cores, beside characterisation runs on the other 6, gave the transient bench no value within its 45 minutes, where the quiet run of commit b2ff44f took 1172 s. In the CI run of commit c494ab1 on a clean clone pinned to 2 cores, `make pads` took 14.5 minutes (8.1 for gpiov2's extraction and 6.4 for ovtv2) and signoff's logic and arcs checks 517 s and 450 s, beside the spec check's first benches. That run was stopped in its spec check. The preparation's second simulation and ovtv2's deviation then moved to `make pad-extraction-second`, and the CI run of commit d89e172 had still not ended after 60 minutes, with its spec check running. signoff's logic and arcs checks on the extraction, 494 s and 411 s, held the 2 cores at the start of the spec check, the transient bench started 7.8 minutes into it, and pad_path beside the transient bench ran from 9 to 33 minutes into it. The CI run of commit 8dfe06f when it landed passed in 2314 s. The clean-clone run of commit 1755895 on 2 cores of this machine, with the core paths added, took 87.5 minutes: build and tests 10 minutes, `make pads` 16 minutes, signoff's logic and arcs checks 482 s and 487 s, its spec check 3371 s and its faults check 295 s. In that spec check the transient bench took 42.5 minutes of its 45, pad_path 21.9 minutes, core_paths 11.7 minutes and core_sta 13 s. In the clean-clone run of commit befc5b8 the transient bench ran beside pad_path (17 minutes) and core_paths (15 minutes) and had not ended after its 45 minutes, so its seven rows gave no value while the other 35 spec items passed. The clean-clone runs of commits bbf65ef and f89d58a on cores 0 and 1, beside `make pads-corners` on the other 6, passed with SIGNOFF OPEN in 84.9 and 98.6 minutes, on the grid of 3 slews by 9 and by 10 loads. In the run of f89d58a the build and tests took 5 minutes, `make pads` 43 minutes, signoff's logic and arcs checks 275 s and 254 s, its spec check 2874 s and its faults check 163 s, and in that spec check the transient bench took 26.6 minutes, pad_path 12.5, core_paths 8.8 and pad_between 16.1. CI on 2 cores of this machine is therefore past its budget, which signoff/pending holds as release2:ci_budget. ovtv2's extraction, at 4.9 minutes a point, would add about 30 more, and stays out of CI (DR20).
 
-CI keeps the typical corner and a sample of its grid. The release target's grid at the bounding corners takes about 1.8 core-hours a corner for both pads with gpiov2's extraction and its plain netlist (reports/pads.md), and the other 18 kit corners would take about 33 more, so none of them runs in CI.
+CI keeps the typical corner on the whole grid. The release target takes 1.9 to 3.6 core-hours a corner for both pads with gpiov2's extraction and its plain netlist (reports/pads.md), and the other 18 kit corners would take about 35 to 65 more, so none of them runs in CI.

@@ -4,11 +4,10 @@ This report gives the figures of sky130_fd_io__top_gpiov2 and sky130_fd_io__top_
 
 | run | figures |
 |---|---|
-| `make pads` at commit f5dd8f2 on 8 cores | gpiov2's extraction, its CI sample and kit medians at the typical corner, its two views |
-| scripts/pad-deviation and benches/pad_checks at commit f5dd8f2 on 8 cores, and the deviation again on a copy of that commit with the length fault planted | the deviation, the preparation's second simulation and gpiov2's checks on the extraction |
-| scripts/characterise of gpiov2's extraction on the release grid at commit f5dd8f2 on 6 cores | the kit medians of the extraction at the typical and the bounding corners (see Corners) |
-| `make pads-corners` at commit 38902f4 on a clean clone pinned to 6 cores, with the fastest corner characterised again at commit ceeaeff | the plain netlists' arcs and kit medians at the three corners, and ovtv2's release grid |
-| the CI run of commit c121b08 on a clean clone pinned to 2 cores | ovtv2's bench figures |
+| `make pads-corners` at commit f89d58a on a worktree pinned to 6 cores | both pads and gpiov2's plain netlist on the grid of 3 slews by 10 loads at the typical and the bounding corners, their kit medians and views, and each view between its grid points |
+| the CI run of commit f89d58a on a clean clone pinned to 2 cores | the benches at the typical corner |
+| `make pads` at commit f5dd8f2 on 8 cores | gpiov2's extraction and its device count |
+| scripts/pad-deviation at commit f5dd8f2 on 8 cores, and the deviation again on a copy of that commit with the length fault planted | the deviation and the preparation's second simulation |
 
 ## gpiov2's extraction
 
@@ -16,15 +15,15 @@ scripts/pad-extract flattened gpiov2 in KLayout and extracted it in Magic in 29 
 
 | pin | extracted gpiov2 rise / fall | plain gpiov2 rise / fall |
 |---|---|---|
-| OUT | 42.62 / 42.77 fF | 11.28 / 11.20 fF |
-| OE_N | 27.79 / 27.84 fF | 8.91 / 8.85 fF |
-| PAD, driver off | 1990.1 / 1978.5 fF | 615.3 / 606.6 fF |
+| OUT | 42.62 / 42.77 fF | 11.23 / 11.35 fF |
+| OE_N | 27.79 / 27.84 fF | 8.88 / 8.98 fF |
+| PAD, driver off | 1990.1 / 1978.5 fF | 615.2 / 606.6 fF |
 
-CI's characterisation of the extraction, 22 points of 2 edges and the pins deck, took 3.8 minutes of wall time and 14.5 core-minutes on 8 cores, about 38 s of one core a point, against 6 s to 7 s for the plain netlist.
+The characterisation of the extraction at the typical corner, 96 points of 2 edges and the pins deck, took 8.9 minutes on 6 cores, about 33 s of one core a point, against 12 s for the plain netlist's 96 points in 3.2 minutes.
 
 ## Arcs at the typical corner, plain netlists
 
-Each entry is rise / fall in ns, the delay at 50% and the transition at 20% to 80%, at the kit header's thresholds, from the release run's grid at tt_tt_025C_1v80_3v30, on the plain netlists. A disable is measured to an excursion of a tenth of the swing through a 1 kohm pull, and has no transition.
+Each entry is rise / fall in ns, the delay at 50% and the transition at 20% to 80%, at the kit header's thresholds, at tt_tt_025C_1v80_3v30 on the plain netlists. A disable is measured to an excursion of a tenth of the swing through a 1 kohm pull, and has no transition.
 
 | arc | point | gpiov2 delay | gpiov2 transition | ovtv2 delay | ovtv2 transition |
 |---|---|---|---|---|---|
@@ -37,7 +36,7 @@ Each entry is rise / fall in ns, the delay at 50% and the transition at 20% to 8
 | PAD to IN | 0.01 ns, 0.01 pF | 0.780 / 0.892 | 0.024 / 0.035 | 0.682 / 0.817 | 0.027 / 0.022 |
 | PAD to IN | 1.5 ns, 0.1 pF | 1.261 / 1.411 | 0.103 / 0.104 | 1.286 / 1.305 | 0.141 / 0.074 |
 
-ovtv2's pins take 11.28 / 11.20 fF on OUT, 8.91 / 8.85 fF on OE_N and 924.3 / 922.2 fF on PAD with the driver off.
+ovtv2's pins take 11.23 / 11.35 fF on OUT, 8.88 / 8.98 fF on OE_N and 924.3 / 922.1 fF on PAD with the driver off.
 
 At the fastest corner ovtv2's PAD took 1.98 pF of charge over its falling swing against 0.96 pF over its rising one, where gpiov2 and the other corners agree within 2%. The cause was not looked into.
 
@@ -45,25 +44,25 @@ At the fastest corner ovtv2's PAD took 1.98 pF of charge over its falling swing 
 
 `pad-median` compares each arc's tables with the kit's group of the same arc, timing type and mode at the same corner, at the same slew and external load, the kit's load index read as external load plus its PAD capacitance. A disable is compared on its delays alone, since the kit writes its transitions as scalar zeros. The bound is 10% for the extraction and 25% for the plain netlist.
 
-| arc, typical corner, CI sample | extracted | mean signed error | timing view |
+| arc, typical corner | extracted | mean signed error | timing view |
 |---|---|---|---|
-| OUT to PAD | 6.26% | 7.3% slow | held |
-| enable | 6.58% | 8.0% slow | held |
-| disable | 10.02% | 16.5% slow | left out, on signoff/pending |
-| PAD to IN | 11.92% | 11.8% slow | left out, on signoff/pending |
+| OUT to PAD | 7.34% | 7.5% slow | held |
+| enable | 7.46% | 8.1% slow | held |
+| disable | 11.12% | 10.7% slow | left out, on signoff/pending |
+| PAD to IN | 11.92% | 11.7% slow | left out, on signoff/pending |
 
-CI's sample is 2 slews by the loads 0.01, 2 and 14 pF (2 IN loads for the input arc). The largest medians of single tables are those of the falling transitions to PAD, 17.9% for OUT to PAD and 18.3% for the enable, and of the disable's fall, 14.0%. The row pad_kit_median reads 6.58% over the two arcs of the timing view, and the median over all their 48 entries is 6.40%.
+The grid is 3 slews by 10 loads (2 IN loads for the input arc). The largest medians of single tables are those of the falling transitions to PAD, 15.4% for OUT to PAD and 16.7% for the enable, and of the disable's fall, 12.0%. The row pad_kit_median reads 7.46% over the two arcs of the timing view.
 
 The plain netlists' medians are a measurement of netlists from which nothing ships.
 
 | arc, plain netlist | tt, 25 C, 1.8 / 3.3 V | slowest, ss, -40 C, 1.35 / 1.65 V | fastest, ff, -40 C, 1.95 / 5.5 V |
 |---|---|---|---|
-| OUT to PAD | 29.4% | 45.0% | 17.5% |
-| enable | 29.4% | 44.5% | 18.3% |
-| disable | 26.7% | 47.5% | 22.2% |
-| PAD to IN | 32.4% | 49.5% | 27.1% |
+| OUT to PAD | 30.0% | 47.3% | 20.1% |
+| enable | 29.9% | 46.2% | 20.7% |
+| disable | 27.5% | 48.4% | 22.8% |
+| PAD to IN | 32.4% | 50.5% | 27.1% |
 
-These are the release run's figures of commit 38902f4 over 3 slews by 4 loads (2 IN loads for the input arc). On average the plain netlist is 12% (disable) to 38% faster than the kit's tables at the typical corner and 46% to 56% at the slowest. The extraction is 7% to 17% slower than the kit at the typical corner.
+On average the plain netlist is 19% (disable) to 38% faster than the kit's tables at the typical corner and 47% to 56% at the slowest. The extraction is 7% to 12% slower than the kit at the typical corner.
 
 ## signoff on the pads
 
@@ -78,7 +77,7 @@ signoff judges each pad's signoff view, which holds its pins and their capacitan
 | preparation's second simulation, make pad-extraction-second | largest difference with the shunts at 10 Tohm | 0 | 0.1% |
 | pad_deviation_ovtv2, make pad-extraction-second | ovtv2's prepared plain netlist on the combined models against the kit's netlist on the ngspice models | 12.58% (fall transition; rise delay 2.75%, fall delay 4.91%) | 30% |
 | pad_readback | largest relative error of OpenSTA's delay and slew of every arc of both pads at one grid point against the measured values | 4.1e-7 | 0.5% |
-| pad_kit_median | largest kit median of an arc in gpiov2's timing view | 6.58% | 10% |
+| pad_kit_median | largest kit median of an arc in gpiov2's timing view | 7.46% | 10% |
 | pad_views_warnings | warnings of OpenSTA and Yosys on both timing views | 0 | 0 |
 | pad_checks | share of the swing by which gpiov2's PAD misses a pulled rail | 0.087 | 0.1 |
 | pad_checks | gpiov2's PAD capacitance from the pull's time constant against its charge over swing | 1938 fF against 1984 fF, 2.3% | 20% |
@@ -86,6 +85,7 @@ signoff judges each pad's signoff view, which holds its pins and their capacitan
 | pad_checks | gpiov2's OE_N fall capacitance from the second simulation against the pins deck | 27.77 fF against 27.84 fF, 0.27% | 20% |
 | pad_checks_ovtv2 | the same four figures for ovtv2 | 3.8e-3; 896 fF against 923 fF, 2.9%; 0.27%; 8.88 fF against 8.98 fF, 1.1% | as gpiov2's |
 | pad_path | worst error ratio of the reduced board line over 5 unseen samples a path and both edges | 4.9e-5 pad to board, 5.0e-6 board to core | 1.0 |
+| pad_between | worst error of every arc of both timing views between their grid points over max(5% of the run, 2 ps) | 0.41 (ovtv2's PAD to IN fall delay, 2.1%); gpiov2's 0.29 | 1.0 |
 
 | fault | caught by | figure |
 |---|---|---|
@@ -111,23 +111,36 @@ CI's 12 points of ovtv2 would take about 30 minutes of its 2 cores on the extrac
 
 `elspread corners --bounds` over the kit's 21 gpiov2 libraries gives sky130_fd_io__top_gpiov2_ss_ss_n40C_1v35_1v65 as the slowest and sky130_fd_io__top_gpiov2_ff_ff_n40C_1v95_5v50 as the fastest.
 
-`make pads-corners` as a whole was not run at commit f5dd8f2. Its extracted part, gpiov2's extraction at the three corners on the release grid of 3 slews by 4 loads (2 IN loads for the input arc), ran at that commit by the target's own command, `scripts/characterise` with NETLIST=extracted and the target's slews, on 6 cores, and `elspread pad-release` wrote each corner's two views from it.
+`make pads-corners` characterised gpiov2's extraction, its plain netlist and ovtv2 at the three corners on the grid of 3 slews by 10 loads (2 IN loads for the input arc), wrote each pad's two views, and held each timing view between its grid points (see Between grid points).
 
-| arc, extracted gpiov2, release grid | tt, 25 C, 1.8 / 3.3 V | slowest, ss, -40 C, 1.35 / 1.65 V | fastest, ff, -40 C, 1.95 / 5.5 V |
+| arc, extracted gpiov2 | tt, 25 C, 1.8 / 3.3 V | slowest, ss, -40 C, 1.35 / 1.65 V | fastest, ff, -40 C, 1.95 / 5.5 V |
 |---|---|---|---|
-| OUT to PAD | 5.86%, held | 5.62%, held | 15.25% |
-| enable | 6.26%, held | 4.61%, held | 15.07% |
-| disable | 14.76% | 11.14% | 36.22% |
-| PAD to IN | 11.92% | 5.63%, held | 19.62% |
+| OUT to PAD | 7.34%, held | 4.52%, held | 15.73% |
+| enable | 7.46%, held | 5.45%, held | 15.53% |
+| disable | 11.12% | 11.14% | 23.55% |
+| PAD to IN | 11.92% | 5.12%, held | 19.62% |
 
-"held" marks an arc in its corner's timing view. Every other arc stands on signoff/pending by name with its figures. On average the extraction is 7% to 17% slower than the kit's tables at the typical corner, between 14% fast (disable) and 4% slow at the slowest, and 17% to 47% slow at the fastest. The three corners took 363 s, 682 s and 448 s of wall time on the 6 cores, 2.5 core-hours in all.
+"held" marks an arc in its corner's timing view. Every other arc stands on signoff/pending by name with its figures. On average the extraction is 7% to 12% slower than the kit's tables at the typical corner, between 16% fast (disable) and 4% slow at the slowest, and 18% to 36% slow at the fastest.
 
-The plain netlists' part of the target, gpiov2's plain netlist and ovtv2 at the three corners, keeps the figures of commit 38902f4, from code that has not changed there. That run characterised both pads at the three corners on 6 cores. At the fastest corner its pad-median stopped, because 0.01 pF plus the kit's PAD capacitance lay 2 aF below the kit's first index as printed to six digits, so commit ceeaeff takes an index to its sixth printed digit and characterised both pads at the fastest corner again.
+| corner | extracted gpiov2 | plain gpiov2 | ovtv2 | both views between grid points |
+|---|---|---|---|---|
+| tt_tt_025C_1v80_3v30 | 8.9 min | 3.2 min | 6.5 min | 6.0 min |
+| ss_ss_n40C_1v35_1v65 | 18.1 min | 3.5 min | 14.8 min | 13.3 min |
+| ff_ff_n40C_1v95_5v50 | 11.1 min | 4.5 min | 7.2 min | 3.0 min |
 
-| corner | plain gpiov2 | ovtv2 |
-|---|---|---|
-| tt_tt_025C_1v80_3v30 | 2.9 min | 6.2 min |
-| ss_ss_n40C_1v35_1v65 | 4.6 min | 10.3 min |
-| ff_ff_n40C_1v95_5v50 | 3.9 min | 6.0 min |
+Each time is the wall time on the 6 cores, and the whole target took 101 minutes. A corner thus costs 1.9 to 3.6 core-hours for both pads with gpiov2's extraction and its plain netlist, before the views are held between their points. The other 18 kit corners are not characterised and stand on signoff/pending by name.
 
-Each time is the wall time of one pad at one corner on the 6 cores. The other 18 kit corners are not characterised and stand on signoff/pending by name. With the extraction a corner costs about 0.8 core-hours for gpiov2 and 1.0 for ovtv2 and the plain gpiov2, about 33 core-hours for the 18.
+## Between grid points
+
+Each timing view is looked up by OpenSTA at the middle of every interval of its grid, 2 slews by 9 loads on PAD and 2 slews by 1 load on IN, and held to transistor runs there (scripts/pad-between). The row pad_between holds the typical corner in CI, and `make pads-corners` holds every corner.
+
+| pad, corner | arcs in the timing view | worst error over max(5%, 2 ps) | where |
+|---|---|---|---|
+| gpiov2, tt | OUT to PAD, enable | 0.29 | enable rise transition at 0.255 ns and 8 pF, 1.647 ns against 1.623 ns |
+| ovtv2, tt | all four | 0.41 | PAD to IN fall delay at 1 ns and 0.055 pF, 1.131 ns against 1.155 ns |
+| gpiov2, ss | OUT to PAD, enable, PAD to IN | 0.29 | enable fall transition at 0.255 ns and 2.5 pF, 5.275 ns against 5.353 ns |
+| ovtv2, ss | all four | 0.59 | PAD to IN fall transition at 0.255 ns and 0.055 pF, 87.9 ps against 90.6 ps |
+| gpiov2, ff | none | | |
+| ovtv2, ff | all four | 0.45 | OUT to PAD rise delay at 0.255 ns and 1.5 pF, 1.468 ns against 1.502 ns |
+
+At the slowest corner ovtv2's falling transition to PAD bends sharply between 2 and 4 pF, from 2.849 ns at 2 pF to 3.773 ns at 3 pF and 4.078 ns at 4 pF, which is why the grid holds 3 pF.

@@ -68,4 +68,4 @@ The SPMOR models of order 4 agreed with the full ladders within 4.5e-6 of the bo
 
 ## Other corners
 
-`make paths-corners` ran at commit cf24437 after gpiov2's extraction had been characterised on the release grid at the typical and both bounding corners, as `make pads-corners` does for that pad (401 s, 704 s and 467 s on 6 cores, kit medians at the slowest corner of 5.62%, 4.61%, 11.14% and 5.63% for the output, enable, disable and input arcs). At the typical corner it gave the figures above to every printed digit. At the slowest corner, ss_ss_n40C_1v35_1v65 with the hd corner ss_n40C_1v35, the path decks failed their own check: the input's second edge at 2 ns came before the first had settled, with clkbuf_4's OUT at 1.230 V of 1.35 V and nand2_1's OUT still at 0.139 V at the end of the first edge's window. The fastest corner did not run. The second edge has to follow the corner's slowest cell before the target can time other corners, and signoff/pending holds the target under release2:core_paths:kit_corners.
+`make paths-corners` ran at commit cf24437 after gpiov2's extraction had been characterised at the typical and both bounding corners on the grid `make pads-corners` then ran, 3 slews by 4 loads (401 s, 704 s and 467 s on 6 cores, kit medians at the slowest corner of 5.62%, 4.61%, 11.14% and 5.63% for the output, enable, disable and input arcs). At the typical corner it gave the figures above to every printed digit. At the slowest corner, ss_ss_n40C_1v35_1v65 with the hd corner ss_n40C_1v35, the path decks failed their own check: the input's second edge at 2 ns came before the first had settled, with clkbuf_4's OUT at 1.230 V of 1.35 V and nand2_1's OUT still at 0.139 V at the end of the first edge's window. The fastest corner did not run. The second edge has to follow the corner's slowest cell before the target can time other corners, and signoff/pending holds the target under release2:core_paths:kit_corners.
