@@ -354,11 +354,11 @@ The enable's pull stays on through the run, where it moves PAD's final level by 
 | OUT to PAD, enable and disable | 0.01, 0.5 and 1.5 ns | 0.01, 0.25, 0.5, 1, 2, 3, 4, 6, 10 and 14 pF external on PAD |
 | PAD to IN | 0.01, 0.5 and 1.5 ns | 0.01 and 0.1 pF on IN |
 
-The slews span the kit's index and its middle. The loads on PAD run from 0.01 pF, the kit's smallest external load, to 14 pF, the largest that board_pad presents (its 7.8 pF at the upper spread bound with the 5 pF far-end load). The loads on IN run from the kit's smallest to 0.1 pF, above the board to core path's route and buf_2. The kit's slew index of the input arc reaches 1500 ns, an edge no board presents, and the input grid stops at 1.5 ns as the others do. `make pads` in CI and `make pads-corners` both run this grid for both pads.
+The slews span the kit's index and its middle. The loads on PAD run from 0.01 pF, the kit's smallest external load, to 14 pF, the largest that board_pad presents (its 7.8 pF at the upper spread bound with the 5 pF far-end load). The loads on IN run from the kit's smallest to 0.1 pF, above the board to core path's route and buf_2. The kit's slew index of the input arc reaches 1500 ns, an edge no board presents, and the input grid stops at 1.5 ns as the others do. `make pads` in CI and `make pads-corners` both run this grid for both pads, so the timing views of gpiov2 and ovtv2 alike hold PAD loads from 0.01 pF to 14 pF external.
 
 The loads are dense where PAD's transition bends, below 1 pF and from 2 to 14 pF. At the typical corner ovtv2's falling transition is 0.551, 0.810, 0.894, 0.953 and 0.984 ns at 0.01, 0.5, 1, 2 and 6 pF and 1.290 ns at 14 pF, and at the slowest corner it rises from 2.849 ns at 2 pF to 3.773 ns at 3 pF and 4.078 ns at 4 pF. The points come from a study over 6 slews by 10 loads (0.01, 0.1, 0.25, 0.5, 1 and 1.5 ns by 0.01, 0.1, 0.25, 0.5, 1, 2, 4, 6, 10 and 14 pF) of both pads at the typical corner and of ovtv2 at the bounding corners, and a probe from 2.25 to 3.75 pF in steps of 0.25 pF of both pads at the slowest corner, run by `scripts/characterise` on the code of commits 2e19d7f and bbf65ef. Over the study's and the probe's points that are not on the grid, bilinear lookup on the grid missed the arcs to PAD by at most 0.59 of the bound. The input arc's transitions on IN are 20 ps to 140 ps at the typical corner, where 2 ps is the larger bound, so a picosecond of bend or scatter sets its ratio, 0.79 of the bound at most over ovtv2's study.
 
-OpenSTA adds a bidirectional driver pin's own capacitance of each edge to the load it looks the tables up at. The test sta_bidirectional_load shows it on tests/cases/sta_load: with 5 pF on the port and PAD's rise and fall capacitances at 1.0 and 1.2 pF, OpenSTA's delay tables are looked up at 6.0 pF rising and 6.2 pF falling. So the written rise tables of an arc to PAD are indexed by the external load plus PAD's rise capacitance as written, and the fall tables by the external load plus its fall capacitance, and OpenSTA's delay at an external load is then ngspice's at that load. IN has no capacitance, and its tables are indexed by the load alone. The kit's tables are compared at equal external load under the same rule, at the external load plus the kit's PAD capacitance of 1.117215 pF.
+OpenSTA adds a bidirectional driver pin's own capacitance of each edge to the load it looks the tables up at. The test sta_bidirectional_load shows it on tests/cases/sta_load: with 5 pF on the port and PAD's rise and fall capacitances at 1.0 and 1.2 pF, OpenSTA's delay tables are looked up at 6.0 pF rising and 6.2 pF falling. So the written rise tables of an arc to PAD are indexed by the external load plus PAD's rise capacitance as written, and the fall tables by the external load plus its fall capacitance, and OpenSTA's delay at each load of the grid is then ngspice's at that load. Between the grid's points OpenSTA interpolates the tables, and the row pad_between holds each timing view there within 5% or 2 ps, whichever is larger, of transistor runs (below). IN has no capacitance, and its tables are indexed by the load alone. The kit's tables are compared at equal external load under the same rule, at the external load plus the kit's PAD capacitance of 1.117215 pF.
 
 The written Liberty takes the kit header's units, thresholds, nominal values, voltage_map and operating conditions. gpiov2 takes the kit cell's area, pg_pins and related pins, and ovtv2 takes gpiov2's pg_pins and related pins with its own area from the kit's LEF, 140 by 200 um. It holds OUT and OE_N as inputs, PAD as an inout pin with function OUT and three_state OE_N, each with its measured capacitances, and IN as an output with function PAD. Each arc has a template of its own. The Liberty carries no default_fanout_load, on which OpenSTA warns.
 
